@@ -1,0 +1,25 @@
+* gain: closed-loop gain of sprquad at 1 kHz, 3 mV peak, chopped at 100 kHz, transient
+* (rows func_typ and gain). The whole amplifier with the clock generator co-simulated.
+* The post script (meas/gain.py) takes the 1 kHz Fourier components of the differential input and
+* output over the last whole 1 kHz period (whole chopping periods too) and prints gain_db, the
+* phase (a sign slip reads 180), and the quad gates' overlap and gap at every transition (R1, R2).
+.include fixture.inc
+.include clock.inc
+.param vsig = 3m fsig = 1k
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2)
+.tran 0.1u 1.2m 0 1u
+.control
+run
+let vid = v(inp) - v(inn)
+let vod = v(outp) - v(outn)
+let g1n = v(xdut.gn1)
+let g2n = v(xdut.gn2)
+let g1p = v(xdut.gp1)
+let g2p = v(xdut.gp2)
+set wr_singlescale
+set wr_vecnames
+wrdata gain.dat vid vod g1n g2n g1p g2p
+meas tran vod_pp pp vod from=0.2m to=1.2m
+echo "points = $&length(time)"
+.endc
+.end

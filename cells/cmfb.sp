@@ -1,0 +1,25 @@
+* cmfb: continuous-time resistive common-mode feedback of sprquad. Two rhigh resistors, each with
+* a MIM capacitor in parallel (a zero near 200 kHz for the CM loop), sense the output common mode
+* at vcs; an NMOS pair compares it with VCMO; its diode-loaded side makes vctl, the gate of the
+* OTA loads (mirror 1:5). Output CM up -> more current in the vcs side -> vctl down -> loads up ->
+* O1 up -> both stage-2 outputs down: negative feedback. No stable wrong state: at either rail
+* one side of the pair takes the whole tail (architecture, Start-up).
+.subckt cmfb outp outn vcmo vctl vbn_cm vdd vss
+* Sense: 4 MOhm each (rhigh, 1360 Ohm/sq: 2941 squares of 0.5 um); loads each output with 4 MOhm
+* to the CM node, comparable to the stage-2 output resistance, costing ~6 dB of A0 at most.
+xr_s_p  outp vcs vss rhigh w=0.5u l=1470u
+xr_s_n  outn vcs vss rhigh w=0.5u l=1470u
+* Parallel C: 200 fF each (zero at 1/(2 pi 4M 200f) ~ 200 kHz, below the CM crossover).
+xc_s_p  vcs outp cap_cmim w=11.5u l=11.5u
+xc_s_n  vcs outn cap_cmim w=11.5u l=11.5u
+* Error pair, 1 uA a side: W/L = 0.5 raises Vgs to ~0.4 V so that the pair keeps ~0.2 V of Vds
+* below vctl at 1.08 V while the tail keeps ~0.2 V.
+xm_cp   vctl vcs ncm vss sg13_lv_nmos w=1u l=2u
+xm_cr   nd  vcmo ncm vss sg13_lv_nmos w=1u l=2u
+* Tail, 2 uA, mirror of the vbn_cm diode in bias (same size and current).
+xm_ct   ncm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u
+* vctl diode (on the sensing side): 1/5 of an OTA load (10u/2u at 5 uA), so the loads carry 5 uA at balance.
+xm_cdl  vctl vctl vdd vdd sg13_lv_pmos w=2u l=2u
+* Matching diode on the other side, for a balanced pair.
+xm_cdr  nd   nd   vdd vdd sg13_lv_pmos w=2u l=2u
+.ends cmfb

@@ -1,0 +1,41 @@
+* drv_qn: gate driver of quad_n. Non-inverting (q1 high -> g1 at VCASN -> the straight pair
+* conducts; design review R2). Make-before-break: a cross-coupled NOR pair whose feedback runs
+* through a delay makes x1/x2 never high together; the gates are the complements, so the
+* incoming gate rises before the outgoing one falls, by about the feedback delay (1-3 ns target,
+* design review R1). Last stage: NMOS pull-down to VSS and NMOS pull-up from VCASN (a PMOS with
+* its source at VCASN ~ 0.46 V would sit below its own threshold), so the gates swing VSS..VCASN.
+.subckt drv_qn q1 q2 g1 g2 vcasn vdd vss
+* NOR latch: x1 = NOR(q2, d2), x2 = NOR(q1, d1), d = delayed x; minimum logic devices (0.13 um), PMOS 2x for
+* the series pair.
+xm_n1a x1 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_n1b x1 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_p1a p1 q2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm_p1b x1 d2 p1  vdd sg13_lv_pmos w=2u l=0.13u
+xm_n2a x2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_n2b x2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_p2a p2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm_p2b x2 d1 p2  vdd sg13_lv_pmos w=2u l=0.13u
+* Feedback delays: two starved inverters each (L = 1 um), ~1 ns each at typ, set the overlap.
+xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1u
+xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1u
+xm_db1p d1 e1 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xm_da2n e2 x2 vss vss sg13_lv_nmos w=0.3u l=1u
+xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1u
+xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1u
+* Complements of x1/x2 for the pull-ups (minimum inverters).
+xm_i1n x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_i1p x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm_i2n x2b x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Output stage: g1 = VCASN while x2 is low, g2 = VCASN while x1 is low. Each gate net carries two
+* quad_n gates (~2 x 70 fF) and wire: 1.5 um NMOS give sub-ns edges (Vgs 0.74 V on the pull-up).
+xm_o1d g1 x2  vss   vss sg13_lv_nmos w=1.5u l=0.13u
+xm_o1u vcasn x2b g1 vss sg13_lv_nmos w=1.5u l=0.13u
+xm_o2d g2 x1  vss   vss sg13_lv_nmos w=1.5u l=0.13u
+xm_o2u vcasn x1b g2 vss sg13_lv_nmos w=1.5u l=0.13u
+* Estimated wire load of each gate net (~100 um to the quad at ~0.1 fF/um).
+xcw_g1 g1 vss cparasitic c=10f
+xcw_g2 g2 vss cparasitic c=10f
+.ends drv_qn

@@ -1,0 +1,39 @@
+* drv_qp: gate driver of quad_p. Inverting (q1 high -> g1 at VCASP -> the straight pair
+* conducts; design review R2). Same make-before-break core as drv_qn: x1/x2 from a cross-coupled
+* NOR pair with delayed feedback are never high together; g1 = x2 and g2 = x1 (on = low), so the
+* incoming gate falls before the outgoing one rises (1-3 ns target, design review R1). Last stage:
+* an inverter whose lower rail is VCASP (NMOS, Vgs = VDD - VCASP ~ 0.77 V), so the gates swing
+* VCASP..VDD.
+.subckt drv_qp q1 q2 g1 g2 vcasp vdd vss
+* NOR latch: x1 = NOR(q2, d2), x2 = NOR(q1, d1), d = delayed x.
+xm_n1a x1 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_n1b x1 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_p1a p1 q2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm_p1b x1 d2 p1  vdd sg13_lv_pmos w=2u l=0.13u
+xm_n2a x2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_n2b x2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_p2a p2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm_p2b x2 d1 p2  vdd sg13_lv_pmos w=2u l=0.13u
+* Feedback delays: two starved inverters each (L = 1 um), ~1 ns each at typ.
+xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1u
+xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1u
+xm_db1p d1 e1 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xm_da2n e2 x2 vss vss sg13_lv_nmos w=0.3u l=1u
+xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1u
+xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1u
+* Complements, to drive the output inverters (g1 = NOT x2b = x2).
+xm_i1n x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_i1p x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm_i2n x2b x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Output inverters onto VCASP: each gate net carries two quad_p gates (~2 x 35 fF) and wire.
+xm_o1u g1 x2b vdd   vdd sg13_lv_pmos w=2u l=0.13u
+xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=1u l=0.13u
+xm_o2u g2 x1b vdd   vdd sg13_lv_pmos w=2u l=0.13u
+xm_o2d g2 x1b vcasp vss sg13_lv_nmos w=1u l=0.13u
+* Estimated wire load of each gate net (~100 um at ~0.1 fF/um).
+xcw_g1 g1 vss cparasitic c=10f
+xcw_g2 g2 vss cparasitic c=10f
+.ends drv_qp

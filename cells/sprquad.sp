@@ -1,0 +1,29 @@
+* sprquad: assembly of the bridge front end (architecture, Signal path). Decks include this file.
+* Phase 1 (c1, q1): CH_IN straight, quads straight (fa->o1p); phase 2: both crossed, so c x q = +1.
+* CH_FB takes outn on its a_p side: in phase 1 the summing node sp sees outn through Cfb, the
+* inverting path of the loop (sp -> o1p falls -> outp rises).
+.include chop_tg.sp
+.include drv_ch.sp
+.include cnet.sp
+.include ota_in.sp
+.include quad_n.sp
+.include quad_p.sp
+.include drv_qn.sp
+.include drv_qp.sp
+.include stage2.sp
+.include cmfb.sp
+.include bias.sp
+.subckt sprquad vdd vss inp inn outp outn iref c1 c2 q1 q2
+xdch  c1 c2 ph1 ph1_b ph2 ph2_b vdd vss drv_ch
+xchin inp inn cip cin ph1 ph1_b ph2 ph2_b vdd vss chop_tg
+xchfb outn outp fbp fbn ph1 ph1_b ph2 ph2_b vdd vss chop_tg
+xcnet cip cin fbp fbn sp sn vcmi vss cnet
+xota  sp sn fa fb la lb vbp_tail vbn_sink vctl vdd vss ota_in
+xqn   fa fb o1p o1n gn1 gn2 vss quad_n
+xqp   la lb o1p o1n gp1 gp2 vdd quad_p
+xdqn  q1 q2 gn1 gn2 vcasn vdd vss drv_qn
+xdqp  q1 q2 gp1 gp2 vcasp vdd vss drv_qp
+xs2   o1p o1n outp outn vbp2 vdd vss stage2
+xcm   outp outn vcmo vctl vbn_cm vdd vss cmfb
+xbias iref vbp_tail vbn_sink vcasn vcasp vbp2 vbn_cm vcmi vcmo vdd vss bias
+.ends sprquad

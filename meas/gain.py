@@ -1,0 +1,123 @@
+"""gain.py: closed-loop gain and phase at fsig, and the quad gates' overlap and gap timing.
+
+Reads gain.dat (wrdata: time vid vod g1n g2n g1p g2p) from the run folder and prints
+gain_db, vin_mv, vout_mv, phase_deg, tov_n_min_ns, tov_n_max_ns, gap_n_max_ns, tov_p_min_ns,
+tov_p_max_ns, gap_p_max_ns. The window is the last --periods whole periods of fsig.
+Usage: python3 meas/gain.py [--dir D] [--fsig 1e3] [--fchop 1e5] [--periods 1]
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.dont_write_bytecode = True  # leave no __pycache__ in the work tree
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+from waves import MeasError  # noqa: E402
+
+# A gate that swings less than this in the window is not switching (the quad gates swing
+# VSS..VCASN and VCASP..VDD, several hundred mV).
+MIN_SWING_V = 0.05
+
+
+def gain_phase(t, vid, vod, fsig, t0, t1):
+    """Gain and phase of vod against vid at fsig over [t0, t1]:
+    gain_db = 20 log10(|c_vod| / |c_vid|), phase_deg = arg(c_vod) - arg(c_vid) wrapped into
+    (-180, 180], with c the Fourier components of waves.phasor. Returns
+    (gain_db, |c_vid|, |c_vod|, phase_deg)."""
+    c_in = waves.phasor(t, vid, fsig, t0, t1)
+    c_out = waves.phasor(t, vod, fsig, t0, t1)
+    if abs(c_in) == 0.0 or abs(c_out) == 0.0:
+        raise MeasError(f"zero amplitude at {fsig:.6g} Hz (vid {abs(c_in):.3g} V, "
+                        f"vod {abs(c_out):.3g} V): gain undefined")
+    phase = waves.wrap_deg(math.degrees(np.angle(c_out) - np.angle(c_in)))
+    return 20.0 * math.log10(abs(c_out) / abs(c_in)), abs(c_in), abs(c_out), phase
+
+
+def gate_events(t, v, t0, t1, on_high, name):
+    """On/off history of one gate over [t0, t1]. The threshold is the midpoint
+    (v_min + v_max) / 2 of this gate's own levels in the window; the gate is on when
+    v >= midpoint (on_high, quad_n) or v < midpoint (quad_p). Returns (on at t0, crossing
+    times, state after each crossing)."""
+    tw, vw = waves.cut(t, v, t0, t1)
+    lo, hi = float(vw.min()), float(vw.max())
+    if hi - lo < MIN_SWING_V:
+        raise MeasError(f"gate {name} swings {hi - lo:.3g} V in the window (< {MIN_SWING_V} V): "
+                        "no transition")
+    mid = 0.5 * (lo + hi)
+    tc, rising = waves.crossings(tw, vw, mid)
+    on0 = bool(vw[0] >= mid) == on_high
+    after = (rising > 0) == on_high
+    return on0, tc, after
+
+
+def quad_timing(ev_a, ev_b, t0, t1):
+    """Overlap and gap of each transition of a gate pair over [t0, t1].
+
+    The pair's state (on_a, on_b) is constant between crossings. A transition is a maximal run
+    of states other than exactly-one-on (both on, both off, or a zero-length instant when both
+    gates cross together), bounded on both sides by exactly-one-on states inside the window;
+    runs cut by the window's ends are not counted. For each: t_ov = time with both on,
+    gap = time with both off. Returns (list of t_ov, list of gap), one entry a transition."""
+    (a0, ta, sa), (b0, tb, sb) = ev_a, ev_b
+    times = np.concatenate((ta, tb))
+    which = np.concatenate((np.zeros(len(ta), int), np.ones(len(tb), int)))
+    state = np.concatenate((sa, sb))
+    order = np.argsort(times, kind="stable")
+    on = [a0, b0]
+    seg = []  # (duration, on_a, on_b)
+    t_prev = t0
+    for k in order:
+        seg.append((times[k] - t_prev, on[0], on[1]))
+        on[which[k]] = bool(state[k])
+        t_prev = times[k]
+    seg.append((t1 - t_prev, on[0], on[1]))
+    tov, gap = [], []
+    run = None  # [overlap, gap] of the open run, None while in an exactly-one-on state
+    started = False  # an exactly-one-on state has been seen (runs before it are cut)
+    for dur, a, b in seg:
+        if a != b:
+            if run is not None and started:
+                tov.append(run[0])
+                gap.append(run[1])
+            run = None
+            started = True
+        else:
+            if run is None:
+                run = [0.0, 0.0]
+            run[0 if a else 1] += dur
+    return tov, gap
+
+
+def main(argv=None):
+    """Figures of gain.dat: gain_phase over the last --periods of fsig (whole periods of
+    f_chop too), then quad_timing of each quad's gates in the same window."""
+    p = waves.parser("Closed-loop gain, phase and quad gate timing from gain.dat.")
+    p.add_argument("--fsig", type=waves.positive, default=1e3, help="test signal (Hz)")
+    p.add_argument("--fchop", type=waves.positive, default=1e5, help="chopping frequency (Hz)")
+    p.add_argument("--periods", type=waves.count, default=1,
+                   help="whole fsig periods at the end of the record")
+    args = p.parse_args(argv)
+    d = waves.read_wrdata(os.path.join(waves.data_dir(args.dir), "gain.dat"))
+    t = d["time"]
+    cols = {n: waves.column(d, n) for n in ("vid", "vod", "g1n", "g2n", "g1p", "g2p")}
+    length = args.periods / args.fsig
+    waves.whole_periods(length, args.fchop, "gain window against f_chop")
+    t0, t1 = waves.end_window(t, length)
+    g_db, a_in, a_out, ph = gain_phase(t, cols["vid"], cols["vod"], args.fsig, t0, t1)
+    out = {"gain_db": g_db, "vin_mv": a_in * 1e3, "vout_mv": a_out * 1e3, "phase_deg": ph}
+    for quad, on_high in (("n", True), ("p", False)):
+        ev = [gate_events(t, cols[g], t0, t1, on_high, g) for g in (f"g1{quad}", f"g2{quad}")]
+        tov, gap = quad_timing(ev[0], ev[1], t0, t1)
+        if not tov:
+            raise MeasError(f"no complete transition of g1{quad}/g2{quad} in the window")
+        out[f"tov_{quad}_min_ns"] = min(tov) * 1e9
+        out[f"tov_{quad}_max_ns"] = max(tov) * 1e9
+        out[f"gap_{quad}_max_ns"] = max(gap) * 1e9
+    return out
+
+
+if __name__ == "__main__":
+    waves.run(main)

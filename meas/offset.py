@@ -1,0 +1,46 @@
+"""offset.py: input-referred offset from the settled output, with a settling figure beside it.
+
+Reads offset.dat (wrdata: time vod) from the run folder and prints offset_uv, settle_uv and
+ripple_mv over the last --periods whole chopping periods (and the --periods before them).
+Usage: python3 meas/offset.py [--dir D] [--fchop 1e5] [--gain 100] [--periods 10]
+"""
+
+import os
+import sys
+
+sys.dont_write_bytecode = True  # leave no __pycache__ in the work tree
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+
+def offset(t, vod, fchop, gain, periods):
+    """Offset figures over windows of N = periods chopping periods, T = N / fchop:
+    m1 = mean of vod over the last T, m0 = mean over the T before it (waves.mean);
+    offset_uv = 1e6 m1 / gain, settle_uv = 1e6 |m1 - m0| / gain,
+    ripple_mv = 1e3 (max - min) of vod in the last T (samples and interpolated ends)."""
+    length = periods / fchop
+    t0, t1 = waves.end_window(t, 2 * length)  # both windows must be in the record
+    tm = t1 - length
+    waves.check_steps(t, t0, t1, fchop, "offset mean")
+    m0 = waves.mean(t, vod, t0, tm)
+    m1 = waves.mean(t, vod, tm, t1)
+    _, vw = waves.cut(t, vod, tm, t1)
+    return {"offset_uv": 1e6 * m1 / gain, "settle_uv": 1e6 * abs(m1 - m0) / gain,
+            "ripple_mv": 1e3 * float(vw.max() - vw.min())}
+
+
+def main(argv=None):
+    """Figures of offset.dat: offset() with --periods chopping periods a window."""
+    p = waves.parser("Input-referred offset from offset.dat.")
+    p.add_argument("--fchop", type=waves.positive, default=1e5, help="chopping frequency (Hz)")
+    p.add_argument("--gain", type=waves.positive, default=100.0,
+                   help="nominal closed-loop gain Cin/Cfb")
+    p.add_argument("--periods", type=waves.count, default=10,
+                   help="whole chopping periods in each window")
+    args = p.parse_args(argv)
+    d = waves.read_wrdata(os.path.join(waves.data_dir(args.dir), "offset.dat"))
+    return offset(d["time"], waves.column(d, "vod"), args.fchop, args.gain, args.periods)
+
+
+if __name__ == "__main__":
+    waves.run(main)

@@ -1,0 +1,322 @@
+"""Shared measurement code for the sprquad benches: reading ngspice output, windows of whole
+periods, trapezoid integrals on non-uniform time points, Fourier components, moving averages,
+level crossings, and the `name = number` output that the sign-off tool reads.
+
+Every check raises MeasError with a message that says what is wrong and where; `run` turns it
+into a message on stderr and exit status 1, so a script never prints a figure it could not
+compute.
+"""
+
+import argparse
+import math
+import os
+import sys
+from fractions import Fraction
+
+import numpy as np
+
+# A Fourier component or a mean at frequency f needs time steps of at most 1/(STEPS_PER_PERIOD f)
+# inside its window: the trapezoid error of a sine sampled at 8 points a period is below 1.3%,
+# and ngspice's steps near the chopping edges are far finer than this.
+STEPS_PER_PERIOD = 8
+# A window is whole periods when window * f is within this many periods of an integer.
+PERIOD_TOL = 1e-6
+
+
+class MeasError(Exception):
+    """A measurement that cannot be made from the given data."""
+
+
+# ---- reading ---------------------------------------------------------------------------------
+
+def _lines(path):
+    """Lines of a text file that must exist and be ASCII (as ngspice writes)."""
+    if not os.path.isfile(path):
+        raise MeasError(f"{path}: file not found")
+    try:
+        with open(path, encoding="ascii", errors="strict") as fh:
+            return fh.read().splitlines()
+    except UnicodeDecodeError as err:
+        raise MeasError(f"{path}: not an ASCII text file ({err.reason} at byte {err.start})")
+
+
+def read_wrdata(path, scale="time"):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Line 1: vector names, the first being `scale` ("time" or "frequency"); then one row a point,
+    one float a column. Returns {name: array}. Fails on a missing file, a short or long row, an
+    unparsable or non-finite value, a repeated column name, a blank line inside the data, fewer
+    than 2 rows, or a scale that decreases.
+    """
+    lines = _lines(path)
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasError(f"{path}: empty file")
+    names = lines[0].split()
+    if not names or names[0] != scale:
+        raise MeasError(f"{path}:1: header must start with '{scale}', got {lines[0].strip()!r}")
+    if len(set(names)) != len(names):
+        raise MeasError(f"{path}:1: repeated column name in header {names}")
+    rows = []
+    for num, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasError(f"{path}:{num}: {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(x) for x in fields]
+        except ValueError:
+            raise MeasError(f"{path}:{num}: unparsable number in {line.strip()!r}") from None
+        if not all(math.isfinite(x) for x in row):
+            raise MeasError(f"{path}:{num}: non-finite value in {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasError(f"{path}: {len(rows)} data rows, need at least 2")
+    arr = np.array(rows, dtype=float)
+    x = arr[:, 0]
+    bad = np.nonzero(np.diff(x) < 0)[0]
+    if bad.size:
+        raise MeasError(f"{path}:{bad[0] + 3}: {scale} decreases")
+    data = {n: arr[:, i] for i, n in enumerate(names)}
+    data["_path"] = path
+    return data
+
+
+def column(data, name):
+    """Column `name` of a read_wrdata result; `v(name)` is accepted for a node voltage."""
+    for key in (name, f"v({name})"):
+        if key in data:
+            return data[key]
+    cols = [k for k in data if k != "_path"]
+    raise MeasError(f"{data['_path']}: no column '{name}' (columns: {' '.join(cols)})")
+
+
+def parse_number(text, where):
+    """float(text), failing with `where` in the message on garbage or a non-finite value."""
+    try:
+        val = float(text)
+    except ValueError:
+        raise MeasError(f"{where}: unparsable number {text!r}") from None
+    if not math.isfinite(val):
+        raise MeasError(f"{where}: non-finite value {text!r}")
+    return val
+
+
+def read_keyvals(path, skip=()):
+    """Read lines `key = value` (ngspice `print` of one-point vectors, or a bench's echo).
+
+    A key is everything before the one '=' (stripped; it may hold spaces). Blank lines are
+    skipped, and lines for which skip(line) is true; any other line without exactly one '=' and
+    a finite float after it fails. Returns a list of (key, value) in file order (keys may
+    repeat; the caller decides whether that is allowed).
+    """
+    lines = _lines(path)
+    out = []
+    for num, line in enumerate(lines, start=1):
+        if not line.strip() or any(s(line) for s in skip):
+            continue
+        if line.count("=") != 1:
+            raise MeasError(f"{path}:{num}: not 'name = value': {line.strip()!r}")
+        key, val = (s.strip() for s in line.split("="))
+        if not key:
+            raise MeasError(f"{path}:{num}: empty name in {line.strip()!r}")
+        out.append((key, parse_number(val, f"{path}:{num}")))
+    if not out:
+        raise MeasError(f"{path}: no 'name = value' lines")
+    return out
+
+
+# ---- windows ---------------------------------------------------------------------------------
+
+def whole_periods(length, freq, what):
+    """Number of periods n = length * freq, which must be an integer >= 1 (within PERIOD_TOL)."""
+    n = length * freq
+    k = round(n)
+    if k < 1 or abs(n - k) > PERIOD_TOL * max(1.0, n):
+        raise MeasError(f"{what}: window {length:.9g} s is {n:.9g} periods of {freq:.9g} Hz, "
+                        "not a whole number")
+    return k
+
+
+def end_window(t, length, before=0.0):
+    """Window [t1 - length, t1] with t1 = t[-1] - before; it must lie inside the record."""
+    if length <= 0:
+        raise MeasError(f"window length {length:.9g} s must be positive")
+    t1 = t[-1] - before
+    t0 = t1 - length
+    if t0 < t[0] - 1e-9 * length:
+        raise MeasError(f"record {t[0]:.9g}..{t[-1]:.9g} s is shorter than the window "
+                        f"{t0:.9g}..{t1:.9g} s")
+    return max(t0, t[0]), t1
+
+
+def check_steps(t, t0, t1, freq, what):
+    """Largest time step inside [t0, t1] must be <= 1 / (STEPS_PER_PERIOD * freq)."""
+    i0 = max(np.searchsorted(t, t0, side="right") - 1, 0)
+    i1 = min(np.searchsorted(t, t1, side="left"), len(t) - 1)
+    steps = np.diff(t[i0:i1 + 1])
+    limit = 1.0 / (STEPS_PER_PERIOD * freq)
+    if steps.size == 0 or steps.max() > limit * (1 + 1e-9):
+        worst = steps.max() if steps.size else t1 - t0
+        raise MeasError(f"{what}: time step {worst:.3g} s in the window exceeds "
+                        f"1/({STEPS_PER_PERIOD} x {freq:.6g} Hz) = {limit:.3g} s: too few samples")
+
+
+def cut(t, y, t0, t1):
+    """Points of y on [t0, t1]: the samples strictly inside plus y linearly interpolated at t0
+    and t1, so that integrals start and end exactly at the window's ends."""
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    yw = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return tw, yw
+
+
+def integrate(t, y, t0, t1):
+    """Trapezoid integral sum (t[k+1] - t[k]) (y[k] + y[k+1]) / 2 of y over [t0, t1], on the
+    given points, with y linearly interpolated at the window's ends (see cut)."""
+    tw, yw = cut(t, y, t0, t1)
+    return float(np.sum(np.diff(tw) * (yw[1:] + yw[:-1]) / 2))
+
+
+def mean(t, y, t0, t1):
+    """Time average (1 / (t1 - t0)) integral_{t0}^{t1} y dt (trapezoid, see integrate)."""
+    return integrate(t, y, t0, t1) / (t1 - t0)
+
+
+def phasor(t, y, freq, t0, t1):
+    """Complex Fourier component c = (2 / T) integral_{t0}^{t1} y(t) exp(-j 2 pi f t) dt over
+    T = t1 - t0, which must be whole periods of f; then y ~ |c| cos(2 pi f t + arg c).
+    The integrand is sampled at the given points (and the interpolated window ends)."""
+    whole_periods(t1 - t0, freq, f"Fourier at {freq:.6g} Hz")
+    check_steps(t, t0, t1, freq, f"Fourier at {freq:.6g} Hz")
+    tw, yw = cut(t, y, t0, t1)
+    w = yw * np.exp(-2j * np.pi * freq * tw)
+    return 2.0 / (t1 - t0) * np.sum(np.diff(tw) * (w[1:] + w[:-1]) / 2)
+
+
+def wrap_deg(d):
+    """Angle d in degrees wrapped into (-180, 180]: 180 - ((180 - d) mod 360)."""
+    return 180.0 - ((180.0 - d) % 360.0)
+
+
+# ---- crossings and moving averages -----------------------------------------------------------
+
+def crossings(t, y, level):
+    """Times where y crosses `level`, linearly interpolated between samples:
+    t_c = t[k] + (level - y[k]) (t[k+1] - t[k]) / (y[k+1] - y[k]), for each k where y - level
+    changes from < 0 to >= 0 (rising, +1) or from >= 0 to < 0 (falling, -1).
+    Returns (times, directions)."""
+    above = y >= level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    dy = y[k + 1] - y[k]
+    tc = t[k] + (level - y[k]) * (t[k + 1] - t[k]) / dy
+    return tc, np.where(above[k + 1], 1, -1)
+
+
+def cumtrapz(t, y):
+    """Running trapezoid integral I[k] = integral_{t[0]}^{t[k]} y dt."""
+    return np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+
+
+def moving_mean(t, y, period):
+    """Moving average a(t_k) = (1 / P) integral_{t_k - P}^{t_k} y dt over one period P, at every
+    sample t_k >= t[0] + P; the integral is the trapezoid on the samples with y linearly
+    interpolated at t_k - P: I(s) = I[j] + (s - t[j]) (y[j] + y(s)) / 2, t[j] <= s < t[j+1].
+    Returns (t_k, a)."""
+    start = np.searchsorted(t, t[0] + period * (1 - 1e-12), side="left")
+    if start >= len(t):
+        raise MeasError(f"record of {t[-1] - t[0]:.6g} s is shorter than one period "
+                        f"{period:.6g} s")
+    tk = t[start:]
+    big = cumtrapz(t, y)
+    s = tk - period
+    j = np.clip(np.searchsorted(t, s, side="right") - 1, 0, len(t) - 2)
+    ys = np.interp(s, t, y)
+    i_s = big[j] + (s - t[j]) * (y[j] + ys) / 2
+    return tk, (big[start:] - i_s) / period
+
+
+# ---- frequencies -----------------------------------------------------------------------------
+
+def rational(text):
+    """Exact rational value of a decimal number on the command line (e.g. '101e3', '1.5e3')."""
+    try:
+        val = Fraction(text)
+    except (ValueError, ZeroDivisionError):
+        raise argparse.ArgumentTypeError(f"not a decimal number: {text!r}") from None
+    if val <= 0:
+        raise argparse.ArgumentTypeError(f"must be positive: {text!r}")
+    return val
+
+
+def gcd_freq(freqs):
+    """Greatest common divisor of positive rationals: with L the lcm of their denominators,
+    gcd(f_i) = gcd(f_i L) / L. Its inverse is the shortest window of whole periods of all."""
+    den = 1
+    for f in freqs:
+        den = den * f.denominator // math.gcd(den, f.denominator)
+    g = 0
+    for f in freqs:
+        g = math.gcd(g, int(f * den))
+    return Fraction(g, den)
+
+
+# ---- command line and output -----------------------------------------------------------------
+
+def positive(text):
+    """argparse type: a finite float > 0."""
+    try:
+        val = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not (math.isfinite(val) and val > 0):
+        raise argparse.ArgumentTypeError(f"must be a finite number > 0: {text!r}")
+    return val
+
+
+def count(text):
+    """argparse type: an integer >= 1."""
+    try:
+        val = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not an integer: {text!r}") from None
+    if val < 1:
+        raise argparse.ArgumentTypeError(f"must be >= 1: {text!r}")
+    return val
+
+
+def parser(description):
+    """Argument parser with the common --dir option (default: $SIGNOFF_DIR)."""
+    p = argparse.ArgumentParser(description=description)
+    p.add_argument("--dir", help="run folder with the bench's output (default: $SIGNOFF_DIR)")
+    return p
+
+
+def data_dir(arg):
+    """The data folder: --dir, else $SIGNOFF_DIR, else fail."""
+    d = arg or os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasError("no data folder: give --dir or set SIGNOFF_DIR")
+    if not os.path.isdir(d):
+        raise MeasError(f"data folder {d} does not exist")
+    return d
+
+
+def emit(figures):
+    """Print each figure as `name = number`, after checking that every one is finite."""
+    for name, val in figures.items():
+        if not math.isfinite(val):
+            raise MeasError(f"{name} is not finite ({val}): not printed")
+    for name, val in figures.items():
+        print(f"{name} = {val:.6g}")
+
+
+def run(main, argv=None):
+    """Call main(argv); on MeasError print 'script: error: ...' on stderr and exit 1."""
+    prog = os.path.basename(sys.argv[0])
+    try:
+        emit(main(argv))
+    except MeasError as err:
+        print(f"{prog}: error: {err}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(0)

@@ -1,0 +1,659 @@
+"""Tests of the measurement scripts in meas/: known answers on synthetic, non-uniformly sampled
+signals (tight enough to catch a factor of 2, a swapped edge or a swapped sign), worst-case
+picks in both orders, and missing or garbled inputs, which must fail without printing a figure.
+Captured ngspice 45 output (noise1 `print all`) is in tests/cases/meas_*.txt.
+"""
+
+import importlib.util
+import math
+import os
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")  # one core for numpy, here and in children
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MEAS = os.path.join(ROOT, "meas")
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, MEAS)
+import waves  # noqa: E402
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"meas_{name}", os.path.join(MEAS, f"{name}.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+gain, offset, psrr, noise, startup = (load(n) for n in
+                                      ("gain", "offset", "psrr", "noise", "startup"))
+
+
+# ---- helpers ---------------------------------------------------------------------------------
+
+def write_dat(path, cols, scale="time", fmt="% .15e "):
+    """Write a wrdata file as ngspice 45 does (wr_singlescale, wr_vecnames); fmt '% .8e ' is
+    ngspice's own precision."""
+    names = list(cols)
+    assert names[0] == scale
+    n = len(cols[scale])
+    with open(path, "w") as fh:
+        fh.write(" " + "".join(f"{c:<16}" for c in names) + "\n")
+        for i in range(n):
+            fh.write("".join(fmt % cols[c][i] for c in names) + "\n")
+
+
+def grid(t_end, lo, hi, seed, extra=()):
+    """Non-uniform time points from 0 to t_end: random steps in [lo, hi] (fixed seed) joined
+    with the corner points `extra` (as ngspice puts breakpoints on source corners)."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(lo, hi, int(1.2 * 2 * t_end / (lo + hi)) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < t_end]
+    extra = np.asarray(extra, float)
+    t = np.union1d(np.concatenate((t, [t_end])), extra[(extra >= 0) & (extra <= t_end)])
+    return t
+
+
+def triangle(t, f, amp):
+    """Triangle of peak amp at f, zero mean over whole periods, corners at k / (2 f)."""
+    x = (t * f) % 1.0
+    return amp * (4 * np.abs(x - 0.5) - 1)
+
+
+def tri_corners(f, t_end):
+    return np.arange(0, t_end * 2 * f + 1) / (2 * f)
+
+
+def cli(script, *args, env_dir=None):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if env_dir:
+        env["SIGNOFF_DIR"] = str(env_dir)
+    return subprocess.run([sys.executable, os.path.join("meas", f"{script}.py"), *map(str, args)],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    out = {}
+    for line in stdout.splitlines():
+        k, v = line.split(" = ")
+        out[k] = float(v)
+    return out
+
+
+def must_fail(script, *args, match=None):
+    r = cli(script, *args)
+    assert r.returncode != 0, r.stdout
+    assert r.stdout == "", "a failed run printed figures"
+    if match:
+        assert match in r.stderr, r.stderr
+    return r
+
+
+# ---- waves -----------------------------------------------------------------------------------
+
+def test_read_wrdata_ngspice_format(tmp_path):
+    # header and rows exactly as ngspice 45 wrote them for an RC deck (/tmp/run_meas/rc.cir)
+    p = tmp_path / "rc.dat"
+    p.write_text(" time            v(in)           v(out)          v(in)-v(out)   \n"
+                 " 0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"
+                 " 1.00000000e-07  6.28318489e-04  6.28249382e-08  6.28255664e-04 \n"
+                 " 2.99729607e-03 -1.69885044e-02 -1.49100278e-01  1.32111774e-01 \n")
+    d = waves.read_wrdata(str(p))
+    assert list(waves.column(d, "in")) == [0.0, 6.28318489e-04, -1.69885044e-02]
+    assert waves.column(d, "v(in)-v(out)")[2] == 1.32111774e-01
+
+
+@pytest.mark.parametrize("body, msg", [
+    (" time a\n 0 1\n 1\n", "1 fields"),              # truncated row
+    (" time a\n 0 1\n 1 2 3\n", "3 fields"),          # long row
+    (" time a\n 0 1\n 1 nan\n", "non-finite"),
+    (" time a\n 0 1\n 1 inf\n", "non-finite"),
+    (" time a\n 0 1\n 1 1.0x\n", "unparsable"),
+    (" time a\n 0 1\n\n 1 2\n", "fields"),            # blank line inside the data
+    (" time a\n 0 1\n 2 1\n 1 2\n", "decreases"),
+    (" frequency a\n 0 1\n 1 2\n", "header"),
+    (" time a a\n 0 1 1\n 1 2 2\n", "repeated"),
+    (" time a\n 0 1\n", "at least 2"),
+    ("", "empty"),
+])
+def test_read_wrdata_garbled(tmp_path, body, msg):
+    p = tmp_path / "x.dat"
+    p.write_text(body)
+    with pytest.raises(waves.MeasError, match=msg):
+        waves.read_wrdata(str(p))
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(waves.MeasError, match="not found"):
+        waves.read_wrdata(str(tmp_path / "none.dat"))
+    d = {"time": np.zeros(2), "_path": "x"}
+    with pytest.raises(waves.MeasError, match="no column 'vod'"):
+        waves.column(d, "vod")
+
+
+def test_integrate_interpolates_window_ends():
+    t = np.array([0.0, 0.1, 0.7, 1.0])
+    # y = t is linear, so the trapezoid is exact: (0.75^2 - 0.25^2) / 2 = 0.25
+    assert waves.integrate(t, t.copy(), 0.25, 0.75) == pytest.approx(0.25, rel=1e-12)
+    assert waves.mean(t, 3 * t + 1, 0.2, 0.6) == pytest.approx(3 * 0.4 + 1, rel=1e-12)
+
+
+def test_phasor_nonuniform_amplitude_and_phase():
+    t = grid(2e-3, 1e-7, 2e-6, seed=1)
+    y = 0.7 * np.cos(2 * np.pi * 1e3 * t - 0.5) + 0.2 + 0.1 * np.cos(2 * np.pi * 3e3 * t)
+    c = waves.phasor(t, y, 1e3, 0.0, 2e-3)
+    assert abs(c) == pytest.approx(0.7, rel=1e-5)
+    assert np.angle(c) == pytest.approx(-0.5, abs=1e-5)
+    with pytest.raises(waves.MeasError, match="not a whole number"):
+        waves.phasor(t, y, 1e3, 0.0, 1.5e-3)
+    with pytest.raises(waves.MeasError, match="too few samples"):
+        waves.phasor(t[::200], y[::200], 1e3, 0.0, 2e-3)
+
+
+def test_crossings_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    tc, d = waves.crossings(t, np.array([0.0, 1.0, 1.0, 0.0]), 0.25)
+    assert list(tc) == [0.25, 2.75] and list(d) == [1, -1]
+
+
+def test_moving_mean_exact_for_linear():
+    t = grid(1e-3, 1e-7, 3e-6, seed=2)
+    tk, a = waves.moving_mean(t, 5.0 * t, 1e-5)
+    assert tk[0] >= 1e-5
+    assert np.allclose(a, 5.0 * (tk - 0.5e-5), rtol=0, atol=1e-12)
+
+
+def test_moving_mean_matches_window_integral():
+    # y = t^2 on coarse random steps: each average must be the trapezoid over its own window,
+    # with y interpolated at t_k - P (as waves.integrate does)
+    t = grid(1e-4, 1e-6, 4e-6, seed=8)
+    y = (t / 1e-4) ** 2
+    tk, a = waves.moving_mean(t, y, 1e-5)
+    ref = [waves.integrate(t, y, x - 1e-5, x) / 1e-5 for x in tk]
+    assert np.allclose(a, ref, rtol=1e-12, atol=1e-15)
+
+
+def test_wrap_and_gcd():
+    assert waves.wrap_deg(180) == 180 and waves.wrap_deg(-180) == 180
+    assert waves.wrap_deg(190) == -170 and waves.wrap_deg(-0.0) == 0
+    r = waves.rational
+    assert psrr.default_window(r("101e3"), r("1e3"), r("1e5")) == r("1e-3")
+    assert psrr.default_window(r("101.5e3"), r("1.5e3"), r("1e5")) == r("2e-3")
+    assert psrr.default_window(r("2e3"), r("1.5e3"), r("1e5")) == r("2e-3")  # fread counts
+
+
+# ---- gain ------------------------------------------------------------------------------------
+
+FCHOP = 1e5
+HALF = 0.5 / FCHOP  # quad transitions every half chopping period
+
+
+def gate_pair(t_tr, sval, edge, lv):
+    """PWL corner lists of a quad's two gates. At transition k (time t_tr[k]) the gate that is
+    on hands over to the other: sval[k] > 0 is an overlap of sval[k] (incoming on at
+    t - s/2, outgoing off at t + s/2), < 0 a gap of -sval[k]; times are where each gate
+    crosses its own midpoint, edges take `edge`. lv = ((off, on) of gate 1, (off, on) of 2)."""
+    on = [[True], [False]]  # state before the first transition
+    times = [[], []]
+    for k, (tk, s) in enumerate(zip(t_tr, sval)):
+        out_g, in_g = (0, 1) if k % 2 == 0 else (1, 0)
+        times[in_g].append((tk - s / 2, True))
+        times[out_g].append((tk + s / 2, False))
+    pwl = []
+    for g in (0, 1):
+        off, onv = lv[g]
+        level = onv if on[g][0] else off
+        pts = [(0.0, level)]
+        for tm, to_on in times[g]:
+            a, b = (off, onv) if to_on else (onv, off)
+            pts += [(tm - edge / 2, a), (tm + edge / 2, b)]
+        pwl.append(np.array(pts))
+    return pwl
+
+
+def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt="% .15e ",
+              t_first=2.5e-6):
+    """gain.dat with vid = 3 mV at 1 kHz, vod = vod_sign 100 vid + 20 mV triangle at f_chop +
+    5 mV DC, and quad gates with the given per-transition overlaps (>0) or gaps (<0)."""
+    t_tr = t_first + HALF * np.arange(int((t_end - t_first) / HALF) + 1)
+    t_tr = t_tr[t_tr <= t_end * (1 + 1e-12)]
+    reps = lambda s: np.resize(np.array(s, float), len(t_tr))  # noqa: E731
+    edge = 2e-9
+    # gates with unequal levels, so that only each gate's own midpoint gives the edge times
+    gn = gate_pair(t_tr, reps(sval_n), edge, ((0.0, 0.6), (0.0, 0.5)))
+    gp = [np.column_stack((p[:, 0], p[:, 1])) for p in
+          gate_pair(t_tr, reps(sval_p), edge, ((1.2, 0.55), (1.2, 0.7)))]
+    corners = np.concatenate([g[:, 0] for g in gn + gp] + [tri_corners(FCHOP, t_end)])
+    t = grid(t_end, 0.05e-6, 0.5e-6, seed=3, extra=corners)
+    vid = 3e-3 * np.sin(2 * np.pi * 1e3 * t + 0.3)
+    cols = {"time": t, "vid": vid,
+            "vod": vod_sign * 100 * vid + triangle(t, FCHOP, 0.02) + 5e-3}
+    for name, g in zip(("g1n", "g2n", "g1p", "g2p"), gn + gp):
+        cols[name] = np.interp(t, g[:, 0], g[:, 1])
+    if drop:
+        del cols[drop]
+    write_dat(tmp_path / "gain.dat", cols, fmt=fmt)
+    return tmp_path
+
+
+NS = 1e-9
+
+
+@pytest.mark.parametrize("sn, sp, want", [
+    # overlaps 1 and 3 ns on quad_n, gap 2 / overlap 1 ns on quad_p
+    ([1 * NS, 3 * NS], [-2 * NS, 1 * NS], (1, 3, 0, 0, 1, 2)),
+    # the same values in the other order
+    ([3 * NS, 1 * NS], [1 * NS, -2 * NS], (1, 3, 0, 0, 1, 2)),
+    # a gap of 2 ns on quad_n against an overlap of 2 ns on quad_p (a swapped edge)
+    ([-2 * NS], [2 * NS], (0, 0, 2, 2, 2, 0)),
+    # one short overlap among many
+    ([2 * NS] * 37 + [0.5 * NS] + [2 * NS] * 30, [2 * NS], (0.5, 2, 0, 2, 2, 0)),
+])
+def test_gain_known(tmp_path, sn, sp, want):
+    r = gain.main(["--dir", str(gain_case(tmp_path, sn, sp)), "--periods", "1"])
+    assert r["gain_db"] == pytest.approx(40.0, abs=1e-4)
+    assert r["vin_mv"] == pytest.approx(3.0, rel=1e-4)
+    assert r["vout_mv"] == pytest.approx(300.0, rel=1e-4)
+    assert r["phase_deg"] == pytest.approx(0.0, abs=0.01)
+    names = ("tov_n_min_ns", "tov_n_max_ns", "gap_n_max_ns",
+             "tov_p_min_ns", "tov_p_max_ns", "gap_p_max_ns")
+    got = tuple(r[n] for n in names)
+    assert got == pytest.approx(want, abs=1e-4), dict(zip(names, got))
+
+
+def test_gain_transitions_cut_by_the_window(tmp_path):
+    # transitions at 1 ms and 2 ms straddle the window's ends: only whole ones count, so the
+    # 4 ns overlaps and gaps are not read as 2 ns
+    d = gain_case(tmp_path, [4 * NS], [-4 * NS], t_first=5e-6)
+    r = gain.main(["--dir", str(d)])
+    assert (r["tov_n_min_ns"], r["tov_n_max_ns"]) == pytest.approx((4, 4), abs=1e-4)
+    assert (r["tov_p_max_ns"], r["gap_p_max_ns"]) == pytest.approx((0, 4), abs=1e-4)
+
+
+def test_gain_inverted_reads_180(tmp_path):
+    r = gain.main(["--dir", str(gain_case(tmp_path, [2 * NS], [2 * NS], vod_sign=-1.0))])
+    assert r["gain_db"] == pytest.approx(40.0, abs=1e-4)
+    assert -180 < r["phase_deg"] <= 180
+    assert abs(abs(r["phase_deg"]) - 180) < 0.01
+
+
+def test_gain_cli_two_periods_and_signoff_dir(tmp_path):
+    d = gain_case(tmp_path, [1 * NS, 3 * NS], [-2 * NS], fmt="% .8e ")
+    r = cli("gain", "--periods", "2", "--fsig", "1e3", "--fchop", "1e5", env_dir=d)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert list(f) == ["gain_db", "vin_mv", "vout_mv", "phase_deg", "tov_n_min_ns",
+                       "tov_n_max_ns", "gap_n_max_ns", "tov_p_min_ns", "tov_p_max_ns",
+                       "gap_p_max_ns"]
+    assert f["gain_db"] == pytest.approx(40.0, abs=1e-3)
+    # 8 digits of time at 2 ms resolve 10 ps
+    assert (f["tov_n_min_ns"], f["tov_n_max_ns"]) == pytest.approx((1, 3), abs=0.03)
+    assert f["gap_p_max_ns"] == pytest.approx(2, abs=0.03) and f["tov_p_max_ns"] == 0
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+def test_gain_on_real_ngspice_output(tmp_path):
+    """An RC low-pass (omega RC = 0.1 at 1 kHz) and pulse gates of known overlap, simulated by
+    ngspice with adaptive steps: gain -10 log10(1.01) dB, phase -atan(0.1)."""
+    (tmp_path / "gain.cir").write_text("""gain.py check on ngspice output
+Vid vid 0 sin(0 3m 1k)
+R1 vid vod 1k
+C1 vod 0 15.91549431n
+Vg1n g1n 0 pulse(0 0.6 0 1n 1n 4.999u 10u)
+Vg2n g2n 0 pulse(0 0.6 4.999u 1n 1n 5.003u 10u)
+Vg1p g1p 0 pulse(1.2 0.6 0 1n 1n 4.999u 10u)
+Vg2p g2p 0 pulse(1.2 0.6 5.001u 1n 1n 4.996u 10u)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 100n 3m 0 1u
+let vod = v(vod)
+wrdata gain.dat vid vod g1n g2n g1p g2p
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", "gain.cir"], cwd=tmp_path, capture_output=True,
+                   timeout=60, check=True)
+    r = gain.main(["--dir", str(tmp_path), "--periods", "2"])
+    assert r["gain_db"] == pytest.approx(-10 * math.log10(1.01), abs=1e-4)
+    assert r["phase_deg"] == pytest.approx(-math.degrees(math.atan(0.1)), abs=1e-3)
+    # g2n on 4.9995..10.0035 us against g1n 0.0005..5.0005: overlaps 1 and 3 ns;
+    # g2p on 5.0015..9.9985 us: gaps 1 and 2 ns
+    assert (r["tov_n_min_ns"], r["tov_n_max_ns"], r["gap_n_max_ns"]) == \
+        pytest.approx((1, 3, 0), abs=0.01)
+    assert (r["tov_p_min_ns"], r["tov_p_max_ns"], r["gap_p_max_ns"]) == \
+        pytest.approx((0, 0, 2), abs=0.01)
+
+
+def test_gain_failures(tmp_path):
+    must_fail("gain", "--dir", tmp_path, match="not found")
+    must_fail("gain", match="SIGNOFF_DIR")  # no --dir and no $SIGNOFF_DIR
+    gain_case(tmp_path, [2 * NS], [2 * NS], drop="g2p")
+    must_fail("gain", "--dir", tmp_path, match="no column 'g2p'")
+    gain_case(tmp_path, [2 * NS], [2 * NS])
+    must_fail("gain", "--dir", tmp_path, "--periods", "3", match="shorter than the window")
+    must_fail("gain", "--dir", tmp_path, "--fchop", "1.5e3", match="not a whole number")
+    lines = (tmp_path / "gain.dat").read_text().splitlines()
+    (tmp_path / "gain.dat").write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
+    must_fail("gain", "--dir", tmp_path, match="fields")
+    bad = lines[:]
+    bad[100] = bad[100].replace(bad[100].split()[2], "nan", 1)
+    (tmp_path / "gain.dat").write_text("\n".join(bad) + "\n")
+    must_fail("gain", "--dir", tmp_path, match="non-finite")
+
+
+def test_gain_no_transition(tmp_path):
+    d = gain_case(tmp_path, [2 * NS], [2 * NS])
+    data = waves.read_wrdata(str(d / "gain.dat"))
+    data["g1p"] = np.full_like(data["time"], 1.2)  # quad_p gate stuck off
+    write_dat(d / "gain.dat", {k: v for k, v in data.items() if k != "_path"})
+    with pytest.raises(waves.MeasError, match="g1p swings"):
+        gain.main(["--dir", str(d)])
+
+
+# ---- offset ----------------------------------------------------------------------------------
+
+def offset_case(tmp_path, v0, slope=0.0, t_end=0.5e-3, ripple=0.05):
+    t = grid(t_end, 0.05e-6, 1.0e-6, seed=4, extra=tri_corners(FCHOP, t_end))
+    vod = v0 + slope * t + triangle(t, FCHOP, ripple)
+    write_dat(tmp_path / "offset.dat", {"time": t, "vod": vod})
+    return tmp_path
+
+
+@pytest.mark.parametrize("v0", [2e-3, -2e-3])
+def test_offset_known(tmp_path, v0):
+    # slope 1 V/s: the last 10 periods (100 us) sit 100 uV above the 10 before: settle 1 uV
+    r = offset.main(["--dir", str(offset_case(tmp_path, v0, slope=1.0)), "--periods", "10"])
+    t_end = 0.5e-3
+    m1 = v0 + 1.0 * (t_end - 50e-6)
+    assert r["offset_uv"] == pytest.approx(1e6 * m1 / 100, abs=1e-6)
+    assert r["settle_uv"] == pytest.approx(1.0, abs=1e-6)
+    # triangle peaks at k x 10 us, troughs between: max at 500 us, min at 405 us
+    assert r["ripple_mv"] == pytest.approx(100.0 + 0.095, abs=1e-6)
+
+
+def test_offset_gain_and_periods(tmp_path):
+    d = offset_case(tmp_path, 3e-3)
+    r = offset.main(["--dir", str(d), "--gain", "50", "--periods", "4"])
+    assert r["offset_uv"] == pytest.approx(60.0, abs=1e-6)
+    assert r["settle_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_offset_failures(tmp_path):
+    must_fail("offset", "--dir", tmp_path, match="not found")
+    d = offset_case(tmp_path, 1e-3, t_end=0.15e-3)
+    must_fail("offset", "--dir", d, "--periods", "10", match="shorter than the window")
+    t = grid(0.5e-3, 2e-6, 4e-6, seed=5)
+    write_dat(d / "offset.dat", {"time": t, "vod": np.zeros_like(t)})
+    must_fail("offset", "--dir", d, match="too few samples")
+    write_dat(d / "offset.dat", {"time": t, "vout": np.zeros_like(t)})
+    must_fail("offset", "--dir", d, match="no column 'vod'")
+    (d / "offset.dat").write_text(" time vod\n 0 1\n 1e-6 2\n 2e-6\n")
+    must_fail("offset", "--dir", d, match="fields")
+
+
+# ---- psrr ------------------------------------------------------------------------------------
+
+def psrr_case(tmp_path, ftone, fread, psrr_db, t_end=3e-3):
+    """vdd = 1.2 V + 10 mV at ftone; vod carries 100 x (10 mV / 10^(psrr/20)) at fread and,
+    to be rejected by the window, a 50 mV triangle at f_chop, 30 mV at ftone, 20 mV at
+    f_chop - fread and 5 mV at 3 fread."""
+    t = grid(t_end, 0.02e-6, 0.2e-6, seed=6, extra=tri_corners(FCHOP, t_end))
+    a_out = 100 * 10e-3 / 10 ** (psrr_db / 20)
+    w = lambda f: 2 * np.pi * f * t  # noqa: E731
+    vdd = 1.2 + 10e-3 * np.sin(w(ftone) + 0.2)
+    vod = a_out * np.sin(w(fread) - 1.0) + triangle(t, FCHOP, 0.05) + 5e-3 * np.cos(w(3 * fread))
+    if ftone != fread:
+        vod += 0.03 * np.sin(w(ftone)) + 0.02 * np.sin(w(FCHOP - fread))
+    write_dat(tmp_path / "psrr.dat", {"time": t, "vdd": vdd, "vod": vod})
+    return tmp_path
+
+
+@pytest.mark.parametrize("ftone, fread, db", [
+    ("1e3", "1e3", 60.0),        # psrr_lf: the tone itself
+    ("101e3", "1e3", 50.0),      # psrr_chop: f_chop + 1 kHz read at its 1 kHz alias (R11)
+    ("101.5e3", "1.5e3", 45.0),  # f_chop + 1.5 kHz at 1.5 kHz: default window 2 ms
+])
+def test_psrr_known(tmp_path, ftone, fread, db):
+    d = psrr_case(tmp_path, float(ftone), float(fread), db)
+    r = psrr.main(["--dir", str(d), "--ftone", ftone, "--fread", fread, "--fchop", "1e5"])
+    assert r["psrr_db"] == pytest.approx(db, abs=0.01)
+    assert r["vdd_tone_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert r["vin_equiv_uv"] == pytest.approx(1e4 / 10 ** (db / 20), rel=1e-3)
+
+
+def test_psrr_explicit_window(tmp_path):
+    d = psrr_case(tmp_path, 101e3, 1e3, 50.0)
+    r = psrr.main(["--dir", str(d), "--ftone", "101e3", "--fread", "1e3", "--window", "2e-3"])
+    assert r["psrr_db"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_psrr_failures(tmp_path):
+    must_fail("psrr", "--dir", tmp_path, "--ftone", "1e3", "--fread", "1e3", match="not found")
+    d = psrr_case(tmp_path, 101e3, 1e3, 50.0, t_end=1.5e-3)
+    must_fail("psrr", "--dir", d, "--ftone", "101.5e3", "--fread", "1.5e3",
+              match="shorter than the window")  # 2 ms window in a 1.5 ms record
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "1.5e-3",
+              match="not a whole number")
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--fchop", "abc")
+    data = waves.read_wrdata(str(d / "psrr.dat"))
+    write_dat(d / "psrr.dat", {"time": data["time"], "vod": data["vod"]})
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", match="no column 'vdd'")
+
+
+# ---- noise -----------------------------------------------------------------------------------
+
+RC_CASE = os.path.join(CASES, "meas_noise_fchop_rc.txt")    # ngspice 45, R + subckt R, D
+PSP_CASE = os.path.join(CASES, "meas_noise_fchop_psp.txt")  # ngspice 45, sg13_lv_nmos + rppd
+QUAD = {"gm1": 200e-6, "fchop": 1e5, "cp_fa": 300e-15, "cp_fb": 100e-15, "cp_la": 200e-15,
+        "cp_lb": 50e-15}
+
+
+def noise_case(tmp_path, case=RC_CASE, quad=None, vn_rising=False, text=None):
+    shutil.copy(case, tmp_path / "noise_fchop.txt")
+    if text is not None:
+        (tmp_path / "noise_fchop.txt").write_text(text)
+    q = QUAD if quad is None else quad
+    (tmp_path / "quad.txt").write_text("".join(f"{k} = {v:.9g}\n" for k, v in q.items()))
+    f = np.logspace(0, 4, 41)
+    if vn_rising:  # worst at the top of the band
+        vn_qn, vn_qp = 2e-6 * np.sqrt(f / 1e4), 3e-6 * (f / 1e4)
+    else:          # worst at 1 Hz (flicker)
+        vn_qn, vn_qp = 2e-6 / np.sqrt(f) + 10e-9, 3e-6 / f + 5e-9
+    write_dat(tmp_path / "quad_vn.dat", {"frequency": f, "vn_qn": vn_qn, "vn_qp": vn_qp},
+              scale="frequency")
+    return tmp_path, f, vn_qn, vn_qp
+
+
+def expected_quads(f, vn_qn, vn_qp, inoise):
+    k = 2 * QUAD["fchop"] / QUAD["gm1"]
+    terms = {"fa": k * QUAD["cp_fa"] * vn_qn, "fb": k * QUAD["cp_fb"] * vn_qn,
+             "la": k * QUAD["cp_la"] * vn_qp, "lb": k * QUAD["cp_lb"] * vn_qp}
+    per = {x: max(v) for x, v in terms.items()}
+    tot = [math.sqrt(inoise ** 2 + sum(terms[x][i] ** 2 for x in terms)) for i in range(len(f))]
+    quads = [math.sqrt(sum(terms[x][i] ** 2 for x in terms)) for i in range(len(f))]
+    return per, max(tot), max(quads)
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_noise_known_rc(tmp_path, rising):
+    d, f, vn_qn, vn_qp = noise_case(tmp_path, vn_rising=rising)
+    r = noise.main(["--dir", str(d), "--group", "diode=^d\\.", "--group", "bridge=^rd$"])
+    g = 3.053917e-09 / 2.995435e-08  # onoise / inoise of the capture
+    assert r["noise_diode_nv"] == pytest.approx(1e9 * 2.726014e-09 / g, rel=1e-6)
+    assert r["noise_bridge_nv"] == pytest.approx(1e9 * 4.150860e-10 / g, rel=1e-6)
+    assert r["noise_other_nv"] == pytest.approx(1e9 * 1.312617e-09 / g, rel=1e-6)
+    assert r["noise_fchop_nv"] == pytest.approx(29.95435, rel=1e-6)
+    per, tot, quads = expected_quads(f, vn_qn, vn_qp, 2.995435e-08)
+    for x in ("fa", "fb", "la", "lb"):
+        assert r[f"noise_quad_{x}_nv"] == pytest.approx(1e9 * per[x], rel=1e-9)
+    assert r["noise_quads_nv"] == pytest.approx(1e9 * quads, rel=1e-9)
+    assert r["noise_nv"] == pytest.approx(1e9 * tot, rel=1e-9)
+    assert (r["cp_fa_ff"], r["cp_fb_ff"], r["cp_la_ff"], r["cp_lb_ff"], r["gm1_us"]) == \
+        pytest.approx((300, 100, 200, 50, 200), rel=1e-9)
+
+
+def test_noise_psp_components_and_first_match(tmp_path):
+    """PSP and r3_cmc components carry spaces and a repeated name (_flicker twice): ignored.
+    A device goes to the first group that matches: with xota first, xm1 gets nothing."""
+    d, *_ = noise_case(tmp_path, case=PSP_CASE)
+    g = 5.322732e-08 / 5.080261e-08
+    r = noise.main(["--dir", str(d), "--group", "mos=xm1", "--group", "res=xota"])
+    assert r["noise_mos_nv"] == pytest.approx(1e9 * 5.268965e-08 / g, rel=1e-6)
+    assert r["noise_res_nv"] == pytest.approx(1e9 * 7.546406e-09 / g, rel=1e-6)
+    assert r["noise_other_nv"] == 0.0
+    with pytest.raises(waves.MeasError, match="mos match no device"):
+        noise.main(["--dir", str(d), "--group", "res=xota", "--group", "mos=xm1"])
+
+
+def test_noise_cli_names(tmp_path):
+    d, *_ = noise_case(tmp_path)
+    r = cli("noise", "--dir", d, "--group", "diode=^d\\.")
+    assert r.returncode == 0, r.stderr
+    assert list(figures(r.stdout)) == [
+        "noise_diode_nv", "noise_other_nv", "noise_fchop_nv", "noise_quad_fa_nv",
+        "noise_quad_fb_nv", "noise_quad_la_nv", "noise_quad_lb_nv", "noise_quads_nv",
+        "noise_nv", "cp_fa_ff", "cp_fb_ff", "cp_la_ff", "cp_lb_ff", "gm1_us"]
+
+
+def _rc_lines():
+    with open(RC_CASE) as fh:
+        return fh.read().splitlines()
+
+
+@pytest.mark.parametrize("edit, msg", [
+    (lambda L: [x for x in L if not x.startswith("onoise_r.xb.r2")], "RSS"),    # device lost
+    (lambda L: L + ["onoise_rd = 4.150860e-10"], "appears twice"),              # doubled
+    (lambda L: L + ["onoise_extra = 1e-9"], "RSS"),                              # too much
+    (lambda L: L[:3] + ["onoise_rd 4.150860e-10"] + L[3:], "not 'name = value'"),
+    (lambda L: L[:3] + ["onoise_x = abc"] + L[3:], "unparsable"),
+    (lambda L: L[:3] + ["onoise_x = nan"] + L[3:], "non-finite"),
+    (lambda L: ["Index   frequency"] + L, "not 'name = value'"),                 # a heading
+    (lambda L: L + ["vnoise = 1e-9"], "unexpected vector"),
+    (lambda L: [x for x in L if not x.startswith("inoise")], "inoise_spectrum"),
+])
+def test_noise_garbled_fchop(tmp_path, edit, msg):
+    d, *_ = noise_case(tmp_path, text="\n".join(edit(_rc_lines())) + "\n")
+    with pytest.raises(waves.MeasError, match=msg):
+        noise.main(["--dir", str(d)])
+
+
+def test_noise_blank_lines_are_skipped(tmp_path):
+    d, *_ = noise_case(tmp_path, text="\n" + "\n\n".join(_rc_lines()) + "\n\n")
+    assert noise.main(["--dir", str(d)])["noise_other_nv"] > 0
+
+
+def test_noise_failures(tmp_path):
+    d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "cp_lb"})
+    with pytest.raises(waves.MeasError, match="missing cp_lb"):
+        noise.main(["--dir", str(d)])
+    d, *_ = noise_case(tmp_path, quad=dict(QUAD, fchop=2e5))
+    with pytest.raises(waves.MeasError, match="quad.txt fchop"):
+        noise.main(["--dir", str(d)])
+    d, *_ = noise_case(tmp_path)
+    with pytest.raises(waves.MeasError, match="match no device"):
+        noise.main(["--dir", str(d), "--group", "mos=nsg13"])
+    with pytest.raises(waves.MeasError, match="reserved"):
+        noise.main(["--dir", str(d), "--group", "other=rd"])
+    f = np.logspace(1, 4, 10)  # starts at 10 Hz: band not covered
+    write_dat(d / "quad_vn.dat", {"frequency": f, "vn_qn": f, "vn_qp": f}, scale="frequency")
+    with pytest.raises(waves.MeasError, match="do not cover"):
+        noise.main(["--dir", str(d)])
+    write_dat(d / "quad_vn.dat", {"frequency": [1, 1e4], "vn_qn": [1e-9, 1e-9]},
+              scale="frequency")
+    with pytest.raises(waves.MeasError, match="no column 'vn_qp'"):
+        noise.main(["--dir", str(d)])
+    os.remove(d / "quad_vn.dat")
+    must_fail("noise", "--dir", d, match="not found")
+
+
+# ---- startup ---------------------------------------------------------------------------------
+
+VCM = 0.6
+T_CHOP = 1 / FCHOP
+
+
+def exp_settle(a, tau, band, period=T_CHOP):
+    """Time at which the one-period moving average of a exp(-t / tau) falls to band:
+    a (tau / P) (exp(P / tau) - 1) exp(-t / tau) = band."""
+    return tau * math.log(a * tau / period * (math.exp(period / tau) - 1) / band)
+
+
+def startup_case(tmp_path, a_cm, tau_cm, a_dm, tau_dm, t_end=1e-3, kick=None, t0=0.0,
+                 cm_end=0.0):
+    t = grid(t_end, 0.05e-6, 0.5e-6, seed=7, extra=tri_corners(FCHOP, t_end)) + t0
+    cm = VCM - a_cm * np.exp(-t / tau_cm) + cm_end
+    if kick:  # a second disturbance (t_k, a, tau) on the common mode
+        tk, ak, tauk = kick
+        cm = cm + np.where(t > tk, ak * np.exp(-(t - tk) / tauk), 0.0)
+    dm = a_dm * np.exp(-t / tau_dm) + triangle(t, FCHOP, 0.1)
+    write_dat(tmp_path / "startup.dat", {
+        "time": t, "voutp": cm + dm / 2, "voutn": cm - dm / 2,
+        "vsp": 0.30 + triangle(t, FCHOP, 0.01), "vsn": 0.25 - triangle(t, FCHOP, 0.01)})
+    return tmp_path
+
+
+@pytest.mark.parametrize("a_cm, tau_cm, a_dm, tau_dm", [
+    (0.5, 100e-6, 0.8, 60e-6),   # common mode settles last
+    (0.5, 60e-6, 0.8, 100e-6),   # differential settles last
+])
+def test_startup_known(tmp_path, a_cm, tau_cm, a_dm, tau_dm):
+    d = startup_case(tmp_path, a_cm, tau_cm, a_dm, tau_dm)
+    r = startup.main(["--dir", str(d), "--vcm", str(VCM), "--band", "0.05"])
+    want = max(exp_settle(a_cm, tau_cm, 0.05), exp_settle(a_dm, tau_dm, 0.05))
+    assert r["settle_us"] == pytest.approx(1e6 * want, abs=0.02)
+    assert r["settled"] == 1
+    assert r["vsp_end_v"] == pytest.approx(0.30, abs=1e-9)
+    assert r["vsn_end_v"] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_startup_last_entry_counts(tmp_path):
+    # settled by ~230 us, kicked out of the band at 500 us: settling is the kick's recovery
+    d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, kick=(500e-6, 0.2, 50e-6))
+    r = startup.main(["--dir", str(d), "--vcm", str(VCM)])
+    # after 500 us + P the average common-mode error is avg(kick) - avg(first exponential):
+    # solve avg = band by bisection
+    def avg(a, tau, ts, tt):
+        return a * tau / T_CHOP * (math.exp(T_CHOP / tau) - 1) * math.exp(-(tt - ts) / tau)
+
+    lo, hi = 500e-6 + T_CHOP, 1e-3
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        err = avg(0.2, 50e-6, 500e-6, mid) - avg(0.5, 100e-6, 0.0, mid)
+        lo, hi = (mid, hi) if err > 0.05 else (lo, mid)
+    assert r["settle_us"] == pytest.approx(1e6 * lo, abs=0.02)
+    assert r["settled"] == 1
+
+
+@pytest.mark.parametrize("cm_end, t_end, settled", [
+    (0.06, 1e-3, 0),     # common mode ends 60 mV off: never settles
+    (-0.06, 1e-3, 0),    # the same, below
+    (0.0, 240e-6, 0),    # enters the band (235 us) less than one period before the end
+    (0.0, 250e-6, 1),
+])
+def test_startup_not_settled(tmp_path, cm_end, t_end, settled):
+    d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, t_end=t_end, cm_end=cm_end)
+    r = startup.main(["--dir", str(d), "--vcm", str(VCM)])
+    assert r["settled"] == settled
+    if not settled:
+        assert r["settle_us"] == pytest.approx(1e6 * t_end, rel=1e-12)
+
+
+def test_startup_failures(tmp_path):
+    must_fail("startup", "--dir", tmp_path, "--vcm", "0.6", match="not found")
+    d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, t0=1e-6)
+    must_fail("startup", "--dir", d, "--vcm", "0.6", match="need t = 0")
+    d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, t_end=15e-6)
+    must_fail("startup", "--dir", d, "--vcm", "0.6", match="shorter than the window")
+    data = waves.read_wrdata(str(d / "startup.dat"))
+    write_dat(d / "startup.dat", {k: data[k] for k in ("time", "voutp", "voutn", "vsp")})
+    must_fail("startup", "--dir", d, "--vcm", "0.6", match="no column 'vsn'")
+    must_fail("startup", "--dir", d, match="--vcm")  # argparse: required argument
