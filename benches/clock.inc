@@ -3,7 +3,7 @@
 * -> reset hold gate (operating point) -> dac_bridge (100 ps edges) -> sg13g2_buf_1 on vddd
 * -> analog nodes c1 c2 q1 q2.
 * Needs from the bench: .param vdd (the corner's supply); kit cells (sg13g2_buf_1) from the
-* sign-off tool; build/clkgen.vvp (make). Defines: .param t_rst, the source vddd.
+* sign-off tool; build/clkgen.so (make). Needs vdd_clean from fixture.inc. Defines: .param t_rst, the source vddd.
 * Next stage on c1 c2: drv_ch; on q1 q2: drv_qn and drv_qp (cells/sprquad.sp). No load here.
 * Cost (design review R10): CLK never touches the analog matrix; the eight phase edges a
 * chopping period (six instants) make the analog steps, ~33 each, ~200 a period at tmax = 1 us
@@ -13,8 +13,9 @@
 * AFTER the .include line: ngspice keeps the last definition (checked: before it, 1u stays).
 .param t_rst = 1u
 
-* Digital supply of the phase buffers (a bench may measure its current apart from vdd).
-vddd vddd 0 {vdd}
+* Digital supply of the phase buffers: the ramp without the analog tone (fixture.inc), measured
+* apart from the analog supply current i(vdd).
+vddd vddd vdd_clean dc 0
 
 * CLK: d_osc with a constant control input; flat frequency table, so 6.4 MHz whatever the input.
 vclk_ctl clk_ctl 0 dc 0

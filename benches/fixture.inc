@@ -3,11 +3,15 @@
 * The test signal in series with both bridge outputs: +vsig/2 on inp, -vsig/2 on inn, so the
 * differential input is vsig sin(2 pi fsig t). The ADC's 2 pF sampling capacitor on each output.
 * IREF {iref} from vdd into the bias pin, with 100 MOhm in parallel (the reference's output
-* resistance). The supply {vdd} may carry a tone of vtone at ftone (supply-rejection benches).
+* resistance). The supply: a ramp source vramp (flat at {vdd} unless a bench sets v_start and
+* t_ramp, as the start-up bench does) in series with a tone source vdd that may carry vtone at
+* ftone (supply-rejection benches); i(vdd) is the analog supply current. The node vdd_clean (the
+* ramp without the tone) feeds the logic's buffers (clock.inc).
 * Defaults for a run by hand; the sign-off tool's corner parameters come last and win.
 .param vdd = 1.2 vexc = 1.0 iref = 2u
-.param vsig = 0 fsig = 1k vtone = 0 ftone = 1k
-vdd vdd 0 dc {vdd} sin({vdd} {vtone} {ftone})
+.param vsig = 0 fsig = 1k vtone = 0 ftone = 1k v_start = {vdd} t_ramp = 1n
+vramp vdd_clean 0 dc {v_start} pwl(0 {v_start} {t_ramp} {vdd})
+vdd vdd vdd_clean dc 0 sin(0 {vtone} {ftone})
 vex vexc 0 dc {vexc}
 rbr1 vexc brp 2k
 rbr2 brp 0 2k

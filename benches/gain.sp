@@ -19,7 +19,7 @@ let g2p = v(xdut.gp2)
 set wr_singlescale
 set wr_vecnames
 wrdata gain.dat vid vod g1n g2n g1p g2p
-meas tran vod_pp pp vod from=0.2m to=1.2m
-echo "points = $&length(time)"
+let points = length(time)
+print points
 .endc
 .end

@@ -32,7 +32,8 @@ RB = 15e6             # Ohm, design review R5
 C_WIRE_SP = 50e-15    # F, estimated summing-node wire load (reason written in the cell)
 # Simulated R / formula R at res_typ, 27 C (run cnet_values_cap_typ.sp in /tmp/run_choppers with
 # lengths from the formula alone: rppd 105.548 k for 106.172 k, rhigh 16.428 M for 15.000 M; the
-# r3_cmc model adds end and temperature terms the formula leaves out). Lengths are divided by these.
+# r3_cmc model takes its xw once more off weff: rhigh 0.46 -> 0.42 um, rppd 1.006 -> 1.012 um).
+# Lengths are divided by these; squares below are R / rsh.
 K_RPPD = 105548.0 / 106172.4
 K_RHIGH = 16.4284e6 / 15.0e6
 
@@ -108,9 +109,9 @@ def netlist(cin_style="units"):
     L.append("*   cnet alone (45 vs 14 us a point, same points); beside the transistors that is ~4%.")
     L.append(f"* Rfb = 100 (1 k + Ron_in {RON_IN_TYP} Ohm) - Ron_fb {RON_FB_TYP} Ohm = {rfb / 1e3:.2f} kOhm")
     L.append("*   (Ron of chop_tg at 0.5 V and at VDD/2, mos_tt 1.2 V 27 C; design review R3): rppd")
-    L.append(f"*   w {w_fb} um, {b_fb} bends, segments of {l_fb:.3f} um ({rfb / K_RPPD / RSH_RPPD:.0f} squares).")
+    L.append(f"*   w {w_fb} um, {b_fb} bends, segments of {l_fb:.3f} um ({rfb / RSH_RPPD:.0f} squares).")
     L.append(f"* Rb = {RB / 1e6:.0f} MOhm rhigh (design review R5): w {w_b} um, {b_b} bends, segments of")
-    L.append(f"*   {l_b:.3f} um (~{RB / K_RHIGH / RSH_RHIGH:.0f} squares).")
+    L.append(f"*   {l_b:.3f} um ({RB / RSH_RHIGH:.0f} squares).")
     L.append(f"* Wire load on sp/sn: {C_WIRE_SP * 1e15:.0f} fF: the shielded route from the cap array to the OTA")
     L.append("*   gates (~200 um at ~0.15 fF/um to its shield) plus the top-plate straps over the 101")
     L.append("*   units (~20 fF); the MIM model leaves plate parasitics to extraction.")

@@ -1,0 +1,21 @@
+* offset: untrimmed residual input offset of sprquad, transient, one mismatch sample a run
+* (rows offset and offset_stretch, 30 fixed-seed samples at each corner). No input signal.
+* With mismatch the held-phase operating point is railed (Cfb blocks DC), so the run starts from
+* there and settles; the post script (meas/offset.py) averages the differential output over the
+* last 10 whole chopping periods, refers it to the input by the nominal gain Cin/Cfb = 100, and
+* prints the change from the 10 periods before as settle_uv beside it.
+.include fixture.inc
+.include clock.inc
+.param vsig = 0
+.save v(outp) v(outn)
+.tran 0.1u 0.6m 0 1u
+.control
+run
+let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat vod
+let points = length(time)
+print points
+.endc
+.end

@@ -1,0 +1,32 @@
+* oppoint.inc: the operating point that the .ac and .noise benches run at, printed and checked
+* (design review R8, R9). Include inside .control after `op`. Prints the held phase levels as
+* fractions of vdd (1, 0, 1, 0), the first-stage outputs, fold and load nodes and the outputs,
+* and stops the deck with an error line (which voids the run) if the phase is not held at
+* 1,0,1,0 or a quad leaves its 0.1 V of Vds (O1 - fold, load - O1), so no figure is printed
+* from a dead or railed amplifier.
+let held_c1 = v(c1) / vdd
+let held_c2 = v(c2) / vdd
+let held_q1 = v(q1) / vdd
+let held_q2 = v(q2) / vdd
+print held_c1 held_c2 held_q1 held_q2
+let op_o1p = v(xdut.o1p)
+let op_o1n = v(xdut.o1n)
+let op_fa = v(xdut.fa)
+let op_fb = v(xdut.fb)
+let op_la = v(xdut.la)
+let op_lb = v(xdut.lb)
+let op_outp = v(outp)
+let op_outn = v(outn)
+let op_sp = v(xdut.sp)
+let op_sn = v(xdut.sn)
+print op_o1p op_o1n op_fa op_fb op_la op_lb op_outp op_outn op_sp op_sn
+let held_ok = (held_c1 gt 0.95) and (held_q1 gt 0.95) and (held_c2 lt 0.05) and (held_q2 lt 0.05)
+let o1_ok = ((op_o1p - op_fa) gt 0.1) and ((op_o1n - op_fb) gt 0.1) and ((op_la - op_o1p) gt 0.1) and ((op_lb - op_o1n) gt 0.1)
+if held_ok = 0
+  echo "Error: the phase is not held at c1 = q1 = 1, c2 = q2 = 0"
+  quit
+end
+if o1_ok = 0
+  echo "Error: a first-stage output leaves the quads' Vds range: the amplifier is railed"
+  quit
+end

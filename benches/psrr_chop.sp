@@ -1,0 +1,24 @@
+* psrr_chop: input-referred rejection of a 10 mV supply tone at f_chop + 1 kHz, transient, chopped at
+* 100 kHz, one mismatch sample a run (row psrr_chop, 5 samples at each corner). No input signal.
+* The operating point is set through the DC-only path (dcpath.inc), so the run starts settled;
+* the tone at 101 kHz folds to 1 kHz at the output (design review R11): the post script
+* (meas/psrr.py) reads that 1 kHz alias of the differential output over the
+* last 1 ms (whole periods of 1 kHz and f_chop), refers it to the input by the gain 100 and
+* compares it with the tone measured on vdd.
+.include fixture.inc
+.include clock.inc
+.include dcpath.inc
+.param vsig = 0 vtone = 10m ftone = 101k
+.save v(vdd) v(outp) v(outn)
+.tran 0.1u 1.1m 0 1u
+.control
+run
+let vod = v(outp) - v(outn)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat vdd vod
+let points = length(time)
+print points
+.endc
+.end

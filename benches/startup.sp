@@ -1,0 +1,23 @@
+* startup: start-up of sprquad from a 10 us supply ramp with the clock running and no input
+* (row startup). Everything starts at 0 V. The post script (meas/startup.py) finds when the
+* output common mode and the differential output, each averaged over a chopping period, stay
+* within 50 mV of VDD/2 and of zero, and prints the summing nodes at the end (design review R5:
+* they charge through Rb for ~2.5 ms, and the amplifier must work meanwhile).
+.include fixture.inc
+.include clock.inc
+.param v_start = 0 t_ramp = 10u
+.save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
+.tran 0.1u 1.5m 0 1u
+.control
+run
+let voutp = v(outp)
+let voutn = v(outn)
+let vsp = v(xdut.sp)
+let vsn = v(xdut.sn)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat voutp voutn vsp vsn
+let points = length(time)
+print points
+.endc
+.end

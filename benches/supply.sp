@@ -1,0 +1,17 @@
+* supply: average supply current of sprquad at the typical corner (row idd): analog blocks,
+* the quad and chopper drivers, and the reference current (IREF comes from vdd), transient with
+* the clock running and no input. The logic's buffers run on vddd and are not counted.
+* Averaged over 4 whole chopping periods after 20 us.
+.include fixture.inc
+.include clock.inc
+.save i(vdd) i(vddd)
+.tran 0.1u 60u 0 1u
+.control
+run
+meas tran idd_a avg i(vdd) from=20u to=60u
+meas tran iddd_a avg i(vddd) from=20u to=60u
+let idd_ua = -idd_a * 1e6
+let iddd_ua = -iddd_a * 1e6
+print idd_ua iddd_ua
+.endc
+.end
