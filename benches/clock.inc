@@ -4,6 +4,8 @@
 * -> analog nodes c1 c2 q1 q2.
 * Needs from the bench: .param vdd (the corner's supply); kit cells (sg13g2_buf_1) from the
 * sign-off tool; build/clkgen.so (make). Needs vdd_clean from fixture.inc. Defines: .param t_rst, the source vddd.
+* A bench that includes this file limits its time step to 50 ns and includes phasecheck.inc in
+* its .control (d_cosim can drop or repeat a clock edge when one step spans two; see there).
 * Next stage on c1 c2: drv_ch; on q1 q2: drv_qn and drv_qp (cells/sprquad.sp). No load here.
 * Cost (design review R10): CLK never touches the analog matrix; the eight phase edges a
 * chopping period (six instants) make the analog steps, ~33 each, ~200 a period at tmax = 1 us

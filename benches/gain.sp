@@ -6,10 +6,11 @@
 .include fixture.inc
 .include clock.inc
 .param vsig = 3m fsig = 1k
-.save v(inp) v(inn) v(outp) v(outn) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2)
-.tran 0.1u 1.2m 0 1u
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(c1)
+.tran 0.1u 1.2m 0 50n
 .control
 run
+.include phasecheck.inc
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let g1n = v(xdut.gn1)

@@ -7,10 +7,11 @@
 .include fixture.inc
 .include clock.inc
 .param vsig = 0
-.save v(outp) v(outn)
-.tran 0.1u 0.6m 0 1u
+.save v(outp) v(outn) v(c1)
+.tran 0.1u 0.6m 0 50n
 .control
 run
+.include phasecheck.inc
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

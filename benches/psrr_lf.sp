@@ -8,10 +8,11 @@
 .include clock.inc
 .include dcpath.inc
 .param vsig = 0 vtone = 10m ftone = 1k
-.save v(vdd) v(outp) v(outn)
-.tran 0.1u 1.1m 0 1u
+.save v(vdd) v(outp) v(outn) v(c1)
+.tran 0.1u 1.1m 0 50n
 .control
 run
+.include phasecheck.inc
 let vod = v(outp) - v(outn)
 let vdd = v(vdd)
 set wr_singlescale

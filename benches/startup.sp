@@ -6,10 +6,11 @@
 .include fixture.inc
 .include clock.inc
 .param v_start = 0 t_ramp = 10u
-.save v(outp) v(outn) v(xdut.sp) v(xdut.sn)
-.tran 0.1u 1.5m 0 1u
+.save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(c1)
+.tran 0.1u 1.5m 0 50n
 .control
 run
+.include phasecheck.inc
 let voutp = v(outp)
 let voutn = v(outn)
 let vsp = v(xdut.sp)

@@ -4,10 +4,11 @@
 * Averaged over 4 whole chopping periods after 20 us.
 .include fixture.inc
 .include clock.inc
-.save i(vdd) i(vddd)
-.tran 0.1u 60u 0 1u
+.save i(vdd) i(vddd) v(c1)
+.tran 0.1u 60u 0 50n
 .control
 run
+.include phasecheck.inc
 meas tran idd_a avg i(vdd) from=20u to=60u
 meas tran iddd_a avg i(vddd) from=20u to=60u
 let idd_ua = -idd_a * 1e6
