@@ -17,6 +17,11 @@ rbr1 vexc brp 2k
 rbr2 brp 0 2k
 rbr3 vexc brn 2k
 rbr4 brn 0 2k
+* The bridge outputs' own capacitance (sensor, wiring and pad), 1 pF each: without it the bridge
+* nodes carry no charge of their own and ngspice stopped at a chopper edge with "timestep too
+* small ... trouble with node brp" (offset bench, typ, mismatch sample 3, at 310 us).
+cbr_p brp 0 1p
+cbr_n brn 0 1p
 vtsp inp brp dc 0 sin(0 {vsig/2} {fsig}) ac 0.5
 vtsn inn brn dc 0 sin(0 {-vsig/2} {fsig}) ac 0.5 180
 iiref vdd iref {iref}

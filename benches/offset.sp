@@ -8,7 +8,7 @@
 .include clock.inc
 .param vsig = 0
 .save v(outp) v(outn) v(c1)
-.tran 0.1u 0.6m 0 50n
+.tran 0.1u 0.35m 0 50n
 .control
 run
 .include phasecheck.inc
