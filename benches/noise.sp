@@ -6,7 +6,8 @@
 * (the switching-pair model of Darabi and Abidi, "Noise in RF-CMOS mixers: a simple physical
 * model", IEEE JSSC, Jan. 2000). The post script (meas/noise.py) prints each part (bridge,
 * CH_IN, Rb, OTA and the rest at f_chop; each quad node's indirect term) and their sum.
-*   Cp: the capacitance on each fold and load node, Im(Y)/w at 2 MHz from a 1 A AC current
+*   Cp: the capacitance on each fold and load node, Im(Y)/w at 100 MHz (far above the loops,
+*       whose gain near 2 MHz made Im(Y) negative at slow_cold) from a 1 A AC current
 *       injected into the node (schematic now: device junctions from w and ng, estimated wire).
 *   Vn: the gate-referred noise of one quad device, from a replica of each quad cell biased at
 *       the branch current (5 uA, common source, gate biased from its drain through 1 GH),
@@ -56,23 +57,23 @@ wrdata quad_vn.dat vn_qn vn_qp
 alter vtsp acmag = 0
 alter vtsn acmag = 0
 alter icp_fa acmag = 1
-ac lin 1 2meg 2meg
-let cp_fa = imag(1 / v(xdut.fa)) / (2 * pi * 2e6)
+ac lin 1 100meg 100meg
+let cp_fa = imag(1 / v(xdut.fa)) / (2 * pi * 1e8)
 print cp_fa >> quad.txt
 alter icp_fa acmag = 0
 alter icp_fb acmag = 1
-ac lin 1 2meg 2meg
-let cp_fb = imag(1 / v(xdut.fb)) / (2 * pi * 2e6)
+ac lin 1 100meg 100meg
+let cp_fb = imag(1 / v(xdut.fb)) / (2 * pi * 1e8)
 print cp_fb >> quad.txt
 alter icp_fb acmag = 0
 alter icp_la acmag = 1
-ac lin 1 2meg 2meg
-let cp_la = imag(1 / v(xdut.la)) / (2 * pi * 2e6)
+ac lin 1 100meg 100meg
+let cp_la = imag(1 / v(xdut.la)) / (2 * pi * 1e8)
 print cp_la >> quad.txt
 alter icp_la acmag = 0
 alter icp_lb acmag = 1
-ac lin 1 2meg 2meg
-let cp_lb = imag(1 / v(xdut.lb)) / (2 * pi * 2e6)
+ac lin 1 100meg 100meg
+let cp_lb = imag(1 / v(xdut.lb)) / (2 * pi * 1e8)
 print cp_lb >> quad.txt
 .endc
 .end

@@ -15,15 +15,17 @@ xm_n2a x2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm_n2b x2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm_p2a p2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm_p2b x2 d1 p2  vdd sg13_lv_pmos w=2u l=0.13u
-* Feedback delays: two starved inverters each (L = 1 um), ~1 ns each at typ, set the overlap.
-xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1u
-xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1u
-xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1u
-xm_db1p d1 e1 vdd vdd sg13_lv_pmos w=0.6u l=1u
-xm_da2n e2 x2 vss vss sg13_lv_nmos w=0.3u l=1u
-xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1u
-xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1u
-xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1u
+* Feedback delays: two starved inverters each (L = 1.4 um) set the overlap: 1.62 ns at typ,
+* 1.84 ns at slow_cold, 1.51 ns at fast_hot (driver block run with both quads as load). L = 1 um
+* gave 0.90 ns in the whole circuit at typ, below the 1-3 ns target.
+xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1.4u
+xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1.4u
+xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1.4u
+xm_db1p d1 e1 vdd vdd sg13_lv_pmos w=0.6u l=1.4u
+xm_da2n e2 x2 vss vss sg13_lv_nmos w=0.3u l=1.4u
+xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1.4u
+xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1.4u
+xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1.4u
 * Complements of x1/x2 for the pull-ups (minimum inverters).
 xm_i1n x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm_i1p x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -14,15 +14,18 @@ xm_n2a x2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm_n2b x2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm_p2a p2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm_p2b x2 d1 p2  vdd sg13_lv_pmos w=2u l=0.13u
-* Feedback delays: two starved inverters each (L = 1 um), ~1 ns each at typ.
-xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1u
-xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1u
-xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1u
-xm_db1p d1 e1 vdd vdd sg13_lv_pmos w=0.6u l=1u
-xm_da2n e2 x2 vss vss sg13_lv_nmos w=0.3u l=1u
-xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1u
-xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1u
-xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1u
+* Feedback delays: two starved inverters each (L = 1.6 um, longer than drv_qn's 1.4 um because
+* this output stage makes its overlap 0.3 ns shorter): 1.72 ns at typ, 1.96 ns at slow_cold,
+* 1.58 ns at fast_hot (driver block run with both quads as load). L = 1 um gave 0.56 ns in the
+* whole circuit at typ.
+xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1.6u
+xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1.6u
+xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1.6u
+xm_db1p d1 e1 vdd vdd sg13_lv_pmos w=0.6u l=1.6u
+xm_da2n e2 x2 vss vss sg13_lv_nmos w=0.3u l=1.6u
+xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1.6u
+xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1.6u
+xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1.6u
 * Complements, to drive the output inverters (g1 = NOT x2b = x2).
 xm_i1n x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm_i1p x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
