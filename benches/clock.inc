@@ -1,4 +1,4 @@
-* clock.inc: the phases c1 c2 q1 q2 for transient benches (architecture.md, "Clocking").
+* clock.inc: the phases c1 c2 q1 q2 for transient benches (sprquad architecture, "Clocking").
 * CLK (6.4 MHz) and RST_N in the event domain -> clkgen (rtl/clkgen.sv, Verilator through d_cosim)
 * -> reset hold gate (operating point) -> dac_bridge (100 ps edges) -> sg13g2_buf_1 on vddd
 * -> analog nodes c1 c2 q1 q2.

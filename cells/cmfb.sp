@@ -1,5 +1,5 @@
 * cmfb: continuous-time resistive common-mode feedback of sprquad. Two rhigh resistors, each with
-* a MIM capacitor in parallel (a zero near 200 kHz for the CM loop), sense the output common mode
+* a MIM capacitor in parallel (a zero near 100 kHz for the CM loop), sense the output common mode
 * at vcs; an NMOS pair compares it with VCMO; its diode-loaded side makes vctl, the gate of the
 * OTA loads (mirror 1:5). Output CM up -> more current in the vcs side -> vctl down -> loads up ->
 * O1 up -> both stage-2 outputs down: negative feedback. No stable wrong state: at either rail
@@ -9,9 +9,10 @@
 * to the CM node, comparable to the stage-2 output resistance, costing ~6 dB of A0 at most.
 xr_s_p  outp vcs vss rhigh w=0.5u l=1470u
 xr_s_n  outn vcs vss rhigh w=0.5u l=1470u
-* Parallel C: 200 fF each (zero at 1/(2 pi 4M 200f) ~ 200 kHz, below the CM crossover).
-xc_s_p  vcs outp cap_cmim w=11.5u l=11.5u
-xc_s_n  vcs outn cap_cmim w=11.5u l=11.5u
+* Parallel C: 400 fF each (zero at 1/(2 pi 4M 400f) ~ 100 kHz, below the CM crossover near
+* 300 kHz; with Rz at 25 kOhm, 200 fF gave 53 deg of CM margin at fast_hot and 400 fF 58).
+xc_s_p  vcs outp cap_cmim w=16.3u l=16.3u
+xc_s_n  vcs outn cap_cmim w=16.3u l=16.3u
 * Error pair, 1 uA a side: W/L = 0.5 raises Vgs to ~0.4 V so that the pair keeps ~0.2 V of Vds
 * below vctl at 1.08 V while the tail keeps ~0.2 V.
 xm_cp   vctl vcs ncm vss sg13_lv_nmos w=1u l=2u

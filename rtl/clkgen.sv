@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // clkgen: the chopper and quad phases of sprquad from the 6.4 MHz bench clock.
-// architecture.md, "Clocking"; design review R1 (quad phases complementary, changed inside
+// sprquad architecture, "Clocking"; design review R1 (quad phases complementary, changed inside
 // the chopper dead time), R8 (reset holds a legal phase at the outputs), R10 (event clock).
 //
 // One chopping period is PERIOD clocks (64: f_chop = 6.4 MHz / 64 = 100 kHz). The counter
