@@ -8,7 +8,9 @@ loads; nothing is drawn yet.
 ## Offset
 
 ### 1. Residual offset about 200 uV, not 25 uV (attempt 1 of the offset row)
-- Seen: offset bench, typ, one mismatch sample (seed 3), schematic: the differential output
+- Seen: offset row, 30 mismatch samples a corner, schematic, stage 2 at W/L = 1 (second CI run):
+  |mean| + 3 sigma = 230 uV at typ (sigma 75 uV), 264 uV at slow_cold, 221 uV at fast_hot (28
+  samples; 2 stopped, failure 9). Before that, one sample (seed 3) alone: the differential output
   averages 19.6 to 21.9 mV over whole chopping periods from 50 us to 300 us, about 200 uV at the
   input, steady within 4 uV (settle_uv), with 375-700 mV of triangle ripple still decaying.
 - Not the ripple: the same bench at typ without mismatch, with 100 pA injected into one summing
@@ -95,6 +97,61 @@ loads; nothing is drawn yet.
 - Seen: offset bench, typ, mismatch seed 3, reltol 1e-3, gear: ngspice stopped at 310.5 us, a c1
   edge, "trouble with node brp". reltol 1e-4 and rshunt 1e12 stopped at the same edge.
 - Cause: the bridge outputs carried no capacitance of their own, only resistors and the ideal
-  test-signal source, against the chopper's switched 20 pF.
+  test-signal source, against the chopper's switched 20 pF; and gear integration.
 - Fix: 1 pF on each bridge output (the sensor's, wiring and pad capacitance, which a real bridge
-  has) in the fixture; the run then completed.
+  has) in the fixture; trapezoidal integration with 100 iterations a point (gear stopped at the
+  same edge where trap went on); and 10 GOhm from every node to ground (rshunt): without it 2 of
+  90 offset runs (fast_hot) and 3 of 15 psrr_lf runs still stopped at a chopper edge; the same
+  decks with it, or with gmin 1e-10, completed.
+
+### 10. quad_n out of saturation at fast_hot
+- Seen: loop_dm, loop_cm and noise at fast_hot stopped at their operating-point check: O1 0.324 V,
+  fold node 0.240 V, quad_n Vds 0.084 V (the 0.1 V line of the check; the plan asks 0.15 V); the
+  gain there read 39.7002 dB, at its lower limit (CI run, schematic).
+- Cause: O1 is the stage-2 device's Vgs; with W/L = 1 it fell to 0.32 V at fast_hot while the
+  fold node rose with VCASN - Vgs(quad).
+- Fix: stage-2 device W/L = 0.5 (1u/2u): O1 0.41 V at fast_hot and at ff / 85 C / 1.08 V, quad_n
+  Vds >= 0.164 V at every corner (Operating points); gain at fast_hot 39.96 dB (gain bench).
+
+### 11. CM phase margin 40 deg after the stage-2 change
+- Seen: with the stage-2 device at 1u/2u (gm2 37 uS) and Rz still 16 kOhm: pm_cm 52.6 deg at typ,
+  40.3 deg at fast_hot (loop_cm runs).
+- Cause: Rz = 16 kOhm was 1/gm2 of the first stage 2; against the new 27 kOhm it left the
+  right-half-plane zero near the CM crossover.
+- Fix: Rz 36 kOhm (1.3 / gm2, a left-half-plane zero near p2) and 400 fF across each cmfb sense
+  resistor: pm_cm 89.6 deg at typ, 73.8 at fast_hot, 102.6 at slow_cold (loop_cm, schematic).
+  Tried: Rz 25 kOhm (53.5 deg at fast_hot), 25 kOhm with 400 fF (57.8), 31 kOhm with 400 fF (66.5).
+
+### 12. Quad gate overlap below the 1-3 ns target
+- Seen: gain bench, typ: t_ov 0.90 ns (quad_n), 0.56 ns (quad_p); 0.83 / 0.53 ns at fast_hot.
+- Cause: the drivers' feedback delays (two starved inverters, L = 1 um) were too short.
+- Fix: L = 1.4 um in drv_qn and 1.6 um in drv_qp: 1.45 to 1.81 ns over the three corners in the
+  whole circuit (gain bench), gap 0 at every transition.
+
+## Measurement
+
+### 13. Negative Cp at slow_cold
+- Seen: noise bench, slow_cold: Cp at the fold nodes read -0.99 pF (Im(Y)/w at 2 MHz), and the
+  noise script refused it.
+- Cause: 2 MHz is near the OTA's GBW; there the fold node's admittance carries the loop's phase,
+  not just its capacitance (at typ the same method read 319 fF).
+- Fix: Im(Y)/w at 100 MHz, far above the loops: 84 fF at the fold nodes and 35 fF at the load
+  nodes at typ, in line with the devices' own capacitances at the operating point (css 20 fF and
+  2 x 4 fF of overlap for the quad devices, the pair's drain junction and overlap ~40 fF).
+
+## Noise
+
+### 14. Noise estimate 30.4 nV/rtHz at fast_hot (attempt 1 of the noise row)
+- Seen: noise bench, fast_hot: 30.41 nV/rtHz against 30 (typ 27.06, slow_cold 24.60); the OTA
+  part alone is 28.8 nV/rtHz at fast_hot against its 20 nV/rtHz budget.
+- Cause: gm1 falls at 85 C while the sinks (gm/Id ~ 9 at 15 uA) add their thermal noise.
+- Fix (next step): more gm1 for the same tail (the pair deeper in weak inversion), sinks at lower
+  gm/Id with the g0 fix of failure 1; in signoff/pending meanwhile.
+
+## Measured size of a planned effect
+
+### 15. Rfb shorted (design review R3)
+- Run: gain bench at typ, schematic, with both Rfb replaced by shorts in a scratch copy of cnet
+  (stage 2 then at W/L = 1): 39.885 dB against 40.003 dB with Rfb, so the mismatched input and
+  feedback time constants cost 0.118 dB at typ; the plan's estimate was 0.1 dB. The gain at
+  slow_cold, where Ron is largest, is in the results table.
