@@ -8,7 +8,7 @@ loads; nothing is drawn yet.
 ## Offset
 
 ### 1. Residual offset about 200 uV, not 25 uV (attempt 1 of the offset row)
-- Seen: offset row, 30 mismatch samples a corner, schematic, stage 2 at W/L = 1 (second CI run):
+- Seen: offset row, 30 mismatch samples a corner, schematic, stage 2 at W/L = 1 (second whole sign-off run):
   |mean| + 3 sigma = 230 uV at typ (sigma 75 uV), 264 uV at slow_cold, 221 uV at fast_hot (28
   samples; 2 stopped, failure 9). Before that, one sample (seed 3) alone: the differential output
   averages 19.6 to 21.9 mV over whole chopping periods from 50 us to 300 us, about 200 uV at the
@@ -107,7 +107,7 @@ loads; nothing is drawn yet.
 ### 10. quad_n out of saturation at fast_hot
 - Seen: loop_dm, loop_cm and noise at fast_hot stopped at their operating-point check: O1 0.324 V,
   fold node 0.240 V, quad_n Vds 0.084 V (the 0.1 V line of the check; the plan asks 0.15 V); the
-  gain there read 39.7002 dB, at its lower limit (CI run, schematic).
+  gain there read 39.7002 dB, at its lower limit (whole sign-off run, schematic).
 - Cause: O1 is the stage-2 device's Vgs; with W/L = 1 it fell to 0.32 V at fast_hot while the
   fold node rose with VCASN - Vgs(quad).
 - Fix: stage-2 device W/L = 0.5 (1u/2u): O1 0.41 V at fast_hot and at ff / 85 C / 1.08 V, quad_n
