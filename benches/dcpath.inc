@@ -8,8 +8,8 @@
 * node at its target within 1/(G Rb) = 1/15000; in a transient it keeps the current that it had at
 * the operating point (pA) for the whole run (a 0.15 V error moves it by 1.5e-12 A in 1 ms); in .ac
 * and .noise it is 1 / (2 pi f 1e5 s) smaller than at DC: 1.6e-9 at 1 kHz. Noiseless elements.
-* A bench element, not part of the IP. (A 1 GH inductor in its place made ngspice stop with
-* "timestep too small" in 21 of 30 supply-rejection runs.)
+* A bench element, not part of the IP. (A 1 GH inductor in its place, with gear integration, made
+* ngspice stop with "timestep too small" in 21 of 30 supply-rejection runs.)
 bdc_p edc_p 0 v = v(xdut.vcmi) + 0.5 * (v(outn) - v(outp)) - v(xdut.sp)
 rdc_p edc_p fdc_p 1e9 noisy=0
 cdc_p fdc_p 0 100u

@@ -3,6 +3,7 @@
 * The post script (meas/gain.py) takes the 1 kHz Fourier components of the differential input and
 * output over the last whole 1 kHz period (whole chopping periods too) and prints gain_db, the
 * phase (a sign slip reads 180), and the quad gates' overlap and gap at every transition (R1, R2).
+* Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 89,339 time points, 268 s.
 .include fixture.inc
 .include clock.inc
 .param vsig = 3m fsig = 1k

@@ -10,6 +10,7 @@
 * bw_khz: where |vod/vid| of run 1 falls 3 dB below its value at 1 kHz (the DC path's 1 GH reads
 * 8000x Cfb's impedance there). Held-phase .ac reads about 4% low, 1/(2 pi GBW Rb Cfb), a loss
 * that chopping does not have (architecture, Loops).
+* Cost at typ (fourth whole sign-off run): two .ac sweeps of 241 points, 2 s.
 .include fixture.inc
 .include hold.inc
 .include dcpath.inc

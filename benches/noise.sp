@@ -13,6 +13,7 @@
 *       the branch current (5 uA, common source, gate biased from its drain through 1 GH),
 *       times sqrt(2) for the pair.
 *   gm1: the input device's gm at the operating point.
+* Cost at typ (fourth whole sign-off run): three .noise and four one-point .ac analyses, 6 s.
 .include fixture.inc
 .include hold.inc
 .include dcpath.inc

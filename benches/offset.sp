@@ -4,6 +4,8 @@
 * there and settles; the post script (meas/offset.py) averages the differential output over the
 * last 10 whole chopping periods, refers it to the input by the nominal gain Cin/Cfb = 100, and
 * prints the change from the 10 periods before as settle_uv beside it.
+* Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 26,057 time points, 79 s a
+* sample.
 .include fixture.inc
 .include clock.inc
 .param vsig = 0

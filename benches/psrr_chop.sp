@@ -5,6 +5,8 @@
 * (meas/psrr.py) reads that 1 kHz alias of the differential output over the
 * last 1 ms (whole periods of 1 kHz and f_chop), refers it to the input by the gain 100 and
 * compares it with the tone measured on vdd.
+* Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 79,914 time points, 250 s a
+* sample.
 .include fixture.inc
 .include clock.inc
 .include dcpath.inc

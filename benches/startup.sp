@@ -3,6 +3,8 @@
 * output common mode and the differential output, each averaged over a chopping period, stay
 * within 50 mV of VDD/2 and of zero, and prints the summing nodes at the end (design review R5:
 * they charge through Rb for ~2.5 ms, and the amplifier must work meanwhile).
+* Cost (fourth whole sign-off run, 8 runs at once on 8 cores): 105,461 time points and 363 s at
+* slow_cold; at typ ngspice stopped after 4,805 points (timestep too small at a phase edge).
 .include fixture.inc
 .include clock.inc
 .param v_start = 0 t_ramp = 10u

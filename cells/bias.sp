@@ -5,9 +5,10 @@
 * process and temperature:
 *   vbp_tail  1/10 replica of the OTA tail (self-cascode), 2 uA
 *   vbp2      replica of the stage-2 loads, 2 uA
-*   vcasp     PMOS diode Vsg ~ 0.77 V: quad_p sources sit ~0.25 V below VDD
-*   vcasn     replica of the stage-2 input device at ~1.6x its density: the fold node sits near
-*             O1 - 0.2 V at every corner (design review R7)
+*   vcasp     PMOS diode, Vsg 0.74 V at typ: the load nodes sit 0.18 V below VDD
+*   vcasn     NMOS diode (0.4u/3u at 2 uA, 0.516 V at typ): the fold nodes sit at 0.19-0.25 V
+*             and quad_n keeps >= 0.16 V of Vds under O1 at every corner (design review R7;
+*             Operating points)
 *   vbn_cm    replica of the cmfb tail
 *   vcmi      replica of one input device at its density below a 0.25 V drop (I R): the tail keeps
 *             0.25 V of Vsd at every corner
@@ -17,7 +18,8 @@
 * Master: 0.8u/3u at 2 uA, the sinks' geometry at 1/7.5 of their current.
 xr_c    iref vbn0 vss rppd w=1u l=385u
 xm_m    vbn0 vbn0 vss vss sg13_lv_nmos w=0.8u l=3u
-* vbn_sink is the master's gate (the sinks are its 7.5x mirrors).
+* vbn_sink is the master's gate (the sinks are its 7.5x mirrors), through 13 kOhm (rppd, 50
+* squares) that with the 1 pF decap filters the master's noise above 12 MHz.
 xr_sink vbn0 vbn_sink vss rppd w=1u l=50u
 * The iref pin itself is vnc = vbn0 + 2 uA x 100 kOhm (xr_c: rppd, 385 squares of 1 um).
 * Cascoded NMOS branches, 2 uA each (master geometry, cascode 2u/1u).
@@ -34,7 +36,7 @@ xm_rta  nrt vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_rtb  vbp_tail vbp_tail nrt vdd sg13_lv_pmos w=2u l=0.5u
 * Stage-2 load replica: 1.6u/2u at 2 uA (loads 4u/2u at 5 uA).
 xm_r2   vbp2 vbp2 vdd vdd sg13_lv_pmos w=1.6u l=2u
-* vcasp diode: 0.8u/3u at 2 uA, Vsg ~ 0.77 V at typ.
+* vcasp diode: 0.8u/3u at 2 uA, Vsg 0.74 V at typ.
 xm_rcp  vcasp vcasp vdd vdd sg13_lv_pmos w=0.8u l=3u
 * vcmi: 125 kOhm rppd (481 squares of 1 um) gives 0.25 V at 2 uA; input-device replica 16u/0.5u
 * at 2 uA (the pair: 80u/0.5u at 10 uA), bulk on its source as in the pair.
@@ -45,7 +47,7 @@ xm_pa1  na1 vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_pa2  vcasn vbp_tail na1 vdd sg13_lv_pmos w=2u l=0.5u
 xm_pb1  nb1 vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_pb2  vbn_cm vbp_tail nb1 vdd sg13_lv_pmos w=2u l=0.5u
-* vcasn diode: 1u/2u at 2 uA (stage 2: 2u/2u at 5 uA), Vgs ~ 0.45 V at typ.
+* vcasn diode: 0.4u/3u at 2 uA, 0.516 V at typ (1u/2u gave 0.379 V and fold nodes at 0.11 V).
 xm_rcn  vcasn vcasn vss vss sg13_lv_nmos w=0.4u l=3u
 * vbn_cm diode: the cmfb tail's size and current.
 xm_rcm  vbn_cm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u

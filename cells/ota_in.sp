@@ -11,14 +11,15 @@
 * than the tail at its 0.25 V Vsd (core_op run, typ). Vsd about 0.25 V, set by the VCMI replica.
 xm_tail_a  ntl  vbp_tail vdd  vdd  sg13_lv_pmos w=22u l=2u ng=4
 xm_tail_b  tail vbp_tail ntl  vdd  sg13_lv_pmos w=22u l=0.5u ng=4
-* Input pair, 10 uA a side: W/L = 160 puts it in weak inversion (gm/Id ~ 22, gm1 ~ 220 uS at
-* 27 C) for the noise budget (OTA <= 20 nV/rtHz); bulk on its own source (no body effect, and the
+* Input pair, 10 uA a side: W/L = 160 puts it in weak inversion (gm1 = 252 uS at typ, gm/Id 26;
+* operating point of the loop benches) for the noise budget (OTA <= 20 nV/rtHz); bulk on its own source (no body effect, and the
 * pair's Vsg is what the VCMI replica copies); 40 um2 keeps the flicker corner below f_chop.
 xm_in_p    fa   sp   tail tail sg13_lv_pmos w=80u l=0.5u ng=8
 xm_in_n    fb   sn   tail tail sg13_lv_pmos w=80u l=0.5u ng=8
 * Sinks, 15 uA: L = 3 um for a low output conductance at the fold node (the quads' Vos steps the
-* fold node each half period, and g0 Vos / 2 gm1 is offset); gm/Id ~ 12 keeps Vdsat near 0.12 V
-* for the 0.2 V fold node. Mirror of the bias master (0.8u/3u at 2 uA, ratio 7.5).
+* fold node each half period, and g0 Vos / 2 gm1 is offset); gm/Id ~ 9 (129 uS) keeps Vdsat near
+* 0.12 V for the 0.21 V fold node, but there the sink's gds is 9.8 uS at typ: the largest offset
+* term of this first cut (Design failures, 1). Mirror of the bias master (0.8u/3u at 2 uA, x 7.5).
 xm_sink_a  fa   vbn_sink vss vss sg13_lv_nmos w=6u l=3u ng=2
 xm_sink_b  fb   vbn_sink vss vss sg13_lv_nmos w=6u l=3u ng=2
 * Loads, 5 uA: mirrors of the cmfb diode (2u/2u at 1 uA); 13u, not 10u, balances the cmfb pair with the

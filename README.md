@@ -36,7 +36,27 @@ First cut, schematic (transistor-level cells with estimated wire loads; nothing 
 `signoff run signoff/sprquad.toml` (benches in benches/, figures from meas/ scripts or ngspice
 `meas`). Figures at slow_cold and fast_hot and over mismatch are the same run's.
 
-RESULTS_TABLE
+| row | limit | figure | run | state |
+|---|---|---|---|---|
+| func_typ | 40 +- 0.3 dB at typ | 40.00 dB (phase -2.7 deg) | gain bench, typ, schematic, clock generator co-simulated | met |
+| gain | 40 +- 0.3 dB, every corner (extracted core) | 40.00 / 39.98 / 39.95 dB (typ / slow_cold / fast_hot) | gain bench, schematic: no extracted core yet | met on the schematic |
+| offset | \|mean\| + 3 sigma <= 25 uV | 222 / 246 / 193 uV (typ / slow_cold / fast_hot) | offset bench, 30 mismatch samples a corner, schematic; 6 of 90 runs stopped | missed: pending |
+| psrr_lf | >= 80 dB at 1 kHz | 81.0 to 114 dB | psrr_lf bench, 5 samples a corner, schematic; 6 of 15 runs stopped | pending |
+| psrr_chop | >= 55 dB at f_chop + 1 kHz | 73.8 to 97.6 dB | psrr_chop bench (1 kHz alias), 5 samples a corner, schematic; 6 of 15 runs stopped | pending |
+| bw | >= 10 kHz | 22.8 to 23.7 kHz | loop_dm bench, held phase, 3 corners, schematic | met |
+| pm_dm | >= 60 deg | 92.5 to 93.0 deg | loop_dm bench, 3 corners, schematic | met |
+| pm_cm | >= 60 deg | 73.8 (fast_hot) to 102.6 deg | loop_cm bench, 3 corners, schematic | met |
+| startup | <= 1000 us | 16.3 us (slow_cold), 14.4 us (fast_hot) | startup bench, schematic; the typ run stopped | pending |
+| noise | <= 30 nV/rtHz (estimate) | 27.1 / 24.6 / 30.4 nV/rtHz | noise bench: .noise at f_chop plus the quads' indirect terms (schematic Cp) | missed at fast_hot: pending |
+| idd | <= 120 uA at typ | 56.0 uA | supply bench, typ, schematic | met |
+| model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built yet | | pending |
+| offset_stretch, noise_stretch (stretch) | 5 uV, 20 nV/rtHz | see offset, noise | | not met |
+
+The planted fault (tests/faults/drv_qn_inverting.patch: drv_qn built inverting) is caught: with
+it, func_typ reads -6.57 dB. Figures are from the fourth whole sign-off run (schematic); "stopped"
+runs are ngspice's "timestep too small" at a phase edge (Design failures, 9). The operating points
+at every corner are in Operating points, and the design review's findings with their runs in the
+Review table (both in docs/).
 
 ## Commands
 

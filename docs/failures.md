@@ -73,8 +73,11 @@ loads; nothing is drawn yet.
   operating point with both outputs at 1.195 V and the input pair off.
 - Cause: it tied the summing nodes' common mode to the outputs' common mode: output CM up, input
   CM up, the pair's current down, the sinks pull O1 down, output CM up: positive feedback.
-- Fix: the path takes only the output difference: VCMI + (v(outn) - v(outp))/2 into sp through
-  1 GH (benches/dcpath.inc), so neither common mode moves.
+- Fix: the path takes only the output difference, VCMI + (v(outn) - v(outp))/2, so neither common
+  mode moves. It first reached sp through 1 GH; in the first whole run (gear integration) 21 of 30
+  supply-rejection runs then stopped with "timestep too small", so it is now a transconductance
+  behind a 1e5 s low-pass (benches/dcpath.inc), which holds its operating-point current through a
+  transient as the inductor did.
 
 ## Choppers and capacitor network
 
@@ -93,16 +96,26 @@ loads; nothing is drawn yet.
 
 ## Simulation
 
-### 9. "Timestep too small" at the bridge node
-- Seen: offset bench, typ, mismatch seed 3, reltol 1e-3, gear: ngspice stopped at 310.5 us, a c1
-  edge, "trouble with node brp". reltol 1e-4 and rshunt 1e12 stopped at the same edge.
-- Cause: the bridge outputs carried no capacitance of their own, only resistors and the ideal
-  test-signal source, against the chopper's switched 20 pF; and gear integration.
-- Fix: 1 pF on each bridge output (the sensor's, wiring and pad capacitance, which a real bridge
-  has) in the fixture; trapezoidal integration with 100 iterations a point (gear stopped at the
-  same edge where trap went on); and 10 GOhm from every node to ground (rshunt): without it 2 of
-  90 offset runs (fast_hot) and 3 of 15 psrr_lf runs still stopped at a chopper edge; the same
-  decks with it, or with gmin 1e-10, completed.
+### 9. "Timestep too small" at phase edges (open)
+- Seen: in mismatch runs of the transient benches ngspice stops with "timestep too small ...
+  timestep = 6.25e-20: trouble with node brp" (sometimes another node), always at a phase edge:
+  the clock edge plus the logic's 0.2 ns output delay, where a dac bridge starts its 100 ps ramp
+  into a kit buffer. Fourth whole sign-off run: 6 of 90 offset runs, 6 of 15 psrr_lf and 6 of 15
+  psrr_chop runs, and the typ start-up run. The same runs stop at the same instant again, and
+  with gear integration too, so it is not noise of the integration method.
+- Tried, one failing deck at a time: a 1 pF capacitance on each bridge output (the sensor's,
+  wiring and pad capacitance, now in the fixture: it mended the first case); trapezoidal instead
+  of gear integration; 100 iterations a point; abstol 1e-11, chgtol 1e-15; 10 GOhm from every node
+  to ground; gmin 1e-10; reltol 1e-4; the logic's output delay 1 ns; the hold gates' delay 50 or
+  200 ps; dac ramps of 150 or 200 ps. Each mends some failing decks and leaves or moves others;
+  none mended all of them. The fixture and options in signoff/sprquad.toml are the best set
+  found.
+- Cause: not found yet. A step of 6.25e-20 s at an event time points at two analog breakpoints
+  that differ by rounding (the logic's output event and the bridge's ramp), not at a model.
+- Next: one event source a phase edge (no hold gate behind the logic in the transient, the held
+  phase made another way at the operating point), or edges made in the analog domain; until then
+  the rows whose runs stop stay in signoff/pending (psrr_lf, psrr_chop, startup; offset is
+  missed anyway).
 
 ### 10. quad_n out of saturation at fast_hot
 - Seen: loop_dm, loop_cm and noise at fast_hot stopped at their operating-point check: O1 0.324 V,
