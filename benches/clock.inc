@@ -7,9 +7,9 @@
 * A bench that includes this file limits its time step to 50 ns and includes phasecheck.inc in
 * its .control (d_cosim can drop or repeat a clock edge when one step spans two; see there).
 * Next stage on c1 c2: drv_ch; on q1 q2: drv_qn and drv_qp (cells/sprquad.sp). No load here.
-* Cost (design review R10): CLK never touches the analog matrix; the eight phase edges a
-* chopping period (six instants) make the analog steps, ~33 each, ~200 a period at tmax = 1 us
-* (a 20 fF load a phase, mos_tt 1.2 V 27 C: 2120 points in 105.5 us against 114 without it).
+* Cost (design review R10): CLK never touches the analog matrix; the phase edges make the analog
+* steps (~33 each). With the 50 ns step limit the whole amplifier takes ~740 points a chopping
+* period (offset bench at typ: 26,057 points in 350 us; fourth whole sign-off run).
 
 * RST_N low from t = 0 until t_rst, then high. A bench overrides it with its own .param t_rst
 * AFTER the .include line: ngspice keeps the last definition (checked: before it, 1u stays).

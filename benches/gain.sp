@@ -1,6 +1,7 @@
 * gain: closed-loop gain of sprquad at 1 kHz, 3 mV peak, chopped at 100 kHz, transient
 * (rows func_typ and gain). The whole amplifier with the clock generator co-simulated.
-* The post script (meas/gain.py) takes the 1 kHz Fourier components of the differential input and
+* The post script (meas/gain.py) takes the 1 kHz Fourier components of the differential input (at
+* the amplifier's pins inp/inn, behind the bridge's 1 kOhm; 2.976 mV of the 3 mV source) and
 * output over the last whole 1 kHz period (whole chopping periods too) and prints gain_db, the
 * phase (a sign slip reads 180), and the quad gates' overlap and gap at every transition (R1, R2).
 * Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 89,339 time points, 268 s.

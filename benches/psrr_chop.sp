@@ -1,6 +1,9 @@
 * psrr_chop: input-referred rejection of a 10 mV supply tone at f_chop + 1 kHz, transient, chopped at
 * 100 kHz, one mismatch sample a run (row psrr_chop, 5 samples at each corner). No input signal.
-* The operating point is set through the DC-only path (dcpath.inc), so the run starts settled;
+* The operating point is set through the DC-only path (dcpath.inc), so the run starts settled.
+* Its held current keeps each summing node at its held-phase value, which cancels the OTA's
+* offset at the OTA input: this run has next to no offset ripple, which a chip without the path
+* has (up to ~0.3 V pp here); rejection that the ripple would change is not in this figure.
 * the tone at 101 kHz folds to 1 kHz at the output (design review R11): the post script
 * (meas/psrr.py) reads that 1 kHz alias of the differential output over the
 * last 1 ms (whole periods of 1 kHz and f_chop), refers it to the input by the gain 100 and

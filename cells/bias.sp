@@ -51,7 +51,7 @@ xm_pb2  vbn_cm vbp_tail nb1 vdd sg13_lv_pmos w=2u l=0.5u
 xm_rcn  vcasn vcasn vss vss sg13_lv_nmos w=0.4u l=3u
 * vbn_cm diode: the cmfb tail's size and current.
 xm_rcm  vbn_cm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u
-* vcmo = VDD/2: two rhigh of 1.2 MOhm (441 squares of 0.5 um), 0.5 uA.
+* vcmo = VDD/2: two rhigh of 1.2 MOhm (882 squares: 441 um of 0.5 um), 0.5 uA.
 xr_mo1  vdd vcmo vss rhigh w=0.5u l=441u
 xr_mo2  vcmo vss vss rhigh w=0.5u l=441u
 * Decoupling. vcasn: 3 pF (>= 20 x ~140 fF of quad_n gate per switched net); vcasp: 2 pF to vdd

@@ -3,7 +3,7 @@
 * OUTP/OUTN, b side on Rfb/Cfb). Phase 1 (ph1 high, ph1_b low): a_p-b_p, a_n-b_n.
 * Phase 2 (ph2 high, ph2_b low): a_p-b_n, a_n-b_p. Gates from drv_ch; bulks NMOS vss, PMOS vdd.
 *
-* Sizing (runs in /tmp/run_choppers, first cut, schematic):
+* Sizing (block runs of the first cut, schematic; their scratch decks are not kept):
 * - Ron at 0.5 V is the NMOS's (the PMOS barely conducts at Vsg = 0.5 V). At slow_cold
 *   (mos_ss, 1.08 V, -20 C) one gate gives 398 Ohm at 0.5 V and 861 Ohm at VDD/2 (0.54 V);
 *   typ 63 / 108 Ohm, fast_hot 31 / 44 Ohm (ron_w_*.sp).

@@ -19,7 +19,8 @@ xm_cp   vctl vcs ncm vss sg13_lv_nmos w=1u l=2u
 xm_cr   nd  vcmo ncm vss sg13_lv_nmos w=1u l=2u
 * Tail, 2 uA, mirror of the vbn_cm diode in bias (same size and current).
 xm_ct   ncm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u
-* vctl diode (on the sensing side): 1/5 of an OTA load (10u/2u at 5 uA), so the loads carry 5 uA at balance.
+* vctl diode (on the sensing side), 2u/2u at ~1 uA: the OTA loads (13u/2u) carry 5.5 uA at balance
+* (ratio 6.5 less the Vsd difference; Design failures, 5).
 xm_cdl  vctl vctl vdd vdd sg13_lv_pmos w=2u l=2u
 * Matching diode on the other side, for a balanced pair.
 xm_cdr  nd   nd   vdd vdd sg13_lv_pmos w=2u l=2u

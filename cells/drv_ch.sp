@@ -9,7 +9,8 @@
 * The pass gate stands in for inv_b1's delay, so ph and ph_b start from the same node x with
 * two stages each; a weak cross-coupled pair y-z holds the inputs of the two output stages
 * complementary, which pulls their crossings together at every corner.
-* Sizing notes: runs in /tmp/run_choppers (drv_edges_*.sp), schematic, first cut.
+* Sizing notes: block runs of the first cut (drv_ch with two chop_tg, schematic; scratch decks
+* not kept).
 .subckt drv_ch c1 c2 ph1 ph1_b ph2 ph2_b vdd vss
 * ---- phase 1 lane: c1 -> ph1, ph1_b (internal x1 y1 z1)
 * input inverter: small, the kit buffer (~2 k) drives only its ~5 fF gate

@@ -100,7 +100,7 @@ def must_fail(script, *args, match=None):
 # ---- waves -----------------------------------------------------------------------------------
 
 def test_read_wrdata_ngspice_format(tmp_path):
-    # header and rows exactly as ngspice 45 wrote them for an RC deck (/tmp/run_meas/rc.cir)
+    # header and rows exactly as ngspice 45 wrote them for an RC deck (a scratch RC deck, not kept)
     p = tmp_path / "rc.dat"
     p.write_text(" time            v(in)           v(out)          v(in)-v(out)   \n"
                  " 0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"

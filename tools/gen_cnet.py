@@ -30,7 +30,7 @@ RON_IN_TYP = 62.8     # Ohm, chop_tg at 0.5 V, mos_tt 1.2 V 27 C (run ron_tg_mos
 RON_FB_TYP = 107.6    # Ohm, chop_tg at VDD/2, mos_tt 1.2 V 27 C (in series with Rfb)
 RB = 15e6             # Ohm, design review R5
 C_WIRE_SP = 50e-15    # F, estimated summing-node wire load (reason written in the cell)
-# Simulated R / formula R at res_typ, 27 C (run cnet_values_cap_typ.sp in /tmp/run_choppers with
+# Simulated R / formula R at res_typ, 27 C (a block run of cnet, not kept, with
 # lengths from the formula alone: rppd 105.548 k for 106.172 k, rhigh 16.428 M for 15.000 M; the
 # r3_cmc model takes its xw once more off weff: rhigh 0.46 -> 0.42 um, rppd 1.006 -> 1.012 um).
 # Lengths are divided by these; squares below are R / rsh.

@@ -16,8 +16,8 @@ corners of the locked file.
 | R6 | CM loop phase margin lost to the Miller zero | Rz (rppd, 16 kOhm ~ 1/gm2) in series with each Cc; pm_cm row at every corner (loop_cm: loop gain from two injections, without breaking the loop) | pm_cm 89.6 deg at typ, 73.8 at fast_hot, 102.6 at slow_cold (Rz 36 kOhm, 1.3 / gm2; 16 kOhm gave 40 deg at fast_hot with the final stage 2: Design failures, 11) |
 | R7 | quads leave saturation at fast_hot | O1 (the stage-2 device's Vgs) raised by that device at W/L = 0.5; VCASN from an NMOS diode in bias; operating-point table (Operating points); gain row | quad_n Vds 0.249 V at typ, 0.325 at slow_cold, 0.164 at fast_hot, 0.168 at ff / 85 C / 1.08 V; quad_p >= 0.425 V (Operating points); the first stage 2 left quad_n 0.084 V at fast_hot (Design failures, 10) |
 | R8 | held phase not guaranteed at the operating point | clkgen forces c1 = q1 = 1, c2 = q2 = 0 while RST_N is low, asynchronously; the fixture repeats that gate in the event domain, since d_cosim holds its outputs at 0 through the operating point; loop_dm, loop_cm and noise tie the phase (benches/hold.inc), print the held levels and stop unless 1, 0, 1, 0 (benches/oppoint.inc); the logic's reset test from time zero (Verilator and Icarus) | held levels 1, 0, 1, 0 at typ in all three benches; the logic's reset test: not built yet (pending) |
-| R9 | held-phase operating point rails | DC-only bench path (benches/dcpath.inc): 1 GH from VCMI + (opposite output - own output)/2 to each summing node, so neither common mode moves (the first form, from each output through VCMI - VCMO, latched the CM: Design failures, 6); loop_dm, loop_cm and noise print the operating point and stop if a quad has less than 0.1 V of Vds | typ: outputs at 0.605 V, O1 0.461 V, fold 0.212 V, load 1.022 V; every corner in Operating points |
-| R10 | CI run cost not computed | CLK in the event domain (d_osc), the logic in d_cosim; every transient limited to 50 ns steps (Design failures, 3); .ci/run prints its wall time; bench headers record points and wall time | see the bench headers; the whole sign-off run takes about 30 minutes on 8 cores |
+| R9 | held-phase operating point rails | DC-only bench path (benches/dcpath.inc): 1 GH from VCMI + (opposite output - own output)/2 to each summing node, so neither common mode moves (the first form, from each output through VCMI - VCMO, latched the CM: Design failures, 6); loop_dm, loop_cm and noise print the operating point and stop if a quad has less than 0.1 V of Vds | typ: outputs at 0.605 V, O1 0.461 V, fold 0.212 V, load 1.022 V; every corner in Operating points. The psrr benches keep the path through their transients, which cancels the offset ripple there (pending: psrr_with_ripple) |
+| R10 | CI run cost not computed | CLK in the event domain (d_osc), the logic in d_cosim; every transient limited to 50 ns steps (Design failures, 3); .ci/run prints its wall time; bench headers record points and wall time | see the bench headers; the clean-clone .ci/run took 2439 s on 8 cores (about four times that on 2 cores) |
 | R11 | psrr_chop read at the wrong frequency | psrr_chop reads the 1 kHz alias of the 101 kHz tone over whole periods of 1 kHz and f_chop (meas/psrr.py); a test case with the tone at f_chop + 1.5 kHz read at 1.5 kHz (tests/test_meas.py, synthetic record) | the script's test case passes; a bench run at 101.5 kHz: not run yet |
 | R12 | (second review, case 1) the quads' Vos on the fold nodes' output conductance, g0 Vos / (2 gm1), is the largest offset term | offset row (30 mismatch samples at each corner, CI); the operating point's gds at the fold nodes | holds for this first cut: g0 = 11.3 uS (sink gds 10.5 uS at Vds 0.21 V) against gm1 252 uS gives 45 uV (1 sigma) a fold node; the offset row reads about 190-250 uV (|mean| + 3 sigma) at the three corners (Design failures, 1): still open, in signoff/pending |
 | R13 | (second review, case 2) clock coupling into the summing nodes becomes offset, and no row measures offset on the layout | the offset bench on the extracted core at every corner, its systematic offset added to the schematic's mean + 3 sigma; a budget for the clock-to-SP/SN capacitance imbalance (about 0.1 fF) | not built yet: the core is not drawn; in signoff/pending as a part not built |
