@@ -66,6 +66,25 @@ adac [c1_dig c2_dig q1_dig q2_dig] [c1_dac c2_dac q1_dac q2_dac] phase_dac
 .model phase_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15
 + t_rise=100p t_fall=100p)
 
+* Guard breakpoints (design review R21; Design failures, 9). A dac_bridge posts an analog
+* breakpoint at its ramp's start only, so the step after a phase edge could hold the whole 100 ps
+* ramp and the buffer's, driver's and chopper's switching at once, and Newton failed there down
+* to a 6.25e-20 s step. Each phase also goes through a 10 ps delay into a second bridge: its ramp
+* starts 10 ps after the first one's, and the breakpoint that it posts while ngspice handles that
+* step's events cuts the first step of every edge to 10 ps, from which the steps grow through the
+* ramp. Bench elements only: the second bridge drives nothing but 1 MOhm to ground each, and
+* touches no node of the circuit.
+agd_c1 c1_dig c1_gd guard_dly
+agd_c2 c2_dig c2_gd guard_dly
+agd_q1 q1_dig q1_gd guard_dly
+agd_q2 q2_dig q2_gd guard_dly
+.model guard_dly d_buffer(rise_delay=1e-11 fall_delay=1e-11 input_load=1e-15)
+agdac [c1_gd c2_gd q1_gd q2_gd] [c1_ga c2_ga q1_ga q2_ga] phase_dac
+rgd_c1 c1_ga 0 1meg
+rgd_c2 c2_ga 0 1meg
+rgd_q1 q1_ga 0 1meg
+rgd_q2 q2_ga 0 1meg
+
 * Kit buffers: the phases reach the drivers with a real cell's output resistance and edges.
 xbuf_c1 c1 c1_dac vddd 0 sg13g2_buf_1
 xbuf_c2 c2 c2_dac vddd 0 sg13g2_buf_1

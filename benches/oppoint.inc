@@ -1,8 +1,12 @@
 * oppoint.inc: the operating point that the .ac and .noise benches run at, printed and checked
-* (design review R8, R9). Include inside .control after `op`. Prints the held phase levels as
-* fractions of vdd (1, 0, 1, 0), the first-stage outputs, fold and load nodes and the outputs,
-* and stops the deck with an error line (which voids the run) if the phase is not held at
-* 1,0,1,0 or a quad leaves its 0.1 V of Vds (O1 - fold, load - O1), so no figure is printed
+* (design review R8, R9, R18). Include inside .control after `op`. Prints the held phase levels as
+* fractions of vdd (1, 0, 1, 0), the first-stage outputs, fold and load nodes, the outputs and
+* VDD/2 (vcmo), each quad's Vds, and the output conductance g0 on each switched node besides its
+* quad (sprquad architecture, Budgets: the direct offset term g0 Vos / (2 gm1)):
+*   fold node: gds of the input device + the cascoded sink, gds_c gds_s / (gm_c + gmb_c + gds_c + gds_s)
+*   load node: gds of the load device
+* It stops the deck with an error line (which voids the run) if the phase is not held at
+* 1,0,1,0 or a quad has less than 0.15 V of Vds (O1 - fold, load - O1), so no figure is printed
 * from a dead or railed amplifier.
 let held_c1 = v(c1) / vdd
 let held_c2 = v(c2) / vdd
@@ -17,16 +21,38 @@ let op_la = v(xdut.la)
 let op_lb = v(xdut.lb)
 let op_outp = v(outp)
 let op_outn = v(outn)
+let op_vcmo = v(xdut.vcmo)
 let op_sp = v(xdut.sp)
 let op_sn = v(xdut.sn)
-print op_o1p op_o1n op_fa op_fb op_la op_lb op_outp op_outn op_sp op_sn
+let op_vcasn = v(xdut.vcasn)
+let op_vcasp = v(xdut.vcasp)
+let op_sink_vds = v(xdut.xota.ka)
+print op_o1p op_o1n op_fa op_fb op_la op_lb op_outp op_outn op_vcmo op_sp op_sn op_vcasn op_vcasp op_sink_vds
+let op_qn_vds = min(op_o1p - op_fa, op_o1n - op_fb)
+let op_qp_vds = min(op_la - op_o1p, op_lb - op_o1n)
+print op_qn_vds op_qp_vds
+let gdsc_a = @n.xdut.xota.xm_casc_a.nsg13_lv_nmos[gds]
+let gdss_a = @n.xdut.xota.xm_sink_a.nsg13_lv_nmos[gds]
+let gmc_a = @n.xdut.xota.xm_casc_a.nsg13_lv_nmos[gm] + @n.xdut.xota.xm_casc_a.nsg13_lv_nmos[gmb]
+let gdsc_b = @n.xdut.xota.xm_casc_b.nsg13_lv_nmos[gds]
+let gdss_b = @n.xdut.xota.xm_sink_b.nsg13_lv_nmos[gds]
+let gmc_b = @n.xdut.xota.xm_casc_b.nsg13_lv_nmos[gm] + @n.xdut.xota.xm_casc_b.nsg13_lv_nmos[gmb]
+let g0_fa_us = 1e6 * (@n.xdut.xota.xm_in_p.nsg13_lv_pmos[gds] + gdsc_a * gdss_a / (gmc_a + gdsc_a + gdss_a))
+let g0_fb_us = 1e6 * (@n.xdut.xota.xm_in_n.nsg13_lv_pmos[gds] + gdsc_b * gdss_b / (gmc_b + gdsc_b + gdss_b))
+let g0_la_us = 1e6 * @n.xdut.xota.xm_load_a.nsg13_lv_pmos[gds]
+let g0_lb_us = 1e6 * @n.xdut.xota.xm_load_b.nsg13_lv_pmos[gds]
+let op_gm1_us = 1e6 * @n.xdut.xota.xm_in_p.nsg13_lv_pmos[gm]
+let op_i_sink_ua = 1e6 * @n.xdut.xota.xm_sink_a.nsg13_lv_nmos[ids]
+let op_i_pair_ua = 1e6 * abs(@n.xdut.xota.xm_in_p.nsg13_lv_pmos[ids])
+let op_i_load_ua = 1e6 * abs(@n.xdut.xota.xm_load_a.nsg13_lv_pmos[ids])
+print g0_fa_us g0_fb_us g0_la_us g0_lb_us op_gm1_us op_i_sink_ua op_i_pair_ua op_i_load_ua
 let held_ok = (held_c1 gt 0.95) and (held_q1 gt 0.95) and (held_c2 lt 0.05) and (held_q2 lt 0.05)
-let o1_ok = ((op_o1p - op_fa) gt 0.1) and ((op_o1n - op_fb) gt 0.1) and ((op_la - op_o1p) gt 0.1) and ((op_lb - op_o1n) gt 0.1)
+let o1_ok = (op_qn_vds gt 0.15) and (op_qp_vds gt 0.15)
 if held_ok = 0
   echo "Error: the phase is not held at c1 = q1 = 1, c2 = q2 = 0"
   quit
 end
 if o1_ok = 0
-  echo "Error: a first-stage output leaves the quads' Vds range: the amplifier is railed"
+  echo "Error: a first-stage output leaves the quads' 0.15 V of Vds: the amplifier is railed"
   quit
 end

@@ -1,66 +1,82 @@
 * bias: cascoded bias of sprquad from the bench reference current IREF (2 uA into iref).
-* IREF runs through Rc into the master diode: vbn0 (= vbn_sink) at its gate, vnc = vbn0 + IREF Rc
-* above it, the gate of every branch cascode (a low-voltage cascode: branch Vds ~ 0.2 V).
-* Each bias voltage is the gate of a diode that replicates the device it biases, so it tracks
-* process and temperature:
-*   vbp_tail  1/10 replica of the OTA tail (self-cascode), 2 uA
-*   vbp2      replica of the stage-2 loads, 2 uA
-*   vcasp     PMOS diode, Vsg 0.74 V at typ: the load nodes sit 0.18 V below VDD
-*   vcasn     NMOS diode (0.4u/3u at 2 uA, 0.516 V at typ): the fold nodes sit at 0.19-0.25 V
-*             and quad_n keeps >= 0.16 V of Vds under O1 at every corner (design review R7;
-*             Operating points)
-*   vbn_cm    replica of the cmfb tail
-*   vcmi      replica of one input device at its density below a 0.25 V drop (I R): the tail keeps
-*             0.25 V of Vsd at every corner
-*   vcmo      VDD/2 from a rhigh divider
-* Bias rails that the quad drivers switch carry MIM decoupling >= 20x the gate capacitance.
-.subckt bias iref vbp_tail vbn_sink vcasn vcasp vbp2 vbn_cm vcmi vcmo vdd vss
-* Master: 0.8u/3u at 2 uA, the sinks' geometry at 1/7.5 of their current.
-xr_c    iref vbn0 vss rppd w=1u l=385u
-xm_m    vbn0 vbn0 vss vss sg13_lv_nmos w=0.8u l=3u
-* vbn_sink is the master's gate (the sinks are its 7.5x mirrors), through 13 kOhm (rppd, 50
-* squares) that with the 1 pF decap filters the master's noise above 12 MHz.
+* IREF runs through Rc into the master diode: vbn0 at its gate, vnc = vbn0 + IREF Rc above it,
+* the gate of every NMOS branch cascode and, filtered, of the OTA's sink cascodes (vbn_sc): each
+* sink and branch device keeps ~0.2 V of Vds. Each bias voltage is the gate of a diode that
+* replicates the device that it biases, so it tracks process and temperature:
+*   vbn_sink, vbn2  the master's gate, filtered (sinks 7.5x, stage-2 sinks 2.5x the master)
+*   vbn_sc          vnc, filtered
+*   vbp_tail        1/12 replica of the OTA tail (self-cascode), 2 uA
+*   vcasn           replica of a quad_n device at its current density, its source held by a
+*                   supply divider at ~0.405 V at 1.08 V (0.45 V at 1.2 V, 0.49 V at 1.32 V): the
+*                   fold nodes sit there (>= 0.40 V at every corner), and quad_n keeps >= 0.15 V
+*                   below O1, which also follows VDD (stage2; architecture, Operating points)
+*   vcasp           replica of a quad_p device, its source 0.2 V below VDD (rppd at 2 uA): the
+*                   loads keep ~0.18 V of Vsd
+*   vbn_cm          replica of the cmfb tail
+*   vcmi            replica of one input device below a 0.25 V drop (I R): the tail keeps 0.25 V
+*   vcmo            VDD/2 from a rhigh divider
+* Bias rails that the quad drivers switch carry MIM decoupling (>= 20x the gate charge's share).
+.subckt bias iref vbp_tail vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd vss
+* Master: 0.8u/4u at 2 uA, the sinks' density (sinks 6u/4u at 15 uA).
+* Rc = 45 kOhm (rppd, 173 squares of 1 um): vnc = vbn0 + 0.09 V leaves each sink and branch
+* device ~0.2 V of Vds under its cascode (whose Vgs, at its lower density and with its source at
+* 0.2 V, is ~0.11 V below the master's); 100 kOhm left the sinks 0.31 V and the sink cascodes
+* 0.13 V, in their knee (loop_dm operating point, typ).
+xr_c    iref vbn0 vss rppd w=1u l=173u
+xm_m    vbn0 vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
+* Filters (rppd 13 kOhm, 50 squares, with the decaps below: ~12 MHz) from the master's gate and
+* from vnc (the iref pin itself).
 xr_sink vbn0 vbn_sink vss rppd w=1u l=50u
-* The iref pin itself is vnc = vbn0 + 2 uA x 100 kOhm (xr_c: rppd, 385 squares of 1 um).
-* Cascoded NMOS branches, 2 uA each (master geometry, cascode 2u/1u).
-xm_b1   k1 vbn0 vss vss sg13_lv_nmos w=0.8u l=3u
-xm_b1c  vbp_tail iref k1 vss sg13_lv_nmos w=2u l=1u
-xm_b2   k2 vbn0 vss vss sg13_lv_nmos w=0.8u l=3u
-xm_b2c  vbp2 iref k2 vss sg13_lv_nmos w=2u l=1u
-xm_b3   k3 vbn0 vss vss sg13_lv_nmos w=0.8u l=3u
-xm_b3c  vcasp iref k3 vss sg13_lv_nmos w=2u l=1u
-* vcmi branch: no cascode (its drain sits at vcmi, 0.15-0.3 V).
-xm_b4   vcmi vbn0 vss vss sg13_lv_nmos w=0.8u l=3u
-* Tail replica (1/10 of 20u/2u + 20u/0.5u), diode-connected: vbp_tail.
+xr_n2   vbn0 vbn2 vss rppd w=1u l=50u
+xr_sc   iref vbn_sc vss rppd w=1u l=50u
+* Cascoded NMOS branches, 2 uA each (master and the sink cascodes' density, 3.2u/2u).
+xm_b1   k1 vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
+xm_b1c  vbp_tail iref k1 vss sg13_lv_nmos w=3.2u l=2u
+xm_b2   k2 vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
+xm_b2c  vcasp iref k2 vss sg13_lv_nmos w=3.2u l=2u
+* vcmi branch: no cascode (its drain sits at vcmi, ~0.3 V at slow_cold).
+xm_b3   vcmi vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
+* Tail replica (1/12 of 26u/2u + 26u/0.5u at 24 uA), diode-connected: vbp_tail.
 xm_rta  nrt vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_rtb  vbp_tail vbp_tail nrt vdd sg13_lv_pmos w=2u l=0.5u
-* Stage-2 load replica: 1.6u/2u at 2 uA (loads 4u/2u at 5 uA).
-xm_r2   vbp2 vbp2 vdd vdd sg13_lv_pmos w=1.6u l=2u
-* vcasp diode: 0.8u/3u at 2 uA, Vsg 0.74 V at typ.
-xm_rcp  vcasp vcasp vdd vdd sg13_lv_pmos w=0.8u l=3u
-* vcmi: 125 kOhm rppd (481 squares of 1 um) gives 0.25 V at 2 uA; input-device replica 16u/0.5u
-* at 2 uA (the pair: 80u/0.5u at 10 uA), bulk on its source as in the pair.
+* vcasp: 0.2 V across 100 kOhm rppd (385 squares of 1 um) at 2 uA, then two fingers of a quad_p
+* device (8u/2u, at 2 uA a little denser than the quad's 3 uA in 16u), diode-connected, bulk on
+* vdd as in the quad: the loads keep ~0.18 V of Vsd, where their gds stays <= 1 uS, and quad_p
+* keeps the rest under the O1 of fast_hot. (5.3u at 90 kOhm left the loads 0.146 V and 2.0 uS at
+* fast_hot: loop_dm operating point.)
+xr_lr   vdd lr vss rppd w=1u l=385u
+xm_rcp  vcasp vcasp lr vdd sg13_lv_pmos w=8u l=2u ng=2
+* vcmi: 125 kOhm rppd (481 squares of 1 um) gives 0.25 V at 2 uA; input-device replica 70u/2u
+* (seven 10 um fingers) at 2 uA (the pair: 400u/2u at 12 uA), bulk on its source as in the pair.
 xr_cmi  vdd scmi vss rppd w=1u l=481u
-xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=16u l=0.5u ng=2
-* PMOS branches from vbp_tail (tail replicas, 2 uA each) into the NMOS diodes.
-xm_pa1  na1 vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
-xm_pa2  vcasn vbp_tail na1 vdd sg13_lv_pmos w=2u l=0.5u
+xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
+* PMOS branches from vbp_tail (tail replicas).
+* 1 uA into the vcasn replica: half the tail replica.
+xm_pa1  na1 vbp_tail vdd vdd sg13_lv_pmos w=1u l=2u
+xm_pa2  vcasn vbp_tail na1 vdd sg13_lv_pmos w=1u l=0.5u
+* 2 uA into the vbn_cm diode.
 xm_pb1  nb1 vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_pb2  vbn_cm vbp_tail nb1 vdd sg13_lv_pmos w=2u l=0.5u
-* vcasn diode: 0.4u/3u at 2 uA, 0.516 V at typ (1u/2u gave 0.379 V and fold nodes at 0.11 V).
-xm_rcn  vcasn vcasn vss vss sg13_lv_nmos w=0.4u l=3u
+* vcasn: a quad_n device at its density (16u/2u at ~3 uA -> 5.3u/2u at 1 uA), diode-connected,
+* bulk on vss as in the quad, its source on the divider node fr. fr = k VDD + 1 uA x Rth with
+* k = R_b / (R_t + R_b) = 0.338 and Rth = 40 kOhm: 0.405 V at 1.08 V; the resistors' corner
+* spread moves only the 40 mV term (+-4 mV). Divider current ~6.7 uA at 1.2 V.
+xm_rcn  vcasn vcasn fr vss sg13_lv_nmos w=5.3u l=2u
+xr_ft   vdd fr vss rppd w=1u l=456u
+xr_fb   fr vss vss rppd w=1u l=233u
 * vbn_cm diode: the cmfb tail's size and current.
 xm_rcm  vbn_cm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u
 * vcmo = VDD/2: two rhigh of 1.2 MOhm (882 squares: 441 um of 0.5 um), 0.5 uA.
 xr_mo1  vdd vcmo vss rhigh w=0.5u l=441u
 xr_mo2  vcmo vss vss rhigh w=0.5u l=441u
-* Decoupling. vcasn: 3 pF (>= 20 x ~140 fF of quad_n gate per switched net); vcasp: 2 pF to vdd
-* (>= 20 x ~70 fF); the other gate rails 1 pF to their own rail; vcmo 1 pF to each rail.
-xc_dcn  vcasn vss cap_cmim w=45u l=45u
-xc_dcp  vcasp vdd cap_cmim w=37u l=37u
+* Decoupling. vcasn: 12 pF; vcasp: 6 pF to vdd (sized against the quads' gate charge: see drv_qn,
+* drv_qp); the other rails 1 pF to their own rail; vcmo 1 pF to each rail.
+xc_dcn  vcasn vss cap_cmim w=89u l=89u
+xc_dcp  vcasp vdd cap_cmim w=63u l=63u
 xc_dsk  vbn_sink vss cap_cmim w=26u l=26u
+xc_dn2  vbn2 vss cap_cmim w=26u l=26u
+xc_dsc  vbn_sc vss cap_cmim w=26u l=26u
 xc_dtl  vbp_tail vdd cap_cmim w=26u l=26u
-xc_db2  vbp2 vdd cap_cmim w=26u l=26u
 xc_dcm  vbn_cm vss cap_cmim w=18u l=18u
 xc_dm1  vcmo vdd cap_cmim w=26u l=26u
 xc_dm2  vcmo vss cap_cmim w=26u l=26u

@@ -13,15 +13,18 @@ xr_s_n  outn vcs vss rhigh w=0.5u l=1470u
 * 300 kHz; with Rz at 25 kOhm, 200 fF gave 53 deg of CM margin at fast_hot and 400 fF 58).
 xc_s_p  vcs outp cap_cmim w=16.3u l=16.3u
 xc_s_n  vcs outn cap_cmim w=16.3u l=16.3u
-* Error pair, 1 uA a side: W/L = 0.5 raises Vgs to ~0.4 V so that the pair keeps ~0.2 V of Vds
-* below vctl at 1.08 V while the tail keeps ~0.2 V.
-xm_cp   vctl vcs ncm vss sg13_lv_nmos w=1u l=2u
-xm_cr   nd  vcmo ncm vss sg13_lv_nmos w=1u l=2u
+* Error pair, 1 uA a side: W/L = 8, weak inversion, so its gm (~Id / (n UT)) makes the output
+* common-mode error 2 dI_load n UT / I_load, ~10 mV for a 10% error of the quad branch current
+* (W/L = 0.5 in strong inversion left +89 mV at slow_cold: loop_dm operating point). Vgs ~0.3 V
+* leaves the tail ~0.24 V of Vds at 1.08 V, and the pair ~0.4 V below vctl.
+xm_cp   vctl vcs ncm vss sg13_lv_nmos w=8u l=1u ng=2
+xm_cr   nd  vcmo ncm vss sg13_lv_nmos w=8u l=1u ng=2
 * Tail, 2 uA, mirror of the vbn_cm diode in bias (same size and current).
 xm_ct   ncm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u
-* vctl diode (on the sensing side), 2u/2u at ~1 uA: the OTA loads (13u/2u) carry 5.5 uA at balance
-* (ratio 6.5 less the Vsd difference; Design failures, 5).
-xm_cdl  vctl vctl vdd vdd sg13_lv_pmos w=2u l=2u
+* vctl diode (on the sensing side), 10u/3u at ~1 uA: the OTA loads (32u/3u) carry ~3.2 uA at
+* balance (ratio 3.2, the sinks' 15 uA less the pair's 12; the loads, in weak to moderate
+* inversion, lose little to their ~0.2 V of Vsd).
+xm_cdl  vctl vctl vdd vdd sg13_lv_pmos w=10u l=3u
 * Matching diode on the other side, for a balanced pair.
-xm_cdr  nd   nd   vdd vdd sg13_lv_pmos w=2u l=2u
+xm_cdr  nd   nd   vdd vdd sg13_lv_pmos w=10u l=3u
 .ends cmfb

@@ -2,8 +2,7 @@
 * conducts; design review R2). Make-before-break: a cross-coupled NOR pair whose feedback runs
 * through a delay makes x1/x2 never high together; the gates are the complements, so the
 * incoming gate rises before the outgoing one falls, by about the feedback delay (1-3 ns target,
-* design review R1). Last stage: NMOS pull-down to VSS and NMOS pull-up from VCASN (a PMOS with
-* its source at VCASN ~ 0.46 V would sit below its own threshold), so the gates swing VSS..VCASN.
+* design review R1). Last stage: an inverter from VCASN to VSS, so the gates swing VSS..VCASN.
 .subckt drv_qn q1 q2 g1 g2 vcasn vdd vss
 * NOR latch: x1 = NOR(q2, d2), x2 = NOR(q1, d1), d = delayed x; minimum logic devices (0.13 um), PMOS 2x for
 * the series pair.
@@ -26,17 +25,16 @@ xm_da2n e2 x2 vss vss sg13_lv_nmos w=0.3u l=1.4u
 xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1.4u
 xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1.4u
 xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1.4u
-* Complements of x1/x2 for the pull-ups (minimum inverters).
-xm_i1n x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_i1p x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm_i2n x2b x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-* Output stage: g1 = VCASN while x2 is low, g2 = VCASN while x1 is low. Each gate net carries two
-* quad_n gates (~2 x 70 fF) and wire: 1.5 um NMOS give sub-ns edges (Vgs 0.74 V on the pull-up).
-xm_o1d g1 x2  vss   vss sg13_lv_nmos w=1.5u l=0.13u
-xm_o1u vcasn x2b g1 vss sg13_lv_nmos w=1.5u l=0.13u
-xm_o2d g2 x1  vss   vss sg13_lv_nmos w=1.5u l=0.13u
-xm_o2u vcasn x1b g2 vss sg13_lv_nmos w=1.5u l=0.13u
+* Output stage: an inverter between VCASN (~0.8-0.9 V, the quad_n replica's gate) and VSS, so the
+* gates swing VSS..VCASN: g1 = NOT x2, g2 = NOT x1 (x1/x2 never high together, so both gates are
+* high for the feedback delay: make-before-break). PMOS pull-up from VCASN: Vsg = VCASN ~0.85 V
+* when on, off with its gate at VDD (an NMOS pull-up from VCASN would have ~0.2 V of Vgs at
+* 1.08 V). Each gate net carries two quad_n gates (16u/2u each) and wire: 6u PMOS (Vsg 0.85 V)
+* and 3u NMOS give a few-ns edges at slow_cold.
+xm_o1u g1 x2 vcasn vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm_o1d g1 x2 vss   vss sg13_lv_nmos w=3u l=0.13u
+xm_o2u g2 x1 vcasn vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm_o2d g2 x1 vss   vss sg13_lv_nmos w=3u l=0.13u
 * Estimated wire load of each gate net (~100 um to the quad at ~0.1 fF/um).
 xcw_g1 g1 vss cparasitic c=10f
 xcw_g2 g2 vss cparasitic c=10f

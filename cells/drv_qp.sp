@@ -27,15 +27,17 @@ xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1.6u
 xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1.6u
 xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1.6u
 * Complements, to drive the output inverters (g1 = NOT x2b = x2).
-xm_i1n x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_i1p x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm_i2n x2b x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-* Output inverters onto VCASP: each gate net carries two quad_p gates (~2 x 35 fF) and wire.
-xm_o1u g1 x2b vdd   vdd sg13_lv_pmos w=2u l=0.13u
-xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=1u l=0.13u
-xm_o2u g2 x1b vdd   vdd sg13_lv_pmos w=2u l=0.13u
-xm_o2d g2 x1b vcasp vss sg13_lv_nmos w=1u l=0.13u
+xm_i1n x1b x1 vss vss sg13_lv_nmos w=1u l=0.13u
+xm_i1p x1b x1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm_i2n x2b x2 vss vss sg13_lv_nmos w=1u l=0.13u
+xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* Output inverters onto VCASP: each gate net carries two quad_p gates (16u/2u each) and wire;
+* three times the first cut's 2u/1u (the gates are eight times larger, but in weak inversion
+* their charge is mostly overlap and depletion).
+xm_o1u g1 x2b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=3u l=0.13u
+xm_o2u g2 x1b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm_o2d g2 x1b vcasp vss sg13_lv_nmos w=3u l=0.13u
 * Estimated wire load of each gate net (~100 um at ~0.1 fF/um).
 xcw_g1 g1 vss cparasitic c=10f
 xcw_g2 g2 vss cparasitic c=10f

@@ -1,32 +1,47 @@
 * ota_in: PMOS-input folded-cascode first stage of sprquad, without its cascodes (the quads).
-* Tail (self-cascoded) -> PMOS pair -> fold nodes fa/fb, sunk by the NMOS sinks; PMOS loads
+* Tail (self-cascoded) -> PMOS pair -> fold nodes fa/fb, sunk by cascoded NMOS sinks; PMOS loads
 * source the load nodes la/lb. quad_n (fa/fb -> o1p/o1n) and quad_p (la/lb -> o1p/o1n) complete
-* the cascode. Currents (architecture, Budgets): tail 20 uA, pair 10 uA a side, sinks 15 uA a
-* side, loads 5 uA a side, so each quad branch carries 5 uA.
-* vctl (from cmfb) sets the loads; vbp_tail and vbn_sink come from bias.
-.subckt ota_in sp sn fa fb la lb vbp_tail vbn_sink vctl vdd vss
-* Tail, 20 uA, self-cascode (same gate): the upper, long device sets the current, the lower, wide
-* one holds its drain still, so the tail acts as a cascoded source with one bias port. 1/10 replica
-* in bias; 22u rather than 20u makes up the 10% that the diode replica (Vsd = Vsg) gives more
-* than the tail at its 0.25 V Vsd (core_op run, typ). Vsd about 0.25 V, set by the VCMI replica.
-xm_tail_a  ntl  vbp_tail vdd  vdd  sg13_lv_pmos w=22u l=2u ng=4
-xm_tail_b  tail vbp_tail ntl  vdd  sg13_lv_pmos w=22u l=0.5u ng=4
-* Input pair, 10 uA a side: W/L = 160 puts it in weak inversion (gm1 = 252 uS at typ, gm/Id 26;
-* operating point of the loop benches) for the noise budget (OTA <= 20 nV/rtHz); bulk on its own source (no body effect, and the
-* pair's Vsg is what the VCMI replica copies); 40 um2 keeps the flicker corner below f_chop.
-xm_in_p    fa   sp   tail tail sg13_lv_pmos w=80u l=0.5u ng=8
-xm_in_n    fb   sn   tail tail sg13_lv_pmos w=80u l=0.5u ng=8
-* Sinks, 15 uA: L = 3 um for a low output conductance at the fold node (the quads' Vos steps the
-* fold node each half period, and g0 Vos / 2 gm1 is offset); gm/Id ~ 9 (129 uS) keeps Vdsat near
-* 0.12 V for the 0.21 V fold node, but there the sink's gds is 9.8 uS at typ: the largest offset
-* term of this first cut (Design failures, 1). Mirror of the bias master (0.8u/3u at 2 uA, x 7.5).
-xm_sink_a  fa   vbn_sink vss vss sg13_lv_nmos w=6u l=3u ng=2
-xm_sink_b  fb   vbn_sink vss vss sg13_lv_nmos w=6u l=3u ng=2
-* Loads, 5 uA: mirrors of the cmfb diode (2u/2u at 1 uA); 13u, not 10u, balances the cmfb pair with the
-* diodes' larger Vsd and the tail's 0.9 of 2 uA (core_op run, typ); W/L 6.5, ~0.2 V of Vsd.
-* Their mismatch is chopped by quad_p.
-xm_load_a  la   vctl vdd  vdd  sg13_lv_pmos w=13u l=2u ng=2
-xm_load_b  lb   vctl vdd  vdd  sg13_lv_pmos w=13u l=2u ng=2
+* the cascode. Currents: tail 24 uA, pair 12 uA a side, sinks 15 uA a side, so each quad branch
+* carries ~3 uA; the loads (from cmfb's vctl) carry the same 3 uA.
+* Headroom (sprquad architecture, Operating points): sink Vds ~0.2 V (vbn_sc), sink cascode
+* ~0.2-0.3 V, fold node >= 0.40 V at every corner (VCASN replica in bias), loads ~0.22 V of Vsd
+* (VCASP replica in bias). Each of the four switched nodes keeps g0 <= 1 uS, so the quads' Vos
+* (and flicker) costs g0 Vos / (2 gm1) <= 6 uV (Budgets: offset direct term).
+.subckt ota_in sp sn fa fb la lb vbp_tail vbn_sink vbn_sc vctl vdd vss
+* Tail, 24 uA, self-cascode (same gate): the upper, long device sets the current, the lower, wide
+* one holds its drain still. 1/12 replica in bias (2u/2u + 2u/0.5u at 2 uA); 28u, not 24u, makes
+* up the ~15% that the tail loses to the replica (the replica sits at Vsd = Vsg, the tail at
+* 0.25 V; and its NMOS feed sits at 0.2 V of Vds against the master's Vgs): 26u gave 22.2 uA
+* (loop_dm operating point, typ).
+xm_tail_a  ntl  vbp_tail vdd  vdd  sg13_lv_pmos w=28u l=2u ng=4
+xm_tail_b  tail vbp_tail ntl  vdd  sg13_lv_pmos w=28u l=0.5u ng=4
+* Input pair, 12 uA a side, W/L = 200 (10 um fingers): weak inversion, gm/Id ~25, gm1 ~290 uS
+* at typ and >= 250 uS at 85 C (noise: OTA <= 20 nV/rtHz; offset: direct and indirect terms over
+* gm1). L = 2 um: its drain conductance sits on the fold node (0.8 uS at L = 0.5 um and 10 uA
+* in the first cut; 0.76 uS at L = 1.5 um, slow_cold, where it was most of g0). 800 um2 of gate
+* puts its flicker corner far below f_chop. Bulk on its own source (no body effect; the VCMI
+* replica copies this Vsg).
+xm_in_p    fa   sp   tail tail sg13_lv_pmos w=400u l=2u ng=40
+xm_in_n    fb   sn   tail tail sg13_lv_pmos w=400u l=2u ng=40
+* Sinks, ~15 uA: 8x the bias master (0.8u/4u at 2 uA, less ~5% for their 0.2 V of Vds), L = 4 um; gm/Id ~8 (strong side of
+* moderate inversion) keeps their thermal noise at ~0.4 of the pair's and Vdsat near 0.13 V for
+* their 0.2 V of Vds. Their mismatch and flicker are chopped by quad_n. Eight 0.8 um fingers,
+* the master's width: with 3 um fingers the narrow-width effect made the ratio 8.2 at typ, 8.8 at
+* slow_cold and 7.7 at fast_hot (single-mirror runs), and the quad branch current (sink less pair)
+* swung from 4.5 to 2.5 uA; with equal fingers the ratio stays 7.44-7.64.
+xm_sink_a  ka   vbn_sink vss vss sg13_lv_nmos w=6.4u l=4u ng=8
+xm_sink_b  kb   vbn_sink vss vss sg13_lv_nmos w=6.4u l=4u ng=8
+* Sink cascodes: same density as the bias block's branch cascodes (3.2u/2u at 2 uA), so vbn_sc
+* leaves each sink ~0.2 V of Vds; gm/gds turns the sink's ~12 uS (at its knee) into a fraction of
+* a uS at the fold node. L = 2 um: at L = 1 um the cascode's own gds was 12 uS at 0.22 V of Vds
+* and the cascoded sink 0.47 uS (loop_dm operating point, typ).
+xm_casc_a  fa   vbn_sc   ka  vss sg13_lv_nmos w=24u l=2u ng=4
+xm_casc_b  fb   vbn_sc   kb  vss sg13_lv_nmos w=24u l=2u ng=4
+* Loads, ~3 uA: mirrors of the cmfb diode (10u/3u at 1 uA). W/L 10.7 (gm/Id 16-20, weak to
+* moderate inversion) gives 0.44-0.63 uS of gds at 0.18-0.20 V of Vsd over the three corners
+* (32u/3u at 3 uA, single-device runs); 8u/2u gave 0.93-1.46 uS there. Chopped by quad_p.
+xm_load_a  la   vctl vdd  vdd  sg13_lv_pmos w=32u l=3u ng=4
+xm_load_b  lb   vctl vdd  vdd  sg13_lv_pmos w=32u l=3u ng=4
 * Estimated wire loads (no layout yet): fold and load nodes run from the pair and loads to the
 * quads, ~40 um of Metal1/2 each at ~0.1 fF/um.
 xcw_fa fa vss cparasitic c=4f

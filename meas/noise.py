@@ -1,11 +1,19 @@
-"""noise.py: input-referred noise at f_chop by part, plus both quads' indirect terms.
+"""noise.py: input-referred noise at f_chop by part, plus both quads' indirect and direct terms.
 
 Reads from the run folder: noise_fchop.txt (ngspice `print all` of the noise1 plot at the one
-frequency f_chop), quad.txt (gm1, fchop, cp_fa, cp_fb, cp_la, cp_lb) and quad_vn.dat (wrdata:
-frequency vn_qn vn_qp, the quad pairs' gate-referred noise density in band). Prints, in
-nV/rtHz: noise_GROUP_nv for each --group, noise_other_nv, noise_fchop_nv,
-noise_quad_{fa,fb,la,lb}_nv, noise_quads_nv, noise_nv; and cp_{fa,fb,la,lb}_ff, gm1_us.
-Usage: python3 meas/noise.py [--dir D] [--group NAME=REGEX ...]
+frequency f_chop), quad.txt (gm1, fchop, cp_X and g0_X for the switched nodes X = fa fb la lb)
+and quad_vn.dat (wrdata: frequency vn_qn vn_qp, the quad pairs' gate-referred noise density in
+band). Each quad moves its node X by the pair's noise Vn(f) each half period; that moves charge
+through Cp_X (indirect term, 2 fchop Cp_X Vn / gm1) and current through the node's other
+conductance g0_X (direct term, g0_X Vn / (2 gm1)), both steered to the output with a fixed sign.
+Prints, in nV/rtHz: noise_GROUP_nv for each --group, noise_other_nv, noise_fchop_nv; for each
+device matched by --split, noise_dev_NAME_thermal_nv and noise_dev_NAME_flicker_nv (input-referred
+at f_chop; thermal = every component but flicker); noise_quad_ind_X_nv, noise_quad_dir_X_nv and
+noise_quad_X_nv (each the largest in band), noise_quads_nv, noise_nv; cp_X_ff, g0_X_us, gm1_us.
+With --vos-qn and --vos-qp (the quad pairs' offset, 3 sigma, volts), the same two terms with Vos
+in place of Vn, in uV: offset_ind_X_uv, offset_dir_X_uv, and offset_quads_uv (their RSS).
+Usage: python3 meas/noise.py [--dir D] [--group NAME=REGEX ...] [--split REGEX]
+                             [--vos-qn V --vos-qp V]
 """
 
 import math
@@ -22,7 +30,8 @@ from waves import MeasError  # noqa: E402
 
 BAND = (1.0, 1e4)  # in-band frequencies of the specification (Hz)
 NODES = (("fa", "vn_qn"), ("fb", "vn_qn"), ("la", "vn_qp"), ("lb", "vn_qp"))
-QUAD_KEYS = ("gm1", "fchop", "cp_fa", "cp_fb", "cp_la", "cp_lb")
+QUAD_KEYS = ("gm1", "fchop", "cp_fa", "cp_fb", "cp_la", "cp_lb", "g0_fa", "g0_fb", "g0_la",
+             "g0_lb")
 RSS_TOL = 0.01  # device totals must add up (in squares) to onoise_spectrum within 1%
 FREQ_TOL = 1e-3  # ngspice prints 7 significant digits
 # ngspice 45 prints a one-point plot as bare `name = value` lines with no heading (checked on
@@ -128,8 +137,9 @@ def read_quad(path):
     missing = [k for k in QUAD_KEYS if k not in q]
     if missing:
         raise MeasError(f"{path}: missing {', '.join(missing)}")
-    if q["gm1"] <= 0 or q["fchop"] <= 0 or min(q[f"cp_{n}"] for n, _ in NODES) < 0:
-        raise MeasError(f"{path}: need gm1 > 0, fchop > 0, Cp >= 0: {q}")
+    if q["gm1"] <= 0 or q["fchop"] <= 0 or min(q[f"cp_{n}"] for n, _ in NODES) < 0 \
+            or min(q[f"g0_{n}"] for n, _ in NODES) < 0:
+        raise MeasError(f"{path}: need gm1 > 0, fchop > 0, Cp >= 0, g0 >= 0: {q}")
     return q
 
 
@@ -155,9 +165,75 @@ def indirect_terms(q, vn):
     return {x: 2 * q["fchop"] * q[f"cp_{x}"] * vn[col] / q["gm1"] for x, col in NODES}
 
 
+def direct_terms(q, vn):
+    """Direct term of each switched node X, input-referred, at every in-band frequency:
+    v_X(f) = g0_X Vn(f) / (2 gm1) (the node moves by Vn each half period; g0_X, the node's
+    conductance besides its quad, turns that into a current that the quad steers with a fixed
+    sign; a differential current i reads as i / (2 gm1) at the input). Returns {X: array}."""
+    return {x: q[f"g0_{x}"] * vn[col] / (2 * q["gm1"]) for x, col in NODES}
+
+
+def offset_terms(q, vos):
+    """The same two terms with the quad pairs' offset (3 sigma) in place of Vn:
+    indirect 2 fchop Cp_X Vos / gm1 and direct g0_X Vos / (2 gm1), in volts, with
+    vos = {"vn_qn": Vos of a quad_n pair, "vn_qp": Vos of a quad_p pair}. Returns
+    ({X: indirect}, {X: direct}, RSS of all eight)."""
+    vals = {c: np.asarray([v]) for c, v in vos.items()}
+    ind = {x: float(v[0]) for x, v in indirect_terms(q, vals).items()}
+    dirt = {x: float(v[0]) for x, v in direct_terms(q, vals).items()}
+    rss = math.sqrt(sum(v * v for v in ind.values()) + sum(v * v for v in dirt.values()))
+    return ind, dirt, rss
+
+
+def device_label(dev):
+    """A figure name for a device total: 'n.xdut.xota.xm_in_p.nsg13_lv_pmos' -> 'ota_in_p'
+    (the instance path without the deck's xdut, the model card's last part and the leading
+    'x' or 'xm_' of each level)."""
+    parts = dev.split(".")
+    if len(parts) < 3:
+        raise MeasError(f"device '{dev}': no instance path to name it by")
+    path = [p for p in parts[1:-1] if p != "xdut"]
+    out = []
+    for p in path:
+        p = p[3:] if p.startswith("xm_") else (p[1:] if p.startswith("x") else p)
+        out.append(p)
+    name = "_".join(out)
+    if not re.fullmatch(r"[a-z0-9_]+", name):
+        raise MeasError(f"device '{dev}': label '{name}' is not [a-z0-9_]")
+    return name
+
+
+def split_device(pairs, devices, rx, gain):
+    """For each device matched by rx: (thermal, flicker) input-referred at f_chop, where
+    flicker = sqrt(sum of its '_flicker' components^2) / gain and
+    thermal = sqrt(total^2 - flicker^2) / gain (every other component). Returns
+    {label: (thermal, flicker)}; no device matched fails."""
+    fl = {}
+    for key, val in pairs:
+        if key.startswith("onoise_") and key.endswith("_flicker"):
+            dev = key[len("onoise_"):-len("_flicker")]
+            if dev in devices:
+                fl[dev] = fl.get(dev, 0.0) + val * val
+    out = {}
+    for dev, tot in devices.items():
+        if not rx.search(dev):
+            continue
+        f2 = fl.get(dev, 0.0)
+        if f2 > tot * tot * (1 + 1e-6):
+            raise MeasError(f"device '{dev}': flicker {math.sqrt(f2):.6g} above its total {tot:.6g}")
+        label = device_label(dev)
+        if label in out:
+            raise MeasError(f"device label '{label}' is not unique")
+        out[label] = (math.sqrt(max(tot * tot - f2, 0.0)) / gain, math.sqrt(f2) / gain)
+    if not out:
+        raise MeasError(f"--split {rx.pattern!r} matches no device")
+    return out
+
+
 def estimate(in_fchop, terms):
     """Estimate of the in-band input noise: max over f of
-    sqrt(inoise_fchop^2 + sum_X v_X(f)^2); also the quads' part max_f sqrt(sum_X v_X(f)^2)."""
+    sqrt(inoise_fchop^2 + sum_X v_X(f)^2) over every term given (indirect and direct, each
+    node); also the quads' part max_f sqrt(sum_X v_X(f)^2)."""
     quads = np.sqrt(sum(v * v for v in terms.values()))
     return float(np.max(np.sqrt(in_fchop ** 2 + quads ** 2))), float(np.max(quads))
 
@@ -168,8 +244,20 @@ def main(argv=None):
     p = waves.parser("Input-referred noise by part from noise_fchop.txt, quad.txt, quad_vn.dat.")
     p.add_argument("--group", action="append", default=[], metavar="NAME=REGEX",
                    help="devices whose name matches REGEX (re.search) form group NAME")
+    p.add_argument("--split", metavar="REGEX",
+                   help="print each matching device's thermal and flicker part")
+    p.add_argument("--vos-qn", type=float, help="quad_n pair offset, 3 sigma (V)")
+    p.add_argument("--vos-qp", type=float, help="quad_p pair offset, 3 sigma (V)")
     args = p.parse_args(argv)
     groups = parse_groups(args.group)
+    if (args.vos_qn is None) != (args.vos_qp is None):
+        raise MeasError("--vos-qn and --vos-qp go together")
+    if args.vos_qn is not None and not (args.vos_qn > 0 and args.vos_qp > 0):
+        raise MeasError("--vos-qn and --vos-qp must be > 0")
+    try:
+        split_rx = re.compile(args.split) if args.split else None
+    except re.error as err:
+        raise MeasError(f"--split: bad regex: {err}") from None
     d = waves.data_dir(args.dir)
     path = os.path.join(d, "noise_fchop.txt")
     pairs = waves.read_keyvals(path, skip=HEADINGS)
@@ -184,15 +272,31 @@ def main(argv=None):
     gain = onoise / inoise
     out = {f"noise_{n}_nv": 1e9 * v for n, v in group_noise(devices, groups, gain).items()}
     out["noise_fchop_nv"] = 1e9 * inoise
-    terms = indirect_terms(q, vn)
-    for x, v in terms.items():
-        out[f"noise_quad_{x}_nv"] = 1e9 * float(np.max(v))
+    if split_rx is not None:
+        for label, (th, fl) in split_device(pairs, devices, split_rx, gain).items():
+            out[f"noise_dev_{label}_thermal_nv"] = 1e9 * th
+            out[f"noise_dev_{label}_flicker_nv"] = 1e9 * fl
+    ind = indirect_terms(q, vn)
+    dirt = direct_terms(q, vn)
+    terms = {}
+    for x, _ in NODES:
+        out[f"noise_quad_ind_{x}_nv"] = 1e9 * float(np.max(ind[x]))
+        out[f"noise_quad_dir_{x}_nv"] = 1e9 * float(np.max(dirt[x]))
+        out[f"noise_quad_{x}_nv"] = 1e9 * float(np.max(np.sqrt(ind[x] ** 2 + dirt[x] ** 2)))
+        terms[f"ind_{x}"], terms[f"dir_{x}"] = ind[x], dirt[x]
     total, quads = estimate(inoise, terms)
     out["noise_quads_nv"] = 1e9 * quads
     out["noise_nv"] = 1e9 * total
     for x, _ in NODES:
         out[f"cp_{x}_ff"] = 1e15 * q[f"cp_{x}"]
+        out[f"g0_{x}_us"] = 1e6 * q[f"g0_{x}"]
     out["gm1_us"] = 1e6 * q["gm1"]
+    if args.vos_qn is not None:
+        o_ind, o_dir, o_rss = offset_terms(q, {"vn_qn": args.vos_qn, "vn_qp": args.vos_qp})
+        for x, _ in NODES:
+            out[f"offset_ind_{x}_uv"] = 1e6 * o_ind[x]
+            out[f"offset_dir_{x}_uv"] = 1e6 * o_dir[x]
+        out["offset_quads_uv"] = 1e6 * o_rss
     return out
 
 

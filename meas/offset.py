@@ -13,17 +13,28 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
 
+def shifted_mean(t, vod, a, b, half):
+    """Mean of vod over [a, b] (whole chopping periods) averaged with the mean over the same
+    window half a period earlier, [a - half, b - half]. A square wave at f_chop whose amplitude
+    decays (the summing nodes relaxing through Rb) biases a one-window mean by about
+    A' T / 4 with the sign of the window's first half-period; the window half a period earlier
+    starts in the other half, so the two biases cancel (exactly for a linear decay)."""
+    return 0.5 * (waves.mean(t, vod, a, b) + waves.mean(t, vod, a - half, b - half))
+
+
 def offset(t, vod, fchop, gain, periods):
     """Offset figures over windows of N = periods chopping periods, T = N / fchop:
-    m1 = mean of vod over the last T, m0 = mean over the T before it (waves.mean);
+    m1 = shifted_mean over the last T, m0 = shifted_mean over the T before it;
     offset_uv = 1e6 m1 / gain, settle_uv = 1e6 |m1 - m0| / gain,
     ripple_mv = 1e3 (max - min) of vod in the last T (samples and interpolated ends)."""
     length = periods / fchop
-    t0, t1 = waves.end_window(t, 2 * length)  # both windows must be in the record
+    half = 0.5 / fchop
+    t0, t1 = waves.end_window(t, 2 * length + half)  # all windows must be in the record
+    t0 += half
     tm = t1 - length
-    waves.check_steps(t, t0, t1, fchop, "offset mean")
-    m0 = waves.mean(t, vod, t0, tm)
-    m1 = waves.mean(t, vod, tm, t1)
+    waves.check_steps(t, t0 - half, t1, fchop, "offset mean")
+    m0 = shifted_mean(t, vod, t0, tm, half)
+    m1 = shifted_mean(t, vod, tm, t1, half)
     _, vw = waves.cut(t, vod, tm, t1)
     return {"offset_uv": 1e6 * m1 / gain, "settle_uv": 1e6 * abs(m1 - m0) / gain,
             "ripple_mv": 1e3 * float(vw.max() - vw.min())}

@@ -1,8 +1,10 @@
 """startup.py: settling of the output common mode and differential after the supply ramp.
 
-Reads startup.dat (wrdata: time voutp voutn vsp vsn, from t = 0) from the run folder and
-prints settle_us, settled, vsp_end_v and vsn_end_v (design review R5).
-Usage: python3 meas/startup.py [--dir D] [--fchop 1e5] --vcm V [--band 0.05]
+Reads startup.dat (wrdata: time voutp voutn vsp vsn vcmo, from t = 0) from the run folder;
+vcmo is the amplifier's own VDD/2 reference, the output common mode's target at the run's
+supply (design review R15). Prints settle_us, settled, cm_err_end_mv (output common mode less
+vcmo over the last chopping period), vcmo_end_v, vsp_end_v and vsn_end_v (design review R5).
+Usage: python3 meas/startup.py [--dir D] [--fchop 1e5] [--band 0.05]
 """
 
 import os
@@ -18,14 +20,15 @@ from waves import MeasError  # noqa: E402
 
 def settle_time(t, voutp, voutn, period, vcm, band):
     """Settling from the moving one-period averages (waves.moving_mean) of
-    cm = (voutp + voutn) / 2 and dm = voutp - voutn, at each sample t_k >= P:
-    margin m(t_k) = min(band - |cm - vcm|, band - |dm|); the settling time is where m last
+    cm = (voutp + voutn) / 2, dm = voutp - voutn and the target vcm (an array: the run's own
+    VDD/2), at each sample t_k >= P: margin m(t_k) = min(band - |cm - vcm|, band - |dm|); the settling time is where m last
     rises through 0, linearly interpolated between the last sample with m < 0 and the next
     (or the first averaged sample, t[0] + P, if m >= 0 throughout).
     Returns (settle time, settled): settled is False, and the time is the record length
     t[-1], when the settled stretch is shorter than one period before the end."""
     tk, cm = waves.moving_mean(t, (voutp + voutn) / 2, period)
     _, dm = waves.moving_mean(t, voutp - voutn, period)
+    _, vcm = waves.moving_mean(t, vcm, period)
     m = np.minimum(band - np.abs(cm - vcm), band - np.abs(dm))
     bad = np.nonzero(m < 0)[0]
     if bad.size == 0:
@@ -45,20 +48,22 @@ def main(argv=None):
     over the last chopping period."""
     p = waves.parser("Start-up settling from startup.dat.")
     p.add_argument("--fchop", type=waves.positive, default=1e5, help="chopping frequency (Hz)")
-    p.add_argument("--vcm", type=waves.positive, required=True,
-                   help="target output common mode (V), VDD/2")
     p.add_argument("--band", type=waves.positive, default=0.05, help="settling band (V)")
     args = p.parse_args(argv)
     d = waves.read_wrdata(os.path.join(waves.data_dir(args.dir), "startup.dat"))
     t = d["time"]
     if t[0] != 0.0:
         raise MeasError(f"{d['_path']}: record starts at {t[0]:.6g} s, need t = 0")
-    cols = {n: waves.column(d, n) for n in ("voutp", "voutn", "vsp", "vsn")}
+    cols = {n: waves.column(d, n) for n in ("voutp", "voutn", "vsp", "vsn", "vcmo")}
     period = 1.0 / args.fchop
     _, t1 = waves.end_window(t, 2 * period)  # one period to average, one to show it holds
     waves.check_steps(t, t[0], t[-1], args.fchop, "start-up moving average")
-    ts, ok = settle_time(t, cols["voutp"], cols["voutn"], period, args.vcm, args.band)
+    ts, ok = settle_time(t, cols["voutp"], cols["voutn"], period, cols["vcmo"], args.band)
+    cm = (cols["voutp"] + cols["voutn"]) / 2
     return {"settle_us": 1e6 * ts, "settled": 1.0 if ok else 0.0,
+            "cm_err_end_mv": 1e3 * (waves.mean(t, cm, t1 - period, t1)
+                                    - waves.mean(t, cols["vcmo"], t1 - period, t1)),
+            "vcmo_end_v": waves.mean(t, cols["vcmo"], t1 - period, t1),
             "vsp_end_v": waves.mean(t, cols["vsp"], t1 - period, t1),
             "vsn_end_v": waves.mean(t, cols["vsn"], t1 - period, t1)}
 

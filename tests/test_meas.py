@@ -219,10 +219,24 @@ def gate_pair(t_tr, sval, edge, lv):
     return pwl
 
 
+I_EDGE = 0.1e-9  # edge of the synthetic drain currents: 10% crossings sit 0.4 I_EDGE inside
+
+
+def current_timing(s):
+    """Overlap (> 0) or gap (< 0) at the 10% level of currents made by gate_pair with
+    edges I_EDGE whose mid-edge times are s apart: each 10% crossing lies 0.4 I_EDGE outside
+    the mid-edge time, so an overlap grows and a gap shrinks by 0.8 I_EDGE."""
+    return s + 0.8 * I_EDGE
+
+
 def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt="% .15e ",
-              t_first=2.5e-6):
+              t_first=2.5e-6, isn=None, isp=None, dips=(5e-3, 12e-3), ib=(3e-6, 2.5e-6)):
     """gain.dat with vid = 3 mV at 1 kHz, vod = vod_sign 100 vid + 20 mV triangle at f_chop +
-    5 mV DC, and quad gates with the given per-transition overlaps (>0) or gaps (<0)."""
+    5 mV DC, and quad gates with the given per-transition overlaps (>0) or gaps (<0). The quad
+    devices' drain currents (branch current ib[0] on the fold nodes, ib[1] on the load nodes)
+    hand over with their own overlaps isn / isp (default: the gates'), at mid-edge; fb's list is
+    fa's shifted by one transition, lb's la's. The fold nodes sit at 0.45 V with one dip each
+    (dips = depth on fa, depth on fb)."""
     t_tr = t_first + HALF * np.arange(int((t_end - t_first) / HALF) + 1)
     t_tr = t_tr[t_tr <= t_end * (1 + 1e-12)]
     reps = lambda s: np.resize(np.array(s, float), len(t_tr))  # noqa: E731
@@ -231,13 +245,26 @@ def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt
     gn = gate_pair(t_tr, reps(sval_n), edge, ((0.0, 0.6), (0.0, 0.5)))
     gp = [np.column_stack((p[:, 0], p[:, 1])) for p in
           gate_pair(t_tr, reps(sval_p), edge, ((1.2, 0.55), (1.2, 0.7)))]
-    corners = np.concatenate([g[:, 0] for g in gn + gp] + [tri_corners(FCHOP, t_end)])
+    inn = reps(sval_n if isn is None else isn)
+    inp = reps(sval_p if isp is None else isp)
+    curs = {}
+    for quad, sv, ibr in (("f", inn, ib[0]), ("l", inp, ib[1])):
+        for x, shift in (("a", 0), ("b", 1)):
+            cur = gate_pair(t_tr, np.roll(sv, shift), I_EDGE, ((0.0, ibr), (0.0, ibr)))
+            for k, c in zip((1, 2), cur):
+                curs[f"i{quad}{x}{k}"] = c
+    corners = np.concatenate([g[:, 0] for g in gn + gp] + [c[:, 0] for c in curs.values()]
+                             + [tri_corners(FCHOP, t_end)])
     t = grid(t_end, 0.05e-6, 0.5e-6, seed=3, extra=corners)
     vid = 3e-3 * np.sin(2 * np.pi * 1e3 * t + 0.3)
     cols = {"time": t, "vid": vid,
             "vod": vod_sign * 100 * vid + triangle(t, FCHOP, 0.02) + 5e-3}
     for name, g in zip(("g1n", "g2n", "g1p", "g2p"), gn + gp):
         cols[name] = np.interp(t, g[:, 0], g[:, 1])
+    for name, c in curs.items():
+        cols[name] = np.interp(t, c[:, 0], c[:, 1])
+    for x, depth, tk in (("a", dips[0], t_end - 0.7e-3), ("b", dips[1], t_end - 0.3e-3)):
+        cols[f"v{'f'}{x}"] = 0.45 - depth * np.exp(-((t - tk) / 20e-9) ** 2)
     if drop:
         del cols[drop]
     write_dat(tmp_path / "gain.dat", cols, fmt=fmt)
@@ -267,6 +294,32 @@ def test_gain_known(tmp_path, sn, sp, want):
              "tov_p_min_ns", "tov_p_max_ns", "gap_p_max_ns")
     got = tuple(r[n] for n in names)
     assert got == pytest.approx(want, abs=1e-4), dict(zip(names, got))
+    # the same handovers in the drain currents, at the 10% level
+    for quad, sv in (("n", sn), ("p", sp)):
+        ov = [current_timing(x) * 1e9 for x in sv if current_timing(x) > 0]
+        gp = [-current_timing(x) * 1e9 for x in sv if current_timing(x) < 0]
+        assert r[f"iov_{quad}_min_ns"] == pytest.approx(min(ov) if not gp else 0, abs=1e-4)
+        assert r[f"iov_{quad}_max_ns"] == pytest.approx(max(ov) if ov else 0, abs=1e-4)
+        assert r[f"ioff_{quad}_max_ns"] == pytest.approx(max(gp) if gp else 0, abs=1e-4)
+    assert r["dip_fold_mv"] == pytest.approx(12.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("dips", [(5e-3, 12e-3), (12e-3, 5e-3)])
+def test_gain_dip_worst_of_both_nodes(tmp_path, dips):
+    r = gain.main(["--dir", str(gain_case(tmp_path, [2 * NS], [2 * NS], dips=dips))])
+    assert r["dip_fold_mv"] == pytest.approx(12.0, abs=1e-3)
+
+
+def test_gain_currents_judged_apart_from_gates(tmp_path):
+    """Gates overlap by 2 ns, but quad_n's currents leave a 1 ns gap (the incoming device's
+    current lags its gate) and quad_p's overlap by 0.5 ns: the current figures must show it."""
+    d = gain_case(tmp_path, [2 * NS], [2 * NS], isn=[-1 * NS], isp=[0.5 * NS])
+    r = gain.main(["--dir", str(d)])
+    assert (r["tov_n_min_ns"], r["gap_n_max_ns"]) == pytest.approx((2, 0), abs=1e-4)
+    assert r["ioff_n_max_ns"] == pytest.approx(-current_timing(-1 * NS) * 1e9, abs=1e-4)
+    assert r["iov_n_max_ns"] == 0
+    assert r["iov_p_min_ns"] == pytest.approx(current_timing(0.5 * NS) * 1e9, abs=1e-4)
+    assert r["ioff_p_max_ns"] == 0
 
 
 def test_gain_transitions_cut_by_the_window(tmp_path):
@@ -292,7 +345,8 @@ def test_gain_cli_two_periods_and_signoff_dir(tmp_path):
     f = figures(r.stdout)
     assert list(f) == ["gain_db", "vin_mv", "vout_mv", "phase_deg", "tov_n_min_ns",
                        "tov_n_max_ns", "gap_n_max_ns", "tov_p_min_ns", "tov_p_max_ns",
-                       "gap_p_max_ns"]
+                       "gap_p_max_ns", "iov_n_min_ns", "iov_n_max_ns", "ioff_n_max_ns",
+                       "iov_p_min_ns", "iov_p_max_ns", "ioff_p_max_ns", "dip_fold_mv"]
     assert f["gain_db"] == pytest.approx(40.0, abs=1e-3)
     # 8 digits of time at 2 ms resolve 10 ps
     assert (f["tov_n_min_ns"], f["tov_n_max_ns"]) == pytest.approx((1, 3), abs=0.03)
@@ -311,12 +365,22 @@ Vg1n g1n 0 pulse(0 0.6 0 1n 1n 4.999u 10u)
 Vg2n g2n 0 pulse(0 0.6 4.999u 1n 1n 5.003u 10u)
 Vg1p g1p 0 pulse(1.2 0.6 0 1n 1n 4.999u 10u)
 Vg2p g2p 0 pulse(1.2 0.6 5.001u 1n 1n 4.996u 10u)
+Vifa1 ifa1 0 pulse(0 3u 0 1n 1n 4.999u 10u)
+Vifa2 ifa2 0 pulse(0 3u 4.999u 1n 1n 5.003u 10u)
+Vila1 ila1 0 pulse(0 2u 0 1n 1n 4.999u 10u)
+Vila2 ila2 0 pulse(0 2u 5.001u 1n 1n 4.996u 10u)
+Vvfa vfa 0 pulse(0.45 0.44 1.5m 1n 1n 10n 10m)
+Vvfb vfb 0 dc 0.45
 .control
 set wr_singlescale
 set wr_vecnames
 tran 100n 3m 0 1u
 let vod = v(vod)
-wrdata gain.dat vid vod g1n g2n g1p g2p
+let ifb1 = v(ifa1)
+let ifb2 = v(ifa2)
+let ilb1 = v(ila1)
+let ilb2 = v(ila2)
+wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb ifa1 ifa2 ifb1 ifb2 ila1 ila2 ilb1 ilb2
 .endc
 .end
 """)
@@ -331,6 +395,12 @@ wrdata gain.dat vid vod g1n g2n g1p g2p
         pytest.approx((1, 3, 0), abs=0.01)
     assert (r["tov_p_min_ns"], r["tov_p_max_ns"], r["gap_p_max_ns"]) == \
         pytest.approx((0, 0, 2), abs=0.01)
+    # the currents cross 10% 0.4 ns outside their mid-edge: overlaps 1.8 and 3.8 ns on the
+    # fold nodes, gaps 0.2 and 1.2 ns on the load nodes; the fold node dips 10 mV
+    assert (r["iov_n_min_ns"], r["iov_n_max_ns"], r["ioff_n_max_ns"]) == \
+        pytest.approx((1.8, 3.8, 0), abs=0.01)
+    assert (r["iov_p_max_ns"], r["ioff_p_max_ns"]) == pytest.approx((0, 1.2), abs=0.01)
+    assert r["dip_fold_mv"] == pytest.approx(10, abs=0.01)
 
 
 def test_gain_failures(tmp_path):
@@ -338,6 +408,8 @@ def test_gain_failures(tmp_path):
     must_fail("gain", match="SIGNOFF_DIR")  # no --dir and no $SIGNOFF_DIR
     gain_case(tmp_path, [2 * NS], [2 * NS], drop="g2p")
     must_fail("gain", "--dir", tmp_path, match="no column 'g2p'")
+    gain_case(tmp_path, [2 * NS], [2 * NS], drop="ilb2")
+    must_fail("gain", "--dir", tmp_path, match="no column 'ilb2'")
     gain_case(tmp_path, [2 * NS], [2 * NS])
     must_fail("gain", "--dir", tmp_path, "--periods", "3", match="shorter than the window")
     must_fail("gain", "--dir", tmp_path, "--fchop", "1.5e3", match="not a whole number")
@@ -357,6 +429,12 @@ def test_gain_no_transition(tmp_path):
     write_dat(d / "gain.dat", {k: v for k, v in data.items() if k != "_path"})
     with pytest.raises(waves.MeasError, match="g1p swings"):
         gain.main(["--dir", str(d)])
+    d = gain_case(tmp_path, [2 * NS], [2 * NS])
+    data = waves.read_wrdata(str(d / "gain.dat"))
+    data["ifb2"] = np.zeros_like(data["time"])  # a fold-node device that never conducts
+    write_dat(d / "gain.dat", {k: v for k, v in data.items() if k != "_path"})
+    with pytest.raises(waves.MeasError, match="ifb2 never crosses"):
+        gain.main(["--dir", str(d)])
 
 
 # ---- offset ----------------------------------------------------------------------------------
@@ -373,11 +451,34 @@ def test_offset_known(tmp_path, v0):
     # slope 1 V/s: the last 10 periods (100 us) sit 100 uV above the 10 before: settle 1 uV
     r = offset.main(["--dir", str(offset_case(tmp_path, v0, slope=1.0)), "--periods", "10"])
     t_end = 0.5e-3
-    m1 = v0 + 1.0 * (t_end - 50e-6)
+    # the mean of the last 100 us and of the same window 5 us earlier: centres 450 and 445 us
+    m1 = v0 + 1.0 * (t_end - 50e-6 - 2.5e-6)
     assert r["offset_uv"] == pytest.approx(1e6 * m1 / 100, abs=1e-6)
     assert r["settle_uv"] == pytest.approx(1.0, abs=1e-6)
     # triangle peaks at k x 10 us, troughs between: max at 500 us, min at 405 us
     assert r["ripple_mv"] == pytest.approx(100.0 + 0.095, abs=1e-6)
+
+
+def square(t, f):
+    """+1 in the first half of each period of f, -1 in the second."""
+    return np.where((t * f) % 1.0 < 0.5, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_offset_decaying_square(tmp_path, sign):
+    """A 300 mV square at f_chop decaying with tau = 350 us on 2 mV of offset (the start of a
+    run whose summing nodes relax through Rb): a one-window mean reads ~ +-0.46 mV (+-4.6 uV at the
+    input) off; the half-period-shifted pair of windows reads 2 mV within 0.1 uV (input)."""
+    t_end, tau = 0.35e-3, 350e-6
+    edges = np.arange(0, t_end * 2 * FCHOP + 1) / (2 * FCHOP)
+    t = grid(t_end, 0.02e-6, 0.2e-6, seed=6,
+             extra=np.concatenate((edges, edges + 1e-10, edges - 1e-10)))
+    vod = 2e-3 + sign * 0.15 * np.exp(-t / tau) * square(t, FCHOP)
+    write_dat(tmp_path / "offset.dat", {"time": t, "vod": vod})
+    r = offset.main(["--dir", str(tmp_path), "--periods", "10"])
+    assert r["offset_uv"] == pytest.approx(20.0, abs=0.1)
+    one = waves.mean(t, vod, t_end - 100e-6, t_end)
+    assert abs(1e6 * one / 100 - 20.0) > 3  # the plain mean is 4.6 uV off
 
 
 def test_offset_gain_and_periods(tmp_path):
@@ -454,7 +555,7 @@ def test_psrr_failures(tmp_path):
 RC_CASE = os.path.join(CASES, "meas_noise_fchop_rc.txt")    # ngspice 45, R + subckt R, D
 PSP_CASE = os.path.join(CASES, "meas_noise_fchop_psp.txt")  # ngspice 45, sg13_lv_nmos + rppd
 QUAD = {"gm1": 200e-6, "fchop": 1e5, "cp_fa": 300e-15, "cp_fb": 100e-15, "cp_la": 200e-15,
-        "cp_lb": 50e-15}
+        "cp_lb": 50e-15, "g0_fa": 1e-6, "g0_fb": 0.3e-6, "g0_la": 0.5e-6, "g0_lb": 2e-6}
 
 
 def noise_case(tmp_path, case=RC_CASE, quad=None, vn_rising=False, text=None):
@@ -474,13 +575,17 @@ def noise_case(tmp_path, case=RC_CASE, quad=None, vn_rising=False, text=None):
 
 
 def expected_quads(f, vn_qn, vn_qp, inoise):
+    """Indirect 2 fchop Cp Vn / gm1 and direct g0 Vn / (2 gm1) terms of each node, written out
+    apart from the script."""
     k = 2 * QUAD["fchop"] / QUAD["gm1"]
-    terms = {"fa": k * QUAD["cp_fa"] * vn_qn, "fb": k * QUAD["cp_fb"] * vn_qn,
-             "la": k * QUAD["cp_la"] * vn_qp, "lb": k * QUAD["cp_lb"] * vn_qp}
-    per = {x: max(v) for x, v in terms.items()}
-    tot = [math.sqrt(inoise ** 2 + sum(terms[x][i] ** 2 for x in terms)) for i in range(len(f))]
-    quads = [math.sqrt(sum(terms[x][i] ** 2 for x in terms)) for i in range(len(f))]
-    return per, max(tot), max(quads)
+    vn = {"fa": vn_qn, "fb": vn_qn, "la": vn_qp, "lb": vn_qp}
+    ind = {x: k * QUAD[f"cp_{x}"] * vn[x] for x in vn}
+    dirt = {x: QUAD[f"g0_{x}"] * vn[x] / (2 * QUAD["gm1"]) for x in vn}
+    per = {x: max(np.sqrt(ind[x] ** 2 + dirt[x] ** 2)) for x in vn}
+    sq = sum(ind[x] ** 2 + dirt[x] ** 2 for x in vn)
+    tot = np.sqrt(inoise ** 2 + sq)
+    return per, max(tot), max(np.sqrt(sq)), ({x: max(v) for x, v in ind.items()},
+                                             {x: max(v) for x, v in dirt.items()})
 
 
 @pytest.mark.parametrize("rising", [False, True])
@@ -492,9 +597,17 @@ def test_noise_known_rc(tmp_path, rising):
     assert r["noise_bridge_nv"] == pytest.approx(1e9 * 4.150860e-10 / g, rel=1e-6)
     assert r["noise_other_nv"] == pytest.approx(1e9 * 1.312617e-09 / g, rel=1e-6)
     assert r["noise_fchop_nv"] == pytest.approx(29.95435, rel=1e-6)
-    per, tot, quads = expected_quads(f, vn_qn, vn_qp, 2.995435e-08)
+    per, tot, quads, (ind, dirt) = expected_quads(f, vn_qn, vn_qp, 2.995435e-08)
     for x in ("fa", "fb", "la", "lb"):
         assert r[f"noise_quad_{x}_nv"] == pytest.approx(1e9 * per[x], rel=1e-9)
+        assert r[f"noise_quad_ind_{x}_nv"] == pytest.approx(1e9 * ind[x], rel=1e-9)
+        assert r[f"noise_quad_dir_{x}_nv"] == pytest.approx(1e9 * dirt[x], rel=1e-9)
+        assert r[f"g0_{x}_us"] == pytest.approx(1e6 * QUAD[f"g0_{x}"], rel=1e-9)
+    # at 1 Hz, fa: indirect 2e5 x 300f x 2.01u / 200u = 0.603 nV, direct 1u x 2.01u / 400u
+    # = 5.025 nV (a factor 2 in either formula moves this)
+    if not rising:
+        assert r["noise_quad_ind_fa_nv"] == pytest.approx(0.603, rel=1e-3)
+        assert r["noise_quad_dir_fa_nv"] == pytest.approx(5.025, rel=1e-3)
     assert r["noise_quads_nv"] == pytest.approx(1e9 * quads, rel=1e-9)
     assert r["noise_nv"] == pytest.approx(1e9 * tot, rel=1e-9)
     assert (r["cp_fa_ff"], r["cp_fb_ff"], r["cp_la_ff"], r["cp_lb_ff"], r["gm1_us"]) == \
@@ -519,9 +632,59 @@ def test_noise_cli_names(tmp_path):
     r = cli("noise", "--dir", d, "--group", "diode=^d\\.")
     assert r.returncode == 0, r.stderr
     assert list(figures(r.stdout)) == [
-        "noise_diode_nv", "noise_other_nv", "noise_fchop_nv", "noise_quad_fa_nv",
-        "noise_quad_fb_nv", "noise_quad_la_nv", "noise_quad_lb_nv", "noise_quads_nv",
-        "noise_nv", "cp_fa_ff", "cp_fb_ff", "cp_la_ff", "cp_lb_ff", "gm1_us"]
+        "noise_diode_nv", "noise_other_nv", "noise_fchop_nv",
+        *[f"noise_quad_{k}{x}_nv" for x in ("fa", "fb", "la", "lb") for k in ("ind_", "dir_", "")],
+        "noise_quads_nv", "noise_nv",
+        *[f"{k}_{x}_{u}" for x in ("fa", "fb", "la", "lb") for k, u in (("cp", "ff"), ("g0", "us"))],
+        "gm1_us"]
+
+
+def test_noise_split_thermal_flicker(tmp_path):
+    """The PSP capture: xm1's total 5.268965e-08 with flicker 5.232708e-08 (its second
+    _flicker line; the first is 0): thermal = sqrt(total^2 - flicker^2), both over the gain."""
+    d, *_ = noise_case(tmp_path, case=PSP_CASE)
+    g = 5.322732e-08 / 5.080261e-08
+    r = noise.main(["--dir", str(d), "--split", "xm1"])
+    fl = 5.232708e-08 / g
+    th = math.sqrt(5.268965e-08 ** 2 - 5.232708e-08 ** 2) / g
+    assert r["noise_dev_ota_m1_flicker_nv"] == pytest.approx(1e9 * fl, rel=1e-6)
+    assert r["noise_dev_ota_m1_thermal_nv"] == pytest.approx(1e9 * th, rel=1e-6)
+    assert not any(k.startswith("noise_dev_ota_r1") for k in r)  # not matched
+    r = noise.main(["--dir", str(d), "--split", "xota"])  # the resistor has no flicker line
+    assert r["noise_dev_ota_r1_flicker_nv"] == 0.0
+    assert r["noise_dev_ota_r1_thermal_nv"] == pytest.approx(1e9 * 7.546406e-09 / g, rel=1e-6)
+    with pytest.raises(waves.MeasError, match="matches no device"):
+        noise.main(["--dir", str(d), "--split", "nothing_here"])
+    with pytest.raises(waves.MeasError, match="bad regex"):
+        noise.main(["--dir", str(d), "--split", "(unclosed"])
+
+
+def test_device_label():
+    assert noise.device_label("n.xdut.xota.xm_in_p.nsg13_lv_pmos") == "ota_in_p"
+    assert noise.device_label("n.xdut.xqn.xm_qn_ap.nsg13_lv_nmos") == "qn_qn_ap"
+    with pytest.raises(waves.MeasError, match="no instance path"):
+        noise.device_label("rd")
+
+
+def test_noise_offset_terms(tmp_path):
+    """With Vos in place of Vn: fa indirect 2 x 1e5 x 300f x 3m / 200u = 0.9 uV, direct
+    1u x 3m / 400u = 7.5 uV; lb (2 mV on quad_p) direct 2u x 2m / 400u = 10 uV."""
+    d, *_ = noise_case(tmp_path)
+    r = noise.main(["--dir", str(d), "--vos-qn", "3e-3", "--vos-qp", "2e-3"])
+    assert r["offset_ind_fa_uv"] == pytest.approx(0.9, rel=1e-9)
+    assert r["offset_dir_fa_uv"] == pytest.approx(7.5, rel=1e-9)
+    assert r["offset_dir_lb_uv"] == pytest.approx(10.0, rel=1e-9)
+    assert r["offset_ind_lb_uv"] == pytest.approx(2 * 1e5 * 50e-15 * 2e-3 / 200e-6 * 1e6, rel=1e-9)
+    terms = [r[f"offset_{k}_{x}_uv"] for k in ("ind", "dir") for x in ("fa", "fb", "la", "lb")]
+    assert r["offset_quads_uv"] == pytest.approx(math.sqrt(sum(v * v for v in terms)), rel=1e-9)
+    # swapping the two pairs' Vos changes the figure (quad_n's on fa/fb, quad_p's on la/lb)
+    r2 = noise.main(["--dir", str(d), "--vos-qn", "2e-3", "--vos-qp", "3e-3"])
+    assert r2["offset_dir_fa_uv"] == pytest.approx(5.0, rel=1e-9)
+    assert r2["offset_dir_lb_uv"] == pytest.approx(15.0, rel=1e-9)
+    with pytest.raises(waves.MeasError, match="go together"):
+        noise.main(["--dir", str(d), "--vos-qn", "3e-3"])
+    with pytest.raises(waves.MeasError, match="must be > 0"):
+        noise.main(["--dir", str(d), "--vos-qn=-3e-3", "--vos-qp", "2e-3"])
 
 
 def _rc_lines():
@@ -555,6 +718,12 @@ def test_noise_failures(tmp_path):
     d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "cp_lb"})
     with pytest.raises(waves.MeasError, match="missing cp_lb"):
         noise.main(["--dir", str(d)])
+    d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "g0_la"})
+    with pytest.raises(waves.MeasError, match="missing g0_la"):
+        noise.main(["--dir", str(d)])
+    d, *_ = noise_case(tmp_path, quad=dict(QUAD, g0_fb=-1e-7))
+    with pytest.raises(waves.MeasError, match="g0 >= 0"):
+        noise.main(["--dir", str(d)])
     d, *_ = noise_case(tmp_path, quad=dict(QUAD, fchop=2e5))
     with pytest.raises(waves.MeasError, match="quad.txt fchop"):
         noise.main(["--dir", str(d)])
@@ -577,7 +746,7 @@ def test_noise_failures(tmp_path):
 
 # ---- startup ---------------------------------------------------------------------------------
 
-VCM = 0.6
+VCM = 0.54  # VDD/2 at 1.08 V: not the 0.6 V of the typical supply
 T_CHOP = 1 / FCHOP
 
 
@@ -588,7 +757,9 @@ def exp_settle(a, tau, band, period=T_CHOP):
 
 
 def startup_case(tmp_path, a_cm, tau_cm, a_dm, tau_dm, t_end=1e-3, kick=None, t0=0.0,
-                 cm_end=0.0):
+                 cm_end=0.0, vcmo=VCM):
+    """Outputs settling exponentially onto VCM (+ cm_end), the target column vcmo = the given
+    value, steady (it ramps with the supply in the first microseconds of a real run)."""
     t = grid(t_end, 0.05e-6, 0.5e-6, seed=7, extra=tri_corners(FCHOP, t_end)) + t0
     cm = VCM - a_cm * np.exp(-t / tau_cm) + cm_end
     if kick:  # a second disturbance (t_k, a, tau) on the common mode
@@ -597,7 +768,8 @@ def startup_case(tmp_path, a_cm, tau_cm, a_dm, tau_dm, t_end=1e-3, kick=None, t0
     dm = a_dm * np.exp(-t / tau_dm) + triangle(t, FCHOP, 0.1)
     write_dat(tmp_path / "startup.dat", {
         "time": t, "voutp": cm + dm / 2, "voutn": cm - dm / 2,
-        "vsp": 0.30 + triangle(t, FCHOP, 0.01), "vsn": 0.25 - triangle(t, FCHOP, 0.01)})
+        "vsp": 0.30 + triangle(t, FCHOP, 0.01), "vsn": 0.25 - triangle(t, FCHOP, 0.01),
+        "vcmo": np.full_like(t, vcmo)})
     return tmp_path
 
 
@@ -607,18 +779,31 @@ def startup_case(tmp_path, a_cm, tau_cm, a_dm, tau_dm, t_end=1e-3, kick=None, t0
 ])
 def test_startup_known(tmp_path, a_cm, tau_cm, a_dm, tau_dm):
     d = startup_case(tmp_path, a_cm, tau_cm, a_dm, tau_dm)
-    r = startup.main(["--dir", str(d), "--vcm", str(VCM), "--band", "0.05"])
+    r = startup.main(["--dir", str(d), "--band", "0.05"])
     want = max(exp_settle(a_cm, tau_cm, 0.05), exp_settle(a_dm, tau_dm, 0.05))
     assert r["settle_us"] == pytest.approx(1e6 * want, abs=0.02)
     assert r["settled"] == 1
     assert r["vsp_end_v"] == pytest.approx(0.30, abs=1e-9)
     assert r["vsn_end_v"] == pytest.approx(0.25, abs=1e-9)
+    assert r["vcmo_end_v"] == pytest.approx(VCM, abs=1e-12)
+    assert abs(r["cm_err_end_mv"]) < 0.03  # the exponential's 0.5 V e^-10 = 23 uV is left
+
+
+@pytest.mark.parametrize("vcmo, settled, err_mv", [
+    (0.60, 0, -60.0),   # the outputs settle at 0.54 V, but this run's VDD/2 is 0.6 V
+    (0.50, 1, 40.0),    # 40 mV above a 0.5 V target: inside the 50 mV band
+])
+def test_startup_target_from_the_run(tmp_path, vcmo, settled, err_mv):
+    d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, vcmo=vcmo)
+    r = startup.main(["--dir", str(d)])
+    assert r["settled"] == settled
+    assert r["cm_err_end_mv"] == pytest.approx(err_mv, abs=0.03)
 
 
 def test_startup_last_entry_counts(tmp_path):
     # settled by ~230 us, kicked out of the band at 500 us: settling is the kick's recovery
     d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, kick=(500e-6, 0.2, 50e-6))
-    r = startup.main(["--dir", str(d), "--vcm", str(VCM)])
+    r = startup.main(["--dir", str(d)])
     # after 500 us + P the average common-mode error is avg(kick) - avg(first exponential):
     # solve avg = band by bisection
     def avg(a, tau, ts, tt):
@@ -641,19 +826,20 @@ def test_startup_last_entry_counts(tmp_path):
 ])
 def test_startup_not_settled(tmp_path, cm_end, t_end, settled):
     d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, t_end=t_end, cm_end=cm_end)
-    r = startup.main(["--dir", str(d), "--vcm", str(VCM)])
+    r = startup.main(["--dir", str(d)])
     assert r["settled"] == settled
     if not settled:
         assert r["settle_us"] == pytest.approx(1e6 * t_end, rel=1e-12)
 
 
 def test_startup_failures(tmp_path):
-    must_fail("startup", "--dir", tmp_path, "--vcm", "0.6", match="not found")
+    must_fail("startup", "--dir", tmp_path, match="not found")
     d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, t0=1e-6)
-    must_fail("startup", "--dir", d, "--vcm", "0.6", match="need t = 0")
+    must_fail("startup", "--dir", d, match="need t = 0")
     d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, t_end=15e-6)
-    must_fail("startup", "--dir", d, "--vcm", "0.6", match="shorter than the window")
+    must_fail("startup", "--dir", d, match="shorter than the window")
     data = waves.read_wrdata(str(d / "startup.dat"))
-    write_dat(d / "startup.dat", {k: data[k] for k in ("time", "voutp", "voutn", "vsp")})
-    must_fail("startup", "--dir", d, "--vcm", "0.6", match="no column 'vsn'")
-    must_fail("startup", "--dir", d, match="--vcm")  # argparse: required argument
+    write_dat(d / "startup.dat", {k: data[k] for k in ("time", "voutp", "voutn", "vsp", "vsn")})
+    must_fail("startup", "--dir", d, match="no column 'vcmo'")
+    write_dat(d / "startup.dat", {k: data[k] for k in ("time", "voutp", "voutn", "vsp", "vcmo")})
+    must_fail("startup", "--dir", d, match="no column 'vsn'")

@@ -96,26 +96,40 @@ loads; nothing is drawn yet.
 
 ## Simulation
 
-### 9. "Timestep too small" at phase edges (open)
-- Seen: in mismatch runs of the transient benches ngspice stops with "timestep too small ...
-  timestep = 6.25e-20: trouble with node brp" (sometimes another node), always at a phase edge:
-  the clock edge plus the logic's 0.2 ns output delay, where a dac bridge starts its 100 ps ramp
-  into a kit buffer. Fourth whole sign-off run: 6 of 90 offset runs, 6 of 15 psrr_lf and 6 of 15
-  psrr_chop runs, and the typ start-up run. The same runs stop at the same instant again, and
-  with gear integration too, so it is not noise of the integration method.
-- Tried, one failing deck at a time: a 1 pF capacitance on each bridge output (the sensor's,
-  wiring and pad capacitance, now in the fixture: it mended the first case); trapezoidal instead
-  of gear integration; 100 iterations a point; abstol 1e-11, chgtol 1e-15; 10 GOhm from every node
-  to ground; gmin 1e-10; reltol 1e-4; the logic's output delay 1 ns; the hold gates' delay 50 or
-  200 ps; dac ramps of 150 or 200 ps. Each mends some failing decks and leaves or moves others;
-  none mended all of them. The fixture and options in signoff/sprquad.toml are the best set
-  found.
-- Cause: not found yet. A step of 6.25e-20 s at an event time points at two analog breakpoints
-  that differ by rounding (the logic's output event and the bridge's ramp), not at a model.
-- Next: one event source a phase edge (no hold gate behind the logic in the transient, the held
-  phase made another way at the operating point), or edges made in the analog domain; until then
-  the rows whose runs stop stay in signoff/pending (psrr_lf, psrr_chop, startup; offset is
-  missed anyway).
+### 9. "Timestep too small" at phase edges
+- Seen: in mismatch runs of the transient benches ngspice stopped with "timestep too small ...
+  timestep = 6.25e-20: trouble with node brp" (once iref), always at a phase edge; the same runs
+  stop at the same instant again, with gear integration too. Fourth whole sign-off run: 6 of 90
+  offset runs, 6 of 15 psrr_lf, 6 of 15 psrr_chop and the typ start-up run. Rerun on the
+  schematic (signoff sim, 3 runs at once), 9 stops (time of the stop, node brp unless named):
+  offset typ sample 19 (155.547 us; 1 of 30 samples at typ); psrr_lf typ sample 4 (605.547 us),
+  slow_cold samples 2, 4, 5 (200.860, 515.860, 400.860 us; sample 5 at node iref), fast_hot
+  samples 1, 4 (95.860, 70.860 us) (6 of 15); psrr_chop typ sample 4 (45.547 us; 1 of 5);
+  startup typ (70.547 us).
+- Cause: in all 9 the last accepted point is 0.201 ns after a rising clock edge that changes a
+  phase (counts 0, 2, 32, 34): the logic's 0.2 ns and the hold gate's 1 ps after the edge, where
+  the dac bridge starts its 100 ps ramp. A dac_bridge posts a breakpoint at its ramp's start only,
+  so the next step (~134 ps, from the steps before) holds the whole ramp and the buffer's,
+  driver's and chopper's switching at once; Newton fails, each retry is 1/8 of the last, down to
+  the least step (1e-11 of the 50 ns cap), and the run stops. On a copy of the psrr_lf fast_hot
+  sample 4 deck (to 100 us), the fix below with its delay at 300 ps (a breakpoint after the ramp)
+  still stopped at 70.860 us; at 50 ps (inside the ramp) it ran through. Tried before and each
+  mended some runs and broke others: the 1 pF on each bridge output (kept, in the fixture), gear,
+  reltol 1e-4, the options in signoff/sprquad.toml, the logic's delay at 1 ns, the hold gates at
+  50 or 200 ps, dac ramps of 150 or 200 ps.
+- Fix (benches/clock.inc, design review R21): each phase also goes through a 10 ps digital delay
+  into a second dac bridge that drives only 1 MOhm to ground; the breakpoint that it posts while
+  that step's events are handled cuts the first step of every edge to 10 ps (then 1-20 ps steps
+  through the ramp). It touches no node of the circuit.
+- Runs: all 9 stopped runs finish (offset typ 19: 18.20 uV; psrr_lf typ 4: 84.73 dB, slow_cold
+  2, 4, 5: 93.95, 85.21, 103.06 dB, fast_hot 1, 4: 93.54, 81.97 dB; psrr_chop typ 4: 95.94 dB;
+  startup typ: 15.2 us). The same samples without and with it: offset_uv within 0.08% (typ,
+  samples 1-18), psrr_db within 0.2% (psrr_lf, the 9 runs that finished at the 3 corners;
+  psrr_chop typ, 4 runs); gain 39.9982 dB and phase -2.683 deg both (typ), the quads' overlaps
+  within 0.02%, idd 55.957 and 55.965 uA. It costs 1.5-2.5% more points (offset typ sample 1:
+  26,057 and 26,418). Not run with it: offset with 30 samples at slow_cold and fast_hot (3
+  samples each ran, all finished), psrr_chop at slow_cold and fast_hot with 5 samples (2 each),
+  the whole sign-off run.
 
 ### 10. quad_n out of saturation at fast_hot
 - Seen: loop_dm, loop_cm and noise at fast_hot stopped at their operating-point check: O1 0.324 V,
