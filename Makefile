@@ -2,12 +2,16 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG  := signoff/sprquad.toml
+PDK_ROOT ?= /opt/pdk
+# Blocks of the core drawn by layout/core.tcl (one procedure each).
+LAYOUT_BLOCKS := chop_tg drv_ch
+LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all build typ test meas-test signoff pending clean
+.PHONY: all build layout layout-png typ test meas-test signoff pending clean
 
 all: build
 
-build: build/clkgen.so build/clkgen.vvp
+build: build/clkgen.so build/clkgen.vvp layout
 
 # The clock generator for ngspice's d_cosim, built by Verilator through ngspice's vlnggen
 # (benches/clock.inc says why not Icarus there). vlnggen takes a .v name and builds in a
@@ -21,6 +25,22 @@ build/clkgen.so: rtl/clkgen.sv
 build/clkgen.vvp: rtl/clkgen.sv
 	@mkdir -p build
 	iverilog -g2012 -s clkgen -o build/clkgen.vvp rtl/clkgen.sv
+
+# The drawn blocks of the core: one Magic run of layout/core.tcl, headless, about 1 s
+# (signoff/sprquad_core.toml checks them).
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core.tcl
+	@mkdir -p build/layout
+	CORE_BLOCKS="$(LAYOUT_BLOCKS)" magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep '^BLOCK' build/layout/magic.log
+	@for f in $(LAYOUT_GDS); do test -s $$f || { echo "no $$f"; exit 1; }; done
+
+# The layout pictures in docs/ (committed; KLayout, headless). Not part of build or test.
+layout-png: layout
+	klayout -zz -r layout/png.py -rd cells="$(LAYOUT_BLOCKS)" -rd gds=build/layout -rd out=docs
 
 # The whole amplifier at 27 C, chopped at 100 kHz: the gain bench at the typical corner.
 typ: build

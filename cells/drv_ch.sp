@@ -52,10 +52,6 @@ xmn_b22 ph2_b y2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmp_b22 ph2_b y2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xmn_t2 ph2 z2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmp_t2 ph2 z2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-* wire load of each output net: one driver feeds CH_IN (at the input pins) and CH_FB (beside
-* the output stage), about 150 um of Metal2 a net at ~0.13 fF/um: 20 fF
-xcw_ph1 ph1 vss cparasitic c=20f
-xcw_ph1_b ph1_b vss cparasitic c=20f
-xcw_ph2 ph2 vss cparasitic c=20f
-xcw_ph2_b ph2_b vss cparasitic c=20f
+* The wires from these outputs to both choppers are the assembly's (cells/sprquad.sp carries
+* their estimated load); this cell is what layout/core.tcl draws, transistors only.
 .ends drv_ch

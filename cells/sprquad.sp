@@ -15,6 +15,13 @@
 .include bias.sp
 .subckt sprquad vdd vss inp inn outp outn iref c1 c2 q1 q2
 xdch  c1 c2 ph1 ph1_b ph2 ph2_b vdd vss drv_ch
+* wire load of each phase net between drv_ch and the choppers (estimate until the core is placed
+* and wired): one driver feeds CH_IN (at the input pins) and CH_FB (beside the output stage),
+* about 150 um of Metal2 a net at ~0.13 fF/um: 20 fF
+xcw_ph1 ph1 vss cparasitic c=20f
+xcw_ph1_b ph1_b vss cparasitic c=20f
+xcw_ph2 ph2 vss cparasitic c=20f
+xcw_ph2_b ph2_b vss cparasitic c=20f
 xchin inp inn cip cin ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xchfb outn outp fbp fbn ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xcnet cip cin fbp fbn sp sn vcmi vss cnet

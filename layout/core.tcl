@@ -1,0 +1,350 @@
+# core.tcl: the drawn blocks of the sprquad core, one procedure a block, in Magic with the
+# kit's device generators (sg13g2::sg13_lv_nmos / sg13_lv_pmos). Wires are boxes painted here.
+# Run headless from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# Writes build/layout/BLOCK.gds for each block in ::blocks (or the blocks named in the
+# environment variable CORE_BLOCKS). Drawn so far: chop_tg, drv_ch. Still to come here:
+# ota_in, quad_n, quad_p, drv_qn, drv_qp.
+#
+# Conventions of every block (rule names are those of the kit's SG13G2 layout rules):
+# - Units are um on the 5 nm grid; x grows east, y north; coordinates are absolute in the block.
+# - Devices come from the kit's generator; [mos] places one by its Activ's lower-left corner and
+#   returns where its contact columns and gates are, so wires are placed from the device's own
+#   geometry. Per-finger w: the generator's w is one finger's (cells give W = w x ng).
+# - Metal1 joins a device to its gate or rail; Metal2 carries the source and drain stripes
+#   (vertical) and, in chop_tg, the phase trunks; Metal3 runs horizontally (the block's nets
+#   and signal pins).
+# - The kit's via procedures (sg13g2::via1_draw ...) read the box in internal units: [v1] and
+#   [v2] switch units around them. A lone via stack needs Metal2 for M2.d: [v12].
+# - Ties: a P+ row (psd) on vss in every block, an N+ row (nsd) on vdd in every well.
+# - Ports are labelled on metal in the top cell with the names of cells/BLOCK.sp.
+
+set outdir build/layout
+file mkdir $outdir
+drc off
+units microns
+box values 0 0 0 0
+
+# ---- common part -------------------------------------------------------------------------
+
+# Snap to the 5 nm grid.
+proc g5 {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+# Paint one layer over a box given by two corners.
+proc p {layer x1 y1 x2 y2} {
+    box values [g5 [expr {min($x1,$x2)}]]um [g5 [expr {min($y1,$y2)}]]um \
+        [g5 [expr {max($x1,$x2)}]]um [g5 [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+
+# Vias centred on (x, y), one cut, with the kit's enclosures (its via procedures).
+proc v1 {x y} {
+    box values [g5 [expr {$x - 0.1}]]um [g5 [expr {$y - 0.1}]]um [g5 [expr {$x + 0.1}]]um [g5 [expr {$y + 0.1}]]um
+    units internal          ;# the kit's via procedures measure the box in internal units
+    sg13g2::via1_draw
+    units microns
+}
+proc v2 {x y} {
+    box values [g5 [expr {$x - 0.1}]]um [g5 [expr {$y - 0.1}]]um [g5 [expr {$x + 0.1}]]um [g5 [expr {$y + 0.1}]]um
+    units internal
+    sg13g2::via2_draw
+    units microns
+}
+# A stacked via1 + via2 on (x, y), with Metal2 enough for M2.d (0.144 um2) between them.
+proc v12 {x y} {
+    v1 $x $y
+    v2 $x $y
+    p m2 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
+}
+
+# A port label on metal, over a box.
+proc pin {name layer x1 y1 x2 y2} {
+    p $layer $x1 $y1 $x2 $y2
+    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    label $name c $layer
+    port make
+}
+
+# A tie row: P+ in the substrate (psd, vss) or N+ in a well (nsd, vdd), contacted along its
+# length, under a Metal1 rail of the same box. The well itself is painted by the caller.
+proc tie {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {set d psd; set c psc} else {set d nsd; set c nsc}
+    p $d $x1 $y1 $x2 $y2
+    p $c [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    p m1 $x1 $y1 $x2 $y2
+}
+
+# One MOS from the kit's generator, its Activ's lower-left corner at (x, y).
+# kind: n or p; w: one finger's width; nf: fingers; args: more generator parameters.
+# Returns a dict: x0 y0 x1 y1 (Activ), cx (contact column centres, west to east: drain
+# first, then source, alternating), gx (gate centres). The gate contacts (topc / botc) sit
+# 0.07 to 0.37 beyond the Activ, under a Metal1 bar from 0.14 to 0.30 beyond it.
+array set ::activ_ll {}
+proc mos {kind w nf x y args} {
+    set dev [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set gc [expr {$nf > 1 ? 1 : 0}]
+    set par [dict create w $w l 0.13 nf $nf m 1 guard 0 doports 0 viagate 0 conn_gates $gc]
+    set par [dict merge $par $args]
+    set top [cellname list self]
+    set cell [magic::gencell_makecell sg13g2::$dev {*}$par]
+    if {![info exists ::activ_ll($cell)]} {
+        load $cell
+        box values -100um -100um 100um 100um
+        select area [expr {$kind eq "n" ? "ndiff,ndc,nfet" : "pdiff,pdc,pfet"}]
+        set ::activ_ll($cell) [lrange [select bbox] 0 1]
+        select clear
+        load $top
+    }
+    lassign $::activ_ll($cell) ax ay
+    getcell $cell child ${ax}um ${ay}um parent [g5 $x]um [g5 $y]um
+    select clear
+    # Generator geometry (ihp-sg13g2-fet.tcl at L = 0.13): contact columns 0.51 apart, the
+    # first 0.15 in from the Activ edge; gates halfway between; Activ width 0.81 + 0.51 (nf - 1).
+    set cx {}; set gx {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cx [g5 [expr {$x + 0.15 + 0.51 * $k}]] }
+    for {set k 0} {$k < $nf} {incr k} { lappend gx [g5 [expr {$x + 0.405 + 0.51 * $k}]] }
+    return [dict create x0 $x y0 $y x1 [g5 [expr {$x + 0.81 + 0.51 * ($nf - 1)}]] \
+        y1 [g5 [expr {$y + $w}]] cx $cx gx $gx]
+}
+
+proc new_block {name} {
+    load $name
+    select top cell
+    box values 0 0 0 0
+}
+
+proc write_block {name} {
+    load $name
+    select top cell
+    set bb [box values]
+    puts "BLOCK $name [format %.2f [expr {[lindex $bb 2] - [lindex $bb 0]}]] x [format %.2f [expr {[lindex $bb 3] - [lindex $bb 1]}]] um"
+    gds write $::outdir/$name.gds
+}
+
+# ---- chop_tg: four transmission gates, cross-coupled (cells/chop_tg.sp) --------------------
+# Floorplan, south to north:
+#   phase trunks (Metal2): ph2_b ph1_b ph2 ph1, pins on the south side
+#   NMOS row (west) and PMOS row (east, one well): each D | pp pn np nn | D, gates contacted on
+#     the south side (Metal1 bar, one Metal1 stub down to the gate's trunk)
+#   tie row: P+ under the NMOS (vss), N+ in the well (vdd)
+#   signal trunks (Metal3): a_p a_n b_p b_n, pins on the north side; the b side (towards Cin
+#     and the summing nodes) is the farthest from the phases
+# Every device is 4 fingers (W 40u: 4 x 10u NMOS; 48u: 4 x 12u PMOS), drain a, source b,
+# drains at both ends (D S D S D); the four of a row are alike in orientation, pitch and
+# wiring, and a one-finger dummy (all terminals on its rail) at each end of a row gives the
+# end devices the same neighbours as the inner ones. Gate order pp pn np nn: ph1 ph2 ph2 ph1.
+proc draw_chop_tg {} {
+    new_block chop_tg
+    set gap 0.66          ;# Activ to Activ in a row: the same for every device and dummy
+    set wn 10.0; set wp 12.0
+    set y0 4.3            ;# Activ bottom of every device
+    # phase trunks (Metal2, 0.4 wide), from the devices down: ph1 ph2 ph1_b ph2_b
+    set ty [dict create ph1 3.2 ph2 2.4 ph1_b 1.6 ph2_b 0.8]
+    # signal trunks (Metal3, 0.5 wide), from the devices up
+    set sy [dict create a_p 18.4 a_n 19.3 b_p 20.2 b_n 21.1]
+    set ytie0 16.9; set ytie1 17.4
+    set xl 0.3; set xr 31.3    ;# trunk extent = block width
+
+    set devs {pp {a_p b_p ph1} pn {a_p b_n ph2} np {a_n b_p ph2} nn {a_n b_n ph1}}
+    # NMOS row from x = 0.6, PMOS row from x = 16.38 (N+ Activ to the well 1.19, NW.d 0.31)
+    foreach {kind xstart w gsuffix} [list n 0.6 $wn "" p 16.38 $wp _b] {
+        set x $xstart
+        # west dummy
+        set d [mos $kind $w 1 $x $y0 topc 0 botc 1 viasrc 0 viadrn 0]
+        lappend dummies [list $kind $d]
+        set x [expr {[dict get $d x1] + $gap}]
+        foreach {name nets} $devs {
+            lassign $nets na nb ph
+            set m [mos $kind $w 4 $x $y0 topc 0 botc 1]
+            # drains (columns 0 2 4) to a, sources (1 3) to b: Metal2 stripes up to the trunk
+            set k 0
+            foreach cx [dict get $m cx] {
+                set net [expr {$k % 2 == 0 ? $na : $nb}]
+                set yt [dict get $sy $net]
+                p m2 [expr {$cx - 0.1}] [expr {[dict get $m y1] - 0.3}] [expr {$cx + 0.1}] [expr {$yt + 0.145}]
+                v2 $cx $yt
+                incr k
+            }
+            # gate: Metal1 stub from the generator's gate bar down to the phase trunk
+            set xc [expr {([dict get $m x0] + [dict get $m x1]) / 2.0}]
+            set yph [dict get $ty $ph$gsuffix]
+            p m1 [expr {$xc - 0.15}] [expr {$y0 - 0.3}] [expr {$xc + 0.15}] [expr {$yph - 0.15}]
+            v1 $xc $yph
+            set x [expr {[dict get $m x1] + $gap}]
+        }
+        # east dummy
+        set d [mos $kind $w 1 $x $y0 topc 0 botc 1 viasrc 0 viadrn 0]
+        lappend dummies [list $kind $d]
+        set xend [dict get $d x1]
+        # tie row over the row's whole length: P+ (vss) beside the NMOS, N+ (vdd) in the well
+        tie [expr {$kind eq "n" ? "p" : "n"}] $xstart $ytie0 $xend $ytie1
+        if {$kind eq "p"} {
+            # one well over the PMOS row and its tie: NW.c 0.31 round P+ Activ, NW.e 0.24 round the tie
+            p nwell [expr {$xstart - 0.31}] [expr {$y0 - 0.31}] [expr {$xend + 0.31}] [expr {$ytie1 + 0.31}]
+            set pvdd [list $xstart $xend]
+        } else {
+            set pvss [list $xstart $xend]
+        }
+    }
+    # dummies: gate, drain and source joined by Metal1 at the gate contact, and up to the rail
+    foreach kd $dummies {
+        lassign $kd kind d
+        set x0 [dict get $d x0]; set x1 [dict get $d x1]
+        p m1 [expr {$x0 + 0.02}] [expr {$y0 - 0.3}] [expr {$x1 - 0.02}] [expr {$y0 + 0.3}]
+        p m1 [expr {$x0 + 0.02}] [expr {[dict get $d y1] - 0.3}] [expr {$x1 - 0.02}] [expr {$ytie0 + 0.1}]
+    }
+    # trunks and pins
+    foreach net {ph1 ph2 ph1_b ph2_b} {
+        set y [dict get $ty $net]
+        p m2 $xl [expr {$y - 0.2}] $xr [expr {$y + 0.2}]
+        pin $net m2 $xl [expr {$y - 0.2}] [expr {$xl + 0.4}] [expr {$y + 0.2}]
+    }
+    foreach net {a_p a_n b_p b_n} {
+        set y [dict get $sy $net]
+        p m3 $xl [expr {$y - 0.25}] $xr [expr {$y + 0.25}]
+        pin $net m3 $xl [expr {$y - 0.25}] [expr {$xl + 0.5}] [expr {$y + 0.25}]
+    }
+    lassign $pvss a b
+    pin vss m1 $a $ytie0 [expr {$a + 0.5}] $ytie1
+    lassign $pvdd a b
+    pin vdd m1 $a $ytie0 [expr {$a + 0.5}] $ytie1
+}
+
+# ---- drv_ch: phase buffers for both choppers (cells/drv_ch.sp) -----------------------------
+# One row, standard-cell fashion: vss rail and P+ tie (south), NMOS (Activ tops aligned),
+# a wiring channel, PMOS in one well (Activ bottoms aligned), N+ tie and vdd rail (north).
+# One column a device pair; the lane of phase 1 (c1 -> ph1, ph1_b) west, phase 2 east, alike.
+# In each column the NMOS gate contact faces the channel (north) and the PMOS's faces it too
+# (south); Metal1 joins them. Drains go to Metal2 stripes across the channel; sources to the
+# rails in Metal1. Channel tracks (Metal3), from south: x, y, z, and a fourth for the pins
+# (c in, ph and ph_b out, which also joins the two drain stripes of a two-finger stage).
+# The always-on pass gate tg_dly: its NMOS gate goes to vdd by a Metal1 drop in the gap west of
+# it, its PMOS gate to vss by a Metal1 riser in the gap east of it.
+proc draw_drv_ch {} {
+    new_block drv_ch
+    set gap 1.0                ;# Activ to Activ between columns
+    set yr0 0.3; set yr1 0.8   ;# vss rail and tie
+    set ynt 3.2                ;# NMOS Activ tops
+    set ypb 6.4                ;# PMOS Activ bottoms
+    set yv0 10.9; set yv1 11.4 ;# vdd rail and tie
+    set trk [dict create x [expr {$ynt + 0.75}] y [expr {$ynt + 1.35}] z [expr {$ynt + 1.95}] o [expr {$ynt + 2.55}]]
+    # columns of a lane: name kind wn wp nf gate-net drain-net (inverters) ; tg: x-side z-side
+    set cols {
+        in  inv 1.0 2.0 1 c x
+        b1  inv 1.0 2.0 1 x y
+        dly tg  1.0 2.0 1 x z
+        kyz inv 0.3 0.6 1 y z
+        kzy inv 0.3 0.6 1 z y
+        b2  inv 2.0 4.0 2 y phb
+        t   inv 2.0 4.0 2 z ph
+    }
+    set x 0.6
+    set xstart $x
+    foreach lane {1 2} {
+        set netname [dict create c c$lane x x$lane y y$lane z z$lane ph ph$lane phb ph${lane}_b]
+        # per-track list of x positions that connect to it
+        set tx [dict create x {} y {} z {} o {}]
+        foreach {name type wn wp nf gnet dnet} $cols {
+            set n [mos n $wn $nf $x [expr {$ynt - $wn}] topc 1 botc 0 \
+                viasrc [expr {$type eq "tg" ? 100 : 0}]]
+            set pm [mos p $wp $nf $x $ypb topc 0 botc 1 \
+                viasrc [expr {$type eq "tg" ? 100 : 0}]]
+            set cx [dict get $n cx]
+            set xc [expr {([dict get $n x0] + [dict get $n x1]) / 2.0}]
+            set xe [dict get $n x1]
+            if {$type eq "inv"} {
+                # sources (odd columns) to the rails
+                for {set k 1} {$k <= $nf} {incr k 2} {
+                    set s [lindex $cx $k]
+                    p m1 [expr {$s - 0.13}] [expr {$yr1 - 0.05}] [expr {$s + 0.13}] [expr {[dict get $n y0] + 0.2}]
+                    p m1 [expr {$s - 0.13}] [expr {[dict get $pm y1] - 0.2}] [expr {$s + 0.13}] [expr {$yv0 + 0.05}]
+                }
+                # drains (even columns): Metal2 across the channel
+                set dx {}
+                for {set k 0} {$k <= $nf} {incr k 2} {
+                    set d [lindex $cx $k]
+                    lappend dx $d
+                    if {$wn < 0.6} {
+                        # the generator's Metal1 on a 0.3 um drain is under M1.d (0.09 um2)
+                        p m1 [expr {$d - 0.15}] [expr {[dict get $n y0] - 0.1}] [expr {$d + 0.15}] [expr {$ynt - 0.05}]
+                    }
+                    p m2 [expr {$d - 0.1}] [expr {$ynt - 0.2}] [expr {$d + 0.1}] [expr {$ypb + 0.2}]
+                }
+                # gate: Metal1 from the NMOS gate contact to the PMOS's, with a landing for the
+                # via stack east of the gate (one finger: clear of the drain stripe west of it)
+                if {$nf == 1} {
+                    set gxv [expr {$xc + 0.3}]
+                    p m1 [expr {$xc - 0.13}] [expr {$ynt + 0.14}] [expr {$xc + 0.13}] [expr {$ypb - 0.14}]
+                } else {
+                    set gxv $xc
+                    p m1 [expr {$xc - 0.15}] [expr {$ynt + 0.14}] [expr {$xc + 0.15}] [expr {$ypb - 0.14}]
+                }
+                set gtrack [expr {$gnet eq "c" ? "o" : $gnet}]
+                set gy [dict get $trk $gtrack]
+                if {$nf == 1} {
+                    p m1 [expr {$xc - 0.13}] [expr {$gy - 0.2}] [expr {$xc + 0.45}] [expr {$gy + 0.2}]
+                }
+                v12 $gxv $gy
+                if {$gnet eq "c"} {
+                    pin [dict get $netname c] m3 [expr {$gxv - 0.3}] [expr {$gy - 0.15}] [expr {$gxv + 0.3}] [expr {$gy + 0.15}]
+                } else {
+                    dict lappend tx $gnet $gxv
+                }
+                # drain to its track, or to the pin strap
+                if {$dnet in {ph phb}} {
+                    set oy [dict get $trk o]
+                    foreach d $dx { v2 $d $oy }
+                    pin [dict get $netname $dnet] m3 [expr {[lindex $dx 0] - 0.15}] [expr {$oy - 0.15}] \
+                        [expr {[lindex $dx end] + 0.15}] [expr {$oy + 0.15}]
+                } else {
+                    v2 [lindex $dx 0] [dict get $trk $dnet]
+                    dict lappend tx $dnet [lindex $dx 0]
+                }
+            } else {
+                # pass gate: both stripes across the channel, drain side x, source side z
+                foreach k {0 1} net [list $gnet $dnet] {
+                    set d [lindex $cx $k]
+                    p m2 [expr {$d - 0.1}] [expr {$ynt - 0.2}] [expr {$d + 0.1}] [expr {$ypb + 0.2}]
+                    v2 $d [dict get $trk $net]
+                    dict lappend tx $net $d
+                }
+                # NMOS gate to vdd: west along the gate contact, up the gap to the vdd rail
+                set xw [expr {[dict get $n x0] - $gap / 2.0}]
+                p m1 [expr {$xw - 0.15}] [expr {$ynt + 0.14}] [expr {$xc + 0.13}] [expr {$ynt + 0.30}]
+                p m1 [expr {$xw - 0.15}] [expr {$ynt + 0.14}] [expr {$xw + 0.15}] [expr {$yv0 + 0.05}]
+                # PMOS gate to vss: east along its gate contact, down the gap to the vss rail
+                set xe2 [expr {$xe + $gap / 2.0}]
+                p m1 [expr {$xc - 0.13}] [expr {$ypb - 0.30}] [expr {$xe2 + 0.15}] [expr {$ypb - 0.14}]
+                p m1 [expr {$xe2 - 0.15}] [expr {$yr1 - 0.05}] [expr {$xe2 + 0.15}] [expr {$ypb - 0.14}]
+            }
+            set x [expr {$xe + $gap}]
+        }
+        # tracks of the lane
+        foreach t {x y z} {
+            set xs [lsort -real [dict get $tx $t]]
+            set y [dict get $trk $t]
+            p m3 [expr {[lindex $xs 0] - 0.145}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.145}] [expr {$y + 0.15}]
+        }
+    }
+    set xend [expr {$x - $gap}]
+    tie p $xstart $yr0 $xend $yr1
+    tie n $xstart $yv0 $xend $yv1
+    p nwell [expr {$xstart - 0.31}] [expr {$ypb - 0.31}] [expr {$xend + 0.31}] [expr {$yv1 + 0.31}]
+    pin vss m1 $xstart $yr0 [expr {$xstart + 0.5}] $yr1
+    pin vdd m1 $xstart $yv0 [expr {$xstart + 0.5}] $yv1
+}
+
+# ---- main --------------------------------------------------------------------------------
+set blocks {chop_tg drv_ch}
+if {[info exists env(CORE_BLOCKS)] && $env(CORE_BLOCKS) ne ""} { set blocks $env(CORE_BLOCKS) }
+# A Tcl error would leave Magic at its prompt: report it and exit non-zero instead.
+if {[catch {
+    foreach b $blocks {
+        draw_$b
+        write_block $b
+    }
+} err]} {
+    puts stderr "core.tcl: $err"
+    exit 1
+}
+quit -noprompt

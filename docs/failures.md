@@ -3,7 +3,7 @@
 Each failure met while building sprquad, with its cause and its fix. A limit still missed is
 recorded here as an attempt (three recorded attempts before a row may be left out of reach);
 figures name the run that made them. "Schematic" means transistor-level cells with estimated wire
-loads; nothing is drawn yet.
+loads; of the core, chop_tg and drv_ch are drawn (layout/core.tcl, signoff/sprquad_core.toml).
 
 ## Offset
 
@@ -168,3 +168,24 @@ loads; nothing is drawn yet.
   (stage 2 then at W/L = 1): 39.885 dB against 40.003 dB with Rfb, so the mismatched input and
   feedback time constants cost 0.118 dB at typ; the plan's estimate was 0.1 dB. The gain at
   slow_cold, where Ron is largest, is in the results table.
+
+## Layout
+
+### 16. N+ tie under the NMOS row of chop_tg (LU.b, untied substrate)
+- Seen: first `signoff run signoff/sprquad_core.toml --only drc,lvs`: chop_tg failed LU.b (7 places,
+  "Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie is 20.0 um", at the
+  NMOS and its dummies) and LVS ("port vss lacks 4 sg13_lv_nmos body; unmatched nets of the
+  layout: untied_substrate"), although a tie row ran 2.6 um above the NMOS.
+- Cause: the tie row's type followed the kind of the devices beside it (`tie n` for the NMOS row),
+  so the row was N+ Activ in the substrate (no pSD written): a diode on vss, not a tie.
+- Fix: P+ (psd) beside the NMOS, N+ (nsd) in the well; LU.b and LVS then pass. The kit's DRC deck
+  as signoff runs it does check LU.b on a drawn cell.
+
+### 17. drv_ch's wire loads refused by LVS
+- Seen: same run: drv_ch failed LVS, "the schematic holds ideal elements, which can't be drawn:
+  xcw_ph1, xcw_ph1_b, xcw_ph2, xcw_ph2_b" (the 20 fF cparasitic estimates on the phase outputs).
+- Cause: those capacitors stand for the wires from drv_ch to both choppers, which belong to the
+  assembly, not to the cell that is drawn.
+- Fix: the four estimates moved unchanged to cells/sprquad.sp, on the same nets beside xdch (the
+  whole-amplifier decks simulate the same circuit); drv_ch.sp holds its 28 transistors only, and
+  the core_drv_ch bench adds the same 20 fF a net in front of its two chopper loads.
