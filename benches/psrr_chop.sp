@@ -1,13 +1,13 @@
 * psrr_chop: input-referred rejection of a 10 mV supply tone at f_chop + 1 kHz, transient, chopped at
 * 100 kHz, one mismatch sample a run (row psrr_chop, 5 samples at each corner). No input signal.
-* The operating point is set through the DC-only path (dcpath.inc), so the run starts settled.
-* Its held current keeps each summing node at its held-phase value, which cancels the OTA's
-* offset at the OTA input: this run has next to no offset ripple, which a chip without the path
-* has (up to ~0.3 V pp here); rejection that the ripple would change is not in this figure.
+* It starts as the offset bench does: the operating point is set through the DC-only path
+* (dcpath.inc), which is released in the first microsecond, so the run starts unrailed and then
+* carries the offset ripple that a chip has (the path no longer cancels the OTA's offset).
 * the tone at 101 kHz folds to 1 kHz at the output (design review R11): the post script
 * (meas/psrr.py) reads that 1 kHz alias of the differential output over the
-* last 1 ms (whole periods of 1 kHz and f_chop), refers it to the input by the gain 100 and
-* compares it with the tone measured on vdd.
+* last 1 ms (whole periods of 1 kHz and f_chop; averaged with the same window half a chopping
+* period earlier, which cancels the drift of the start's decaying square wave), refers it to
+* the input by the gain 100 and compares it with the tone measured on vdd.
 * Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 79,914 time points, 250 s a
 * sample.
 .include fixture.inc

@@ -1,12 +1,12 @@
 * psrr_lf: input-referred rejection of a 10 mV supply tone at 1 kHz, transient, chopped at
 * 100 kHz, one mismatch sample a run (row psrr_lf, 5 samples at each corner). No input signal.
-* The operating point is set through the DC-only path (dcpath.inc), so the run starts settled.
-* Its held current keeps each summing node at its held-phase value, which cancels the OTA's
-* offset at the OTA input: this run has next to no offset ripple, which a chip without the path
-* has (up to ~0.3 V pp here); rejection that the ripple would change is not in this figure.
-* the post script (meas/psrr.py) reads the 1 kHz component of the differential output over the
-* last 1 ms (whole periods of 1 kHz and f_chop), refers it to the input by the gain 100 and
-* compares it with the tone measured on vdd.
+* It starts as the offset bench does: the operating point is set through the DC-only path
+* (dcpath.inc), which is released in the first microsecond, so the run starts unrailed and then
+* carries the offset ripple that a chip has (the path no longer cancels the OTA's offset).
+* The post script (meas/psrr.py) reads the 1 kHz component of the differential output over the
+* last 1 ms (whole periods of 1 kHz and f_chop; averaged with the same window half a chopping
+* period earlier, which cancels the drift of the start's decaying square wave), refers it to
+* the input by the gain 100 and compares it with the tone measured on vdd.
 * Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 79,190 time points, 265 s a
 * sample.
 .include fixture.inc

@@ -6,6 +6,8 @@
 *   vbn_sink, vbn2  the master's gate, filtered (sinks 7.5x, stage-2 sinks 2.5x the master)
 *   vbn_sc          vnc, filtered
 *   vbp_tail        1/12 replica of the OTA tail (self-cascode), 2 uA
+*   vbp_pc          replica of a pair cascode with its source 0.43 V below VDD (rppd at 2 uA):
+*                   the pair's drain sits there, ~0.18 V below its source (VDD - 0.25 V)
 *   vcasn           replica of a quad_n device at its current density, its source held by a
 *                   supply divider at ~0.405 V at 1.08 V (0.45 V at 1.2 V, 0.49 V at 1.32 V): the
 *                   fold nodes sit there (>= 0.40 V at every corner), and quad_n keeps >= 0.15 V
@@ -16,7 +18,7 @@
 *   vcmi            replica of one input device below a 0.25 V drop (I R): the tail keeps 0.25 V
 *   vcmo            VDD/2 from a rhigh divider
 * Bias rails that the quad drivers switch carry MIM decoupling (>= 20x the gate charge's share).
-.subckt bias iref vbp_tail vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd vss
+.subckt bias iref vbp_tail vbp_pc vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd vss
 * Master: 0.8u/4u at 2 uA, the sinks' density (sinks 6u/4u at 15 uA).
 * Rc = 45 kOhm (rppd, 173 squares of 1 um): vnc = vbn0 + 0.09 V leaves each sink and branch
 * device ~0.2 V of Vds under its cascode (whose Vgs, at its lower density and with its source at
@@ -36,6 +38,9 @@ xm_b2   k2 vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
 xm_b2c  vcasp iref k2 vss sg13_lv_nmos w=3.2u l=2u
 * vcmi branch: no cascode (its drain sits at vcmi, ~0.3 V at slow_cold).
 xm_b3   vcmi vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
+* vbp_pc branch: no cascode (its drain sits at vbp_pc, ~0.18 V at slow_cold, where this device
+* leaves saturation and gives somewhat less than 2 uA: the replica's Vsg then falls a few mV).
+xm_b4   vbp_pc vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
 * Tail replica (1/12 of 26u/2u + 26u/0.5u at 24 uA), diode-connected: vbp_tail.
 xm_rta  nrt vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_rtb  vbp_tail vbp_tail nrt vdd sg13_lv_pmos w=2u l=0.5u
@@ -50,6 +55,11 @@ xm_rcp  vcasp vcasp lr vdd sg13_lv_pmos w=8u l=2u ng=2
 * (seven 10 um fingers) at 2 uA (the pair: 400u/2u at 12 uA), bulk on its source as in the pair.
 xr_cmi  vdd scmi vss rppd w=1u l=481u
 xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
+* vbp_pc: 0.43 V across 215 kOhm rppd (827 squares of 1 um) at 2 uA, then a pair cascode at its
+* density (100u/1u at 12 uA -> 16.7u/1u, two fingers, at 2 uA), diode-connected, bulk on its
+* source as in the cascodes: their sources, the pair's drains, sit 0.43 V below VDD.
+xr_pc   vdd npc vss rppd w=1u l=827u
+xm_rpc  vbp_pc vbp_pc npc npc sg13_lv_pmos w=16.7u l=1u ng=2
 * PMOS branches from vbp_tail (tail replicas).
 * 1 uA into the vcasn replica: half the tail replica.
 xm_pa1  na1 vbp_tail vdd vdd sg13_lv_pmos w=1u l=2u
@@ -77,6 +87,7 @@ xc_dsk  vbn_sink vss cap_cmim w=26u l=26u
 xc_dn2  vbn2 vss cap_cmim w=26u l=26u
 xc_dsc  vbn_sc vss cap_cmim w=26u l=26u
 xc_dtl  vbp_tail vdd cap_cmim w=26u l=26u
+xc_dpc  vbp_pc vdd cap_cmim w=26u l=26u
 xc_dcm  vbn_cm vss cap_cmim w=18u l=18u
 xc_dm1  vcmo vdd cap_cmim w=26u l=26u
 xc_dm2  vcmo vss cap_cmim w=26u l=26u

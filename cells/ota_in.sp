@@ -1,5 +1,6 @@
 * ota_in: PMOS-input folded-cascode first stage of sprquad, without its cascodes (the quads).
-* Tail (self-cascoded) -> PMOS pair -> fold nodes fa/fb, sunk by cascoded NMOS sinks; PMOS loads
+* Tail (self-cascoded) -> PMOS pair -> PMOS pair cascodes -> fold nodes fa/fb, sunk by cascoded
+* NMOS sinks; PMOS loads
 * source the load nodes la/lb. quad_n (fa/fb -> o1p/o1n) and quad_p (la/lb -> o1p/o1n) complete
 * the cascode. Currents: tail 24 uA, pair 12 uA a side, sinks 15 uA a side, so each quad branch
 * carries ~3 uA; the loads (from cmfb's vctl) carry the same 3 uA.
@@ -7,7 +8,7 @@
 * ~0.2-0.3 V, fold node >= 0.40 V at every corner (VCASN replica in bias), loads ~0.22 V of Vsd
 * (VCASP replica in bias). Each of the four switched nodes keeps g0 <= 1 uS, so the quads' Vos
 * (and flicker) costs g0 Vos / (2 gm1) <= 6 uV (Budgets: offset direct term).
-.subckt ota_in sp sn fa fb la lb vbp_tail vbn_sink vbn_sc vctl vdd vss
+.subckt ota_in sp sn fa fb la lb vbp_tail vbp_pc vbn_sink vbn_sc vctl vdd vss
 * Tail, 24 uA, self-cascode (same gate): the upper, long device sets the current, the lower, wide
 * one holds its drain still. 1/12 replica in bias (2u/2u + 2u/0.5u at 2 uA); 28u, not 24u, makes
 * up the ~15% that the tail loses to the replica (the replica sits at Vsd = Vsg, the tail at
@@ -21,8 +22,16 @@ xm_tail_b  tail vbp_tail ntl  vdd  sg13_lv_pmos w=28u l=0.5u ng=4
 * in the first cut; 0.76 uS at L = 1.5 um, slow_cold, where it was most of g0). 800 um2 of gate
 * puts its flicker corner far below f_chop. Bulk on its own source (no body effect; the VCMI
 * replica copies this Vsg).
-xm_in_p    fa   sp   tail tail sg13_lv_pmos w=400u l=2u ng=40
-xm_in_n    fb   sn   tail tail sg13_lv_pmos w=400u l=2u ng=40
+xm_in_p    da   sp   tail tail sg13_lv_pmos w=400u l=2u ng=40
+xm_in_n    db   sn   tail tail sg13_lv_pmos w=400u l=2u ng=40
+* Pair cascodes, 12 uA: each half period a fold node steps by its quad_n pair's Vos, and without
+* them the pair's drain took that step: 8.8 uV of offset in one mismatch sample with mismatch in
+* quad_n alone, 0.85 uV with the cascodes (offset bench, typ; Design failures, 17). They also take
+* the pair's drain conductance off the fold node. W/L = 100 (ten 10 um fingers), gate vbp_pc from
+* a replica in bias that leaves the pair ~0.18 V of Vsd; bulk on the own source (no body effect,
+* and the replica's bulk likewise).
+xm_pc_a    fa   vbp_pc   da   da   sg13_lv_pmos w=100u l=1u ng=10
+xm_pc_b    fb   vbp_pc   db   db   sg13_lv_pmos w=100u l=1u ng=10
 * Sinks, ~15 uA: 8x the bias master (0.8u/4u at 2 uA, less ~5% for their 0.2 V of Vds), L = 4 um; gm/Id ~8 (strong side of
 * moderate inversion) keeps their thermal noise at ~0.4 of the pair's and Vdsat near 0.13 V for
 * their 0.2 V of Vds. Their mismatch and flicker are chopped by quad_n. Eight 0.8 um fingers,

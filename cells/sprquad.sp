@@ -25,12 +25,12 @@ xcw_ph2_b ph2_b vss cparasitic c=20f
 xchin inp inn cip cin ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xchfb outn outp fbp fbn ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xcnet cip cin fbp fbn sp sn vcmi vss cnet
-xota  sp sn fa fb la lb vbp_tail vbn_sink vbn_sc vctl vdd vss ota_in
+xota  sp sn fa fb la lb vbp_tail vbp_pc vbn_sink vbn_sc vctl vdd vss ota_in
 xqn   fa fb o1p o1n gn1 gn2 vss quad_n
 xqp   la lb o1p o1n gp1 gp2 vdd quad_p
 xdqn  q1 q2 gn1 gn2 vcasn vdd vss drv_qn
 xdqp  q1 q2 gp1 gp2 vcasp vdd vss drv_qp
 xs2   o1p o1n outp outn vbn2 vdd vss stage2
 xcm   outp outn vcmo vctl vbn_cm vdd vss cmfb
-xbias iref vbp_tail vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd vss bias
+xbias iref vbp_tail vbp_pc vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd vss bias
 .ends sprquad

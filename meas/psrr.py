@@ -3,7 +3,11 @@
 Reads psrr.dat (wrdata: time vdd vod) from the run folder and prints psrr_db, vdd_tone_mv and
 vin_equiv_uv. A supply tone at f_chop + df is demodulated by the chopper to df, so the
 psrr_chop bench passes --ftone 101e3 --fread 1e3 (design review R11); psrr_lf reads the tone
-itself (--ftone 1e3 --fread 1e3).
+itself (--ftone 1e3 --fread 1e3). Each phasor is the mean of the phasors over the window and
+over the same window half a chopping period earlier: the runs start from an operating point
+whose summing nodes hold the held phase's OTA offset, which decays through Rb as a square wave
+at f_chop whose one-window mean drifts; that drift has the opposite sign in a window shifted by
+half a period and cancels, while a steady tone reads the same in both.
 Usage: python3 meas/psrr.py [--dir D] --ftone F --fread F [--fchop 1e5] [--gain 100]
        [--window SECONDS]
 """
@@ -24,15 +28,22 @@ def default_window(ftone, fread, fchop):
     return 1 / waves.gcd_freq([ftone, fread, fchop])
 
 
+def shifted_phasor(t, y, f, t0, t1, half):
+    """Mean of waves.phasor over [t0, t1] and over [t0 - half, t1 - half]."""
+    return 0.5 * (waves.phasor(t, y, f, t0, t1) + waves.phasor(t, y, f, t0 - half, t1 - half))
+
+
 def psrr(t, vdd, vod, ftone, fread, fchop, gain, length):
     """Supply rejection over the last `length` seconds (whole periods of ftone, fread, fchop):
-    A_tone = |c_vdd(ftone)|, v_in = |c_vod(fread)| / gain (waves.phasor),
+    A_tone = |c_vdd(ftone)|, v_in = |c_vod(fread)| / gain (shifted_phasor, half = 1 / (2 fchop)),
     psrr_db = 20 log10(A_tone / v_in)."""
     for f, what in ((ftone, "ftone"), (fread, "fread"), (fchop, "fchop")):
         waves.whole_periods(length, f, f"psrr window against {what}")
-    t0, t1 = waves.end_window(t, length)
-    a_tone = abs(waves.phasor(t, vdd, ftone, t0, t1))
-    v_in = abs(waves.phasor(t, vod, fread, t0, t1)) / gain
+    half = 0.5 / fchop
+    t0, t1 = waves.end_window(t, length + half)
+    t0 += half
+    a_tone = abs(shifted_phasor(t, vdd, ftone, t0, t1, half))
+    v_in = abs(shifted_phasor(t, vod, fread, t0, t1, half)) / gain
     if a_tone == 0.0 or v_in == 0.0:
         raise MeasError(f"zero amplitude (vdd at {ftone:.6g} Hz: {a_tone:.3g} V, vod at "
                         f"{fread:.6g} Hz: {v_in * gain:.3g} V): psrr undefined")

@@ -531,6 +531,26 @@ def test_psrr_known(tmp_path, ftone, fread, db):
     assert r["vin_equiv_uv"] == pytest.approx(1e4 / 10 ** (db / 20), rel=1e-3)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_psrr_decaying_square(tmp_path, sign):
+    """A 100 mV square at f_chop decaying with tau = 350 us over the record (the summing nodes
+    relaxing through Rb) on a 60 dB reading: the one-window reading is off by 0.2-0.4 dB; the
+    half-period-shifted pair of windows reads 60 dB within 0.05 dB."""
+    t_end, tau = 1.2e-3, 350e-6
+    edges = np.arange(0, t_end * 2 * FCHOP + 1) / (2 * FCHOP)
+    t = grid(t_end, 0.02e-6, 0.2e-6, seed=8,
+             extra=np.concatenate((edges, edges + 1e-10, edges - 1e-10)))
+    vdd = 1.2 + 10e-3 * np.sin(2 * np.pi * 1e3 * t + 0.2)
+    a_out = 100 * 10e-3 / 10 ** 3
+    vod = a_out * np.sin(2 * np.pi * 1e3 * t - 1.0) \
+        + sign * 0.05 * np.exp(-t / tau) * square(t, FCHOP)
+    write_dat(tmp_path / "psrr.dat", {"time": t, "vdd": vdd, "vod": vod})
+    r = psrr.main(["--dir", str(tmp_path), "--ftone", "1e3", "--fread", "1e3"])
+    assert r["psrr_db"] == pytest.approx(60.0, abs=0.05)
+    one = abs(waves.phasor(t, vod, 1e3, t_end - 1e-3, t_end)) / 100
+    assert abs(20 * math.log10(10e-3 / one) - 60.0) > 0.15
+
+
 def test_psrr_explicit_window(tmp_path):
     d = psrr_case(tmp_path, 101e3, 1e3, 50.0)
     r = psrr.main(["--dir", str(d), "--ftone", "101e3", "--fread", "1e3", "--window", "2e-3"])
