@@ -4,12 +4,14 @@
 * -> analog nodes c1 c2 q1 q2.
 * Needs from the bench: .param vdd (the corner's supply); kit cells (sg13g2_buf_1) from the
 * sign-off tool; build/clkgen.so (make). Needs vdd_clean from fixture.inc. Defines: .param t_rst, the source vddd.
-* A bench that includes this file limits its time step to 50 ns and includes phasecheck.inc in
+* A bench that includes this file limits its time step to 75 ns and includes phasecheck.inc in
 * its .control (d_cosim can drop or repeat a clock edge when one step spans two; see there).
 * Next stage on c1 c2: drv_ch; on q1 q2: drv_qn and drv_qp (cells/sprquad.sp). No load here.
 * Cost (design review R10): CLK never touches the analog matrix; the phase edges make the analog
-* steps (~33 each). With the 50 ns step limit the whole amplifier takes ~740 points a chopping
-* period (offset bench at typ: 26,057 points in 350 us; fourth whole sign-off run).
+* steps. With the 75 ns step limit and xtrtol = 7 (signoff/sprquad.toml; design review R22) the
+* whole amplifier takes ~365 points a chopping period (offset bench, typ, one mismatch sample:
+* 12,758 points and 33.6 s in 350 us, against 26,057 points and 69.8 s with the 50 ns limit and
+* ngspice's trtol of 1, offset 1.317 against 1.320 uV).
 
 * RST_N low from t = 0 until t_rst, then high. A bench overrides it with its own .param t_rst
 * AFTER the .include line: ngspice keeps the last definition (checked: before it, 1u stays).

@@ -16,7 +16,7 @@
 .save @n.xdut.xqn.xm_qn_bn.nsg13_lv_nmos[ids] @n.xdut.xqn.xm_qn_bp.nsg13_lv_nmos[ids]
 .save @n.xdut.xqp.xm_qp_ap.nsg13_lv_pmos[ids] @n.xdut.xqp.xm_qp_an.nsg13_lv_pmos[ids]
 .save @n.xdut.xqp.xm_qp_bn.nsg13_lv_pmos[ids] @n.xdut.xqp.xm_qp_bp.nsg13_lv_pmos[ids]
-.tran 0.1u 1.2m 0 50n
+.tran 0.1u 1.2m 0 75n
 .control
 run
 .include phasecheck.inc

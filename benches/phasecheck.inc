@@ -1,7 +1,7 @@
 * phasecheck.inc: proof, in every transient bench, that the co-simulated clock generator kept
 * its count. Include inside .control after the run. ngspice's d_cosim runs the logic only on
 * accepted steps and can drop or repeat a clock edge when one analog step spans more than one
-* edge, so the transient benches limit the step to 50 ns (a third of the 156 ns clock);
+* edge, so the transient benches limit the step to 75 ns (under half the 156 ns clock);
 * a lost or doubled edge moves every later chopper edge by 156 ns. The time from the second to
 * the last rising edge of c1 must be a whole number of 10 us periods within 10 ns, else the deck
 * stops with an error line and no figure stands.

@@ -15,7 +15,7 @@
 .include dcpath.inc
 .param vsig = 0 vtone = 10m ftone = 101k
 .save v(vdd) v(outp) v(outn) v(c1)
-.tran 0.1u 1.1m 0 50n
+.tran 0.1u 1.1m 0 75n
 .control
 run
 .include phasecheck.inc

@@ -6,7 +6,7 @@
 .include fixture.inc
 .include clock.inc
 .save i(vdd) i(vddd) v(c1)
-.tran 0.1u 60u 0 50n
+.tran 0.1u 60u 0 75n
 .control
 run
 .include phasecheck.inc

@@ -26,7 +26,7 @@ xm_in_p    da   sp   tail tail sg13_lv_pmos w=400u l=2u ng=40
 xm_in_n    db   sn   tail tail sg13_lv_pmos w=400u l=2u ng=40
 * Pair cascodes, 12 uA: each half period a fold node steps by its quad_n pair's Vos, and without
 * them the pair's drain took that step: 8.8 uV of offset in one mismatch sample with mismatch in
-* quad_n alone, 0.85 uV with the cascodes (offset bench, typ; Design failures, 17). They also take
+* quad_n alone, 0.85 uV with the cascodes (offset bench, typ; Design failures, 20). They also take
 * the pair's drain conductance off the fold node. W/L = 100 (ten 10 um fingers), gate vbp_pc from
 * a replica in bias that leaves the pair ~0.18 V of Vsd; bulk on the own source (no body effect,
 * and the replica's bulk likewise).

@@ -29,6 +29,45 @@ loads; of the core, chop_tg and drv_ch are drawn (layout/core.tcl, signoff/sprqu
   or cascoded), a fold node with more Vds where the stage-2 level allows, and larger quads if the
   350 fF Cp bound still holds. The row stays in signoff/pending meanwhile.
 
+### 18. Offset 29.8 uV after the headroom redesign (attempt 2 of the offset row)
+- Seen: offset bench, typ, 8 mismatch samples, schematic, after the cascoded sinks, PMOS stage 2,
+  supply-tracking VCASN and larger quads (operating points: Operating points): |mean| + 3 sigma
+  29.8 uV (sigma 9.5 uV), against the first cut's 222 uV. The outputs still carried a square wave
+  at f_chop of 340-400 mV pp, decaying by ~25% every 100 us.
+- Cause (two parts): the run started from a railed operating point, and the square wave was the
+  summing nodes relaxing through Rb (tau ~0.35 ms); its one-window mean drifts by ~A T / (4 tau)
+  with the sign of the window's first half period, which read as several uV of random offset
+  (failure 19). Under it, a real offset of ~9 uV sigma remained (failure 20).
+- Fix: failures 19 and 20.
+
+### 19. A decaying square wave read as offset
+- Seen: failure 18; a synthetic record of 2 mV under a 300 mV square decaying with tau = 350 us
+  reads 4.6 uV (input) off with a one-window mean (tests/test_meas.py).
+- Cause: the start. With mismatch the held-phase operating point is railed; the summing nodes then
+  hold a large error that decays through Rb as a square at f_chop, and a mean over whole periods
+  of a decaying square is not zero.
+- Fix: the offset and supply-rejection benches set their operating point through the DC-only path
+  and release it in the first microsecond (benches/dcpath.inc), so the run starts unrailed; and
+  meas/offset.py and meas/psrr.py average the window with the same window half a chopping period
+  earlier, where the drift has the other sign (exact for a linear decay). Offset bench, typ, 8
+  samples: the ripple fell to 3.5-34 mV pp and settle_uv to 0.01-0.10 uV; the offset stayed at
+  sigma 9.1 uV (failure 20).
+
+### 20. quad_n's Vos stepped the input pair's drain (attempt 3 of the offset row)
+- Seen: offset bench, typ, one sample drawn again with mismatch in one group of blocks at a time
+  (the other devices at mm_ok = 0; scratch copies of the deck, seeds 11-14): quad_n alone
+  8.8 / 0.7 / -2.8 / 6.4 uV; quad_p alone, the OTA's pair, sinks and loads alone, the drivers
+  alone, the choppers and drv_ch alone, and stage 2, CMFB, bias and cnet together each below
+  1.1 uV. The plan's direct and indirect terms of quad_n (g0 0.70 uS, Cp 310 fF, Vos 1 mV sigma)
+  give about 1.5 uV sigma, not 6.
+- Cause: each half period the fold node steps by quad_n's Vos (0.23 and -0.34 mV in the sample
+  with 8.8 uV), and the fold node was the input pair's drain: the step reached the pair (its
+  drain conductance and its drain-to-gate charge) with the chopping's sign.
+- Fix: PMOS cascodes between the pair and the fold nodes (ota_in, xm_pc_a/b; gate vbp_pc from a
+  replica in bias). The same sample then read 0.85 uV; the offset bench, typ, 8 samples:
+  |mean| + 3 sigma 2.2 uV. g0 at the fold nodes fell from 0.70 to 0.24 uS (typ) and the fold
+  node's Cp from 310 to 157 fF (the pair's drains left it).
+
 ## Clock generator co-simulation
 
 ### 2. Icarus through d_cosim prints an error line at every rejected analog step
