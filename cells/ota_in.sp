@@ -7,6 +7,9 @@
 * ~0.2-0.3 V, fold node >= 0.40 V at every corner (VCASN replica in bias), loads ~0.22 V of Vsd
 * (VCASP replica in bias). Each of the four switched nodes keeps g0 <= 1 uS, so the quads' Vos
 * (and flicker) costs g0 Vos / (2 gm1) <= 6 uV (Budgets: offset direct term).
+* Drawn (layout/core.tcl): its extraction carries its own wiring, so this cell holds transistors
+* only; the estimated loads of the fold and load wires to the quads (4 fF each) are the
+* assembly's, in cells/sprquad.sp.
 .subckt ota_in sp sn fa fb la lb vbp_tail vbn_sink vbn_sc vctl vdd vss
 * Tail, 24 uA, self-cascode (same gate): the upper, long device sets the current, the lower, wide
 * one holds its drain still. 1/12 replica in bias (2u/2u + 2u/0.5u at 2 uA); 28u, not 24u, makes
@@ -42,10 +45,4 @@ xm_casc_b  fb   vbn_sc   kb  vss sg13_lv_nmos w=24u l=2u ng=4
 * (32u/3u at 3 uA, single-device runs); 8u/2u gave 0.93-1.46 uS there. Chopped by quad_p.
 xm_load_a  la   vctl vdd  vdd  sg13_lv_pmos w=32u l=3u ng=4
 xm_load_b  lb   vctl vdd  vdd  sg13_lv_pmos w=32u l=3u ng=4
-* Estimated wire loads (no layout yet): fold and load nodes run from the pair and loads to the
-* quads, ~40 um of Metal1/2 each at ~0.1 fF/um.
-xcw_fa fa vss cparasitic c=4f
-xcw_fb fb vss cparasitic c=4f
-xcw_la la vss cparasitic c=4f
-xcw_lb lb vss cparasitic c=4f
 .ends ota_in

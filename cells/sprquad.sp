@@ -26,6 +26,12 @@ xchin inp inn cip cin ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xchfb outn outp fbp fbn ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xcnet cip cin fbp fbn sp sn vcmi vss cnet
 xota  sp sn fa fb la lb vbp_tail vbn_sink vbn_sc vctl vdd vss ota_in
+* wire loads of the fold and load nodes between ota_in and the quads (estimate until the core is
+* placed and wired): ~40 um of Metal1/2 a net at ~0.1 fF/um
+xcw_fa fa vss cparasitic c=4f
+xcw_fb fb vss cparasitic c=4f
+xcw_la la vss cparasitic c=4f
+xcw_lb lb vss cparasitic c=4f
 xqn   fa fb o1p o1n gn1 gn2 vss quad_n
 xqp   la lb o1p o1n gp1 gp2 vdd quad_p
 xdqn  q1 q2 gn1 gn2 vcasn vdd vss drv_qn

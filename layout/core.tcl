@@ -3,8 +3,8 @@
 # Run headless from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 # Writes build/layout/BLOCK.gds for each block in ::blocks (or the blocks named in the
-# environment variable CORE_BLOCKS). Drawn so far: chop_tg, drv_ch. Still to come here:
-# ota_in, quad_n, quad_p, drv_qn, drv_qp.
+# environment variable CORE_BLOCKS). Drawn so far: chop_tg, drv_ch, ota_in. Still to come
+# here: quad_n, quad_p, drv_qn, drv_qp.
 #
 # Conventions of every block (rule names are those of the kit's SG13G2 layout rules):
 # - Units are um on the 5 nm grid; x grows east, y north; coordinates are absolute in the block.
@@ -57,6 +57,23 @@ proc v12 {x y} {
     p m2 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
 }
 
+proc v3 {x y} {
+    box values [g5 [expr {$x - 0.1}]]um [g5 [expr {$y - 0.1}]]um [g5 [expr {$x + 0.1}]]um [g5 [expr {$y + 0.1}]]um
+    units internal
+    sg13g2::via3_draw
+    units microns
+}
+# A via stack on (x, y) from Metal1 or Metal2 (from = 1, 2) up to Metal3 or Metal4 (to = 3, 4),
+# with a pad of 0.29 x 0.5 on each metal between (M2.d, M3.d: 0.144 um2).
+proc vstack {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        v$m $x $y
+        if {$m > $from} {
+            p m$m [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
+        }
+    }
+}
+
 # A port label on metal, over a box.
 proc pin {name layer x1 y1 x2 y2} {
     p $layer $x1 $y1 $x2 $y2
@@ -75,10 +92,12 @@ proc tie {kind x1 y1 x2 y2} {
 }
 
 # One MOS from the kit's generator, its Activ's lower-left corner at (x, y).
-# kind: n or p; w: one finger's width; nf: fingers; args: more generator parameters.
-# Returns a dict: x0 y0 x1 y1 (Activ), cx (contact column centres, west to east: drain
-# first, then source, alternating), gx (gate centres). The gate contacts (topc / botc) sit
-# 0.07 to 0.37 beyond the Activ, under a Metal1 bar from 0.14 to 0.30 beyond it.
+# kind: n or p; w: one finger's width; nf: fingers; args: more generator parameters (l among
+# them; 0.13 if not given). Returns a dict: x0 y0 x1 y1 (Activ), cx (contact column centres,
+# west to east: drain first, then source, alternating; with viasrc the generator puts Via1 and
+# Metal2 on the source columns, the odd ones), gx (gate centres). The gate contacts (topc /
+# botc) sit 0.07 to 0.37 beyond the Activ, under a Metal1 bar from 0.14 to 0.30 beyond it
+# (0.115 to 0.325 with viagate, which adds Via1 and a Metal2 bar from 0.075 to 0.365).
 array set ::activ_ll {}
 proc mos {kind w nf x y args} {
     set dev [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
@@ -98,12 +117,14 @@ proc mos {kind w nf x y args} {
     lassign $::activ_ll($cell) ax ay
     getcell $cell child ${ax}um ${ay}um parent [g5 $x]um [g5 $y]um
     select clear
-    # Generator geometry (ihp-sg13g2-fet.tcl at L = 0.13): contact columns 0.51 apart, the
-    # first 0.15 in from the Activ edge; gates halfway between; Activ width 0.81 + 0.51 (nf - 1).
+    # Generator geometry (ihp-sg13g2-fet.tcl): contact columns L + 0.38 apart (0.51 at
+    # L = 0.13), the first 0.15 in from the Activ edge; gates halfway between; Activ width
+    # 0.3 + nf (L + 0.38).
+    set pitch [expr {[dict get $par l] + 0.38}]
     set cx {}; set gx {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend cx [g5 [expr {$x + 0.15 + 0.51 * $k}]] }
-    for {set k 0} {$k < $nf} {incr k} { lappend gx [g5 [expr {$x + 0.405 + 0.51 * $k}]] }
-    return [dict create x0 $x y0 $y x1 [g5 [expr {$x + 0.81 + 0.51 * ($nf - 1)}]] \
+    for {set k 0} {$k <= $nf} {incr k} { lappend cx [g5 [expr {$x + 0.15 + $pitch * $k}]] }
+    for {set k 0} {$k < $nf} {incr k} { lappend gx [g5 [expr {$x + 0.15 + $pitch * ($k + 0.5)}]] }
+    return [dict create x0 $x y0 $y x1 [g5 [expr {$x + 0.3 + $pitch * $nf}]] \
         y1 [g5 [expr {$y + $w}]] cx $cx gx $gx]
 }
 
@@ -334,8 +355,303 @@ proc draw_drv_ch {} {
     pin vdd m1 $xstart $yv0 [expr {$xstart + 0.5}] $yv1
 }
 
+# ---- ota_in: the OTA's first stage without its quads (cells/ota_in.sp) -----------------
+# Floorplan, south to north (x grows east; xc, the block's axis, is the centre of the pair):
+#   vss rail and P+ tie; the sinks (one diffusion, 16 fingers of 0.8 um, drains a b b a a b b a,
+#     sources on vss, gate contacts north) with a dummy at each end; a second vss rail and P+ tie
+#     (both rails tie the substrate beside every NMOS, LU.b); the ka and kb trunks (Metal3);
+#   the sink cascodes: four two-finger units a b b a (source ka/kb, drain fa/fb, source), gate
+#     line vbn_sc on the north side, a dummy at each end on the vss rail below; the fa and fb
+#     trunks (Metal3) over them;
+#   the input pair in its own well (bulk on tail, N+ ties on tail north and south): two rows of
+#     twenty two-finger units (source tail, drain, source tail), row 1 a b b a ..., row 2
+#     b a a b ...: each row is a palindrome, so both devices share the centroid in x, and each
+#     row holds ten of each, so they share it in y. A one-finger dummy on tail ends each row.
+#     Gates: the a units are contacted on the south side, the b units on the north, each
+#     contact with Via1 to a Metal2 line along the row: sp south, sn north of each row; the two
+#     rows' lines join on Metal3 straps west of the pair, where sp and sn are labelled. Over each
+#     row three Metal3 trunks: fa, tail, fb;
+#   north of the pair, each in its own well (vdd): the tail (self-cascode, two devices) on the
+#     axis, and the loads (one diffusion, 8 fingers, drains a b b a, sources on vdd, gate line
+#     vctl south) with dummies, east; their la and lb trunks (Metal3) carry the ports; the vdd
+#     rail with N+ ties over both wells.
+# Metal4 runs on the axis only: the tail strap (tail's drain to both rows' tail trunks and the
+# pair's well ties) at xc, the fa and fb straps (the pair's fa/fb trunks to the cascodes')
+# 1.6 um either side of it, alike in length. Every contact column has its own Metal1 (in the
+# pair, over the middle 40% of the finger); each meets its trunk through a Via1-Via2 stack.
+proc draw_ota_in {} {
+    new_block ota_in
+    set gap 0.6                    ;# Activ to Activ in a row
+    # ---- the pair's rows (x) ----
+    set lp 2.0; set wp 10.0
+    set pitch [expr {$lp + 0.38}]
+    set wu [expr {0.3 + 2 * $pitch}]       ;# a two-finger unit
+    set wd [expr {0.3 + $pitch}]           ;# a one-finger dummy
+    set xp0 3.0
+    set xp1 [expr {$xp0 + 2 * $wd + 20 * $wu + 21 * $gap}]
+    set xc [expr {($xp0 + $xp1) / 2.0}]
+    set xsp [expr {$xp0 - 1.0}]; set xsn [expr {$xp0 - 2.0}]
+    # ---- rows (y) ----
+    set yr0 0.3; set yr1 0.8              ;# vss rail and P+ tie
+    set ys 1.5                            ;# sinks' Activ bottom (0.8 tall)
+    set yl0 2.9; set yl1 3.4              ;# second vss rail and P+ tie
+    set yk [dict create a 3.95 b 4.65]    ;# ka, kb trunks
+    set yc 5.4                            ;# cascodes' Activ bottom (6 tall)
+    set ycf [dict create a [expr {$yc + 2.0}] b [expr {$yc + 4.0}]]   ;# fa, fb trunks over them
+    set ywb 12.4                          ;# pair well, south edge
+    set ytb0 12.8; set ytb1 13.3          ;# its south tie (tail)
+    set ya1 14.8; set ya2 26.0            ;# the pair's rows
+    set ytt0 37.5; set ytt1 38.0          ;# its north tie (tail)
+    set ywt 38.4                          ;# pair well, north edge
+    set ynw 40.4                          ;# north wells' south edge (NW.b1 1.8 from the pair's)
+    set yt 41.0                           ;# tail and loads: Activ bottom
+    set yv0 49.6; set yv1 50.1            ;# vdd rail and N+ tie
+    set ynt 50.5                          ;# north wells' north edge
+    # Each unit's contact columns cover the middle 40% of its 10 um (diffcov 40): the fold
+    # node's Metal1 beside the gates and over the well is the larger part of its wiring, and
+    # 0.6 uA a finger needs no more contacts. Trunk heights over a pair row, from its Activ
+    # bottom (within the columns' 3.03 to 6.97), and the tail trunk's half height. Fold node
+    # Cp (core_ota_in, typ, extracted): 278.8 fF with full columns, trunks at 2.5 and 7.5, a
+    # 1 um tail trunk and the fold straps 0.8 um off the axis; 264.0 fF so (Design failures,
+    # 18). The dummies keep full columns: their Metal1 joins the gate at the Activ's edge (19).
+    set dcov 40
+    set dya 3.2; set dyt 5.0; set dyb 6.8
+    set htt 0.2
+    set ptrk [dict create a $dya b $dyb]
+
+    # ---- input pair: two rows ----
+    set pat(1) {a b b a a b b a a b b a a b b a a b b a}
+    set pat(2) {b a a b b a a b b a a b b a a b b a a b}
+    foreach r {1 2} ya [list $ya1 $ya2] {
+        set x $xp0
+        set dums {}
+        lappend dums [mos p $wp 1 $x $ya l $lp topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+        set x [expr {$x + $wd + $gap}]
+        set mids {}
+        foreach d $pat($r) {
+            if {$d eq "a"} {
+                set m [mos p $wp 2 $x $ya l $lp topc 0 botc 1 viasrc 0 viadrn 0 viagate 100 diffcov $dcov]
+            } else {
+                set m [mos p $wp 2 $x $ya l $lp topc 1 botc 0 viasrc 0 viadrn 0 viagate 100 diffcov $dcov]
+            }
+            lassign [dict get $m cx] c0 c1 c2
+            vstack $c0 [expr {$ya + $dyt}] 1 3
+            vstack $c2 [expr {$ya + $dyt}] 1 3
+            vstack $c1 [expr {$ya + [dict get $ptrk $d]}] 1 3
+            lappend mids $c1
+            set xe $c2
+            set x [expr {$x + $wu + $gap}]
+        }
+        lappend dums [mos p $wp 1 $x $ya l $lp topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+        # dummies: gate, drain and source joined on Metal1, and to the tail trunk
+        foreach d $dums {
+            p m1 [expr {[dict get $d x0] + 0.02}] [expr {$ya + $wp - 0.3}] [expr {[dict get $d x1] - 0.02}] [expr {$ya + $wp + 0.3}]
+            foreach c [dict get $d cx] { vstack $c [expr {$ya + $dyt}] 1 3 }
+        }
+        # gate lines (Metal2, over the units' Metal2 gate bars) to the straps west of the row
+        p m2 [expr {$xsp - 0.145}] [expr {$ya - 0.365}] $xe [expr {$ya - 0.075}]
+        v2 $xsp [expr {$ya - 0.22}]
+        p m2 [expr {$xsn - 0.145}] [expr {$ya + $wp + 0.075}] $xe [expr {$ya + $wp + 0.365}]
+        v2 $xsn [expr {$ya + $wp + 0.22}]
+        # trunks: fa and fb from the first unit's drain to the last's (alike), tail over all
+        foreach d {a b} {
+            set y [expr {$ya + [dict get $ptrk $d]}]
+            p m3 [expr {[lindex $mids 0] - 0.145}] [expr {$y - 0.15}] [expr {[lindex $mids end] + 0.145}] [expr {$y + 0.15}]
+        }
+        set y [expr {$ya + $dyt}]
+        p m3 [expr {$xp0 + 0.005}] [expr {$y - $htt}] [expr {$xp1 - 0.005}] [expr {$y + $htt}]
+    }
+    # sp and sn straps (Metal3) west of the pair, alike in length, with the ports
+    p m3 [expr {$xsp - 0.15}] [expr {$ya1 - 0.365}] [expr {$xsp + 0.15}] [expr {$ya2 - 0.075}]
+    p m3 [expr {$xsn - 0.15}] [expr {$ya1 + $wp + 0.075}] [expr {$xsn + 0.15}] [expr {$ya2 + $wp + 0.365}]
+    set ym [expr {($ya1 + $ya2) / 2.0}]
+    pin sp m3 [expr {$xsp - 0.15}] [expr {$ym - 0.3}] [expr {$xsp + 0.15}] [expr {$ym + 0.3}]
+    pin sn m3 [expr {$xsn - 0.15}] [expr {$ym + $wp / 2.0 - 0.3}] [expr {$xsn + 0.15}] [expr {$ym + $wp / 2.0 + 0.3}]
+    # the pair's well (tail) and its ties
+    tie n $xp0 $ytb0 $xp1 $ytb1
+    tie n $xp0 $ytt0 $xp1 $ytt1
+    p nwell [expr {$xp0 - 0.5}] $ywb [expr {$xp1 + 0.5}] $ywt
+
+    # ---- sinks: one diffusion, 16 fingers, a dummy at each end ----
+    set ls 4.0; set ws 0.8
+    set wsm [expr {0.3 + 16 * ($ls + 0.38)}]
+    set wsd [expr {0.3 + ($ls + 0.38)}]
+    set xs0 [expr {$xc - ($wsm + 2 * $wsd + 2 * $gap) / 2.0}]
+    set xs1 [expr {$xs0 + $wsm + 2 * $wsd + 2 * $gap}]
+    set dl [mos n $ws 1 $xs0 $ys l $ls topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+    set sm [mos n $ws 16 [expr {$xs0 + $wsd + $gap}] $ys l $ls topc 1 botc 0 viasrc 100 viadrn 0 viagate 0]
+    set dr [mos n $ws 1 [expr {$xs1 - $wsd}] $ys l $ls topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+    foreach d [list $dl $dr] {
+        p m1 [expr {[dict get $d x0] + 0.02}] [expr {$yr1 - 0.1}] [expr {[dict get $d x1] - 0.02}] [expr {$yl0 + 0.1}]
+    }
+    set spat {a b b a a b b a}
+    set stripes {}
+    set k 0
+    foreach c [dict get $sm cx] {
+        if {$k % 2 == 0} {
+            # source: down to the vss rail
+            p m1 [expr {$c - 0.13}] [expr {$yr1 - 0.1}] [expr {$c + 0.13}] [expr {$ys + 0.4}]
+        } else {
+            # drain: the generator's Via1 and Metal2, a Metal2 stripe up to its trunk
+            set d [lindex $spat [expr {$k / 2}]]
+            set y [dict get $yk $d]
+            p m2 [expr {$c - 0.1}] [expr {$ys + 0.1}] [expr {$c + 0.1}] [expr {$y + 0.145}]
+            v2 $c $y
+            lappend stripes [list $c $ys $y]
+            dict lappend kx $d $c
+        }
+        incr k
+    }
+    set c0 [lindex [dict get $sm cx] 0]
+    pin vbn_sink m1 $c0 [expr {$ys + $ws + 0.14}] [expr {$c0 + 1.0}] [expr {$ys + $ws + 0.30}]
+    tie p $xs0 $yr0 $xs1 $yr1
+    tie p $xs0 $yl0 $xs1 $yl1
+    pin vss m1 $xs0 $yr0 [expr {$xs0 + 0.5}] $yr1
+
+    # ---- sink cascodes: units a b b a, a dummy at each end ----
+    set lc 2.0; set wc 6.0
+    set wcu [expr {0.3 + 2 * ($lc + 0.38)}]
+    set wcd [expr {0.3 + ($lc + 0.38)}]
+    set xcc0 [expr {$xc - (4 * $wcu + 2 * $wcd + 5 * $gap) / 2.0}]
+    set x $xcc0
+    set cd {}
+    lappend cd [mos n $wc 1 $x $yc l $lc topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+    set x [expr {$x + $wcd + $gap}]
+    set cmids {}
+    foreach d {a b b a} {
+        set m [mos n $wc 2 $x $yc l $lc topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+        lassign [dict get $m cx] c0 c1 c2
+        # sources: Via1 low on the column, a Metal2 stripe down to the ka or kb trunk
+        foreach c [list $c0 $c2] {
+            set y [dict get $yk $d]
+            v1 $c [expr {$yc + 0.4}]
+            p m2 [expr {$c - 0.1}] [expr {$y - 0.145}] [expr {$c + 0.1}] [expr {$yc + 0.545}]
+            v2 $c $y
+            lappend stripes [list $c $y [expr {$yc + 0.4}]]
+            dict lappend kx $d $c
+        }
+        vstack $c1 [dict get $ycf $d] 1 3
+        lappend cmids $c1
+        if {![info exists cg0]} { set cg0 $c0 }
+        set cg1 $c2
+        set x [expr {$x + $wcu + $gap}]
+    }
+    lappend cd [mos n $wc 1 $x $yc l $lc topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+    foreach d $cd {
+        p m1 [expr {[dict get $d x0] + 0.02}] [expr {$yl1 - 0.1}] [expr {[dict get $d x1] - 0.02}] [expr {$yc + 0.3}]
+    }
+    # gate line vbn_sc over the units' gate bars
+    pin vbn_sc m1 $cg0 [expr {$yc + $wc + 0.14}] $cg1 [expr {$yc + $wc + 0.30}]
+    # fa and fb trunks over the cascodes, alike; the ports at their east ends
+    foreach d {a b} net {fa fb} {
+        set y [dict get $ycf $d]
+        p m3 [expr {[lindex $cmids 0] - 0.145}] [expr {$y - 0.15}] [expr {[lindex $cmids end] + 0.145}] [expr {$y + 0.15}]
+        pin $net m3 [expr {[lindex $cmids end] - 0.355}] [expr {$y - 0.15}] [expr {[lindex $cmids end] + 0.145}] [expr {$y + 0.15}]
+    }
+    # ka and kb trunks
+    foreach d {a b} {
+        set xs [lsort -real [dict get $kx $d]]
+        set y [dict get $yk $d]
+        p m3 [expr {[lindex $xs 0] - 0.145}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.145}] [expr {$y + 0.15}]
+    }
+    # the sinks' and the cascodes' Metal2 stripes cross between the two trunks: keep them apart
+    foreach s1 $stripes {
+        foreach s2 $stripes {
+            lassign $s1 x1 a1 b1
+            lassign $s2 x2 a2 b2
+            if {$x1 < $x2 && $x2 - $x1 < 0.41 && [expr {min($b1,$b2) > max($a1,$a2) - 0.5}]} {
+                error "ota_in: Metal2 stripes at $x1 and $x2 too close"
+            }
+        }
+    }
+
+    # ---- tail: self-cascode on the axis, in its own well ----
+    set wt 7.0
+    set wta [expr {0.3 + 4 * (2.0 + 0.38)}]
+    set wtb [expr {0.3 + 4 * (0.5 + 0.38)}]
+    set xta [expr {$xc - ($wta + $gap + $wtb) / 2.0}]
+    set ta [mos p $wt 4 $xta $yt l 2.0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+    set tb [mos p $wt 4 [expr {[dict get $ta x1] + $gap}] $yt l 0.5 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+    set yntl [expr {$yt + 2.0}]; set ytl [expr {$yt + 5.0}]
+    set k 0
+    foreach c [dict get $ta cx] {
+        if {$k % 2 == 0} {
+            p m1 [expr {$c - 0.13}] [expr {$yt + $wt - 0.1}] [expr {$c + 0.13}] [expr {$yv0 + 0.1}]
+        } else {
+            vstack $c $yntl 1 3
+        }
+        incr k
+    }
+    set k 0
+    foreach c [dict get $tb cx] {
+        vstack $c [expr {$k % 2 == 0 ? $yntl : $ytl}] 1 3
+        incr k
+    }
+    p m3 [expr {[lindex [dict get $ta cx] 1] - 0.145}] [expr {$yntl - 0.15}] [expr {[lindex [dict get $tb cx] end] + 0.145}] [expr {$yntl + 0.15}]
+    p m3 [expr {$xc - 0.3}] [expr {$ytl - 0.3}] [expr {[lindex [dict get $tb cx] 3] + 0.145}] [expr {$ytl + 0.3}]
+    set xt0 [dict get $ta x0]; set xt1 [dict get $tb x1]
+    pin vbp_tail m1 [lindex [dict get $ta cx] 0] [expr {$yt - 0.30}] [lindex [dict get $tb cx] end] [expr {$yt - 0.14}]
+    tie n $xt0 $yv0 $xt1 $yv1
+    p nwell [expr {$xt0 - 0.5}] $ynw [expr {$xt1 + 0.5}] $ynt
+
+    # ---- loads: one diffusion, 8 fingers, drains a b b a, a dummy at each end, own well ----
+    set ll 3.0; set wl 8.0
+    set wlm [expr {0.3 + 8 * ($ll + 0.38)}]
+    set wld [expr {0.3 + ($ll + 0.38)}]
+    set xl1 $xp1
+    set xl0 [expr {$xl1 - $wlm - 2 * $wld - 2 * $gap}]
+    set ldl [mos p $wl 1 $xl0 $yt l $ll topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+    set lm [mos p $wl 8 [expr {$xl0 + $wld + $gap}] $yt l $ll topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+    set ldr [mos p $wl 1 [expr {$xl1 - $wld}] $yt l $ll topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+    foreach d [list $ldl $ldr] {
+        p m1 [expr {[dict get $d x0] + 0.02}] [expr {$yt + $wl - 0.3}] [expr {[dict get $d x1] - 0.02}] [expr {$yv0 + 0.1}]
+    }
+    set ltrk [dict create a [expr {$yt + 2.5}] b [expr {$yt + 5.5}]]
+    set lpat {a b b a}
+    set k 0
+    foreach c [dict get $lm cx] {
+        if {$k % 2 == 0} {
+            p m1 [expr {$c - 0.13}] [expr {$yt + $wl - 0.1}] [expr {$c + 0.13}] [expr {$yv0 + 0.1}]
+        } else {
+            vstack $c [dict get $ltrk [lindex $lpat [expr {$k / 2}]]] 1 3
+        }
+        incr k
+    }
+    set lc1 [lindex [dict get $lm cx] 1]; set lc7 [lindex [dict get $lm cx] 7]
+    foreach d {a b} net {la lb} {
+        set y [dict get $ltrk $d]
+        p m3 [expr {$lc1 - 0.145}] [expr {$y - 0.15}] [expr {$lc7 + 0.145}] [expr {$y + 0.15}]
+        pin $net m3 [expr {$lc7 - 0.355}] [expr {$y - 0.15}] [expr {$lc7 + 0.145}] [expr {$y + 0.15}]
+    }
+    pin vctl m1 [lindex [dict get $lm cx] 0] [expr {$yt - 0.30}] [lindex [dict get $lm cx] end] [expr {$yt - 0.14}]
+    tie n $xl0 $yv0 $xl1 $yv1
+    p nwell [expr {$xl0 - 0.5}] $ynw [expr {$xl1 + 0.5}] $ynt
+    # one vdd rail over both wells
+    p m1 $xt0 $yv0 $xl1 $yv1
+    pin vdd m1 $xt0 $yv0 [expr {$xt0 + 0.5}] $yv1
+
+    # ---- Metal4 on the axis ----
+    # tail strap: the tail's drain trunk, the pair's north tie, both rows' tail trunks, south tie
+    p m4 [expr {$xc - 0.2}] [expr {$ytb0}] [expr {$xc + 0.2}] [expr {$ytl + 0.3}]
+    v3 $xc $ytl
+    vstack $xc [expr {($ytt0 + $ytt1) / 2.0}] 1 4
+    v3 $xc [expr {$ya2 + $dyt}]
+    v3 $xc [expr {$ya1 + $dyt}]
+    vstack $xc [expr {($ytb0 + $ytb1) / 2.0}] 1 4
+    # fold straps, alike: each spans from the cascodes' lower trunk to the pair's upper trunk;
+    # 1.6 um off the axis (0.8 um gave 1.5 fF more on fa, from the tail strap beside it)
+    set yf0 [expr {[dict get $ycf a] - 0.25}]
+    set yf1 [expr {$ya2 + $dyb + 0.25}]
+    foreach d {a b} xf [list [expr {$xc - 1.6}] [expr {$xc + 1.6}]] {
+        p m4 [expr {$xf - 0.15}] $yf0 [expr {$xf + 0.15}] $yf1
+        v3 $xf [dict get $ycf $d]
+        v3 $xf [expr {$ya1 + [dict get $ptrk $d]}]
+        v3 $xf [expr {$ya2 + [dict get $ptrk $d]}]
+    }
+}
+
 # ---- main --------------------------------------------------------------------------------
-set blocks {chop_tg drv_ch}
+set blocks {chop_tg drv_ch ota_in}
 if {[info exists env(CORE_BLOCKS)] && $env(CORE_BLOCKS) ne ""} { set blocks $env(CORE_BLOCKS) }
 # A Tcl error would leave Magic at its prompt: report it and exit non-zero instead.
 if {[catch {

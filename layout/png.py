@@ -1,6 +1,6 @@
 # png.py: a small picture of each drawn block, for the docs (make layout-png).
 # Run by KLayout, headless:
-#   klayout -zz -r layout/png.py -rd cells="chop_tg drv_ch" -rd gds=build/layout -rd out=docs
+#   klayout -zz -r layout/png.py -rd cells="chop_tg drv_ch ota_in" -rd gds=build/layout -rd out=docs
 # Reads build/layout/CELL.gds (written by layout/core.tcl), shows it with the kit's layer
 # colours, hides the implant and marker layers that only clutter a picture, and writes
 # docs/layout_CELL.png, 1 px per 40 nm at most and at most 800 px wide, with the port labels.
@@ -10,10 +10,10 @@ import pya
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LYP = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# GDS layers shown (SG13G2 layer table): Activ, GatPoly, Cont, NWell, Metal1-3, Via1-2, and
+# GDS layers shown (SG13G2 layer table): Activ, GatPoly, Cont, NWell, Metal1-4, Via1-3, and
 # the metals' text (port labels).
 SHOWN = {(1, 0), (5, 0), (6, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
-         (8, 25), (10, 25), (30, 25)}
+         (49, 0), (50, 0), (8, 25), (10, 25), (30, 25), (50, 25)}
 
 
 def render(cell, gds, out):

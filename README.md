@@ -61,11 +61,11 @@ Review table (both in docs/).
 ## Layout of the core
 
 One Magic script, layout/core.tcl, draws the core a block a procedure with the kit's device
-generators (`make layout`, about 1 s, part of `make build`; GDS in build/layout/). Drawn so far:
-the two blocks whose sizes are final. Each is checked alone by `signoff run
+generators (`make layout`, about 3 s, part of `make build`; GDS in build/layout/). Drawn so far:
+chop_tg, drv_ch and ota_in. Each is checked alone by `signoff run
 signoff/sprquad_core.toml` (kind analog: the kit's KLayout DRC, Magic extraction and netgen LVS
 against cells/*.sp, and a bench of its own on the extracted netlist at typ, slow_cold and
-fast_hot). Figures from that run (SIGNOFF PASS, 17 s wall with -j 2):
+fast_hot). Figures from that run (SIGNOFF PASS, 18 s wall with -j 2):
 
 | block | size | DRC / LVS | row | limit | typ / slow_cold / fast_hot (extracted) |
 |---|---|---|---|---|---|
@@ -73,15 +73,32 @@ fast_hot). Figures from that run (SIGNOFF PASS, 17 s wall with -j 2):
 | | | | chop_ron_fb (one gate at VDD/2) | <= 1000 Ohm | 107.3 / 853.5 / 44.0 Ohm |
 | drv_ch | 27.00 x 11.44 um | clean / 28 devices, 8 ports match; wiring 41 fF | drv_gap (non-overlap at the gates) | 250 to 375 ns | 311.98 / 311.97 / 311.99 ns |
 | | | | drv_edge (slowest 10-90% edge) | <= 2 ns | 0.24 / 0.34 / 0.19 ns |
+| ota_in | 121.81 x 50.23 um | clean / 10 devices (130 drawn: 120 fingers, 10 dummies), 12 ports match; wiring 391 fF | ota_g0_fold (fa, fb) | <= 1 uS | 0.479 / 0.575 / 0.491 uS |
+| | | | ota_g0_load (la, lb) | <= 1 uS | 0.581 / 0.573 / 0.712 uS |
+| | | | ota_gm1 (differential, one device's gm) | >= 250 uS | 326.9 / 379.2 / 274.7 uS |
 
-Benches: core_chop_tg (operating point, gates held from the rails through 1 kOhm) and
+Benches: core_chop_tg (operating point, gates held from the rails through 1 kOhm),
 core_drv_ch (transient, c1/c2 through kit buffers, both choppers and their wire estimates as
-load). Pictures: docs/layout_chop_tg.png and docs/layout_drv_ch.png (`make layout-png`, KLayout,
-from the GDS of `make layout`). chop_tg: phase trunks (Metal2) on the south side, signal trunks
+load) and core_ota_in (.ac; bias from kit replicas fed by bench currents, fold nodes held at
+0.38 VDD and load nodes at VDD - 0.18 V by bench sources). Pictures: docs/layout_chop_tg.png,
+docs/layout_drv_ch.png and docs/layout_ota_in.png (`make layout-png`, KLayout, from the GDS of
+`make layout`). chop_tg: phase trunks (Metal2) on the south side, signal trunks
 (Metal3) on the north, b side outermost; NMOS west, PMOS east in one well, each row a dummy at
 both ends and four alike gates between (gate order ph1 ph2 ph2 ph1); tie rows across both. In the
 extracted chop_tg each phase couples equally to b_p and b_n (ph1 0.534 fF, ph2 0.433 fF to each,
-equal to 0.1 aF). Still to draw: ota_in, quad_n, quad_p, drv_qn, drv_qp (signoff/pending).
+equal to 0.1 aF). ota_in: the sinks (one diffusion, drains a b b a a b b a) and their cascodes
+(units a b b a) south, between two vss tie rails; the input pair in its own well (bulk on tail),
+two rows of twenty two-finger units, a b b a ... over b a a b ..., so both devices share one
+centroid, with a dummy at each row end; the gates on Metal2 lines, sp south and sn north of each
+row, joined on two equal Metal3 straps west of the pair, where the ports are; the tail (on the
+pair's axis) and the loads (one diffusion, drains a b b a) north, each in its own well; Metal4
+on the axis carries the tail's strap to both rows and the fa and fb straps to the cascodes,
+alike in length. Fold node Cp (core_ota_in, extracted): 264.0 / 272.7 / 254.9 fF at typ /
+slow_cold / fast_hot, fa and fb equal within 0.01 fF; la and lb carry 3.2 fF of wiring each. In
+the noise bench's deck of the whole amplifier, quads and the rest schematic with their 4 fF
+fold-wire estimate, the extracted ota_in brings the fold node's Cp to 328.3 / 335.3 / 319.4 fF
+against 350 (309.3 / 316.8 / 299.6 fF all schematic). Still to draw: quad_n, quad_p, drv_qn,
+drv_qp (signoff/pending).
 
 ## Commands
 

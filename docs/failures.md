@@ -3,7 +3,8 @@
 Each failure met while building sprquad, with its cause and its fix. A limit still missed is
 recorded here as an attempt (three recorded attempts before a row may be left out of reach);
 figures name the run that made them. "Schematic" means transistor-level cells with estimated wire
-loads; of the core, chop_tg and drv_ch are drawn (layout/core.tcl, signoff/sprquad_core.toml).
+loads; of the core, chop_tg, drv_ch and ota_in are drawn (layout/core.tcl,
+signoff/sprquad_core.toml).
 
 ## Offset
 
@@ -203,3 +204,30 @@ loads; of the core, chop_tg and drv_ch are drawn (layout/core.tcl, signoff/sprqu
 - Fix: the four estimates moved unchanged to cells/sprquad.sp, on the same nets beside xdch (the
   whole-amplifier decks simulate the same circuit); drv_ch.sp holds its 28 transistors only, and
   the core_drv_ch bench adds the same 20 fF a net in front of its two chopper loads.
+
+### 18. Fold-node wiring of the first drawn ota_in: 34 fF
+- Seen: core_ota_in, extracted, first drawing (every contact column the finger's full 10 um,
+  fold trunks 2.5 um from the rows' edges, a 1 um tail trunk between them, fold straps 0.8 um
+  off the axis): the fold node's Cp 278.8 / 287.4 / 269.6 fF at typ / slow_cold / fast_hot,
+  34 fF over the schematic's transistors (244.6 fF at typ). Added to the whole
+  amplifier's schematic figure (noise bench, slow_cold: 316.8 fF with the ota_in estimate that
+  it replaces) that is about 346 fF of the indirect offset term's 350 fF, before the quads' own
+  wiring. Magic put 44.8 fF of wiring on fa: 19.5 fF to sp, 16.7 fF to tail.
+- Cause: the drain columns' Metal1 beside the gate poly over the whole finger (fa to sp), and
+  wiring over the pair's well, which is the tail net: the column Metal1, the 1 um tail trunk
+  1.85 um from the fold trunk, the tail strap 0.45 um beside the fold strap (fa to tail). The
+  junctions match the schematic (ad 1.9 um2 and pd 10.38 um a finger in both).
+- Fix: the pair's contact columns cover the middle 40% of each finger (0.6 uA a finger), the
+  fold trunks 3.2 um from the rows' edges, a 0.4 um tail trunk, the fold straps 1.6 um off the
+  axis: fa wiring 31.2 fF (9.7 to sp, 12.3 to tail); Cp 264.0 / 272.7 / 254.9 fF.
+  Tried on the same bench (Cp at typ, 0.4 um tail trunk, straps still 0.8 um off the axis):
+  coverage 60% with trunks at 2.5 um, 268.5 fF; 40% at 3.2 um, 265.5 fF; 30% at 3.6 um,
+  265.8 fF; 20% at 4.2 um, 275.6 fF (the fold trunk then 0.35 um from the tail trunk).
+
+### 19. Pair dummies cut off by the shorter contact columns
+- Seen: while trying 40% contact coverage (failure 18), ota_in failed LVS; its extraction held
+  four small nets of its own, the gates of the pair's four dummies.
+- Cause: a dummy's Metal1 joins its gate contact to its contact columns just inside the Activ's
+  edge; with 40% coverage the columns stop 3 um short of it, so the dummies' gates floated.
+- Fix: the dummies keep full contact columns (only the twenty units of each row are trimmed);
+  LVS matches again.
