@@ -16,9 +16,13 @@
 *   Vn: the gate-referred noise of one quad device, from a replica of each quad cell biased at
 *       the branch current (3 uA, common source, gate biased from its drain through 1 GH),
 *       times sqrt(2) for the pair.
-*   g0: each switched node's conductance besides its quad, from the operating point
-*       (oppoint.inc).
-*   gm1: the input device's gm at the operating point.
+*   g0, gm1: from a second ota_in (xrep) on the amplifier's own bias nets, its inputs, fold and
+*       load nodes held by bench sources at the amplifier's operating-point voltages: g0 of a
+*       node is the in-phase AC current into it per volt there (inputs AC-grounded); gm1 is the
+*       difference of the fold nodes' currents per volt of differential input, one input
+*       device's gm. Node-level, so it reads a drawn ota_in's extraction as well as its
+*       schematic (an extraction renumbers the devices). xrep's devices make noise only into
+*       its ideal sources, and load the bias nets with gates alone.
 * Cost at typ (fourth whole sign-off run): three .noise and four one-point .ac analyses, 6 s.
 .include fixture.inc
 .include hold.inc
@@ -42,16 +46,24 @@ vrp_d2 rp_d2 0 0.7
 lrp_b rp_d1 rp_gb 1e9
 crp_b rp_gb vdd 1u
 vqp_in rp_g rp_gb dc 0 ac 1
+* The replica of ota_in for gm1 and g0 (its sources are set in .control).
+xrep rep_sp rep_sn rep_fa rep_fb rep_la rep_lb xdut.vbp_tail xdut.vbp_pc xdut.vbn_sink
++ xdut.vbn_sc xdut.vctl vdd 0 ota_in
+vrep_sp rep_sp 0 dc 0 ac 0
+vrep_sn rep_sn 0 dc 0 ac 0
+vrep_fa rep_fa 0 dc 0 ac 0
+vrep_fb rep_fb 0 dc 0 ac 0
+vrep_la rep_la 0 dc 0 ac 0
+vrep_lb rep_lb 0 dc 0 ac 0
 .control
 op
 .include oppoint.inc
-let gm1 = @n.xdut.xota.xm_in_p.nsg13_lv_pmos[gm]
-let fchop = 1e5
-let g0_fa = g0_fa_us * 1e-6
-let g0_fb = g0_fb_us * 1e-6
-let g0_la = g0_la_us * 1e-6
-let g0_lb = g0_lb_us * 1e-6
-print gm1 fchop g0_fa g0_fb g0_la g0_lb > quad.txt
+let r_sp = v(xdut.sp)
+let r_sn = v(xdut.sn)
+let r_fa = v(xdut.fa)
+let r_fb = v(xdut.fb)
+let r_la = v(xdut.la)
+let r_lb = v(xdut.lb)
 noise v(outp, outn) vtsp lin 1 100k 100k 1
 * A one-point .noise (with a summary point, so each device's part is kept) makes one plot,
 * noise1; each later .noise makes a spectrum and an integral.
@@ -65,6 +77,46 @@ let vn_qp = noise4.inoise_spectrum * sqrt(2)
 set wr_singlescale
 set wr_vecnames
 wrdata quad_vn.dat vn_qn vn_qp
+* gm1 and g0 from the replica, its sources now at the amplifier's operating-point voltages
+alter vrep_sp dc = op1.r_sp
+alter vrep_sn dc = op1.r_sn
+alter vrep_fa dc = op1.r_fa
+alter vrep_fb dc = op1.r_fb
+alter vrep_la dc = op1.r_la
+alter vrep_lb dc = op1.r_lb
+op
+alter vtsp acmag = 0
+alter vtsn acmag = 0
+alter vrep_sp acmag = 0.5
+alter vrep_sn acmag = 0.5
+alter vrep_sn acphase = 180
+ac lin 1 1k 1k
+let gm1 = abs(real(i(vrep_fb) - i(vrep_fa)))
+print gm1 > quad.txt
+alter vrep_sp acmag = 0
+alter vrep_sn acmag = 0
+alter vrep_fa acmag = 1
+ac lin 1 1k 1k
+let g0_fa = -real(i(vrep_fa))
+print g0_fa >> quad.txt
+alter vrep_fa acmag = 0
+alter vrep_fb acmag = 1
+ac lin 1 1k 1k
+let g0_fb = -real(i(vrep_fb))
+print g0_fb >> quad.txt
+alter vrep_fb acmag = 0
+alter vrep_la acmag = 1
+ac lin 1 1k 1k
+let g0_la = -real(i(vrep_la))
+print g0_la >> quad.txt
+alter vrep_la acmag = 0
+alter vrep_lb acmag = 1
+ac lin 1 1k 1k
+let g0_lb = -real(i(vrep_lb))
+print g0_lb >> quad.txt
+alter vrep_lb acmag = 0
+let fchop = 1e5
+print fchop >> quad.txt
 alter vtsp acmag = 0
 alter vtsn acmag = 0
 alter icp_fa acmag = 1

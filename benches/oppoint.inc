@@ -1,11 +1,9 @@
 * oppoint.inc: the operating point that the .ac and .noise benches run at, printed and checked
 * (design review R8, R9, R18). Include inside .control after `op`. Prints the held phase levels as
 * fractions of vdd (1, 0, 1, 0), the first-stage outputs, fold and load nodes, the outputs and
-* VDD/2 (vcmo), each quad's Vds, and the output conductance g0 on each switched node besides its
-* quad (sprquad architecture, Budgets: the direct offset term g0 Vos / (2 gm1)):
-*   fold node: the cascoded input device and the cascoded sink, each
-*              gds_c gds_s / (gm_c + gmb_c + gds_c + gds_s) with c the cascode and s the device below
-*   load node: gds of the load device
+* VDD/2 (vcmo), each quad's Vds, the sinks' Vds and the pair's Vsd (node voltages only, so that a
+* drawn block's extraction, whose devices are renumbered, reads the same; the switched nodes'
+* conductances g0 are measured in the noise bench).
 * It stops the deck with an error line (which voids the run) if the phase is not held at
 * 1,0,1,0 or a quad has less than 0.15 V of Vds (O1 - fold, load - O1), so no figure is printed
 * from a dead or railed amplifier.
@@ -33,27 +31,6 @@ print op_o1p op_o1n op_fa op_fb op_la op_lb op_outp op_outn op_vcmo op_sp op_sn 
 let op_qn_vds = min(op_o1p - op_fa, op_o1n - op_fb)
 let op_qp_vds = min(op_la - op_o1p, op_lb - op_o1n)
 print op_qn_vds op_qp_vds
-let gdsc_a = @n.xdut.xota.xm_casc_a.nsg13_lv_nmos[gds]
-let gdss_a = @n.xdut.xota.xm_sink_a.nsg13_lv_nmos[gds]
-let gmc_a = @n.xdut.xota.xm_casc_a.nsg13_lv_nmos[gm] + @n.xdut.xota.xm_casc_a.nsg13_lv_nmos[gmb]
-let gdsc_b = @n.xdut.xota.xm_casc_b.nsg13_lv_nmos[gds]
-let gdss_b = @n.xdut.xota.xm_sink_b.nsg13_lv_nmos[gds]
-let gmc_b = @n.xdut.xota.xm_casc_b.nsg13_lv_nmos[gm] + @n.xdut.xota.xm_casc_b.nsg13_lv_nmos[gmb]
-let gdsq_a = @n.xdut.xota.xm_pc_a.nsg13_lv_pmos[gds]
-let gdsi_a = @n.xdut.xota.xm_in_p.nsg13_lv_pmos[gds]
-let gmq_a = @n.xdut.xota.xm_pc_a.nsg13_lv_pmos[gm] + @n.xdut.xota.xm_pc_a.nsg13_lv_pmos[gmb]
-let gdsq_b = @n.xdut.xota.xm_pc_b.nsg13_lv_pmos[gds]
-let gdsi_b = @n.xdut.xota.xm_in_n.nsg13_lv_pmos[gds]
-let gmq_b = @n.xdut.xota.xm_pc_b.nsg13_lv_pmos[gm] + @n.xdut.xota.xm_pc_b.nsg13_lv_pmos[gmb]
-let g0_fa_us = 1e6 * (gdsq_a * gdsi_a / (gmq_a + gdsq_a + gdsi_a) + gdsc_a * gdss_a / (gmc_a + gdsc_a + gdss_a))
-let g0_fb_us = 1e6 * (gdsq_b * gdsi_b / (gmq_b + gdsq_b + gdsi_b) + gdsc_b * gdss_b / (gmc_b + gdsc_b + gdss_b))
-let g0_la_us = 1e6 * @n.xdut.xota.xm_load_a.nsg13_lv_pmos[gds]
-let g0_lb_us = 1e6 * @n.xdut.xota.xm_load_b.nsg13_lv_pmos[gds]
-let op_gm1_us = 1e6 * @n.xdut.xota.xm_in_p.nsg13_lv_pmos[gm]
-let op_i_sink_ua = 1e6 * @n.xdut.xota.xm_sink_a.nsg13_lv_nmos[ids]
-let op_i_pair_ua = 1e6 * abs(@n.xdut.xota.xm_in_p.nsg13_lv_pmos[ids])
-let op_i_load_ua = 1e6 * abs(@n.xdut.xota.xm_load_a.nsg13_lv_pmos[ids])
-print g0_fa_us g0_fb_us g0_la_us g0_lb_us op_gm1_us op_i_sink_ua op_i_pair_ua op_i_load_ua
 let held_ok = (held_c1 gt 0.95) and (held_q1 gt 0.95) and (held_c2 lt 0.05) and (held_q2 lt 0.05)
 let o1_ok = (op_qn_vds gt 0.15) and (op_qp_vds gt 0.15)
 if held_ok = 0

@@ -1,15 +1,12 @@
 """gain.py: closed-loop gain and phase at fsig, and the quads' overlap and gap timing.
 
-Reads gain.dat from the run folder (wrdata: time vid vod g1n g2n g1p g2p, the quad gates; and
-the drain currents of the two quad devices on each switched node: ifa1 ifa2 ifb1 ifb2 (quad_n,
-fold nodes) ila1 ila2 ilb1 ilb2 (quad_p, load nodes), device 1 driven by g1; and the fold nodes
-vfa vfb) and prints gain_db, vin_mv, vout_mv, phase_deg; from the gates' mid-swing:
-tov_n_min_ns, tov_n_max_ns, gap_n_max_ns, tov_p_min_ns, tov_p_max_ns, gap_p_max_ns; from the
-drain currents (design review R16: a device conducts while it carries more than 10% of its
-node's branch current): iov_n_min_ns, iov_n_max_ns (both devices of a fold node conducting),
-ioff_n_max_ns (both below 10%), iov_p_min_ns, iov_p_max_ns, ioff_p_max_ns (load nodes); and
-dip_fold_mv, the deepest fall of a fold node below its median in the window. The window is the
-last --periods whole periods of fsig.
+Reads gain.dat from the run folder (wrdata: time vid vod g1n g2n g1p g2p, the quad gates, and
+vfa vfb, the fold nodes) and prints gain_db, vin_mv, vout_mv, phase_deg; from the gates'
+mid-swing: tov_n_min_ns, tov_n_max_ns, gap_n_max_ns, tov_p_min_ns, tov_p_max_ns, gap_p_max_ns;
+and dip_fold_mv, the deepest fall of a fold node below its median in the window (a fold node
+left with both quad devices off falls at the sink's current over its capacitance). The quads'
+timing judged from their drain currents (design review R16) is meas/quadtiming.py's, on the
+quad and driver block bench. The window is the last --periods whole periods of fsig.
 Usage: python3 meas/gain.py [--dir D] [--fsig 1e3] [--fchop 1e5] [--periods 1]
 """
 
@@ -27,10 +24,6 @@ from waves import MeasError  # noqa: E402
 # A gate that swings less than this in the window is not switching (the quad gates swing
 # VSS..VCASN and VCASP..VDD, several hundred mV).
 MIN_SWING_V = 0.05
-# A quad device conducts while its drain current is above this share of its node's branch
-# current (design review R16).
-ON_SHARE = 0.1
-NODES = (("n", ("fa", "fb")), ("p", ("la", "lb")))
 
 
 def gain_phase(t, vid, vod, fsig, t0, t1):
@@ -62,27 +55,6 @@ def gate_events(t, v, t0, t1, on_high, name):
     on0 = bool(vw[0] >= mid) == on_high
     after = (rising > 0) == on_high
     return on0, tc, after
-
-
-def current_events(t, i, t0, t1, level, name):
-    """On/off history of one quad device over [t0, t1] from its drain current: on while
-    i > level. Returns (on at t0, crossing times, state after each crossing), as gate_events."""
-    tw, iw = waves.cut(t, i, t0, t1)
-    if iw.max() <= level or iw.min() >= level:
-        raise MeasError(f"current {name} never crosses {level:.3g} A in the window: "
-                        "no transition")
-    tc, rising = waves.crossings(tw, iw, level)
-    return bool(iw[0] > level), tc, rising > 0
-
-
-def branch_current(t, i1, i2, t0, t1, name):
-    """The node's branch current: the median over the window's samples of i1 + i2 (the two
-    devices share it; transitions are a small part of the window). Must be > 0."""
-    _, s = waves.cut(t, i1 + i2, t0, t1)
-    ib = float(np.median(s))
-    if not ib > 0:
-        raise MeasError(f"node {name}: branch current {ib:.3g} A is not positive")
-    return ib
 
 
 def fold_dip(t, v, t0, t1):
@@ -141,7 +113,6 @@ def main(argv=None):
     d = waves.read_wrdata(os.path.join(waves.data_dir(args.dir), "gain.dat"))
     t = d["time"]
     names = ["vid", "vod", "g1n", "g2n", "g1p", "g2p", "vfa", "vfb"]
-    names += [f"i{x}{k}" for _, xs in NODES for x in xs for k in (1, 2)]
     cols = {n: waves.column(d, n) for n in names}
     length = args.periods / args.fsig
     waves.whole_periods(length, args.fchop, "gain window against f_chop")
@@ -156,20 +127,6 @@ def main(argv=None):
         out[f"tov_{quad}_min_ns"] = min(tov) * 1e9
         out[f"tov_{quad}_max_ns"] = max(tov) * 1e9
         out[f"gap_{quad}_max_ns"] = max(gap) * 1e9
-    for quad, xs in NODES:
-        tov, gap = [], []
-        for x in xs:
-            i1, i2 = cols[f"i{x}1"], cols[f"i{x}2"]
-            level = ON_SHARE * branch_current(t, i1, i2, t0, t1, x)
-            ev = [current_events(t, i, t0, t1, level, f"i{x}{k}") for k, i in ((1, i1), (2, i2))]
-            o, g = quad_timing(ev[0], ev[1], t0, t1)
-            if not o:
-                raise MeasError(f"no complete transition of i{x}1/i{x}2 in the window")
-            tov += o
-            gap += g
-        out[f"iov_{quad}_min_ns"] = min(tov) * 1e9
-        out[f"iov_{quad}_max_ns"] = max(tov) * 1e9
-        out[f"ioff_{quad}_max_ns"] = max(gap) * 1e9
     out["dip_fold_mv"] = 1e3 * max(fold_dip(t, cols[v], t0, t1) for v in ("vfa", "vfb"))
     return out
 

@@ -31,8 +31,8 @@ def load(name):
     return mod
 
 
-gain, offset, psrr, noise, startup = (load(n) for n in
-                                      ("gain", "offset", "psrr", "noise", "startup"))
+gain, offset, psrr, noise, startup, quadtiming = (load(n) for n in (
+    "gain", "offset", "psrr", "noise", "startup", "quadtiming"))
 
 
 # ---- helpers ---------------------------------------------------------------------------------
@@ -294,13 +294,6 @@ def test_gain_known(tmp_path, sn, sp, want):
              "tov_p_min_ns", "tov_p_max_ns", "gap_p_max_ns")
     got = tuple(r[n] for n in names)
     assert got == pytest.approx(want, abs=1e-4), dict(zip(names, got))
-    # the same handovers in the drain currents, at the 10% level
-    for quad, sv in (("n", sn), ("p", sp)):
-        ov = [current_timing(x) * 1e9 for x in sv if current_timing(x) > 0]
-        gp = [-current_timing(x) * 1e9 for x in sv if current_timing(x) < 0]
-        assert r[f"iov_{quad}_min_ns"] == pytest.approx(min(ov) if not gp else 0, abs=1e-4)
-        assert r[f"iov_{quad}_max_ns"] == pytest.approx(max(ov) if ov else 0, abs=1e-4)
-        assert r[f"ioff_{quad}_max_ns"] == pytest.approx(max(gp) if gp else 0, abs=1e-4)
     assert r["dip_fold_mv"] == pytest.approx(12.0, abs=1e-3)
 
 
@@ -308,18 +301,6 @@ def test_gain_known(tmp_path, sn, sp, want):
 def test_gain_dip_worst_of_both_nodes(tmp_path, dips):
     r = gain.main(["--dir", str(gain_case(tmp_path, [2 * NS], [2 * NS], dips=dips))])
     assert r["dip_fold_mv"] == pytest.approx(12.0, abs=1e-3)
-
-
-def test_gain_currents_judged_apart_from_gates(tmp_path):
-    """Gates overlap by 2 ns, but quad_n's currents leave a 1 ns gap (the incoming device's
-    current lags its gate) and quad_p's overlap by 0.5 ns: the current figures must show it."""
-    d = gain_case(tmp_path, [2 * NS], [2 * NS], isn=[-1 * NS], isp=[0.5 * NS])
-    r = gain.main(["--dir", str(d)])
-    assert (r["tov_n_min_ns"], r["gap_n_max_ns"]) == pytest.approx((2, 0), abs=1e-4)
-    assert r["ioff_n_max_ns"] == pytest.approx(-current_timing(-1 * NS) * 1e9, abs=1e-4)
-    assert r["iov_n_max_ns"] == 0
-    assert r["iov_p_min_ns"] == pytest.approx(current_timing(0.5 * NS) * 1e9, abs=1e-4)
-    assert r["ioff_p_max_ns"] == 0
 
 
 def test_gain_transitions_cut_by_the_window(tmp_path):
@@ -345,8 +326,7 @@ def test_gain_cli_two_periods_and_signoff_dir(tmp_path):
     f = figures(r.stdout)
     assert list(f) == ["gain_db", "vin_mv", "vout_mv", "phase_deg", "tov_n_min_ns",
                        "tov_n_max_ns", "gap_n_max_ns", "tov_p_min_ns", "tov_p_max_ns",
-                       "gap_p_max_ns", "iov_n_min_ns", "iov_n_max_ns", "ioff_n_max_ns",
-                       "iov_p_min_ns", "iov_p_max_ns", "ioff_p_max_ns", "dip_fold_mv"]
+                       "gap_p_max_ns", "dip_fold_mv"]
     assert f["gain_db"] == pytest.approx(40.0, abs=1e-3)
     # 8 digits of time at 2 ms resolve 10 ps
     assert (f["tov_n_min_ns"], f["tov_n_max_ns"]) == pytest.approx((1, 3), abs=0.03)
@@ -395,12 +375,17 @@ wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb ifa1 ifa2 ifb1 ifb2 ila1 ila2 il
         pytest.approx((1, 3, 0), abs=0.01)
     assert (r["tov_p_min_ns"], r["tov_p_max_ns"], r["gap_p_max_ns"]) == \
         pytest.approx((0, 0, 2), abs=0.01)
-    # the currents cross 10% 0.4 ns outside their mid-edge: overlaps 1.8 and 3.8 ns on the
-    # fold nodes, gaps 0.2 and 1.2 ns on the load nodes; the fold node dips 10 mV
-    assert (r["iov_n_min_ns"], r["iov_n_max_ns"], r["ioff_n_max_ns"]) == \
+    assert r["dip_fold_mv"] == pytest.approx(10, abs=0.01)  # the fold node's 10 mV dip
+    # the same record as quad.dat: the currents cross 10% 0.4 ns outside their mid-edge:
+    # overlaps 1.8 and 3.8 ns on the fold node, gaps 0.2 and 1.2 ns on the load node
+    d = waves.read_wrdata(str(tmp_path / "gain.dat"))
+    write_dat(tmp_path / "quad.dat", {k: d[k] for k in ("time", "ifa1", "ifa2")})
+    q = quadtiming.main(["--dir", str(tmp_path), "--periods", "200", "--nodes", "fa"])
+    assert (q["iov_min_ns"], q["iov_max_ns"], q["ioff_max_ns"]) == \
         pytest.approx((1.8, 3.8, 0), abs=0.01)
-    assert (r["iov_p_max_ns"], r["ioff_p_max_ns"]) == pytest.approx((0, 1.2), abs=0.01)
-    assert r["dip_fold_mv"] == pytest.approx(10, abs=0.01)
+    write_dat(tmp_path / "quad.dat", {k: d[k] for k in ("time", "ila1", "ila2")})
+    q = quadtiming.main(["--dir", str(tmp_path), "--periods", "200", "--nodes", "la"])
+    assert (q["iov_max_ns"], q["ioff_max_ns"]) == pytest.approx((0, 1.2), abs=0.01)
 
 
 def test_gain_failures(tmp_path):
@@ -408,8 +393,7 @@ def test_gain_failures(tmp_path):
     must_fail("gain", match="SIGNOFF_DIR")  # no --dir and no $SIGNOFF_DIR
     gain_case(tmp_path, [2 * NS], [2 * NS], drop="g2p")
     must_fail("gain", "--dir", tmp_path, match="no column 'g2p'")
-    gain_case(tmp_path, [2 * NS], [2 * NS], drop="ilb2")
-    must_fail("gain", "--dir", tmp_path, match="no column 'ilb2'")
+
     gain_case(tmp_path, [2 * NS], [2 * NS])
     must_fail("gain", "--dir", tmp_path, "--periods", "3", match="shorter than the window")
     must_fail("gain", "--dir", tmp_path, "--fchop", "1.5e3", match="not a whole number")
@@ -429,12 +413,56 @@ def test_gain_no_transition(tmp_path):
     write_dat(d / "gain.dat", {k: v for k, v in data.items() if k != "_path"})
     with pytest.raises(waves.MeasError, match="g1p swings"):
         gain.main(["--dir", str(d)])
-    d = gain_case(tmp_path, [2 * NS], [2 * NS])
-    data = waves.read_wrdata(str(d / "gain.dat"))
+
+
+
+# ---- quadtiming ------------------------------------------------------------------------------
+
+def quad_case(tmp_path, isn, isp, drop=None):
+    """quad.dat from gain_case's synthetic drain currents (fold nodes fa fb, load nodes la lb)."""
+    gain_case(tmp_path, [2 * NS], [2 * NS], isn=isn, isp=isp)
+    d = waves.read_wrdata(str(tmp_path / "gain.dat"))
+    cols = {k: d[k] for k in ("time", "ifa1", "ifa2", "ifb1", "ifb2", "ila1", "ila2",
+                              "ilb1", "ilb2")}
+    if drop:
+        del cols[drop]
+    write_dat(tmp_path / "quad.dat", cols)
+    return tmp_path
+
+
+@pytest.mark.parametrize("isn", [[1 * NS, 3 * NS], [3 * NS, 1 * NS]])
+def test_quadtiming_known(tmp_path, isn):
+    """Overlaps of 1 and 3 ns at mid-edge, in both orders, on fa and (shifted) fb: 1.08 and
+    3.08 ns at the 10% level."""
+    d = quad_case(tmp_path, isn, [2 * NS])
+    r = quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
+    assert (r["iov_min_ns"], r["iov_max_ns"], r["ioff_max_ns"]) == pytest.approx(
+        (current_timing(1 * NS) * 1e9, current_timing(3 * NS) * 1e9, 0), abs=1e-4)
+    assert r["n_transitions"] == 16  # 4 periods, 2 transitions each, 2 nodes
+
+
+def test_quadtiming_gap_apart_from_gates(tmp_path):
+    """The gates overlap by 2 ns (gain_case), but quad_n's currents leave a 1 ns gap and quad_p's
+    overlap by 0.5 ns: the current figures show it, node by node."""
+    d = quad_case(tmp_path, [-1 * NS], [0.5 * NS])
+    r = quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
+    assert r["ioff_max_ns"] == pytest.approx(-current_timing(-1 * NS) * 1e9, abs=1e-4)
+    assert r["iov_max_ns"] == 0
+    r = quadtiming.main(["--dir", str(d), "--nodes", "la,lb"])
+    assert r["iov_min_ns"] == pytest.approx(current_timing(0.5 * NS) * 1e9, abs=1e-4)
+    assert r["ioff_max_ns"] == 0
+
+
+def test_quadtiming_failures(tmp_path):
+    must_fail("quadtiming", "--dir", tmp_path, "--nodes", "fa", match="not found")
+    d = quad_case(tmp_path, [2 * NS], [2 * NS], drop="ilb2")
+    must_fail("quadtiming", "--dir", d, "--nodes", "la,lb", match="no column 'ilb2'")
+    must_fail("quadtiming", "--dir", d, match="--nodes")
+    data = waves.read_wrdata(str(d / "quad.dat"))
     data["ifb2"] = np.zeros_like(data["time"])  # a fold-node device that never conducts
-    write_dat(d / "gain.dat", {k: v for k, v in data.items() if k != "_path"})
+    write_dat(d / "quad.dat", {k: v for k, v in data.items() if k != "_path"})
     with pytest.raises(waves.MeasError, match="ifb2 never crosses"):
-        gain.main(["--dir", str(d)])
+        quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
 
 
 # ---- offset ----------------------------------------------------------------------------------
