@@ -86,8 +86,7 @@ def test_in_process_netlist_matches_cli(tmp_path):
 
 def test_kit_constants_match_generator():
     cap, corner = KIT_MODELS / "capacitors_mod.lib", KIT_MODELS / "cornerCAP.lib"
-    if not (cap.is_file() and corner.is_file()):
-        pytest.skip("ihp-sg13g2 ngspice models not under PDK_ROOT")
+    assert cap.is_file() and corner.is_file(), "ihp-sg13g2 ngspice models not under PDK_ROOT"
     m = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", cap.read_text(), re.I)
     assert m and re.search(r"CJSW=([0-9.eE+-]+)", m.group(1))
     assert float(re.search(r"CJSW=([0-9.eE+-]+)", m.group(1)).group(1)) == pytest.approx(gen.CJSW)

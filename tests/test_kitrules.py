@@ -336,6 +336,46 @@ def test_bad_arguments():
     assert res.returncode != 0 and "usage" in res.stderr
 
 
+# --- several blocks ---------------------------------------------------------------------------
+
+def block_a():
+    """N+ 1 x 1 with a tie whose far side is 19 um away; Metal1 0.5 um wide at 0.23 um."""
+    return (nplus((0, 0, 1, 1)) + tie((-19, 0, -18, 1))
+            + wide_and_neighbour(M1, 0.5, 5, 0.23, 0.2))
+
+
+def block_b():
+    """N+ 1 x 1 with a tie 12 um away; Metal1 0.5 um wide at 0.21 um."""
+    return (nplus((0, 0, 1, 1)) + tie((-12, 0, -11, 1))
+            + wide_and_neighbour(M1, 0.5, 5, 0.21, 0.2))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_several_blocks_worst_of_each(tmp_path, order):
+    """The worst LU distance is block a's 19 um, the worst Metal1 space block b's 0.21 um, in
+    either order of the arguments; each block's own figures follow as notes."""
+    paths = {"a": draw(tmp_path, block_a(), name="a.gds", top="blk_a"),
+             "b": draw(tmp_path, block_b(), name="b.gds", top="blk_b")}
+    args = [x for k in order for x in (str(paths[k]), f"blk_{k}")]
+    res = subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True,
+                         timeout=120)
+    assert res.returncode == 0, res.stderr
+    figs = dict((m.group(1), float(m.group(2))) for m in
+                re.finditer(r"^(\w+) = (-?[0-9.]+)$", res.stdout, re.M))
+    assert figs["lu_worst_um"] == pytest.approx(19.0, abs=TOL_LU)
+    assert figs["M1_e_space_um"] == pytest.approx(0.21, abs=TOL_SP)
+    assert figs["wide_space_margin_um"] == pytest.approx(-0.01, abs=TOL_SP)
+    assert "note: blk_a: lu_worst_um 19.000" in res.stdout
+    assert "note: blk_b: lu_worst_um 12.000" in res.stdout
+
+
+def test_several_blocks_odd_arguments(tmp_path):
+    a = draw(tmp_path, block_a(), name="a.gds", top="blk_a")
+    res = subprocess.run([sys.executable, str(SCRIPT), str(a), "blk_a", str(a)],
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode != 0 and "usage" in res.stderr
+
+
 # --- the script's constants against the kit -------------------------------------------------
 
 def load_script():
@@ -345,7 +385,6 @@ def load_script():
     return mod
 
 
-@pytest.mark.skipif(not KIT_DRC.is_dir(), reason="kit DRC deck not installed")
 def test_layers_and_values_agree_with_kit():
     """This file's layers and the script's LAYERS are the kit's (layers_def.drc), and the
     script's rule values are the kit's (sg13g2_tech_default.json)."""

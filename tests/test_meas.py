@@ -333,7 +333,6 @@ def test_gain_cli_two_periods_and_signoff_dir(tmp_path):
     assert f["gap_p_max_ns"] == pytest.approx(2, abs=0.03) and f["tov_p_max_ns"] == 0
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_gain_on_real_ngspice_output(tmp_path):
     """An RC low-pass (omega RC = 0.1 at 1 kHz) and pulse gates of known overlap, simulated by
     ngspice with adaptive steps: gain -10 log10(1.01) dB, phase -atan(0.1)."""

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """kitrules.py: the project's own measure of two SG13G2 kit rules on a drawn layout.
 
-Usage: python3 tools/kitrules.py LAYOUT.gds TOPCELL
+Usage: python3 tools/kitrules.py LAYOUT.gds TOPCELL [LAYOUT.gds TOPCELL ...]
+
+With several layouts (the drawn core's blocks, each its own GDS), each is measured alone and
+the figures are the worst over all (combine()); each block's own figures follow as notes.
 
 Reads a GDS file, takes the named cell with everything under it as flat merged regions
 (db.Region over a recursive shape iterator), and prints `name = number` lines and `note:`
@@ -274,14 +277,43 @@ def measure(layout, cell):
     return figures, notes
 
 
+def combine(results):
+    """The worst of several blocks' figures, given [(block, figures, notes), ...] in the same
+    figure order: lu_worst_um the largest (the -1 sentinel, no N+, only if every block has
+    none; a 10000 sentinel, N+ with no tie, dominates), every space and margin the smallest
+    (a 10000 sentinel, nothing found, only where no block found one). Returns (figures, notes):
+    each block's own figures as notes."""
+    names = [n for n, _ in results[0][1]]
+    for block, figs, _ in results:
+        if [n for n, _ in figs] != names:
+            raise KitRulesError(f"{block}: figures differ from the first block's")
+    out = []
+    for k, name in enumerate(names):
+        vals = [figs[k][1] for _, figs, _ in results]
+        out.append((name, max(vals) if name == "lu_worst_um" else min(vals)))
+    notes = []
+    for block, figs, bnotes in results:
+        notes.append(f"{block}: " + ", ".join(f"{n} {v:.3f}" for n, v in figs))
+        notes += [f"{block}: {n}" for n in bnotes]
+    return out, notes
+
+
 def main(argv):
-    """Print the figures of argv = [LAYOUT.gds, TOPCELL]; 0 when measured, 2 when not."""
-    if len(argv) != 2:
-        print("kitrules: usage: kitrules.py LAYOUT.gds TOPCELL", file=sys.stderr)
+    """Print the figures of argv = [LAYOUT.gds, TOPCELL, ...]; 0 when measured, 2 when not."""
+    if len(argv) < 2 or len(argv) % 2:
+        print("kitrules: usage: kitrules.py LAYOUT.gds TOPCELL [LAYOUT.gds TOPCELL ...]",
+              file=sys.stderr)
         return 2
     try:
-        layout, cell = load(argv[0], argv[1])
-        figures, notes = measure(layout, cell)
+        results = []
+        for path, top in zip(argv[0::2], argv[1::2]):
+            layout, cell = load(path, top)
+            figs, bnotes = measure(layout, cell)
+            results.append((top, figs, bnotes))
+        if len(results) == 1:
+            figures, notes = results[0][1], results[0][2]
+        else:
+            figures, notes = combine(results)
     except KitRulesError as e:
         print(f"kitrules: {e}", file=sys.stderr)
         return 2
