@@ -6,20 +6,28 @@
 * and the cmfb diode, so each corner biases itself as the amplifier does:
 *   vbp_tail  1/12 self-cascode replica of the tail (2u/2u + 2u/0.5u): tail ~24 uA
 *   vbn_sink  sink master 0.8u/4u; vbn_sc the master's gate + 45 kOhm rppd x 2 uA (bias's vnc)
+*   vbp_pc    pair cascode replica at its density (16.7u/1u, two fingers, at 2 uA), diode-connected,
+*             bulk on its source, under 215 kOhm rppd (0.43 V): the pair's drains sit there
 *   vctl      cmfb's diode 10u/3u at half of {iref}: loads ~3.2 uA
 *   vcmi      input-device replica 70u/2u under 125 kOhm rppd (0.25 V): the gates' common mode
 * Each bias node and vcmi carries a 1 uF bench capacitor (the bias block decouples its rails), so
 * they are AC ground. The fold nodes are held at 0.38 VDD (the VCASN replica holds them there:
 * 0.410 / 0.455 / 0.500 V at slow_cold / typ / fast_hot, loop_dm operating point) and the load
 * nodes at VDD - 0.18 V (the VCASP replica), by bench sources whose currents are the measures.
+* The pair cascodes keep the fold nodes off the pair's drains (da, db): g0 at fa and fb is the
+* cascoded sink's and the cascoded pair's, and Cp no longer holds the pair's drain junctions.
 * Figures (.ac; node-level only: the extracted netlist renumbers its devices):
 *   gm1_us      (i into fa - i into fb) per volt of differential input (sp - sn), at 1 kHz: one
 *               input device's gm, the gm1 of the budgets (the current into fa alone is gm1/2)
 *   g0_fold_us  Re of the current into fa per volt at fa, input AC-grounded, 1 kHz (the larger of
 *               fa and fb); g0_load_us the same at la and lb
-*   cp_fold_ff  Im(Y)/w at fa at 100 MHz, far above every pole of the OTA (Design failures, 13)
+*   cp_fold_ff  Im(Y)/w at fa at 100 MHz, above the OTA's loops (Design failures, 13); the pair
+*               cascodes' source pole (gm over the pair's drain) lies near 200 MHz, so the
+*               figure is within 3% of its largest over 1 MHz to 1 GHz (93.0 fF at 250 MHz
+*               against 90.5; 74.7 fF below 10 MHz: extracted ota_in, typ, one .ac sweep)
+*   vsd_pair_v, vsd_pc_v  the input pair's and its cascodes' Vsd (operating point, fa side)
 *   i_tail_ua, i_sink_ua, i_load_ua  operating currents (from the bench sources' currents)
-* Cost at typ (extracted ota_in): one operating point and seven one-point .ac runs, 1.2 s of
+* Cost at typ (extracted ota_in): one operating point and seven one-point .ac runs, 1.8 s of
 * ngspice.
 .param vdd = 1.2
 vdd vdd 0 dc {vdd}
@@ -35,11 +43,15 @@ i_ctl   vctl 0 dc {iref / 2}
 xr_cmi  vdd scmi 0 rppd w=1u l=481u
 xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
 i_cmi   vcmi 0 dc {iref}
+xr_pc   vdd npc 0 rppd w=1u l=827u
+xm_rpc  vbp_pc vbp_pc npc npc sg13_lv_pmos w=16.7u l=1u ng=2
+i_pc    vbp_pc 0 dc {iref}
 c_tl    vbp_tail vdd 1u
 c_sk    vbn_sink 0 1u
 c_sc    vbn_sc 0 1u
 c_ctl   vctl vdd 1u
 c_cmi   vcmi 0 1u
+c_pc    vbp_pc vdd 1u
 * the block under test: gates at vcmi through the differential test sources
 v_dd    dvdd vdd dc 0
 v_sp    sp vcmi dc 0 ac 0
@@ -48,7 +60,7 @@ v_fa    fa 0 dc {0.38 * vdd} ac 0
 v_fb    fb 0 dc {0.38 * vdd} ac 0
 v_la    la 0 dc {vdd - 0.18} ac 0
 v_lb    lb 0 dc {vdd - 0.18} ac 0
-xdut    sp sn fa fb la lb vbp_tail vbn_sink vbn_sc vctl dvdd 0 ota_in
+xdut    sp sn fa fb la lb vbp_tail vbp_pc vbn_sink vbn_sc vctl dvdd 0 ota_in
 .control
 op
 * currents from the bench sources (ngspice: a source's current flows into its + node from the
@@ -57,6 +69,9 @@ let i_load_ua = 1e6 * (i(v_la) + i(v_lb)) / 2
 let i_tail_ua = -1e6 * i(v_dd) - 2 * i_load_ua
 let i_sink_ua = i_tail_ua / 2 - 1e6 * (i(v_fa) + i(v_fb)) / 2
 print i_tail_ua i_sink_ua i_load_ua
+let vsd_pair_v = v(xdut.tail) - v(xdut.da)
+let vsd_pc_v = v(xdut.da) - v(fa)
+print vsd_pair_v vsd_pc_v
 * gm1: differential input, fold nodes shorted by their sources (plot ac1)
 alter v_sp acmag = 0.5
 alter v_sn acmag = 0.5

@@ -360,9 +360,15 @@ proc draw_drv_ch {} {
 #   vss rail and P+ tie; the sinks (one diffusion, 16 fingers of 0.8 um, drains a b b a a b b a,
 #     sources on vss, gate contacts north) with a dummy at each end; a second vss rail and P+ tie
 #     (both rails tie the substrate beside every NMOS, LU.b); the ka and kb trunks (Metal3);
-#   the sink cascodes: four two-finger units a b b a (source ka/kb, drain fa/fb, source), gate
-#     line vbn_sc on the north side, a dummy at each end on the vss rail below; the fa and fb
-#     trunks (Metal3) over them;
+#   the cascode band: on the axis the sink cascodes, four two-finger units a b b a (source ka/kb,
+#     drain fa/fb, source), gate line vbn_sc on the north side, a dummy at each end on the vss
+#     rail below; beside them the pair cascodes, each half (five 10 um fingers) in a well of its
+#     own, west a b, east b a (mirrored about the axis: both share the centroid), each well with
+#     a one-finger dummy at each end and an N+ tie row on its own source (da or db, the bulk) on
+#     the south side, to which the sources' Metal1 runs down; the gate line vbp_pc (Metal1) on
+#     the north side over the whole band. The fa and fb trunks (Metal3) run over the whole band,
+#     alike: each takes its pair cascodes' drains and its sink cascodes' drains, so the fold node
+#     is the band alone; over each pair cascode half a short da or db trunk takes its sources;
 #   the input pair in its own well (bulk on tail, N+ ties on tail north and south): two rows of
 #     twenty two-finger units (source tail, drain, source tail), row 1 a b b a ..., row 2
 #     b a a b ...: each row is a palindrome, so both devices share the centroid in x, and each
@@ -370,15 +376,16 @@ proc draw_drv_ch {} {
 #     Gates: the a units are contacted on the south side, the b units on the north, each
 #     contact with Via1 to a Metal2 line along the row: sp south, sn north of each row; the two
 #     rows' lines join on Metal3 straps west of the pair, where sp and sn are labelled. Over each
-#     row three Metal3 trunks: fa, tail, fb;
+#     row three Metal3 trunks: da, tail, db;
 #   north of the pair, each in its own well (vdd): the tail (self-cascode, two devices) on the
 #     axis, and the loads (one diffusion, 8 fingers, drains a b b a, sources on vdd, gate line
 #     vctl south) with dummies, east; their la and lb trunks (Metal3) carry the ports; the vdd
 #     rail with N+ ties over both wells.
-# Metal4 runs on the axis only: the tail strap (tail's drain to both rows' tail trunks and the
-# pair's well ties) at xc, the fa and fb straps (the pair's fa/fb trunks to the cascodes')
-# 1.6 um either side of it, alike in length. Every contact column has its own Metal1 (in the
-# pair, over the middle 40% of the finger); each meets its trunk through a Via1-Via2 stack.
+# Metal4: the tail strap (tail's drain to both rows' tail trunks and the pair's well ties) on
+# the axis; the da and db straps, one over each pair cascode half, from its source trunk up to
+# the pair's da or db trunks of both rows, all four alike in length and mirrored about the axis.
+# Every contact column has its own Metal1 (in the pair, over the middle 40% of the finger); each
+# meets its trunk through a Via1-Via2 stack.
 proc draw_ota_in {} {
     new_block ota_in
     set gap 0.6                    ;# Activ to Activ in a row
@@ -396,24 +403,30 @@ proc draw_ota_in {} {
     set ys 1.5                            ;# sinks' Activ bottom (0.8 tall)
     set yl0 2.9; set yl1 3.4              ;# second vss rail and P+ tie
     set yk [dict create a 3.95 b 4.65]    ;# ka, kb trunks
-    set yc 5.4                            ;# cascodes' Activ bottom (6 tall)
+    set yc 5.4                            ;# sink and pair cascodes' Activ bottom
     set ycf [dict create a [expr {$yc + 2.0}] b [expr {$yc + 4.0}]]   ;# fa, fb trunks over them
-    set ywb 12.4                          ;# pair well, south edge
-    set ytb0 12.8; set ytb1 13.3          ;# its south tie (tail)
-    set ya1 14.8; set ya2 26.0            ;# the pair's rows
-    set ytt0 37.5; set ytt1 38.0          ;# its north tie (tail)
-    set ywt 38.4                          ;# pair well, north edge
-    set ynw 40.4                          ;# north wells' south edge (NW.b1 1.8 from the pair's)
-    set yt 41.0                           ;# tail and loads: Activ bottom
-    set yv0 49.6; set yv1 50.1            ;# vdd rail and N+ tie
-    set ynt 50.5                          ;# north wells' north edge
-    # Each unit's contact columns cover the middle 40% of its 10 um (diffcov 40): the fold
-    # node's Metal1 beside the gates and over the well is the larger part of its wiring, and
-    # 0.6 uA a finger needs no more contacts. Trunk heights over a pair row, from its Activ
-    # bottom (within the columns' 3.03 to 6.97), and the tail trunk's half height. Fold node
-    # Cp (core_ota_in, typ, extracted): 278.8 fF with full columns, trunks at 2.5 and 7.5, a
-    # 1 um tail trunk and the fold straps 0.8 um off the axis; 264.0 fF so (Design failures,
-    # 18). The dummies keep full columns: their Metal1 joins the gate at the Activ's edge (19).
+    set ypw0 4.0; set ypw1 16.0           ;# pair cascodes' wells (Activ 5.4 to 15.4)
+    set ypt0 4.24; set ypt1 4.74          ;# their N+ tie rows (da, db)
+    set yds [expr {$yc + 7.6}]            ;# da, db trunks over them
+    # the pair and all north of it: the pair's well 1.9 um (NW.b1 1.8) north of the band's wells
+    set dy 5.5
+    set ywb [expr {12.4 + $dy}]           ;# pair well, south edge
+    set ytb0 [expr {12.8 + $dy}]; set ytb1 [expr {13.3 + $dy}]   ;# its south tie (tail)
+    set ya1 [expr {14.8 + $dy}]; set ya2 [expr {26.0 + $dy}]     ;# the pair's rows
+    set ytt0 [expr {37.5 + $dy}]; set ytt1 [expr {38.0 + $dy}]   ;# its north tie (tail)
+    set ywt [expr {38.4 + $dy}]           ;# pair well, north edge
+    set ynw [expr {40.4 + $dy}]           ;# north wells' south edge (NW.b1 1.8 from the pair's)
+    set yt [expr {41.0 + $dy}]            ;# tail and loads: Activ bottom
+    set yv0 [expr {49.6 + $dy}]; set yv1 [expr {50.1 + $dy}]     ;# vdd rail and N+ tie
+    set ynt [expr {50.5 + $dy}]           ;# north wells' north edge
+    # Each unit's contact columns cover the middle 40% of its 10 um (diffcov 40): the drain's
+    # Metal1 beside the gates and over the well is the larger part of its wiring, and 0.6 uA a
+    # finger needs no more contacts. Trunk heights over a pair row, from its Activ bottom
+    # (within the columns' 3.03 to 6.97), and the tail trunk's half height. Set while the
+    # pair's drains were the fold nodes (before the pair cascodes): Cp (core_ota_in, typ,
+    # extracted) 278.8 fF with full columns, trunks at 2.5 and 7.5, a 1 um tail trunk and the
+    # fold straps 0.8 um off the axis; 264.0 fF so (Design failures, 18). The dummies keep
+    # full columns: their Metal1 joins the gate at the Activ's edge (19).
     set dcov 40
     set dya 3.2; set dyt 5.0; set dyb 6.8
     set htt 0.2
@@ -453,7 +466,7 @@ proc draw_ota_in {} {
         v2 $xsp [expr {$ya - 0.22}]
         p m2 [expr {$xsn - 0.145}] [expr {$ya + $wp + 0.075}] $xe [expr {$ya + $wp + 0.365}]
         v2 $xsn [expr {$ya + $wp + 0.22}]
-        # trunks: fa and fb from the first unit's drain to the last's (alike), tail over all
+        # trunks: da and db from the first unit's drain to the last's (alike), tail over all
         foreach d {a b} {
             set y [expr {$ya + [dict get $ptrk $d]}]
             p m3 [expr {[lindex $mids 0] - 0.145}] [expr {$y - 0.15}] [expr {[lindex $mids end] + 0.145}] [expr {$y + 0.15}]
@@ -542,10 +555,76 @@ proc draw_ota_in {} {
     }
     # gate line vbn_sc over the units' gate bars
     pin vbn_sc m1 $cg0 [expr {$yc + $wc + 0.14}] $cg1 [expr {$yc + $wc + 0.30}]
-    # fa and fb trunks over the cascodes, alike; the ports at their east ends
+    # ---- pair cascodes: four wells of five fingers, west a b, east b a ----
+    # Each well (x): 0.5, dummy, gap, unit, gap, dummy, 0.5; the inner wells 1.0 um from the
+    # sink cascodes' Activ (NW.d 0.31), 1.8 um between wells (NW.b1, different nets).
+    set lq 1.0; set wq 10.0
+    set wqu [expr {0.3 + 5 * ($lq + 0.38)}]
+    set wqd [expr {0.3 + ($lq + 0.38)}]
+    set wqw [expr {1.0 + 2 * $wqd + 2 * $gap + $wqu}]
+    set xwi [expr {$xc - $xcc0 + 1.0}]            ;# inner wells' inner edges, off the axis
+    set xwo [expr {$xwi + $wqw + 1.8}]            ;# outer wells' inner edges
+    set qgy0 [expr {$yc + $wq + 0.14}]; set qgy1 [expr {$yc + $wq + 0.30}]   ;# gate bars
+    set qstrap {}
+    # side -1 west, +1 east; the west halves have a source at their west end and a drain at
+    # their east end, the east halves the mirror image
+    foreach side {-1 1} {
+        foreach d {a b} {
+            # a outer, b inner on both sides
+            set xin [expr {$d eq "a" ? $xwo : $xwi}]
+            if {$side == -1} {
+                set xw0 [expr {$xc - $xin - $wqw}]
+            } else {
+                set xw0 [expr {$xc + $xin}]
+            }
+            set xw1 [expr {$xw0 + $wqw}]
+            set x [expr {$xw0 + 0.5}]
+            set qd {}
+            lappend qd [mos p $wq 1 $x $yc l $lq topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+            set x [expr {$x + $wqd + $gap}]
+            set m [mos p $wq 5 $x $yc l $lq topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+            set x [expr {$x + $wqu + $gap}]
+            lappend qd [mos p $wq 1 $x $yc l $lq topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+            set k 0
+            set scols {}
+            foreach c [dict get $m cx] {
+                set src [expr {($k % 2 == 0) == ($side == -1)}]
+                if {$src} {
+                    # source: Metal1 down to the well's tie row (the bulk), and up to its trunk
+                    p m1 [expr {$c - 0.13}] [expr {$ypt1 - 0.1}] [expr {$c + 0.13}] [expr {$yc + 0.4}]
+                    vstack $c $yds 1 3
+                    lappend scols $c
+                } else {
+                    vstack $c [dict get $ycf $d] 1 3
+                    dict lappend fx $d $c
+                }
+                incr k
+            }
+            # the short source trunk (da or db) and its Metal4 strap's foot, mid-unit
+            set xm [expr {([dict get $m x0] + [dict get $m x1]) / 2.0}]
+            p m3 [expr {[lindex $scols 0] - 0.145}] [expr {$yds - 0.15}] [expr {[lindex $scols end] + 0.145}] [expr {$yds + 0.15}]
+            lappend qstrap [list $d $xm]
+            # dummies: gate (south), drain and source joined on Metal1 and down to the tie row
+            foreach q $qd {
+                p m1 [expr {[dict get $q x0] + 0.02}] [expr {$ypt1 - 0.1}] [expr {[dict get $q x1] - 0.02}] [expr {$yc + 0.3}]
+            }
+            # the gate line's extent
+            lappend qgx [lindex [dict get $m cx] 0] [lindex [dict get $m cx] end]
+            tie n [expr {$xw0 + 0.5}] $ypt0 [expr {$xw1 - 0.5}] $ypt1
+            p nwell $xw0 $ypw0 $xw1 $ypw1
+        }
+    }
+    # gate line vbp_pc over the whole band (Metal1, over the units' gate bars), labelled
+    set qgx [lsort -real $qgx]
+    p m1 [lindex $qgx 0] $qgy0 [lindex $qgx end] $qgy1
+    pin vbp_pc m1 [lindex $qgx 0] $qgy0 [expr {[lindex $qgx 0] + 1.0}] $qgy1
+
+    # fa and fb trunks over the whole band, alike; the ports at the sink cascodes' east end
+    set fx0 [lindex [lsort -real [concat [dict get $fx a] [dict get $fx b]]] 0]
+    set fx1 [lindex [lsort -real [concat [dict get $fx a] [dict get $fx b]]] end]
     foreach d {a b} net {fa fb} {
         set y [dict get $ycf $d]
-        p m3 [expr {[lindex $cmids 0] - 0.145}] [expr {$y - 0.15}] [expr {[lindex $cmids end] + 0.145}] [expr {$y + 0.15}]
+        p m3 [expr {$fx0 - 0.145}] [expr {$y - 0.15}] [expr {$fx1 + 0.145}] [expr {$y + 0.15}]
         pin $net m3 [expr {[lindex $cmids end] - 0.355}] [expr {$y - 0.15}] [expr {[lindex $cmids end] + 0.145}] [expr {$y + 0.15}]
     }
     # ka and kb trunks
@@ -638,13 +717,14 @@ proc draw_ota_in {} {
     v3 $xc [expr {$ya2 + $dyt}]
     v3 $xc [expr {$ya1 + $dyt}]
     vstack $xc [expr {($ytb0 + $ytb1) / 2.0}] 1 4
-    # fold straps, alike: each spans from the cascodes' lower trunk to the pair's upper trunk;
-    # 1.6 um off the axis (0.8 um gave 1.5 fF more on fa, from the tail strap beside it)
-    set yf0 [expr {[dict get $ycf a] - 0.25}]
+    # da and db straps, alike: one over each pair cascode half, from its source trunk to the
+    # pair's upper trunk, landing on its own trunk in both rows
+    set yf0 [expr {$yds - 0.25}]
     set yf1 [expr {$ya2 + $dyb + 0.25}]
-    foreach d {a b} xf [list [expr {$xc - 1.6}] [expr {$xc + 1.6}]] {
+    foreach q $qstrap {
+        lassign $q d xf
         p m4 [expr {$xf - 0.15}] $yf0 [expr {$xf + 0.15}] $yf1
-        v3 $xf [dict get $ycf $d]
+        v3 $xf $yds
         v3 $xf [expr {$ya1 + [dict get $ptrk $d]}]
         v3 $xf [expr {$ya2 + [dict get $ptrk $d]}]
     }

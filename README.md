@@ -65,7 +65,7 @@ generators (`make layout`, about 3 s, part of `make build`; GDS in build/layout/
 chop_tg, drv_ch and ota_in. Each is checked alone by `signoff run
 signoff/sprquad_core.toml` (kind analog: the kit's KLayout DRC, Magic extraction and netgen LVS
 against cells/*.sp, and a bench of its own on the extracted netlist at typ, slow_cold and
-fast_hot). Figures from that run (SIGNOFF PASS, 18 s wall with -j 2):
+fast_hot). Figures from that run (SIGNOFF PASS, 21 s wall with -j 2):
 
 | block | size | DRC / LVS | row | limit | typ / slow_cold / fast_hot (extracted) |
 |---|---|---|---|---|---|
@@ -73,9 +73,9 @@ fast_hot). Figures from that run (SIGNOFF PASS, 18 s wall with -j 2):
 | | | | chop_ron_fb (one gate at VDD/2) | <= 1000 Ohm | 107.3 / 853.5 / 44.0 Ohm |
 | drv_ch | 27.00 x 11.44 um | clean / 28 devices, 8 ports match; wiring 41 fF | drv_gap (non-overlap at the gates) | 250 to 375 ns | 311.98 / 311.97 / 311.99 ns |
 | | | | drv_edge (slowest 10-90% edge) | <= 2 ns | 0.24 / 0.34 / 0.19 ns |
-| ota_in | 121.81 x 50.23 um | clean / 10 devices (130 drawn: 120 fingers, 10 dummies), 12 ports match; wiring 391 fF | ota_g0_fold (fa, fb) | <= 1 uS | 0.479 / 0.575 / 0.491 uS |
+| ota_in | 121.81 x 55.73 um | clean / 12 devices (158 drawn: 140 fingers, 18 dummies), 13 ports match; wiring 448 fF | ota_g0_fold (fa, fb) | <= 1 uS | 0.233 / 0.188 / 0.332 uS |
 | | | | ota_g0_load (la, lb) | <= 1 uS | 0.581 / 0.573 / 0.712 uS |
-| | | | ota_gm1 (differential, one device's gm) | >= 250 uS | 326.9 / 379.2 / 274.7 uS |
+| | | | ota_gm1 (differential, one device's gm) | >= 250 uS | 321.0 / 373.2 / 268.7 uS |
 
 Benches: core_chop_tg (operating point, gates held from the rails through 1 kOhm),
 core_drv_ch (transient, c1/c2 through kit buffers, both choppers and their wire estimates as
@@ -86,19 +86,26 @@ docs/layout_drv_ch.png and docs/layout_ota_in.png (`make layout-png`, KLayout, f
 (Metal3) on the north, b side outermost; NMOS west, PMOS east in one well, each row a dummy at
 both ends and four alike gates between (gate order ph1 ph2 ph2 ph1); tie rows across both. In the
 extracted chop_tg each phase couples equally to b_p and b_n (ph1 0.534 fF, ph2 0.433 fF to each,
-equal to 0.1 aF). ota_in: the sinks (one diffusion, drains a b b a a b b a) and their cascodes
-(units a b b a) south, between two vss tie rails; the input pair in its own well (bulk on tail),
-two rows of twenty two-finger units, a b b a ... over b a a b ..., so both devices share one
-centroid, with a dummy at each row end; the gates on Metal2 lines, sp south and sn north of each
-row, joined on two equal Metal3 straps west of the pair, where the ports are; the tail (on the
-pair's axis) and the loads (one diffusion, drains a b b a) north, each in its own well; Metal4
-on the axis carries the tail's strap to both rows and the fa and fb straps to the cascodes,
-alike in length. Fold node Cp (core_ota_in, extracted): 264.0 / 272.7 / 254.9 fF at typ /
-slow_cold / fast_hot, fa and fb equal within 0.01 fF; la and lb carry 3.2 fF of wiring each. In
-the noise bench's deck of the whole amplifier, quads and the rest schematic with their 4 fF
-fold-wire estimate, the extracted ota_in brings the fold node's Cp to 328.3 / 335.3 / 319.4 fF
-against 350 (309.3 / 316.8 / 299.6 fF all schematic). Still to draw: quad_n, quad_p, drv_qn,
-drv_qp (signoff/pending).
+equal to 0.1 aF). ota_in: the sinks (one diffusion, drains a b b a a b b a) south, between two
+vss tie rails; north of them the cascode band: the sink cascodes (units a b b a) on the axis and
+the pair cascodes beside them, each half (five 10 um fingers) in a well of its own tied to its
+own source (da or db, its bulk), west a b, east b a, so both share the centroid, with a dummy at
+each end of every well and the gate line vbp_pc over the band; the fa and fb trunks (Metal3) run
+over the whole band alike, so the fold nodes are the band's wiring alone. Then the input pair in
+its own well (bulk on tail), two rows of twenty two-finger units, a b b a ... over b a a b ...,
+so both devices share one centroid, with a dummy at each row end; the gates on Metal2 lines, sp
+south and sn north of each row, joined on two equal Metal3 straps west of the pair, where the
+ports are; the tail (on the pair's axis) and the loads (one diffusion, drains a b b a) north,
+each in its own well. Metal4 carries the tail's strap to both rows on the axis and four alike
+da and db straps, one over each pair cascode half, to the pair's drain trunks of both rows.
+Fold node Cp (core_ota_in, extracted, at 100 MHz): 90.7 / 93.1 / 89.0 fF at typ / slow_cold /
+fast_hot, fa and fb within 0.22 fF (264.0 / 272.7 / 254.9 fF in the first drawing, with the
+pair's drains on the fold node); 14.5 fF of it is fa's wiring (4.6 fF to da, 3.8 fF to vbp_pc,
+2.0 fF to fb). The pair keeps 0.179 / 0.194 / 0.164 V of Vsd, its cascodes 0.322 / 0.210 /
+0.433 V. la and lb carry 3.2 fF of wiring each. The whole amplifier's figures with the drawn
+ota_in (328.3 / 335.3 / 319.4 fF of fold Cp in the noise bench's deck) were taken on the first
+drawing and wait for that deck's next run. Still to draw: quad_n, quad_p, drv_qn, drv_qp
+(signoff/pending).
 
 ## Commands
 
