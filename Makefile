@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/sprquad.toml
 PDK_ROOT ?= /opt/pdk
 # Blocks of the core drawn by layout/core.tcl (one procedure each).
-LAYOUT_BLOCKS := chop_tg drv_ch
+LAYOUT_BLOCKS := chop_tg drv_ch quad_n quad_p drv_qn drv_qp
 LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 .PHONY: all build layout layout-png typ test meas-test signoff pending clean

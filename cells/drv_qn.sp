@@ -35,7 +35,6 @@ xm_o1u g1 x2 vcasn vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm_o1d g1 x2 vss   vss sg13_lv_nmos w=3u l=0.13u
 xm_o2u g2 x1 vcasn vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm_o2d g2 x1 vss   vss sg13_lv_nmos w=3u l=0.13u
-* Estimated wire load of each gate net (~100 um to the quad at ~0.1 fF/um).
-xcw_g1 g1 vss cparasitic c=10f
-xcw_g2 g2 vss cparasitic c=10f
+* The wires from g1 and g2 to the quad are the assembly's (cells/sprquad.sp carries their
+* estimated load, 10 fF a net); this cell is what layout/core.tcl draws, transistors only.
 .ends drv_qn

@@ -17,7 +17,9 @@ xm_p2b x2 d1 p2  vdd sg13_lv_pmos w=2u l=0.13u
 * Feedback delays: two starved inverters each (L = 1.6 um, longer than drv_qn's 1.4 um because
 * this output stage makes its overlap 0.3 ns shorter): 1.72 ns at typ, 1.96 ns at slow_cold,
 * 1.58 ns at fast_hot (driver block run with both quads as load). L = 1 um gave 0.56 ns in the
-* whole circuit at typ.
+* whole circuit at typ. Since the headroom redesign VCASP is 0.76 V at fast_hot, and the drawn
+* cell with its quad, biased as in the amplifier, overlaps 1.31 / 2.00 / 0.80 ns at typ /
+* slow_cold / fast_hot (core_drv_q bench, extracted): below 1 ns at fast_hot (Design failures, 18).
 xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1.6u
 xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1.6u
 xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1.6u
@@ -38,7 +40,6 @@ xm_o1u g1 x2b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=3u l=0.13u
 xm_o2u g2 x1b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm_o2d g2 x1b vcasp vss sg13_lv_nmos w=3u l=0.13u
-* Estimated wire load of each gate net (~100 um at ~0.1 fF/um).
-xcw_g1 g1 vss cparasitic c=10f
-xcw_g2 g2 vss cparasitic c=10f
+* The wires from g1 and g2 to the quad are the assembly's (cells/sprquad.sp carries their
+* estimated load, 10 fF a net); this cell is what layout/core.tcl draws, transistors only.
 .ends drv_qp

@@ -30,6 +30,12 @@ xqn   fa fb o1p o1n gn1 gn2 vss quad_n
 xqp   la lb o1p o1n gp1 gp2 vdd quad_p
 xdqn  q1 q2 gn1 gn2 vcasn vdd vss drv_qn
 xdqp  q1 q2 gp1 gp2 vcasp vdd vss drv_qp
+* wire load of each quad gate net between its driver and its quad (estimate until the core is
+* placed and wired): about 100 um at ~0.1 fF/um
+xcw_gn1 gn1 vss cparasitic c=10f
+xcw_gn2 gn2 vss cparasitic c=10f
+xcw_gp1 gp1 vss cparasitic c=10f
+xcw_gp2 gp2 vss cparasitic c=10f
 xs2   o1p o1n outp outn vbn2 vdd vss stage2
 xcm   outp outn vcmo vctl vbn_cm vdd vss cmfb
 xbias iref vbp_tail vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd vss bias

@@ -334,8 +334,347 @@ proc draw_drv_ch {} {
     pin vdd m1 $xstart $yv0 [expr {$xstart + 0.5}] $yv1
 }
 
+# ---- quad_n, quad_p: the commutating quads (cells/quad_n.sp, cells/quad_p.sp) ---------------
+
+# [mos] at any gate length: the same device, with its geometry for l (the kit's generator puts
+# the contact columns l + 0.38 apart, the first 0.15 in from the Activ edge, the gates halfway
+# between; Activ width 0.3 + nf (l + 0.38)). Returns the same dict as [mos].
+proc mosg {kind w nf l x y args} {
+    mos $kind $w $nf $x $y l $l {*}$args
+    set pitch [expr {$l + 0.38}]
+    set cx {}; set gx {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend cx [g5 [expr {$x + 0.15 + $pitch * $k}]] }
+    for {set k 0} {$k < $nf} {incr k} { lappend gx [g5 [expr {$x + 0.15 + $pitch * ($k + 0.5)}]] }
+    return [dict create x0 $x y0 $y x1 [g5 [expr {$x + 0.3 + $pitch * $nf}]] \
+        y1 [g5 [expr {$y + $w}]] cx $cx gx $gx]
+}
+
+# One quad, its four devices as one row of fingers on one Activ (the generator's device with
+# separate gates), so that neighbouring fingers share their diffusion column:
+#   kind n/p; w: one finger's width; l; cols: the nf + 1 columns' nets, west to east; gates:
+#   the nf fingers' gate nets; tracks: the Metal3 trunks over the Activ, south to north; body:
+#   the tie rows' net (vss: P+ in the substrate; vdd: N+ in the well).
+# Floorplan, south to north: tie row, g2 trunk (Metal2), the row, g1 trunk (Metal2), tie row.
+# Every finger has its gate contacted at both ends (the generator's bars); g1 fingers are
+# joined at the north end and g2 fingers at the south end, each by a Metal1 stub and a Via1 to
+# its trunk, so that the two gate lines are mirror images across the row's axis, the same
+# length (both trunks run the whole row), with the same stubs and vias and the same number of
+# the other line's bare bars beside them. Every column carries the generator's Metal2 stripe
+# over its whole height; a Via2 drops it onto its net's trunk, and the trunks run the row's
+# length, pins at the west end. A one-finger dummy at each row end (gate, drain and source on
+# the body, joined by Metal1 to both tie rows) gives the end fingers poly and diffusion beside
+# them.
+proc draw_quad {name kind w nf l cols gates tracks body} {
+    new_block $name
+    set gap 0.5                        ;# Activ to Activ, dummy to row
+    set pitch [expr {$l + 0.38}]
+    set dw [expr {0.3 + $pitch}]       ;# a one-finger dummy's Activ width
+    set xs 0.6                         ;# west dummy's Activ
+    set y0 2.5                         ;# Activ bottom of the row
+    set y1 [expr {$y0 + $w}]
+    set ysg [expr {$y0 - 0.75}]        ;# g2 trunk (south), centre
+    set yng [expr {$y1 + 0.75}]        ;# g1 trunk (north), centre
+    set yts0 [expr {$y0 - 1.9}]; set yts1 [expr {$y0 - 1.4}]   ;# south tie row
+    set ytn0 [expr {$y1 + 1.4}]; set ytn1 [expr {$y1 + 1.9}]   ;# north tie row
+    set dummies {}
+    lappend dummies [mosg $kind $w 1 $l $xs $y0 topc 1 botc 1 viasrc 0 viadrn 0]
+    set x0 [expr {$xs + $dw + $gap}]
+    set m [mosg $kind $w $nf $l $x0 $y0 topc 1 botc 1 conn_gates 0]
+    set x1 [dict get $m x1]
+    set d [mosg $kind $w 1 $l [expr {$x1 + $gap}] $y0 topc 1 botc 1 viasrc 0 viadrn 0]
+    lappend dummies $d
+    set xe [dict get $d x1]
+    # dummies: Metal1 over both ends (gate bars and columns) and on to both tie rows
+    foreach d $dummies {
+        set a [expr {[dict get $d x0] + 0.02}]; set b [expr {[dict get $d x1] - 0.02}]
+        p m1 $a $yts0 $b [expr {$y0 + 0.3}]
+        p m1 $a [expr {$y1 - 0.3}] $b $ytn1
+    }
+    # gates: g1 north, g2 south (Metal1 stub from the generator's bar, Via1 onto the trunk)
+    foreach gx [dict get $m gx] net $gates {
+        if {$net eq "g1"} {
+            p m1 [expr {$gx - 0.15}] [expr {$y1 + 0.14}] [expr {$gx + 0.15}] [expr {$yng + 0.2}]
+            v1 $gx $yng
+        } else {
+            p m1 [expr {$gx - 0.15}] [expr {$ysg - 0.2}] [expr {$gx + 0.15}] [expr {$y0 - 0.14}]
+            v1 $gx $ysg
+        }
+    }
+    foreach y [list $yng $ysg] net {g1 g2} {
+        p m2 $xs [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+        pin $net m2 $xs [expr {$y - 0.2}] [expr {$xs + 0.5}] [expr {$y + 0.2}]
+    }
+    # source and drain trunks over the row (Metal3), evenly spaced; Via2 from each column
+    set n [llength $tracks]
+    set tw [expr {min(0.5, $w / $n - 0.5)}]
+    set ty [dict create]
+    set k 0
+    foreach net $tracks {
+        dict set ty $net [g5 [expr {$y0 + $w * ($k + 0.5) / $n}]]
+        incr k
+    }
+    foreach cx [dict get $m cx] net $cols { v2 $cx [dict get $ty $net] }
+    set xt [expr {[lindex [dict get $m cx] end] + 0.145}]
+    foreach net $tracks {
+        set y [dict get $ty $net]
+        p m3 $xs [expr {$y - $tw / 2}] $xt [expr {$y + $tw / 2}]
+        pin $net m3 $xs [expr {$y - $tw / 2}] [expr {$xs + 0.5}] [expr {$y + $tw / 2}]
+    }
+    # tie rows across the block
+    set tk [expr {$body eq "vss" ? "p" : "n"}]
+    tie $tk $xs $yts0 $xe $yts1
+    tie $tk $xs $ytn0 $xe $ytn1
+    if {$kind eq "p"} {
+        p nwell [expr {$xs - 0.31}] [expr {$yts0 - 0.31}] [expr {$xe + 0.31}] [expr {$ytn1 + 0.31}]
+    }
+    pin $body m1 $xs $yts0 [expr {$xs + 0.5}] $yts1
+}
+
+# quad_n: two 8 um fingers a device (cells/quad_n.sp), eight fingers in one row, devices
+# A = ap (fa->o1p, g1), B = an (fa->o1n, g2), C = bn (fb->o1n, g1), D = bp (fb->o1p, g2) in the
+# order A B C D D C B A: each device's two fingers sit at equal distances from the row's
+# centre, so all four share one centroid, and each device has one finger of each orientation
+# (drain west, drain east). Columns o1p fa o1n fb o1p fb o1n fa o1p: fa and fb two inner
+# columns each (the same diffusion), o1p the two row ends and the centre.
+proc draw_quad_n {} {
+    draw_quad quad_n n 8.0 8 2.0 \
+        {o1p fa o1n fb o1p fb o1n fa o1p} \
+        {g1 g2 g1 g2 g2 g1 g2 g1} \
+        {o1p fa fb o1n} vss
+}
+
+# quad_p: four 4 um fingers a device (cells/quad_p.sp), sixteen fingers in one row, in the
+# order B A D C C D A B B A D C C D A B (A = ap: la->o1p g1, B = an: la->o1n g2, C = bn:
+# lb->o1n g1, D = bp: lb->o1p g2): one centroid for all four, two fingers of each orientation a
+# device. Columns from o1n: la and lb four inner columns each; the ends and the odd column are
+# o1n here (quad_n gives its odd column to o1p, so o1p and o1n carry about the same diffusion in
+# the core).
+proc draw_quad_p {} {
+    set half {o1n la o1p lb o1n lb o1p la}
+    draw_quad quad_p p 4.0 16 2.0 \
+        [concat $half $half o1n] \
+        {g2 g1 g2 g1 g1 g2 g1 g2 g2 g1 g2 g1 g1 g2 g1 g2} \
+        {o1p la lb o1n} vdd
+}
+
+# ---- drv_qn, drv_qp: the quads' gate drivers (cells/drv_qn.sp, cells/drv_qp.sp) -------------
+# One row, standard-cell fashion as drv_ch: vss rail and P+ tie (south), NMOS (Activ tops
+# aligned), a wiring channel, PMOS in one well (Activ bottoms aligned), N+ tie and vdd rail
+# (north); one column a device pair, gates joined by Metal1 across the channel. The lane that
+# makes x1 (and g2) is drawn west of the centre; the lane that makes x2 (and g1) is its mirror
+# image east of it: every device, stripe, via and track of one lane is the other's reflected, so
+# both feedback delays, and with them the overlap at both transitions, see the same wiring.
+# Only the two cross wires d1 and d2 (each lane's delayed output to the other lane's NOR) cannot
+# be mirrored onto one track, since each crosses the centre: they run on two neighbouring
+# tracks of equal length.
+# A column spec (lane 1, west to east): name, gate net, via offset from the gate (the via stack
+# onto the gate's track sits where no drain stripe runs), NMOS {w nf l nets} and PMOS {w nf l
+# nets}, nets one a diffusion column, west to east: vss / vdd (Metal1 to the rail), - (none,
+# or a Metal1 jumper given apart), or a net of the channel (a Metal2 stripe onto its Metal3
+# track; one stripe across the channel where NMOS and PMOS columns share the net).
+# Channel tracks (Metal3), from south: a list of track names; each net names its track.
+
+# Lane 2's names for lane 1's nets.
+proc drvq_swap {net} {
+    set map {x1 x2 x2 x1 e1 e2 e2 e1 d1 d2 d2 d1 q1 q2 q2 q1 g1 g2 g2 g1 x1b x2b x2b x1b}
+    if {[dict exists $map $net]} { return [dict get $map $net] }
+    return $net
+}
+
+proc draw_drv_q {name cols jumpers tracks trackof} {
+    new_block $name
+    set gap 1.0                          ;# Activ to Activ between columns
+    set yr0 0.3; set yr1 0.8             ;# vss rail and tie
+    set wnmax 0.0; set wpmax 0.0
+    foreach c $cols {
+        set wnmax [expr {max($wnmax, [lindex [dict get $c n] 0])}]
+        set wpmax [expr {max($wpmax, [lindex [dict get $c p] 0])}]
+    }
+    set ynt [expr {$yr1 + 0.4 + $wnmax}] ;# NMOS Activ tops
+    set ty [dict create]
+    set k 0
+    foreach t $tracks { dict set ty $t [g5 [expr {$ynt + 0.75 + 0.6 * $k}]]; incr k }
+    set ypb [expr {$ynt + 0.75 + 0.6 * ($k - 1) + 0.65}]   ;# PMOS Activ bottoms
+    set yv0 [expr {$ypb + $wpmax + 0.5}]; set yv1 [expr {$yv0 + 0.5}]   ;# vdd rail and tie
+    # lane 1's column positions (west edges), and the centre line
+    set xstart 0.9
+    set x $xstart
+    set xs {}
+    foreach c $cols {
+        lappend xs $x
+        set wmax 0.0
+        foreach r {n p} {
+            lassign [dict get $c $r] w nf l
+            set wmax [expr {max($wmax, 0.3 + $nf * ($l + 0.38))}]
+        }
+        set x [expr {$x + $wmax + $gap}]
+    }
+    set xm [expr {$x - $gap / 2.0}]
+    set txs [dict create]                ;# x positions joined on each channel net
+    set pins {}
+    foreach lane {1 2} {
+        set dev [dict create]            ;# name,row -> generator dict
+        foreach c $cols x0 $xs {
+            set cname [dict get $c name]
+            set gnet [dict get $c gate]
+            set gv [dict get $c gvia]
+            if {$lane == 2} { set gnet [drvq_swap $gnet]; set gv [expr {-$gv}] }
+            set colnet [dict create]     ;# physical column x -> {row net}
+            foreach r {n p} {
+                lassign [dict get $c $r] w nf l nets
+                set wa [expr {0.3 + $nf * ($l + 0.38)}]
+                if {$lane == 2} {
+                    set xa [expr {2 * $xm - $x0 - $wa}]
+                    set pn {}
+                    foreach net [lreverse $nets] { lappend pn [drvq_swap $net] }
+                    set nets $pn
+                } else {
+                    set xa $x0
+                }
+                # the generator's Via1 and Metal2 on the columns that carry a stripe
+                set vd 0; set vs 0; set k 0
+                foreach net $nets {
+                    if {$net ni {vss vdd -}} { if {$k % 2 == 0} {set vd 100} else {set vs 100} }
+                    incr k
+                }
+                if {$r eq "n"} {
+                    set m [mosg n $w $nf $l $xa [expr {$ynt - $w}] topc 1 botc 0 viadrn $vd viasrc $vs]
+                } else {
+                    set m [mosg p $w $nf $l $xa $ypb topc 0 botc 1 viadrn $vd viasrc $vs]
+                }
+                dict set dev $cname,$r $m
+                foreach cx [dict get $m cx] net $nets {
+                    dict set colnet $cx [concat [expr {[dict exists $colnet $cx] ? [dict get $colnet $cx] : {}}] $r $net]
+                    if {$r eq "n" && $net ni {vss -} && $w < 0.6} {
+                        # the generator's Metal1 on a narrow column is under M1.d (0.09 um2)
+                        p m1 [expr {$cx - 0.15}] [expr {$ynt - $w - 0.1}] [expr {$cx + 0.15}] [expr {$ynt - 0.05}]
+                    }
+                }
+            }
+            set n [dict get $dev $cname,n]
+            set pm [dict get $dev $cname,p]
+            # diffusion columns: rails, stripes
+            dict for {cx rn} $colnet {
+                set nn -; set pp -
+                foreach {r net} $rn { if {$r eq "n"} {set nn $net} else {set pp $net} }
+                if {$nn eq "vss"} {
+                    p m1 [expr {$cx - 0.13}] [expr {$yr1 - 0.05}] [expr {$cx + 0.13}] [expr {[dict get $n y0] + 0.2}]
+                }
+                if {$pp eq "vdd"} {
+                    p m1 [expr {$cx - 0.13}] [expr {[dict get $pm y1] - 0.2}] [expr {$cx + 0.13}] [expr {$yv0 + 0.05}]
+                }
+                set nt [expr {$nn ni {vss -}}]
+                set pt [expr {$pp ni {vdd -}}]
+                if {$nt && $pt && $nn eq $pp} {
+                    set yt [dict get $ty [dict get $trackof $nn]]
+                    p m2 [expr {$cx - 0.1}] [expr {$ynt - 0.2}] [expr {$cx + 0.1}] [expr {$ypb + 0.2}]
+                    v2 $cx $yt
+                    dict lappend txs $nn $cx
+                } else {
+                    if {$nt} {
+                        set yt [dict get $ty [dict get $trackof $nn]]
+                        p m2 [expr {$cx - 0.1}] [expr {$ynt - 0.2}] [expr {$cx + 0.1}] [expr {$yt + 0.145}]
+                        v2 $cx $yt
+                        dict lappend txs $nn $cx
+                    }
+                    if {$pt} {
+                        set yp [dict get $ty [dict get $trackof $pp]]
+                        if {$nt && $yp - $yt < 0.5} { error "$name $cname: stripes of $nn and $pp meet at x $cx" }
+                        p m2 [expr {$cx - 0.1}] [expr {$yp - 0.145}] [expr {$cx + 0.1}] [expr {$ypb + 0.2}]
+                        v2 $cx $yp
+                        dict lappend txs $pp $cx
+                    }
+                }
+            }
+            # gate: Metal1 from the NMOS gate contact to the PMOS's, at the NMOS gate's centre;
+            # the via stack onto the gate's track gv beside it, joined by a Metal1 landing
+            set gc [lindex [dict get $n gx] 0]
+            if {[lindex [dict get $c n] 1] > 1} {
+                set gc [expr {([dict get $n x0] + [dict get $n x1]) / 2.0}]
+            }
+            p m1 [expr {$gc - 0.13}] [expr {$ynt + 0.14}] [expr {$gc + 0.13}] [expr {$ypb - 0.14}]
+            set gy [dict get $ty [dict get $trackof $gnet]]
+            set vx [expr {$gc + $gv}]
+            if {$gv != 0} {
+                set a [expr {min($gc - 0.13, $vx - 0.15)}]; set b [expr {max($gc + 0.13, $vx + 0.15)}]
+                p m1 $a [expr {$gy - 0.2}] $b [expr {$gy + 0.2}]
+            }
+            v12 $vx $gy
+            dict lappend txs $gnet $vx
+        }
+        # jumpers: Metal1 across a gap between two columns of one row, halfway up the Activ
+        foreach j $jumpers {
+            lassign $j r ca ka cb kb
+            set da [dict get $dev $ca,$r]; set db [dict get $dev $cb,$r]
+            if {$lane == 2} {
+                # mirrored devices: column k of lane 1 is column nf - k here
+                set ka [expr {[llength [dict get $da cx]] - 1 - $ka}]
+                set kb [expr {[llength [dict get $db cx]] - 1 - $kb}]
+            }
+            set xa [lindex [dict get $da cx] $ka]; set xb [lindex [dict get $db cx] $kb]
+            set ym [expr {([dict get $da y0] + [dict get $da y1]) / 2.0}]
+            p m1 [expr {min($xa, $xb) - 0.13}] [expr {$ym - 0.15}] [expr {max($xa, $xb) + 0.13}] [expr {$ym + 0.15}]
+        }
+    }
+    # channel tracks (Metal3): each net from its first to its last stripe or via
+    dict for {net xl} $txs {
+        set xl [lsort -real $xl]
+        set y [dict get $ty [dict get $trackof $net]]
+        set a [expr {[lindex $xl 0] - 0.145}]; set b [expr {[lindex $xl end] + 0.145}]
+        p m3 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
+        if {$net in {q1 q2}} {
+            pin $net m3 [expr {[lindex $xl 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xl 0] + 0.3}] [expr {$y + 0.15}]
+        } elseif {$net in {g1 g2}} {
+            pin $net m3 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
+        } elseif {$net in {vcasn vcasp}} {
+            pin $net m3 [expr {$xm - 0.3}] [expr {$y - 0.15}] [expr {$xm + 0.3}] [expr {$y + 0.15}]
+        }
+    }
+    set xend [expr {2 * $xm - $xstart}]
+    tie p $xstart $yr0 $xend $yr1
+    tie n $xstart $yv0 $xend $yv1
+    p nwell [expr {$xstart - 0.31}] [expr {$ypb - 0.31}] [expr {$xend + 0.31}] [expr {$yv1 + 0.31}]
+    pin vss m1 $xstart $yr0 [expr {$xstart + 0.5}] $yr1
+    pin vdd m1 $xstart $yv0 [expr {$xstart + 0.5}] $yv1
+}
+
+# drv_qn, lane 1 (x1, g2), west to east: output stage o2 (g2 = NOT x1; PMOS 2 x 3u from vcasn,
+# NMOS 3u), the NOR's two columns (n1a: q2; n1b: d2; NMOS drains joined and PMOS series node p1
+# by Metal1 jumpers), the two starved inverters (x1 -> e1 -> d1, L 1.4 um).
+# Tracks from south: pins (o), x, e, d1, d2, vcasn (beside the PMOS that it feeds).
+proc draw_drv_qn {} {
+    set cols {
+        {name o2  gate x1 gvia -0.755 n {3.0 1 0.13 {g2 vss}}  p {3.0 2 0.13 {g2 vcasn g2}}}
+        {name n1a gate q2 gvia -0.3   n {0.5 1 0.13 {vss x1}}  p {2.0 1 0.13 {vdd -}}}
+        {name n1b gate d2 gvia -0.3   n {0.5 1 0.13 {- vss}}   p {2.0 1 0.13 {- x1}}}
+        {name da1 gate x1 gvia 0      n {0.3 1 1.4 {e1 vss}}   p {0.6 1 1.4 {e1 vdd}}}
+        {name db1 gate e1 gvia 0      n {0.3 1 1.4 {d1 vss}}   p {0.6 1 1.4 {d1 vdd}}}
+    }
+    set jumpers {{n n1a 1 n1b 0} {p n1a 1 n1b 0}}
+    set trackof {g1 o g2 o q1 o q2 o x1 x x2 x e1 e e2 e d1 d1 d2 d2 vcasn vcasn}
+    draw_drv_q drv_qn $cols $jumpers {o x e d1 d2 vcasn} $trackof
+}
+
+# drv_qp, lane 1 (x1, g2), west to east: output stage o2 (g2 = NOT x1b; PMOS 2 x 3u from vdd,
+# NMOS 3u onto vcasp), the complement i1 (x1 -> x1b), the NOR (as in drv_qn), the two starved
+# inverters (L 1.6 um). Tracks from south: vcasp (beside the NMOS that it feeds), pins (o), x,
+# then x1b and e1 on one track (their spans do not meet), d1, d2.
+proc draw_drv_qp {} {
+    set cols {
+        {name o2  gate x1b gvia -0.755 n {3.0 1 0.13 {g2 vcasp}} p {3.0 2 0.13 {g2 vdd g2}}}
+        {name i1  gate x1  gvia 0.3    n {1.0 1 0.13 {x1b vss}}  p {2.0 1 0.13 {x1b vdd}}}
+        {name n1a gate q2  gvia -0.3   n {0.5 1 0.13 {vss x1}}   p {2.0 1 0.13 {vdd -}}}
+        {name n1b gate d2  gvia -0.3   n {0.5 1 0.13 {- vss}}    p {2.0 1 0.13 {- x1}}}
+        {name da1 gate x1  gvia 0      n {0.3 1 1.6 {e1 vss}}    p {0.6 1 1.6 {e1 vdd}}}
+        {name db1 gate e1  gvia 0      n {0.3 1 1.6 {d1 vss}}    p {0.6 1 1.6 {d1 vdd}}}
+    }
+    set jumpers {{n n1a 1 n1b 0} {p n1a 1 n1b 0}}
+    set trackof {vcasp vcasp g1 o g2 o q1 o q2 o x1 x x2 x x1b xe x2b xe e1 xe e2 xe d1 d1 d2 d2}
+    draw_drv_q drv_qp $cols $jumpers {vcasp o x xe d1 d2} $trackof
+}
+
 # ---- main --------------------------------------------------------------------------------
-set blocks {chop_tg drv_ch}
+set blocks {chop_tg drv_ch quad_n quad_p drv_qn drv_qp}
 if {[info exists env(CORE_BLOCKS)] && $env(CORE_BLOCKS) ne ""} { set blocks $env(CORE_BLOCKS) }
 # A Tcl error would leave Magic at its prompt: report it and exit non-zero instead.
 if {[catch {

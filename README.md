@@ -62,10 +62,11 @@ Review table (both in docs/).
 
 One Magic script, layout/core.tcl, draws the core a block a procedure with the kit's device
 generators (`make layout`, about 1 s, part of `make build`; GDS in build/layout/). Drawn so far:
-the two blocks whose sizes are final. Each is checked alone by `signoff run
+the choppers and their driver, both quads and their drivers. Each is checked alone by `signoff run
 signoff/sprquad_core.toml` (kind analog: the kit's KLayout DRC, Magic extraction and netgen LVS
 against cells/*.sp, and a bench of its own on the extracted netlist at typ, slow_cold and
-fast_hot). Figures from that run (SIGNOFF PASS, 17 s wall with -j 2):
+fast_hot). Figures from that run (SIGNOFF OPEN: drv_qp's overlap at fast_hot is pending; 27 s wall
+with -j 2):
 
 | block | size | DRC / LVS | row | limit | typ / slow_cold / fast_hot (extracted) |
 |---|---|---|---|---|---|
@@ -73,15 +74,42 @@ fast_hot). Figures from that run (SIGNOFF PASS, 17 s wall with -j 2):
 | | | | chop_ron_fb (one gate at VDD/2) | <= 1000 Ohm | 107.3 / 853.5 / 44.0 Ohm |
 | drv_ch | 27.00 x 11.44 um | clean / 28 devices, 8 ports match; wiring 41 fF | drv_gap (non-overlap at the gates) | 250 to 375 ns | 311.98 / 311.97 / 311.99 ns |
 | | | | drv_edge (slowest 10-90% edge) | <= 2 ns | 0.24 / 0.34 / 0.19 ns |
+| quad_n | 25.76 x 11.86 um | clean / 4 devices, 7 ports match; wiring 39 fF | quad_n_cp (Cp on fa, one device on, one off) | <= 350 fF | 83.9 / 89.3 / 81.3 fF |
+| quad_p | 45.36 x 8.42 um | clean / 4 devices, 7 ports match; wiring 64 fF | quad_p_cp (Cp on la, one device on, one off) | <= 350 fF | 148.0 / 148.9 / 146.8 fF |
+| drv_qn | 24.20 x 12.64 um | clean / 20 devices, 7 ports match; wiring 31 fF | drv_qn_ov1, drv_qn_ov2 (overlap at the gates, swap to phase 1, 2) | 1 to 3 ns | 1.43 / 1.63 / 1.36 ns; 1.41 / 1.60 / 1.35 ns |
+| | | | drv_qn_nogap (higher gate's lowest level / VCASN) | >= 0.5 | 0.991 / 0.985 / 0.995 |
+| drv_qp | 28.62 x 12.64 um | clean / 24 devices, 7 ports match; wiring 34 fF | drv_qp_ov1, drv_qp_ov2 | 1 to 3 ns | 1.31 / 2.00 / 0.80 ns; 1.32 / 2.01 / 0.80 ns: missed at fast_hot (Design failures, 18) |
+| | | | drv_qp_nogap (lower gate's depth below VDD / (VDD - VCASP)) | >= 0.5 | 0.884 / 0.979 / 0.719 |
 
-Benches: core_chop_tg (operating point, gates held from the rails through 1 kOhm) and
+Benches: core_chop_tg (operating point, gates held from the rails through 1 kOhm),
 core_drv_ch (transient, c1/c2 through kit buffers, both choppers and their wire estimates as
-load). Pictures: docs/layout_chop_tg.png and docs/layout_drv_ch.png (`make layout-png`, KLayout,
-from the GDS of `make layout`). chop_tg: phase trunks (Metal2) on the south side, signal trunks
-(Metal3) on the north, b side outermost; NMOS west, PMOS east in one well, each row a dummy at
-both ends and four alike gates between (gate order ph1 ph2 ph2 ph1); tie rows across both. In the
-extracted chop_tg each phase couples equally to b_p and b_n (ph1 0.534 fF, ph2 0.433 fF to each,
-equal to 0.1 aF). Still to draw: ota_in, quad_n, quad_p, drv_qn, drv_qp (signoff/pending).
+load), core_quad (Im(Y)/w at 100 MHz on fa and la, each quad biased at the corner's operating
+point of the amplifier, which the corners of signoff/sprquad_core.toml carry from the loop_dm
+bench) and core_drv_q (transient, complementary q1/q2 through kit buffers, each driver into its
+own quad so biased and the 10 fF wire estimates). Pictures: docs/layout_BLOCK.png for each block
+(`make layout-png`, KLayout, from the GDS of `make layout`). chop_tg: phase trunks (Metal2) on
+the south side, signal trunks (Metal3) on the north, b side outermost; NMOS west, PMOS east in one
+well, each row a dummy at both ends and four alike gates between (gate order ph1 ph2 ph2 ph1); tie
+rows across both. In the extracted chop_tg each phase couples equally to b_p and b_n (ph1 0.534
+fF, ph2 0.433 fF to each, equal to 0.1 aF).
+
+Quads: each quad is one row of fingers on one Activ (8 x 8u for quad_n, 16 x 4u for quad_p, L 2
+um), neighbouring fingers sharing their diffusion column, in the order A B C D D C B A (A, B the
+two devices on fa or la; C, D those on fb or lb; quad_p repeats it): all four devices share one
+centroid and each has as many fingers of one orientation as of the other. fa and fb (la and lb)
+have the same columns and equal Metal3 trunks over the row; a one-finger dummy at each row end,
+tie rows north and south (P+ on vss for quad_n; N+ on vdd in the well for quad_p, whose cell has
+no substrate port, so it has no P+ tie and no N+ outside its well). g1 is joined at the north
+ends of its fingers and g2 at the south ends, by the same stubs and vias onto Metal2 trunks of
+the row's length: mirror images across the row. Extracted quad_n: fa and fb carry 5.53 fF of
+wiring each and read the same Cp to 0.001 fF; g1-fa 1.146 fF = g2-fb, g1-fb 1.154 fF = g2-fa;
+g1 and g2 to vss 9.73 and 9.64 fF. Drivers: one row as drv_ch, the lane that makes g2 west of the
+centre and its mirror image (g1) east, device for device and wire for wire; only the two cross
+wires d1 and d2 run on neighbouring tracks (3.6 and 4.1 fF in drv_qn), so the overlaps at the two
+swaps differ by 23 ps in drv_qn (1.43 / 1.41 ns) and 10 ps in drv_qp at typ. LU.b by
+tools/kitrules.py on the GDS: the farthest N+ outside a well lies 5.4 um from a P+ tie in
+quad_n and 3.4 um in each driver (limit 20 um). Still to draw:
+ota_in (signoff/pending).
 
 ## Commands
 

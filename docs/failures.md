@@ -3,7 +3,8 @@
 Each failure met while building sprquad, with its cause and its fix. A limit still missed is
 recorded here as an attempt (three recorded attempts before a row may be left out of reach);
 figures name the run that made them. "Schematic" means transistor-level cells with estimated wire
-loads; of the core, chop_tg and drv_ch are drawn (layout/core.tcl, signoff/sprquad_core.toml).
+loads; of the core, chop_tg, drv_ch, quad_n, quad_p, drv_qn and drv_qp are drawn (layout/core.tcl,
+signoff/sprquad_core.toml).
 
 ## Offset
 
@@ -203,3 +204,19 @@ loads; of the core, chop_tg and drv_ch are drawn (layout/core.tcl, signoff/sprqu
 - Fix: the four estimates moved unchanged to cells/sprquad.sp, on the same nets beside xdch (the
   whole-amplifier decks simulate the same circuit); drv_ch.sp holds its 28 transistors only, and
   the core_drv_ch bench adds the same 20 fF a net in front of its two chopper loads.
+
+### 18. drv_qp's overlap below 1 ns at fast_hot (rows drv_qp_ov1, drv_qp_ov2)
+- Seen: core sign-off run, core_drv_q bench (drawn drv_qp driving its drawn quad_p, biased as in
+  the amplifier at each corner, extracted): 0.80 / 0.80 ns at fast_hot at the two swaps, against
+  1 to 3 ns (typ 1.31 / 1.32, slow_cold 2.00 / 2.01; drv_qn 1.35 to 1.63 ns). The same bench on
+  the schematic gives 0.56 ns at fast_hot, and the whole circuit (gain bench, fast_hot,
+  schematic) 0.52 ns (tov_p): the miss is the cell's, not the layout's, whose wiring adds delay.
+- Cause: since the headroom redesign VCASP is 0.764 V at fast_hot (loop_dm operating point), so
+  the output NMOS pulls the incoming gate down to VCASP with 0.56 V of Vgs (0.65 V at typ), while
+  the starved inverters' feedback delay is at its shortest. The same block deck at fast_hot
+  (schematic) with VCASP at 0.547 V gives 1.65 ns; with the delay devices at L = 2.0 um instead
+  of 1.6 um, 1.48 ns. The cell's figures (1.58 ns at fast_hot) came from a block run before the
+  redesign moved VCASP.
+- Fix: not made with the layout, which draws the cells' sizes as they are: drv_qp needs a longer
+  feedback delay or a stronger pull-down at fast_hot, checked against the 3 ns bound at
+  slow_cold (2.0 ns now). Both rows stand in signoff/pending meanwhile.
