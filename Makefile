@@ -4,10 +4,10 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/sprquad.toml
 PDK_ROOT ?= /opt/pdk
 # Blocks of the core drawn by layout/core.tcl (one procedure each).
-LAYOUT_BLOCKS := chop_tg drv_ch ota_in
+LAYOUT_BLOCKS := chop_tg drv_ch ota_in quad_n quad_p drv_qn drv_qp
 LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
-CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in
+CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
 .PHONY: all build layout layout-png kitrules corners typ test meas-test signoff pending clean
 
