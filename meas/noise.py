@@ -187,12 +187,15 @@ def offset_terms(q, vos):
 
 def device_label(dev):
     """A figure name for a device total: 'n.xdut.xota.xm_in_p.nsg13_lv_pmos' -> 'ota_in_p'
-    (the instance path without the deck's xdut, the model card's last part and the leading
-    'x' or 'xm_' of each level)."""
+    (the instance path without the deck's xdut and the leading 'x' or 'xm_' of each level; for
+    a device inside a kit subcircuit, type 'n', the last part is the subcircuit's model device
+    and is dropped; for any other element, 'r.xdut.xqp.rsubstrate', it is the element's own name
+    and is kept: 'qp_rsubstrate')."""
     parts = dev.split(".")
     if len(parts) < 3:
         raise MeasError(f"device '{dev}': no instance path to name it by")
-    path = [p for p in parts[1:-1] if p != "xdut"]
+    inner = parts[1:-1] if parts[0] == "n" else parts[1:]
+    path = [p for p in inner if p != "xdut"]
     out = []
     for p in path:
         p = p[3:] if p.startswith("xm_") else (p[1:] if p.startswith("x") else p)

@@ -709,6 +709,10 @@ def test_noise_split_thermal_flicker(tmp_path):
 def test_device_label():
     assert noise.device_label("n.xdut.xota.xm_in_p.nsg13_lv_pmos") == "ota_in_p"
     assert noise.device_label("n.xdut.xqn.xm_qn_ap.nsg13_lv_nmos") == "qn_qn_ap"
+    # an extracted cell's devices and the resistors that tie its substrate stay apart
+    assert noise.device_label("n.xdut.xqp.x10.nsg13_lv_pmos") == "qp_10"
+    assert noise.device_label("r.xdut.xqp.rsubstrate") == "qp_rsubstrate"
+    assert noise.device_label("r.xdut.xqp.rfloat0") == "qp_rfloat0"
     with pytest.raises(waves.MeasError, match="no instance path"):
         noise.device_label("rd")
 
