@@ -7,9 +7,11 @@
 * and the fold nodes' deepest dip (a fold node left with no conducting quad device falls at the
 * sink's current over its capacitance; the quads' timing from their drain currents, design review
 * R16, is judged on the drawn quads and drivers in signoff/sprquad_core.toml).
-* Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 89,339 time points, 268 s.
+* The operating point comes through the DC-only path (dcpath.inc), released in the first
+* microsecond, so the run starts unrailed whatever the mismatch or the layout's asymmetry.
 .include fixture.inc
 .include clock.inc
+.include dcpath.inc
 .param vsig = 3m fsig = 1k
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(c1)
 .save v(xdut.fa) v(xdut.fb)
