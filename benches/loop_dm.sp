@@ -8,7 +8,7 @@
 *          network alone (the OTA inputs draw no current);
 *   T = A beta; pm_deg = 180 + phase(T) where |T| = 1.
 * bw_khz: where |vod/vid| of run 1 falls 3 dB below its value at 1 kHz (the DC path's 1 GH reads
-* 8000x Cfb's impedance there). Held-phase .ac reads about 4% low, 1/(2 pi GBW Rb Cfb), a loss
+* 8000x Cfb's impedance there). Held-phase .ac reads about 2% low, 1/(2 pi GBW Rb Cfb), a loss
 * that chopping does not have (architecture, Loops).
 * Cost at typ (fourth whole sign-off run): two .ac sweeps of 241 points, 2 s.
 .include fixture.inc

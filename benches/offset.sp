@@ -6,7 +6,7 @@
 * through Rb (tau ~0.35 ms) as a square wave at f_chop on the output. The post script
 * (meas/offset.py) averages the differential output over the last 10 whole chopping periods and
 * over the same window half a period earlier, and takes the mean of the two, which cancels the
-* decaying square's bias on a one-window mean (Design failures, 19); it refers that to the input
+* decaying square's bias on a one-window mean (Design failures, 25); it refers that to the input
 * by the nominal gain Cin/Cfb = 100 and prints the change from the 10 periods before as
 * settle_uv beside it.
 * Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 26,057 time points, 79 s a

@@ -36,7 +36,8 @@ xm_b1   k1 vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
 xm_b1c  vbp_tail iref k1 vss sg13_lv_nmos w=3.2u l=2u
 xm_b2   k2 vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
 xm_b2c  vcasp iref k2 vss sg13_lv_nmos w=3.2u l=2u
-* vcmi branch: no cascode (its drain sits at vcmi, ~0.3 V at slow_cold).
+* vcmi branch: no cascode (its drain sits at vcmi: 0.40 / 0.61 / 0.84 V at slow_cold / typ /
+* fast_hot, loop_dm operating point).
 xm_b3   vcmi vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
 * vbp_pc branch: no cascode (its drain sits at vbp_pc, ~0.18 V at slow_cold, where this device
 * leaves saturation and gives somewhat less than 2 uA: the replica's Vsg then falls a few mV).
@@ -76,11 +77,13 @@ xr_ft   vdd fr vss rppd w=1u l=456u
 xr_fb   fr vss vss rppd w=1u l=233u
 * vbn_cm diode: the cmfb tail's size and current.
 xm_rcm  vbn_cm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u
-* vcmo = VDD/2: two rhigh of 1.2 MOhm (882 squares: 441 um of 0.5 um), 0.5 uA.
+* vcmo = VDD/2: two rhigh of 882 squares (441 um of 0.5 um), ~1.4 MOhm each with the model's
+* width correction (Design failures, 8), ~0.4 uA.
 xr_mo1  vdd vcmo vss rhigh w=0.5u l=441u
 xr_mo2  vcmo vss vss rhigh w=0.5u l=441u
 * Decoupling. vcasn: 12 pF; vcasp: 6 pF to vdd (sized against the quads' gate charge: see drv_qn,
-* drv_qp); the other rails 1 pF to their own rail; vcmo 1 pF to each rail.
+* drv_qp); the other rails 1 pF (26 um square) to their own rail, vbn_cm 0.49 pF (18 um); vcmo
+* 1 pF to each rail.
 xc_dcn  vcasn vss cap_cmim w=89u l=89u
 xc_dcp  vcasp vdd cap_cmim w=63u l=63u
 xc_dsk  vbn_sink vss cap_cmim w=26u l=26u

@@ -5,7 +5,8 @@
 * O1 up -> both stage-2 outputs down: negative feedback. No stable wrong state: at either rail
 * one side of the pair takes the whole tail (architecture, Start-up).
 .subckt cmfb outp outn vcmo vctl vbn_cm vdd vss
-* Sense: 4 MOhm each (rhigh, 1360 Ohm/sq: 2941 squares of 0.5 um); loads each output with 4 MOhm
+* Sense: ~4.8 MOhm each (rhigh, 2941 squares of 0.5 um, with the model's width correction:
+* Design failures, 8); loads each output with ~4.8 MOhm
 * to the CM node, comparable to the stage-2 output resistance, costing ~6 dB of A0 at most.
 xr_s_p  outp vcs vss rhigh w=0.5u l=1470u
 xr_s_n  outn vcs vss rhigh w=0.5u l=1470u
@@ -15,7 +16,7 @@ xc_s_p  vcs outp cap_cmim w=16.3u l=16.3u
 xc_s_n  vcs outn cap_cmim w=16.3u l=16.3u
 * Error pair, 1 uA a side: W/L = 8, weak inversion, so its gm (~Id / (n UT)) makes the output
 * common-mode error 2 dI_load n UT / I_load, ~10 mV for a 10% error of the quad branch current
-* (W/L = 0.5 in strong inversion left +89 mV at slow_cold: loop_dm operating point). Vgs ~0.3 V
+* (W/L = 0.5 in strong inversion left +89 mV at slow_cold: Design failures, 22). Vgs ~0.3 V
 * leaves the tail ~0.24 V of Vds at 1.08 V, and the pair ~0.4 V below vctl.
 xm_cp   vctl vcs ncm vss sg13_lv_nmos w=8u l=1u ng=2
 xm_cr   nd  vcmo ncm vss sg13_lv_nmos w=8u l=1u ng=2

@@ -25,11 +25,12 @@ xm_da2n e2 x2 vss vss sg13_lv_nmos w=0.3u l=1.4u
 xm_da2p e2 x2 vdd vdd sg13_lv_pmos w=0.6u l=1.4u
 xm_db2n d2 e2 vss vss sg13_lv_nmos w=0.3u l=1.4u
 xm_db2p d2 e2 vdd vdd sg13_lv_pmos w=0.6u l=1.4u
-* Output stage: an inverter between VCASN (~0.8-0.9 V, the quad_n replica's gate) and VSS, so the
+* Output stage: an inverter between VCASN (0.72 / 0.74 / 0.69 V at typ / slow_cold / fast_hot, 0.60 V
+* at ff / 85 C / 1.08 V: loop_dm operating points; the quad_n replica's gate) and VSS, so the
 * gates swing VSS..VCASN: g1 = NOT x2, g2 = NOT x1 (x1/x2 never high together, so both gates are
-* high for the feedback delay: make-before-break). PMOS pull-up from VCASN: Vsg = VCASN ~0.85 V
+* high for the feedback delay: make-before-break). PMOS pull-up from VCASN: Vsg = VCASN, 0.6-0.75 V
 * when on, off with its gate at VDD (an NMOS pull-up from VCASN would have ~0.2 V of Vgs at
-* 1.08 V). Each gate net carries two quad_n gates (16u/2u each) and wire: 6u PMOS (Vsg 0.85 V)
+* 1.08 V). Each gate net carries two quad_n gates (16u/2u each) and wire: 6u PMOS (Vsg 0.6-0.75 V)
 * and 3u NMOS give a few-ns edges at slow_cold.
 xm_o1u g1 x2 vcasn vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm_o1d g1 x2 vss   vss sg13_lv_nmos w=3u l=0.13u

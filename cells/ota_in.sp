@@ -28,7 +28,7 @@ xm_in_p    da   sp   tail tail sg13_lv_pmos w=400u l=2u ng=40
 xm_in_n    db   sn   tail tail sg13_lv_pmos w=400u l=2u ng=40
 * Pair cascodes, 12 uA: each half period a fold node steps by its quad_n pair's Vos, and without
 * them the pair's drain took that step: 8.8 uV of offset in one mismatch sample with mismatch in
-* quad_n alone, 0.85 uV with the cascodes (offset bench, typ; Design failures, 20). They also take
+* quad_n alone, 0.85 uV with the cascodes (offset bench, typ; Design failures, 26). They also take
 * the pair's drain conductance off the fold node. W/L = 100 (ten 10 um fingers), gate vbp_pc from
 * a replica in bias that leaves the pair ~0.18 V of Vsd; bulk on the own source (no body effect,
 * and the replica's bulk likewise).
@@ -39,7 +39,7 @@ xm_pc_b    fb   vbp_pc   db   db   sg13_lv_pmos w=100u l=1u ng=10
 * their 0.2 V of Vds. Their mismatch and flicker are chopped by quad_n. Eight 0.8 um fingers,
 * the master's width: with 3 um fingers the narrow-width effect made the ratio 8.2 at typ, 8.8 at
 * slow_cold and 7.7 at fast_hot (single-mirror runs), and the quad branch current (sink less pair)
-* swung from 4.5 to 2.5 uA; with equal fingers the ratio stays 7.44-7.64.
+* swung from 4.5 to 2.5 uA; with equal fingers the ratio stays 7.44-7.64 (Design failures, 21).
 xm_sink_a  ka   vbn_sink vss vss sg13_lv_nmos w=6.4u l=4u ng=8
 xm_sink_b  kb   vbn_sink vss vss sg13_lv_nmos w=6.4u l=4u ng=8
 * Sink cascodes: same density as the bias block's branch cascodes (3.2u/2u at 2 uA), so vbn_sc

@@ -20,15 +20,25 @@ stands in signoff/pending.
  bridge 4 x 2k at 1.0 V, test signal in series
  inp/inn --> CH_IN (chop_tg) --> cnet: Cin 100 x 200 fF --> sp/sn (summing nodes, Rb 15 MOhm to VCMI)
                                                               |
-             ota_in: PMOS pair (tail 20 uA) --> fold nodes fa/fb (NMOS sinks 15 uA)
+             ota_in: PMOS pair 400u/2u (tail 24 uA) --> PMOS pair cascodes (vbp_pc) --> fold nodes fa/fb
+                     cascoded NMOS sinks 15 uA (vbn_sink, vbn_sc); PMOS loads ~3 uA (vctl) --> load nodes la/lb
              quad_n (NMOS quad, gates from drv_qn, VSS..VCASN):   fa/fb --> o1p/o1n
-             quad_p (PMOS quad, gates from drv_qp, VCASP..VDD):   la/lb --> o1p/o1n  (la/lb: PMOS loads, set by cmfb)
-             stage2: NMOS common source, Miller Cc 15 pF + Rz --> outp/outn (2 pF ADC load each)
+             quad_p (PMOS quad, gates from drv_qp, VCASP..VDD):   la/lb --> o1p/o1n
+             stage2: PMOS common source 5 uA, NMOS sink load, Miller Cc 20 pF + Rz --> outp/outn (2 pF ADC load each)
              cmfb: rhigh sense of outp/outn vs VCMO --> vctl (gates of the OTA loads)
-             bias: IREF 2 uA --> cascoded mirrors, replicas: VCASN, VCASP, VCMI, VCMO = VDD/2
+             bias: IREF 2 uA --> cascoded mirrors; replicas: VCASN (fold node = 0.34 VDD + 40 mV),
+                   VCASP (loads' Vsd ~0.2 V), vbp_pc, VCMI, VCMO = VDD/2
  outp/outn --> CH_FB (chop_tg) --> Rfb 106 kOhm + Cfb 200 fF --> sp/sn
  CLK 6.4 MHz (event domain) --> clkgen (rtl/clkgen.sv, d_cosim) --> kit buffers --> c1 c2 (drv_ch) q1 q2 (drv_qn, drv_qp)
 ```
+
+The headroom stack below the first-stage output decides offset and noise together (sprquad
+architecture, "Operating points"): the fold nodes sit at >= 0.40 V over cascoded sinks, O1 is
+VDD - Vsg of the PMOS stage 2, so it follows the supply, and the loads keep ~0.2 V of Vsd under
+the load nodes. Each quad keeps >= 0.15 V of Vds at every corner and at ff / 85 C / 1.08 V, and
+each switched node's conductance g0 stays below 1 uS, so the quads' Vos and flicker noise, which
+step these nodes each half period, cost little (the direct terms of design review R14). The
+input pair's cascodes keep those steps off the pair's drains (Design failures, 26).
 
 ## Results
 

@@ -30,7 +30,7 @@ signoff/sprquad_core.toml).
   or cascoded), a fold node with more Vds where the stage-2 level allows, and larger quads if the
   350 fF Cp bound still holds. The row stays in signoff/pending meanwhile.
 
-### 18. Offset 29.8 uV after the headroom redesign (attempt 2 of the offset row)
+### 24. Offset 29.8 uV after the headroom redesign (attempt 2 of the offset row)
 - Seen: offset bench, typ, 8 mismatch samples, schematic, after the cascoded sinks, PMOS stage 2,
   supply-tracking VCASN and larger quads (operating points: Operating points): |mean| + 3 sigma
   29.8 uV (sigma 9.5 uV), against the first cut's 222 uV. The outputs still carried a square wave
@@ -38,11 +38,11 @@ signoff/sprquad_core.toml).
 - Cause (two parts): the run started from a railed operating point, and the square wave was the
   summing nodes relaxing through Rb (tau ~0.35 ms); its one-window mean drifts by ~A T / (4 tau)
   with the sign of the window's first half period, which read as several uV of random offset
-  (failure 19). Under it, a real offset of ~9 uV sigma remained (failure 20).
-- Fix: failures 19 and 20.
+  (failure 25). Under it, a real offset of ~9 uV sigma remained (failure 26).
+- Fix: failures 25 and 26.
 
-### 19. A decaying square wave read as offset
-- Seen: failure 18; a synthetic record of 2 mV under a 300 mV square decaying with tau = 350 us
+### 25. A decaying square wave read as offset
+- Seen: failure 24; a synthetic record of 2 mV under a 300 mV square decaying with tau = 350 us
   reads 4.6 uV (input) off with a one-window mean (tests/test_meas.py).
 - Cause: the start. With mismatch the held-phase operating point is railed; the summing nodes then
   hold a large error that decays through Rb as a square at f_chop, and a mean over whole periods
@@ -52,9 +52,9 @@ signoff/sprquad_core.toml).
   meas/offset.py and meas/psrr.py average the window with the same window half a chopping period
   earlier, where the drift has the other sign (exact for a linear decay). Offset bench, typ, 8
   samples: the ripple fell to 3.5-34 mV pp and settle_uv to 0.01-0.10 uV; the offset stayed at
-  sigma 9.1 uV (failure 20).
+  sigma 9.1 uV (failure 26).
 
-### 20. quad_n's Vos stepped the input pair's drain (attempt 3 of the offset row)
+### 26. quad_n's Vos stepped the input pair's drain (attempt 3 of the offset row)
 - Seen: offset bench, typ, one sample drawn again with mismatch in one group of blocks at a time
   (the other devices at mm_ok = 0; scratch copies of the deck, seeds 11-14): quad_n alone
   8.8 / 0.7 / -2.8 / 6.4 uV; quad_p alone, the OTA's pair, sinks and loads alone, the drivers
@@ -68,6 +68,47 @@ signoff/sprquad_core.toml).
   replica in bias). The same sample then read 0.85 uV; the offset bench, typ, 8 samples:
   |mean| + 3 sigma 2.2 uV. g0 at the fold nodes fell from 0.70 to 0.24 uS (typ) and the fold
   node's Cp from 310 to 157 fF (the pair's drains left it).
+
+## Redesign of the first stage (cascoded sinks, PMOS stage 2)
+
+### 21. Quad branch current from 4.5 uA to 2.5 uA over the corners
+- Seen: loop_dm operating point, schematic, first cut of the redesign: sinks 16.5 / 15.4 /
+  14.6 uA at slow_cold / typ / fast_hot against a pair of ~12 uA, so the quads carried 4.5 to
+  2.5 uA; the fold node sat at 0.397 V at slow_cold, below the 0.40 V of the plan, and the
+  output common mode was 89 mV off (failure 22).
+- Cause: the sinks (6u/4u, two 3 um fingers) mirrored a 0.8 um master: the narrow-width effect
+  made the ratio 8.2 at typ, 8.8 at slow_cold and 7.7 at fast_hot instead of 7.5 (single-mirror
+  runs); the branch current is the small difference of two large ones.
+- Fix: sinks of eight 0.8 um fingers, the master's width (ratio 7.44 to 7.64 over the corners):
+  branch 3.0 to 3.3 uA, fold 0.410 V at slow_cold (loop_dm, schematic).
+
+### 22. Output common mode 89 mV above VDD/2 at slow_cold
+- Seen: loop_dm operating point, schematic: 0.629 V against VCMO 0.540 V at slow_cold.
+- Cause: the cmfb error pair (1u/2u, strong inversion) had too little gm: the loads needed
+  1.3 uA more than the diode ratio gave, and the pair's imbalance for it was ~90 mV.
+- Fix: the pair at W/L 8 (weak inversion; error 2 dI n UT / I), with the sink fix of failure 21:
+  +5 / +8 / +5 mV at typ / slow_cold / fast_hot.
+
+### 23. Noise figures not unique on the extracted core
+- Seen: noise bench on the extracted core: noise.py stopped with "device label 'qp' is not
+  unique".
+- Cause: sign-off ties quad_p's floating substrate through resistors (r.xdut.xqp.rfloat0,
+  r.xdut.xqp.rsubstrate), and the label dropped an element's last name part as if it were a kit
+  subcircuit's model device.
+- Fix: the last part is dropped only for kit subcircuit devices (type n); tests for both forms.
+
+### 27. quad_p out of its 0.15 V at the crossing ff / 85 C / 1.32 V with slow passives (open)
+- Seen: make corners, loop_dm, schematic, crossing ff_rwcs (mos_ff, res and cap wcs, 1.32 V,
+  85 C): quad_p's Vds 0.129 V against 0.15 V; the operating-point check voids loop_dm, loop_cm
+  and noise there. Every other corner and crossing keeps >= 0.166 V (docs/corners.md).
+- Cause: the loads' Vsd is set by a resistor (2 uA through 100 kOhm rppd, VCASP replica), so it
+  is largest with slow passives (0.22 V), while O1 = VDD - Vsg2 is highest with fast, hot PMOS
+  (Vsg2 0.35 V): the two meet only at this crossing. Tried: 90 kOhm (346 squares): ff_rwcs 0.149 V,
+  but at fast_hot the loads' gds rose to 1.18 uS and the noise estimate to 31.4 nV/rtHz (loop_dm
+  and noise, schematic): reverted.
+- Next: a load Vsd that follows the stage-2 Vsg (a current Vsg2_replica / R into the VCASP
+  replica's resistor, a ratio of like resistors), or loads of lower gds at 0.15 V (48u/4u); the
+  crossing stays listed in signoff/pending meanwhile.
 
 ## Clock generator co-simulation
 
