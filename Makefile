@@ -9,7 +9,7 @@ LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
-.PHONY: all build layout layout-png kitrules corners typ test meas-test signoff pending clean
+.PHONY: all build layout layout-png kitrules kitrules-check corners typ test meas-test signoff pending clean
 
 all: build
 
@@ -64,6 +64,16 @@ corners: build
 	  $(CORNER_OPS:%=--op %) build/corners/amplifier build/corners/offset build/corners/core \
 	  > docs/corners.md
 
+# The same figures held to the specification's values, since signoff voids a command bench that
+# reads no netlist (signoff/pending, sprquad_core:spec:lu_b): part of make test.
+kitrules-check: layout
+	@python3 tools/kitrules.py $(foreach b,$(LAYOUT_BLOCKS),build/layout/$(b).gds $(b)) \
+	  | tee build/kitrules.txt | grep -v '^note:'
+	@awk '$$1 == "lu_worst_um" { n++; if ($$3 > 20 || $$3 < 0) bad = 1 } \
+	      $$1 == "wide_space_margin_um" { n++; if ($$3 < 0) bad = 1 } \
+	      END { if (n != 2 || bad) { print "kitrules-check: FAIL (LU.b <= 20 um, wide-line margin >= 0)"; exit 1 } \
+	            print "kitrules-check: pass (LU.b <= 20 um, wide-line margin >= 0)" }' build/kitrules.txt
+
 # The layout pictures in docs/ (committed; KLayout, headless). Not part of build or test.
 layout-png: layout
 	klayout -zz -r layout/png.py -rd cells="$(LAYOUT_BLOCKS)" -rd gds=build/layout -rd out=docs
@@ -85,7 +95,7 @@ signoff: build
 pending:
 	@echo "== signoff/pending (not met yet, or not built yet)"; cat signoff/pending
 
-test: build meas-test signoff pending
+test: build meas-test kitrules-check signoff pending
 
 clean:
 	rm -rf build
