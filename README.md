@@ -10,9 +10,12 @@ high-impedance first-stage output. A SystemVerilog clock generator makes the cho
 phases from a 6.4 MHz clock. Every analog block is hand-written SPICE on sg13_lv devices and the
 kit's passives (cells/), with the reason for each size beside the device.
 
-This is a first cut: the whole circuit works at the typical corner; corners, mismatch, most of the layout,
-the real-number model and the logic's own bench and flow are not closed yet, and each open item
-stands in signoff/pending.
+State: the whole circuit is closed over the three corners of the specification and mismatch on
+transistors, with the core (ota_in, both quads and their drivers, the choppers and their driver)
+drawn, checked and extracted, so every row runs on the extracted core. Still to build (each in
+signoff/pending): the real-number model, the clock generator's own bench and flow, the datasheet,
+the second circuit fault and the logic fault; and one crossing (ff / 85 C / 1.32 V with slow
+passives) that misses quad_p's headroom.
 
 ## Block diagram
 
@@ -71,61 +74,58 @@ Review table (both in docs/).
 ## Layout of the core
 
 One Magic script, layout/core.tcl, draws the core a block a procedure with the kit's device
-generators (`make layout`, about 3 s, part of `make build`; GDS in build/layout/). Drawn so far:
-chop_tg, drv_ch and ota_in. Each is checked alone by `signoff run
+generators (`make layout`, a few seconds, part of `make build`; GDS in build/layout/): chop_tg,
+drv_ch, ota_in, quad_n, quad_p, drv_qn and drv_qp. Each is checked alone by `signoff run
 signoff/sprquad_core.toml` (kind analog: the kit's KLayout DRC, Magic extraction and netgen LVS
 against cells/*.sp, and a bench of its own on the extracted netlist at typ, slow_cold and
-fast_hot). Figures from that run (SIGNOFF PASS, 21 s wall with -j 2):
+fast_hot), and every row of signoff/sprquad.toml simulates their extracted netlists
+(capacitance only; the cells' layout keys there). Figures of that core run, extracted
+(typ / slow_cold / fast_hot):
 
-| block | size | DRC / LVS | row | limit | typ / slow_cold / fast_hot (extracted) |
+| block | size (um) | DRC / LVS | row | limit | figure |
 |---|---|---|---|---|---|
-| chop_tg | 31.00 x 20.75 um | clean / 8 devices, 10 ports match; wiring 195 fF | chop_ron_in (one gate at 0.5 V) | <= 1000 Ohm | 62.7 / 394.1 / 31.2 Ohm |
-| | | | chop_ron_fb (one gate at VDD/2) | <= 1000 Ohm | 107.3 / 853.5 / 44.0 Ohm |
-| drv_ch | 27.00 x 11.44 um | clean / 28 devices, 8 ports match; wiring 41 fF | drv_gap (non-overlap at the gates) | 250 to 375 ns | 311.98 / 311.97 / 311.99 ns |
-| | | | drv_edge (slowest 10-90% edge) | <= 2 ns | 0.24 / 0.34 / 0.19 ns |
-| ota_in | 121.81 x 55.73 um | clean / 12 devices (158 drawn: 140 fingers, 18 dummies), 13 ports match; wiring 448 fF | ota_g0_fold (fa, fb) | <= 1 uS | 0.233 / 0.188 / 0.332 uS |
-| | | | ota_g0_load (la, lb) | <= 1 uS | 0.581 / 0.573 / 0.712 uS |
-| | | | ota_gm1 (differential, one device's gm) | >= 250 uS | 321.0 / 373.2 / 268.7 uS |
+| chop_tg | 31.00 x 20.75 | clean / match (8 devices) | chop_ron_in, one gate at 0.5 V | <= 1000 Ohm | 62.7 / 394.1 / 31.2 Ohm |
+| | | | chop_ron_fb, one gate at VDD/2 | <= 1000 Ohm | 107.3 / 853.5 / 44.0 Ohm |
+| | | | chop_coupling, a phase line's coupling to b_p less b_n (R13) | <= 0.1 fF | 7e-5 fF at each |
+| drv_ch | 27.00 x 11.44 | clean / match (28) | drv_gap, non-overlap at the gates | 250 to 375 ns | 311.98 / 311.97 / 311.99 ns |
+| | | | drv_edge, slowest 10-90% edge | <= 2 ns | 0.24 / 0.34 / 0.19 ns |
+| ota_in | 121.81 x 55.73 | clean / match (12 devices, 130 drawn fingers with dummies) | ota_g0_fold | <= 1 uS | 0.233 / 0.188 / 0.332 uS |
+| | | | ota_g0_load | <= 1 uS | 0.581 / 0.573 / 0.712 uS |
+| | | | ota_gm1 | >= 250 uS | 321 / 373 / 269 uS |
+| quad_n | 25.70 x 11.80 | clean / match (4) | quad_n_cp, Cp on a fold node | <= 350 fF | 83.9 / 89.3 / 81.3 fF |
+| quad_p | 45.36 x 8.42 | clean / match (4) | quad_p_cp, Cp on a load node | <= 350 fF | 148.0 / 148.9 / 146.8 fF |
+| drv_qn | 24.20 x 12.61 | clean / match (20) | drv_qn_ov1 / ov2, gate overlap at each swap | 1 to 3 ns | 1.43 / 1.63 / 1.37 and 1.41 / 1.60 / 1.36 ns |
+| drv_qp | 29.42 x 12.61 | clean / match (24) | drv_qp_ov1 / ov2 | 1 to 3 ns | 1.76 / 2.54 / 1.21 and 1.78 / 2.58 / 1.22 ns |
 
-Benches: core_chop_tg (operating point, gates held from the rails through 1 kOhm),
-core_drv_ch (transient, c1/c2 through kit buffers, both choppers and their wire estimates as
-load) and core_ota_in (.ac; bias from kit replicas fed by bench currents, fold nodes held at
-0.38 VDD and load nodes at VDD - 0.18 V by bench sources). Pictures: docs/layout_chop_tg.png,
-docs/layout_drv_ch.png and docs/layout_ota_in.png (`make layout-png`, KLayout, from the GDS of
-`make layout`). chop_tg: phase trunks (Metal2) on the south side, signal trunks
-(Metal3) on the north, b side outermost; NMOS west, PMOS east in one well, each row a dummy at
-both ends and four alike gates between (gate order ph1 ph2 ph2 ph1); tie rows across both. In the
-extracted chop_tg each phase couples equally to b_p and b_n (ph1 0.534 fF, ph2 0.433 fF to each,
-equal to 0.1 aF). ota_in: the sinks (one diffusion, drains a b b a a b b a) south, between two
-vss tie rails; north of them the cascode band: the sink cascodes (units a b b a) on the axis and
-the pair cascodes beside them, each half (five 10 um fingers) in a well of its own tied to its
-own source (da or db, its bulk), west a b, east b a, so both share the centroid, with a dummy at
-each end of every well and the gate line vbp_pc over the band; the fa and fb trunks (Metal3) run
-over the whole band alike, so the fold nodes are the band's wiring alone. Then the input pair in
-its own well (bulk on tail), two rows of twenty two-finger units, a b b a ... over b a a b ...,
-so both devices share one centroid, with a dummy at each row end; the gates on Metal2 lines, sp
-south and sn north of each row, joined on two equal Metal3 straps west of the pair, where the
-ports are; the tail (on the pair's axis) and the loads (one diffusion, drains a b b a) north,
-each in its own well. Metal4 carries the tail's strap to both rows on the axis and four alike
-da and db straps, one over each pair cascode half, to the pair's drain trunks of both rows.
-Fold node Cp (core_ota_in, extracted, at 100 MHz): 90.7 / 93.1 / 89.0 fF at typ / slow_cold /
-fast_hot, fa and fb within 0.22 fF (264.0 / 272.7 / 254.9 fF in the first drawing, with the
-pair's drains on the fold node); 14.5 fF of it is fa's wiring (4.6 fF to da, 3.8 fF to vbp_pc,
-2.0 fF to fb). The pair keeps 0.179 / 0.194 / 0.164 V of Vsd, its cascodes 0.322 / 0.210 /
-0.433 V. la and lb carry 3.2 fF of wiring each. The whole amplifier's figures with the drawn
-ota_in (328.3 / 335.3 / 319.4 fF of fold Cp in the noise bench's deck) were taken on the first
-drawing and wait for that deck's next run. Still to draw: quad_n, quad_p, drv_qn, drv_qp
-(signoff/pending).
+The kit's two rules measured by the project's own tools/kitrules.py over all seven blocks (make
+kitrules-check, part of make test): LU.b worst distance 12.6 um against 20 um (chop_tg), space
+beside a wide line 0.08 um above the rule at worst (Metal1 in ota_in). signoff voids a command
+bench that reads no netlist, so its two rows in the core configuration stay open with 'tool:'
+reasons in signoff/pending, and the make target holds the limits in their place. The planted
+layout fault (tests/faults/quad_n_source_swap.patch: a quad_n diffusion column on the wrong fold
+node) fails LVS in the core configuration's faults check.
+
+Matching: the input pair in two rows of twenty two-finger units, a b b a ... over b a a b ..., one
+centroid, dummies at the row ends; its cascodes in four mirrored wells; the sinks, their
+cascodes and the loads each interleaved a b b a with dummies; each quad's sixteen fingers in one
+row, A B C D D C B A (both pairs on one centroid); the drivers' two lanes mirror images; chop_tg's
+four gates alike, phase trunks on one side and signal trunks on the other. Pictures:
+docs/layout_*.png (`make layout-png`, KLayout).
 
 ## Commands
 
 - `make typ`: the whole amplifier at 27 C, chopped at 100 kHz, with the clock generator
   co-simulated: the gain bench at the typical corner (`signoff sim signoff/sprquad.toml gain
-  --corner typ`); prints its figures (gain, phase, the quads' gate overlap and gap).
+  --corner typ`); prints its figures (gain, phase, the quads' gate overlap and gap, the fold
+  nodes' dip).
 - `make test`: builds everything from source (the clock generator for ngspice through Verilator,
-  and for Icarus), runs the measurement scripts' tests (pytest), runs `signoff run` whole on each
-  configuration in signoff/, and prints signoff/pending. `.ci/run` installs what these use and
-  calls it.
+  and for Icarus; the core's layout), runs the scripts' tests (pytest), holds the kit-rule
+  figures (make kitrules-check), runs `signoff run` whole on each configuration in signoff/, and
+  prints signoff/pending. `.ci/run` installs what these use, calls it and prints its wall time.
+- `make corners` (outside CI): each block's shortest bench at typ, slow_cold, fast_hot and the
+  crossings of corners/sprquad_x.toml, the offset row with 10 fixed-seed samples at the
+  crossings, and the drawn blocks' benches there (corners/sprquad_core_x.toml); writes
+  docs/corners.md (tools/corners_md.py) with every result, failures too.
 - `make layout`: the drawn blocks of the core (layout/core.tcl in Magic, headless) into
   build/layout/BLOCK.gds; `signoff run signoff/sprquad_core.toml` checks them. `make layout-png`
   redraws their pictures in docs/.
@@ -140,7 +140,7 @@ drawing and wait for that deck's next run. Still to draw: quad_n, quad_p, drv_qn
   in the decks, through d_cosim); Icarus Verilog 13; GNU make, g++, patch.
 - The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2: sg13_lv MOS, cap_cmim, rhigh, rppd, and the
   standard cell sg13g2_buf_1 that drives the phases).
-- Python 3.11 with numpy and pytest (meas/ and its tests).
+- Python 3.11 with numpy, pytest and klayout (meas/, tools/ and their tests).
 - Magic 8.3 with the kit's setup (libs.tech/magic: its device generators draw the transistors);
   KLayout 0.30 for the layout pictures (signoff runs the kit's KLayout DRC and netgen itself).
 
@@ -152,7 +152,9 @@ drawing and wait for that deck's next run. Still to draw: quad_n, quad_p, drv_qn
 | rtl/clkgen.sv | the clock generator |
 | layout/ | core.tcl (the core's blocks in Magic, a procedure each) and png.py (their pictures) |
 | benches/ | plain ngspice decks, one per row group, and their shared includes (fixture, clock, held phase, DC-only path, operating-point and phase checks) |
-| meas/ | Python measurement scripts run after the decks |
+| meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents) |
+| tools/ | gen_cnet.py (writes cells/cnet.sp), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md) |
+| corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners) |
 | signoff/ | the sign-off configurations (sprquad.toml: the whole amplifier; sprquad_core.toml: the drawn core blocks), the locked limits (a copy) and the pending list |
 | tests/ | the scripts' tests; tests/faults/ holds the planted faults (patches) |
-| docs/ | review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points) |
+| docs/ | review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), corners.md (generated by make corners), layout_*.png (the drawn blocks) |

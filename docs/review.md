@@ -1,23 +1,36 @@
 # Review table
 
 The project's answer to each finding of the plan's design review ("sprquad plan: design
-review", R1 to R11) and to the cases of a second review of the plan (R12, R13): the test or
-run that shows it, and its result so far. All runs are schematic (no layout yet); "CI" and
-"whole sign-off run" mean `signoff run signoff/sprquad.toml` as .ci/run makes it, at the three
-corners of the locked file.
+review", R1 to R11), of the second review of the plan (R12, R13) and of the review of the first
+circuit (R14 to R22; R12 there restates its cause): the test or run that shows it, and its
+result. "Whole sign-off run" means `signoff run signoff/sprquad.toml` as .ci/run makes it, at the
+three corners of the locked file, with the core's seven blocks extracted (README, Results, gives
+its figures and the run); "core run" means `signoff run signoff/sprquad_core.toml` (the drawn
+blocks alone, extracted); other runs are named where they are cited.
 
-| id | finding | test or run that shows it | result so far |
+| id | finding | test or run that shows it | result |
 |---|---|---|---|
-| R1 | a one-clock quad overlap leaves the quads' mismatch unchopped | clkgen changes q1/q2 in the middle of the chopper dead time (rtl/clkgen.sv); drv_qn/drv_qp make the overlap at the gates (cross-coupled NOR pair, delayed feedback); the gain bench prints the overlap t_ov and the gap of both quads at every transition of its window (meas/gain.py), at every corner in CI; offset row | t_ov 1.55 / 1.59 ns (quad_n / quad_p) at typ, 1.75 / 1.82 ns at slow_cold, 1.45 / 1.52 ns at fast_hot, gap 0 at every transition of the window (whole sign-off run); the first drivers gave 0.90 / 0.56 ns (Design failures, 12); offset row open (R12) |
-| R2 | quad driver polarity wrong for QUAD_N | drv_qn non-inverting onto VSS..VCASN (NMOS pull-up from VCASN), drv_qp inverting onto VCASP..VDD; same t_ov/gap figures; row func_typ; planted fault tests/faults/drv_qn_inverting.patch (drv_qn built inverting) must fail func_typ | func_typ met at typ (40.00 dB, phase -2.7 deg, not 180); the planted fault fails func_typ (faults check passed in the whole sign-off run) |
-| R3 | the input time constant makes a gain error | Rfb (rppd, 106 kOhm) in series with each Cfb so Rfb Cfb = (1 k + Ron) Cin at typ; CH_IN Wn = 40u (Ron 861 Ohm at VDD/2, slow_cold); gain row at slow_cold (CI); a gain run with Rfb shorted (Design failures) | gain 40.00 dB at typ, 39.98 at slow_cold, 39.95 at fast_hot; with Rfb shorted 39.885 dB at typ against 40.003 dB: the effect is 0.12 dB (Design failures, 15) |
-| R4 | Ron and the sinks missing from the noise budget | the noise bench prints each part (bridge, CH_IN, Rb, OTA, stage 2, CMFB, bias, CH_FB, Rfb, and each quad node's indirect term from its measured Cp) at every corner in CI | typ: bridge 5.8, CH_IN 1.5, Rb 3.7, OTA 25.8, stage 2 2.7 nV/rtHz at f_chop; quads' indirect terms 0.47 (fold) and 0.51 (load) nV/rtHz at 1 Hz (Cp 84 and 35 fF); estimate 27.1 nV/rtHz at typ, 24.6 at slow_cold, 30.4 at fast_hot against 30: open at fast_hot (Design failures, 14); the OTA is over its 20 nV budget at every corner |
-| R5 | the Rb window can't hold over rhigh's corners | Rb = 15 MOhm rhigh (cnet); noise row at fast_hot; startup row at slow_cold with the summing nodes printed | startup settles in 15-17 us at every corner; summing nodes at 0.587 V (VCMI 0.592 V) after 1.5 ms at typ; noise at fast_hot: see R4 |
-| R6 | CM loop phase margin lost to the Miller zero | Rz (rppd, 16 kOhm ~ 1/gm2) in series with each Cc; pm_cm row at every corner (loop_cm: loop gain from two injections, without breaking the loop) | pm_cm 89.6 deg at typ, 73.8 at fast_hot, 102.6 at slow_cold (Rz 36 kOhm, 1.3 / gm2; 16 kOhm gave 40 deg at fast_hot with the final stage 2: Design failures, 11) |
-| R7 | quads leave saturation at fast_hot | O1 (the stage-2 device's Vgs) raised by that device at W/L = 0.5; VCASN from an NMOS diode in bias; operating-point table (Operating points); gain row | quad_n Vds 0.249 V at typ, 0.325 at slow_cold, 0.164 at fast_hot, 0.168 at ff / 85 C / 1.08 V; quad_p >= 0.425 V (Operating points); the first stage 2 left quad_n 0.084 V at fast_hot (Design failures, 10) |
-| R8 | held phase not guaranteed at the operating point | clkgen forces c1 = q1 = 1, c2 = q2 = 0 while RST_N is low, asynchronously; the fixture repeats that gate in the event domain, since d_cosim holds its outputs at 0 through the operating point; loop_dm, loop_cm and noise tie the phase (benches/hold.inc), print the held levels and stop unless 1, 0, 1, 0 (benches/oppoint.inc); the logic's reset test from time zero (Verilator and Icarus) | held levels 1, 0, 1, 0 at typ in all three benches; the logic's reset test: not built yet (pending) |
-| R9 | held-phase operating point rails | DC-only bench path (benches/dcpath.inc): 1 GH from VCMI + (opposite output - own output)/2 to each summing node, so neither common mode moves (the first form, from each output through VCMI - VCMO, latched the CM: Design failures, 6); loop_dm, loop_cm and noise print the operating point and stop if a quad has less than 0.1 V of Vds | typ: outputs at 0.605 V, O1 0.461 V, fold 0.212 V, load 1.022 V; every corner in Operating points. The psrr benches keep the path through their transients, which cancels the offset ripple there (pending: psrr_with_ripple) |
-| R10 | CI run cost not computed | CLK in the event domain (d_osc), the logic in d_cosim; every transient limited to 50 ns steps (Design failures, 3); .ci/run prints its wall time; bench headers record points and wall time | see the bench headers; the clean-clone .ci/run took 2439 s on 8 cores (about four times that on 2 cores) |
-| R11 | psrr_chop read at the wrong frequency | psrr_chop reads the 1 kHz alias of the 101 kHz tone over whole periods of 1 kHz and f_chop (meas/psrr.py); a test case with the tone at f_chop + 1.5 kHz read at 1.5 kHz (tests/test_meas.py, synthetic record) | the script's test case passes; a bench run at 101.5 kHz: not run yet |
-| R12 | (second review, case 1) the quads' Vos on the fold nodes' output conductance, g0 Vos / (2 gm1), is the largest offset term | offset row (30 mismatch samples at each corner, CI); the operating point's gds at the fold nodes | holds for this first cut: g0 = 11.3 uS (sink gds 10.5 uS at Vds 0.21 V) against gm1 252 uS gives 45 uV (1 sigma) a fold node; the offset row reads about 190-250 uV (|mean| + 3 sigma) at the three corners (Design failures, 1): still open, in signoff/pending |
-| R13 | (second review, case 2) clock coupling into the summing nodes becomes offset, and no row measures offset on the layout | the offset bench on the extracted core at every corner, its systematic offset added to the schematic's mean + 3 sigma; a budget for the clock-to-SP/SN capacitance imbalance (about 0.1 fF) | not built yet: the core is not drawn; in signoff/pending as a part not built |
+| R1 | a one-clock quad overlap leaves the quads' mismatch unchopped | clkgen changes q1/q2 in the middle of the chopper dead time (rtl/clkgen.sv); drv_qn/drv_qp make the overlap at the gates (cross-coupled NOR pair, delayed feedback); the gain bench prints the gates' overlap and gap at every transition of its window (meas/gain.py); the core run's rows drv_qn_ov1/ov2, drv_qp_ov1/ov2 (1 to 3 ns) and nogap on the drawn drivers with their quads; offset row | overlap 1.36-1.63 ns (drv_qn) and 1.21-2.58 ns (drv_qp) over the three corners, no gap (core run, extracted); drv_qp at L = 1.6 um read 0.80 ns at fast_hot (Design failures, 20); the overlap term of the offset budget is 0.2 uV (Operating points) |
+| R2 | quad driver polarity wrong for QUAD_N | drv_qn non-inverting onto VSS..VCASN (now a PMOS pull-up from VCASN), drv_qp inverting onto VCASP..VDD; row func_typ; planted fault tests/faults/drv_qn_inverting.patch (drv_qn built inverting, in its cell and its layout) must fail func_typ | func_typ met (README, Results); the planted fault: the whole sign-off run's faults check |
+| R3 | the input time constant makes a gain error | Rfb (rppd, 106 kOhm) in series with each Cfb so Rfb Cfb = (1 k + Ron) Cin at typ; CH_IN Wn = 40u; gain row at every corner | gain row, README, Results; Rfb shorted cost 0.12 dB at typ in the first circuit (Design failures, 15) |
+| R4 | Ron and the sinks missing from the noise budget | the noise bench prints each part (bridge, CH_IN, Rb, OTA split by device into thermal and flicker, stage 2, CMFB, bias, CH_FB, Rfb, and each quad node's indirect and direct terms) at every corner | typ (schematic, make corners): bridge 5.8, CH_IN 1.5, Rb 3.7, OTA 18.3, stage 2 2.4 nV/rtHz at f_chop; estimate 20.9 / 18.1 / 27.2 nV/rtHz at typ / slow_cold / fast_hot (Operating points; extracted figures in README, Results); the OTA was 25.8 in the first circuit |
+| R5 | the Rb window can't hold over rhigh's corners | Rb = 15 MOhm rhigh (cnet); noise row at fast_hot; startup row with the summing nodes printed | startup row and its summing-node figures, README, Results |
+| R6 | CM loop phase margin lost to the Miller zero | Rz (rppd, 15 kOhm, ~1.3/gm2 of the PMOS stage 2) in series with each Cc; pm_cm row at every corner | pm_cm, README, Results (schematic before the core was drawn: 81 deg at typ, 72.7 at fast_hot) |
+| R7 | quads leave saturation at fast_hot | PMOS stage 2 (O1 = VDD - Vsg2 follows the supply), VCASN from a quad_n replica on a supply divider (fold node 0.34 VDD + 40 mV), VCASP from a quad_p replica 0.2 V under VDD; oppoint.inc stops a bench whose quads have less than 0.15 V; operating-point table at the corners and crossings | quad_n >= 0.166 V and quad_p >= 0.170 V at typ, slow_cold, fast_hot, ff / 85 C / 1.08 V and ss with fast passives; quad_p 0.129 V at ff / 85 C / 1.32 V with slow passives (open: Design failures, 27; signoff/pending) (Operating points, schematic) |
+| R8 | held phase not guaranteed at the operating point | clkgen forces c1 = q1 = 1, c2 = q2 = 0 while RST_N is low, asynchronously; the fixture repeats that gate in the event domain; loop_dm, loop_cm and noise tie the phase (benches/hold.inc), print the held levels and stop unless 1, 0, 1, 0 (benches/oppoint.inc) | held levels 1, 0, 1, 0 in every .op bench run; the logic's reset test: not built yet (pending, logic_reset) |
+| R9 | held-phase operating point rails | DC-only bench path (benches/dcpath.inc) for every operating point; the .ac/.noise benches print it and stop if a quad has less than 0.15 V | the operating points at every corner and crossing in Operating points; the transients release the path in the first microsecond (R below: psrr_with_ripple) |
+| R10 | CI run cost not computed | CLK in the event domain, the logic in d_cosim; transients with a 75 ns step cap and xtrtol = 7 (R22); .ci/run prints its wall time | see R17 |
+| R11 | psrr_chop read at the wrong frequency | psrr_chop reads the 1 kHz alias of the 101 kHz tone over whole periods of 1 kHz and f_chop (meas/psrr.py); a case with the tone at f_chop + 1.5 kHz read at 1.5 kHz | the script's test case passes; the bench case, run once (psrr_chop deck at typ, mismatch sample 1, schematic, 2.1 ms, read at 1.5 kHz over 2 ms): 70.99 dB, against 73.82 dB for the same sample at 101 kHz |
+| R12 | the quads' Vos on the fold nodes' conductance (g0 Vos / 2 gm1) is the largest offset term; the plan put the fold nodes at ~0.20 V under an NMOS stage 2 | cascoded sinks (eight 0.8 um fingers, the master's width), fold nodes >= 0.40 V, PMOS stage 2, pair cascodes, quads at 32 um2; g0 of each switched node measured (noise bench, node-level, so it reads the extracted ota_in too; core run row ota_g0_fold/_load <= 1 uS); offset row with 30 samples at every corner | g0 0.19-0.33 uS at the fold nodes and 0.43-0.76 uS at the load nodes (schematic) and 0.19-0.33 / 0.57-0.71 uS (ota_in extracted, core run); the quads' terms 1.8-4.2 uV (3 sigma, RSS of 8) over the corners (Operating points); offset row, README, Results. On the way: a decaying square wave that read as offset (Design failures, 25) and the fold-node steps reaching the input pair's drain (Design failures, 26) |
+| R13 | clock coupling into the summing nodes becomes offset, and no row measured offset on the layout | the offset row runs on the extracted core (layout keys in signoff/sprquad.toml), so its systematic part is in its |mean|; the core run's row chop_coupling prints the largest difference between a phase line's couplings to CH_IN's two Cin-side terminals, <= 0.1 fF | 7e-5 fF at every corner (core run, extracted): 0.004 uV through 1.2 V dC / 20 pF; offset row on the extracted core, README, Results |
+| R14 | the noise estimate lacks the quads' direct term | noise.py adds g0 Vn(f) / (2 gm1) at each switched node at each in-band frequency, printed as its own part beside the indirect terms, and prints the OTA's part split by device into thermal and flicker; the row is judged on the sum | quads' part 6.7 / 5.1 / 13.7 nV/rtHz at typ / slow_cold / fast_hot (max over 1 Hz to 10 kHz; the load nodes' direct term dominates at fast_hot), estimate 20.9 / 18.1 / 27.2 (schematic, make corners); extracted in README, Results |
+| R15 | the start-up band is 0.6 V at every corner, not VDD/2 | meas/startup.py reads the target from the run (v(xdut.vcmo)) and prints the common-mode error at the end | startup row and cm_err_end_mv, README, Results; slow_cold, schematic: settled in 13.9 us, 4.9 mV above VDD/2 at 0.8 ms |
+| R16 | quad overlap judged at the gates' mid-swing | meas/quadtiming.py judges a node's make-before-break from its two devices' drain currents (both below 10% of the branch current = a gap), with tests; the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drivers' make-before-break rows on the drawn blocks (core run) | core run: drv_qn/qp overlap 1.21-2.58 ns with no gap at any corner; the whole circuit's fold-node dip in README, Results. The drain-current script is not yet on a bench (the extracted quads' devices are renumbered): its bench is a case for the core configuration |
+| R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms; .ci/run prints its wall time | the clean-clone .ci/run's wall time, README, Results |
+| R18 | the operating-point check allowed 0.1 V of quad Vds | benches/oppoint.inc checks 0.15 V | done: a run under 0.15 V voids itself (ff_rwcs crossing, Design failures, 27) |
+| R19 | the start-up bench's IREF is ideal from VDD = 0 | the fixture's IREF source is switched off in the startup bench, and a bench reference gives iref x (1 + tanh((v(vdd) - 0.75 V) / 80 mV)) / 2 | startup row, README, Results |
+| R20 | stale comments | bias.sp's vcmi range, the cmfb and VCMO rhigh values with the width correction, drv_qn's VCASN, the vbn_cm decap, the held-phase .ac loss (2%): corrected; the cells' comments rewritten with the redesign | reading |
+| R21 | transient runs stop at phase edges | a guard breakpoint 10 ps after each phase's ramp start (benches/clock.inc), reproduced on the project's own 9 stopped runs first (Design failures, 9) | all 9 stopped runs then finished; every transient run of the whole sign-off run finishes (README, Results) |
+| R22 | ngspice 45 tightens trtol to 1 in decks with XSPICE devices | `.option xtrtol=7` (signoff/sprquad.toml) and a 75 ns step cap; the same offset run compared | 33.6 s against 69.8 s, offset 1.317 against 1.320 uV (offset bench, typ, one sample, schematic) |
+| (step 1 review) psrr_with_ripple | the psrr benches kept the DC-only path, which cancelled the offset ripple | the path is released in the first microsecond (benches/dcpath.inc); the psrr reading averages two windows half a chopping period apart (meas/psrr.py, with tests) | psrr_lf 96-118 dB, psrr_chop 68-80 dB at typ (5 samples, schematic); every corner in README, Results |
+| (step 1 review) cmfb_rail_starts | the CMFB start with both outputs at a rail was not run | bench cmfb_rail (outputs held at VSS or VDD by .ic and released), row cmfb_rail_start of the project's own | 10.0-10.1 us at every corner and crossing (make corners, schematic); README, Results |
