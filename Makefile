@@ -9,11 +9,11 @@ LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
-.PHONY: all build layout layout-png kitrules kitrules-check corners typ test meas-test signoff pending clean
+.PHONY: all build layout merged layout-png kitrules kitrules-check corners typ test meas-test signoff pending clean
 
 all: build
 
-build: build/clkgen.so build/clkgen.vvp layout
+build: build/clkgen.so build/clkgen.vvp layout merged
 
 # The clock generator for ngspice's d_cosim, built by Verilator through ngspice's vlnggen
 # (benches/clock.inc says why not Icarus there). vlnggen takes a .v name and builds in a
@@ -39,6 +39,22 @@ $(LAYOUT_GDS) &: layout/core.tcl
 	  < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@grep '^BLOCK' build/layout/magic.log
 	@for f in $(LAYOUT_GDS); do test -s $$f || { echo "no $$f"; exit 1; }; done
+
+# The drawn blocks' netlists that signoff/sprquad.toml simulates (its cells' `extracted` key):
+# signoff's own extraction of each block (build/extracted/, Magic, capacitance only, one kit
+# transistor a finger) with its parallel fingers merged into multi-finger transistors by
+# tools/merge_fingers.py, the same circuit at the cost of the schematic's device count (the
+# whole amplifier on one-device-a-finger netlists took ~3.5 times as long).
+MERGED := $(LAYOUT_BLOCKS:%=build/merged/%.spice)
+merged: $(MERGED)
+
+$(MERGED) &: $(LAYOUT_GDS) tools/merge_fingers.py $(LAYOUT_BLOCKS:%=cells/%.sp)
+	@mkdir -p build/merged
+	$(SIGNOFF) extract signoff/sprquad_core.toml $(LAYOUT_BLOCKS) > build/merged/extract.log 2>&1 \
+	  || { cat build/merged/extract.log; exit 1; }
+	@for b in $(LAYOUT_BLOCKS); do \
+	  python3 tools/merge_fingers.py build/extracted/$$b.spice > build/merged/$$b.spice || exit 1; \
+	done
 
 # The project's own measure of two kit rules (LU.b, wide-line space) on every drawn block, the
 # worst over all; signoff/sprquad_core.toml's bench kitrules runs it.

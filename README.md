@@ -79,7 +79,8 @@ drv_ch, ota_in, quad_n, quad_p, drv_qn and drv_qp. Each is checked alone by `sig
 signoff/sprquad_core.toml` (kind analog: the kit's KLayout DRC, Magic extraction and netgen LVS
 against cells/*.sp, and a bench of its own on the extracted netlist at typ, slow_cold and
 fast_hot), and every row of signoff/sprquad.toml simulates their extracted netlists
-(capacitance only; the cells' layout keys there). Figures of that core run, extracted
+(capacitance only; signoff's extraction with each block's parallel fingers merged by `make
+merged`, the cells' `extracted` key there: Design failures, 28). Figures of that core run, extracted
 (typ / slow_cold / fast_hot):
 
 | block | size (um) | DRC / LVS | row | limit | figure |
@@ -153,7 +154,7 @@ docs/layout_*.png (`make layout-png`, KLayout).
 | layout/ | core.tcl (the core's blocks in Magic, a procedure each) and png.py (their pictures) |
 | benches/ | plain ngspice decks, one per row group, and their shared includes (fixture, clock, held phase, DC-only path, operating-point and phase checks) |
 | meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents) |
-| tools/ | gen_cnet.py (writes cells/cnet.sp), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md) |
+| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md) |
 | corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners) |
 | signoff/ | the sign-off configurations (sprquad.toml: the whole amplifier; sprquad_core.toml: the drawn core blocks), the locked limits (a copy) and the pending list |
 | tests/ | the scripts' tests; tests/faults/ holds the planted faults (patches) |

@@ -253,8 +253,10 @@ signoff/sprquad_core.toml).
 - Seen: noise bench, fast_hot: 30.41 nV/rtHz against 30 (typ 27.06, slow_cold 24.60); the OTA
   part alone is 28.8 nV/rtHz at fast_hot against its 20 nV/rtHz budget.
 - Cause: gm1 falls at 85 C while the sinks (gm/Id ~ 9 at 15 uA) add their thermal noise.
-- Fix (next step): more gm1 for the same tail (the pair deeper in weak inversion), sinks at lower
-  gm/Id with the g0 fix of failure 1; in signoff/pending meanwhile.
+- Fix: the redesign (failures 21 to 26): the pair at 12 uA a side (gm1 263-352 uS), cascoded sinks
+  and pair, loads of lower gds, larger quads: the OTA part 21.7 nV/rtHz at fast_hot, the estimate
+  with the quads' direct terms 27.2 nV/rtHz there (noise bench, schematic, make corners; the
+  extracted figure in README, Results).
 
 ## Measured size of a planned effect
 
@@ -327,3 +329,21 @@ signoff/sprquad_core.toml).
 - Fix: the delay devices at L = 1.8 um (cell and layout): 1.21 / 1.22 ns at fast_hot and
   2.54 / 2.58 ns at slow_cold (core_drv_q, extracted); L = 2.0 um read 3.12 / 3.17 ns at
   slow_cold, over the 3 ns bound.
+
+## Run cost
+
+### 28. The whole sign-off run on the extracted core: ~50 minutes on 8 cores
+- Seen: clean-clone .ci/run with the seven drawn blocks extracted (stopped): an offset run took
+  114-120 s against 34 s on the schematic, the gain run 417 s; the whole run would have taken
+  about 25,000 CPU-s, ~52 min on 8 cores, against 25.
+- Cause: signoff's extraction writes one kit transistor a finger (ota_in: 158 against the
+  schematic's 12; the whole amplifier 373 against 139), and device evaluation is most of a
+  transient's time (design review R22).
+- Fix: make merged (tools/merge_fingers.py, with tests) merges each block's parallel fingers
+  into multi-finger transistors (w summed, ng the count, each terminal's junction area and
+  perimeter summed) and signoff/sprquad.toml simulates that netlist (the cells' `extracted`
+  key): offset run 35 s, offset -5.5 / 5.2 uV for samples 1 and 2 at typ. The fold node's Cp
+  reads 155 fF with merged fingers against 170 fF one device a finger (noise bench, typ): the
+  junction model splits a multi-finger device's perimeter into gate and isolation edges
+  differently; both lie far inside the 350 fF of the offset budget.
+
