@@ -4,6 +4,8 @@
 * at t = 0: rail = 0 starts them at VSS, rail = 1 at VDD). The post script (meas/startup.py)
 * finds when the output common mode and the differential output, each averaged over a chopping
 * period, stay within 50 mV of the amplifier's own VDD/2 (v(xdut.vcmo)) and of zero.
+* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores):
+* 7,252 time points, 26 s a run.
 .include fixture.inc
 .include clock.inc
 .param rail = 1

@@ -8,7 +8,8 @@
 *   run 2, a current into vctl: g2 = vcm / v(vctl), the loads, quads and stage 2;
 *   T = -g1 g2 (negative feedback: g1 < 0, g2 > 0 at low frequency); pm_deg = 180 + phase(T)
 *   where |T| = 1. Also printed: the DC loop gain and the crossover.
-* Cost at typ (fourth whole sign-off run): two .ac sweeps of 321 points, 2 s.
+* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores): two .ac
+* sweeps of 321 points, 4 s.
 .include fixture.inc
 .include hold.inc
 .include dcpath.inc

@@ -10,7 +10,8 @@
 * bw_khz: where |vod/vid| of run 1 falls 3 dB below its value at 1 kHz (the DC path's 1 GH reads
 * 8000x Cfb's impedance there). Held-phase .ac reads about 2% low, 1/(2 pi GBW Rb Cfb), a loss
 * that chopping does not have (architecture, Loops).
-* Cost at typ (fourth whole sign-off run): two .ac sweeps of 241 points, 2 s.
+* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores): two .ac
+* sweeps of 241 points, 4 s.
 .include fixture.inc
 .include hold.inc
 .include dcpath.inc
@@ -29,6 +30,12 @@ let g3 = g1k - 3
 meas ac bw when g_cl_db=g3 fall=1
 let bw_khz = bw / 1e3
 print bw_khz
+* the closed-loop response for the datasheet's plot (tools/ds_plots.py)
+let gcl_db = db(g_cl)
+let gcl_deg = 180 / pi * cph(g_cl)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_dm.dat gcl_db gcl_deg
 alter vtsp acmag = 0
 alter vtsn acmag = 0
 alter iinj_p acmag = 1u

@@ -23,7 +23,8 @@
 *       device's gm. Node-level, so it reads a drawn ota_in's extraction as well as its
 *       schematic (an extraction renumbers the devices). xrep's devices make noise only into
 *       its ideal sources, and load the bias nets with gates alone.
-* Cost at typ (fourth whole sign-off run): three .noise and four one-point .ac analyses, 6 s.
+* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores): three .noise and
+* four one-point .ac analyses, 11 s.
 .include fixture.inc
 .include hold.inc
 .include dcpath.inc

@@ -9,8 +9,8 @@
 * decaying square's bias on a one-window mean (Design failures, 25); it refers that to the input
 * by the nominal gain Cin/Cfb = 100 and prints the change from the 10 periods before as
 * settle_uv beside it.
-* Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 26,057 time points, 79 s a
-* sample.
+* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores):
+* 12,823 time points, 44 s a sample.
 .include fixture.inc
 .include clock.inc
 .include dcpath.inc

@@ -7,8 +7,8 @@
 * last 1 ms (whole periods of 1 kHz and f_chop; averaged with the same window half a chopping
 * period earlier, which cancels the drift of the start's decaying square wave), refers it to
 * the input by the gain 100 and compares it with the tone measured on vdd.
-* Cost at typ (fourth whole sign-off run, 8 runs at once on 8 cores): 79,190 time points, 265 s a
-* sample.
+* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores):
+* 40,371 time points, 159 s a sample.
 .include fixture.inc
 .include clock.inc
 .include dcpath.inc

@@ -8,7 +8,8 @@
 * and of zero, and prints the common-mode error at the end and the summing nodes (design review
 * R5: they charge through Rb for ~2.5 ms, and the amplifier must work meanwhile; the run's
 * 0.8 ms shows the outputs settled within ~15 us and held while the summing nodes still charge).
-* Cost at typ: see the header of benches/offset.sp for points a chopping period.
+* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores):
+* 29,193 time points, 89 s.
 .include fixture.inc
 .include clock.inc
 .param v_start = 0 t_ramp = 10u

@@ -2,7 +2,7 @@
 * the quad and chopper drivers, and the reference current (IREF comes from vdd), transient with
 * the clock running and no input. The logic's buffers run on vddd and are not counted.
 * Averaged over 4 whole chopping periods after 20 us.
-* Cost at typ (fourth whole sign-off run): 4,092 time points, 13 s.
+* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores): 7 s.
 .include fixture.inc
 .include clock.inc
 .save i(vdd) i(vddd) v(c1)

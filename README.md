@@ -45,31 +45,37 @@ input pair's cascodes keep those steps off the pair's drains (Design failures, 2
 
 ## Results
 
-First cut, schematic (transistor-level cells with estimated wire loads; the core is not assembled from its drawn blocks yet), from
-`signoff run signoff/sprquad.toml` (benches in benches/, figures from meas/ scripts or ngspice
-`meas`). Figures at slow_cold and fast_hot and over mismatch are the same run's.
+From the whole sign-off run of `.ci/run` on a clean clone (commit 95ac193, 2026-12-24; `signoff
+run signoff/sprquad.toml`, benches in benches/, figures from meas/ scripts or ngspice `meas`).
+Every row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p, drv_qn, drv_qp) from
+its extracted netlist (capacitance only, parallel fingers merged) with cnet, stage2, cmfb and
+bias as schematics; signoff prints such rows as "met on the schematic" since not every block is
+extracted. Figures are typ / slow_cold / fast_hot unless stated; every transient run of every
+row finished. The run took 1502 s on 8 cores (`.ci/run`'s wall time, printed by it).
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| func_typ | 40 +- 0.3 dB at typ | 40.00 dB (phase -2.7 deg) | gain bench, typ, schematic, clock generator co-simulated | met |
-| gain | 40 +- 0.3 dB, every corner (extracted core) | 40.00 / 39.98 / 39.95 dB (typ / slow_cold / fast_hot) | gain bench, schematic: no extracted core yet | met on the schematic |
-| offset | \|mean\| + 3 sigma <= 25 uV | 222 / 246 / 193 uV (typ / slow_cold / fast_hot) | offset bench, 30 mismatch samples a corner, schematic; 6 of 90 runs stopped | missed: pending |
-| psrr_lf | >= 80 dB at 1 kHz | 81.0 to 114 dB | psrr_lf bench, 5 samples a corner, schematic; 6 of 15 runs stopped | pending |
-| psrr_chop | >= 55 dB at f_chop + 1 kHz | 73.8 to 97.6 dB | psrr_chop bench (1 kHz alias), 5 samples a corner, schematic; 6 of 15 runs stopped | pending |
-| bw | >= 10 kHz | 22.8 to 23.7 kHz | loop_dm bench, held phase, 3 corners, schematic | met |
-| pm_dm | >= 60 deg | 92.5 to 93.0 deg | loop_dm bench, 3 corners, schematic | met |
-| pm_cm | >= 60 deg | 73.8 (fast_hot) to 102.6 deg | loop_cm bench, 3 corners, schematic | met |
-| startup | <= 1000 us | 16.3 us (slow_cold), 14.4 us (fast_hot) | startup bench, schematic; the typ run stopped | pending |
-| noise | <= 30 nV/rtHz (estimate) | 27.1 / 24.6 / 30.4 nV/rtHz | noise bench: .noise at f_chop plus the quads' indirect terms (schematic Cp) | missed at fast_hot: pending |
-| idd | <= 120 uA at typ | 56.0 uA | supply bench, typ, schematic | met |
+| func_typ | 40 +- 0.3 dB at typ | 40.07 dB (phase -3.3 deg) | gain bench, typ, clock generator co-simulated | met |
+| gain | 40 +- 0.3 dB, every corner | 40.07 / 40.06 / 40.05 dB | gain bench | met |
+| offset | \|mean\| + 3 sigma <= 25 uV | 3.43 / 2.61 / 6.14 uV (mean -0.16 / -0.13 / -0.28 uV) | offset bench, 30 fixed-seed mismatch samples a corner | met |
+| psrr_lf | >= 80 dB at 1 kHz | 96.0-105.5 / 105.2-117.1 / 96.1-107.6 dB | psrr_lf bench, 5 samples a corner | met |
+| psrr_chop | >= 55 dB at f_chop + 1 kHz | 65.9-69.7 / 73.9-78.2 / 61.8-66.5 dB | psrr_chop bench (1 kHz alias), 5 samples a corner | met |
+| bw | >= 10 kHz | 20.3 / 21.0 / 19.5 kHz | loop_dm bench, held phase | met |
+| pm_dm | >= 60 deg | 91.5 / 91.6 / 92.2 deg | loop_dm bench | met |
+| pm_cm | >= 60 deg | 81.2 / 89.5 / 72.8 deg | loop_cm bench | met |
+| startup | <= 1000 us | 10.0 / 13.9 / 14.5 us | startup bench, 10 us supply ramp, IREF ramping with it | met |
+| cmfb_rail_start (project's own) | <= 1000 us | 10.0-10.1 us from either rail, each corner | cmfb_rail bench | met |
+| noise | <= 30 nV/rtHz (estimate) | 20.9 / 18.1 / 27.2 nV/rtHz | noise bench: .noise at f_chop plus the quads' direct and indirect terms | met |
+| idd | <= 120 uA at typ | 62.8 uA | supply bench, typ | met |
+| offset_stretch, noise_stretch (stretch) | 5 uV, 20 nV/rtHz | 6.14 uV, 27.2 nV/rtHz at fast_hot | as above | not met (stretch, gates nothing) |
 | model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built yet | | pending |
-| offset_stretch, noise_stretch (stretch) | 5 uV, 20 nV/rtHz | see offset, noise | | not met |
 
-The planted fault (tests/faults/drv_qn_inverting.patch: drv_qn built inverting) is caught: with
-it, func_typ reads -6.57 dB. Figures are from the fourth whole sign-off run (schematic); "stopped"
-runs are ngspice's "timestep too small" at a phase edge (Design failures, 9). The operating points
-at every corner are in Operating points, and the design review's findings with their runs in the
-Review table (both in docs/).
+The planted circuit fault (tests/faults/drv_qn_inverting.patch: drv_qn built inverting, in its
+cell and its layout) is caught: with it, func_typ reads -27.2 dB. The core's own configuration
+(signoff/sprquad_core.toml) is in Layout of the core below; the crossing ff / 85 C / 1.32 V with
+slow passives, outside CI, misses quad_p's headroom (docs/corners.md; signoff/pending). The
+operating points at every corner are in Operating points, and the design review's findings with
+their runs in the Review table (both in docs/).
 
 ## Layout of the core
 

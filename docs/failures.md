@@ -346,4 +346,6 @@ signoff/sprquad_core.toml).
   reads 155 fF with merged fingers against 170 fF one device a finger (noise bench, typ): the
   junction model splits a multi-finger device's perimeter into gate and isolation edges
   differently; both lie far inside the 350 fF of the offset budget.
+- Result: the clean-clone .ci/run then took 1502 s on 8 cores (spec check 1236 s, about
+  9,500 CPU-s of runs; faults 182 s, the planted fault's gain run alone at the end).
 

@@ -22,11 +22,11 @@ blocks alone, extracted); other runs are named where they are cited.
 | R10 | CI run cost not computed | CLK in the event domain, the logic in d_cosim; transients with a 75 ns step cap and xtrtol = 7 (R22); .ci/run prints its wall time | see R17 |
 | R11 | psrr_chop read at the wrong frequency | psrr_chop reads the 1 kHz alias of the 101 kHz tone over whole periods of 1 kHz and f_chop (meas/psrr.py); a case with the tone at f_chop + 1.5 kHz read at 1.5 kHz | the script's test case passes; the bench case, run once (psrr_chop deck at typ, mismatch sample 1, schematic, 2.1 ms, read at 1.5 kHz over 2 ms): 70.99 dB, against 73.82 dB for the same sample at 101 kHz |
 | R12 | the quads' Vos on the fold nodes' conductance (g0 Vos / 2 gm1) is the largest offset term; the plan put the fold nodes at ~0.20 V under an NMOS stage 2 | cascoded sinks (eight 0.8 um fingers, the master's width), fold nodes >= 0.40 V, PMOS stage 2, pair cascodes, quads at 32 um2; g0 of each switched node measured (noise bench, node-level, so it reads the extracted ota_in too; core run row ota_g0_fold/_load <= 1 uS); offset row with 30 samples at every corner | g0 0.19-0.33 uS at the fold nodes and 0.43-0.76 uS at the load nodes (schematic) and 0.19-0.33 / 0.57-0.71 uS (ota_in extracted, core run); the quads' terms 1.8-4.2 uV (3 sigma, RSS of 8) over the corners (Operating points); offset row, README, Results. On the way: a decaying square wave that read as offset (Design failures, 25) and the fold-node steps reaching the input pair's drain (Design failures, 26) |
-| R13 | clock coupling into the summing nodes becomes offset, and no row measured offset on the layout | the offset row runs on the extracted core (layout keys in signoff/sprquad.toml), so its systematic part is in its |mean|; the core run's row chop_coupling prints the largest difference between a phase line's couplings to CH_IN's two Cin-side terminals, <= 0.1 fF | 7e-5 fF at every corner (core run, extracted): 0.004 uV through 1.2 V dC / 20 pF; offset row on the extracted core, README, Results |
+| R13 | clock coupling into the summing nodes becomes offset, and no row measured offset on the layout | the offset row runs on the extracted core (layout keys in signoff/sprquad.toml), so its systematic part is in its |mean|; the core run's row chop_coupling prints the largest difference between a phase line's couplings to CH_IN's two Cin-side terminals, <= 0.1 fF | 7e-5 fF at every corner (core run, extracted): 0.004 uV through 1.2 V dC / 20 pF; offset row on the extracted core: \|mean\| + 3 sigma 3.43 / 2.61 / 6.14 uV at typ / slow_cold / fast_hot, means -0.16 / -0.13 / -0.28 uV (30 samples each; README, Results) |
 | R14 | the noise estimate lacks the quads' direct term | noise.py adds g0 Vn(f) / (2 gm1) at each switched node at each in-band frequency, printed as its own part beside the indirect terms, and prints the OTA's part split by device into thermal and flicker; the row is judged on the sum | quads' part 6.7 / 5.1 / 13.7 nV/rtHz at typ / slow_cold / fast_hot (max over 1 Hz to 10 kHz; the load nodes' direct term dominates at fast_hot), estimate 20.9 / 18.1 / 27.2 (schematic, make corners); extracted in README, Results |
 | R15 | the start-up band is 0.6 V at every corner, not VDD/2 | meas/startup.py reads the target from the run (v(xdut.vcmo)) and prints the common-mode error at the end | startup row and cm_err_end_mv, README, Results; slow_cold, schematic: settled in 13.9 us, 4.9 mV above VDD/2 at 0.8 ms |
-| R16 | quad overlap judged at the gates' mid-swing | meas/quadtiming.py judges a node's make-before-break from its two devices' drain currents (both below 10% of the branch current = a gap), with tests; the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drivers' make-before-break rows on the drawn blocks (core run) | core run: drv_qn/qp overlap 1.21-2.58 ns with no gap at any corner; the whole circuit's fold-node dip in README, Results. The drain-current script is not yet on a bench (the extracted quads' devices are renumbered): its bench is a case for the core configuration |
-| R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms; .ci/run prints its wall time | the clean-clone .ci/run's wall time, README, Results |
+| R16 | quad overlap judged at the gates' mid-swing | meas/quadtiming.py judges a node's make-before-break from its two devices' drain currents (both below 10% of the branch current = a gap), with tests; the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drivers' make-before-break rows on the drawn blocks (core run) | core run: drv_qn/qp overlap 1.21-2.58 ns with no gap at any corner; the whole circuit's fold-node dip in README, Results. The drain-current script runs on the drawn quads and drivers in the core bench core_quad_i (row quad_gap): it reads 1.22 / 1.68 / 2.05 ns of gap at fast_hot / typ / slow_cold, since on the extraction it can read only the quad sources' terminal currents, which the gates' coupling drives below 10% at each swap; the schematic's channel currents overlapped 0.30-0.33 ns with no gap; quad_gap stays in signoff/pending until a channel-current measure on the extraction exists |
+| R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms; .ci/run prints its wall time | the clean-clone .ci/run's wall time: 1502 s on 8 cores with the extracted core (README, Results), with three other jobs' compiles running beside it; 10,000 CPU-seconds of runs in all, so a 2-core machine needs about 85 minutes |
 | R18 | the operating-point check allowed 0.1 V of quad Vds | benches/oppoint.inc checks 0.15 V | done: a run under 0.15 V voids itself (ff_rwcs crossing, Design failures, 27) |
 | R19 | the start-up bench's IREF is ideal from VDD = 0 | the fixture's IREF source is switched off in the startup bench, and a bench reference gives iref x (1 + tanh((v(vdd) - 0.75 V) / 80 mV)) / 2 | startup row, README, Results |
 | R20 | stale comments | bias.sp's vcmi range, the cmfb and VCMO rhigh values with the width correction, drv_qn's VCASN, the vbn_cm decap, the held-phase .ac loss (2%): corrected; the cells' comments rewritten with the redesign | reading |
