@@ -9,7 +9,7 @@ LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
-.PHONY: all build layout merged layout-png kitrules kitrules-check corners typ test meas-test signoff pending clean
+.PHONY: all build layout merged layout-png kitrules kitrules-check corners typ test meas-test signoff datasheet pending clean
 
 all: build
 
@@ -101,17 +101,38 @@ typ: build
 meas-test:
 	python3 -m pytest -q tests
 
-# Every configuration in signoff/, whole; then the list of what is not met yet.
+# Every configuration in signoff/, whole, side by side (the core's short runs fill the cores that
+# the amplifier's last runs leave idle); each one's output is printed whole when all have ended,
+# and any that failed fails the target. The stamp names the commit and date of the run for the
+# datasheet (make datasheet reads the run it leaves).
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	@set -e; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; \
-	done
+	@mkdir -p build/signoff
+	@{ echo "commit = $$(git describe --always --dirty 2>/dev/null || echo 'not a git work tree')"; \
+	   echo "date = $$(date -u +%Y-%m-%dT%H:%MZ)"; } > build/signoff/stamp.txt
+	@for c in $(SIGNOFF_CONFIGS); do \
+	  n=$$(basename $$c .toml); rm -f build/signoff/$$n.rc; \
+	  ( $(SIGNOFF) run $$c > build/signoff/$$n.log 2>&1; echo $$? > build/signoff/$$n.rc ) & \
+	done; wait; \
+	bad=0; for c in $(SIGNOFF_CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff/$$n.log; \
+	  rc=$$(cat build/signoff/$$n.rc 2>/dev/null || echo 'no exit status'); \
+	  [ "$$rc" = 0 ] || { echo "== signoff run $$c: exit $$rc"; bad=1; }; \
+	done; exit $$bad
+
+# The datasheet (docs/datasheet.md and its plots docs/ds_*.png) from the last whole sign-off run
+# (make signoff) and the model's records (make model); reruns nothing. Needs matplotlib.
+datasheet:
+	python3 tools/datasheet.py --build build --out docs/datasheet.md
 
 pending:
 	@echo "== signoff/pending (not met yet, or not built yet)"; cat signoff/pending
 
-test: build meas-test kitrules-check signoff pending
+# CI's test command: the build first, then the scripts' tests, the kit-rule figures and the
+# sign-off runs side by side (output kept whole a target), then the pending list.
+test: build
+	$(MAKE) --no-print-directory -j3 --output-sync=target meas-test kitrules-check signoff
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@
 Reads startup.dat (wrdata: time voutp voutn vsp vsn vcmo, from t = 0) from the run folder;
 vcmo is the amplifier's own VDD/2 reference, the output common mode's target at the run's
 supply (design review R15). Prints settle_us, settled, cm_err_end_mv (output common mode less
-vcmo over the last chopping period), vcmo_end_v, vsp_end_v and vsn_end_v (design review R5).
+vcmo over the last chopping period), dm_end_mv (the differential output there), vcmo_end_v,
+vsp_end_v and vsn_end_v (design review R5). A run that has not settled by the end of its record
+fails (exit 1, the end figures in the message): its settling time is undecided.
 Usage: python3 meas/startup.py [--dir D] [--fchop 1e5] [--band 0.05]
 """
 
@@ -60,12 +62,21 @@ def main(argv=None):
     waves.check_steps(t, t[0], t[-1], args.fchop, "start-up moving average")
     ts, ok = settle_time(t, cols["voutp"], cols["voutn"], period, cols["vcmo"], args.band)
     cm = (cols["voutp"] + cols["voutn"]) / 2
-    return {"settle_us": 1e6 * ts, "settled": 1.0 if ok else 0.0,
-            "cm_err_end_mv": 1e3 * (waves.mean(t, cm, t1 - period, t1)
-                                    - waves.mean(t, cols["vcmo"], t1 - period, t1)),
-            "vcmo_end_v": waves.mean(t, cols["vcmo"], t1 - period, t1),
-            "vsp_end_v": waves.mean(t, cols["vsp"], t1 - period, t1),
-            "vsn_end_v": waves.mean(t, cols["vsn"], t1 - period, t1)}
+    fig = {"settle_us": 1e6 * ts, "settled": 1.0 if ok else 0.0,
+           "cm_err_end_mv": 1e3 * (waves.mean(t, cm, t1 - period, t1)
+                                   - waves.mean(t, cols["vcmo"], t1 - period, t1)),
+           "dm_end_mv": 1e3 * waves.mean(t, cols["voutp"] - cols["voutn"], t1 - period, t1),
+           "vcmo_end_v": waves.mean(t, cols["vcmo"], t1 - period, t1),
+           "vsp_end_v": waves.mean(t, cols["vsp"], t1 - period, t1),
+           "vsn_end_v": waves.mean(t, cols["vsn"], t1 - period, t1)}
+    if not ok:
+        # The settling time of a run that never settles is unknown, not its record length: a
+        # figure below the limit would read as met (Design failures, 29).
+        raise MeasError(f"not settled within the {1e6 * t[-1]:.6g} us record (band "
+                        f"{1e3 * args.band:g} mV): settling time undecided; at the end "
+                        + ", ".join(f"{k} {v:.6g}" for k, v in fig.items()
+                                    if k not in ("settle_us", "settled")))
+    return fig
 
 
 if __name__ == "__main__":

@@ -1,0 +1,337 @@
+"""datasheet.py: docs/datasheet.md from recorded runs; reruns nothing.
+
+Reads the last whole sign-off runs that `make signoff` leaves (build/signoff/NAME/: report.json,
+spec/values.csv and the run folders; build/signoff/stamp.txt: the commit and date of that run),
+the rows of the locked limits and of the project's configurations (signoff/*.toml), the pending
+list (signoff/pending) and the model's records (docs/model_records.md), and writes the datasheet:
+what the IP is, its signals, its operating conditions, every row with its limit and its figure
+at each corner with the figure's source (schematic, extracted layout or model) and the run that
+made it, met, missed or pending in plain words, and the plots (tools/ds_plots.py, which needs
+matplotlib; --no-plots leaves them out and says so in the page).
+
+A missing run, report, values file or row figure is an error, never an empty cell: a row whose
+bench did not run at a corner is printed as "no figure" only when the row is on the pending list.
+
+Usage: python3 tools/datasheet.py [--build build] [--out docs/datasheet.md] [--no-plots]
+"""
+
+import argparse
+import csv
+import json
+import os
+import sys
+import tomllib
+
+sys.dont_write_bytecode = True  # leave no __pycache__ in the work tree
+
+
+class DatasheetError(Exception):
+    """A recorded run, file or figure that the datasheet needs is missing or garbled."""
+
+
+# The IP's pins (cells/sprquad.sp, subcircuit sprquad) and the clock generator's (rtl/clkgen.sv).
+SIGNALS = [
+    ("vdd", "supply", "analog", "1.08 to 1.32 V", "the shared 1.2 V supply"),
+    ("vss", "supply", "analog", "0 V", "ground, substrate"),
+    ("inp, inn", "in", "analog", "common mode 0.5 V (bridge at 1.0 V), differential +-10 mV",
+     "the bridge's outputs, each behind its 1 kOhm; AC-coupled through Cin (20 pF)"),
+    ("outp, outn", "out", "analog", "common mode VDD/2, differential +-1 V at 40 dB",
+     "differential output to the ADC, 2 pF sampling capacitor on each"),
+    ("iref", "in", "analog", "2 uA into the pin, from VDD", "bias reference current"),
+    ("c1, c2", "in", "logic (VDD)", "0 / VDD",
+     "chopper phases from clkgen: c1 straight, c2 crossed, both low for 312.5 ns at each swap"),
+    ("q1, q2", "in", "logic (VDD)", "0 / VDD",
+     "quad phases from clkgen, complementary, their edge inside the chopper's dead time"),
+    ("clk (clkgen)", "in", "logic", "6.4 MHz", "the bench clock: f_chop = clk / 64 = 100 kHz"),
+    ("rst_n (clkgen)", "in", "logic", "active low, asynchronous",
+     "holds c1 = q1 = 1, c2 = q2 = 0 while low"),
+]
+
+# What kind of run each bench is, for the "source" column (the netlist column of values.csv
+# says schematic or extracted; the model bench's figures come from the model).
+BENCH_KIND = {
+    "gain": "transient", "offset": "transient, mismatch", "psrr_lf": "transient, mismatch",
+    "psrr_chop": "transient, mismatch", "loop_dm": ".ac, held phase", "loop_cm": ".ac, held phase",
+    "noise": ".noise and the quads' terms", "supply": "transient", "startup": "transient",
+    "cmfb_rail": "transient", "model": "model (block runs, extracted core)",
+    "clkgen_bench": "logic simulation", "clkgen_flow": "OpenROAD flow",
+}
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except FileNotFoundError as e:
+        raise DatasheetError(f"no configuration {path}") from e
+    except tomllib.TOMLDecodeError as e:
+        raise DatasheetError(f"{path}: {e}") from e
+
+
+def rows_of(config_path):
+    """The [[spec]] rows of a configuration and of the files it includes, in order, and its
+    corners (name -> dict)."""
+    cfg = read_toml(config_path)
+    rows, corners = [], {}
+    inc = cfg.get("include")
+    if inc:
+        inc_rows, inc_corners = rows_of(inc)
+        rows += inc_rows
+        corners.update(inc_corners)
+    for c in cfg.get("corner", []):
+        corners[c["name"]] = c
+    rows += cfg.get("spec", [])
+    return rows, corners
+
+
+def read_pending(path):
+    """signoff/pending: KEY REASON lines. Returns {key: reason}; a line without a reason is an
+    error."""
+    pend = {}
+    try:
+        lines = open(path).read().splitlines()
+    except FileNotFoundError as e:
+        raise DatasheetError(f"no pending list {path}") from e
+    for n, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise DatasheetError(f"{path}:{n}: no reason after '{parts[0]}'")
+        pend[parts[0]] = parts[1].strip()
+    return pend
+
+
+def read_values(path):
+    """values.csv of a sign-off run: row,where,value,unit,netlist. Returns
+    {row: {where: (value, unit, netlist)}}; a garbled line is an error."""
+    try:
+        f = open(path, newline="")
+    except FileNotFoundError as e:
+        raise DatasheetError(f"no values file {path}: run `make signoff` first") from e
+    vals = {}
+    with f:
+        rd = csv.DictReader(f)
+        need = {"row", "where", "value", "unit", "netlist"}
+        if rd.fieldnames is None or not need <= set(rd.fieldnames):
+            raise DatasheetError(f"{path}: header {rd.fieldnames}, need {sorted(need)}")
+        for n, r in enumerate(rd, 2):
+            try:
+                v = float(r["value"])
+            except (TypeError, ValueError) as e:
+                raise DatasheetError(f"{path}:{n}: value {r['value']!r} is not a number") from e
+            vals.setdefault(r["row"], {})[r["where"]] = (v, r["unit"], r["netlist"])
+    return vals
+
+
+def read_report(path):
+    try:
+        with open(path) as f:
+            return json.load(f)
+    except FileNotFoundError as e:
+        raise DatasheetError(f"no report {path}: run `make signoff` first") from e
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{path}: {e}") from e
+
+
+def read_stamp(path):
+    """build/signoff/stamp.txt (make signoff): key = value lines (commit, date)."""
+    st = {}
+    try:
+        for line in open(path):
+            if "=" in line:
+                k, v = line.split("=", 1)
+                st[k.strip()] = v.strip()
+    except FileNotFoundError as e:
+        raise DatasheetError(f"no run stamp {path}: run `make signoff` first") from e
+    for k in ("commit", "date"):
+        if k not in st:
+            raise DatasheetError(f"{path}: no {k}")
+    return st
+
+
+def limit_text(row):
+    lo, hi = row.get("min"), row.get("max")
+    u = row.get("unit", "")
+    if row.get("statistic") == "3sigma":
+        return f"\\|mean\\| + 3 sigma <= {hi:g} {u}".strip()
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g} {u}".strip()
+    if lo is not None:
+        return f">= {lo:g} {u}".strip()
+    return f"<= {hi:g} {u}".strip()
+
+
+def meets(row, v):
+    lo, hi = row.get("min"), row.get("max")
+    return (lo is None or v >= lo) and (hi is None or v <= hi)
+
+
+def corners_of(row, corners):
+    return row.get("corners") or list(corners)
+
+
+def source_of(bench, netlist):
+    """The figure's source in words: the model, or the netlist the run simulated."""
+    if bench == "model":
+        return "model"
+    if bench in ("clkgen_bench",):
+        return "RTL"
+    if bench in ("clkgen_flow",):
+        return "routed logic"
+    return {"schematic": "schematic", "extracted": "extracted layout",
+            "c": "extracted layout", "rc": "extracted layout"}.get(netlist, netlist)
+
+
+def row_line(cfg_name, row, corners, vals, pending):
+    """One table line: name, limit, figure a corner, source, state in plain words."""
+    name = row["name"]
+    key = f"{cfg_name}:spec:{name}"
+    bench = row["figure"].split(".", 1)[0]
+    cs = corners_of(row, corners)
+    got = vals.get(name, {})
+    cells, sources, state_ok = [], set(), True
+    for c in cs:
+        if c not in got:
+            if key in pending:
+                cells.append("no figure")
+                state_ok = False
+                continue
+            raise DatasheetError(f"row {name}: no figure at {c} and not pending")
+        v, unit, netlist = got[c]
+        cells.append(f"{v:.4g}")
+        sources.add(source_of(bench, netlist))
+        if not meets(row, v):
+            state_ok = False
+    if row.get("stretch"):
+        state = "stretch: met" if state_ok else "stretch: not met (gates nothing)"
+    elif key in pending:
+        state = "pending: " + pending[key]
+    elif state_ok:
+        state = "met"
+    else:
+        state = "missed"
+    kind = BENCH_KIND.get(bench, "block bench")
+    src = ", ".join(sorted(sources)) or "-"
+    return (name, limit_text(row), " / ".join(cells), " / ".join(cs), f"{bench} ({kind}); {src}",
+            state)
+
+
+def table(lines, header):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for ln in lines:
+        out.append("| " + " | ".join(str(x).replace("|", "\\|") for x in ln) + " |")
+    return "\n".join(out)
+
+
+def verdict_of(report):
+    v = report.get("verdict")
+    if not isinstance(v, str):
+        raise DatasheetError("report.json holds no verdict")
+    return v
+
+
+def build(args):
+    build_dir = args.build
+    pending = read_pending(args.pending)
+    stamp = read_stamp(os.path.join(build_dir, "signoff", "stamp.txt"))
+    out = []
+    out.append("# sprquad datasheet\n")
+    out.append("GENERATED by tools/datasheet.py (`make datasheet`) from recorded runs; do not edit "
+               "by hand. Nothing here was rerun to write it.\n")
+    out.append(
+        "sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacitively "
+        "coupled chopper instrumentation amplifier with a closed-loop gain of 40 dB (Cin/Cfb = "
+        "20 pF / 200 fF), chopped at 100 kHz, on the 1.2 V supply that it shares with the ADC and "
+        "the digital core. Its PMOS-input folded-cascode OTA demodulates currents: both cascode "
+        "pairs are commutating quads, so the input pair's, the sinks' and the loads' offset and "
+        "flicker noise are chopped. A SystemVerilog clock generator makes the phases from a "
+        "6.4 MHz clock.\n")
+    out.append("## Where the figures come from\n")
+    out.append(
+        f"- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in "
+        f"signoff/), at commit {stamp['commit']} on {stamp['date']}. Every transistor row of "
+        "the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel "
+        "fingers merged) with the other blocks as schematics; the source column says which.")
+    out.append("- The model's records: docs/model_records.md (written by `make model`).\n")
+
+    out.append("## Signals\n")
+    out.append(table(SIGNALS, ["pin", "direction", "domain", "range", "what it is"]) + "\n")
+
+    configs = [tuple(c.split("=", 1)) for c in args.config]
+    all_rows = {}
+    for cfg_name, path in configs:
+        rows, corners = rows_of(path)
+        all_rows[cfg_name] = (rows, corners)
+    _, corners = all_rows[configs[0][0]]
+    out.append("## Operating conditions\n")
+    oc = []
+    for c in corners.values():
+        pas = ", ".join(f"{k} {c[k]}" for k in ("res", "cap") if k in c) or "typical"
+        oc.append((c["name"], c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} C", pas))
+    out.append(table(oc, ["corner", "MOS", "VDD", "temperature", "passives"]))
+    out.append(
+        "\nBridge: four 2 kOhm arms at 1.0 V; IREF 2 uA; clock 6.4 MHz (f_chop 100 kHz); 2 pF on "
+        "each output. Mismatch: fixed-seed samples at each corner where a row asks for them.\n")
+
+    for cfg_name, path in configs:
+        rows, crn = all_rows[cfg_name]
+        run = os.path.join(build_dir, "signoff", cfg_name)
+        report = read_report(os.path.join(run, "report.json"))
+        vals = read_values(os.path.join(run, "spec", "values.csv"))
+        out.append(f"## Rows of {cfg_name} ({path})\n")
+        out.append(f"Run: `signoff run {path}`, verdict {verdict_of(report)}. Figures at the "
+                   "corners in the order given.\n")
+        lines = [row_line(cfg_name, r, crn, vals, pending) for r in rows]
+        out.append(table(lines, ["row", "limit", "figure", "corners", "run; source", "state"])
+                   + "\n")
+
+    out.append("## Not built or not met\n")
+    out.append("From signoff/pending, as the last run printed it:\n")
+    for k, v in pending.items():
+        out.append(f"- {k}: {v}")
+    out.append("")
+
+    model = args.model_records
+    out.append("## The model's records\n")
+    if not os.path.exists(model):
+        raise DatasheetError(f"no {model}: run `make model` first")
+    out.append(f"Long records that CI can't afford come from the real-number model: {model}.\n")
+
+    out.append("## Plots\n")
+    if args.no_plots:
+        out.append("Plots left out of this page (--no-plots).\n")
+    else:
+        import ds_plots  # matplotlib; kept out of the tests
+        for line in ds_plots.make_all(build_dir, "docs", stamp):
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--build", default="build")
+    ap.add_argument("--out", default="docs/datasheet.md")
+    ap.add_argument("--no-plots", action="store_true")
+    ap.add_argument("--pending", default="signoff/pending")
+    ap.add_argument("--model-records", default="docs/model_records.md")
+    ap.add_argument("--config", action="append", metavar="NAME=PATH",
+                    help="a configuration whose run is build/signoff/NAME (default: sprquad and "
+                         "sprquad_core)")
+    args = ap.parse_args(argv)
+    if not args.config:
+        args.config = ["sprquad=signoff/sprquad.toml", "sprquad_core=signoff/sprquad_core.toml"]
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    try:
+        text = build(args)
+    except DatasheetError as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    with open(args.out, "w") as f:
+        f.write(text)
+    print(f"datasheet: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

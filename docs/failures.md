@@ -247,6 +247,16 @@ signoff/sprquad_core.toml).
   nodes at typ, in line with the devices' own capacitances at the operating point (css 20 fF and
   2 x 4 fF of overlap for the quad devices, the pair's drain junction and overlap ~40 fF).
 
+### 29. A start-up that never settled read as met
+- Seen: cmfb_rail bench with drv_qn built inverting (the planted fault, on a patched copy; typ,
+  slow_cold, fast_hot): the outputs railed at +-1.1 to 1.3 V differential, yet meas/startup.py
+  printed settle_us = 200 (the record's length) with settled = 0, inside the row's 1000 us.
+- Cause: the script gave the record length as the settling time of a run that never settled;
+  the rows startup and cmfb_rail_start judge settle_us alone.
+- Fix: a run not settled by the end of its record fails (exit 1, its end figures in the
+  message): its settling time is undecided. The tests now require that failure. The fault's
+  six cmfb_rail runs then give no value, so the row fails at every corner.
+
 ## Noise
 
 ### 14. Noise estimate 30.4 nV/rtHz at fast_hot (attempt 1 of the noise row)
