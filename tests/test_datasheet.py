@@ -121,3 +121,21 @@ def test_pending_line_without_reason_fails(tmp_path, monkeypatch):
     with open(tmp_path / "pending", "a") as f:
         f.write("amp:spec:gain\n")
     assert run_ds(tmp_path, monkeypatch) == 1
+
+
+def test_three_sigma_row(tmp_path, monkeypatch):
+    # signoff writes mean - 3 sigma and mean + 3 sigma; |mean| + 3 sigma is the larger
+    # magnitude, whichever sign and order: -6.1 to 5.6 -> 6.1 (met), 4.0 to 26.0 -> 26 (missed)
+    make_run(tmp_path)
+    with open(tmp_path / "limits.toml", "a") as f:
+        f.write('\n[[spec]]\nname = "offset"\nfigure = "offset.offset_uv"\nmin = -25\nmax = 25\n'
+                'unit = "uV"\nsamples = 30\nstatistic = "3sigma"\n')
+    vals = VALUES + "".join(
+        f'offset,"{c}, 3sigma of 30 samples",{v},uV,extracted\n'
+        for c, v in [("typ", 5.6), ("typ", -6.1), ("slow_cold", -2.0), ("slow_cold", 1.0),
+                     ("fast_hot", 26.0), ("fast_hot", 4.0)])
+    (tmp_path / "build" / "signoff" / "amp" / "spec" / "values.csv").write_text(vals)
+    assert run_ds(tmp_path, monkeypatch) == 0
+    o = row((tmp_path / "ds.md").read_text(), "offset")
+    assert o[2] == "6.1 (-6.1 to 5.6) / 2 (-2 to 1) / 26 (4 to 26)"
+    assert o[5] == "missed"

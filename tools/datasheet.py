@@ -53,7 +53,7 @@ BENCH_KIND = {
     "gain": "transient", "offset": "transient, mismatch", "psrr_lf": "transient, mismatch",
     "psrr_chop": "transient, mismatch", "loop_dm": ".ac, held phase", "loop_cm": ".ac, held phase",
     "noise": ".noise and the quads' terms", "supply": "transient", "startup": "transient",
-    "cmfb_rail": "transient", "model": "model (block runs, extracted core)",
+    "cmfb_rail": "transient", "model": "block runs, the model, the transistors' gain",
     "clkgen_bench": "logic simulation", "clkgen_flow": "OpenROAD flow",
 }
 
@@ -69,19 +69,21 @@ def read_toml(path):
 
 
 def rows_of(config_path):
-    """The [[spec]] rows of a configuration and of the files it includes, in order, and its
-    corners (name -> dict)."""
+    """The [[spec]] rows of a configuration and of the files it includes, in order, its corners
+    (name -> dict) and whether it simulates some blocks extracted beside schematic ones."""
     cfg = read_toml(config_path)
-    rows, corners = [], {}
+    rows, corners, mixed = [], {}, False
     inc = cfg.get("include")
     if inc:
-        inc_rows, inc_corners = rows_of(inc)
+        inc_rows, inc_corners, mixed = rows_of(inc)
         rows += inc_rows
         corners.update(inc_corners)
     for c in cfg.get("corner", []):
         corners[c["name"]] = c
     rows += cfg.get("spec", [])
-    return rows, corners
+    mixed = mixed or (cfg.get("kind", "models") == "models"
+                      and any("extracted" in c for c in cfg.get("cell", [])))
+    return rows, corners, mixed
 
 
 def read_pending(path):
@@ -102,9 +104,16 @@ def read_pending(path):
     return pend
 
 
+def corner_of(where):
+    """The corner of a values.csv 'where': 'typ', 'typ sample 3', 'typ rail=0' or
+    'typ, 3sigma of 30 samples' all belong to typ."""
+    return where.split(",")[0].split()[0]
+
+
 def read_values(path):
     """values.csv of a sign-off run: row,where,value,unit,netlist. Returns
-    {row: {where: (value, unit, netlist)}}; a garbled line is an error."""
+    {row: {corner: [(value, unit, netlist, where), ...]}} (a sampled row, a row with `at` and a
+    3-sigma row have several values a corner); a garbled line is an error."""
     try:
         f = open(path, newline="")
     except FileNotFoundError as e:
@@ -120,7 +129,10 @@ def read_values(path):
                 v = float(r["value"])
             except (TypeError, ValueError) as e:
                 raise DatasheetError(f"{path}:{n}: value {r['value']!r} is not a number") from e
-            vals.setdefault(r["row"], {})[r["where"]] = (v, r["unit"], r["netlist"])
+            if not r["where"]:
+                raise DatasheetError(f"{path}:{n}: no corner")
+            vals.setdefault(r["row"], {}).setdefault(corner_of(r["where"]), []).append(
+                (v, r["unit"], r["netlist"], r["where"]))
     return vals
 
 
@@ -154,7 +166,7 @@ def limit_text(row):
     lo, hi = row.get("min"), row.get("max")
     u = row.get("unit", "")
     if row.get("statistic") == "3sigma":
-        return f"\\|mean\\| + 3 sigma <= {hi:g} {u}".strip()
+        return f"|mean| + 3 sigma <= {hi:g} {u}".strip()
     if lo is not None and hi is not None:
         return f"{lo:g} to {hi:g} {u}".strip()
     if lo is not None:
@@ -171,20 +183,30 @@ def corners_of(row, corners):
     return row.get("corners") or list(corners)
 
 
-def source_of(bench, netlist):
-    """The figure's source in words: the model, or the netlist the run simulated."""
+def source_of(bench, netlist, mixed):
+    """The figure's source in words: the model, the logic, or the netlist the run simulated.
+    mixed: the configuration simulates drawn blocks extracted and the rest as schematics, which
+    signoff's values file calls 'schematic'."""
     if bench == "model":
-        return "model"
-    if bench in ("clkgen_bench",):
+        return "model (block runs)"
+    if bench == "clkgen_bench":
         return "RTL"
-    if bench in ("clkgen_flow",):
+    if bench == "clkgen_flow":
         return "routed logic"
-    return {"schematic": "schematic", "extracted": "extracted layout",
-            "c": "extracted layout", "rc": "extracted layout"}.get(netlist, netlist)
+    if netlist == "schematic" and mixed:
+        return "extracted core, other blocks schematic"
+    return {"schematic": "schematic", "layout": "extracted layout",
+            "extracted": "extracted layout"}.get(netlist, netlist)
 
 
-def row_line(cfg_name, row, corners, vals, pending):
-    """One table line: name, limit, figure a corner, source, state in plain words."""
+def fmt(v):
+    return f"{v:.4g}"
+
+
+def row_line(cfg_name, row, corners, vals, pending, mixed=False):
+    """One table line: name, limit, figure a corner (a range where a corner has several values:
+    samples, `at` cases, or mean - 3 sigma to mean + 3 sigma), corners, run and source, and the
+    state in plain words."""
     name = row["name"]
     key = f"{cfg_name}:spec:{name}"
     bench = row["figure"].split(".", 1)[0]
@@ -198,10 +220,17 @@ def row_line(cfg_name, row, corners, vals, pending):
                 state_ok = False
                 continue
             raise DatasheetError(f"row {name}: no figure at {c} and not pending")
-        v, unit, netlist = got[c]
-        cells.append(f"{v:.4g}")
-        sources.add(source_of(bench, netlist))
-        if not meets(row, v):
+        vs = [x[0] for x in got[c]]
+        if row.get("statistic") == "3sigma":
+            # signoff gives mean - 3 sigma and mean + 3 sigma: the larger magnitude is
+            # |mean| + 3 sigma
+            cells.append(f"{fmt(max(abs(v) for v in vs))} ({fmt(min(vs))} to {fmt(max(vs))})")
+        elif len(vs) == 1:
+            cells.append(fmt(vs[0]))
+        else:
+            cells.append(f"{fmt(min(vs))} to {fmt(max(vs))}")
+        sources.update(source_of(bench, x[2], mixed) for x in got[c])
+        if not all(meets(row, v) for v in vs):
             state_ok = False
     if row.get("stretch"):
         state = "stretch: met" if state_ok else "stretch: not met (gates nothing)"
@@ -213,6 +242,10 @@ def row_line(cfg_name, row, corners, vals, pending):
         state = "missed"
     kind = BENCH_KIND.get(bench, "block bench")
     src = ", ".join(sorted(sources)) or "-"
+    if row.get("samples"):
+        kind += f", {row['samples']} samples a corner"
+        if row.get("statistic") == "3sigma":
+            kind += ", figure |mean| + 3 sigma (mean - 3 sigma to mean + 3 sigma)"
     return (name, limit_text(row), " / ".join(cells), " / ".join(cs), f"{bench} ({kind}); {src}",
             state)
 
@@ -261,9 +294,8 @@ def build(args):
     configs = [tuple(c.split("=", 1)) for c in args.config]
     all_rows = {}
     for cfg_name, path in configs:
-        rows, corners = rows_of(path)
-        all_rows[cfg_name] = (rows, corners)
-    _, corners = all_rows[configs[0][0]]
+        all_rows[cfg_name] = rows_of(path)
+    _, corners, _ = all_rows[configs[0][0]]
     out.append("## Operating conditions\n")
     oc = []
     for c in corners.values():
@@ -275,14 +307,14 @@ def build(args):
         "each output. Mismatch: fixed-seed samples at each corner where a row asks for them.\n")
 
     for cfg_name, path in configs:
-        rows, crn = all_rows[cfg_name]
+        rows, crn, mixed = all_rows[cfg_name]
         run = os.path.join(build_dir, "signoff", cfg_name)
         report = read_report(os.path.join(run, "report.json"))
         vals = read_values(os.path.join(run, "spec", "values.csv"))
         out.append(f"## Rows of {cfg_name} ({path})\n")
         out.append(f"Run: `signoff run {path}`, verdict {verdict_of(report)}. Figures at the "
                    "corners in the order given.\n")
-        lines = [row_line(cfg_name, r, crn, vals, pending) for r in rows]
+        lines = [row_line(cfg_name, r, crn, vals, pending, mixed) for r in rows]
         out.append(table(lines, ["row", "limit", "figure", "corners", "run; source", "state"])
                    + "\n")
 
