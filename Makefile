@@ -9,11 +9,12 @@ LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
-.PHONY: all build layout merged layout-png kitrules kitrules-check corners typ test meas-test signoff pending clean
+.PHONY: all build layout merged layout-png kitrules kitrules-check corners typ test meas-test signoff pending clean \
+	clkgen-tb clkgen-bench
 
 all: build
 
-build: build/clkgen.so build/clkgen.vvp layout merged
+build: build/clkgen.so build/clkgen.vvp clkgen-tb layout merged
 
 # The clock generator for ngspice's d_cosim, built by Verilator through ngspice's vlnggen
 # (benches/clock.inc says why not Icarus there). vlnggen takes a .v name and builds in a
@@ -27,6 +28,44 @@ build/clkgen.so: rtl/clkgen.sv
 build/clkgen.vvp: rtl/clkgen.sv
 	@mkdir -p build
 	iverilog -g2012 -s clkgen -o build/clkgen.vvp rtl/clkgen.sv
+
+# The clock generator's self-checking bench (tb/clkgen_tb.sv) and its reset test from time zero
+# (tb/clkgen_reset_tb.sv), each built for Icarus (four-state: the registers start at x) and for
+# Verilator (two-state: --x-initial unique, so a run's +verilator+rand+reset sets them):
+# signoff/sprquad.toml's bench clkgen_bench (rows logic_bench and logic_reset). clkgen-bench
+# prints failures = N (Icarus plus Verilator) and reset_failures = N (Icarus plus Verilator with
+# the registers all 0, all 1 and random at each seed of CLKGEN_SEEDS); tb/clkgen_bench.sh runs
+# them and stops with no figure if a run fails. The bench's C++ is built at -O0: its compile is
+# the cost (a run takes ~20 ms). Logs and the sum of each run in build/clkgen_tb/.
+TB_DIR := build/clkgen_tb
+CLKGEN_SEEDS := 1 2 3 4 5 6 7 8
+VERILATE := verilator --binary --timing --build-jobs 1 --x-initial unique \
+	-MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
+CLKGEN_TB_BINS := $(TB_DIR)/main.vvp $(TB_DIR)/reset.vvp $(TB_DIR)/vl_main/Vclkgen_tb \
+	$(TB_DIR)/vl_reset/Vclkgen_reset_tb
+
+clkgen-tb: $(CLKGEN_TB_BINS)
+
+clkgen-bench: $(CLKGEN_TB_BINS)
+	@tb/clkgen_bench.sh $(TB_DIR) $(CLKGEN_SEEDS)
+
+$(TB_DIR)/main.vvp: tb/clkgen_tb.sv rtl/clkgen.sv
+	@mkdir -p $(TB_DIR)
+	@iverilog -g2012 -Wall -s clkgen_tb -o $@ $^ > $@.log 2>&1 || { cat $@.log >&2; exit 1; }
+
+$(TB_DIR)/reset.vvp: tb/clkgen_reset_tb.sv rtl/clkgen.sv
+	@mkdir -p $(TB_DIR)
+	@iverilog -g2012 -Wall -s clkgen_reset_tb -o $@ $^ > $@.log 2>&1 || { cat $@.log >&2; exit 1; }
+
+$(TB_DIR)/vl_main/Vclkgen_tb: tb/clkgen_tb.sv rtl/clkgen.sv
+	@rm -rf $(TB_DIR)/vl_main && mkdir -p $(TB_DIR)/vl_main
+	@$(VERILATE) --top-module clkgen_tb -Mdir $(TB_DIR)/vl_main $^ > $(TB_DIR)/vl_main.log 2>&1 \
+	  || { cat $(TB_DIR)/vl_main.log >&2; exit 1; }
+
+$(TB_DIR)/vl_reset/Vclkgen_reset_tb: tb/clkgen_reset_tb.sv rtl/clkgen.sv
+	@rm -rf $(TB_DIR)/vl_reset && mkdir -p $(TB_DIR)/vl_reset
+	@$(VERILATE) --top-module clkgen_reset_tb -Mdir $(TB_DIR)/vl_reset $^ > $(TB_DIR)/vl_reset.log 2>&1 \
+	  || { cat $(TB_DIR)/vl_reset.log >&2; exit 1; }
 
 # The drawn blocks of the core: one Magic run of layout/core.tcl, headless, about 1 s
 # (signoff/sprquad_core.toml checks them).

@@ -1,0 +1,72 @@
+#!/usr/bin/env bash
+# Runs the clock generator's bench (tb/clkgen_tb.sv) and reset test (tb/clkgen_reset_tb.sv) as
+# make clkgen-tb built them in DIR, and prints their two figures, nothing else:
+#   failures = N        the bench's failures, Icarus plus Verilator
+#   reset_failures = N  the reset test's, Icarus (four-state) plus Verilator started with all
+#                       registers 0, all 1, and random at each SEED (+verilator+rand+reset+2)
+# Each run's output goes to DIR/NAME.log and the sum of each into DIR/summary.txt. A run that
+# exits non-zero, a log without exactly one line of its figure, or a bench that did not reach
+# its end, stops here with exit 1 and no figure.
+# Usage: tb/clkgen_bench.sh DIR SEED...
+set -uo pipefail
+
+dir=${1:?usage: tb/clkgen_bench.sh DIR SEED...}
+shift
+[ $# -gt 0 ] || { echo "clkgen-bench: no seeds given" >&2; exit 1; }
+seeds=("$@")
+summary="$dir/summary.txt"
+: > "$summary"
+
+die() { echo "clkgen-bench: $*" >&2; exit 1; }
+
+# run NAME CMD...: runs CMD with its output in DIR/NAME.log; fails on a non-zero exit.
+run() {
+    local name=$1
+    shift
+    "$@" > "$dir/$name.log" 2>&1 || { cat "$dir/$name.log" >&2; die "$name: '$*' exited non-zero"; }
+}
+
+# figure NAME KEY: the number of the one line "KEY = N" in DIR/NAME.log.
+figure() {
+    local log="$dir/$1.log" n
+    n=$(grep -cE "^$2 = [0-9]+\$" "$log")
+    [ "$n" = 1 ] || die "$1: $n lines '$2 = N' in $log, not one"
+    sed -nE "s/^$2 = ([0-9]+)\$/\\1/p" "$log"
+}
+
+failures=0
+reset_failures=0
+
+# The bench: Icarus, then Verilator (registers random at seed 1). Both must reach the end of the
+# stimulus: the start in reset and its 64 resets, 65 releases.
+run main_icarus vvp -n "$dir/main.vvp"
+run main_verilator "$dir/vl_main/Vclkgen_tb" +verilator+rand+reset+2 +verilator+seed+1
+for name in main_icarus main_verilator; do
+    grep -qE '^clkgen_tb: [0-9]+ clocks, 65 releases of the reset$' "$dir/$name.log" \
+        || die "$name: the bench did not reach its end (see $dir/$name.log)"
+    n=$(figure "$name" failures) || exit 1
+    echo "$name failures $n" >> "$summary"
+    failures=$((failures + n))
+done
+
+# The reset test: Icarus; Verilator with registers all 0, all 1, and random at each seed.
+runs=(reset_icarus)
+run reset_icarus vvp -n "$dir/reset.vvp"
+run reset_verilator_zeros "$dir/vl_reset/Vclkgen_reset_tb" +verilator+rand+reset+0
+run reset_verilator_ones "$dir/vl_reset/Vclkgen_reset_tb" +verilator+rand+reset+1
+runs+=(reset_verilator_zeros reset_verilator_ones)
+for s in "${seeds[@]}"; do
+    run "reset_verilator_seed$s" "$dir/vl_reset/Vclkgen_reset_tb" +verilator+rand+reset+2 \
+        "+verilator+seed+$s"
+    runs+=("reset_verilator_seed$s")
+done
+for name in "${runs[@]}"; do
+    grep -qE '^clkgen_reset_tb: released at ' "$dir/$name.log" \
+        || die "$name: the reset test did not reach its end (see $dir/$name.log)"
+    n=$(figure "$name" reset_failures) || exit 1
+    echo "$name reset_failures $n" >> "$summary"
+    reset_failures=$((reset_failures + n))
+done
+
+echo "failures = $failures"
+echo "reset_failures = $reset_failures"

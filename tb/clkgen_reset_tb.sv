@@ -1,0 +1,117 @@
+`timescale 1ns/1ps
+// clkgen_reset_tb: the clock generator's reset test from time zero (design review R8;
+// sprquad architecture, "Clocking": RST_N low forces c1 = q1 = 1, c2 = q2 = 0 at the outputs
+// whatever the registers hold, so a reset held from time zero gives a legal static phase).
+//
+// RST_N is low from time zero (its declaration's value: no falling edge ever happens, as in a
+// two-state simulator that starts in reset) and rises at T_REL = 1 us, as in the transient
+// benches (benches/clock.inc); the 6.4 MHz clock runs from time zero. The clock generator's
+// registers get no initial value here: in Icarus they start at x (four-state); in Verilator
+// (built with --x-initial unique) at 0 (+verilator+rand+reset+0), at 1 (+1), or at random values
+// (+2, with a fixed +verilator+seed).
+// Every output is sampled at every change of an output and at every clock edge (at the event,
+// for unknown values, and 1 ps later, when the edge's updates have settled, for all checks), and
+// at time zero (after #0, and 1 ps later). Each sample fails on
+//   - any unknown output (x or z), at any time of the run;
+//   - in reset: any output other than c1 = q1 = 1, c2 = q2 = 0;
+//   - after the release: any output other than the clkgen header's table at the count that the
+//     bench keeps (count 2 at the release, one more at every rising clock edge after it), for
+//     RUN_PERIODS chopping periods: the outputs wrong after reset.
+// Each failed sample counts one (the first 20 are printed). Last line: reset_failures = N.
+
+module clkgen_reset_tb;
+
+    localparam int PERIOD      = 64;       // clocks a chopping period
+    localparam int RST_CNT     = 2;        // the count that a release continues from
+    localparam int RUN_PERIODS = 5;        // periods checked after the release
+    localparam real TCLK       = 156.25;   // ns: 6.4 MHz
+    localparam real T_REL      = 1000.0;   // ns: the release, 15.6 ns before a rising edge
+
+    logic clk   = 1'b0;
+    logic rst_n = 1'b0;                    // reset asserted from time zero, with no edge
+    logic c1, c2, q1, q2;
+
+    clkgen dut (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2));
+
+    always #(TCLK / 2) clk = ~clk;
+
+    // The clkgen header's table: {c1, c2, q1, q2} at each count.
+    function automatic logic [3:0] table_at(input int n);
+        logic t_c1, t_c2, t_q1;
+        t_c1 = (n >= 2) && (n <= 31);
+        t_c2 = (n >= 34) && (n <= 63);
+        t_q1 = (n >= 1) && (n <= 32);
+        return {t_c1, t_c2, t_q1, !t_q1};
+    endfunction
+
+    // An output unknown (x or z): the XOR of the four is x then. Not $isunknown: Icarus 13 can
+    // return 1 for it on a concatenation or a function's result with no bit unknown.
+    function automatic bit unknown(input logic [3:0] v);
+        return (^v) === 1'bx;
+    endfunction
+
+    int cnt_ref = RST_CNT;                 // the table's count that the outputs should show
+    int reset_failures = 0;
+    int samples = 0;
+    int printed = 0;
+
+    always @(posedge clk) if (rst_n === 1'b1) cnt_ref = (cnt_ref + 1) % PERIOD;
+
+    task automatic fail(input string what, input string where);
+        reset_failures++;
+        if (printed < 20) begin
+            printed++;
+            $display("FAIL at %0t (%s): %s (c1 c2 q1 q2 = %b %b %b %b, rst_n %b)",
+                     $realtime, where, what, c1, c2, q1, q2, rst_n);
+        end
+    endtask
+
+    // At the event itself: unknown outputs only (the edge's own updates may still be pending).
+    task automatic check_known(input string where);
+        samples++;
+        if (unknown({c1, c2, q1, q2})) fail("unknown output", where);
+    endtask
+
+    // Settled: unknown, the reset's levels, or the table after the release.
+    task automatic check_all(input string where);
+        logic [3:0] v;
+        v = {c1, c2, q1, q2};
+        samples++;
+        if (unknown(v)) fail("unknown output", where);
+        else if (rst_n !== 1'b0 && rst_n !== 1'b1) fail("RST_N unknown", where);
+        else if (!rst_n && v != 4'b1010) fail("not c1 = q1 = 1, c2 = q2 = 0 in reset", where);
+        else if (rst_n && v != table_at(cnt_ref))
+            fail($sformatf("not the table at count %0d (%b)", cnt_ref, table_at(cnt_ref)), where);
+    endtask
+
+    initial begin
+        #0;
+        check_all("time 0, after #0");
+        #0.001;
+        check_all("time 0 settled, 1 ps");
+    end
+
+    always @(c1 or c2 or q1 or q2) begin
+        check_known("output change");
+        #0.001;
+        check_all("1 ps after an output change");
+    end
+
+    always @(posedge clk or negedge clk) begin
+        check_known("clock edge");
+        #0.001;
+        check_all("1 ps after a clock edge");
+    end
+
+    initial begin
+        $timeformat(-9, 3, " ns", 0);
+        #T_REL rst_n = 1'b1;
+        #0.001 check_all("1 ps after the release");
+        repeat (RUN_PERIODS * PERIOD) @(posedge clk);
+        #(TCLK / 4);
+        $display("clkgen_reset_tb: released at %.1f ns, %0d samples", T_REL, samples);
+        $display("reset_failures = %0d", reset_failures);
+        $finish;
+    end
+
+endmodule

@@ -12,9 +12,10 @@ kit's passives (cells/), with the reason for each size beside the device.
 
 State: the whole circuit is closed over the three corners of the specification and mismatch on
 transistors, with the core (ota_in, both quads and their drivers, the choppers and their driver)
-drawn, checked and extracted, so every row runs on the extracted core. Still to build (each in
-signoff/pending): the real-number model, the clock generator's own bench and flow, the datasheet,
-the second circuit fault and the logic fault; and one crossing (ff / 85 C / 1.32 V with slow
+drawn, checked and extracted, so every row runs on the extracted core. The clock generator has its
+self-checking bench and reset test (make clkgen-bench) and a planted logic fault. Still to build
+(each in signoff/pending): the real-number model, the clock generator's flow, the datasheet and
+the second circuit fault; and one crossing (ff / 85 C / 1.32 V with slow
 passives) that misses quad_p's headroom.
 
 ## Block diagram
@@ -62,14 +63,21 @@ First cut, schematic (transistor-level cells with estimated wire loads; the core
 | startup | <= 1000 us | 16.3 us (slow_cold), 14.4 us (fast_hot) | startup bench, schematic; the typ run stopped | pending |
 | noise | <= 30 nV/rtHz (estimate) | 27.1 / 24.6 / 30.4 nV/rtHz | noise bench: .noise at f_chop plus the quads' indirect terms (schematic Cp) | missed at fast_hot: pending |
 | idd | <= 120 uA at typ | 56.0 uA | supply bench, typ, schematic | met |
-| model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built yet | | pending |
+| logic_bench | 0 failures | 0 (Icarus and Verilator, 18,788 clocks each, 65 reset releases) | clkgen_bench: `signoff sim signoff/sprquad.toml clkgen_bench --corner typ`; not yet in a whole sign-off run | met |
+| logic_reset | 0 failures | 0 (Icarus, four-state; Verilator from all-0, all-1 and 8 seeded random registers) | the same clkgen_bench run | met |
+| model_gain, flow_setup, flow_hold, flow_violations | | not built yet | | pending |
 | offset_stretch, noise_stretch (stretch) | 5 uV, 20 nV/rtHz | see offset, noise | | not met |
 
 The planted fault (tests/faults/drv_qn_inverting.patch: drv_qn built inverting) is caught: with
-it, func_typ reads -6.57 dB. Figures are from the fourth whole sign-off run (schematic); "stopped"
-runs are ngspice's "timestep too small" at a phase edge (Design failures, 9). The operating points
-at every corner are in Operating points, and the design review's findings with their runs in the
-Review table (both in docs/).
+it, func_typ reads -6.57 dB. The planted logic fault (tests/faults/clkgen_q_edge.patch: q1 and q2
+decoded from the present count, so their edge falls on the c edge that ends the dead time) gives
+failures = 3316 (the q-edge and table checks only) and reset_failures = 220 (make clkgen-bench on
+a patched copy, and tests/test_clkgen_bench.py); signoff's faults check on its own copy read
+logic_bench 3316 against at most 0 (`signoff run --only faults`, stopped before its clean
+baseline of every row had run, so not a whole faults check). Figures are from the fourth whole
+sign-off run (schematic); "stopped" runs are ngspice's "timestep too small" at a phase edge
+(Design failures, 9). The operating points at every corner are in Operating points, and the
+design review's findings with their runs in the Review table (both in docs/).
 
 ## Layout of the core
 
@@ -120,13 +128,17 @@ docs/layout_*.png (`make layout-png`, KLayout).
   --corner typ`); prints its figures (gain, phase, the quads' gate overlap and gap, the fold
   nodes' dip).
 - `make test`: builds everything from source (the clock generator for ngspice through Verilator,
-  and for Icarus; the core's layout), runs the scripts' tests (pytest), holds the kit-rule
-  figures (make kitrules-check), runs `signoff run` whole on each configuration in signoff/, and
+  and for Icarus; its bench for both; the core's layout), runs the scripts' tests (pytest),
+  holds the kit-rule figures (make kitrules-check), runs `signoff run` whole on each configuration in signoff/, and
   prints signoff/pending. `.ci/run` installs what these use, calls it and prints its wall time.
 - `make corners` (outside CI): each block's shortest bench at typ, slow_cold, fast_hot and the
   crossings of corners/sprquad_x.toml, the offset row with 10 fixed-seed samples at the
   crossings, and the drawn blocks' benches there (corners/sprquad_core_x.toml); writes
   docs/corners.md (tools/corners_md.py) with every result, failures too.
+- `make clkgen-bench`: the clock generator's self-checking bench (tb/clkgen_tb.sv) and its reset
+  test from time zero (tb/clkgen_reset_tb.sv), each in Icarus and Verilator (~20 s to build, runs
+  in ms); prints `failures = N` and `reset_failures = N` (bench clkgen_bench, rows logic_bench and
+  logic_reset), logs in build/clkgen_tb/.
 - `make layout`: the drawn blocks of the core (layout/core.tcl in Magic, headless) into
   build/layout/BLOCK.gds; `signoff run signoff/sprquad_core.toml` checks them. `make layout-png`
   redraws their pictures in docs/.
@@ -138,7 +150,8 @@ docs/layout_*.png (`make layout-png`, KLayout).
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
   (signoff/pending), which is printed after it.
 - ngspice 45 with its XSPICE code models and the script vlnggen; Verilator 5 (the clock generator
-  in the decks, through d_cosim); Icarus Verilog 13; GNU make, g++, patch.
+  in the decks, through d_cosim, and its bench); Icarus Verilog 13 (the bench and the reset test,
+  four-state); GNU make, g++, patch.
 - The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2: sg13_lv MOS, cap_cmim, rhigh, rppd, and the
   standard cell sg13g2_buf_1 that drives the phases).
 - Python 3.11 with numpy, pytest and klayout (meas/, tools/ and their tests).
@@ -151,11 +164,12 @@ docs/layout_*.png (`make layout-png`, KLayout).
 |---|---|
 | cells/ | one block a file, hand-written SPICE (cnet.sp is generated by tools/gen_cnet.py); cells/sprquad.sp is the assembly |
 | rtl/clkgen.sv | the clock generator |
+| tb/ | the clock generator's self-checking bench (clkgen_tb.sv), its reset test from time zero (clkgen_reset_tb.sv) and the script that runs both in Icarus and Verilator and sums their failures (clkgen_bench.sh) |
 | layout/ | core.tcl (the core's blocks in Magic, a procedure each) and png.py (their pictures) |
 | benches/ | plain ngspice decks, one per row group, and their shared includes (fixture, clock, held phase, DC-only path, operating-point and phase checks) |
 | meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents) |
 | tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md) |
 | corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners) |
 | signoff/ | the sign-off configurations (sprquad.toml: the whole amplifier; sprquad_core.toml: the drawn core blocks), the locked limits (a copy) and the pending list |
-| tests/ | the scripts' tests; tests/faults/ holds the planted faults (patches) |
+| tests/ | the scripts' tests and the clock generator bench's (test_clkgen_bench.py); tests/faults/ holds the planted faults (patches) |
 | docs/ | review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), corners.md (generated by make corners), layout_*.png (the drawn blocks) |

@@ -133,6 +133,18 @@ signoff/sprquad_core.toml).
   benches/phasecheck.inc, that c1's rising edges stay a whole number of periods apart (within
   10 ns) and voids the run otherwise.
 
+### 29. False unknown outputs in the clock generator's bench under Icarus
+- Seen: the first cut of tb/clkgen_tb.sv and tb/clkgen_reset_tb.sv, run in Icarus 13 on copies of
+  rtl/clkgen.sv with a slip planted by hand: "unknown output" failures at samples whose printed
+  outputs were all 0 or 1 (the q decode one clock late: 4 of the first 8 failures printed; the
+  reset test: every clock edge after the first q slip).
+- Cause: Icarus 13's $isunknown can return 1 for a concatenation or a function's result with no
+  bit x or z, depending on where it is evaluated (checked alone: $isunknown({a, b}) with a = 0,
+  b = 1 printed 1, and 0 in a later statement; on a plain vector variable it was right). The
+  clean RTL had passed with it.
+- Fix: both benches test (^v) === 1'bx instead (x when any bit is x or z), which reads alike in
+  Icarus and Verilator; the same copies then counted only the checks that the slips break.
+
 ## Operating point and bias
 
 ### 4. Fold nodes at 0.11 V

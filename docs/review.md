@@ -10,14 +10,15 @@ blocks alone, extracted); other runs are named where they are cited.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
-| R1 | a one-clock quad overlap leaves the quads' mismatch unchopped | clkgen changes q1/q2 in the middle of the chopper dead time (rtl/clkgen.sv); drv_qn/drv_qp make the overlap at the gates (cross-coupled NOR pair, delayed feedback); the gain bench prints the gates' overlap and gap at every transition of its window (meas/gain.py); the core run's rows drv_qn_ov1/ov2, drv_qp_ov1/ov2 (1 to 3 ns) and nogap on the drawn drivers with their quads; offset row | overlap 1.36-1.63 ns (drv_qn) and 1.21-2.58 ns (drv_qp) over the three corners, no gap (core run, extracted); drv_qp at L = 1.6 um read 0.80 ns at fast_hot (Design failures, 20); the overlap term of the offset budget is 0.2 uV (Operating points) |
+| R1 | a one-clock quad overlap leaves the quads' mismatch unchopped | clkgen changes q1/q2 in the middle of the chopper dead time (rtl/clkgen.sv), which the logic bench checks at every clock (row below); drv_qn/drv_qp make the overlap at the gates (cross-coupled NOR pair, delayed feedback); the gain bench prints the gates' overlap and gap at every transition of its window (meas/gain.py); the core run's rows drv_qn_ov1/ov2, drv_qp_ov1/ov2 (1 to 3 ns) and nogap on the drawn drivers with their quads; offset row | overlap 1.36-1.63 ns (drv_qn) and 1.21-2.58 ns (drv_qp) over the three corners, no gap (core run, extracted); drv_qp at L = 1.6 um read 0.80 ns at fast_hot (Design failures, 20); the overlap term of the offset budget is 0.2 uV (Operating points) |
 | R2 | quad driver polarity wrong for QUAD_N | drv_qn non-inverting onto VSS..VCASN (now a PMOS pull-up from VCASN), drv_qp inverting onto VCASP..VDD; row func_typ; planted fault tests/faults/drv_qn_inverting.patch (drv_qn built inverting, in its cell and its layout) must fail func_typ | func_typ met (README, Results); the planted fault: the whole sign-off run's faults check |
 | R3 | the input time constant makes a gain error | Rfb (rppd, 106 kOhm) in series with each Cfb so Rfb Cfb = (1 k + Ron) Cin at typ; CH_IN Wn = 40u; gain row at every corner | gain row, README, Results; Rfb shorted cost 0.12 dB at typ in the first circuit (Design failures, 15) |
 | R4 | Ron and the sinks missing from the noise budget | the noise bench prints each part (bridge, CH_IN, Rb, OTA split by device into thermal and flicker, stage 2, CMFB, bias, CH_FB, Rfb, and each quad node's indirect and direct terms) at every corner | typ (schematic, make corners): bridge 5.8, CH_IN 1.5, Rb 3.7, OTA 18.3, stage 2 2.4 nV/rtHz at f_chop; estimate 20.9 / 18.1 / 27.2 nV/rtHz at typ / slow_cold / fast_hot (Operating points; extracted figures in README, Results); the OTA was 25.8 in the first circuit |
 | R5 | the Rb window can't hold over rhigh's corners | Rb = 15 MOhm rhigh (cnet); noise row at fast_hot; startup row with the summing nodes printed | startup row and its summing-node figures, README, Results |
 | R6 | CM loop phase margin lost to the Miller zero | Rz (rppd, 15 kOhm, ~1.3/gm2 of the PMOS stage 2) in series with each Cc; pm_cm row at every corner | pm_cm, README, Results (schematic before the core was drawn: 81 deg at typ, 72.7 at fast_hot) |
 | R7 | quads leave saturation at fast_hot | PMOS stage 2 (O1 = VDD - Vsg2 follows the supply), VCASN from a quad_n replica on a supply divider (fold node 0.34 VDD + 40 mV), VCASP from a quad_p replica 0.2 V under VDD; oppoint.inc stops a bench whose quads have less than 0.15 V; operating-point table at the corners and crossings | quad_n >= 0.166 V and quad_p >= 0.170 V at typ, slow_cold, fast_hot, ff / 85 C / 1.08 V and ss with fast passives; quad_p 0.129 V at ff / 85 C / 1.32 V with slow passives (open: Design failures, 27; signoff/pending) (Operating points, schematic) |
-| R8 | held phase not guaranteed at the operating point | clkgen forces c1 = q1 = 1, c2 = q2 = 0 while RST_N is low, asynchronously; the fixture repeats that gate in the event domain; loop_dm, loop_cm and noise tie the phase (benches/hold.inc), print the held levels and stop unless 1, 0, 1, 0 (benches/oppoint.inc) | held levels 1, 0, 1, 0 in every .op bench run; the logic's reset test: not built yet (pending, logic_reset) |
+| R8 | held phase not guaranteed at the operating point | clkgen forces c1 = q1 = 1, c2 = q2 = 0 while RST_N is low, asynchronously; the fixture repeats that gate in the event domain; loop_dm, loop_cm and noise tie the phase (benches/hold.inc), print the held levels and stop unless 1, 0, 1, 0 (benches/oppoint.inc) | held levels 1, 0, 1, 0 in every .op bench run; the logic's reset test: reset_failures = 0 (row below) |
+| (R1, R8) clkgen_bench | the clock generator's phases and reset, checked only by reading the RTL | tb/clkgen_tb.sv, at every clock over 18,788 clocks with 65 releases of the reset (one reset asserted at each count of the period): period 64, c1 and c2 never high together, 2 clocks of dead time at each swap, q1/q2 complementary with their edge strictly inside the dead time, equal halves, the header's table, and the reset's levels 1 ps after its edge; tb/clkgen_reset_tb.sv, reset from time zero with the registers unknown (Icarus) or random (Verilator, all-0, all-1 and 8 seeds), every output at every change and clock edge; make clkgen-bench, rows logic_bench and logic_reset; planted fault tests/faults/clkgen_q_edge.patch (q decoded one clock late, row logic_bench) | failures = 0, reset_failures = 0 (signoff sim, clkgen_bench, typ); with the planted fault failures = 3316 (q-edge and table checks only) and reset_failures = 220 (make clkgen-bench on a patched copy); slips planted by hand in copies (c2 rising a clock early, q2's decode a clock long, a period of 66, a reset count of 0, c1's or q2's reset gate left out, q1's gate inverted, q1's flop reset to 0, DEAD = 3) were each caught (Icarus runs, not kept as faults or tests) |
 | R9 | held-phase operating point rails | DC-only bench path (benches/dcpath.inc) for every operating point; the .ac/.noise benches print it and stop if a quad has less than 0.15 V | the operating points at every corner and crossing in Operating points; the transients release the path in the first microsecond (R below: psrr_with_ripple) |
 | R10 | CI run cost not computed | CLK in the event domain, the logic in d_cosim; transients with a 75 ns step cap and xtrtol = 7 (R22); .ci/run prints its wall time | see R17 |
 | R11 | psrr_chop read at the wrong frequency | psrr_chop reads the 1 kHz alias of the 101 kHz tone over whole periods of 1 kHz and f_chop (meas/psrr.py); a case with the tone at f_chop + 1.5 kHz read at 1.5 kHz | the script's test case passes; the bench case, run once (psrr_chop deck at typ, mismatch sample 1, schematic, 2.1 ms, read at 1.5 kHz over 2 ms): 70.99 dB, against 73.82 dB for the same sample at 101 kHz |
