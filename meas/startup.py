@@ -71,7 +71,7 @@ def main(argv=None):
            "vsn_end_v": waves.mean(t, cols["vsn"], t1 - period, t1)}
     if not ok:
         # The settling time of a run that never settles is unknown, not its record length: a
-        # figure below the limit would read as met (Design failures, 29).
+        # figure below the limit would read as met (Design failures, 30).
         raise MeasError(f"not settled within the {1e6 * t[-1]:.6g} us record (band "
                         f"{1e3 * args.band:g} mV): settling time undecided; at the end "
                         + ", ".join(f"{k} {v:.6g}" for k, v in fig.items()

@@ -133,6 +133,18 @@ signoff/sprquad_core.toml).
   benches/phasecheck.inc, that c1's rising edges stay a whole number of periods apart (within
   10 ns) and voids the run otherwise.
 
+### 29. False unknown outputs in the clock generator's bench under Icarus
+- Seen: the first cut of tb/clkgen_tb.sv and tb/clkgen_reset_tb.sv, run in Icarus 13 on copies of
+  rtl/clkgen.sv with a slip planted by hand: "unknown output" failures at samples whose printed
+  outputs were all 0 or 1 (the q decode one clock late: 4 of the first 8 failures printed; the
+  reset test: every clock edge after the first q slip).
+- Cause: Icarus 13's $isunknown can return 1 for a concatenation or a function's result with no
+  bit x or z, depending on where it is evaluated (checked alone: $isunknown({a, b}) with a = 0,
+  b = 1 printed 1, and 0 in a later statement; on a plain vector variable it was right). The
+  clean RTL had passed with it.
+- Fix: both benches test (^v) === 1'bx instead (x when any bit is x or z), which reads alike in
+  Icarus and Verilator; the same copies then counted only the checks that the slips break.
+
 ## Operating point and bias
 
 ### 4. Fold nodes at 0.11 V
@@ -247,7 +259,7 @@ signoff/sprquad_core.toml).
   nodes at typ, in line with the devices' own capacitances at the operating point (css 20 fF and
   2 x 4 fF of overlap for the quad devices, the pair's drain junction and overlap ~40 fF).
 
-### 29. A start-up that never settled read as met
+### 30. A start-up that never settled read as met
 - Seen: cmfb_rail bench with drv_qn built inverting (the planted fault, on a patched copy; typ,
   slow_cold, fast_hot): the outputs railed at +-1.1 to 1.3 V differential, yet meas/startup.py
   printed settle_us = 200 (the record's length) with settled = 0, inside the row's 1000 us.
