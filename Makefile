@@ -167,9 +167,11 @@ datasheet:
 pending:
 	@echo "== signoff/pending (not met yet, or not built yet)"; cat signoff/pending
 
-# CI's test command: the build first, then the scripts' tests, the kit-rule figures and the
-# sign-off runs side by side (output kept whole a target), then the pending list.
-test: build
+# CI's test command: the build first (its independent parts side by side), then the scripts'
+# tests, the kit-rule figures and the sign-off runs side by side (output kept whole a target),
+# then the pending list.
+test:
+	$(MAKE) --no-print-directory -j4 --output-sync=target build
 	$(MAKE) --no-print-directory -j3 --output-sync=target meas-test kitrules-check signoff
 	@$(MAKE) --no-print-directory pending
 
