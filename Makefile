@@ -9,7 +9,7 @@ LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
-.PHONY: all build layout merged layout-png kitrules kitrules-check corners typ test meas-test signoff pending clean
+.PHONY: all build layout merged layout-png kitrules kitrules-check corners flow flow-png typ test meas-test signoff pending clean
 
 all: build
 
@@ -93,6 +93,20 @@ kitrules-check: layout
 # The layout pictures in docs/ (committed; KLayout, headless). Not part of build or test.
 layout-png: layout
 	klayout -zz -r layout/png.py -rd cells="$(LAYOUT_BLOCKS)" -rd gds=build/layout -rd out=docs
+
+# The clock generator through the kit's stock OpenROAD flow to a routed, filled block and its
+# figures (flow/clkgen.sh; signoff/sprquad.toml's bench clkgen_flow runs the same script; all
+# output in build/flow/). NUM_CORES=3 make flow limits its cores (default: nproc).
+FLOW_GDS := build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds
+flow:
+	flow/clkgen.sh
+
+$(FLOW_GDS): rtl/clkgen.sv flow/config.mk flow/clkgen.sdc flow/tracks.tcl flow/fastroute.tcl
+	flow/clkgen.sh
+
+# The routed block's picture in docs/ (committed; KLayout, headless). Not part of build or test.
+flow-png: $(FLOW_GDS)
+	klayout -zz -r flow/png.py -rd gds=$(FLOW_GDS) -rd out=docs/clkgen_flow.png
 
 # The whole amplifier at 27 C, chopped at 100 kHz: the gain bench at the typical corner.
 typ: build

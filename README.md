@@ -13,7 +13,7 @@ kit's passives (cells/), with the reason for each size beside the device.
 State: the whole circuit is closed over the three corners of the specification and mismatch on
 transistors, with the core (ota_in, both quads and their drivers, the choppers and their driver)
 drawn, checked and extracted, so every row runs on the extracted core. Still to build (each in
-signoff/pending): the real-number model, the clock generator's own bench and flow, the datasheet,
+signoff/pending): the real-number model, the clock generator's own bench, the datasheet,
 the second circuit fault and the logic fault; and one crossing (ff / 85 C / 1.32 V with slow
 passives) that misses quad_p's headroom.
 
@@ -62,7 +62,10 @@ First cut, schematic (transistor-level cells with estimated wire loads; the core
 | startup | <= 1000 us | 16.3 us (slow_cold), 14.4 us (fast_hot) | startup bench, schematic; the typ run stopped | pending |
 | noise | <= 30 nV/rtHz (estimate) | 27.1 / 24.6 / 30.4 nV/rtHz | noise bench: .noise at f_chop plus the quads' indirect terms (schematic Cp) | missed at fast_hot: pending |
 | idd | <= 120 uA at typ | 56.0 uA | supply bench, typ, schematic | met |
-| model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built yet | | pending |
+| flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.59 ns | clkgen_flow bench (flow/clkgen.sh), routed clock generator, the flow's extraction | met |
+| flow_hold | >= 0 ns, fast corner, early derate 0.95 | 0.144 ns | clkgen_flow bench, same run | met |
+| flow_violations | <= 0 | 0 (router 0, antenna nets 0, DRC 0; 13 chip-level density items apart) | clkgen_flow bench, same run | met |
+| model_gain, logic_bench, logic_reset | | not built yet | | pending |
 | offset_stretch, noise_stretch (stretch) | 5 uV, 20 nV/rtHz | see offset, noise | | not met |
 
 The planted fault (tests/faults/drv_qn_inverting.patch: drv_qn built inverting) is caught: with
@@ -113,6 +116,24 @@ row, A B C D D C B A (both pairs on one centroid); the drivers' two lanes mirror
 four gates alike, phase trunks on one side and signal trunks on the other. Pictures:
 docs/layout_*.png (`make layout-png`, KLayout).
 
+## The clock generator through the OpenROAD flow
+
+flow/clkgen.sh takes rtl/clkgen.sv through the kit's stock OpenROAD-flow-scripts
+($FLOW_HOME, platform ihp-sg13g2, sg13g2_stdcell; flow/config.mk) to a routed block with fill
+cells and the flow's metal fill: read_slang (SYNTH_HDL_FRONTEND = slang), the 6.4 MHz clock and
+20% of its period for rst_n and the four phases outside the block (flow/clkgen.sdc), repair at
+the slow and fast corners (CORNERS = slow fast), tracks on the cells' grid, the router's seed
+fixed, then the flow's KLayout DRC (make drc). openroad then times 6_final.odb with the flow's
+SPEF at each corner alone (flow/sta.tcl) and tools/flow_figures.py reads the figures. Figures
+of `signoff sim signoff/sprquad.toml clkgen_flow --corner typ` (71 s on 3 cores, NUM_CORES=3):
+39 cells (10 flops) on a 60 um core, setup slack 92.59 ns at 1.08 V / 125 C (the output
+budget binds), hold slack 0.144 ns at 1.32 V / -40 C (a flop-to-flop path; the flow put a delay
+cell on rst_n for its removal check), no router, antenna or DRC violation. The deck's global
+density and 800 um window rules (13 items) judge the whole chip after its fill, which a lone
+100 um block can't reach (Design failures, 29): they are listed in build/flow/figures.log and
+not counted. Picture of that run's GDS (Metal1 to Metal5 and the devices; the TopMetal power
+ring left out): docs/clkgen_flow.png (`make flow-png`).
+
 ## Commands
 
 - `make typ`: the whole amplifier at 27 C, chopped at 100 kHz, with the clock generator
@@ -127,6 +148,10 @@ docs/layout_*.png (`make layout-png`, KLayout).
   crossings of corners/sprquad_x.toml, the offset row with 10 fixed-seed samples at the
   crossings, and the drawn blocks' benches there (corners/sprquad_core_x.toml); writes
   docs/corners.md (tools/corners_md.py) with every result, failures too.
+- `make flow`: the clock generator through the OpenROAD flow (flow/clkgen.sh, about a minute;
+  the bench clkgen_flow runs the same script); prints setup_slack_ns, hold_slack_ns and
+  violations; output in build/flow/. NUM_CORES sets its cores (default: nproc). `make
+  flow-png` redraws docs/clkgen_flow.png from its GDS (outside CI).
 - `make layout`: the drawn blocks of the core (layout/core.tcl in Magic, headless) into
   build/layout/BLOCK.gds; `signoff run signoff/sprquad_core.toml` checks them. `make layout-png`
   redraws their pictures in docs/.
@@ -142,6 +167,8 @@ docs/layout_*.png (`make layout-png`, KLayout).
 - The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2: sg13_lv MOS, cap_cmim, rhigh, rppd, and the
   standard cell sg13g2_buf_1 that drives the phases).
 - Python 3.11 with numpy, pytest and klayout (meas/, tools/ and their tests).
+- OpenROAD 26Q2 with OpenROAD-flow-scripts in $FLOW_HOME, Yosys 0.69 with read_slang (the
+  clock generator's flow).
 - Magic 8.3 with the kit's setup (libs.tech/magic: its device generators draw the transistors);
   KLayout 0.30 for the layout pictures (signoff runs the kit's KLayout DRC and netgen itself).
 
@@ -151,11 +178,12 @@ docs/layout_*.png (`make layout-png`, KLayout).
 |---|---|
 | cells/ | one block a file, hand-written SPICE (cnet.sp is generated by tools/gen_cnet.py); cells/sprquad.sp is the assembly |
 | rtl/clkgen.sv | the clock generator |
+| flow/ | the clock generator's OpenROAD flow: clkgen.sh (the script), config.mk (ORFS design configuration), clkgen.sdc, tracks.tcl and fastroute.tcl (routing tracks, layer adjustment), sta.tcl (one corner's timing of the routed block), png.py (its picture) |
 | layout/ | core.tcl (the core's blocks in Magic, a procedure each) and png.py (their pictures) |
 | benches/ | plain ngspice decks, one per row group, and their shared includes (fixture, clock, held phase, DC-only path, operating-point and phase checks) |
 | meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents) |
-| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md) |
+| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md), flow_figures.py (the flow's figures from its reports) |
 | corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners) |
 | signoff/ | the sign-off configurations (sprquad.toml: the whole amplifier; sprquad_core.toml: the drawn core blocks), the locked limits (a copy) and the pending list |
 | tests/ | the scripts' tests; tests/faults/ holds the planted faults (patches) |
-| docs/ | review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), corners.md (generated by make corners), layout_*.png (the drawn blocks) |
+| docs/ | review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), corners.md (generated by make corners), layout_*.png (the drawn blocks), clkgen_flow.png (the routed clock generator) |

@@ -347,3 +347,26 @@ signoff/sprquad_core.toml).
   junction model splits a multi-finger device's perimeter into gate and isolation edges
   differently; both lie far inside the 350 fF of the offset budget.
 
+
+## Clock generator flow
+
+### 29. The stock flow's DRC step: 14 items on the routed clock generator, all of them density
+- Seen: flow/clkgen.sh (ORFS make finish and make drc, ihp-sg13g2, the platform's
+  sg13g2_minimal deck) on a 100 um core without metal fill: 14 items, one each of the global
+  density rules of Activ, Metal1 to Metal5, TopMetal1 and TopMetal2 and of the 800 um window
+  coverage rules of Activ and Metal1 to Metal5; no width, space or enclosure item. With the
+  flow's own metal fill (USE_FILL = 1, the platform's fill.json) 12 stayed: it lifts the
+  TopMetals above 25% but leaves Metal2 to Metal5 at 18-21% and Metal1 at 8.6% (its 2 x 5 um
+  fills don't fit between the rails); the kit's filler.py (KLayout, batch) added nothing to the
+  flow's GDS.
+- Cause: these rules judge the whole chip after its fill (a 35% minimum of each metal and of
+  Activ, windows of 800 x 800 um); a lone block of 100 um, mostly rows of fill cells, can't
+  meet them.
+- Fix: tools/flow_figures.py counts every other item of the deck and lists these apart
+  (build/flow/figures.log, drc_chip_density_items: 13 on the 60 um core, with GatPoly's); the
+  flow keeps USE_FILL = 1.
+
+### 30. A 40 um core: the platform's power grid stops the flow
+- Seen: flow/clkgen.sh with DIE_AREA 0 0 80 80, CORE_AREA 20 20 60 60: PDN-0185, insufficient
+  width (39.84 um) for the TopMetal1 straps (40 um with the 13.6 um offset).
+- Fix: a 60 um core in a 100 um die (23% of the core used, 778 um2 of cells).
