@@ -9,11 +9,11 @@ LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
-.PHONY: all build layout merged layout-png kitrules kitrules-check corners typ test meas-test signoff pending clean
+.PHONY: all build layout merged layout-png kitrules kitrules-check corners typ model test meas-test signoff pending clean
 
 all: build
 
-build: build/clkgen.so build/clkgen.vvp layout merged
+build: build/clkgen.so build/clkgen.vvp build/model/Vtb_sprquad layout merged
 
 # The clock generator for ngspice's d_cosim, built by Verilator through ngspice's vlnggen
 # (benches/clock.inc says why not Icarus there). vlnggen takes a .v name and builds in a
@@ -27,6 +27,16 @@ build/clkgen.so: rtl/clkgen.sv
 build/clkgen.vvp: rtl/clkgen.sv
 	@mkdir -p build
 	iverilog -g2012 -s clkgen -o build/clkgen.vvp rtl/clkgen.sv
+
+# The real-number model of sprquad and its bench, around the real clock generator, for Verilator
+# (--binary --timing; the compiler's default flags, no machine-specific ones). The model bench
+# (meas/model_bench.py) and tests/test_model.py run it.
+MODEL_SRC := model/tb_sprquad.sv model/sprquad.sv rtl/clkgen.sv
+build/model/Vtb_sprquad: $(MODEL_SRC)
+	@mkdir -p build/model
+	verilator --binary --timing -Wall --top-module tb_sprquad -Mdir build/model/obj \
+	  -o ../Vtb_sprquad -j 3 $(MODEL_SRC) > build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
 
 # The drawn blocks of the core: one Magic run of layout/core.tcl, headless, about 1 s
 # (signoff/sprquad_core.toml checks them).
@@ -97,6 +107,16 @@ layout-png: layout
 # The whole amplifier at 27 C, chopped at 100 kHz: the gain bench at the typical corner.
 typ: build
 	$(SIGNOFF) sim $(CONFIG) gain --corner typ
+
+# The real-number model's records at the typical corner (outside CI): the model bench at typ (block
+# runs on the extracted core, the model's parameter file, the model and the transistors' gain),
+# then, from its parameter file, the model's 1 kHz spectrum with 10 and 3 mV peak over 100 ms, its
+# output ripple and the quads' residual offset: docs/model_spectrum.png, docs/model_ripple.png and
+# docs/model_records.md (tools/model_records.py; matplotlib from pip for the plots).
+model: build
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --out build/model/typ
+	python3 tools/model_records.py --run build/model/typ/spec/model/typ --corner typ --vdd 1.2
 
 meas-test:
 	python3 -m pytest -q tests

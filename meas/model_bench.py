@@ -1,0 +1,351 @@
+"""model_bench.py: the command bench `model` of signoff/sprquad.toml (row model_gain): sprquad's
+real-number model (model/sprquad.sv) fed by block runs at the corner, against the transistors.
+
+Run by signoff once a corner, in the project's root, with SIGNOFF_HEADER (the corner's models,
+options and .param lines), SIGNOFF_NETLIST (the listed blocks, extracted where drawn), SIGNOFF_DIR
+(the run folder, where every deck, log and record goes) and SIGNOFF_VDD. Each deck below is
+assembled by `assemble`: a title, `.include` of the header and of the netlist, the deck's own text
+with its `.include` lines inlined (a file of a block that the netlist holds is dropped, as signoff
+does for a deck bench), $ROOT made the project's root, and the header's `.param` lines again
+before `.end` (so that the corner's values win over a deck's defaults), after the values that
+this script hands from one run to the next.
+
+1. Block runs (ngspice, one thread; any error line, a non-zero exit or a missing figure fails):
+   benches/model_ota.sp    the amplifier held in phase 1: the OTA's A0 and pole from
+                           vod / (v(sp) - v(sn)), the feedback factor beta, Cp on the fold and load
+                           nodes, gm1 (replica ota_in), the operating point (VCMI, VCMO)
+   benches/model_cnet.sp   cnet alone: Cin, Cfb, Rfb, Rb of each side
+   benches/core_chop_tg.sp chop_tg alone (the core configuration's bench): Ron at the bridge's
+                           0.5 V (CH_IN) and at VDD/2 (CH_FB)
+   benches/model_inj.sp    both choppers, drv_ch and cnet at virtual grounds: each swap's charge
+2. The model's parameter file, model.params (model/sprquad.sv's header names each):
+   cin, cfb, rb, rfb: the two sides' mean; cp_sum = cfb / beta - cin - cfb; ron_in, ron_fb;
+   a0, fp;
+   gm1; cp_fold, cp_load: the two nodes' mean; the eight swap charges; vos_* = 0.
+3. The model (build/model/Vtb_sprquad, `make build`) at 1 kHz, 3 mV peak, 1.2 ms, sampled every
+   0.1 us: gain and phase over the last whole 1 kHz period (meas/gain.py's gain_phase).
+4. The transistors: benches/gain.sp (the gain row's deck: 1 kHz, 3 mV peak, 1.2 ms, the clock
+   generator co-simulated), read the same way from its gain.dat.
+5. Prints gain_db (model), gain_tr_db (transistors), gain_err_db = |gain_db - gain_tr_db|, both
+   phases, and every parameter of model.params under its own name (SI units), with beta, gbw_hz,
+   f135_hz and cp_cnet (cnet's share of cp_sum).
+Cost at typ (extracted core, run alone): 146 s, of which 8 s block runs, 0.2 s the model and
+138 s the gain deck (45,088 time points).
+Usage (signoff): python3 meas/model_bench.py
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.dont_write_bytecode = True  # leave no __pycache__ in the work tree
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gain  # noqa: E402
+import waves  # noqa: E402
+from waves import MeasError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+MODEL_BIN = os.path.join(ROOT, "build", "model", "Vtb_sprquad")
+
+# The comparison: the gain row's signal (benches/gain.sp) and window (one whole period at the end).
+FSIG = 1e3
+VSIG = 3e-3
+TSTOP = 1.2e-3
+TSTEP = 1e-7
+FCHOP = 1e5
+
+# The model's parameters, in model/sprquad.sv's order.
+PARAMS = ["cin", "cfb", "cp_sum", "rb", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load",
+          "q_off12_p", "q_off12_n", "q_net12_p", "q_net12_n",
+          "q_off21_p", "q_off21_n", "q_net21_p", "q_net21_n",
+          "vos_in", "vos_qn", "vos_qp"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+# ngspice lines that void a run (signoff voids a deck run on an error line too).
+BAD_LINE = re.compile(r"^\s*error\b|\berror:|timestep too small|\bfailed\b|^\s*fatal", re.IGNORECASE)
+
+
+# ---- decks -----------------------------------------------------------------------------------
+
+def netlist_cells(path):
+    """Names of the subcircuits that a netlist defines (lower case)."""
+    if not os.path.isfile(path):
+        raise MeasError(f"{path}: netlist not found")
+    with open(path, encoding="ascii", errors="replace") as fh:
+        return {m.group(1).lower() for m in map(SUBCKT_LINE.match, fh) if m}
+
+
+def expand(path, cells, root, stack=()):
+    """Lines of the deck file `path` with each `.include F` replaced by F's lines (F relative to
+    the including file), recursively, except a file named after a block that `cells` holds
+    (e.g. ../cells/chop_tg.sp), which is dropped: the netlist already defines it. $ROOT becomes
+    `root`. A missing file or an include cycle fails."""
+    path = os.path.normpath(path)
+    if path in stack:
+        raise MeasError(f"{path}: included by itself ({' -> '.join(stack)})")
+    if not os.path.isfile(path):
+        where = f" (included from {stack[-1]})" if stack else ""
+        raise MeasError(f"{path}: deck file not found{where}")
+    out = []
+    with open(path, encoding="ascii", errors="strict") as fh:
+        for line in fh.read().splitlines():
+            m = INCLUDE_LINE.match(line)
+            if m:
+                inc = os.path.join(os.path.dirname(path), m.group(1))
+                stem = os.path.splitext(os.path.basename(inc))[0].lower()
+                if stem in cells:
+                    out.append(f"* ({m.group(1)}: in the netlist)")
+                    continue
+                out.extend(expand(inc, cells, root, stack + (path,)))
+                continue
+            out.append(line.replace("$ROOT", root))
+    return out
+
+
+def header_params(path):
+    """The `.param` lines of the corner's header (signoff's SIGNOFF_HEADER)."""
+    if not os.path.isfile(path):
+        raise MeasError(f"{path}: header not found")
+    with open(path, encoding="ascii", errors="replace") as fh:
+        lines = [ln.strip() for ln in fh if ln.strip().lower().startswith(".param")]
+    if not lines:
+        raise MeasError(f"{path}: no .param line in the header")
+    return lines
+
+
+def assemble(deck, header, netlist, extra=None, root=ROOT):
+    """The text of a runnable deck: a title, .include of header and netlist, the deck expanded
+    (expand) without its own title line and `.end`, then `extra` as .param lines and the header's
+    .param lines again, then `.end`."""
+    cells = netlist_cells(netlist)
+    body = expand(deck, cells, root)
+    if not body or not body[0].lstrip().startswith("*"):
+        raise MeasError(f"{deck}: first line must be the deck's title comment")
+    body = body[1:]
+    ends = [i for i, ln in enumerate(body) if ln.strip().lower() == ".end"]
+    if len(ends) != 1 or any(ln.strip() and not ln.lstrip().startswith("*")
+                             for ln in body[ends[0] + 1:]):
+        raise MeasError(f"{deck}: needs exactly one .end, at the end")
+    body = body[:ends[0]]
+    lines = [f"* model bench: {os.path.basename(deck)}",
+             f".include {header}", f".include {netlist}"] + body
+    for name, val in (extra or {}).items():
+        lines.append(f".param {name} = {val:.10g}")
+    lines += header_params(header)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# ---- runs and their figures ------------------------------------------------------------------
+
+def check_log(text, where):
+    """Fail on an ngspice line that voids a run (an error, a failed measure, a stopped step)."""
+    for num, line in enumerate(text.splitlines(), start=1):
+        if BAD_LINE.search(line):
+            raise MeasError(f"{where}:{num}: {line.strip()}")
+
+
+def figures(text, names, where):
+    """The last `name = number` line of each name in an ngspice log; a missing or non-finite
+    figure fails."""
+    found = {}
+    for line in text.splitlines():
+        m = FIGURE_LINE.match(line)
+        if m:
+            found[m.group(1).lower()] = m.group(2)
+    out = {}
+    for name in names:
+        if name not in found:
+            raise MeasError(f"{where}: no figure '{name}' in the log")
+        out[name] = waves.parse_number(found[name], f"{where}: {name}")
+    return out
+
+
+def ngspice(name, deck_text, workdir):
+    """Write deck_text to workdir/NAME.sp, run `ngspice -b` there (its standard output in
+    NAME.log, its messages in NAME.err, apart so that no message splits a figure's line) and
+    return the log's text; a non-zero exit or an error line in either fails."""
+    deck = os.path.join(workdir, f"{name}.sp")
+    log = os.path.join(workdir, f"{name}.log")
+    err = os.path.join(workdir, f"{name}.err")
+    with open(deck, "w", encoding="ascii") as fh:
+        fh.write(deck_text)
+    with open(log, "w", encoding="ascii", errors="replace") as out, \
+            open(err, "w", encoding="ascii", errors="replace") as msg:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=out, stderr=msg,
+                            check=False).returncode
+    texts = []
+    for path in (log, err):
+        with open(path, encoding="ascii", errors="replace") as fh:
+            texts.append(fh.read())
+    if rc != 0:
+        raise MeasError(f"{log}: ngspice exited with status {rc}")
+    check_log(texts[0], log)
+    check_log(texts[1], err)
+    return texts[0]
+
+
+def block_run(name, deck, env, names, extra=None):
+    """One block run: assemble, simulate, return the named figures."""
+    text = ngspice(name, assemble(deck, env["header"], env["netlist"], extra), env["dir"])
+    return figures(text, names, os.path.join(env["dir"], f"{name}.log"))
+
+
+# ---- the model's parameters ------------------------------------------------------------------
+
+def model_params(ota, cnet, chop, inj):
+    """The model's parameters (SI units) from the block runs' figures; see the module header."""
+    cin = (cnet["cin_p"] + cnet["cin_n"]) / 2
+    cfb = (cnet["cfb_p"] + cnet["cfb_n"]) / 2
+    if ota["beta"] <= 0:
+        raise MeasError(f"feedback factor {ota['beta']:.6g} is not positive")
+    cp_sum = cfb / ota["beta"] - cin - cfb
+    if cp_sum < 0:
+        raise MeasError(f"cp_sum = cfb / beta - cin - cfb = {cp_sum:.6g} F is negative: beta "
+                        f"{ota['beta']:.6g} does not fit Cin {cin:.6g} F and Cfb {cfb:.6g} F")
+    p = {
+        "cin": cin,
+        "cfb": cfb,
+        "cp_sum": cp_sum,
+        "rb": (cnet["rb_p"] + cnet["rb_n"]) / 2,
+        "rfb": (cnet["rfb_p"] + cnet["rfb_n"]) / 2,
+        "ron_in": chop["ron_in_ohm"],
+        "ron_fb": chop["ron_fb_ohm"],
+        "a0": ota["a0"],
+        "fp": ota["fp_hz"],
+        "gm1": ota["gm1"],
+        "cp_fold": (ota["cp_fa"] + ota["cp_fb"]) / 2,
+        "cp_load": (ota["cp_la"] + ota["cp_lb"]) / 2,
+    }
+    for key in PARAMS:
+        if key.startswith("q_"):
+            p[key] = inj[key]
+    for key in ("vos_in", "vos_qn", "vos_qp"):
+        p[key] = 0.0
+    for key in PARAMS:
+        if key not in p or not math.isfinite(p[key]):
+            raise MeasError(f"model parameter {key}: no finite value")
+    for key in ("cin", "cfb", "rb", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load"):
+        if p[key] <= 0:
+            raise MeasError(f"model parameter {key} = {p[key]:.6g} must be positive")
+    return {k: p[k] for k in PARAMS}
+
+
+def write_params(path, params, comment):
+    """The model's parameter file: a comment, then one `name = value` a line (full precision)."""
+    with open(path, "w", encoding="ascii") as fh:
+        for line in comment.splitlines():
+            fh.write(f"# {line}\n")
+        for key in PARAMS:
+            fh.write(f"{key} = {params[key]!r}\n")
+
+
+def read_params(path):
+    """A model parameter file as {name: value}; every name of PARAMS once, nothing else."""
+    lines = waves._lines(path)
+    out = {}
+    for num, line in enumerate(lines, start=1):
+        body = line.split("#", 1)[0].strip()
+        if not body:
+            continue
+        if body.count("=") != 1:
+            raise MeasError(f"{path}:{num}: not 'name = value': {line.strip()!r}")
+        key, val = (s.strip() for s in body.split("="))
+        if key not in PARAMS:
+            raise MeasError(f"{path}:{num}: unknown parameter {key!r}")
+        if key in out:
+            raise MeasError(f"{path}:{num}: {key} given twice")
+        out[key] = waves.parse_number(val, f"{path}:{num}")
+    missing = [k for k in PARAMS if k not in out]
+    if missing:
+        raise MeasError(f"{path}: no value for {', '.join(missing)}")
+    return out
+
+
+# ---- the model and the transistors -----------------------------------------------------------
+
+def run_model(params_path, out_path, vdd, vsig, fsig, tstop, tstep, binary=MODEL_BIN):
+    """Run the model's bench (model/tb_sprquad.sv) and return its record's path; a missing
+    binary or a non-zero exit fails."""
+    if not os.access(binary, os.X_OK):
+        raise MeasError(f"{binary}: the model is not built (make build/model/Vtb_sprquad)")
+    args = [binary, f"+params={params_path}", f"+vdd={vdd!r}", f"+vsig={vsig!r}",
+            f"+fsig={fsig!r}", f"+tstop={tstop!r}", f"+tstep={tstep!r}", f"+out={out_path}"]
+    res = subprocess.run(args, capture_output=True, text=True, check=False)
+    if res.returncode != 0:
+        msg = (res.stderr.strip() or res.stdout.strip()).splitlines()
+        raise MeasError(f"model run failed (status {res.returncode}): "
+                        f"{msg[-1] if msg else 'no message'}")
+    return out_path
+
+
+def gain_of(path, fsig=FSIG, fchop=FCHOP, periods=1):
+    """Gain and phase of vod against vid over the last `periods` whole periods of fsig (whole
+    chopping periods too) in a record with columns time, vid, vod (gain.py's gain_phase)."""
+    d = waves.read_wrdata(path)
+    t = d["time"]
+    length = periods / fsig
+    waves.whole_periods(length, fchop, "gain window against f_chop")
+    t0, t1 = waves.end_window(t, length)
+    g_db, _, _, ph = gain.gain_phase(t, waves.column(d, "vid"), waves.column(d, "vod"),
+                                     fsig, t0, t1)
+    return g_db, ph
+
+
+def environment():
+    """The sign-off tool's variables that this bench needs."""
+    env = {}
+    for key, var in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"),
+                     ("dir", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD")):
+        val = os.environ.get(var)
+        if not val:
+            raise MeasError(f"{var} is not set: run this bench through signoff")
+        env[key] = val
+    env["vdd"] = waves.parse_number(env["vdd"], "SIGNOFF_VDD")
+    if not os.path.isdir(env["dir"]):
+        raise MeasError(f"SIGNOFF_DIR {env['dir']} does not exist")
+    env["corner"] = os.environ.get("SIGNOFF_CORNER", "?")
+    return env
+
+
+def main(argv=None):
+    """The bench: block runs, parameter file, model, transistors; returns the printed figures."""
+    p = waves.parser("The model bench: block runs, the model and the transistors' gain.")
+    p.parse_args(argv)
+    env = environment()
+    bench = lambda name: os.path.join(BENCHES, name)  # noqa: E731
+    ota = block_run("model_ota", bench("model_ota.sp"), env,
+                    ["a0", "fp_hz", "gbw_hz", "f135_hz", "beta", "cp_fa", "cp_fb", "cp_la",
+                     "cp_lb", "gm1", "op_vcmi", "op_vcmo"])
+    cnet = block_run("model_cnet", bench("model_cnet.sp"), env,
+                     ["cin_p", "cin_n", "cfb_p", "cfb_n", "rfb_p", "rfb_n", "rb_p", "rb_n",
+                      "cp_cnet_p", "cp_cnet_n"], {"v_cmi": ota["op_vcmi"]})
+    chop = block_run("core_chop_tg", bench("core_chop_tg.sp"), env, ["ron_in_ohm", "ron_fb_ohm"])
+    inj = block_run("model_inj", bench("model_inj.sp"), env,
+                    [k for k in PARAMS if k.startswith("q_")],
+                    {"v_cmi": ota["op_vcmi"], "v_cmo": ota["op_vcmo"]})
+    params = model_params(ota, cnet, chop, inj)
+    ppath = os.path.join(env["dir"], "model.params")
+    write_params(ppath, params, f"sprquad model parameters, corner {env['corner']}: block runs "
+                 "of meas/model_bench.py (model_ota, model_cnet, core_chop_tg, model_inj)")
+    run_model(ppath, os.path.join(env["dir"], "model.dat"), env["vdd"], VSIG, FSIG, TSTOP, TSTEP)
+    g_model, ph_model = gain_of(os.path.join(env["dir"], "model.dat"))
+    # the transistors: the gain row's deck
+    ngspice("gain_tr", assemble(bench("gain.sp"), env["header"], env["netlist"]), env["dir"])
+    g_tr, ph_tr = gain_of(os.path.join(env["dir"], "gain.dat"))
+    out = {"gain_db": g_model, "gain_tr_db": g_tr, "gain_err_db": abs(g_model - g_tr),
+           "phase_deg": ph_model, "phase_tr_deg": ph_tr}
+    out.update(params)
+    out.update({"beta": ota["beta"], "gbw_hz": ota["gbw_hz"], "f135_hz": ota["f135_hz"],
+                "cp_cnet": (cnet["cp_cnet_p"] + cnet["cp_cnet_n"]) / 2})
+    return out
+
+
+if __name__ == "__main__":
+    waves.run(main)

@@ -247,6 +247,31 @@ signoff/sprquad_core.toml).
   nodes at typ, in line with the devices' own capacitances at the operating point (css 20 fF and
   2 x 4 fF of overlap for the quad devices, the pair's drain junction and overlap ~40 fF).
 
+### 29. Swap charges read from a ringing current (model bench, model_inj)
+- Seen: the model bench's swap-charge run (benches/model_inj.sp, typ, extracted choppers) read
+  -13.5 fC left on each summing node by the swap 1 -> 2 in the first chopping period and -3.3 fC
+  in the second (a scratch copy run for two periods); the current in each virtual-ground source
+  swung +-4.5 uA from one time point to the next all through each phase.
+- Cause: trapezoidal steps ring on a capacitor's current into an ideal source, and an integral
+  whose window ends between time points reads half a swing (4.5 uA x 2 ns); under it, a steady
+  -6.33 nA into each summing node (rhigh's leak from Rb's body) that every window took in.
+- Fix: gear integration in that deck alone, and the steady current, measured before the first
+  swap, taken out of each window: -0.444 fC in both periods (1 -> 2) and -0.427 fC (2 -> 1),
+  the same to 0.1 aC. The model takes the two sides' difference, 2 aC.
+
+### 30. The model read 0.03 dB high at slow_cold (row model_gain)
+- Seen: model bench, first version of the model (CH_IN's plates taken straight to the pins):
+  model 40.094 dB against the transistors' 40.062 dB at slow_cold (typ 0.004 dB, fast_hot
+  0.002 dB), extracted core.
+- Cause: the loop reads a spike on the summing nodes as a gain of 1 + 4 f_chop (R_f Cfb -
+  R_in Cin) (design review R3), with R_in the input's whole resistance. Driven at its pins the
+  model still has CH_IN's Ron: 394 Ohm at slow_cold, 8.7 ns with Cin, 0.030 dB; 63 Ohm at typ.
+  (Against the bridge's own source the transistors read 40.00 dB: its 1 kOhm adds 4 f_chop
+  1 kOhm Cin to the input's time constant and takes the same from the pins' mean.)
+- Fix: the model's input plates approach the pins as exp(-t / Ron_in Cin), with Ron_in from
+  chop_tg alone (the integral under the approach, which the loop reads, is Ron_in Cin whatever
+  Cp_sum): 0.0007 / 0.0006 / 0.0005 dB at typ / slow_cold / fast_hot.
+
 ## Noise
 
 ### 14. Noise estimate 30.4 nV/rtHz at fast_hot (attempt 1 of the noise row)
