@@ -9,12 +9,12 @@ LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
-.PHONY: all build layout merged layout-png kitrules kitrules-check corners flow flow-png typ test \
-	meas-test signoff datasheet pending clean clkgen-tb clkgen-bench
+.PHONY: all build layout merged layout-png kitrules kitrules-check corners flow flow-png typ model \
+	test meas-test signoff datasheet pending clean clkgen-tb clkgen-bench
 
 all: build
 
-build: build/clkgen.so build/clkgen.vvp clkgen-tb layout merged
+build: build/clkgen.so build/clkgen.vvp clkgen-tb build/model/Vtb_sprquad layout merged
 
 # The clock generator for ngspice's d_cosim, built by Verilator through ngspice's vlnggen
 # (benches/clock.inc says why not Icarus there). vlnggen takes a .v name and builds in a
@@ -66,6 +66,16 @@ $(TB_DIR)/vl_reset/Vclkgen_reset_tb: tb/clkgen_reset_tb.sv rtl/clkgen.sv
 	@rm -rf $(TB_DIR)/vl_reset && mkdir -p $(TB_DIR)/vl_reset
 	@$(VERILATE) --top-module clkgen_reset_tb -Mdir $(TB_DIR)/vl_reset $^ > $(TB_DIR)/vl_reset.log 2>&1 \
 	  || { cat $(TB_DIR)/vl_reset.log >&2; exit 1; }
+
+# The real-number model of sprquad and its bench, around the real clock generator, for Verilator
+# (--binary --timing; the compiler's default flags, no machine-specific ones). The model bench
+# (meas/model_bench.py) and tests/test_model.py run it.
+MODEL_SRC := model/tb_sprquad.sv model/sprquad.sv rtl/clkgen.sv
+build/model/Vtb_sprquad: $(MODEL_SRC)
+	@mkdir -p build/model
+	verilator --binary --timing -Wall --top-module tb_sprquad -Mdir build/model/obj \
+	  -o ../Vtb_sprquad -j 3 $(MODEL_SRC) > build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
 
 # The drawn blocks of the core: one Magic run of layout/core.tcl, headless, about 1 s
 # (signoff/sprquad_core.toml checks them).
@@ -150,6 +160,16 @@ flow-png: $(FLOW_GDS)
 # The whole amplifier at 27 C, chopped at 100 kHz: the gain bench at the typical corner.
 typ: build
 	$(SIGNOFF) sim $(CONFIG) gain --corner typ
+
+# The real-number model's records at the typical corner (outside CI): the model bench at typ (block
+# runs on the extracted core, the model's parameter file, the model and the transistors' gain),
+# then, from its parameter file, the model's 1 kHz spectrum with 10 and 3 mV peak over 100 ms, its
+# output ripple and the quads' residual offset: docs/model_spectrum.png, docs/model_ripple.png and
+# docs/model_records.md (tools/model_records.py; matplotlib from pip for the plots).
+model: build
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --out build/model/typ
+	python3 tools/model_records.py --run build/model/typ/spec/model/typ --corner typ --vdd 1.2
 
 meas-test:
 	python3 -m pytest -q tests

@@ -12,10 +12,11 @@ kit's passives (cells/), with the reason for each size beside the device.
 
 State: the whole circuit is closed over the three corners of the specification and mismatch on
 transistors, with the core (ota_in, both quads and their drivers, the choppers and their driver)
-drawn, checked and extracted, so every row runs on the extracted core. The clock generator has its
-self-checking bench and reset test (make clkgen-bench) and a planted logic fault. The clock generator goes
-through the kit's OpenROAD flow by one script (make flow). Still to build (each in
-signoff/pending): the real-number model, the datasheet and the second circuit fault; and one crossing (ff / 85 C / 1.32 V with slow
+drawn, checked and extracted, so every row runs on the extracted core. The real-number model
+(model/sprquad.sv) takes its parameters from block runs at each corner and meets the transistors'
+gain. The clock generator has its self-checking bench and reset test (make clkgen-bench), goes
+through the kit's OpenROAD flow by one script (make flow), and the datasheet (make datasheet)
+collects every figure with its source. Open (signoff/pending): one crossing (ff / 85 C / 1.32 V with slow
 passives) that misses quad_p's headroom.
 
 ## Block diagram
@@ -74,7 +75,8 @@ row finished. The run took 1502 s on 8 cores (`.ci/run`'s wall time, printed by 
 | flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.59 ns | clkgen_flow bench (flow/clkgen.sh), routed clock generator, the flow's extraction | met |
 | flow_hold | >= 0 ns, fast corner, early derate 0.95 | 0.144 ns | clkgen_flow bench, same run | met |
 | flow_violations | <= 0 | 0 (router 0, antenna nets 0, DRC 0; 13 chip-level density items apart) | clkgen_flow bench, same run | met |
-| model_gain | | not built yet | | pending |
+| model_gain | \|model - transistors\| <= 0.2 dB at 1 kHz, every corner | 0.0007 / 0.0006 / 0.0005 dB (model 40.071 / 40.062 / 40.054 dB, transistors 40.071 / 40.062 / 40.055 dB) | model bench (`signoff sim -j 3 signoff/sprquad.toml model`, all three corners): model fed by block runs on the extracted core, transistors by the gain deck on the extracted core | met |
+| model_gain_db (own row) | 40 +- 0.3 dB | 40.071 / 40.062 / 40.054 dB | the same runs, the model | met |
 
 The planted circuit fault (tests/faults/drv_qn_inverting.patch: drv_qn built inverting, in its
 cell and its layout) is caught: with it, func_typ reads -27.2 dB. The planted logic fault
@@ -168,6 +170,13 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
   the bench clkgen_flow runs the same script); prints setup_slack_ns, hold_slack_ns and
   violations; output in build/flow/. NUM_CORES sets its cores (default: nproc). `make
   flow-png` redraws docs/clkgen_flow.png from its GDS (outside CI).
+- `make model` (outside CI; its binary is part of `make build`): the real-number model of sprquad
+  (model/sprquad.sv, Verilator) at the typical corner: the model bench (`signoff sim
+  signoff/sprquad.toml model --corner typ --out build/model/typ`: block runs on the extracted
+  core give the model's parameters, then the model and the transistors run the gain row's
+  signal), then, from that run's parameter file, the model's 1 kHz spectrum with 10 and 3 mV peak
+  over 100 ms, its output ripple and the quads' residual offset (tools/model_records.py):
+  docs/model_spectrum.png, docs/model_ripple.png, docs/model_records.md.
 - `make layout`: the drawn blocks of the core (layout/core.tcl in Magic, headless) into
   build/layout/BLOCK.gds; `signoff run signoff/sprquad_core.toml` checks them. `make layout-png`
   redraws their pictures in docs/.
@@ -183,7 +192,8 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
   four-state); GNU make, g++, patch.
 - The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2: sg13_lv MOS, cap_cmim, rhigh, rppd, and the
   standard cell sg13g2_buf_1 that drives the phases).
-- Python 3.11 with numpy, pytest and klayout (meas/, tools/ and their tests).
+- Python 3.11 with numpy, pytest and klayout (meas/, tools/ and their tests); matplotlib for
+  `make model`'s plots (it installs it from pip when missing).
 - OpenROAD 26Q2 with OpenROAD-flow-scripts in $FLOW_HOME, Yosys 0.69 with read_slang (the
   clock generator's flow).
 - Magic 8.3 with the kit's setup (libs.tech/magic: its device generators draw the transistors);
@@ -197,11 +207,12 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 | rtl/clkgen.sv | the clock generator |
 | tb/ | the clock generator's self-checking bench (clkgen_tb.sv), its reset test from time zero (clkgen_reset_tb.sv) and the script that runs both in Icarus and Verilator and sums their failures (clkgen_bench.sh) |
 | flow/ | the clock generator's OpenROAD flow: clkgen.sh (the script), config.mk (ORFS design configuration), clkgen.sdc, tracks.tcl and fastroute.tcl (routing tracks, layer adjustment), sta.tcl (one corner's timing of the routed block), png.py (its picture) |
+| model/ | sprquad.sv, the real-number model of sprquad (its header derives its equations and names each parameter's block run), and tb_sprquad.sv, its bench around the clock generator (build/model/Vtb_sprquad) |
 | layout/ | core.tcl (the core's blocks in Magic, a procedure each) and png.py (their pictures) |
 | benches/ | plain ngspice decks, one per row group, and their shared includes (fixture, clock, held phase, DC-only path, operating-point and phase checks) |
-| meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents) |
-| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md), flow_figures.py (the flow's figures from its reports) |
+| meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents); model_bench.py, the command bench `model` (block runs, the model's parameter file, the model against the transistors) |
+| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md), flow_figures.py (the flow's figures from its reports), model_records.py (the model's records and plots, make model), datasheet.py and ds_plots.py (docs/datasheet.md and its plots, make datasheet) |
 | corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners) |
 | signoff/ | the sign-off configurations (sprquad.toml: the whole amplifier; sprquad_core.toml: the drawn core blocks), the locked limits (a copy) and the pending list |
-| tests/ | the scripts' tests (test_flow_figures.py: the flow's report reader) and the clock generator bench's (test_clkgen_bench.py); tests/faults/ holds the planted faults (patches) |
-| docs/ | review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), corners.md (generated by make corners), layout_*.png (the drawn blocks) |
+| tests/ | the scripts' tests (test_flow_figures.py: the flow's report reader; test_model.py: the model and its bench; test_datasheet.py) and the clock generator bench's (test_clkgen_bench.py); tests/faults/ holds the planted faults (patches) |
+| docs/ | datasheet.md (generated by make datasheet, with ds_*.png), model_records.md (the model's parameters at typ with their block runs, and its records; generated by make model), model_spectrum.png and model_ripple.png, review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), corners.md (generated by make corners), layout_*.png (the drawn blocks), clkgen_flow.png (the routed clock generator) |
