@@ -40,6 +40,41 @@ def gain_phase(t, vid, vod, fsig, t0, t1):
     return 20.0 * math.log10(abs(c_out) / abs(c_in)), abs(c_in), abs(c_out), phase
 
 
+def gain_phase_fit(t, vid, vod, fsig, t0, t1, fchop):
+    """Gain and phase of vod against vid at fsig from a least-squares fit over [t0, t1], for a
+    window shorter than a period of fsig: each of vid and vod is fitted, weighted by its time
+    steps (the trapezoid rule's weights), with a sin(2 pi fsig t) + b cos(2 pi fsig t) + c, the
+    offset taken out beside the tone (a drift term too made the fit ill-conditioned over half a
+    period: cos is nearly a line there, and a 20 mV square at f_chop then moved the gain by
+    0.15 dB); the window must hold whole chopping periods (1 / fchop), so the ripple at f_chop
+    averages out but for a leak of ~0.1% through the tone's slope across each chopping period.
+    With the component c = b - j a (y ~ |c| cos(2 pi f t + arg c), as waves.phasor), returns
+    (gain_db, |c_vid|, |c_vod|, phase_deg) like gain_phase."""
+    waves.whole_periods(t1 - t0, fchop, f"fit window against f_chop {fchop:.6g} Hz")
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+        raise MeasError(f"fit window {t0:.6g} to {t1:.6g} s outside the record "
+                        f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    waves.check_steps(t, t0, t1, fchop, f"fit at {fsig:.6g} Hz")
+    comps = []
+    for y in (vid, vod):
+        tw, yw = waves.cut(t, y, t0, t1)
+        dt = np.diff(tw)
+        wgt = np.zeros_like(tw)
+        wgt[:-1] += dt / 2
+        wgt[1:] += dt / 2
+        sw = np.sqrt(wgt)
+        wt = 2 * np.pi * fsig * tw
+        a = np.stack([np.sin(wt), np.cos(wt), np.ones_like(tw)], axis=1)
+        x, *_ = np.linalg.lstsq(a * sw[:, None], yw * sw, rcond=None)
+        comps.append(complex(x[1], -x[0]))
+    c_in, c_out = comps
+    if abs(c_in) == 0.0 or abs(c_out) == 0.0:
+        raise MeasError(f"zero amplitude at {fsig:.6g} Hz (vid {abs(c_in):.3g} V, "
+                        f"vod {abs(c_out):.3g} V): gain undefined")
+    phase = waves.wrap_deg(math.degrees(np.angle(c_out) - np.angle(c_in)))
+    return 20.0 * math.log10(abs(c_out) / abs(c_in)), abs(c_in), abs(c_out), phase
+
+
 def gate_events(t, v, t0, t1, on_high, name):
     """On/off history of one gate over [t0, t1]. The threshold is the midpoint
     (v_min + v_max) / 2 of this gate's own levels in the window; the gate is on when

@@ -23,14 +23,15 @@ this script hands from one run to the next.
    a0, fp;
    gm1; cp_fold, cp_load: the two nodes' mean; the eight swap charges; vos_* = 0.
 3. The model (build/model/Vtb_sprquad, `make build`) at 1 kHz, 3 mV peak, 1.2 ms, sampled every
-   0.1 us: gain and phase over the last whole 1 kHz period (meas/gain.py's gain_phase).
-4. The transistors: benches/gain.sp (the gain row's deck: 1 kHz, 3 mV peak, 1.2 ms, the clock
-   generator co-simulated), read the same way from its gain.dat.
+   0.1 us: gain and phase by a fit at 1 kHz over 0.1 to 0.6 ms (meas/gain.py's gain_phase_fit),
+   and over the last whole 1 kHz period (gain_phase) as gain_1ms_db.
+4. The transistors: benches/gain.sp (the gain row's deck: 1 kHz, 3 mV peak, the clock generator
+   co-simulated), its transient cut from 1.2 to 0.6 ms, read by the same fit from its gain.dat.
 5. Prints gain_db (model), gain_tr_db (transistors), gain_err_db = |gain_db - gain_tr_db|, both
    phases, and every parameter of model.params under its own name (SI units), with beta, gbw_hz,
    f135_hz and cp_cnet (cnet's share of cp_sum).
-Cost at typ (extracted core, run alone): 146 s, of which 8 s block runs, 0.2 s the model and
-138 s the gain deck (45,088 time points).
+Cost at typ (extracted core, three corners side by side): 98 s, of which ~8 s block runs, 0.2 s
+the model and the rest the gain deck's 0.6 ms (22,472 time points).
 Usage (signoff): python3 meas/model_bench.py
 """
 
@@ -50,10 +51,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 MODEL_BIN = os.path.join(ROOT, "build", "model", "Vtb_sprquad")
 
-# The comparison: the gain row's signal (benches/gain.sp) and window (one whole period at the end).
+# The comparison: the gain row's signal (benches/gain.sp), 0.6 ms of it, both read by a fit at
+# 1 kHz over 0.1 to 0.6 ms (50 chopping periods; gain.gain_phase_fit): half the gain row's 1.2 ms
+# transient, for CI's time. On the whole sign-off run's gain runs (extracted core) that read lies
+# 0.0099 / 0.0028 / 0.0184 dB below the gain row's Fourier read over 0.2 to 1.2 ms at typ /
+# slow_cold / fast_hot, and the model is read the same way. The model's own 1.2 ms record is
+# read over its last whole period as well (gain_1ms_db).
 FSIG = 1e3
 VSIG = 3e-3
 TSTOP = 1.2e-3
+TSTOP_TR = 0.6e-3
+FIT_WINDOW = (0.1e-3, 0.6e-3)
+TRAN_GAIN = ".tran 0.1u 1.2m 0 75n"
+TRAN_TR = ".tran 0.1u 0.6m 0 75n"
 TSTEP = 1e-7
 FCHOP = 1e5
 
@@ -298,6 +308,24 @@ def gain_of(path, fsig=FSIG, fchop=FCHOP, periods=1):
     return g_db, ph
 
 
+def gain_fit_of(path, fsig=FSIG, fchop=FCHOP, window=FIT_WINDOW):
+    """Gain and phase of vod against vid at fsig from the fit over `window`
+    (gain.gain_phase_fit) in a record with columns time, vid, vod."""
+    d = waves.read_wrdata(path)
+    g_db, _, _, ph = gain.gain_phase_fit(d["time"], waves.column(d, "vid"),
+                                         waves.column(d, "vod"), fsig, window[0], window[1], fchop)
+    return g_db, ph
+
+
+def shorten(deck_text):
+    """The gain deck's text with its transient cut to TSTOP_TR; the deck must hold exactly one
+    TRAN_GAIN line."""
+    n = deck_text.count(TRAN_GAIN)
+    if n != 1:
+        raise MeasError(f"the gain deck holds {n} lines '{TRAN_GAIN}', need one")
+    return deck_text.replace(TRAN_GAIN, TRAN_TR)
+
+
 def environment():
     """The sign-off tool's variables that this bench needs."""
     env = {}
@@ -335,12 +363,14 @@ def main(argv=None):
     write_params(ppath, params, f"sprquad model parameters, corner {env['corner']}: block runs "
                  "of meas/model_bench.py (model_ota, model_cnet, core_chop_tg, model_inj)")
     run_model(ppath, os.path.join(env["dir"], "model.dat"), env["vdd"], VSIG, FSIG, TSTOP, TSTEP)
-    g_model, ph_model = gain_of(os.path.join(env["dir"], "model.dat"))
-    # the transistors: the gain row's deck
-    ngspice("gain_tr", assemble(bench("gain.sp"), env["header"], env["netlist"]), env["dir"])
-    g_tr, ph_tr = gain_of(os.path.join(env["dir"], "gain.dat"))
+    g_model, ph_model = gain_fit_of(os.path.join(env["dir"], "model.dat"))
+    g_1ms, _ = gain_of(os.path.join(env["dir"], "model.dat"))
+    # the transistors: the gain row's deck, its first 0.6 ms
+    ngspice("gain_tr", shorten(assemble(bench("gain.sp"), env["header"], env["netlist"])),
+            env["dir"])
+    g_tr, ph_tr = gain_fit_of(os.path.join(env["dir"], "gain.dat"))
     out = {"gain_db": g_model, "gain_tr_db": g_tr, "gain_err_db": abs(g_model - g_tr),
-           "phase_deg": ph_model, "phase_tr_deg": ph_tr}
+           "phase_deg": ph_model, "phase_tr_deg": ph_tr, "gain_1ms_db": g_1ms}
     out.update(params)
     out.update({"beta": ota["beta"], "gbw_hz": ota["gbw_hz"], "f135_hz": ota["f135_hz"],
                 "cp_cnet": (cnet["cp_cnet_p"] + cnet["cp_cnet_n"]) / 2})

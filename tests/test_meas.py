@@ -901,3 +901,39 @@ def test_startup_failures(tmp_path):
     must_fail("startup", "--dir", d, match="no column 'vcmo'")
     write_dat(d / "startup.dat", {k: data[k] for k in ("time", "voutp", "voutn", "vsp", "vcmo")})
     must_fail("startup", "--dir", d, match="no column 'vsn'")
+
+
+# ---- gain.gain_phase_fit: the model bench's half-period read -------------------------------
+
+def fit_case(g, ph_deg, t1=0.6e-3, seed=3):
+    """vid = 3 mV sin at 1 kHz; vod = g vid shifted by ph_deg, plus 40 mV offset and a 20 mV
+    square at f_chop (100 kHz); time points uneven (1 to 99 ns)."""
+    rng = np.random.default_rng(seed)
+    t = np.concatenate([[0.0], np.cumsum(rng.uniform(1e-9, 99e-9, 20000))])
+    t = t[t <= t1 + 1e-6]
+    w = 2 * np.pi * 1e3 * t
+    vid = 3e-3 * np.sin(w + 0.4)
+    sq = np.where(np.floor(t * 2e5) % 2 == 0, 1.0, -1.0)
+    vod = g * 3e-3 * np.sin(w + 0.4 + math.radians(ph_deg)) + 0.04 + 0.02 * sq
+    return t, vid, vod
+
+
+@pytest.mark.parametrize("g, ph", [(100.0, -3.3), (50.0, 3.3), (100.0, 176.7)])
+def test_gain_fit_known_answer(g, ph):
+    # the gain within 0.02 dB (the square's leak through the window is ~0.01 dB; a factor 2
+    # reads 6 dB off), the phase's sign and a flipped output (176.7 deg) told apart
+    t, vid, vod = fit_case(g, ph)
+    g_db, a_in, a_out, p = gain.gain_phase_fit(t, vid, vod, 1e3, 0.1e-3, 0.6e-3, 1e5)
+    assert g_db == pytest.approx(20 * math.log10(g), abs=0.02)
+    assert a_in == pytest.approx(3e-3, rel=1e-3)
+    assert p == pytest.approx(ph, abs=0.1)
+
+
+def test_gain_fit_refuses_part_of_a_chopping_period():
+    t, vid, vod = fit_case(100.0, -3.3)
+    with pytest.raises(waves.MeasError):
+        gain.gain_phase_fit(t, vid, vod, 1e3, 0.1e-3, 0.595e-3, 1e5)
+    with pytest.raises(waves.MeasError):   # a window past the record's end
+        gain.gain_phase_fit(t, vid, vod, 1e3, 0.2e-3, 0.8e-3, 1e5)
+    with pytest.raises(waves.MeasError):   # no signal at the input
+        gain.gain_phase_fit(t, 0 * vid, vod, 1e3, 0.1e-3, 0.6e-3, 1e5)

@@ -472,3 +472,14 @@ def test_spectrum_failures():
     f, amp = rec.spectrum(t, y, 2e-3, 12e-3)
     with pytest.raises(waves.MeasError, match="not on a bin"):
         rec.harmonics(f, amp, 1.05e3)
+
+
+def test_shorten_gain_deck():
+    # the transistors' comparison cuts the gain deck's one transient line to 0.6 ms; a deck
+    # without it, or with two, fails
+    assert mb.shorten("x\n" + mb.TRAN_GAIN + "\ny\n") == "x\n" + mb.TRAN_TR + "\ny\n"
+    with open(os.path.join(mb.BENCHES, "gain.sp")) as fh:
+        assert mb.shorten(fh.read()).count(mb.TRAN_TR) == 1
+    for bad in ("x\n", mb.TRAN_GAIN + "\n" + mb.TRAN_GAIN + "\n"):
+        with pytest.raises(waves.MeasError, match="need one"):
+            mb.shorten(bad)
