@@ -149,7 +149,7 @@ def bench_figures(run_dir):
     path = os.path.join(run_dir, "command.log")
     with open(path, encoding="ascii", errors="replace") as fh:
         text = fh.read()
-    return mb.figures(text, ["gain_db", "gain_tr_db", "gain_err_db", "phase_deg", "phase_tr_deg",
+    return mb.figures(text, ["gain_db", "gain_tr_db", "gain_err_db", "phase_deg", "phase_tr_deg", "gain_1ms_db",
                              "beta", "gbw_hz", "f135_hz", "cp_cnet", "ron_in"], path)
 
 
@@ -228,10 +228,11 @@ def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title)
         "| figure | value | run |",
         "|---|---|---|",
         f"| closed-loop gain, model | {b['gain_db']:.3f} dB (phase {b['phase_deg']:.2f} deg) | "
-        "model, 1 kHz, 3 mV peak, last 1 ms of 1.2 ms |",
+        "model, 1 kHz, 3 mV peak, 1.2 ms, fit at 1 kHz over 0.1 to 0.6 ms (over its last whole "
+        f"period: {b['gain_1ms_db']:.3f} dB) |",
         f"| closed-loop gain, transistors | {b['gain_tr_db']:.3f} dB (phase "
-        f"{b['phase_tr_deg']:.2f} deg) | gain deck (benches/gain.sp) in the model bench, "
-        "extracted core |",
+        f"{b['phase_tr_deg']:.2f} deg) | gain deck (benches/gain.sp) in the model bench, its "
+        "first 0.6 ms, the same fit, extracted core |",
         f"| difference (row model_gain, <= 0.2 dB) | {b['gain_err_db']:.3f} dB | |",
         "",
         "## Parameters and their block runs",
