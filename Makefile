@@ -196,6 +196,7 @@ signoff: build
 # The datasheet (docs/datasheet.md and its plots docs/ds_*.png) from the last whole sign-off run
 # (make signoff) and the model's records (make model); reruns nothing. Needs matplotlib.
 datasheet:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 tools/datasheet.py --build build --out docs/datasheet.md
 
 pending:

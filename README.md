@@ -177,6 +177,9 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
   signal), then, from that run's parameter file, the model's 1 kHz spectrum with 10 and 3 mV peak
   over 100 ms, its output ripple and the quads' residual offset (tools/model_records.py):
   docs/model_spectrum.png, docs/model_ripple.png, docs/model_records.md.
+- `make datasheet` (outside CI): docs/datasheet.md and its plots (docs/ds_*.png) from the last
+  whole sign-off run that `make signoff` (or `make test`) left in build/signoff/ and from
+  docs/model_records.md; reruns nothing (tools/datasheet.py, tools/ds_plots.py; matplotlib).
 - `make layout`: the drawn blocks of the core (layout/core.tcl in Magic, headless) into
   build/layout/BLOCK.gds; `signoff run signoff/sprquad_core.toml` checks them. `make layout-png`
   redraws their pictures in docs/.
@@ -193,7 +196,7 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 - The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2: sg13_lv MOS, cap_cmim, rhigh, rppd, and the
   standard cell sg13g2_buf_1 that drives the phases).
 - Python 3.11 with numpy, pytest and klayout (meas/, tools/ and their tests); matplotlib for
-  `make model`'s plots (it installs it from pip when missing).
+  `make model`'s and `make datasheet`'s plots (make model installs it from pip when missing).
 - OpenROAD 26Q2 with OpenROAD-flow-scripts in $FLOW_HOME, Yosys 0.69 with read_slang (the
   clock generator's flow).
 - Magic 8.3 with the kit's setup (libs.tech/magic: its device generators draw the transistors);
