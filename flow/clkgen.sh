@@ -18,6 +18,10 @@ work=$root/build/flow
 export FLOW_HOME PDK_ROOT
 export NUM_CORES=${NUM_CORES:-$(nproc)}
 export TMPDIR=/tmp   # Yosys-ABC can hang under a long TMPDIR
+# Run from inside a parallel make (make test runs the sign-off beside the tests with -j), the
+# flow's make inherited the jobserver and raced on its own targets ("No rule to make target
+# 2_1_floorplan.sdc", clean-clone .ci/run): the stock flow's Makefile runs one step at a time.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEFILES
 
 rm -rf "$work"
 mkdir -p "$work"

@@ -5,7 +5,7 @@ vcmo is the amplifier's own VDD/2 reference, the output common mode's target at 
 supply (design review R15). Prints settle_us, settled, cm_err_end_mv (output common mode less
 vcmo over the last chopping period), dm_end_mv (the differential output there), vcmo_end_v,
 vsp_end_v and vsn_end_v (design review R5). A run that has not settled by the end of its record
-fails (exit 1, the end figures in the message): its settling time is undecided.
+prints no settle_us (undecided, so a row on it fails) and settled = 0.
 Usage: python3 meas/startup.py [--dir D] [--fchop 1e5] [--band 0.05]
 """
 
@@ -70,12 +70,10 @@ def main(argv=None):
            "vsp_end_v": waves.mean(t, cols["vsp"], t1 - period, t1),
            "vsn_end_v": waves.mean(t, cols["vsn"], t1 - period, t1)}
     if not ok:
-        # The settling time of a run that never settles is unknown, not its record length: a
-        # figure below the limit would read as met (Design failures, 30).
-        raise MeasError(f"not settled within the {1e6 * t[-1]:.6g} us record (band "
-                        f"{1e3 * args.band:g} mV): settling time undecided; at the end "
-                        + ", ".join(f"{k} {v:.6g}" for k, v in fig.items()
-                                    if k not in ("settle_us", "settled")))
+        # The settling time of a run that never settled is unknown, not its record length: a
+        # figure below the limit would read as met (Design failures, 30). Left out, so a row
+        # on settle_us gets no value (which fails it); settled = 0 says why.
+        del fig["settle_us"]
     return fig
 
 

@@ -846,14 +846,11 @@ def test_startup_known(tmp_path, a_cm, tau_cm, a_dm, tau_dm):
 ])
 def test_startup_target_from_the_run(tmp_path, vcmo, settled, err_mv):
     d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, vcmo=vcmo)
-    if not settled:
-        # never inside the band: undecided, so the run fails, naming the end's error
-        r = must_fail("startup", "--dir", d, match="not settled")
-        assert f"cm_err_end_mv {err_mv:g}"[:17] in r.stderr, r.stderr
-        return
     r = startup.main(["--dir", str(d)])
     assert r["settled"] == settled
     assert r["cm_err_end_mv"] == pytest.approx(err_mv, abs=0.03)
+    # never inside the band: its settling time is undecided and not printed
+    assert ("settle_us" in r) == bool(settled)
 
 
 def test_startup_last_entry_counts(tmp_path):
@@ -882,12 +879,11 @@ def test_startup_last_entry_counts(tmp_path):
 ])
 def test_startup_not_settled(tmp_path, cm_end, t_end, settled):
     d = startup_case(tmp_path, 0.5, 100e-6, 0.1, 60e-6, t_end=t_end, cm_end=cm_end)
-    if not settled:
-        # a settling time below the limit must not come out of a run that never settled
-        must_fail("startup", "--dir", d, match="not settled")
-        return
     r = startup.main(["--dir", str(d)])
     assert r["settled"] == settled
+    # a settling time (which would read below the limit) must not come out of a run that
+    # never settled
+    assert ("settle_us" in r) == bool(settled)
 
 
 def test_startup_failures(tmp_path):

@@ -265,9 +265,11 @@ signoff/sprquad_core.toml).
   printed settle_us = 200 (the record's length) with settled = 0, inside the row's 1000 us.
 - Cause: the script gave the record length as the settling time of a run that never settled;
   the rows startup and cmfb_rail_start judge settle_us alone.
-- Fix: a run not settled by the end of its record fails (exit 1, its end figures in the
-  message): its settling time is undecided. The tests now require that failure. The fault's
-  six cmfb_rail runs then give no value, so the row fails at every corner.
+- Fix: a run not settled by the end of its record prints no settle_us (its settling time is
+  undecided, so a row on it gets no value and fails) and settled = 0, which the project's row
+  cmfb_rail_settled (>= 1) judges. The tests now require both. A first fix made the script fail
+  outright; signoff then counted the planted fault's runs as errors, not as a row gone from pass
+  to fail, and its faults check failed (clean-clone .ci/run).
 
 ### 33. Swap charges read from a ringing current (model bench, model_inj)
 - Seen: the model bench's swap-charge run (benches/model_inj.sp, typ, extracted choppers) read

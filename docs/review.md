@@ -11,7 +11,7 @@ blocks alone, extracted); other runs are named where they are cited.
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
 | R1 | a one-clock quad overlap leaves the quads' mismatch unchopped | clkgen changes q1/q2 in the middle of the chopper dead time (rtl/clkgen.sv), which the logic bench checks at every clock (row below); drv_qn/drv_qp make the overlap at the gates (cross-coupled NOR pair, delayed feedback); the gain bench prints the gates' overlap and gap at every transition of its window (meas/gain.py); the core run's rows drv_qn_ov1/ov2, drv_qp_ov1/ov2 (1 to 3 ns) and nogap on the drawn drivers with their quads; offset row | overlap 1.36-1.63 ns (drv_qn) and 1.21-2.58 ns (drv_qp) over the three corners, no gap (core run, extracted); drv_qp at L = 1.6 um read 0.80 ns at fast_hot (Design failures, 20); the overlap term of the offset budget is 0.2 uV (Operating points) |
-| R2 | quad driver polarity wrong for QUAD_N | drv_qn non-inverting onto VSS..VCASN (now a PMOS pull-up from VCASN), drv_qp inverting onto VCASP..VDD; row func_typ; planted fault tests/faults/drv_qn_inverting.patch (drv_qn built inverting, in its cell and its layout) must fail a row: func_typ until the extracted core's run cost moved it to cmfb_rail_start (a short bench) | func_typ met (README, Results); with the fault the gain bench read -27.2 dB (whole sign-off run of the extracted core), and the CMFB start's outputs rail at +-1.1 to 1.3 V differential and never settle (cmfb_rail bench, three corners, run on a patched copy); the whole sign-off run's faults check |
+| R2 | quad driver polarity wrong for QUAD_N | drv_qn non-inverting onto VSS..VCASN (now a PMOS pull-up from VCASN), drv_qp inverting onto VCASP..VDD; row func_typ; planted fault tests/faults/drv_qn_inverting.patch (drv_qn built inverting, in its cell and its layout) must fail a row: func_typ until the extracted core's run cost moved it to cmfb_rail_settled (the short cmfb_rail bench) | func_typ met (README, Results); with the fault the gain bench read -27.2 dB (whole sign-off run of the extracted core), and the CMFB start's outputs rail at +-1.1 to 1.3 V differential and never settle (cmfb_rail bench, three corners, run on a patched copy); the whole sign-off run's faults check |
 | R3 | the input time constant makes a gain error | Rfb (rppd, 106 kOhm) in series with each Cfb so Rfb Cfb = (1 k + Ron) Cin at typ; CH_IN Wn = 40u; gain row at every corner | gain row, README, Results; Rfb shorted cost 0.12 dB at typ in the first circuit (Design failures, 15). The model carries the term (model/sprquad.sv, 1-3: Cfb charges through Rfb + Ron_fb, Cin's plates through Ron_in, and the loop reads 4 f_chop (R_f Cfb - Ron_in Cin)); tests/test_model.py doubles Rfb and cancels it with Ron_in; with it the model meets the transistors within 0.001 dB at every corner (model bench, extracted core; without Ron_in it read 0.03 dB high at slow_cold: Design failures, 34) |
 | R4 | Ron and the sinks missing from the noise budget | the noise bench prints each part (bridge, CH_IN, Rb, OTA split by device into thermal and flicker, stage 2, CMFB, bias, CH_FB, Rfb, and each quad node's indirect and direct terms) at every corner | typ (schematic, make corners): bridge 5.8, CH_IN 1.5, Rb 3.7, OTA 18.3, stage 2 2.4 nV/rtHz at f_chop; estimate 20.9 / 18.1 / 27.2 nV/rtHz at typ / slow_cold / fast_hot (Operating points; extracted figures in README, Results); the OTA was 25.8 in the first circuit |
 | R5 | the Rb window can't hold over rhigh's corners | Rb = 15 MOhm rhigh (cnet); noise row at fast_hot; startup row with the summing nodes printed | startup row and its summing-node figures, README, Results |
