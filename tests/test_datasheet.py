@@ -38,7 +38,9 @@ def make_run(tmp_path, values=VALUES, report=True, stamp=True):
     if values is not None:
         (run / "spec" / "values.csv").write_text(values)
     if report:
-        (run / "report.json").write_text(json.dumps({"verdict": "SIGNOFF OPEN"}))
+        (run / "report.json").write_text(json.dumps({"verdict": "SIGNOFF OPEN", "checks": {
+            "faults": {"items": [{"name": "f1", "status": "pass", "text": "caught by spec:gain"},
+                                 {"name": "f2", "status": "fail", "text": "no row failed"}]}}}))
     if stamp:
         (tmp_path / "build" / "signoff" / "stamp.txt").write_text(
             "commit = 0123456789abcdef\ndate = 2026-12-24T12:00Z\n")
@@ -78,6 +80,8 @@ def test_rows_states_and_sources(tmp_path, monkeypatch):
     assert m[5].startswith("pending: ")   # listed in pending, though its one figure meets
     assert "commit 0123456789abcdef" in text
     assert "SIGNOFF OPEN" in text
+    assert "- f1: caught: caught by spec:gain" in text
+    assert "- f2: NOT caught: no row failed" in text
 
 
 def test_missed_in_either_order(tmp_path, monkeypatch):

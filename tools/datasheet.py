@@ -162,6 +162,20 @@ def read_stamp(path):
     return st
 
 
+def fault_lines(report, path):
+    """One line a planted fault from report.json's faults check: its name, caught or not, and
+    signoff's words."""
+    try:
+        items = report["checks"]["faults"]["items"]
+    except (KeyError, TypeError) as e:
+        raise DatasheetError(f"the report of {path} holds no faults check") from e
+    out = []
+    for it in items:
+        state = "caught" if it.get("status") == "pass" else "NOT caught"
+        out.append(f"- {it.get('name')}: {state}: {it.get('text', '')}")
+    return out
+
+
 def limit_text(row):
     lo, hi = row.get("min"), row.get("max")
     u = row.get("unit", "")
@@ -227,6 +241,8 @@ def row_line(cfg_name, row, corners, vals, pending, mixed=False):
             cells.append(f"{fmt(max(abs(v) for v in vs))} ({fmt(min(vs))} to {fmt(max(vs))})")
         elif len(vs) == 1:
             cells.append(fmt(vs[0]))
+        elif fmt(min(vs)) == fmt(max(vs)):
+            cells.append(f"{fmt(vs[0])} (each of {len(vs)})")
         else:
             cells.append(f"{fmt(min(vs))} to {fmt(max(vs))}")
         sources.update(source_of(bench, x[2], mixed) for x in got[c])
@@ -317,9 +333,12 @@ def build(args):
         lines = [row_line(cfg_name, r, crn, vals, pending, mixed) for r in rows]
         out.append(table(lines, ["row", "limit", "figure", "corners", "run; source", "state"])
                    + "\n")
+        out.append(f"Planted faults of {path} (signoff's faults check, each on a patched copy):\n")
+        out.extend(fault_lines(report, path))
+        out.append("")
 
     out.append("## Not built or not met\n")
-    out.append("From signoff/pending, as the last run printed it:\n")
+    out.append("From signoff/pending as this page was written:\n")
     for k, v in pending.items():
         out.append(f"- {k}: {v}")
     out.append("")

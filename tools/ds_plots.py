@@ -51,7 +51,8 @@ def read_dat(path):
 
 
 def _title(stamp, what):
-    return f"{what}\nsignoff run signoff/sprquad.toml, {stamp['commit'][:10]}, extracted core"
+    return (f"{what}\nsignoff run signoff/sprquad.toml, {stamp['commit'][:12]}: extracted core, "
+            "other blocks schematic")
 
 
 def plot_gain(plt, run, out, stamp):
@@ -146,7 +147,8 @@ def make_all(build_dir, docs, stamp):
     import matplotlib.pyplot as plt
     run = os.path.join(build_dir, "signoff", "sprquad")
     plots = [
-        ("ds_gain.png", plot_gain, "Closed-loop gain and phase at the three corners (loop_dm)"),
+        ("ds_gain.png", plot_gain, "Closed-loop gain and phase at the three corners (loop_dm, "
+         "choppers and quads held in phase 1; below ~1 kHz the bench's DC-only path lifts it)"),
         ("ds_offset.png", plot_offset, "Residual input offset over the mismatch samples (offset)"),
         ("ds_noise.png", plot_noise, "Input-referred noise density by part (noise)"),
         ("ds_startup.png", plot_startup, "Start-up of the outputs (startup)"),

@@ -16,8 +16,9 @@ drawn, checked and extracted, so every row runs on the extracted core. The real-
 (model/sprquad.sv) takes its parameters from block runs at each corner and meets the transistors'
 gain. The clock generator has its self-checking bench and reset test (make clkgen-bench), goes
 through the kit's OpenROAD flow by one script (make flow), and the datasheet (make datasheet)
-collects every figure with its source. Open (signoff/pending): one crossing (ff / 85 C / 1.32 V with slow
-passives) that misses quad_p's headroom.
+collects every figure with its source. Open (signoff/pending): one crossing (ff / 85 C / 1.32 V
+with slow passives) that misses quad_p's headroom, the quads' gap as the extracted core's bench
+reads it, the two kit-rule rows that signoff can't run, and the flow's chip-level density items.
 
 ## Block diagram
 
@@ -47,13 +48,15 @@ input pair's cascodes keep those steps off the pair's drains (Design failures, 2
 
 ## Results
 
-From the whole sign-off run of `.ci/run` on a clean clone (commit 95ac193, 2026-12-24; `signoff
-run signoff/sprquad.toml`, benches in benches/, figures from meas/ scripts or ngspice `meas`).
-Every row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p, drv_qn, drv_qp) from
-its extracted netlist (capacitance only, parallel fingers merged) with cnet, stage2, cmfb and
-bias as schematics; signoff prints such rows as "met on the schematic" since not every block is
-extracted. Figures are typ / slow_cold / fast_hot unless stated; every transient run of every
-row finished. The run took 1502 s on 8 cores (`.ci/run`'s wall time, printed by it).
+From the whole sign-off runs of `.ci/run` on a clean clone (commit 598b2b8, 2026-12-24; `signoff
+run signoff/sprquad.toml`: SIGNOFF PASS; `signoff run signoff/sprquad_core.toml`: SIGNOFF OPEN,
+its open items in signoff/pending). Benches in benches/, figures from meas/ scripts or ngspice
+`meas`. Every analog row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p,
+drv_qn, drv_qp) from its extracted netlist (capacitance only, parallel fingers merged) with
+cnet, stage2, cmfb and bias as schematics; signoff prints such rows as "met on the schematic"
+since not every block is extracted. Figures are typ / slow_cold / fast_hot unless stated; every
+transient run of every row finished. `.ci/run` took 1447 s on 8 cores (its printed wall time).
+The datasheet (docs/datasheet.md, `make datasheet`) holds every row of both runs with its source.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -66,27 +69,30 @@ row finished. The run took 1502 s on 8 cores (`.ci/run`'s wall time, printed by 
 | pm_dm | >= 60 deg | 91.5 / 91.6 / 92.2 deg | loop_dm bench | met |
 | pm_cm | >= 60 deg | 81.2 / 89.5 / 72.8 deg | loop_cm bench | met |
 | startup | <= 1000 us | 10.0 / 13.9 / 14.5 us | startup bench, 10 us supply ramp, IREF ramping with it | met |
-| cmfb_rail_start (project's own) | <= 1000 us | 10.0-10.1 us from either rail, each corner | cmfb_rail bench | met |
 | noise | <= 30 nV/rtHz (estimate) | 20.9 / 18.1 / 27.2 nV/rtHz | noise bench: .noise at f_chop plus the quads' direct and indirect terms | met |
 | idd | <= 120 uA at typ | 62.8 uA | supply bench, typ | met |
+| model_gain | \|model - transistors\| <= 0.2 dB at 1 kHz, every corner | 0.009 / 0.003 / 0.018 dB (model 40.07 / 40.06 / 40.05 dB) | model bench: block runs on the extracted core set the model's parameters; the transistors' gain deck cut to 0.6 ms; both read by a fit at 1 kHz over 0.1-0.6 ms | met |
+| logic_bench | 0 failures | 0 (Icarus and Verilator, 18,788 clocks each, 65 reset releases) | clkgen_bench | met |
+| logic_reset | 0 failures | 0 (Icarus, four-state; Verilator from all-0, all-1 and 8 seeded random registers) | clkgen_bench | met |
+| flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.59 ns | clkgen_flow (flow/clkgen.sh), routed clock generator, the flow's extraction | met |
+| flow_hold | >= 0 ns, fast corner, early derate 0.95 | 0.144 ns | clkgen_flow, same run | met |
+| flow_violations | <= 0 | 0 (router 0, antenna nets 0, DRC 0; 13 chip-level density items listed apart, signoff/pending) | clkgen_flow, same run | met |
+| cmfb_rail_start, cmfb_rail_settled (project's own) | <= 1000 us; settled | 10.0-10.1 us from either rail; settled in each run | cmfb_rail bench, 2 rails a corner | met |
+| model_gain_db (project's own) | 40 +- 0.3 dB at typ | 40.07 dB | model bench, typ | met |
 | offset_stretch, noise_stretch (stretch) | 5 uV, 20 nV/rtHz | 6.14 uV, 27.2 nV/rtHz at fast_hot | as above | not met (stretch, gates nothing) |
-| logic_bench | 0 failures | 0 (Icarus and Verilator, 18,788 clocks each, 65 reset releases) | clkgen_bench: `signoff sim signoff/sprquad.toml clkgen_bench --corner typ`; not yet in a whole sign-off run | met |
-| logic_reset | 0 failures | 0 (Icarus, four-state; Verilator from all-0, all-1 and 8 seeded random registers) | the same clkgen_bench run | met |
-| flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.59 ns | clkgen_flow bench (flow/clkgen.sh), routed clock generator, the flow's extraction | met |
-| flow_hold | >= 0 ns, fast corner, early derate 0.95 | 0.144 ns | clkgen_flow bench, same run | met |
-| flow_violations | <= 0 | 0 (router 0, antenna nets 0, DRC 0; 13 chip-level density items apart) | clkgen_flow bench, same run | met |
-| model_gain | \|model - transistors\| <= 0.2 dB at 1 kHz, every corner | 0.0007 / 0.0006 / 0.0005 dB (model 40.071 / 40.062 / 40.054 dB, transistors 40.071 / 40.062 / 40.055 dB) | model bench (`signoff sim -j 3 signoff/sprquad.toml model`, all three corners): model fed by block runs on the extracted core, transistors by the gain deck on the extracted core | met |
-| model_gain_db (own row) | 40 +- 0.3 dB | 40.071 / 40.062 / 40.054 dB | the same runs, the model | met |
 
-The planted circuit fault (tests/faults/drv_qn_inverting.patch: drv_qn built inverting, in its
-cell and its layout) is caught: with it, func_typ reads -27.2 dB. The planted logic fault
-(tests/faults/clkgen_q_edge.patch: q1 and q2 decoded from the present count, so their edge falls
-on the c edge that ends the dead time) gives failures = 3316 and reset_failures = 220 (make
-clkgen-bench on a patched copy, and tests/test_clkgen_bench.py). The core's own configuration
-(signoff/sprquad_core.toml) is in Layout of the core below; the crossing ff / 85 C / 1.32 V with
-slow passives, outside CI, misses quad_p's headroom (docs/corners.md; signoff/pending). The
-operating points at every corner are in Operating points, and the design review's findings with
-their runs in the Review table (both in docs/).
+Planted faults, each a patch on a copy (signoff's faults check, same runs): drv_qn built inverting
+(tests/faults/drv_qn_inverting.patch, cell and layout) is caught by cmfb_rail_settled (the
+outputs rail, settled = 0; the gain bench read -27.2 dB with it in an earlier whole run);
+cnet's Cfb built of two units (cnet_cfb_doubled.patch) moves the model's gain to 34.13 dB and
+fails model_gain_db; the quad phases decoded a clock late (clkgen_q_edge.patch) fails
+logic_bench with 3316 failures; a quad_n diffusion column on the wrong fold node
+(quad_n_source_swap.patch) fails LVS in the core configuration. The model's long records (1 kHz
+spectra at 10 and 3 mV over 100 ms, the output ripple, the quads' residual offset) are in
+docs/model_records.md (`make model`, typ). The crossing ff / 85 C / 1.32 V with slow passives,
+outside CI, misses quad_p's headroom (docs/corners.md; signoff/pending). The operating points at
+every corner are in Operating points, and the design review's findings with their runs in the
+Review table (both in docs/).
 
 ## Layout of the core
 

@@ -397,6 +397,9 @@ signoff/sprquad_core.toml).
   differently; both lie far inside the 350 fF of the offset budget.
 - Result: the clean-clone .ci/run then took 1502 s on 8 cores (spec check 1236 s, about
   9,500 CPU-s of runs; faults 182 s, the planted fault's gain run alone at the end).
+  With the model bench, the logic bench and the flow added, .ci/run took 1447 s: the planted
+  drv_qn fault judged on the short cmfb_rail bench, the model's transistor comparison on 0.6 ms
+  of the gain deck (146 s to 98 s a run), and the two configurations and the tests side by side.
 
 
 ## Clock generator flow
