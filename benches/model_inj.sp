@@ -58,6 +58,8 @@ vvg_n sn vcmi dc 0
 * integrals cut at a window's end read it: 1 -> 2 gave -13.5 fC on each side in the first period
 * and -3.3 fC in the second (typ, extracted choppers). Gear steps leave a flat -6.33 nA.
 .option method=gear
+* only the virtual grounds' currents are read
+.save i(vvg_p) i(vvg_n)
 .tran 0.1n 3u 0 2n
 .control
 run

@@ -404,6 +404,16 @@ signoff/sprquad_core.toml).
 
 ## Clock generator flow
 
+### 35. The flow raced on its own targets inside CI (bench clkgen_flow)
+- Seen: clean-clone .ci/run at efa0381: clkgen_flow gave no value; the stock flow stopped with
+  "No rule to make target .../2_1_floorplan.sdc", where `signoff sim` alone had routed it.
+- Cause: make test runs the sign-off beside the tests under `make -j3`; the flow's make, started
+  by the bench, inherited MAKEFLAGS and the jobserver and ran the stock Makefile's steps in
+  parallel, which it does not support.
+- Fix: flow/clkgen.sh unsets MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES before the flow; under a
+  parent `make -j3` the bench then gave the same figures (92.59 ns, 0.144 ns, 0), and the next
+  clean-clone run passed.
+
 ### 31. The stock flow's DRC step: 14 items on the routed clock generator, all of them density
 - Seen: flow/clkgen.sh (ORFS make finish and make drc, ihp-sg13g2, the platform's
   sg13g2_minimal deck) on a 100 um core without metal fill: 14 items, one each of the global
