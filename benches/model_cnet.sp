@@ -5,8 +5,10 @@
 *   cin_p     Im of the current into sp per volt on ip, over w, at 1 MHz (F)
 *   cfb_p     from Z = 1 / (the current into sp per volt on fp) at 1 MHz, Z = Rfb + 1/(jwCfb):
 *             cfb_p = -1 / (w Im Z) (F), rfb_p = Re Z (Ohm)
-*   rb_p      1 / Re of the admittance at sp at 1 Hz, the other terminals AC-grounded (Ohm;
-*             Cin's admittance is 1/500 of Rb's there)
+*   rb_p      Rb alone: 1 V at 1 Hz on sp over Re of the current that reaches vcmi, the other
+*             terminals AC-grounded (Ohm); g_sp_p, Re of the whole admittance at sp there (S),
+*             is printed beside it, so a leak from the summing node besides Rb shows
+*             (Cin's admittance is 1/500 of Rb's there)
 *   cp_cnet_p Im of that admittance over w at 1 MHz, less cin_p and cfb_p: cnet's own capacitance
 *             on the summing node (wire estimate and plate parasitics), printed only: the model's
 *             cp_sum comes from the amplifier's feedback factor, which holds it
@@ -46,16 +48,18 @@ alter vfp acmag = 0
 alter vfn acmag = 0
 alter vsp acmag = 1
 ac lin 1 1 1
-let rb_p = 1 / real(-i(vsp))
-print rb_p
+let rb_p = 1 / real(i(vcm))
+let g_sp_p = real(-i(vsp))
+print rb_p g_sp_p
 ac lin 1 1meg 1meg
 let cp_cnet_p = imag(-i(vsp)) / 6.283185307179586e6 - ac1.cin_p - ac2.cfb_p
 print cp_cnet_p
 alter vsp acmag = 0
 alter vsn acmag = 1
 ac lin 1 1 1
-let rb_n = 1 / real(-i(vsn))
-print rb_n
+let rb_n = 1 / real(i(vcm))
+let g_sp_n = real(-i(vsn))
+print rb_n g_sp_n
 ac lin 1 1meg 1meg
 let cp_cnet_n = imag(-i(vsn)) / 6.283185307179586e6 - ac1.cin_n - ac2.cfb_n
 print cp_cnet_n

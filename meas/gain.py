@@ -1,13 +1,16 @@
 """gain.py: closed-loop gain and phase at fsig, and the quads' overlap and gap timing.
 
-Reads gain.dat from the run folder (wrdata: time vid vod g1n g2n g1p g2p, the quad gates, and
-vfa vfb, the fold nodes) and prints gain_db, vin_mv, vout_mv, phase_deg; from the gates'
-mid-swing: tov_n_min_ns, tov_n_max_ns, gap_n_max_ns, tov_p_min_ns, tov_p_max_ns, gap_p_max_ns;
+Reads gain.dat from the run folder (wrdata: time vid vod g1n g2n g1p g2p, the quad gates,
+vfa vfb, the fold nodes, vsrc, the test source in series with the bridge, and vsp vsn vcmi, the
+summing nodes and their bias) and prints gain_db, vin_mv, vout_mv, phase_deg (against vid, the
+pins); gain_bridge_db, vsrc_mv (against the source in series with the bridge); sum_cm_mv and
+sum_dm_mv, the summing nodes' mean against VCMI and their difference, averaged over the last
+--sum-ms of the record; from the gates' mid-swing: tov_n_min_ns, tov_n_max_ns, gap_n_max_ns, tov_p_min_ns, tov_p_max_ns, gap_p_max_ns;
 and dip_fold_mv, the deepest fall of a fold node below its median in the window (a fold node
 left with both quad devices off falls at the sink's current over its capacitance). The quads'
 timing judged from their drain currents (design review R16) is meas/quadtiming.py's, on the
 quad and driver block bench. The window is the last --periods whole periods of fsig.
-Usage: python3 meas/gain.py [--dir D] [--fsig 1e3] [--fchop 1e5] [--periods 1]
+Usage: python3 meas/gain.py [--dir D] [--fsig 1e3] [--fchop 1e5] [--periods 1] [--sum-ms 0.5]
 """
 
 import math
@@ -136,24 +139,46 @@ def quad_timing(ev_a, ev_b, t0, t1):
     return tov, gap
 
 
+def summing_nodes(t, vsp, vsn, vcmi, length):
+    """Mean of (vsp + vsn) / 2 - vcmi and of vsp - vsn over the last `length` seconds of the
+    record (whole chopping periods are the caller's to choose). Returns (cm, dm) in volts."""
+    t0, t1 = waves.end_window(t, length)
+    cm = waves.mean(t, 0.5 * (vsp + vsn) - vcmi, t0, t1)
+    dm = waves.mean(t, vsp - vsn, t0, t1)
+    return cm, dm
+
+
 def main(argv=None):
     """Figures of gain.dat: gain_phase over the last --periods of fsig (whole periods of
-    f_chop too), then quad_timing of each quad's gates in the same window."""
+    f_chop too), against the pins and against the source in series with the bridge; the
+    summing nodes over the last --sum-ms; then quad_timing of each quad's gates in the gain
+    window."""
     p = waves.parser("Closed-loop gain, phase and quad gate timing from gain.dat.")
     p.add_argument("--fsig", type=waves.positive, default=1e3, help="test signal (Hz)")
     p.add_argument("--fchop", type=waves.positive, default=1e5, help="chopping frequency (Hz)")
     p.add_argument("--periods", type=waves.count, default=1,
                    help="whole fsig periods at the end of the record")
+    p.add_argument("--sum-ms", type=waves.positive, default=0.5,
+                   help="window at the end of the record for the summing nodes (ms)")
     args = p.parse_args(argv)
     d = waves.read_wrdata(os.path.join(waves.data_dir(args.dir), "gain.dat"))
     t = d["time"]
-    names = ["vid", "vod", "g1n", "g2n", "g1p", "g2p", "vfa", "vfb"]
+    names = ["vid", "vod", "g1n", "g2n", "g1p", "g2p", "vfa", "vfb", "vsrc", "vsp", "vsn",
+             "vcmi"]
     cols = {n: waves.column(d, n) for n in names}
     length = args.periods / args.fsig
     waves.whole_periods(length, args.fchop, "gain window against f_chop")
     t0, t1 = waves.end_window(t, length)
     g_db, a_in, a_out, ph = gain_phase(t, cols["vid"], cols["vod"], args.fsig, t0, t1)
     out = {"gain_db": g_db, "vin_mv": a_in * 1e3, "vout_mv": a_out * 1e3, "phase_deg": ph}
+    g_br, a_src, _, _ = gain_phase(t, cols["vsrc"], cols["vod"], args.fsig, t0, t1)
+    out["gain_bridge_db"] = g_br
+    out["vsrc_mv"] = a_src * 1e3
+    sum_len = args.sum_ms * 1e-3
+    waves.whole_periods(sum_len, args.fchop, "summing-node window against f_chop")
+    cm, dm = summing_nodes(t, cols["vsp"], cols["vsn"], cols["vcmi"], sum_len)
+    out["sum_cm_mv"] = cm * 1e3
+    out["sum_dm_mv"] = dm * 1e3
     for quad, on_high in (("n", True), ("p", False)):
         ev = [gate_events(t, cols[g], t0, t1, on_high, g) for g in (f"g1{quad}", f"g2{quad}")]
         tov, gap = quad_timing(ev[0], ev[1], t0, t1)

@@ -14,7 +14,8 @@ this script hands from one run to the next.
    benches/model_ota.sp    the amplifier held in phase 1: the OTA's A0 and pole from
                            vod / (v(sp) - v(sn)), the feedback factor beta, Cp on the fold and load
                            nodes, gm1 (replica ota_in), the operating point (VCMI, VCMO)
-   benches/model_cnet.sp   cnet alone: Cin, Cfb, Rfb, Rb of each side
+   benches/model_cnet.sp   cnet alone: Cin, Cfb, Rfb, Rb of each side (Rb from its own current;
+                           rb_sum, from the summing nodes' whole conductance, is printed beside)
    benches/core_chop_tg.sp chop_tg alone (the core configuration's bench): Ron at the bridge's
                            0.5 V (CH_IN) and at VDD/2 (CH_FB)
    benches/model_inj.sp    both choppers, drv_ch and cnet at virtual grounds: each swap's charge
@@ -353,6 +354,7 @@ def main(argv=None):
                      "cp_lb", "gm1", "op_vcmi", "op_vcmo"])
     cnet = block_run("model_cnet", bench("model_cnet.sp"), env,
                      ["cin_p", "cin_n", "cfb_p", "cfb_n", "rfb_p", "rfb_n", "rb_p", "rb_n",
+                      "g_sp_p", "g_sp_n",
                       "cp_cnet_p", "cp_cnet_n"], {"v_cmi": ota["op_vcmi"]})
     chop = block_run("core_chop_tg", bench("core_chop_tg.sp"), env, ["ron_in_ohm", "ron_fb_ohm"])
     inj = block_run("model_inj", bench("model_inj.sp"), env,
@@ -373,7 +375,8 @@ def main(argv=None):
            "phase_deg": ph_model, "phase_tr_deg": ph_tr, "gain_1ms_db": g_1ms}
     out.update(params)
     out.update({"beta": ota["beta"], "gbw_hz": ota["gbw_hz"], "f135_hz": ota["f135_hz"],
-                "cp_cnet": (cnet["cp_cnet_p"] + cnet["cp_cnet_n"]) / 2})
+                "cp_cnet": (cnet["cp_cnet_p"] + cnet["cp_cnet_n"]) / 2,
+                "rb_sum": 2 / (cnet["g_sp_p"] + cnet["g_sp_n"])})
     return out
 
 

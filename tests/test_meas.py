@@ -265,6 +265,15 @@ def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt
         cols[name] = np.interp(t, c[:, 0], c[:, 1])
     for x, depth, tk in (("a", dips[0], t_end - 0.7e-3), ("b", dips[1], t_end - 0.3e-3)):
         cols[f"v{'f'}{x}"] = 0.45 - depth * np.exp(-((t - tk) / 20e-9) ** 2)
+    # the source behind the bridge: 3 mV at the pins is 0.992 of it, 0.25 deg ahead
+    cols["vsrc"] = 3e-3 / 0.992 * np.sin(2 * np.pi * 1e3 * t + 0.3 - math.radians(0.25))
+    # summing nodes: VCMI 0.35 V; sp 2 mV above it and sn 1 mV below until 1.4 ms (outside the
+    # last 0.5 ms), then sp 3 mV and sn 1 mV above it, each with a 4 mV square at f_chop
+    sq = 4e-3 * np.sign(np.sin(2 * np.pi * FCHOP * t + 0.1))
+    late = t >= t_end - 0.6e-3
+    cols["vsp"] = 0.35 + np.where(late, 3e-3, 2e-3) + sq
+    cols["vsn"] = 0.35 + np.where(late, 1e-3, -1e-3) - sq
+    cols["vcmi"] = np.full_like(t, 0.35)
     if drop:
         del cols[drop]
     write_dat(tmp_path / "gain.dat", cols, fmt=fmt)
@@ -295,6 +304,10 @@ def test_gain_known(tmp_path, sn, sp, want):
     got = tuple(r[n] for n in names)
     assert got == pytest.approx(want, abs=1e-4), dict(zip(names, got))
     assert r["dip_fold_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert r["gain_bridge_db"] == pytest.approx(40.0 + 20 * math.log10(0.992), abs=1e-3)
+    assert r["vsrc_mv"] == pytest.approx(3.0 / 0.992, rel=1e-4)
+    assert r["sum_cm_mv"] == pytest.approx(2.0, abs=0.02)
+    assert r["sum_dm_mv"] == pytest.approx(2.0, abs=0.05)
 
 
 @pytest.mark.parametrize("dips", [(5e-3, 12e-3), (12e-3, 5e-3)])
@@ -324,7 +337,8 @@ def test_gain_cli_two_periods_and_signoff_dir(tmp_path):
     r = cli("gain", "--periods", "2", "--fsig", "1e3", "--fchop", "1e5", env_dir=d)
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
-    assert list(f) == ["gain_db", "vin_mv", "vout_mv", "phase_deg", "tov_n_min_ns",
+    assert list(f) == ["gain_db", "vin_mv", "vout_mv", "phase_deg", "gain_bridge_db",
+                       "vsrc_mv", "sum_cm_mv", "sum_dm_mv", "tov_n_min_ns",
                        "tov_n_max_ns", "gap_n_max_ns", "tov_p_min_ns", "tov_p_max_ns",
                        "gap_p_max_ns", "dip_fold_mv"]
     assert f["gain_db"] == pytest.approx(40.0, abs=1e-3)
@@ -350,6 +364,10 @@ Vila1 ila1 0 pulse(0 2u 0 1n 1n 4.999u 10u)
 Vila2 ila2 0 pulse(0 2u 5.001u 1n 1n 4.996u 10u)
 Vvfa vfa 0 pulse(0.45 0.44 1.5m 1n 1n 10n 10m)
 Vvfb vfb 0 dc 0.45
+Vsrc vsrc 0 sin(0 6m 1k)
+Vsp vsp 0 dc 0.352
+Vsn vsn 0 dc 0.349
+Vcmi vcmi 0 dc 0.35
 .control
 set wr_singlescale
 set wr_vecnames
@@ -359,7 +377,7 @@ let ifb1 = v(ifa1)
 let ifb2 = v(ifa2)
 let ilb1 = v(ila1)
 let ilb2 = v(ila2)
-wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb ifa1 ifa2 ifb1 ifb2 ila1 ila2 ilb1 ilb2
+wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi ifa1 ifa2 ifb1 ifb2 ila1 ila2 ilb1 ilb2
 .endc
 .end
 """)
@@ -368,6 +386,9 @@ wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb ifa1 ifa2 ifb1 ifb2 ila1 ila2 il
     r = gain.main(["--dir", str(tmp_path), "--periods", "2"])
     assert r["gain_db"] == pytest.approx(-10 * math.log10(1.01), abs=1e-4)
     assert r["phase_deg"] == pytest.approx(-math.degrees(math.atan(0.1)), abs=1e-3)
+    assert r["gain_bridge_db"] == pytest.approx(-10 * math.log10(1.01) - 20 * math.log10(2),
+                                                abs=1e-4)
+    assert (r["sum_cm_mv"], r["sum_dm_mv"]) == pytest.approx((0.5, 3.0), abs=1e-6)
     # g2n on 4.9995..10.0035 us against g1n 0.0005..5.0005: overlaps 1 and 3 ns;
     # g2p on 5.0015..9.9985 us: gaps 1 and 2 ns
     assert (r["tov_n_min_ns"], r["tov_n_max_ns"], r["gap_n_max_ns"]) == \

@@ -278,10 +278,16 @@ signoff/sprquad_core.toml).
   swung +-4.5 uA from one time point to the next all through each phase.
 - Cause: trapezoidal steps ring on a capacitor's current into an ideal source, and an integral
   whose window ends between time points reads half a swing (4.5 uA x 2 ns); under it, a steady
-  -6.33 nA into each summing node (rhigh's leak from Rb's body) that every window took in.
+  -6.33 nA into each summing node that every window took in. That current was first put down to
+  rhigh's body. It was the option rshunt = 1e10, which ngspice puts on every node, the internal
+  node behind each of cnet's ~103 MIM units on a summing node included: ~97 MOhm from each
+  summing node to ground (0.6 V / 97 MOhm = 6.2 nA). The same leak read Rb as 12.99 MOhm in the
+  model bench and held the summing nodes 78 mV below VCMI in the gain bench at typ.
 - Fix: gear integration in that deck alone, and the steady current, measured before the first
   swap, taken out of each window: -0.444 fC in both periods (1 -> 2) and -0.427 fC (2 -> 1),
-  the same to 0.1 aC. The model takes the two sides' difference, 2 aC.
+  the same to 0.1 aC. The model takes the two sides' difference, 2 aC. rshunt is gone from every
+  configuration (gmin stays): model bench at typ, Rb 15.0 MOhm; gain bench at typ, the summing
+  nodes' mean 1.64 mV above VCMI over the last 0.5 ms, gain 40.075 dB (40.071 with rshunt).
 
 ### 34. The model read 0.03 dB high at slow_cold (row model_gain)
 - Seen: model bench, first version of the model (CH_IN's plates taken straight to the pins):
