@@ -19,7 +19,7 @@
 *   gate below VDD, over VDD - VCASP (below 0.5: both above mid-swing at once).
 * Cost at typ (extracted drivers and quads, core sign-off run): 1.3 us simulated, 7.9 s.
 .param vdd = 1.2 tper = 2u tedge = 100p t0 = 0.1u
-.param v_fa = 0.455 v_o1 = 0.766 v_la = 1.003 v_casn = 0.719 v_casp = 0.547
+.param v_fa = 0.459 v_o1 = 0.766 v_la = 1.031 v_casn = 0.719 v_casp = 0.621
 vdd vdd 0 dc {vdd}
 vcasn vcasn 0 dc {v_casn}
 vcasp vcasp 0 dc {v_casp}

@@ -11,7 +11,7 @@
 * failures, 13). fb and lb are read the same way (their sources are AC grounds there).
 * Figures in fF: cp_fa_ff, cp_fb_ff (quad_n), cp_la_ff, cp_lb_ff (quad_p).
 * Cost: two AC points, 0.2 s at typ (extracted quads, core sign-off run).
-.param vdd = 1.2 v_fa = 0.455 v_o1 = 0.766 v_la = 1.003 v_casn = 0.719 v_casp = 0.547
+.param vdd = 1.2 v_fa = 0.459 v_o1 = 0.766 v_la = 1.031 v_casn = 0.719 v_casp = 0.621
 vdd vdd 0 dc {vdd}
 * quad_n
 vfa fa 0 dc {v_fa} ac 1

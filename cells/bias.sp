@@ -3,23 +3,23 @@
 * the gate of every NMOS branch cascode and, filtered, of the OTA's sink cascodes (vbn_sc): each
 * sink and branch device keeps ~0.2 V of Vds. Each bias voltage is the gate of a diode that
 * replicates the device that it biases, so it tracks process and temperature:
-*   vbn_sink, vbn2  the master's gate, filtered (sinks 7.5x, stage-2 sinks 2.5x the master)
+*   vbn_sink, vbn2  the master's gate, filtered (sinks 9.5x, stage-2 sinks 2.5x the master)
 *   vbn_sc          vnc, filtered
-*   vbp_tail        1/12 replica of the OTA tail (self-cascode), 2 uA
+*   vbp_tail        1/16 replica of the OTA tail (self-cascode), 2 uA
 *   vbp_pc          replica of a pair cascode with its source 0.43 V below VDD (rppd at 2 uA):
 *                   the pair's drain sits there, ~0.18 V below its source (VDD - 0.25 V)
 *   vcasn           replica of a quad_n device at its current density, its source held by a
 *                   supply divider at ~0.405 V at 1.08 V (0.45 V at 1.2 V, 0.49 V at 1.32 V): the
 *                   fold nodes sit there (>= 0.40 V at every corner), and quad_n keeps >= 0.15 V
 *                   below O1, which also follows VDD (stage2; architecture, Operating points)
-*   vcasp           replica of a quad_p device, its source 0.2 V below VDD (rppd at 2 uA): the
-*                   loads keep ~0.18 V of Vsd
+*   vcasp           a narrow PMOS diode from VDD: its Vsg less a quad_p device's leaves the
+*                   loads 0.16-0.19 V of Vsd, from transistors alone
 *   vbn_cm          replica of the cmfb tail
 *   vcmi            replica of one input device below a 0.25 V drop (I R): the tail keeps 0.25 V
 *   vcmo            VDD/2 from a rhigh divider
 * Bias rails that the quad drivers switch carry MIM decoupling (>= 20x the gate charge's share).
 .subckt bias iref vbp_tail vbp_pc vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd vss
-* Master: 0.8u/4u at 2 uA, the sinks' density (sinks 6u/4u at 15 uA).
+* Master: 0.8u/4u at 2 uA, the sinks' density (sinks 8u/4u at 19 uA).
 * Rc = 45 kOhm (rppd, 173 squares of 1 um): vnc = vbn0 + 0.09 V leaves each sink and branch
 * device ~0.2 V of Vds under its cascode (whose Vgs, at its lower density and with its source at
 * 0.2 V, is ~0.11 V below the master's); 100 kOhm left the sinks 0.31 V and the sink cascodes
@@ -42,25 +42,28 @@ xm_b3   vcmi vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
 * vbp_pc branch: no cascode (its drain sits at vbp_pc, ~0.18 V at slow_cold, where this device
 * leaves saturation and gives somewhat less than 2 uA: the replica's Vsg then falls a few mV).
 xm_b4   vbp_pc vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
-* Tail replica (1/12 of 26u/2u + 26u/0.5u at 24 uA), diode-connected: vbp_tail.
+* Tail replica (the OTA tail's 37.6u/2u + 37.6u/0.5u at 32 uA), diode-connected: vbp_tail.
 xm_rta  nrt vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_rtb  vbp_tail vbp_tail nrt vdd sg13_lv_pmos w=2u l=0.5u
-* vcasp: 0.2 V across 100 kOhm rppd (385 squares of 1 um) at 2 uA, then two fingers of a quad_p
-* device (8u/2u, at 2 uA a little denser than the quad's 3 uA in 16u), diode-connected, bulk on
-* vdd as in the quad: the loads keep ~0.18 V of Vsd, where their gds stays <= 1 uS, and quad_p
-* keeps the rest under the O1 of fast_hot. (5.3u at 90 kOhm left the loads 0.146 V and 2.0 uS at
-* fast_hot: loop_dm operating point.)
-xr_lr   vdd lr vss rppd w=1u l=385u
-xm_rcp  vcasp vcasp lr vdd sg13_lv_pmos w=8u l=2u ng=2
-* vcmi: 125 kOhm rppd (481 squares of 1 um) gives 0.25 V at 2 uA; input-device replica 70u/2u
-* (seven 10 um fingers) at 2 uA (the pair: 400u/2u at 12 uA), bulk on its source as in the pair.
+* vcasp: a diode 1.5u/2u at 2 uA from VDD, in moderate inversion; the load node sits a quad_p
+* device's Vsg (32u/2u at 3 uA, weak inversion) above it, so the loads' Vsd is the difference of
+* the two Vsg: 0.172 / 0.157 / 0.184 V at typ / slow_cold / fast_hot, 0.182 V at ff / 85 C /
+* 1.08 V and 0.189 V at ff / 85 C / 1.32 V with slow passives (noise bench operating points,
+* schematic). It follows the transistors and the temperature, not the passives: 0.2 V across a
+* 100 kOhm rppd spread from 0.175 V (fast passives, where the loads' gds reached 0.84 uS) to
+* 0.222 V (slow passives, where quad_p kept 0.129 V of Vds below the O1 of ff / 85 C; Design
+* failures, 27 and 37). Bulk on vdd as in the quad.
+xm_rcp  vcasp vcasp vdd vdd sg13_lv_pmos w=1.5u l=2u
+* vcmi: 125 kOhm rppd (481 squares of 1 um) gives 0.25 V at 2 uA; input-device replica 50u/2u
+* (five 10 um fingers) at 2 uA, the pair's density (400u/2u at 16 uA), bulk on its source as in
+* the pair.
 xr_cmi  vdd scmi vss rppd w=1u l=481u
-xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
+xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=50u l=2u ng=5
 * vbp_pc: 0.43 V across 215 kOhm rppd (827 squares of 1 um) at 2 uA, then a pair cascode at its
-* density (100u/1u at 12 uA -> 16.7u/1u, two fingers, at 2 uA), diode-connected, bulk on its
+* density (100u/1u at 16 uA -> 12.5u/1u, two fingers, at 2 uA), diode-connected, bulk on its
 * source as in the cascodes: their sources, the pair's drains, sit 0.43 V below VDD.
 xr_pc   vdd npc vss rppd w=1u l=827u
-xm_rpc  vbp_pc vbp_pc npc npc sg13_lv_pmos w=16.7u l=1u ng=2
+xm_rpc  vbp_pc vbp_pc npc npc sg13_lv_pmos w=12.5u l=1u ng=2
 * PMOS branches from vbp_tail (tail replicas).
 * 1 uA into the vcasn replica: half the tail replica.
 xm_pa1  na1 vbp_tail vdd vdd sg13_lv_pmos w=1u l=2u
@@ -81,11 +84,11 @@ xm_rcm  vbn_cm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u
 * width correction (Design failures, 8), ~0.4 uA.
 xr_mo1  vdd vcmo vss rhigh w=0.5u l=441u
 xr_mo2  vcmo vss vss rhigh w=0.5u l=441u
-* Decoupling. vcasn: 12 pF; vcasp: 6 pF to vdd (sized against the quads' gate charge: see drv_qn,
-* drv_qp); the other rails 1 pF (26 um square) to their own rail, vbn_cm 0.49 pF (18 um); vcmo
-* 1 pF to each rail.
+* Decoupling. vcasn: 12 pF; vcasp: 12 pF to vdd (sized against the quads' gate charge: see drv_qn,
+* drv_qp; doubled with quad_p's gate area); the other rails 1 pF (26 um square) to their own
+* rail, vbn_cm 0.49 pF (18 um); vcmo 1 pF to each rail.
 xc_dcn  vcasn vss cap_cmim w=89u l=89u
-xc_dcp  vcasp vdd cap_cmim w=63u l=63u
+xc_dcp  vcasp vdd cap_cmim w=89u l=89u
 xc_dsk  vbn_sink vss cap_cmim w=26u l=26u
 xc_dn2  vbn2 vss cap_cmim w=26u l=26u
 xc_dsc  vbn_sc vss cap_cmim w=26u l=26u

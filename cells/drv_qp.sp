@@ -2,7 +2,7 @@
 * conducts; design review R2). Same make-before-break core as drv_qn: x1/x2 from a cross-coupled
 * NOR pair with delayed feedback are never high together; g1 = x2 and g2 = x1 (on = low), so the
 * incoming gate falls before the outgoing one rises (1-3 ns target, design review R1). Last stage:
-* an inverter whose lower rail is VCASP (NMOS, Vgs = VDD - VCASP ~ 0.77 V), so the gates swing
+* an inverter whose lower rail is VCASP (NMOS, Vgs = VDD - VCASP, 0.51-0.63 V), so the gates swing
 * VCASP..VDD.
 .subckt drv_qp q1 q2 g1 g2 vcasp vdd vss
 * NOR latch: x1 = NOR(q2, d2), x2 = NOR(q1, d1), d = delayed x.
@@ -33,13 +33,17 @@ xm_i1n x1b x1 vss vss sg13_lv_nmos w=1u l=0.13u
 xm_i1p x1b x1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm_i2n x2b x2 vss vss sg13_lv_nmos w=1u l=0.13u
 xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-* Output inverters onto VCASP: each gate net carries two quad_p gates (16u/2u each) and wire;
-* three times the first cut's 2u/1u (the gates are eight times larger, but in weak inversion
-* their charge is mostly overlap and depletion).
+* Output inverters onto VCASP: each gate net carries two quad_p gates (32u/2u each) and wire.
+* PMOS 6u, three times the first cut's 2u/1u (in weak inversion the gates' charge is mostly
+* overlap and depletion). NMOS 9u (two 4.5 um fingers): it pulls the incoming gate down with
+* only VDD - VCASP of Vgs (0.51 V at fast_hot, 0.63 V at slow_cold), and with quad_p's gates
+* doubled and VCASP from its diode the 3u device left a gap of 1.6 to 2.6 ns at every corner
+* (core_drv_q, extracted); 6u overlapped 0.66-0.73 ns, 9u 1.34-1.64 ns (schematic; Design
+* failures, 38).
 xm_o1u g1 x2b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=3u l=0.13u
+xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=9u l=0.13u ng=2
 xm_o2u g2 x1b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm_o2d g2 x1b vcasp vss sg13_lv_nmos w=3u l=0.13u
+xm_o2d g2 x1b vcasp vss sg13_lv_nmos w=9u l=0.13u ng=2
 * The wires from g1 and g2 to the quad are the assembly's (cells/sprquad.sp carries their
 * estimated load, 10 fF a net); this cell is what layout/core.tcl draws, transistors only.
 .ends drv_qp

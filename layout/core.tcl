@@ -417,8 +417,8 @@ proc draw_ota_in {} {
     set ywt [expr {38.4 + $dy}]           ;# pair well, north edge
     set ynw [expr {40.4 + $dy}]           ;# north wells' south edge (NW.b1 1.8 from the pair's)
     set yt [expr {41.0 + $dy}]            ;# tail and loads: Activ bottom
-    set yv0 [expr {49.6 + $dy}]; set yv1 [expr {50.1 + $dy}]     ;# vdd rail and N+ tie
-    set ynt [expr {50.5 + $dy}]           ;# north wells' north edge
+    set yv0 [expr {52.0 + $dy}]; set yv1 [expr {52.5 + $dy}]     ;# vdd rail and N+ tie
+    set ynt [expr {52.9 + $dy}]           ;# north wells' north edge
     # Each unit's contact columns cover the middle 40% of its 10 um (diffcov 40): the drain's
     # Metal1 beside the gates and over the well is the larger part of its wiring, and 0.6 uA a
     # finger needs no more contacts. Trunk heights over a pair row, from its Activ bottom
@@ -485,28 +485,30 @@ proc draw_ota_in {} {
     tie n $xp0 $ytt0 $xp1 $ytt1
     p nwell [expr {$xp0 - 0.5}] $ywb [expr {$xp1 + 0.5}] $ywt
 
-    # ---- sinks: one diffusion, 16 fingers, a dummy at each end ----
+    # ---- sinks: one diffusion, 20 fingers, a dummy at each end ----
+    # Drains on the even columns, a b a b ... a: a has both end columns (one finger each) and
+    # four inner ones, b five inner ones, ten fingers each on one centroid; sources (odd
+    # columns) down to the vss rail.
     set ls 4.0; set ws 0.8
-    set wsm [expr {0.3 + 16 * ($ls + 0.38)}]
+    set wsm [expr {0.3 + 20 * ($ls + 0.38)}]
     set wsd [expr {0.3 + ($ls + 0.38)}]
     set xs0 [expr {$xc - ($wsm + 2 * $wsd + 2 * $gap) / 2.0}]
     set xs1 [expr {$xs0 + $wsm + 2 * $wsd + 2 * $gap}]
     set dl [mos n $ws 1 $xs0 $ys l $ls topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-    set sm [mos n $ws 16 [expr {$xs0 + $wsd + $gap}] $ys l $ls topc 1 botc 0 viasrc 100 viadrn 0 viagate 0]
+    set sm [mos n $ws 20 [expr {$xs0 + $wsd + $gap}] $ys l $ls topc 1 botc 0 viasrc 0 viadrn 100 viagate 0]
     set dr [mos n $ws 1 [expr {$xs1 - $wsd}] $ys l $ls topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
     foreach d [list $dl $dr] {
         p m1 [expr {[dict get $d x0] + 0.02}] [expr {$yr1 - 0.1}] [expr {[dict get $d x1] - 0.02}] [expr {$yl0 + 0.1}]
     }
-    set spat {a b b a a b b a}
     set stripes {}
     set k 0
     foreach c [dict get $sm cx] {
-        if {$k % 2 == 0} {
+        if {$k % 2 == 1} {
             # source: down to the vss rail
             p m1 [expr {$c - 0.13}] [expr {$yr1 - 0.1}] [expr {$c + 0.13}] [expr {$ys + 0.4}]
         } else {
             # drain: the generator's Via1 and Metal2, a Metal2 stripe up to its trunk
-            set d [lindex $spat [expr {$k / 2}]]
+            set d [expr {$k % 4 == 0 ? "a" : "b"}]
             set y [dict get $yk $d]
             p m2 [expr {$c - 0.1}] [expr {$ys + 0.1}] [expr {$c + 0.1}] [expr {$y + 0.145}]
             v2 $c $y
@@ -515,7 +517,7 @@ proc draw_ota_in {} {
         }
         incr k
     }
-    set c0 [lindex [dict get $sm cx] 0]
+    set c0 [lindex [dict get $sm cx] 1]
     pin vbn_sink m1 $c0 [expr {$ys + $ws + 0.14}] [expr {$c0 + 1.0}] [expr {$ys + $ws + 0.30}]
     tie p $xs0 $yr0 $xs1 $yr1
     tie p $xs0 $yl0 $xs1 $yl1
@@ -645,7 +647,7 @@ proc draw_ota_in {} {
     }
 
     # ---- tail: self-cascode on the axis, in its own well ----
-    set wt 7.0
+    set wt 9.4
     set wta [expr {0.3 + 4 * (2.0 + 0.38)}]
     set wtb [expr {0.3 + 4 * (0.5 + 0.38)}]
     set xta [expr {$xc - ($wta + $gap + $wtb) / 2.0}]
@@ -841,7 +843,7 @@ proc draw_quad_n {} {
         {o1p fa fb o1n} vss
 }
 
-# quad_p: four 4 um fingers a device (cells/quad_p.sp), sixteen fingers in one row, in the
+# quad_p: four 8 um fingers a device (cells/quad_p.sp), sixteen fingers in one row, in the
 # order B A D C C D A B B A D C C D A B (A = ap: la->o1p g1, B = an: la->o1n g2, C = bn:
 # lb->o1n g1, D = bp: lb->o1p g2): one centroid for all four, two fingers of each orientation a
 # device. Columns from o1n: la and lb four inner columns each; the ends and the odd column are
@@ -849,7 +851,7 @@ proc draw_quad_n {} {
 # the core).
 proc draw_quad_p {} {
     set half {o1n la o1p lb o1n lb o1p la}
-    draw_quad quad_p p 4.0 16 2.0 \
+    draw_quad quad_p p 8.0 16 2.0 \
         [concat $half $half o1n] \
         {g2 g1 g2 g1 g1 g2 g1 g2 g2 g1 g2 g1 g1 g2 g1 g2} \
         {o1p la lb o1n} vdd
@@ -1054,12 +1056,13 @@ proc draw_drv_qn {} {
 }
 
 # drv_qp, lane 1 (x1, g2), west to east: output stage o2 (g2 = NOT x1b; PMOS 2 x 3u from vdd,
-# NMOS 3u onto vcasp), the complement i1 (x1 -> x1b), the NOR (as in drv_qn), the two starved
+# NMOS 2 x 4.5u onto vcasp; the gate's via stack on the middle column, which carries no stripe
+# across the channel), the complement i1 (x1 -> x1b), the NOR (as in drv_qn), the two starved
 # inverters (L 1.8 um). Tracks from south: vcasp (beside the NMOS that it feeds), pins (o), x,
 # then x1b and e1 on one track (their spans do not meet), d1, d2.
 proc draw_drv_qp {} {
     set cols {
-        {name o2  gate x1b gvia -0.755 n {3.0 1 0.13 {g2 vcasp}} p {3.0 2 0.13 {g2 vdd g2}}}
+        {name o2  gate x1b gvia 0      n {4.5 2 0.13 {g2 vcasp g2}} p {3.0 2 0.13 {g2 vdd g2}}}
         {name i1  gate x1  gvia 0.3    n {1.0 1 0.13 {x1b vss}}  p {2.0 1 0.13 {x1b vdd}}}
         {name n1a gate q2  gvia -0.3   n {0.5 1 0.13 {vss x1}}   p {2.0 1 0.13 {vdd -}}}
         {name n1b gate d2  gvia -0.3   n {0.5 1 0.13 {- vss}}    p {2.0 1 0.13 {- x1}}}
