@@ -7,7 +7,7 @@
 * supply). The period is cut to 2 us (the chip's is 10 us): the drivers hold no state longer than
 * their feedback delay, so only the edges count.
 * Load: each driver's own quad (two quad gates on each of g1 and g2), biased as in the amplifier
-* at the corner (the corner's parameters: the loop_dm bench's operating point, schematic), and the
+* at the corner (the corner's parameters: the loop_dm bench's operating point, extracted core), and the
 * gate wires as cells/sprquad.sp estimates them (10 fF a net). VCASN and VCASP from sources.
 * Figures, at the swap to phase 1 (q1 rises) and back to phase 2 (q2 rises):
 * - qn_ov1_ns, qn_ov2_ns: quad_n's overlap, the outgoing gate's fall through VCASN/2 less the
@@ -19,7 +19,7 @@
 *   gate below VDD, over VDD - VCASP (below 0.5: both above mid-swing at once).
 * Cost at typ (extracted drivers and quads, core sign-off run): 1.3 us simulated, 7.9 s.
 .param vdd = 1.2 tper = 2u tedge = 100p t0 = 0.1u
-.param v_fa = 0.459 v_o1 = 0.766 v_la = 1.031 v_casn = 0.719 v_casp = 0.621
+.param v_fa = 0.458 v_o1 = 0.766 v_la = 1.032 v_casn = 0.719 v_casp = 0.621
 vdd vdd 0 dc {vdd}
 vcasn vcasn 0 dc {v_casn}
 vcasp vcasp 0 dc {v_casp}

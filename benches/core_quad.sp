@@ -3,7 +3,7 @@
 * 2 f_chop Cp Vos / gm1 bounds the whole capacitance on a switched node to 350 fF (extracted);
 * this is the quad's own part of it, with its wiring.
 * Biased as in the amplifier at each corner (the corner's parameters: the loop_dm bench's
-* operating point, schematic): quad_n with fa and fb at the fold nodes' level, o1p and o1n at the
+* operating point, extracted core): quad_n with fa and fb at the fold nodes' level, o1p and o1n at the
 * first-stage outputs', g1 at VCASN (its two devices on) and g2 at 0 (off); quad_p with la and lb
 * at the load nodes' level, o1p and o1n as before, g1 at VCASP (on) and g2 at VDD (off). So each
 * source node carries one device on and one off. Every terminal is held by a source; a 1 V AC
@@ -11,7 +11,7 @@
 * failures, 13). fb and lb are read the same way (their sources are AC grounds there).
 * Figures in fF: cp_fa_ff, cp_fb_ff (quad_n), cp_la_ff, cp_lb_ff (quad_p).
 * Cost: two AC points, 0.2 s at typ (extracted quads, core sign-off run).
-.param vdd = 1.2 v_fa = 0.459 v_o1 = 0.766 v_la = 1.031 v_casn = 0.719 v_casp = 0.621
+.param vdd = 1.2 v_fa = 0.458 v_o1 = 0.766 v_la = 1.032 v_casn = 0.719 v_casp = 0.621
 vdd vdd 0 dc {vdd}
 * quad_n
 vfa fa 0 dc {v_fa} ac 1

@@ -16,7 +16,7 @@
 * currents of the schematic do not show (signoff/pending, sprquad_core:spec:quad_gap).
 * Cost at typ: 5 us simulated, two swaps a period, two periods judged.
 .param vdd = 1.2 tper = 2u tedge = 100p t0 = 0.1u
-.param v_fa = 0.459 v_o1 = 0.766 v_la = 1.031 v_casn = 0.719 v_casp = 0.621
+.param v_fa = 0.458 v_o1 = 0.766 v_la = 1.032 v_casn = 0.719 v_casp = 0.621
 vdd vdd 0 dc {vdd}
 vcasn vcasn 0 dc {v_casn}
 vcasp vcasp 0 dc {v_casp}

@@ -13,7 +13,7 @@
 *                   fold nodes sit there (>= 0.40 V at every corner), and quad_n keeps >= 0.15 V
 *                   below O1, which also follows VDD (stage2; architecture, Operating points)
 *   vcasp           a narrow PMOS diode from VDD: its Vsg less a quad_p device's leaves the
-*                   loads 0.16-0.19 V of Vsd, from transistors alone
+*                   loads 0.15-0.19 V of Vsd, from transistors alone
 *   vbn_cm          replica of the cmfb tail
 *   vcmi            replica of one input device below a 0.25 V drop (I R): the tail keeps 0.25 V
 *   vcmo            VDD/2 from a rhigh divider
@@ -47,18 +47,19 @@ xm_rta  nrt vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_rtb  vbp_tail vbp_tail nrt vdd sg13_lv_pmos w=2u l=0.5u
 * vcasp: a diode 1.5u/2u at 2 uA from VDD, in moderate inversion; the load node sits a quad_p
 * device's Vsg (32u/2u at 3 uA, weak inversion) above it, so the loads' Vsd is the difference of
-* the two Vsg: 0.172 / 0.157 / 0.184 V at typ / slow_cold / fast_hot, 0.182 V at ff / 85 C /
-* 1.08 V and 0.189 V at ff / 85 C / 1.32 V with slow passives (noise bench operating points,
-* schematic). It follows the transistors and the temperature, not the passives: 0.2 V across a
+* the two Vsg: 0.168 / 0.154 / 0.181 V at typ / slow_cold / fast_hot, 0.178 V at ff / 85 C /
+* 1.08 V and 0.185 V at ff / 85 C / 1.32 V with slow passives (loop_dm operating points,
+* extracted core). It follows the transistors and the temperature, not the passives: 0.2 V across a
 * 100 kOhm rppd spread from 0.175 V (fast passives, where the loads' gds reached 0.84 uS) to
 * 0.222 V (slow passives, where quad_p kept 0.129 V of Vds below the O1 of ff / 85 C; Design
 * failures, 27 and 37). Bulk on vdd as in the quad.
 xm_rcp  vcasp vcasp vdd vdd sg13_lv_pmos w=1.5u l=2u
-* vcmi: 125 kOhm rppd (481 squares of 1 um) gives 0.25 V at 2 uA; input-device replica 50u/2u
-* (five 10 um fingers) at 2 uA, the pair's density (400u/2u at 16 uA), bulk on its source as in
-* the pair.
+* vcmi: 125 kOhm rppd (481 squares of 1 um) gives 0.25 V at 2 uA; input-device replica 70u/2u
+* (seven 10 um fingers) at 2 uA, bulk on its source as in the pair. The pair (400u/2u at 16 uA)
+* is 1.4 times denser, so its Vsg is ~13 mV above the replica's and the tail keeps ~0.24 V. At
+* its density (50u) the supply bench's operating point did not converge (Design failures, 39).
 xr_cmi  vdd scmi vss rppd w=1u l=481u
-xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=50u l=2u ng=5
+xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
 * vbp_pc: 0.43 V across 215 kOhm rppd (827 squares of 1 um) at 2 uA, then a pair cascode at its
 * density (100u/1u at 16 uA -> 12.5u/1u, two fingers, at 2 uA), diode-connected, bulk on its
 * source as in the cascodes: their sources, the pair's drains, sit 0.43 V below VDD.

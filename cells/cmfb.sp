@@ -24,7 +24,7 @@ xm_cr   nd  vcmo ncm vss sg13_lv_nmos w=8u l=1u ng=2
 xm_ct   ncm vbn_cm vss vss sg13_lv_nmos w=0.8u l=3u
 * vctl diode (on the sensing side), 10u/3u at ~1 uA: the OTA loads (32u/3u) carry ~3.2 uA at
 * balance (ratio 3.2, the sinks' 19 uA less the pair's 16; the loads, in weak to moderate
-* inversion, lose little to their 0.16-0.19 V of Vsd).
+* inversion, lose little to their 0.15-0.19 V of Vsd).
 xm_cdl  vctl vctl vdd vdd sg13_lv_pmos w=10u l=3u
 * Matching diode on the other side, for a balanced pair.
 xm_cdr  nd   nd   vdd vdd sg13_lv_pmos w=10u l=3u

@@ -4,8 +4,8 @@
 * the cascode. Currents: tail 32 uA, pair 16 uA a side, sinks 19 uA a side, so each quad branch
 * carries ~3 uA; the loads (from cmfb's vctl) carry the same 3 uA.
 * Headroom (sprquad architecture, Operating points): sink Vds ~0.2 V (vbn_sc), sink cascode
-* ~0.2-0.3 V, fold node >= 0.40 V at every corner (VCASN replica in bias), loads 0.16-0.19 V of
-* Vsd (VCASP replica in bias). Each of the four switched nodes keeps g0 <= 1 uS, so the quads' Vos
+* ~0.2-0.3 V, fold node >= 0.40 V at every corner (VCASN replica in bias), loads 0.15-0.19 V of
+* Vsd (VCASP diode in bias). Each of the four switched nodes keeps g0 <= 1 uS, so the quads' Vos
 * (and flicker) costs g0 Vos / (2 gm1) <= 6 uV (Budgets: offset direct term).
 * Drawn (layout/core.tcl): its extraction carries its own wiring, so this cell holds transistors
 * only; the estimated loads of the fold and load wires to the quads (4 fF each) are the
@@ -16,8 +16,9 @@
 * fingers), 18.8 times the replica's, for 16 times its current: the tail loses ~15% to the
 * replica (the replica sits at Vsd = Vsg, the tail at ~0.25 V; its NMOS feed at 0.2 V of Vds
 * against the master's Vgs). 32 uA, not 24: gm1 up by a quarter lowers the pair's, the sinks'
-* and the loads' noise and the quads' terms, all over gm1 (noise estimate 31.2 to 24.9 nV/rtHz
-* at ff / 85 C / 1.08 V with quad_p and VCASP below; Design failures, 36).
+* and the loads' noise and the quads' terms, all read over gm1 (with quad_p's and VCASP's
+* changes the referred noise estimate at ff / 85 C / 1.08 V fell from 31.2 to 24.9 nV/rtHz;
+* Design failures, 36).
 xm_tail_a  ntl  vbp_tail vdd  vdd  sg13_lv_pmos w=37.6u l=2u ng=4
 xm_tail_b  tail vbp_tail ntl  vdd  sg13_lv_pmos w=37.6u l=0.5u ng=4
 * Input pair, 16 uA a side, W/L = 200 (10 um fingers): weak to moderate inversion, gm/Id ~24,

@@ -3,7 +3,7 @@
 * from drv_qp (swing VCASP..VDD; g1 low = straight: la->o1p, lb->o1n; g2 low = crossed).
 * Sizing: ~3 uA a branch. Pair Vos(3 sigma) = 3 x sqrt(2) x 2.2 mV um / sqrt(W L) = 1.2 mV at
 * W L = 64 um2 (Budgets: <= 3 mV). The area is set by flicker noise, not by Vos: each half
-* period the pair's noise moves the load node, whose g0 (the load's gds, 0.4-0.75 uS) turns it
+* period the pair's noise moves the load node, whose g0 (the load's gds, 0.57-0.78 uS) turns it
 * into in-band current (design review R14). At 32 um2 that direct term was 10.3 nV/rtHz at 1 Hz
 * at ff / 85 C / 1.08 V (noise bench, extracted core), the largest of the quads' terms; W = 32u
 * halves its power. Weak inversion (W/L 16); four 8 um fingers a device; the load node's Cp

@@ -16,9 +16,10 @@ drawn, checked and extracted, so every row runs on the extracted core. The real-
 (model/sprquad.sv) takes its parameters from block runs at each corner and meets the transistors'
 gain. The clock generator has its self-checking bench and reset test (make clkgen-bench), goes
 through the kit's OpenROAD flow by one script (make flow), and the datasheet (make datasheet)
-collects every figure with its source. Open (signoff/pending): one crossing (ff / 85 C / 1.32 V
-with slow passives) that misses quad_p's headroom, the quads' gap as the extracted core's bench
-reads it, the two kit-rule rows that signoff can't run, and the flow's chip-level density items.
+collects every figure with its source. Open (signoff/pending): the quads' gap as the extracted
+core's bench reads it, the two kit-rule rows that signoff can't run, and the flow's chip-level
+density items. The noise-margin redesign (tail 32 uA, quad_p 32u/2u, VCASP from a PMOS diode;
+Design failures, 36 to 39) postdates the Results below; its own runs are in Operating points.
 
 ## Block diagram
 
@@ -26,22 +27,23 @@ reads it, the two kit-rule rows that signoff can't run, and the flow's chip-leve
  bridge 4 x 2k at 1.0 V, test signal in series
  inp/inn --> CH_IN (chop_tg) --> cnet: Cin 100 x 200 fF --> sp/sn (summing nodes, Rb 15 MOhm to VCMI)
                                                               |
-             ota_in: PMOS pair 400u/2u (tail 24 uA) --> PMOS pair cascodes (vbp_pc) --> fold nodes fa/fb
-                     cascoded NMOS sinks 15 uA (vbn_sink, vbn_sc); PMOS loads ~3 uA (vctl) --> load nodes la/lb
+             ota_in: PMOS pair 400u/2u (tail 32 uA) --> PMOS pair cascodes (vbp_pc) --> fold nodes fa/fb
+                     cascoded NMOS sinks 19 uA (vbn_sink, vbn_sc); PMOS loads ~3 uA (vctl) --> load nodes la/lb
              quad_n (NMOS quad, gates from drv_qn, VSS..VCASN):   fa/fb --> o1p/o1n
              quad_p (PMOS quad, gates from drv_qp, VCASP..VDD):   la/lb --> o1p/o1n
              stage2: PMOS common source 5 uA, NMOS sink load, Miller Cc 20 pF + Rz --> outp/outn (2 pF ADC load each)
              cmfb: rhigh sense of outp/outn vs VCMO --> vctl (gates of the OTA loads)
              bias: IREF 2 uA --> cascoded mirrors; replicas: VCASN (fold node = 0.34 VDD + 40 mV),
-                   VCASP (loads' Vsd ~0.2 V), vbp_pc, VCMI, VCMO = VDD/2
+                   VCASP (a PMOS diode: loads' Vsd 0.15-0.19 V), vbp_pc, VCMI, VCMO = VDD/2
  outp/outn --> CH_FB (chop_tg) --> Rfb 106 kOhm + Cfb 200 fF --> sp/sn
  CLK 6.4 MHz (event domain) --> clkgen (rtl/clkgen.sv, d_cosim) --> kit buffers --> c1 c2 (drv_ch) q1 q2 (drv_qn, drv_qp)
 ```
 
 The headroom stack below the first-stage output decides offset and noise together (sprquad
 architecture, "Operating points"): the fold nodes sit at >= 0.40 V over cascoded sinks, O1 is
-VDD - Vsg of the PMOS stage 2, so it follows the supply, and the loads keep ~0.2 V of Vsd under
-the load nodes. Each quad keeps >= 0.15 V of Vds at every corner and at ff / 85 C / 1.08 V, and
+VDD - Vsg of the PMOS stage 2, so it follows the supply, and the loads keep 0.15-0.19 V of Vsd
+under the load nodes, set by transistors alone (VCASP from a PMOS diode), so that quad_p keeps its
+Vds with slow passives too. Each quad keeps >= 0.15 V of Vds at every corner and at ff / 85 C / 1.08 V, and
 each switched node's conductance g0 stays below 1 uS, so the quads' Vos and flicker noise, which
 step these nodes each half period, cost little (the direct terms of design review R14). The
 input pair's cascodes keep those steps off the pair's drains (Design failures, 26).
@@ -90,7 +92,8 @@ logic_bench with 3316 failures; a quad_n diffusion column on the wrong fold node
 (quad_n_source_swap.patch) fails LVS in the core configuration. The model's long records (1 kHz
 spectra at 10 and 3 mV over 100 ms, the output ripple, the quads' residual offset) are in
 docs/model_records.md (`make model`, typ). The crossing ff / 85 C / 1.32 V with slow passives,
-outside CI, misses quad_p's headroom (docs/corners.md; signoff/pending). The operating points at
+outside CI, missed quad_p's headroom in that run (docs/corners.md); since the noise-margin
+redesign quad_p keeps 0.164 V there (Design failures, 37). The operating points at
 every corner are in Operating points, and the design review's findings with their runs in the
 Review table (both in docs/).
 
@@ -120,6 +123,17 @@ merged`, the cells' `extracted` key there: Design failures, 28). Figures of that
 | quad_p | 45.36 x 8.42 | clean / match (4) | quad_p_cp, Cp on a load node | <= 350 fF | 148.0 / 148.9 / 146.8 fF |
 | drv_qn | 24.20 x 12.61 | clean / match (20) | drv_qn_ov1 / ov2, gate overlap at each swap | 1 to 3 ns | 1.43 / 1.63 / 1.37 and 1.41 / 1.60 / 1.36 ns |
 | drv_qp | 29.42 x 12.61 | clean / match (24) | drv_qp_ov1 / ov2 | 1 to 3 ns | 1.76 / 2.54 / 1.21 and 1.78 / 2.58 / 1.22 ns |
+
+The noise-margin redesign (Design failures, 36 to 38) redrew three of these blocks. Figures of
+`signoff run signoff/sprquad_core.toml` after it (DRC clean and LVS match for all seven; SIGNOFF
+OPEN on the same three pending items), extracted, typ / slow_cold / fast_hot:
+
+| block | size (um) | row | figure |
+|---|---|---|---|
+| ota_in | 121.81 x 58.10 | ota_g0_fold / ota_g0_load | 0.360 / 0.266 / 0.525 and 0.581 / 0.573 / 0.712 uS |
+| | | ota_gm1 | 402 / 466 / 337 uS |
+| quad_p | 45.36 x 12.42 | quad_p_cp | 237.8 / 241.4 / 232.1 fF |
+| drv_qp | 29.04 x 14.11 | drv_qp_ov1 / ov2 | 1.44 / 1.71 / 1.35 and 1.49 / 1.73 / 1.44 ns |
 
 The kit's two rules measured by the project's own tools/kitrules.py over all seven blocks (make
 kitrules-check, part of make test): LU.b worst distance 12.6 um against 20 um (chop_tg), space

@@ -97,7 +97,7 @@ signoff/sprquad_core.toml).
   subcircuit's model device.
 - Fix: the last part is dropped only for kit subcircuit devices (type n); tests for both forms.
 
-### 27. quad_p out of its 0.15 V at the crossing ff / 85 C / 1.32 V with slow passives (open)
+### 27. quad_p out of its 0.15 V at the crossing ff / 85 C / 1.32 V with slow passives (attempt 1; mended in 37)
 - Seen: make corners, loop_dm, schematic, crossing ff_rwcs (mos_ff, res and cap wcs, 1.32 V,
   85 C): quad_p's Vds 0.129 V against 0.15 V; the operating-point check voids loop_dm, loop_cm
   and noise there. Every other corner and crossing keeps >= 0.166 V (docs/corners.md).
@@ -108,7 +108,7 @@ signoff/sprquad_core.toml).
   and noise, schematic): reverted.
 - Next: a load Vsd that follows the stage-2 Vsg (a current Vsg2_replica / R into the VCASP
   replica's resistor, a ratio of like resistors), or loads of lower gds at 0.15 V (48u/4u); the
-  crossing stays listed in signoff/pending meanwhile.
+  crossing stays listed in signoff/pending meanwhile. Attempt 2, which mends it: 37.
 
 ## Clock generator co-simulation
 
@@ -312,6 +312,66 @@ signoff/sprquad_core.toml).
   and pair, loads of lower gds, larger quads: the OTA part 21.7 nV/rtHz at fast_hot, the estimate
   with the quads' direct terms 27.2 nV/rtHz there (noise bench, schematic, make corners; the
   extracted figure in README, Results).
+
+## Noise margin
+
+### 36. Noise estimate 31.2 nV/rtHz at ff / 85 C / 1.08 V with the quads' terms referred to the input (rows noise_margin, noise_lv)
+- Seen: noise bench, ff / 85 C / 1.08 V, extracted core: noise_nv 28.47 nV/rtHz, the quads' part
+  15.82 of it (each load node's direct term 10.33 at 1 Hz, g0 of the loads 0.837 uS, gm1
+  260 uS). Referred to the amplifier's input the quads' part is 1.29 times larger (design review
+  R23), which gives 31.25 nV/rtHz against 27, the noise row's 30 less 10%; fast_hot 29.41, typ
+  21.58, slow_cold 18.54 on the same reckoning.
+- Cause: gm1 from a 24 uA tail, quad_p's flicker noise at 32 um2 a device, and the loads' gds.
+  The loads sit in the knee of weak inversion, where their gds rises steeply as Vsd falls, and
+  their Vsd came from 2 uA in a 100 kOhm rppd: 0.175 V with fast passives.
+- Fix: tail 24 to 32 uA and sinks 15 to 19 uA (gm1 260 to 328 uS at ff / 85 C / 1.08 V; supply
+  70.1 uA at typ against 62.8), quad_p 16u/2u to 32u/2u, VCASP from a PMOS diode (37), drv_qp's
+  pull-down made wider for the larger gates (38). Referred estimate 19.40 / 16.87 / 23.45 nV/rtHz
+  at typ / slow_cold / fast_hot and 24.85 at ff / 85 C / 1.08 V (noise bench, extracted core;
+  noise_nv 18.87 / 16.46 / 22.57 / 23.52).
+- Tried (noise bench, cells as schematics, ff / 85 C / 1.08 V, referred estimate): loads 64u/6u,
+  g0 of the loads 0.746 uS against 0.837 (the knee, not channel-length modulation), dropped.
+  Sinks 16u/8u with the master and its mirrors at 1.6u/8u, 24.1 against 24.6 nV/rtHz, the sink
+  still 14 uS at 0.25 V, not worth four times the area. Sink cascodes 48u/4u, g0 of the fold
+  nodes 0.60 against 0.79 uS, but the sinks' current rose with their Vds, the load node moved
+  7 mV up its knee and g0 of the loads reached 1.09 uS: 26.4. Sinks 16u/4u (master 1.6u/4u),
+  g0 of the fold nodes 1.0 uS (the sinks' Vds fell to 0.17 V): 25.3. quad_p 16u/4u in place of
+  32u/2u, the same direct term with Cp 272 against 195 fF.
+
+### 37. quad_p out of its 0.15 V at ff / 85 C / 1.32 V with slow passives (attempt 2 of 27, mended)
+- Seen: as 27; quad_p's Vds is Vsg2 less the loads' Vsd, and Vsg2 is 0.35 V at ff / 85 C, so the
+  loads may keep at most 0.20 V there, while 36 needs them well out of their knee with fast
+  passives. A resistor can give both only if the passives do not move it.
+- Fix: the VCASP replica's 100 kOhm rppd and 16u/2u diode became one 1.5u/2u PMOS diode from VDD
+  at 2 uA. The load node sits a quad_p Vsg above VCASP, so the loads' Vsd is the diode's Vsg less
+  a quad_p device's, transistors alone: 0.168 / 0.154 / 0.181 V at typ / slow_cold / fast_hot,
+  0.178 V at ff / 85 C / 1.08 V and 0.185 V at ff_rwcs (loop_dm, extracted core). quad_p keeps
+  0.164 V at ff_rwcs, and loop_dm, loop_cm and noise give values there (bw 20.5 kHz, pm_dm
+  91.1 deg, pm_cm 81.0 deg, noise_nv 21.41 nV/rtHz).
+- Tried (noise bench, cells as schematics): diode 1u, quad_p 0.120 V at ff_rwcs; 1.3u, 0.149 V;
+  2u, the loads 0.150 V at ff / 85 C / 1.08 V and their g0 1.66 uS.
+
+### 38. drv_qp left a gap once quad_p's gates doubled (rows drv_qp_ov1, drv_qp_ov2, drv_qp_nogap)
+- Seen: core sign-off run with quad_p at 32u/2u, core_drv_q, extracted: drv_qp's overlap fell
+  from 1.21 to 0.14 ns at fast_hot with the old VCASP; with VCASP from its diode (0.621 / 0.450 /
+  0.808 V against 0.547 / 0.347 / 0.764 V) both quad_p gates were off together for 1.6 to 2.4 ns
+  (overlap -1.61 ns at fast_hot, -2.39 ns at slow_cold, drv_qp_nogap 0.32).
+- Cause: the output inverter's NMOS pulls the incoming gate down onto VCASP with only VDD - VCASP
+  of Vgs (0.51 V at fast_hot). Twice the gate charge, and a VCASP 44 to 103 mV higher (the wider
+  quad_p device has a lower Vsg), slowed that fall far more than the PMOS's rise.
+- Fix: the NMOS 3u to 9u (two 4.5 um fingers, cell and layout; its gate's via stack on the middle
+  column): 1.44 / 1.71 / 1.35 ns at typ / slow_cold / fast_hot, drv_qp_nogap 0.84 to 0.85
+  (core_drv_q, extracted); the gain bench reads 1.33 to 1.63 ns and no gap in the amplifier.
+  6u gave 0.66 to 0.73 ns, 6u with a 12u PMOS 0.52 ns (schematic).
+
+### 39. The supply bench's operating point did not converge
+- Seen: supply bench, typ, extracted core, with VCASP's diode (37) and the VCMI replica at the
+  new pair's density (50u/2u for 16 uA in 400u): "Transient op failed, timestep too small" after
+  gmin and source stepping. Either change alone converged (70.1 and 70.2 uA).
+- Cause: not found. The held-phase decks (loop_dm, noise) found their operating point with the
+  same cells; the transient deck, with the clock generator co-simulated, did not.
+- Fix: the VCMI replica stays 70u/2u; the pair's Vsg sits ~13 mV above it (VCMI 0.614 against
+  0.601 V at typ, loop_dm) and the tail keeps ~0.24 V. The supply bench converges at typ, slow_cold and fast_hot (70.1 / 68.3 / 72.1 uA).
 
 ## Measured size of a planned effect
 

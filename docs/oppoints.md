@@ -5,56 +5,89 @@ reaches the output (sprquad architecture, "Operating points" and "Budgets"; desi
 R12, R14), at the three corners of the locked file and at the crossings of `make corners`
 (corners/sprquad_x.toml: ff_hot_lv = ff / 85 C / 1.08 V with fast passives, ss_rbcs = ss /
 -20 C / 1.08 V with fast passives, ff_rwcs = ff / 85 C / 1.32 V with slow passives).
-Run: make corners' amplifier run (build/corners/amplifier), the loop_dm bench's operating point
-(held phase, DC-only path) and the noise bench's measurements, schematic, no mismatch. The same
-benches on the extracted core are in the last whole sign-off run (README, Results). The tables
-are the figures printed by those runs (loop_dm's run.log, noise's post.log), copied from them.
+Run: the loop_dm bench's operating point (held phase, DC-only path) and the noise bench's
+measurements, `signoff sim corners/sprquad_x.toml loop_dm` and `noise` at each corner, on the
+extracted core (ota_in, the quads and their drivers extracted; cnet, stage2, cmfb and bias
+schematic), no mismatch, at the design of the noise-margin redesign (Design failures, 36 to 39).
+The tables are the figures printed by those runs (loop_dm's run.log, noise's post.log), copied
+from them. The offset, psrr and start-up rows were not run at the crossings for this table.
 
 ## Node voltages (V)
 
 | corner | VDD | fold fa | sink Vds | pair Vsd | O1 | load la | quad_n Vds | quad_p Vds | VCASN | VCASP | output CM | VDD/2 | VCMI (sp) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 1.2 | 0.455 | 0.240 | 0.168 | 0.766 | 1.003 | 0.310 | 0.237 | 0.719 | 0.547 | 0.604 | 0.600 | 0.614 |
-| slow_cold | 1.08 | 0.410 | 0.231 | 0.165 | 0.577 | 0.869 | 0.166 | 0.292 | 0.744 | 0.347 | 0.547 | 0.540 | 0.408 |
-| fast_hot | 1.32 | 0.500 | 0.256 | 0.164 | 0.970 | 1.140 | 0.470 | 0.170 | 0.686 | 0.764 | 0.663 | 0.660 | 0.842 |
-| ff_hot_lv | 1.08 | 0.412 | 0.252 | 0.156 | 0.731 | 0.903 | 0.319 | 0.172 | 0.596 | 0.525 | 0.548 | 0.540 | 0.611 |
-| ss_rbcs | 1.08 | 0.401 | 0.216 | 0.143 | 0.577 | 0.908 | 0.175 | 0.332 | 0.736 | 0.391 | 0.551 | 0.540 | 0.453 |
-| ff_rwcs | 1.32 | 0.511 | 0.271 | 0.195 | 0.970 | 1.099 | 0.460 | 0.129 | 0.696 | 0.716 | 0.658 | 0.660 | 0.791 |
+| typ | 1.2 | 0.458 | 0.229 | 0.178 | 0.766 | 1.032 | 0.308 | 0.266 | 0.719 | 0.621 | 0.598 | 0.600 | 0.614 |
+| slow_cold | 1.08 | 0.413 | 0.221 | 0.172 | 0.577 | 0.926 | 0.164 | 0.349 | 0.745 | 0.450 | 0.542 | 0.540 | 0.407 |
+| fast_hot | 1.32 | 0.503 | 0.243 | 0.176 | 0.970 | 1.139 | 0.468 | 0.169 | 0.686 | 0.808 | 0.658 | 0.660 | 0.842 |
+| ff_hot_lv | 1.08 | 0.414 | 0.239 | 0.167 | 0.731 | 0.902 | 0.317 | 0.171 | 0.596 | 0.569 | 0.544 | 0.540 | 0.610 |
+| ss_rbcs | 1.08 | 0.403 | 0.206 | 0.151 | 0.577 | 0.929 | 0.173 | 0.352 | 0.736 | 0.451 | 0.546 | 0.540 | 0.453 |
+| ff_rwcs | 1.32 | 0.515 | 0.258 | 0.207 | 0.970 | 1.135 | 0.456 | 0.164 | 0.696 | 0.807 | 0.651 | 0.660 | 0.791 |
 
-- Every quad keeps >= 0.15 V of Vds (the check of benches/oppoint.inc) except quad_p at
-  ff_rwcs, 0.129 V: the loads' Vsd comes from a resistor and is largest with slow passives, while
-  O1 = VDD - Vsg2 is highest with fast, hot PMOS (Design failures, 27; signoff/pending).
-- The fold nodes sit at 0.40 to 0.51 V (the VCASN replica on a supply divider), the sinks at
-  0.22 to 0.27 V of Vds under their cascodes, the pair at 0.14 to 0.20 V of Vsd under its
+- Every quad keeps >= 0.15 V of Vds (the check of benches/oppoint.inc) at every corner and
+  crossing, quad_p 0.164 V at ff_rwcs at the least: the loads' Vsd is now the difference of two
+  PMOS Vsg (VCASP from a diode), 0.15 to 0.19 V whatever the passives, where a 100 kOhm rppd
+  gave 0.222 V with slow passives and left quad_p 0.129 V there (Design failures, 27 and 37).
+- The fold nodes sit at 0.40 to 0.52 V (the VCASN replica on a supply divider), the sinks at
+  0.21 to 0.26 V of Vds under their cascodes, the pair at 0.15 to 0.21 V of Vsd under its
   cascodes.
-- The output common mode lies within 8 mV of VDD/2 (0.54 to 0.66 V) at every corner and crossing.
+- The output common mode lies within 9 mV of VDD/2 (0.54 to 0.66 V) at every corner and crossing.
 
 ## Conductances, capacitances and the quads' offset terms
 
 g0: each switched node's conductance besides its quad (fold node: the cascoded pair and the
 cascoded sink; load node: the load), measured on a replica ota_in at the amplifier's operating
 point (noise bench). Cp: Im(Y)/w at 100 MHz. The offset terms are the architecture's budget lines
-with the quad pairs' Vos at 3 sigma (3 sqrt(2) A_VT / sqrt(W L): quad_n 2.9 mV, quad_p 1.6 mV):
+with the quad pairs' Vos at 3 sigma (3 sqrt(2) A_VT / sqrt(W L): quad_n 2.9 mV, quad_p 1.2 mV):
 direct g0 Vos / (2 gm1) (budget <= 6 uV a node), indirect 2 f_chop Cp Vos / gm1 (budget <= 2.1 uV
 a node); fb and lb equal fa and la here (no mismatch).
 
 | corner | gm1 (uS) | g0 fa (uS) | g0 la (uS) | Cp fa (fF) | Cp la (fF) | direct fa / la (uV) | indirect fa / la (uV) | quads, RSS of the 8 (uV) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 308 | 0.234 | 0.457 | 160 | 145 | 1.10 / 1.19 | 0.30 / 0.15 | 2.34 |
-| slow_cold | 352 | 0.187 | 0.426 | 165 | 150 | 0.77 / 0.97 | 0.27 / 0.14 | 1.80 |
-| fast_hot | 263 | 0.333 | 0.763 | 157 | 140 | 1.84 / 2.32 | 0.35 / 0.17 | 4.22 |
-| ff_hot_lv | 260 | 0.549 | 0.835 | 172 | 146 | 3.07 / 2.57 | 0.38 / 0.18 | 5.69 |
-| ss_rbcs | 346 | 0.225 | 0.630 | 162 | 143 | 0.94 / 1.46 | 0.27 / 0.13 | 2.49 |
-| ff_rwcs | no value: the operating-point check voided the noise run (quad_p Vds 0.129 V) | | | | | | | |
+| typ | 386 | 0.400 | 0.633 | 156 | 231 | 1.50 / 0.98 | 0.23 / 0.14 | 2.57 |
+| slow_cold | 442 | 0.264 | 0.680 | 157 | 230 | 0.87 / 0.92 | 0.21 / 0.12 | 1.82 |
+| fast_hot | 332 | 0.522 | 0.679 | 150 | 225 | 2.28 / 1.23 | 0.26 / 0.16 | 3.69 |
+| ff_hot_lv | 328 | 0.787 | 0.749 | 164 | 233 | 3.48 / 1.37 | 0.29 / 0.17 | 5.30 |
+| ss_rbcs | 433 | 0.338 | 0.780 | 155 | 231 | 1.13 / 1.08 | 0.21 / 0.13 | 2.24 |
+| ff_rwcs | 339 | 0.619 | 0.572 | 169 | 228 | 2.65 / 1.01 | 0.29 / 0.16 | 4.04 |
+
+- The fold nodes' g0 is the cascoded sink's (19 uA): at ff_hot_lv the sink cascode shows 11 uS of
+  gds at 0.22 V of Vds and the sink 16 uS at 0.24 V (the devices' operating point in the noise
+  bench's deck, schematic cells), so g0 = 11 x 16 / 256 uS = 0.70 uS; the pair's cascoded branch
+  adds ~0.01 uS.
+- The load nodes' g0 is the load's gds in the knee of weak inversion, which falls steeply with
+  Vsd at 85 C: 0.75 uS at 0.178 V (ff_hot_lv), 0.57 uS at 0.185 V (ff_rwcs).
 
 Other lines of the offset budget (3 sigma, typ):
 - overlap term I_q (gm_q / I_q) Vos 2 t_ov f_chop / gm1 (budget <= 2 uV): with I_q 3 uA,
   gm_q / I_q ~25 /V (weak inversion), Vos 2.9 mV, the gates' overlap t_ov 1.43 ns (core_drv_q,
-  drv_qn, extracted) and gm1 308 uS: 0.2 uV (hand calculation from those figures).
+  drv_qn, extracted) and gm1 386 uS: 0.16 uV (hand calculation from those figures).
 - clock coupling into the summing nodes (design review R13; budget <= 3 uV): 1.2 V dC / 20 pF with
   dC, the largest difference between a phase line's couplings to CH_IN's two Cin-side terminals,
   7e-5 fF (core_chop_tg, extracted): 0.004 uV.
 - input and feedback choppers, stage 2, CMFB and ripple asymmetry: not separated; with mismatch
   in one group of blocks at a time (offset bench, typ, before the pair cascodes; Design failures,
   26) each group other than quad_n read below 1.1 uV.
-- measured, all together: the offset row, 30 mismatch samples a corner (README, Results).
+- measured, all together: the offset row, 30 mismatch samples a corner (README, Results), before
+  the noise-margin redesign; after it, 5 samples a corner (offset bench, extracted core): mean
+  +-3 sigma from -3.73 to 2.58 uV at typ, -2.97 to 2.07 at slow_cold, -5.74 to 4.05 at fast_hot.
+
+## Noise estimate
+
+The noise bench's estimate (noise_nv: .noise at f_chop plus the quads' terms over gm1) and the
+same with the quads' part referred to the amplifier's input, sqrt(fchop^2 + (1.29 quads)^2), the
+factor 1.29 being (Cin + Cfb + Cp_sum) / Cin = 1.21 times 1 / (1 - 2 t_dead f_chop) = 1.067
+(design review R23), in nV/rtHz. Same runs as above.
+
+| corner | at f_chop | OTA at f_chop | quads | noise_nv | referred |
+|---|---|---|---|---|---|
+| typ | 18.03 | 16.38 | 5.56 | 18.87 | 19.40 |
+| slow_cold | 15.82 | 14.17 | 4.54 | 16.46 | 16.87 |
+| fast_hot | 21.17 | 19.24 | 7.83 | 22.57 | 23.45 |
+| ff_hot_lv | 21.35 | 19.39 | 9.85 | 23.52 | 24.85 |
+| ss_rbcs | 16.67 | 14.79 | 5.36 | 17.51 | 18.04 |
+| ff_rwcs | 20.08 | 18.44 | 7.42 | 21.41 | 22.25 |
+
+At f_chop the input pair's thermal noise is the largest part (10.5 nV/rtHz a device at
+ff_hot_lv), then the sinks (5.1 thermal, 4.3 flicker a device) and the loads (4.3 thermal); the
+bridge and Rb add 8.4 nV/rtHz together. The quads' part at ff_hot_lv is the fold and load nodes'
+direct terms alike (4.7 and 5.1 nV/rtHz a node at 1 Hz).
