@@ -2,10 +2,13 @@
 * noise_stretch): ngspice has no periodic noise analysis and its devices are silent in transient,
 * so the estimate is the unchopped .noise density at f_chop (held phase 1: hold.inc, R8; DC-only
 * operating-point path: dcpath.inc, R9; operating point printed and checked: oppoint.inc) plus,
-* in power, both quads' indirect terms 2 f_chop Cp Vn(f) / gm1 at each in-band frequency
+* in power, both quads' indirect terms, a current 2 f_chop Cp Vn(f) at each in-band frequency
 * (the switching-pair model of Darabi and Abidi, "Noise in RF-CMOS mixers: a simple physical
-* model", IEEE JSSC, Jan. 2000) and their direct terms g0 Vn(f) / (2 gm1) (design review R14:
-* the node's conductance besides its quad turns the pair's noise into current). The post script
+* model", IEEE JSSC, Jan. 2000), and their direct terms, g0 Vn(f) / 2 (design review R14:
+* the node's conductance besides its quad turns the pair's noise into current), each referred
+* to the input through the circuit: the output per ampere of differential current injected at
+* o1p/o1n (h_iq) over the output per volt of the input source (h_vin), one .ac at f_chop each,
+* and the dead-time factor (meas/noise.py). The post script
 * (meas/noise.py) prints each part (bridge, CH_IN, Rb, OTA and the rest at f_chop, the OTA's
 * devices split into thermal and flicker; each quad node's indirect and direct terms) and their
 * sum, and the same two quad terms with the pairs' Vos (3 sigma) in place of Vn, in uV (the
@@ -28,6 +31,10 @@
 .include fixture.inc
 .include hold.inc
 .include dcpath.inc
+* Differential current at the quads' outputs o1p/o1n (AC only): the quads' terms are referred to
+* the input by the output it makes against the output of the input source, at f_chop.
+iq_p 0 xdut.o1p dc 0 ac 0
+iq_n 0 xdut.o1n dc 0 ac 0 180
 * Cp probes (AC only).
 icp_fa 0 xdut.fa dc 0 ac 0
 icp_fb 0 xdut.fb dc 0 ac 0
@@ -139,5 +146,18 @@ alter icp_lb acmag = 1
 ac lin 1 100meg 100meg
 let cp_lb = imag(1 / v(xdut.lb)) / (2 * pi * 1e8)
 print cp_lb >> quad.txt
+alter icp_lb acmag = 0
+alter vtsp acmag = 0.5
+alter vtsn acmag = 0.5
+ac lin 1 100k 100k
+let h_vin = abs(v(outp) - v(outn))
+print h_vin >> quad.txt
+alter vtsp acmag = 0
+alter vtsn acmag = 0
+alter iq_p acmag = 0.5
+alter iq_n acmag = 0.5
+ac lin 1 100k 100k
+let h_iq = abs(v(outp) - v(outn))
+print h_iq >> quad.txt
 .endc
 .end

@@ -1,18 +1,25 @@
 """noise.py: input-referred noise at f_chop by part, plus both quads' indirect and direct terms.
 
 Reads from the run folder: noise_fchop.txt (ngspice `print all` of the noise1 plot at the one
-frequency f_chop), quad.txt (gm1, fchop, cp_X and g0_X for the switched nodes X = fa fb la lb)
-and quad_vn.dat (wrdata: frequency vn_qn vn_qp, the quad pairs' gate-referred noise density in
-band). Each quad moves its node X by the pair's noise Vn(f) each half period; that moves charge
-through Cp_X (indirect term, 2 fchop Cp_X Vn / gm1) and current through the node's other
-conductance g0_X (direct term, g0_X Vn / (2 gm1)), both steered to the output with a fixed sign.
+frequency f_chop), quad.txt (gm1, fchop, h_vin, h_iq, cp_X and g0_X for the switched nodes
+X = fa fb la lb) and quad_vn.dat (wrdata: frequency vn_qn vn_qp, the quad pairs' gate-referred
+noise density in band). Each quad moves its node X by the pair's noise Vn(f) each half period;
+that moves charge through Cp_X (indirect term, a differential current 2 fchop Cp_X Vn) and
+current through the node's other conductance g0_X (direct term, g0_X Vn / 2), both steered to
+the first-stage outputs o1p/o1n with a fixed sign. Each current is referred to the amplifier's
+input through the circuit: h_iq / h_vin, the output per ampere of differential current injected
+at o1p/o1n over the output per volt at the input source, both from one held-phase .ac run at
+fchop (that is (Cin + Cfb + Cp_sum) / (gm1 Cin)), times 1 / (1 - 2 tdead fchop), since the OTA
+sees the input with the wrong sign through half of each dead time while the quads' error keeps
+its sign. quad_factor_ref = gm1 h_iq / h_vin and quad_factor_dead are printed beside.
 Prints, in nV/rtHz: noise_GROUP_nv for each --group, noise_other_nv, noise_fchop_nv; for each
 device matched by --split, noise_dev_NAME_thermal_nv and noise_dev_NAME_flicker_nv (input-referred
 at f_chop; thermal = every component but flicker); noise_quad_ind_X_nv, noise_quad_dir_X_nv and
-noise_quad_X_nv (each the largest in band), noise_quads_nv, noise_nv; cp_X_ff, g0_X_us, gm1_us.
+noise_quad_X_nv (each the largest in band), noise_quads_nv, noise_nv; cp_X_ff, g0_X_us, gm1_us,
+quad_factor_ref, quad_factor_dead.
 With --vos-qn and --vos-qp (the quad pairs' offset, 3 sigma, volts), the same two terms with Vos
 in place of Vn, in uV: offset_ind_X_uv, offset_dir_X_uv, and offset_quads_uv (their RSS).
-Usage: python3 meas/noise.py [--dir D] [--group NAME=REGEX ...] [--split REGEX]
+Usage: python3 meas/noise.py --tdead S [--dir D] [--group NAME=REGEX ...] [--split REGEX]
                              [--vos-qn V --vos-qp V]
 """
 
@@ -30,7 +37,7 @@ from waves import MeasError  # noqa: E402
 
 BAND = (1.0, 1e4)  # in-band frequencies of the specification (Hz)
 NODES = (("fa", "vn_qn"), ("fb", "vn_qn"), ("la", "vn_qp"), ("lb", "vn_qp"))
-QUAD_KEYS = ("gm1", "fchop", "cp_fa", "cp_fb", "cp_la", "cp_lb", "g0_fa", "g0_fb", "g0_la",
+QUAD_KEYS = ("gm1", "fchop", "h_vin", "h_iq", "cp_fa", "cp_fb", "cp_la", "cp_lb", "g0_fa", "g0_fb", "g0_la",
              "g0_lb")
 RSS_TOL = 0.01  # device totals must add up (in squares) to onoise_spectrum within 1%
 FREQ_TOL = 1e-3  # ngspice prints 7 significant digits
@@ -138,8 +145,9 @@ def read_quad(path):
     if missing:
         raise MeasError(f"{path}: missing {', '.join(missing)}")
     if q["gm1"] <= 0 or q["fchop"] <= 0 or min(q[f"cp_{n}"] for n, _ in NODES) < 0 \
-            or min(q[f"g0_{n}"] for n, _ in NODES) < 0:
-        raise MeasError(f"{path}: need gm1 > 0, fchop > 0, Cp >= 0, g0 >= 0: {q}")
+            or min(q[f"g0_{n}"] for n, _ in NODES) < 0 or q["h_vin"] <= 0 or q["h_iq"] <= 0:
+        raise MeasError(f"{path}: need gm1 > 0, fchop > 0, h_vin > 0, h_iq > 0, Cp >= 0, "
+                        f"g0 >= 0: {q}")
     return q
 
 
@@ -158,29 +166,40 @@ def in_band(path):
     return f[sel], {c: v[sel] for c, v in vn.items()}
 
 
-def indirect_terms(q, vn):
+def referral(q, tdead):
+    """Input-referred volts per ampere of differential current at o1p/o1n:
+    r = (h_iq / h_vin) / (1 - 2 tdead fchop). Returns (r, gm1 h_iq / h_vin, the dead-time
+    factor 1 / (1 - 2 tdead fchop))."""
+    share = 2 * tdead * q["fchop"]
+    if tdead < 0 or share >= 1:
+        raise MeasError(f"dead time {tdead:.6g} s: need 0 <= 2 tdead fchop < 1")
+    dead = 1.0 / (1.0 - share)
+    return q["h_iq"] / q["h_vin"] * dead, q["gm1"] * q["h_iq"] / q["h_vin"], dead
+
+
+def indirect_terms(q, vn, r):
     """Indirect term of each switched node X, input-referred, at every in-band frequency:
-    v_X(f) = 2 fchop Cp_X Vn(f) / gm1, with Vn = vn_qn for fa, fb and vn_qp for la, lb.
-    Returns {X: array over frequency}."""
-    return {x: 2 * q["fchop"] * q[f"cp_{x}"] * vn[col] / q["gm1"] for x, col in NODES}
+    v_X(f) = 2 fchop Cp_X Vn(f) r, with Vn = vn_qn for fa, fb and vn_qp for la, lb and r from
+    referral. Returns {X: array over frequency}."""
+    return {x: 2 * q["fchop"] * q[f"cp_{x}"] * vn[col] * r for x, col in NODES}
 
 
-def direct_terms(q, vn):
+def direct_terms(q, vn, r):
     """Direct term of each switched node X, input-referred, at every in-band frequency:
-    v_X(f) = g0_X Vn(f) / (2 gm1) (the node moves by Vn each half period; g0_X, the node's
+    v_X(f) = g0_X Vn(f) r / 2 (the node moves by Vn each half period; g0_X, the node's
     conductance besides its quad, turns that into a current that the quad steers with a fixed
-    sign; a differential current i reads as i / (2 gm1) at the input). Returns {X: array}."""
-    return {x: q[f"g0_{x}"] * vn[col] / (2 * q["gm1"]) for x, col in NODES}
+    sign). Returns {X: array}."""
+    return {x: q[f"g0_{x}"] * vn[col] * r / 2 for x, col in NODES}
 
 
-def offset_terms(q, vos):
+def offset_terms(q, vos, r):
     """The same two terms with the quad pairs' offset (3 sigma) in place of Vn:
-    indirect 2 fchop Cp_X Vos / gm1 and direct g0_X Vos / (2 gm1), in volts, with
+    indirect 2 fchop Cp_X Vos r and direct g0_X Vos r / 2, in volts, with
     vos = {"vn_qn": Vos of a quad_n pair, "vn_qp": Vos of a quad_p pair}. Returns
     ({X: indirect}, {X: direct}, RSS of all eight)."""
     vals = {c: np.asarray([v]) for c, v in vos.items()}
-    ind = {x: float(v[0]) for x, v in indirect_terms(q, vals).items()}
-    dirt = {x: float(v[0]) for x, v in direct_terms(q, vals).items()}
+    ind = {x: float(v[0]) for x, v in indirect_terms(q, vals, r).items()}
+    dirt = {x: float(v[0]) for x, v in direct_terms(q, vals, r).items()}
     rss = math.sqrt(sum(v * v for v in ind.values()) + sum(v * v for v in dirt.values()))
     return ind, dirt, rss
 
@@ -251,6 +270,8 @@ def main(argv=None):
                    help="print each matching device's thermal and flicker part")
     p.add_argument("--vos-qn", type=float, help="quad_n pair offset, 3 sigma (V)")
     p.add_argument("--vos-qp", type=float, help="quad_p pair offset, 3 sigma (V)")
+    p.add_argument("--tdead", type=float, required=True,
+                   help="chopper dead time at each swap (s); the quads swap in its middle")
     args = p.parse_args(argv)
     groups = parse_groups(args.group)
     if (args.vos_qn is None) != (args.vos_qp is None):
@@ -279,8 +300,9 @@ def main(argv=None):
         for label, (th, fl) in split_device(pairs, devices, split_rx, gain).items():
             out[f"noise_dev_{label}_thermal_nv"] = 1e9 * th
             out[f"noise_dev_{label}_flicker_nv"] = 1e9 * fl
-    ind = indirect_terms(q, vn)
-    dirt = direct_terms(q, vn)
+    r, factor_ref, factor_dead = referral(q, args.tdead)
+    ind = indirect_terms(q, vn, r)
+    dirt = direct_terms(q, vn, r)
     terms = {}
     for x, _ in NODES:
         out[f"noise_quad_ind_{x}_nv"] = 1e9 * float(np.max(ind[x]))
@@ -294,8 +316,10 @@ def main(argv=None):
         out[f"cp_{x}_ff"] = 1e15 * q[f"cp_{x}"]
         out[f"g0_{x}_us"] = 1e6 * q[f"g0_{x}"]
     out["gm1_us"] = 1e6 * q["gm1"]
+    out["quad_factor_ref"] = factor_ref
+    out["quad_factor_dead"] = factor_dead
     if args.vos_qn is not None:
-        o_ind, o_dir, o_rss = offset_terms(q, {"vn_qn": args.vos_qn, "vn_qp": args.vos_qp})
+        o_ind, o_dir, o_rss = offset_terms(q, {"vn_qn": args.vos_qn, "vn_qp": args.vos_qp}, r)
         for x, _ in NODES:
             out[f"offset_ind_{x}_uv"] = 1e6 * o_ind[x]
             out[f"offset_dir_{x}_uv"] = 1e6 * o_dir[x]

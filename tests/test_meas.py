@@ -622,7 +622,8 @@ def test_psrr_failures(tmp_path):
 
 RC_CASE = os.path.join(CASES, "meas_noise_fchop_rc.txt")    # ngspice 45, R + subckt R, D
 PSP_CASE = os.path.join(CASES, "meas_noise_fchop_psp.txt")  # ngspice 45, sg13_lv_nmos + rppd
-QUAD = {"gm1": 200e-6, "fchop": 1e5, "cp_fa": 300e-15, "cp_fb": 100e-15, "cp_la": 200e-15,
+# h_iq / h_vin = 1 / gm1: with no dead time the quads' terms read as the current over gm1
+QUAD = {"gm1": 200e-6, "fchop": 1e5, "h_vin": 100.0, "h_iq": 5e5, "cp_fa": 300e-15, "cp_fb": 100e-15, "cp_la": 200e-15,
         "cp_lb": 50e-15, "g0_fa": 1e-6, "g0_fb": 0.3e-6, "g0_la": 0.5e-6, "g0_lb": 2e-6}
 
 
@@ -659,7 +660,7 @@ def expected_quads(f, vn_qn, vn_qp, inoise):
 @pytest.mark.parametrize("rising", [False, True])
 def test_noise_known_rc(tmp_path, rising):
     d, f, vn_qn, vn_qp = noise_case(tmp_path, vn_rising=rising)
-    r = noise.main(["--dir", str(d), "--group", "diode=^d\\.", "--group", "bridge=^rd$"])
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--group", "diode=^d\\.", "--group", "bridge=^rd$"])
     g = 3.053917e-09 / 2.995435e-08  # onoise / inoise of the capture
     assert r["noise_diode_nv"] == pytest.approx(1e9 * 2.726014e-09 / g, rel=1e-6)
     assert r["noise_bridge_nv"] == pytest.approx(1e9 * 4.150860e-10 / g, rel=1e-6)
@@ -687,24 +688,24 @@ def test_noise_psp_components_and_first_match(tmp_path):
     A device goes to the first group that matches: with xota first, xm1 gets nothing."""
     d, *_ = noise_case(tmp_path, case=PSP_CASE)
     g = 5.322732e-08 / 5.080261e-08
-    r = noise.main(["--dir", str(d), "--group", "mos=xm1", "--group", "res=xota"])
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--group", "mos=xm1", "--group", "res=xota"])
     assert r["noise_mos_nv"] == pytest.approx(1e9 * 5.268965e-08 / g, rel=1e-6)
     assert r["noise_res_nv"] == pytest.approx(1e9 * 7.546406e-09 / g, rel=1e-6)
     assert r["noise_other_nv"] == 0.0
     with pytest.raises(waves.MeasError, match="mos match no device"):
-        noise.main(["--dir", str(d), "--group", "res=xota", "--group", "mos=xm1"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--group", "res=xota", "--group", "mos=xm1"])
 
 
 def test_noise_cli_names(tmp_path):
     d, *_ = noise_case(tmp_path)
-    r = cli("noise", "--dir", d, "--group", "diode=^d\\.")
+    r = cli("noise", "--tdead", "0", "--dir", d, "--group", "diode=^d\\.")
     assert r.returncode == 0, r.stderr
     assert list(figures(r.stdout)) == [
         "noise_diode_nv", "noise_other_nv", "noise_fchop_nv",
         *[f"noise_quad_{k}{x}_nv" for x in ("fa", "fb", "la", "lb") for k in ("ind_", "dir_", "")],
         "noise_quads_nv", "noise_nv",
         *[f"{k}_{x}_{u}" for x in ("fa", "fb", "la", "lb") for k, u in (("cp", "ff"), ("g0", "us"))],
-        "gm1_us"]
+        "gm1_us", "quad_factor_ref", "quad_factor_dead"]
 
 
 def test_noise_split_thermal_flicker(tmp_path):
@@ -712,19 +713,19 @@ def test_noise_split_thermal_flicker(tmp_path):
     _flicker line; the first is 0): thermal = sqrt(total^2 - flicker^2), both over the gain."""
     d, *_ = noise_case(tmp_path, case=PSP_CASE)
     g = 5.322732e-08 / 5.080261e-08
-    r = noise.main(["--dir", str(d), "--split", "xm1"])
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--split", "xm1"])
     fl = 5.232708e-08 / g
     th = math.sqrt(5.268965e-08 ** 2 - 5.232708e-08 ** 2) / g
     assert r["noise_dev_ota_m1_flicker_nv"] == pytest.approx(1e9 * fl, rel=1e-6)
     assert r["noise_dev_ota_m1_thermal_nv"] == pytest.approx(1e9 * th, rel=1e-6)
     assert not any(k.startswith("noise_dev_ota_r1") for k in r)  # not matched
-    r = noise.main(["--dir", str(d), "--split", "xota"])  # the resistor has no flicker line
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--split", "xota"])  # the resistor has no flicker line
     assert r["noise_dev_ota_r1_flicker_nv"] == 0.0
     assert r["noise_dev_ota_r1_thermal_nv"] == pytest.approx(1e9 * 7.546406e-09 / g, rel=1e-6)
     with pytest.raises(waves.MeasError, match="matches no device"):
-        noise.main(["--dir", str(d), "--split", "nothing_here"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--split", "nothing_here"])
     with pytest.raises(waves.MeasError, match="bad regex"):
-        noise.main(["--dir", str(d), "--split", "(unclosed"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--split", "(unclosed"])
 
 
 def test_device_label():
@@ -742,7 +743,7 @@ def test_noise_offset_terms(tmp_path):
     """With Vos in place of Vn: fa indirect 2 x 1e5 x 300f x 3m / 200u = 0.9 uV, direct
     1u x 3m / 400u = 7.5 uV; lb (2 mV on quad_p) direct 2u x 2m / 400u = 10 uV."""
     d, *_ = noise_case(tmp_path)
-    r = noise.main(["--dir", str(d), "--vos-qn", "3e-3", "--vos-qp", "2e-3"])
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "3e-3", "--vos-qp", "2e-3"])
     assert r["offset_ind_fa_uv"] == pytest.approx(0.9, rel=1e-9)
     assert r["offset_dir_fa_uv"] == pytest.approx(7.5, rel=1e-9)
     assert r["offset_dir_lb_uv"] == pytest.approx(10.0, rel=1e-9)
@@ -750,13 +751,87 @@ def test_noise_offset_terms(tmp_path):
     terms = [r[f"offset_{k}_{x}_uv"] for k in ("ind", "dir") for x in ("fa", "fb", "la", "lb")]
     assert r["offset_quads_uv"] == pytest.approx(math.sqrt(sum(v * v for v in terms)), rel=1e-9)
     # swapping the two pairs' Vos changes the figure (quad_n's on fa/fb, quad_p's on la/lb)
-    r2 = noise.main(["--dir", str(d), "--vos-qn", "2e-3", "--vos-qp", "3e-3"])
+    r2 = noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "2e-3", "--vos-qp", "3e-3"])
     assert r2["offset_dir_fa_uv"] == pytest.approx(5.0, rel=1e-9)
     assert r2["offset_dir_lb_uv"] == pytest.approx(15.0, rel=1e-9)
     with pytest.raises(waves.MeasError, match="go together"):
-        noise.main(["--dir", str(d), "--vos-qn", "3e-3"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "3e-3"])
     with pytest.raises(waves.MeasError, match="must be > 0"):
-        noise.main(["--dir", str(d), "--vos-qn=-3e-3", "--vos-qp", "2e-3"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn=-3e-3", "--vos-qp", "2e-3"])
+
+
+def test_noise_referred_through_the_circuit(tmp_path):
+    """h_iq = 1.21 / gm1 x h_vin and a 312.5 ns dead time at 100 kHz: every quad term is the
+    current over gm1 times 1.21 / (1 - 0.0625) = 1.29067."""
+    d, f, vn_qn, vn_qp = noise_case(tmp_path, quad=dict(QUAD, h_iq=1.21 * 5e5))
+    r = noise.main(["--tdead", "312.5e-9", "--dir", str(d), "--vos-qn", "3e-3", "--vos-qp",
+                    "2e-3"])
+    assert r["quad_factor_ref"] == pytest.approx(1.21, rel=1e-9)
+    assert r["quad_factor_dead"] == pytest.approx(1 / 0.9375, rel=1e-9)
+    per, tot, quads, _ = expected_quads(f, vn_qn, vn_qp, 2.995435e-08)
+    assert r["noise_quads_nv"] == pytest.approx(1e9 * quads * 1.290667, rel=1e-6)
+    assert r["offset_dir_fa_uv"] == pytest.approx(7.5 * 1.290667, rel=1e-6)
+    assert r["noise_quad_ind_fa_nv"] == pytest.approx(0.603 * 1.290667, rel=1e-3)
+    with pytest.raises(waves.MeasError, match="dead time"):
+        noise.main(["--tdead", "5e-6", "--dir", str(d)])  # 2 tdead fchop = 1
+    with pytest.raises(waves.MeasError, match="dead time"):
+        noise.main(["--tdead=-1e-9", "--dir", str(d)])
+    must_fail("noise", "--dir", d, match="tdead")  # the dead time must be given
+    d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "h_iq"})
+    with pytest.raises(waves.MeasError, match="missing h_iq"):
+        noise.main(["--tdead", "0", "--dir", str(d)])
+    d, *_ = noise_case(tmp_path, quad=dict(QUAD, h_vin=0.0))
+    with pytest.raises(waves.MeasError, match="h_vin > 0"):
+        noise.main(["--tdead", "0", "--dir", str(d)])
+
+
+REFERRAL_DECK = """quad referral check: Cin, Cfb, Cp on a summing node, an integrating OTA
+vin in 0 dc 0 ac {ac_in}
+cin in s 20p
+cfb out s 0.2p
+cp s 0 {cp}
+rb s 0 15meg
+g1 o 0 s 0 200u
+co o 0 1p
+ro o 0 1g
+iq 0 o dc 0 ac {ac_iq}
+e1 out 0 o 0 1
+.control
+ac lin 1 100k 100k
+let h = abs(v(out))
+print h
+.endc
+.end
+"""
+
+
+def referral_run(tmp_path, cp, ac_in, ac_iq):
+    (tmp_path / "ref.cir").write_text(REFERRAL_DECK.format(cp=cp, ac_in=ac_in, ac_iq=ac_iq))
+    out = subprocess.run(["ngspice", "-b", "ref.cir"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60, check=True).stdout
+    vals = [float(x.split("=")[1]) for x in out.splitlines() if x.strip().startswith("h =")]
+    assert len(vals) == 1, out
+    return vals[0]
+
+
+@pytest.mark.parametrize("cps", [("4p", "8p"), ("8p", "4p")])
+def test_noise_quads_follow_cp_sum(tmp_path, cps):
+    """The transfers come from ngspice runs of a loop with Cin 20 pF, Cfb 0.2 pF and gm1 200 uS:
+    doubling Cp_sum from 4 to 8 pF raises the quads' part by (20.2 + 8) / (20.2 + 4) = 1.16529
+    (and lowering it, by the inverse); quad_factor_ref reads (Cin + Cfb + Cp) / Cin."""
+    got = {}
+    for cp in cps:
+        h_vin = referral_run(tmp_path, cp, 1, 0)
+        h_iq = referral_run(tmp_path, cp, 0, 1)
+        (tmp_path / cp).mkdir()
+        d, *_ = noise_case(tmp_path / cp, quad=dict(QUAD, h_vin=h_vin, h_iq=h_iq))
+        got[cp] = noise.main(["--tdead", "0", "--dir", str(d)])
+    c = {"4p": 4e-12, "8p": 8e-12}
+    for cp in cps:
+        assert got[cp]["quad_factor_ref"] == pytest.approx((20.2e-12 + c[cp]) / 20e-12, rel=1e-4)
+    ratio = got[cps[1]]["noise_quads_nv"] / got[cps[0]]["noise_quads_nv"]
+    want = (20.2e-12 + c[cps[1]]) / (20.2e-12 + c[cps[0]])
+    assert ratio == pytest.approx(want, rel=1e-4)
 
 
 def _rc_lines():
@@ -778,42 +853,42 @@ def _rc_lines():
 def test_noise_garbled_fchop(tmp_path, edit, msg):
     d, *_ = noise_case(tmp_path, text="\n".join(edit(_rc_lines())) + "\n")
     with pytest.raises(waves.MeasError, match=msg):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
 
 
 def test_noise_blank_lines_are_skipped(tmp_path):
     d, *_ = noise_case(tmp_path, text="\n" + "\n\n".join(_rc_lines()) + "\n\n")
-    assert noise.main(["--dir", str(d)])["noise_other_nv"] > 0
+    assert noise.main(["--tdead", "0", "--dir", str(d)])["noise_other_nv"] > 0
 
 
 def test_noise_failures(tmp_path):
     d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "cp_lb"})
     with pytest.raises(waves.MeasError, match="missing cp_lb"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "g0_la"})
     with pytest.raises(waves.MeasError, match="missing g0_la"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     d, *_ = noise_case(tmp_path, quad=dict(QUAD, g0_fb=-1e-7))
     with pytest.raises(waves.MeasError, match="g0 >= 0"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     d, *_ = noise_case(tmp_path, quad=dict(QUAD, fchop=2e5))
     with pytest.raises(waves.MeasError, match="quad.txt fchop"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     d, *_ = noise_case(tmp_path)
     with pytest.raises(waves.MeasError, match="match no device"):
-        noise.main(["--dir", str(d), "--group", "mos=nsg13"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--group", "mos=nsg13"])
     with pytest.raises(waves.MeasError, match="reserved"):
-        noise.main(["--dir", str(d), "--group", "other=rd"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--group", "other=rd"])
     f = np.logspace(1, 4, 10)  # starts at 10 Hz: band not covered
     write_dat(d / "quad_vn.dat", {"frequency": f, "vn_qn": f, "vn_qp": f}, scale="frequency")
     with pytest.raises(waves.MeasError, match="do not cover"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     write_dat(d / "quad_vn.dat", {"frequency": [1, 1e4], "vn_qn": [1e-9, 1e-9]},
               scale="frequency")
     with pytest.raises(waves.MeasError, match="no column 'vn_qp'"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     os.remove(d / "quad_vn.dat")
-    must_fail("noise", "--dir", d, match="not found")
+    must_fail("noise", "--tdead", "0", "--dir", d, match="not found")
 
 
 # ---- startup ---------------------------------------------------------------------------------
