@@ -8,7 +8,7 @@ sum_dm_mv, the summing nodes' mean against VCMI and their difference, averaged o
 --sum-ms of the record; from the gates' mid-swing: tov_n_min_ns, tov_n_max_ns, gap_n_max_ns, tov_p_min_ns, tov_p_max_ns, gap_p_max_ns;
 and dip_fold_mv, the deepest fall of a fold node below its median in the window (a fold node
 left with both quad devices off falls at the sink's current over its capacitance). The quads'
-timing judged from their drain currents (design review R16) is meas/quadtiming.py's, on the
+make-before-break on the drawn blocks is meas/quadgap.py's, from the switched nodes of the
 quad and driver block bench. The window is the last --periods whole periods of fsig.
 Usage: python3 meas/gain.py [--dir D] [--fsig 1e3] [--fchop 1e5] [--periods 1] [--sum-ms 0.5]
 """

@@ -31,8 +31,8 @@ def load(name):
     return mod
 
 
-gain, offset, psrr, noise, startup, quadtiming = (load(n) for n in (
-    "gain", "offset", "psrr", "noise", "startup", "quadtiming"))
+gain, offset, psrr, noise, startup, quadgap = (load(n) for n in (
+    "gain", "offset", "psrr", "noise", "startup", "quadgap"))
 
 
 # ---- helpers ---------------------------------------------------------------------------------
@@ -219,24 +219,11 @@ def gate_pair(t_tr, sval, edge, lv):
     return pwl
 
 
-I_EDGE = 0.1e-9  # edge of the synthetic drain currents: 10% crossings sit 0.4 I_EDGE inside
-
-
-def current_timing(s):
-    """Overlap (> 0) or gap (< 0) at the 10% level of currents made by gate_pair with
-    edges I_EDGE whose mid-edge times are s apart: each 10% crossing lies 0.4 I_EDGE outside
-    the mid-edge time, so an overlap grows and a gap shrinks by 0.8 I_EDGE."""
-    return s + 0.8 * I_EDGE
-
-
 def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt="% .15e ",
-              t_first=2.5e-6, isn=None, isp=None, dips=(5e-3, 12e-3), ib=(3e-6, 2.5e-6)):
+              t_first=2.5e-6, dips=(5e-3, 12e-3)):
     """gain.dat with vid = 3 mV at 1 kHz, vod = vod_sign 100 vid + 20 mV triangle at f_chop +
-    5 mV DC, and quad gates with the given per-transition overlaps (>0) or gaps (<0). The quad
-    devices' drain currents (branch current ib[0] on the fold nodes, ib[1] on the load nodes)
-    hand over with their own overlaps isn / isp (default: the gates'), at mid-edge; fb's list is
-    fa's shifted by one transition, lb's la's. The fold nodes sit at 0.45 V with one dip each
-    (dips = depth on fa, depth on fb)."""
+    5 mV DC, and quad gates with the given per-transition overlaps (>0) or gaps (<0). The fold
+    nodes sit at 0.45 V with one dip each (dips = depth on fa, depth on fb)."""
     t_tr = t_first + HALF * np.arange(int((t_end - t_first) / HALF) + 1)
     t_tr = t_tr[t_tr <= t_end * (1 + 1e-12)]
     reps = lambda s: np.resize(np.array(s, float), len(t_tr))  # noqa: E731
@@ -245,24 +232,13 @@ def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt
     gn = gate_pair(t_tr, reps(sval_n), edge, ((0.0, 0.6), (0.0, 0.5)))
     gp = [np.column_stack((p[:, 0], p[:, 1])) for p in
           gate_pair(t_tr, reps(sval_p), edge, ((1.2, 0.55), (1.2, 0.7)))]
-    inn = reps(sval_n if isn is None else isn)
-    inp = reps(sval_p if isp is None else isp)
-    curs = {}
-    for quad, sv, ibr in (("f", inn, ib[0]), ("l", inp, ib[1])):
-        for x, shift in (("a", 0), ("b", 1)):
-            cur = gate_pair(t_tr, np.roll(sv, shift), I_EDGE, ((0.0, ibr), (0.0, ibr)))
-            for k, c in zip((1, 2), cur):
-                curs[f"i{quad}{x}{k}"] = c
-    corners = np.concatenate([g[:, 0] for g in gn + gp] + [c[:, 0] for c in curs.values()]
-                             + [tri_corners(FCHOP, t_end)])
+    corners = np.concatenate([g[:, 0] for g in gn + gp] + [tri_corners(FCHOP, t_end)])
     t = grid(t_end, 0.05e-6, 0.5e-6, seed=3, extra=corners)
     vid = 3e-3 * np.sin(2 * np.pi * 1e3 * t + 0.3)
     cols = {"time": t, "vid": vid,
             "vod": vod_sign * 100 * vid + triangle(t, FCHOP, 0.02) + 5e-3}
     for name, g in zip(("g1n", "g2n", "g1p", "g2p"), gn + gp):
         cols[name] = np.interp(t, g[:, 0], g[:, 1])
-    for name, c in curs.items():
-        cols[name] = np.interp(t, c[:, 0], c[:, 1])
     for x, depth, tk in (("a", dips[0], t_end - 0.7e-3), ("b", dips[1], t_end - 0.3e-3)):
         cols[f"v{'f'}{x}"] = 0.45 - depth * np.exp(-((t - tk) / 20e-9) ** 2)
     # the source behind the bridge: 3 mV at the pins is 0.992 of it, 0.25 deg ahead
@@ -358,10 +334,6 @@ Vg1n g1n 0 pulse(0 0.6 0 1n 1n 4.999u 10u)
 Vg2n g2n 0 pulse(0 0.6 4.999u 1n 1n 5.003u 10u)
 Vg1p g1p 0 pulse(1.2 0.6 0 1n 1n 4.999u 10u)
 Vg2p g2p 0 pulse(1.2 0.6 5.001u 1n 1n 4.996u 10u)
-Vifa1 ifa1 0 pulse(0 3u 0 1n 1n 4.999u 10u)
-Vifa2 ifa2 0 pulse(0 3u 4.999u 1n 1n 5.003u 10u)
-Vila1 ila1 0 pulse(0 2u 0 1n 1n 4.999u 10u)
-Vila2 ila2 0 pulse(0 2u 5.001u 1n 1n 4.996u 10u)
 Vvfa vfa 0 pulse(0.45 0.44 1.5m 1n 1n 10n 10m)
 Vvfb vfb 0 dc 0.45
 Vsrc vsrc 0 sin(0 6m 1k)
@@ -373,11 +345,7 @@ set wr_singlescale
 set wr_vecnames
 tran 100n 3m 0 1u
 let vod = v(vod)
-let ifb1 = v(ifa1)
-let ifb2 = v(ifa2)
-let ilb1 = v(ila1)
-let ilb2 = v(ila2)
-wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi ifa1 ifa2 ifb1 ifb2 ila1 ila2 ilb1 ilb2
+wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi
 .endc
 .end
 """)
@@ -396,16 +364,6 @@ wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi ifa1 ifa2 ifb1
     assert (r["tov_p_min_ns"], r["tov_p_max_ns"], r["gap_p_max_ns"]) == \
         pytest.approx((0, 0, 2), abs=0.01)
     assert r["dip_fold_mv"] == pytest.approx(10, abs=0.01)  # the fold node's 10 mV dip
-    # the same record as quad.dat: the currents cross 10% 0.4 ns outside their mid-edge:
-    # overlaps 1.8 and 3.8 ns on the fold node, gaps 0.2 and 1.2 ns on the load node
-    d = waves.read_wrdata(str(tmp_path / "gain.dat"))
-    write_dat(tmp_path / "quad.dat", {k: d[k] for k in ("time", "ifa1", "ifa2")})
-    q = quadtiming.main(["--dir", str(tmp_path), "--periods", "200", "--nodes", "fa"])
-    assert (q["iov_min_ns"], q["iov_max_ns"], q["ioff_max_ns"]) == \
-        pytest.approx((1.8, 3.8, 0), abs=0.01)
-    write_dat(tmp_path / "quad.dat", {k: d[k] for k in ("time", "ila1", "ila2")})
-    q = quadtiming.main(["--dir", str(tmp_path), "--periods", "200", "--nodes", "la"])
-    assert (q["iov_max_ns"], q["ioff_max_ns"]) == pytest.approx((0, 1.2), abs=0.01)
 
 
 def test_gain_failures(tmp_path):
@@ -436,53 +394,113 @@ def test_gain_no_transition(tmp_path):
 
 
 
-# ---- quadtiming ------------------------------------------------------------------------------
+# ---- quadgap --------------------------------------------------------------------------------
 
-def quad_case(tmp_path, isn, isp, drop=None):
-    """quad.dat from gain_case's synthetic drain currents (fold nodes fa fb, load nodes la lb)."""
-    gain_case(tmp_path, [2 * NS], [2 * NS], isn=isn, isp=isp)
-    d = waves.read_wrdata(str(tmp_path / "gain.dat"))
-    cols = {k: d[k] for k in ("time", "ifa1", "ifa2", "ifb1", "ifb2", "ila1", "ila2",
-                              "ilb1", "ilb2")}
+Q_PER = 2e-6  # chopping period of the quads' block bench
+Q_SWAPS = 0.1e-6 + 0.5 * Q_PER * np.arange(5)  # q1 rises at 0.1, 2.1, 4.1 us
+Q_END = 4.2e-6  # the last two periods hold the swaps at 1.1, 2.1 and 3.1 us whole
+GAP_RATE = 3e-6 / 84e-15  # a fold node with no device on falls at ib / Cp (V/s)
+
+
+def swap_node(t, levels, ext, sign, bump, gap=0.0):
+    """A switched node: at swap k its level before, levels[k], is first pushed against `sign`
+    by bump, then reaches levels[k] + sign ext[k] at 2 ns, moves on at GAP_RATE for `gap`,
+    and returns to levels[k + 1] with 2 ns of time constant."""
+    v = np.full_like(t, levels[0])
+    for k, ts in enumerate(Q_SWAPS):
+        lo, hi = levels[k], levels[k + 1]
+        peak = lo + sign * (ext[k] + GAP_RATE * gap)
+        t_peak = ts + 2 * NS + gap
+        corner_t = ts + np.array([0.3 * NS, 1 * NS, 2 * NS, t_peak - ts])
+        corner_v = np.array([lo, lo - sign * bump, lo + sign * ext[k], peak])
+        on = (t >= ts) & (t <= t_peak)
+        v[on] = np.interp(t[on], corner_t, corner_v)
+        after = t > t_peak
+        v[after] = hi + (peak - hi) * np.exp(-(t[after] - t_peak) / (2 * NS))
+    return v
+
+
+def quadgap_case(tmp_path, fold, load, gap=0.0, drop=None, fmt="% .15e "):
+    """quad.dat with q1 swapping at Q_SWAPS (100 ps edges) and swap_node nodes: fold = (fa's
+    dips, fb's) and load = (la's rises, lb's), one value a swap; each node's level alternates
+    by 10 mV between the phases and carries an 80 mV bump the other way."""
+    dense = [ts + np.linspace(-1 * NS, 40 * NS, 2001) for ts in Q_SWAPS]
+    corners = np.concatenate([ts + np.array([-0.05, 0, 0.05, 0.3, 1, 2, 2 + gap / NS]) * NS
+                              for ts in Q_SWAPS])
+    t = np.union1d(grid(Q_END, 5 * NS, 20 * NS, seed=7), np.concatenate(dense + [corners]))
+    q1 = np.zeros_like(t)
+    for k, ts in enumerate(Q_SWAPS):
+        q1 = np.where(t >= ts - 0.05 * NS, np.interp(t, [ts - 0.05 * NS, ts + 0.05 * NS],
+                                                      [1.2 * (k % 2), 1.2 * (1 - k % 2)]), q1)
+    cols = {"time": t, "v(q1)": q1}
+    for names, exts, base, sign in ((("fa", "fb"), fold, 0.45, -1.0),
+                                    (("la", "lb"), load, 1.0, 1.0)):
+        levels = base + 0.01 * (np.arange(len(Q_SWAPS) + 1) % 2)
+        for x, ext in zip(names, exts):
+            cols[f"v({x})"] = swap_node(t, levels, ext, sign, 0.08, gap)
     if drop:
         del cols[drop]
-    write_dat(tmp_path / "quad.dat", cols)
+    write_dat(tmp_path / "quad.dat", cols, fmt=fmt)
     return tmp_path
 
 
-@pytest.mark.parametrize("isn", [[1 * NS, 3 * NS], [3 * NS, 1 * NS]])
-def test_quadtiming_known(tmp_path, isn):
-    """Overlaps of 1 and 3 ns at mid-edge, in both orders, on fa and (shifted) fb: 1.08 and
-    3.08 ns at the 10% level."""
-    d = quad_case(tmp_path, isn, [2 * NS])
-    r = quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
-    assert (r["iov_min_ns"], r["iov_max_ns"], r["ioff_max_ns"]) == pytest.approx(
-        (current_timing(1 * NS) * 1e9, current_timing(3 * NS) * 1e9, 0), abs=1e-4)
-    assert r["n_transitions"] == 16  # 4 periods, 2 transitions each, 2 nodes
+QG_ARGS = ["--fchop", "5e5", "--periods", "2", "--fold", "fa,fb", "--load", "la,lb"]
+# Per swap at 0.1 .. 4.1 us; the first and last lie outside the judged swaps and are the largest
+QG_FA = (0.3, 0.040, 0.060, 0.050, 0.3)
+QG_FB = (0.3, 0.070, 0.030, 0.020, 0.3)
+QG_LA = (0.3, 0.045, 0.035, 0.090, 0.3)
+QG_LB = (0.3, 0.025, 0.055, 0.015, 0.3)
 
 
-def test_quadtiming_gap_apart_from_gates(tmp_path):
-    """The gates overlap by 2 ns (gain_case), but quad_n's currents leave a 1 ns gap and quad_p's
-    overlap by 0.5 ns: the current figures show it, node by node."""
-    d = quad_case(tmp_path, [-1 * NS], [0.5 * NS])
-    r = quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
-    assert r["ioff_max_ns"] == pytest.approx(-current_timing(-1 * NS) * 1e9, abs=1e-4)
-    assert r["iov_max_ns"] == 0
-    r = quadtiming.main(["--dir", str(d), "--nodes", "la,lb"])
-    assert r["iov_min_ns"] == pytest.approx(current_timing(0.5 * NS) * 1e9, abs=1e-4)
-    assert r["ioff_max_ns"] == 0
+@pytest.mark.parametrize("swap", [False, True])
+def test_quadgap_known(tmp_path, swap):
+    """Worst excursion in the gap's direction a node, from the level before each swap; the
+    bump the other way, the swaps outside the window and the level after do not count."""
+    fold, load = (QG_FB, QG_FA), (QG_LB, QG_LA)
+    if not swap:
+        fold, load = fold[::-1], load[::-1]
+    r = quadgap.main(["--dir", str(quadgap_case(tmp_path, fold, load))] + QG_ARGS)
+    want = {"dip_fa_mv": 60, "dip_fb_mv": 70, "rise_la_mv": 90, "rise_lb_mv": 55}
+    if swap:
+        want = {"dip_fa_mv": 70, "dip_fb_mv": 60, "rise_la_mv": 55, "rise_lb_mv": 90}
+    want.update(dip_fold_mv=70, rise_load_mv=90, n_swaps=3)
+    assert r == pytest.approx(want, abs=1e-6)
 
 
-def test_quadtiming_failures(tmp_path):
-    must_fail("quadtiming", "--dir", tmp_path, "--nodes", "fa", match="not found")
-    d = quad_case(tmp_path, [2 * NS], [2 * NS], drop="ilb2")
-    must_fail("quadtiming", "--dir", d, "--nodes", "la,lb", match="no column 'ilb2'")
-    must_fail("quadtiming", "--dir", d, match="--nodes")
-    data = waves.read_wrdata(str(d / "quad.dat"))
-    data["ifb2"] = np.zeros_like(data["time"])  # a fold-node device that never conducts
-    write_dat(d / "quad.dat", {k: v for k, v in data.items() if k != "_path"})
-    with pytest.raises(waves.MeasError, match="ifb2 never crosses"):
-        quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
+@pytest.mark.parametrize("gap_ns", [0.0, 0.1, 1.0])
+def test_quadgap_sees_gap(tmp_path, gap_ns):
+    """A fold node left with no device for gap_ns falls GAP_RATE gap_ns (3.57 mV in 0.1 ns)
+    below what the coupling alone gives; the load nodes the same way up."""
+    d = quadgap_case(tmp_path, (QG_FA, QG_FB), (QG_LA, QG_LB), gap=gap_ns * NS)
+    r = quadgap.main(["--dir", str(d)] + QG_ARGS)
+    extra = 1e3 * GAP_RATE * gap_ns * NS
+    assert r["dip_fold_mv"] == pytest.approx(70 + extra, abs=1e-6)
+    assert r["rise_load_mv"] == pytest.approx(90 + extra, abs=1e-6)
+
+
+def test_quadgap_cli_and_kinds(tmp_path):
+    d = quadgap_case(tmp_path, (QG_FA, QG_FB), (QG_LA, QG_LB), fmt="% .8e ")
+    r = cli("quadgap", "--dir", d, "--fchop", "5e5", "--periods", "2", "--load", "lb")
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout) == pytest.approx({"rise_lb_mv": 55, "rise_load_mv": 55,
+                                               "n_swaps": 3}, abs=1e-4)
+
+
+def test_quadgap_failures(tmp_path):
+    must_fail("quadgap", "--dir", tmp_path, *QG_ARGS, match="not found")
+    d = quadgap_case(tmp_path, (QG_FA, QG_FB), (QG_LA, QG_LB), drop="v(lb)")
+    must_fail("quadgap", "--dir", d, *QG_ARGS, match="no column 'lb'")
+    must_fail("quadgap", "--dir", d, "--fchop", "5e5", match="no node")
+    must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "1e6", "--periods", "4",
+              match="not 500 ns apart")
+    must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "5e5", "--periods", "3",
+              match="shorter than the window")
+    must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "5e5", "--phase", "fb",
+              match="no swap")
+    lines = (d / "quad.dat").read_text().splitlines()
+    lines[50] = lines[50].replace(lines[50].split()[1], "nan", 1)
+    (d / "quad.dat").write_text("\n".join(lines) + "\n")
+    must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "5e5", match="non-finite")
 
 
 # ---- offset ----------------------------------------------------------------------------------

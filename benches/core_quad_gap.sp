@@ -1,0 +1,52 @@
+* core_quad_gap: the quads' make-before-break judged from the nodes they switch
+* A node with no quad device on drifts at ib / Cp: 3 uA over 81-89 fF on a fold node, 147-149 fF
+* on a load node (core_quad, extracted), so a 0.1 ns gap adds 3.7 and 2.0 mV to the swing that
+* the gates' coupling gives. With 2 to 6 ns more overlap than the drivers' own (core_quad_skew,
+* extracted, three corners) that coupling reads at most 83.5 mV of dip on a fold node and
+* 91.7 mV of rise on a load node: limits 87 and 93 mV. Derive them again when the quads or
+* their drivers change.
+.param vdd = 1.2 tper = 2u tedge = 100p t0 = 0.1u ib = 3u
+.param v_fa = 0.455 v_o1 = 0.766 v_la = 1.003 v_casn = 0.719 v_casp = 0.547
+vdd vdd 0 dc {vdd}
+vcasn vcasn 0 dc {v_casn}
+vcasp vcasp 0 dc {v_casp}
+
+* PHASES
+* Period cut to 2 us: the nodes settle within 20 ns of a swap
+vq1 q1_in 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper / 2 - tedge} {tper})
+vq2 q2_in 0 pulse({vdd} 0 {t0} {tedge} {tedge} {tper / 2 - tedge} {tper})
+xbuf_q1 q1 q1_in vdd 0 sg13g2_buf_1
+xbuf_q2 q2 q2_in vdd 0 sg13g2_buf_1
+
+* DRIVERS
+xdqn q1 q2 gn1 gn2 vcasn vdd 0 drv_qn
+xdqp q1 q2 gp1 gp2 vcasp vdd 0 drv_qp
+* Gate wires
+xcw_gn1 gn1 0 cparasitic c=10f
+xcw_gn2 gn2 0 cparasitic c=10f
+xcw_gp1 gp1 0 cparasitic c=10f
+xcw_gp2 gp2 0 cparasitic c=10f
+
+* QUADS
+* Each switched node fed only by its branch current, as the sink less the pair (fold node) and
+* the PMOS load (load node) feed it in the amplifier
+isink_fa fa 0 dc {ib}
+isink_fb fb 0 dc {ib}
+isrc_la vdd la dc {ib}
+isrc_lb vdd lb dc {ib}
+vo1p o1p 0 dc {v_o1}
+vo1n o1n 0 dc {v_o1}
+xqn fa fb o1p o1n gn1 gn2 0 quad_n
+xqp la lb o1p o1n gp1 gp2 vdd quad_p
+
+.save v(q1) v(fa) v(fb) v(la) v(lb)
+* Gear in both gap benches: the trapezoidal rule reads the excursions up to 2 mV apart
+.option method=gear
+.tran 5p 4.2u 0 0.2n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata quad.dat v(q1) v(fa) v(fb) v(la) v(lb)
+.endc
+.end

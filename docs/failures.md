@@ -302,6 +302,63 @@ signoff/sprquad_core.toml).
   chop_tg alone (the integral under the approach, which the loop reads, is Ron_in Cin whatever
   Cp_sum): 0.0007 / 0.0006 / 0.0005 dB at typ / slow_cold / fast_hot.
 
+### 36. The quads' gap read from terminal currents (row quad_gap)
+- Seen: core run, bench core_quad_i (drawn quads and drivers, extracted): 1.22 / 1.68 / 2.05 ns
+  of gap at fast_hot / typ / slow_cold against 0, while the schematic's channel currents
+  overlapped by 0.30-0.33 ns.
+- Cause: the extraction renumbers the devices, so the script read the o1 sources' terminal
+  currents. The gates' coupling drives both below 10% of the branch current for ~2 ns at each
+  swap.
+- Fix: we judge the nodes that the quads switch. benches/core_quad_gap.sp feeds each of fa, fb,
+  la and lb with its 3 uA alone, and meas/quadgap.py prints each node's worst excursion from its
+  level before a swap, in the direction that a gap moves it (a fold node falls, a load node
+  rises). The rows quad_n_gap and quad_p_gap replace quad_gap. Their limits, 87 and 93 mV, are the
+  coupling seen with ample overlap plus what 0.1 ns of gap adds at 3 uA over the node's Cp; the
+  bench derives them. The drain-current script and its tests are gone.
+- Check that the measure sees a gap: corners/quad_skew.toml runs the same bench with a second
+  driver of each kind whose phase 1 is widened by `skew` at both ends. One quad takes g1 from it
+  and g2 from the usual driver, so it gets skew more overlap at both swaps; the other quad gets
+  skew less. The "less" quad's overlap at mid-swing is the drivers' own (quad_n 1.3-1.6 ns, quad_p
+  1.2-2.5 ns over the corners) less skew, so skew = 2 ns leaves quad_n with a gap at mid-swing at
+  every corner. Readings in mV, `signoff sim -j 1 corners/quad_skew.toml core_quad_skew --at
+  skew=...`, extracted:
+
+| corner | reading | skew 0 | 0.5 ns | 1 ns | 1.5 ns | 2 ns | 3 ns | 6 ns |
+|---|---|---|---|---|---|---|---|---|
+| typ | fold dip, less overlap | 65.0 | 57.8 | 99.6 | 225.7 | 355.1 | 468.0 | 607.5 |
+| typ | fold dip, more overlap | 65.0 | 71.8 | 80.2 | 80.6 | 81.1 | 82.5 | 83.5 |
+| typ | load rise, less overlap | 84.2 | 116.2 | 171.5 | 241.5 | 323.7 | 454.6 | 500.0 |
+| typ | load rise, more overlap | 84.2 | 76.1 | 73.9 | 74.4 | 74.3 | 78.5 | 85.9 |
+| slow_cold | fold dip, less overlap | 68.1 | 68.7 | 111.9 | 206.5 | 289.1 | 426.5 | 628.4 |
+| slow_cold | fold dip, more overlap | 68.1 | 76.9 | 80.4 | 82.9 | 79.3 | 79.6 | 78.6 |
+| slow_cold | load rise, less overlap | 57.5 | 56.6 | 62.4 | 99.4 | 191.3 | 404.6 | 565.7 |
+| slow_cold | load rise, more overlap | 57.5 | 59.7 | 60.7 | 63.0 | 66.8 | 70.4 | 75.9 |
+| fast_hot | fold dip, less overlap | 57.7 | 48.4 | 77.1 | 240.4 | 381.4 | 483.8 | 575.9 |
+| fast_hot | fold dip, more overlap | 57.7 | 68.9 | 74.8 | 77.2 | 75.8 | 76.0 | 79.6 |
+| fast_hot | load rise, less overlap | 153.4 | 193.6 | 238.1 | 289.5 | 338.5 | 388.8 | 414.9 |
+| fast_hot | load rise, more overlap | 153.4 | 123.0 | 102.4 | 91.8 | 87.6 | 85.8 | 91.7 |
+
+- Every case with a gap at mid-swing reads 206 mV or more, over twice the limit. A fold node
+  leaves its coupling level once the mid-swing overlap falls to 0.4-0.6 ns (typ and slow_cold
+  at skew 1 ns); at fast_hot quad_n still reads 77 mV with 0.3 ns left. With more overlap the
+  readings settle at 75-84 mV on the fold nodes and 60-92 mV on the load nodes: that is the
+  coupling in the limits.
+
+### 37. quad_p's load nodes at fast_hot: the incoming device on too late (row quad_p_gap, open)
+- Seen: core_quad_gap, fast_hot, extracted: la and lb rise 153.4 mV at each swap against 93 mV
+  (typ 84.2, slow_cold 57.5 mV). With skew more overlap (failure 36) the rise falls to 123.0 /
+  102.4 / 91.8 / 87.6 mV at 0.5 / 1 / 1.5 / 2 ns, so at the drivers' own overlap the incoming
+  device does not yet carry the branch when the outgoing one turns off.
+- Cause: drv_qp pulls the incoming gate down to VCASP (0.764 V at fast_hot) through an NMOS with
+  ~0.56 V of Vgs, so the gate's last 0.1 V is slow. When the outgoing gate rises, 1.2 ns after
+  the mid-swing crossing, the incoming gate is still at 0.88 V: 0.24 V of Vsg against the 0.37 V
+  that 3 uA needs. The load node rises until the incoming device carries the branch, and the
+  outgoing gate's coupling adds to it. With its rails from the bias block (core_drv_q), VCASP also
+  rises 23 mV at each swap, and drv_qp's mid-swing overlap at fast_hot falls from 1.21 to 1.10 ns.
+- Next: more drive on the incoming edge's last part at fast_hot (a wider output NMOS in drv_qp),
+  not more feedback delay, which would take slow_cold's 2.5 ns over 3 ns. The row stays in
+  signoff/pending until the drivers change.
+
 ## Noise
 
 ### 14. Noise estimate 30.4 nV/rtHz at fast_hot (attempt 1 of the noise row)

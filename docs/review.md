@@ -1,12 +1,13 @@
 # Review table
 
-The project's answer to each finding of the plan's design review ("sprquad plan: design
-review", R1 to R11), of the second review of the plan (R12, R13) and of the review of the first
-circuit (R14 to R22; R12 there restates its cause): the test or run that shows it, and its
-result. "Whole sign-off run" means `signoff run signoff/sprquad.toml` as .ci/run makes it, at the
-three corners of the locked file, with the core's seven blocks extracted (README, Results, gives
-its figures and the run); "core run" means `signoff run signoff/sprquad_core.toml` (the drawn
-blocks alone, extracted); other runs are named where they are cited.
+The project's answer to each finding of the plan's design review ("sprquad plan: design review",
+R1 to R11), of the second review of the plan (R12, R13), of the review of the first circuit (R14
+to R22; R12 there restates its cause) and of the review of the drawn design (R29, R30): the test
+or run that shows it, and its result. "Whole sign-off run" means `signoff run
+signoff/sprquad.toml` as .ci/run makes it, at the three corners of the locked file, with the
+core's seven blocks extracted (README, Results, gives its figures and the run); "core run" means
+`signoff run signoff/sprquad_core.toml` (the drawn blocks alone, extracted); other runs are
+named where they are cited.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
@@ -26,12 +27,14 @@ blocks alone, extracted); other runs are named where they are cited.
 | R13 | clock coupling into the summing nodes becomes offset, and no row measured offset on the layout | the offset row runs on the extracted core (layout keys in signoff/sprquad.toml), so its systematic part is in its |mean|; the core run's row chop_coupling prints the largest difference between a phase line's couplings to CH_IN's two Cin-side terminals, <= 0.1 fF | 7e-5 fF at every corner (core run, extracted): 0.004 uV through 1.2 V dC / 20 pF; offset row on the extracted core: \|mean\| + 3 sigma 3.43 / 2.61 / 6.14 uV at typ / slow_cold / fast_hot, means -0.16 / -0.13 / -0.28 uV (30 samples each; README, Results) |
 | R14 | the noise estimate lacks the quads' direct term | noise.py adds g0 Vn(f) / (2 gm1) at each switched node at each in-band frequency, printed as its own part beside the indirect terms, and prints the OTA's part split by device into thermal and flicker; the row is judged on the sum | quads' part 6.7 / 5.1 / 13.7 nV/rtHz at typ / slow_cold / fast_hot (max over 1 Hz to 10 kHz; the load nodes' direct term dominates at fast_hot), estimate 20.9 / 18.1 / 27.2 (schematic, make corners); extracted in README, Results |
 | R15 | the start-up band is 0.6 V at every corner, not VDD/2 | meas/startup.py reads the target from the run (v(xdut.vcmo)) and prints the common-mode error at the end | startup row and cm_err_end_mv, README, Results; slow_cold, schematic: settled in 13.9 us, 4.9 mV above VDD/2 at 0.8 ms |
-| R16 | quad overlap judged at the gates' mid-swing | meas/quadtiming.py judges a node's make-before-break from its two devices' drain currents (both below 10% of the branch current = a gap), with tests; the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drivers' make-before-break rows on the drawn blocks (core run) | core run: drv_qn/qp overlap 1.21-2.58 ns with no gap at any corner; the whole circuit's fold-node dip in README, Results. The drain-current script runs on the drawn quads and drivers in the core bench core_quad_i (row quad_gap): it reads 1.22 / 1.68 / 2.05 ns of gap at fast_hot / typ / slow_cold, since on the extraction it can read only the quad sources' terminal currents, which the gates' coupling drives below 10% at each swap; the schematic's channel currents overlapped 0.30-0.33 ns with no gap; quad_gap stays in signoff/pending until a channel-current measure on the extraction exists |
+| R16 | quad overlap judged at the gates' mid-swing | the drivers' make-before-break rows on the drawn blocks (core run); the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drawn quads' make-before-break judged from the nodes that they switch (R29) | core run: drv_qn/qp overlap 1.21-2.58 ns with no gap at mid-swing at any corner; the whole circuit's fold-node dip in README, Results. A drain-current script read 1.22-2.05 ns of gap on the extraction, where it could read only terminal currents that carry the gates' coupling; it is replaced by the node measure of R29 (Design failures, 36) |
 | R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms; .ci/run prints its wall time | the clean-clone .ci/run's wall time: 1502 s on 8 cores with the extracted core, with three other jobs' compiles running beside it; then, with the model, the logic bench and the flow added, 1447 s (README, Results): the drv_qn fault moved to the short cmfb_rail bench, the model's comparison on 0.6 ms of the gain deck, the two configurations and the tests side by side; about 10,500 CPU-seconds of runs in all, so a 2-core machine needs about 90 minutes |
 | R18 | the operating-point check allowed 0.1 V of quad Vds | benches/oppoint.inc checks 0.15 V | done: a run under 0.15 V voids itself (ff_rwcs crossing, Design failures, 27) |
 | R19 | the start-up bench's IREF is ideal from VDD = 0 | the fixture's IREF source is switched off in the startup bench, and a bench reference gives iref x (1 + tanh((v(vdd) - 0.75 V) / 80 mV)) / 2 | startup row, README, Results |
 | R20 | stale comments | bias.sp's vcmi range, the cmfb and VCMO rhigh values with the width correction, drv_qn's VCASN, the vbn_cm decap, the held-phase .ac loss (2%): corrected; the cells' comments rewritten with the redesign | reading |
 | R21 | transient runs stop at phase edges | a guard breakpoint 10 ps after each phase's ramp start (benches/clock.inc), reproduced on the project's own 9 stopped runs first (Design failures, 9) | all 9 stopped runs then finished; every transient run of the whole sign-off run finishes (README, Results) |
 | R22 | ngspice 45 tightens trtol to 1 in decks with XSPICE devices | `.option xtrtol=7` (signoff/sprquad.toml) and a 75 ns step cap; the same offset run compared | 33.6 s against 69.8 s, offset 1.317 against 1.320 uV (offset bench, typ, one sample, schematic) |
+| R29 | the quads' no-gap rows hold the gates at half the swing, where a device is far from on | core_quad_gap feeds each switched node with its 3 uA alone and meas/quadgap.py prints its worst excursion at a swap in a gap's direction (rows quad_n_gap, quad_p_gap: the coupling with ample overlap plus 0.1 ns of gap, 87 and 93 mV); corners/quad_skew.toml skews one driver of each kind to show that a gap reads over the limit; tests with a known gap in tests/test_meas.py | fold nodes 65.0 / 68.1 / 57.7 mV, load nodes 84.2 / 57.5 / 153.4 mV at typ / slow_cold / fast_hot (extracted): quad_p_gap is missed at fast_hot, where drv_qp brings the incoming gate to VCASP too late (Design failures, 37; signoff/pending). Every skewed case with a gap at mid-swing reads 206 mV or more (Design failures, 36) |
+| R30 | the drivers' bench fed VCASN and VCASP from ideal sources | core_drv_q takes its rails from the bias block (cells/bias.sp, IREF 2 uA as in the fixture) at the chip's 10 us period, and prints the rails' ripple over a period | core_drv_q at typ / slow_cold / fast_hot (drivers and quads extracted, the bias block as its schematic): drv_qn overlap 1.42 and 1.39 / 1.61 and 1.58 / 1.36 and 1.35 ns, drv_qp 1.68 and 1.69 / 2.46 and 2.51 / 1.10 and 1.10 ns; qn_on_min 0.978 / 0.972 / 0.981, qp_on_min 0.882 / 0.958 / 0.742; ripple over a period, VCASN 9.3 / 8.7 / 10.1 mV and VCASP 22.8 / 22.2 / 23.1 mV peak to peak. The real VCASP costs drv_qp 0.11 ns of overlap at fast_hot (1.21 ns with ideal rails) |
 | (step 1 review) psrr_with_ripple | the psrr benches kept the DC-only path, which cancelled the offset ripple | the path is released in the first microsecond (benches/dcpath.inc); the psrr reading averages two windows half a chopping period apart (meas/psrr.py, with tests) | psrr_lf 96-118 dB, psrr_chop 68-80 dB at typ (5 samples, schematic); every corner in README, Results |
 | (step 1 review) cmfb_rail_starts | the CMFB start with both outputs at a rail was not run | bench cmfb_rail (outputs held at VSS or VDD by .ic and released), row cmfb_rail_start of the project's own | 10.0-10.1 us at every corner and crossing (make corners, schematic); README, Results |
