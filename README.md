@@ -17,8 +17,9 @@ drawn, checked and extracted, so every row runs on the extracted core. The real-
 gain. The clock generator has its self-checking bench and reset test (make clkgen-bench), goes
 through the kit's OpenROAD flow by one script (make flow), and the datasheet (make datasheet)
 collects every figure with its source. Open (signoff/pending): one crossing (ff / 85 C / 1.32 V
-with slow passives) that misses quad_p's headroom, the quads' gap as the extracted core's bench
-reads it, the two kit-rule rows that signoff can't run, and the flow's chip-level density items.
+with slow passives) that misses quad_p's headroom, quad_p's make-before-break at fast_hot as its
+load nodes show it (drv_qp turns the incoming device on too late there), the two kit-rule rows
+that signoff can't run, and the flow's chip-level density items.
 
 ## Block diagram
 
@@ -104,7 +105,10 @@ against cells/*.sp, and a bench of its own on the extracted netlist at typ, slow
 fast_hot), and every row of signoff/sprquad.toml simulates their extracted netlists
 (capacitance only; signoff's extraction with each block's parallel fingers merged by `make
 merged`, the cells' `extracted` key there: Design failures, 28). Figures of that core run, extracted
-(typ / slow_cold / fast_hot):
+(typ / slow_cold / fast_hot). The drivers' rows and the quads' gap rows are from a later core run
+(`signoff run -j 2 signoff/sprquad_core.toml` at ae463c9, 2026-12-25: SIGNOFF OPEN, quad_p_gap
+missed at fast_hot), after the drivers' bench took VCASN and VCASP from the bias block and the gap
+rows moved to the switched nodes; every other figure of that run equals the table's.
 
 | block | size (um) | DRC / LVS | row | limit | figure |
 |---|---|---|---|---|---|
@@ -117,9 +121,11 @@ merged`, the cells' `extracted` key there: Design failures, 28). Figures of that
 | | | | ota_g0_load | <= 1 uS | 0.581 / 0.573 / 0.712 uS |
 | | | | ota_gm1 | >= 250 uS | 321 / 373 / 269 uS |
 | quad_n | 25.70 x 11.80 | clean / match (4) | quad_n_cp, Cp on a fold node | <= 350 fF | 83.9 / 89.3 / 81.3 fF |
+| | | | quad_n_gap, a fold node's deepest fall at a swap | <= 87 mV | 65.0 / 68.1 / 57.7 mV |
 | quad_p | 45.36 x 8.42 | clean / match (4) | quad_p_cp, Cp on a load node | <= 350 fF | 148.0 / 148.9 / 146.8 fF |
-| drv_qn | 24.20 x 12.61 | clean / match (20) | drv_qn_ov1 / ov2, gate overlap at each swap | 1 to 3 ns | 1.43 / 1.63 / 1.37 and 1.41 / 1.60 / 1.36 ns |
-| drv_qp | 29.42 x 12.61 | clean / match (24) | drv_qp_ov1 / ov2 | 1 to 3 ns | 1.76 / 2.54 / 1.21 and 1.78 / 2.58 / 1.22 ns |
+| | | | quad_p_gap, a load node's highest rise at a swap | <= 93 mV | 84.2 / 57.5 / 153.4 mV (missed at fast_hot: Design failures, 37) |
+| drv_qn | 24.20 x 12.61 | clean / match (20) | drv_qn_ov1 / ov2, gate overlap at each swap, rails from the bias block | 1 to 3 ns | 1.42 / 1.61 / 1.36 and 1.39 / 1.58 / 1.35 ns |
+| drv_qp | 29.42 x 12.61 | clean / match (24) | drv_qp_ov1 / ov2 | 1 to 3 ns | 1.68 / 2.46 / 1.10 and 1.69 / 2.51 / 1.10 ns |
 
 The kit's two rules measured by the project's own tools/kitrules.py over all seven blocks (make
 kitrules-check, part of make test): LU.b worst distance 12.6 um against 20 um (chop_tg), space

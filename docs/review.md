@@ -11,7 +11,7 @@ named where they are cited.
 
 | id | finding | test or run that shows it | result |
 |---|---|---|---|
-| R1 | a one-clock quad overlap leaves the quads' mismatch unchopped | clkgen changes q1/q2 in the middle of the chopper dead time (rtl/clkgen.sv), which the logic bench checks at every clock (row below); drv_qn/drv_qp make the overlap at the gates (cross-coupled NOR pair, delayed feedback); the gain bench prints the gates' overlap and gap at every transition of its window (meas/gain.py); the core run's rows drv_qn_ov1/ov2, drv_qp_ov1/ov2 (1 to 3 ns) and nogap on the drawn drivers with their quads; offset row | overlap 1.36-1.63 ns (drv_qn) and 1.21-2.58 ns (drv_qp) over the three corners, no gap (core run, extracted); drv_qp at L = 1.6 um read 0.80 ns at fast_hot (Design failures, 20); the overlap term of the offset budget is 0.2 uV (Operating points) |
+| R1 | a one-clock quad overlap leaves the quads' mismatch unchopped | clkgen changes q1/q2 in the middle of the chopper dead time (rtl/clkgen.sv), which the logic bench checks at every clock (row below); drv_qn/drv_qp make the overlap at the gates (cross-coupled NOR pair, delayed feedback); the gain bench prints the gates' overlap and gap at every transition of its window (meas/gain.py); the core run's rows drv_qn_ov1/ov2, drv_qp_ov1/ov2 (1 to 3 ns) and nogap on the drawn drivers with their quads; offset row | overlap 1.35-1.61 ns (drv_qn) and 1.10-2.51 ns (drv_qp) over the three corners with the rails from the bias block, no gap at mid-swing (core run at ae463c9, extracted; R30); drv_qp at L = 1.6 um read 0.80 ns at fast_hot (Design failures, 20); the overlap term of the offset budget is 0.2 uV (Operating points) |
 | R2 | quad driver polarity wrong for QUAD_N | drv_qn non-inverting onto VSS..VCASN (now a PMOS pull-up from VCASN), drv_qp inverting onto VCASP..VDD; row func_typ; planted fault tests/faults/drv_qn_inverting.patch (drv_qn built inverting, in its cell and its layout) must fail a row: func_typ until the extracted core's run cost moved it to cmfb_rail_settled (the short cmfb_rail bench) | func_typ met (README, Results); with the fault the gain bench read -27.2 dB (whole sign-off run of the extracted core), and the CMFB start's outputs rail at +-1.1 to 1.3 V differential and never settle (cmfb_rail bench, three corners, run on a patched copy); the whole sign-off run's faults check |
 | R3 | the input time constant makes a gain error | Rfb (rppd, 106 kOhm) in series with each Cfb so Rfb Cfb = (1 k + Ron) Cin at typ; CH_IN Wn = 40u; gain row at every corner | gain row, README, Results; Rfb shorted cost 0.12 dB at typ in the first circuit (Design failures, 15). The model carries the term (model/sprquad.sv, 1-3: Cfb charges through Rfb + Ron_fb, Cin's plates through Ron_in, and the loop reads 4 f_chop (R_f Cfb - Ron_in Cin)); tests/test_model.py doubles Rfb and cancels it with Ron_in; with it the model meets the transistors within 0.001 dB at every corner (model bench, extracted core; without Ron_in it read 0.03 dB high at slow_cold: Design failures, 34) |
 | R4 | Ron and the sinks missing from the noise budget | the noise bench prints each part (bridge, CH_IN, Rb, OTA split by device into thermal and flicker, stage 2, CMFB, bias, CH_FB, Rfb, and each quad node's indirect and direct terms) at every corner | typ (schematic, make corners): bridge 5.8, CH_IN 1.5, Rb 3.7, OTA 18.3, stage 2 2.4 nV/rtHz at f_chop; estimate 20.9 / 18.1 / 27.2 nV/rtHz at typ / slow_cold / fast_hot (Operating points; extracted figures in README, Results); the OTA was 25.8 in the first circuit |
@@ -27,7 +27,7 @@ named where they are cited.
 | R13 | clock coupling into the summing nodes becomes offset, and no row measured offset on the layout | the offset row runs on the extracted core (layout keys in signoff/sprquad.toml), so its systematic part is in its |mean|; the core run's row chop_coupling prints the largest difference between a phase line's couplings to CH_IN's two Cin-side terminals, <= 0.1 fF | 7e-5 fF at every corner (core run, extracted): 0.004 uV through 1.2 V dC / 20 pF; offset row on the extracted core: \|mean\| + 3 sigma 3.43 / 2.61 / 6.14 uV at typ / slow_cold / fast_hot, means -0.16 / -0.13 / -0.28 uV (30 samples each; README, Results) |
 | R14 | the noise estimate lacks the quads' direct term | noise.py adds g0 Vn(f) / (2 gm1) at each switched node at each in-band frequency, printed as its own part beside the indirect terms, and prints the OTA's part split by device into thermal and flicker; the row is judged on the sum | quads' part 6.7 / 5.1 / 13.7 nV/rtHz at typ / slow_cold / fast_hot (max over 1 Hz to 10 kHz; the load nodes' direct term dominates at fast_hot), estimate 20.9 / 18.1 / 27.2 (schematic, make corners); extracted in README, Results |
 | R15 | the start-up band is 0.6 V at every corner, not VDD/2 | meas/startup.py reads the target from the run (v(xdut.vcmo)) and prints the common-mode error at the end | startup row and cm_err_end_mv, README, Results; slow_cold, schematic: settled in 13.9 us, 4.9 mV above VDD/2 at 0.8 ms |
-| R16 | quad overlap judged at the gates' mid-swing | the drivers' make-before-break rows on the drawn blocks (core run); the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drawn quads' make-before-break judged from the nodes that they switch (R29) | core run: drv_qn/qp overlap 1.21-2.58 ns with no gap at mid-swing at any corner; the whole circuit's fold-node dip in README, Results. A drain-current script read 1.22-2.05 ns of gap on the extraction, where it could read only terminal currents that carry the gates' coupling; it is replaced by the node measure of R29 (Design failures, 36) |
+| R16 | quad overlap judged at the gates' mid-swing | the drivers' make-before-break rows on the drawn blocks (core run); the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drawn quads' make-before-break judged from the nodes that they switch (R29) | core run at ae463c9: drv_qn/qp overlap 1.10-2.51 ns with no gap at mid-swing at any corner; the whole circuit's fold-node dip in README, Results. A drain-current script read 1.22-2.05 ns of gap on the extraction, where it could read only terminal currents that carry the gates' coupling; it is replaced by the node measure of R29 (Design failures, 36) |
 | R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms; .ci/run prints its wall time | the clean-clone .ci/run's wall time: 1502 s on 8 cores with the extracted core, with three other jobs' compiles running beside it; then, with the model, the logic bench and the flow added, 1447 s (README, Results): the drv_qn fault moved to the short cmfb_rail bench, the model's comparison on 0.6 ms of the gain deck, the two configurations and the tests side by side; about 10,500 CPU-seconds of runs in all, so a 2-core machine needs about 90 minutes |
 | R18 | the operating-point check allowed 0.1 V of quad Vds | benches/oppoint.inc checks 0.15 V | done: a run under 0.15 V voids itself (ff_rwcs crossing, Design failures, 27) |
 | R19 | the start-up bench's IREF is ideal from VDD = 0 | the fixture's IREF source is switched off in the startup bench, and a bench reference gives iref x (1 + tanh((v(vdd) - 0.75 V) / 80 mV)) / 2 | startup row, README, Results |
