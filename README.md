@@ -17,8 +17,9 @@ drawn, checked and extracted, so every row runs on the extracted core. The real-
 gain. The clock generator has its self-checking bench and reset test (make clkgen-bench), goes
 through the kit's OpenROAD flow by one script (make flow), and the datasheet (make datasheet)
 collects every figure with its source. Open (signoff/pending): one crossing (ff / 85 C / 1.32 V
-with slow passives) that misses quad_p's headroom, the quads' gap as the extracted core's bench
-reads it, the two kit-rule rows that signoff can't run, and the flow's chip-level density items.
+with slow passives) that misses quad_p's headroom, quad_p's make-before-break at fast_hot as its
+load nodes show it (drv_qp turns the incoming device on too late there), the two kit-rule rows
+that signoff can't run, and the flow's chip-level density items.
 
 ## Block diagram
 
@@ -104,7 +105,10 @@ against cells/*.sp, and a bench of its own on the extracted netlist at typ, slow
 fast_hot), and every row of signoff/sprquad.toml simulates their extracted netlists
 (capacitance only; signoff's extraction with each block's parallel fingers merged by `make
 merged`, the cells' `extracted` key there: Design failures, 28). Figures of that core run, extracted
-(typ / slow_cold / fast_hot):
+(typ / slow_cold / fast_hot). The drivers' rows and the quads' gap rows are from a later core run
+(`signoff run -j 2 signoff/sprquad_core.toml` at ae463c9, 2026-12-25: SIGNOFF OPEN, quad_p_gap
+missed at fast_hot), after the drivers' bench took VCASN and VCASP from the bias block and the gap
+rows moved to the switched nodes; every other figure of that run equals the table's.
 
 | block | size (um) | DRC / LVS | row | limit | figure |
 |---|---|---|---|---|---|
@@ -117,9 +121,11 @@ merged`, the cells' `extracted` key there: Design failures, 28). Figures of that
 | | | | ota_g0_load | <= 1 uS | 0.581 / 0.573 / 0.712 uS |
 | | | | ota_gm1 | >= 250 uS | 321 / 373 / 269 uS |
 | quad_n | 25.70 x 11.80 | clean / match (4) | quad_n_cp, Cp on a fold node | <= 350 fF | 83.9 / 89.3 / 81.3 fF |
+| | | | quad_n_gap, a fold node's deepest fall at a swap | <= 87 mV | 65.0 / 68.1 / 57.7 mV |
 | quad_p | 45.36 x 8.42 | clean / match (4) | quad_p_cp, Cp on a load node | <= 350 fF | 148.0 / 148.9 / 146.8 fF |
-| drv_qn | 24.20 x 12.61 | clean / match (20) | drv_qn_ov1 / ov2, gate overlap at each swap | 1 to 3 ns | 1.43 / 1.63 / 1.37 and 1.41 / 1.60 / 1.36 ns |
-| drv_qp | 29.42 x 12.61 | clean / match (24) | drv_qp_ov1 / ov2 | 1 to 3 ns | 1.76 / 2.54 / 1.21 and 1.78 / 2.58 / 1.22 ns |
+| | | | quad_p_gap, a load node's highest rise at a swap | <= 93 mV | 84.2 / 57.5 / 153.4 mV (missed at fast_hot: Design failures, 37) |
+| drv_qn | 24.20 x 12.61 | clean / match (20) | drv_qn_ov1 / ov2, gate overlap at each swap, rails from the bias block | 1 to 3 ns | 1.42 / 1.61 / 1.36 and 1.39 / 1.58 / 1.35 ns |
+| drv_qp | 29.42 x 12.61 | clean / match (24) | drv_qp_ov1 / ov2 | 1 to 3 ns | 1.68 / 2.46 / 1.10 and 1.69 / 2.51 / 1.10 ns |
 
 The kit's two rules measured by the project's own tools/kitrules.py over all seven blocks (make
 kitrules-check, part of make test): LU.b worst distance 12.6 um against 20 um (chop_tg), space
@@ -186,6 +192,10 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 - `make datasheet` (outside CI): docs/datasheet.md and its plots (docs/ds_*.png) from the last
   whole sign-off run that `make signoff` (or `make test`) left in build/signoff/ and from
   docs/model_records.md; reruns nothing (tools/datasheet.py, tools/ds_plots.py; matplotlib).
+- `signoff sim -j 2 corners/quad_skew.toml core_quad_skew --corner typ --at skew=0,1n,2n,6n`
+  (outside CI): the quads' gap bench with one driver of each kind skewed, so that one quad gets
+  skew more overlap and the other skew less. It set the limits of the rows quad_n_gap and
+  quad_p_gap (benches/core_quad_gap.sp) and shows that they see a gap (Design failures, 36).
 - `make layout`: the drawn blocks of the core (layout/core.tcl in Magic, headless) into
   build/layout/BLOCK.gds; `signoff run signoff/sprquad_core.toml` checks them. `make layout-png`
   redraws their pictures in docs/.
@@ -219,9 +229,9 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 | model/ | sprquad.sv, the real-number model of sprquad (its header derives its equations and names each parameter's block run), and tb_sprquad.sv, its bench around the clock generator (build/model/Vtb_sprquad) |
 | layout/ | core.tcl (the core's blocks in Magic, a procedure each) and png.py (their pictures) |
 | benches/ | plain ngspice decks, one per row group, and their shared includes (fixture, clock, held phase, DC-only path, operating-point and phase checks) |
-| meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents); model_bench.py, the command bench `model` (block runs, the model's parameter file, the model against the transistors) |
+| meas/ | Python measurement scripts run after the decks (quadgap.py: the quads' make-before-break from the nodes that they switch); model_bench.py, the command bench `model` (block runs, the model's parameter file, the model against the transistors) |
 | tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md), flow_figures.py (the flow's figures from its reports), model_records.py (the model's records and plots, make model), datasheet.py and ds_plots.py (docs/datasheet.md and its plots, make datasheet) |
-| corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners) |
+| corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners), and quad_skew.toml, the quads' gap bench with a driver skewed, run by hand |
 | signoff/ | the sign-off configurations (sprquad.toml: the whole amplifier; sprquad_core.toml: the drawn core blocks), the locked limits (a copy) and the pending list |
 | tests/ | the scripts' tests (test_flow_figures.py: the flow's report reader; test_model.py: the model and its bench; test_datasheet.py) and the clock generator bench's (test_clkgen_bench.py); tests/faults/ holds the planted faults (patches) |
 | docs/ | datasheet.md (generated by make datasheet, with ds_*.png), model_records.md (the model's parameters at typ with their block runs, and its records; generated by make model), model_spectrum.png and model_ripple.png, review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), corners.md (generated by make corners), layout_*.png (the drawn blocks), clkgen_flow.png (the routed clock generator) |
