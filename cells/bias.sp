@@ -52,12 +52,12 @@ xm_rtb  vbp_tail vbp_tail nrt vdd sg13_lv_pmos w=2u l=0.5u
 * extracted core). It follows the transistors and the temperature, not the passives: 0.2 V across a
 * 100 kOhm rppd spread from 0.175 V (fast passives, where the loads' gds reached 0.84 uS) to
 * 0.222 V (slow passives, where quad_p kept 0.129 V of Vds below the O1 of ff / 85 C; Design
-* failures, 27 and 37). Bulk on vdd as in the quad.
+* failures, 27 and 39). Bulk on vdd as in the quad.
 xm_rcp  vcasp vcasp vdd vdd sg13_lv_pmos w=1.5u l=2u
 * vcmi: 125 kOhm rppd (481 squares of 1 um) gives 0.25 V at 2 uA; input-device replica 70u/2u
 * (seven 10 um fingers) at 2 uA, bulk on its source as in the pair. The pair (400u/2u at 16 uA)
 * is 1.4 times denser, so its Vsg is ~13 mV above the replica's and the tail keeps ~0.24 V. At
-* its density (50u) the supply bench's operating point did not converge (Design failures, 39).
+* its density (50u) the supply bench's operating point did not converge (Design failures, 41).
 xr_cmi  vdd scmi vss rppd w=1u l=481u
 xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
 * vbp_pc: 0.43 V across 215 kOhm rppd (827 squares of 1 um) at 2 uA, then a pair cascode at its

@@ -35,15 +35,17 @@ xm_i2n x2b x2 vss vss sg13_lv_nmos w=1u l=0.13u
 xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * Output inverters onto VCASP: each gate net carries two quad_p gates (32u/2u each) and wire.
 * PMOS 6u, three times the first cut's 2u/1u (in weak inversion the gates' charge is mostly
-* overlap and depletion). NMOS 9u (two 4.5 um fingers): it pulls the incoming gate down with
-* only VDD - VCASP of Vgs (0.51 V at fast_hot, 0.63 V at slow_cold), and with quad_p's gates
-* doubled and VCASP from its diode the 3u device left a gap of 1.6 to 2.6 ns at every corner
-* (core_drv_q, extracted); 6u overlapped 0.66-0.73 ns, 9u 1.34-1.64 ns (schematic; Design
-* failures, 38).
+* overlap and depletion). NMOS 15u (two 7.5 um fingers): it pulls the incoming gate down with
+* only VDD - VCASP of Vgs (0.51 V at fast_hot, 0.63 V at slow_cold), and the incoming quad_p
+* device carries its branch only once its gate has settled at VCASP. With quad_p's gates doubled
+* and VCASP from its diode, 3u left a gap of 1.6 to 2.6 ns at every corner (core_drv_q,
+* extracted); 9u overlapped 1.3-1.7 ns at mid-swing, but the load nodes still rose 97-110 mV at
+* each swap; 15u: 1.9-2.4 ns and 29-34 mV (core_drv_q, core_quad_gap, extracted; Design
+* failures, 40).
 xm_o1u g1 x2b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=9u l=0.13u ng=2
+xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=15u l=0.13u ng=2
 xm_o2u g2 x1b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm_o2d g2 x1b vcasp vss sg13_lv_nmos w=9u l=0.13u ng=2
+xm_o2d g2 x1b vcasp vss sg13_lv_nmos w=15u l=0.13u ng=2
 * The wires from g1 and g2 to the quad are the assembly's (cells/sprquad.sp carries their
 * estimated load, 10 fF a net); this cell is what layout/core.tcl draws, transistors only.
 .ends drv_qp

@@ -5,8 +5,8 @@
 * W L = 64 um2 (Budgets: <= 3 mV). The area is set by flicker noise, not by Vos: each half
 * period the pair's noise moves the load node, whose g0 (the load's gds, 0.57-0.78 uS) turns it
 * into in-band current (design review R14). At 32 um2 that direct term was 10.3 nV/rtHz at 1 Hz
-* at ff / 85 C / 1.08 V (noise bench, extracted core), the largest of the quads' terms; W = 32u
-* halves its power. Weak inversion (W/L 16); four 8 um fingers a device; the load node's Cp
+* over gm1 alone at ff / 85 C / 1.08 V (noise bench, extracted core), the largest of the quads'
+* terms; W = 32u halves its power. Weak inversion (W/L 16); four 8 um fingers a device; the load node's Cp
 * stays far inside 350 fF.
 .subckt quad_p la lb o1p o1n g1 g2 vdd
 xm_qp_ap o1p g1 la vdd sg13_lv_pmos w=32u l=2u ng=4

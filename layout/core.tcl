@@ -1056,13 +1056,13 @@ proc draw_drv_qn {} {
 }
 
 # drv_qp, lane 1 (x1, g2), west to east: output stage o2 (g2 = NOT x1b; PMOS 2 x 3u from vdd,
-# NMOS 2 x 4.5u onto vcasp; the gate's via stack on the middle column, which carries no stripe
+# NMOS 2 x 7.5u onto vcasp; the gate's via stack on the middle column, which carries no stripe
 # across the channel), the complement i1 (x1 -> x1b), the NOR (as in drv_qn), the two starved
 # inverters (L 1.8 um). Tracks from south: vcasp (beside the NMOS that it feeds), pins (o), x,
 # then x1b and e1 on one track (their spans do not meet), d1, d2.
 proc draw_drv_qp {} {
     set cols {
-        {name o2  gate x1b gvia 0      n {4.5 2 0.13 {g2 vcasp g2}} p {3.0 2 0.13 {g2 vdd g2}}}
+        {name o2  gate x1b gvia 0      n {7.5 2 0.13 {g2 vcasp g2}} p {3.0 2 0.13 {g2 vdd g2}}}
         {name i1  gate x1  gvia 0.3    n {1.0 1 0.13 {x1b vss}}  p {2.0 1 0.13 {x1b vdd}}}
         {name n1a gate q2  gvia -0.3   n {0.5 1 0.13 {vss x1}}   p {2.0 1 0.13 {vdd -}}}
         {name n1b gate d2  gvia -0.3   n {0.5 1 0.13 {- vss}}    p {2.0 1 0.13 {- x1}}}

@@ -31,8 +31,8 @@ def load(name):
     return mod
 
 
-gain, offset, psrr, noise, startup, quadtiming = (load(n) for n in (
-    "gain", "offset", "psrr", "noise", "startup", "quadtiming"))
+gain, offset, psrr, noise, startup, quadgap = (load(n) for n in (
+    "gain", "offset", "psrr", "noise", "startup", "quadgap"))
 
 
 # ---- helpers ---------------------------------------------------------------------------------
@@ -219,24 +219,11 @@ def gate_pair(t_tr, sval, edge, lv):
     return pwl
 
 
-I_EDGE = 0.1e-9  # edge of the synthetic drain currents: 10% crossings sit 0.4 I_EDGE inside
-
-
-def current_timing(s):
-    """Overlap (> 0) or gap (< 0) at the 10% level of currents made by gate_pair with
-    edges I_EDGE whose mid-edge times are s apart: each 10% crossing lies 0.4 I_EDGE outside
-    the mid-edge time, so an overlap grows and a gap shrinks by 0.8 I_EDGE."""
-    return s + 0.8 * I_EDGE
-
-
 def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt="% .15e ",
-              t_first=2.5e-6, isn=None, isp=None, dips=(5e-3, 12e-3), ib=(3e-6, 2.5e-6)):
+              t_first=2.5e-6, dips=(5e-3, 12e-3)):
     """gain.dat with vid = 3 mV at 1 kHz, vod = vod_sign 100 vid + 20 mV triangle at f_chop +
-    5 mV DC, and quad gates with the given per-transition overlaps (>0) or gaps (<0). The quad
-    devices' drain currents (branch current ib[0] on the fold nodes, ib[1] on the load nodes)
-    hand over with their own overlaps isn / isp (default: the gates'), at mid-edge; fb's list is
-    fa's shifted by one transition, lb's la's. The fold nodes sit at 0.45 V with one dip each
-    (dips = depth on fa, depth on fb)."""
+    5 mV DC, and quad gates with the given per-transition overlaps (>0) or gaps (<0). The fold
+    nodes sit at 0.45 V with one dip each (dips = depth on fa, depth on fb)."""
     t_tr = t_first + HALF * np.arange(int((t_end - t_first) / HALF) + 1)
     t_tr = t_tr[t_tr <= t_end * (1 + 1e-12)]
     reps = lambda s: np.resize(np.array(s, float), len(t_tr))  # noqa: E731
@@ -245,24 +232,13 @@ def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt
     gn = gate_pair(t_tr, reps(sval_n), edge, ((0.0, 0.6), (0.0, 0.5)))
     gp = [np.column_stack((p[:, 0], p[:, 1])) for p in
           gate_pair(t_tr, reps(sval_p), edge, ((1.2, 0.55), (1.2, 0.7)))]
-    inn = reps(sval_n if isn is None else isn)
-    inp = reps(sval_p if isp is None else isp)
-    curs = {}
-    for quad, sv, ibr in (("f", inn, ib[0]), ("l", inp, ib[1])):
-        for x, shift in (("a", 0), ("b", 1)):
-            cur = gate_pair(t_tr, np.roll(sv, shift), I_EDGE, ((0.0, ibr), (0.0, ibr)))
-            for k, c in zip((1, 2), cur):
-                curs[f"i{quad}{x}{k}"] = c
-    corners = np.concatenate([g[:, 0] for g in gn + gp] + [c[:, 0] for c in curs.values()]
-                             + [tri_corners(FCHOP, t_end)])
+    corners = np.concatenate([g[:, 0] for g in gn + gp] + [tri_corners(FCHOP, t_end)])
     t = grid(t_end, 0.05e-6, 0.5e-6, seed=3, extra=corners)
     vid = 3e-3 * np.sin(2 * np.pi * 1e3 * t + 0.3)
     cols = {"time": t, "vid": vid,
             "vod": vod_sign * 100 * vid + triangle(t, FCHOP, 0.02) + 5e-3}
     for name, g in zip(("g1n", "g2n", "g1p", "g2p"), gn + gp):
         cols[name] = np.interp(t, g[:, 0], g[:, 1])
-    for name, c in curs.items():
-        cols[name] = np.interp(t, c[:, 0], c[:, 1])
     for x, depth, tk in (("a", dips[0], t_end - 0.7e-3), ("b", dips[1], t_end - 0.3e-3)):
         cols[f"v{'f'}{x}"] = 0.45 - depth * np.exp(-((t - tk) / 20e-9) ** 2)
     # the source behind the bridge: 3 mV at the pins is 0.992 of it, 0.25 deg ahead
@@ -358,10 +334,6 @@ Vg1n g1n 0 pulse(0 0.6 0 1n 1n 4.999u 10u)
 Vg2n g2n 0 pulse(0 0.6 4.999u 1n 1n 5.003u 10u)
 Vg1p g1p 0 pulse(1.2 0.6 0 1n 1n 4.999u 10u)
 Vg2p g2p 0 pulse(1.2 0.6 5.001u 1n 1n 4.996u 10u)
-Vifa1 ifa1 0 pulse(0 3u 0 1n 1n 4.999u 10u)
-Vifa2 ifa2 0 pulse(0 3u 4.999u 1n 1n 5.003u 10u)
-Vila1 ila1 0 pulse(0 2u 0 1n 1n 4.999u 10u)
-Vila2 ila2 0 pulse(0 2u 5.001u 1n 1n 4.996u 10u)
 Vvfa vfa 0 pulse(0.45 0.44 1.5m 1n 1n 10n 10m)
 Vvfb vfb 0 dc 0.45
 Vsrc vsrc 0 sin(0 6m 1k)
@@ -373,11 +345,7 @@ set wr_singlescale
 set wr_vecnames
 tran 100n 3m 0 1u
 let vod = v(vod)
-let ifb1 = v(ifa1)
-let ifb2 = v(ifa2)
-let ilb1 = v(ila1)
-let ilb2 = v(ila2)
-wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi ifa1 ifa2 ifb1 ifb2 ila1 ila2 ilb1 ilb2
+wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi
 .endc
 .end
 """)
@@ -396,16 +364,6 @@ wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi ifa1 ifa2 ifb1
     assert (r["tov_p_min_ns"], r["tov_p_max_ns"], r["gap_p_max_ns"]) == \
         pytest.approx((0, 0, 2), abs=0.01)
     assert r["dip_fold_mv"] == pytest.approx(10, abs=0.01)  # the fold node's 10 mV dip
-    # the same record as quad.dat: the currents cross 10% 0.4 ns outside their mid-edge:
-    # overlaps 1.8 and 3.8 ns on the fold node, gaps 0.2 and 1.2 ns on the load node
-    d = waves.read_wrdata(str(tmp_path / "gain.dat"))
-    write_dat(tmp_path / "quad.dat", {k: d[k] for k in ("time", "ifa1", "ifa2")})
-    q = quadtiming.main(["--dir", str(tmp_path), "--periods", "200", "--nodes", "fa"])
-    assert (q["iov_min_ns"], q["iov_max_ns"], q["ioff_max_ns"]) == \
-        pytest.approx((1.8, 3.8, 0), abs=0.01)
-    write_dat(tmp_path / "quad.dat", {k: d[k] for k in ("time", "ila1", "ila2")})
-    q = quadtiming.main(["--dir", str(tmp_path), "--periods", "200", "--nodes", "la"])
-    assert (q["iov_max_ns"], q["ioff_max_ns"]) == pytest.approx((0, 1.2), abs=0.01)
 
 
 def test_gain_failures(tmp_path):
@@ -436,53 +394,113 @@ def test_gain_no_transition(tmp_path):
 
 
 
-# ---- quadtiming ------------------------------------------------------------------------------
+# ---- quadgap --------------------------------------------------------------------------------
 
-def quad_case(tmp_path, isn, isp, drop=None):
-    """quad.dat from gain_case's synthetic drain currents (fold nodes fa fb, load nodes la lb)."""
-    gain_case(tmp_path, [2 * NS], [2 * NS], isn=isn, isp=isp)
-    d = waves.read_wrdata(str(tmp_path / "gain.dat"))
-    cols = {k: d[k] for k in ("time", "ifa1", "ifa2", "ifb1", "ifb2", "ila1", "ila2",
-                              "ilb1", "ilb2")}
+Q_PER = 2e-6  # chopping period of the quads' block bench
+Q_SWAPS = 0.1e-6 + 0.5 * Q_PER * np.arange(5)  # q1 rises at 0.1, 2.1, 4.1 us
+Q_END = 4.2e-6  # the last two periods hold the swaps at 1.1, 2.1 and 3.1 us whole
+GAP_RATE = 3e-6 / 84e-15  # a fold node with no device on falls at ib / Cp (V/s)
+
+
+def swap_node(t, levels, ext, sign, bump, gap=0.0):
+    """A switched node: at swap k its level before, levels[k], is first pushed against `sign`
+    by bump, then reaches levels[k] + sign ext[k] at 2 ns, moves on at GAP_RATE for `gap`,
+    and returns to levels[k + 1] with 2 ns of time constant."""
+    v = np.full_like(t, levels[0])
+    for k, ts in enumerate(Q_SWAPS):
+        lo, hi = levels[k], levels[k + 1]
+        peak = lo + sign * (ext[k] + GAP_RATE * gap)
+        t_peak = ts + 2 * NS + gap
+        corner_t = ts + np.array([0.3 * NS, 1 * NS, 2 * NS, t_peak - ts])
+        corner_v = np.array([lo, lo - sign * bump, lo + sign * ext[k], peak])
+        on = (t >= ts) & (t <= t_peak)
+        v[on] = np.interp(t[on], corner_t, corner_v)
+        after = t > t_peak
+        v[after] = hi + (peak - hi) * np.exp(-(t[after] - t_peak) / (2 * NS))
+    return v
+
+
+def quadgap_case(tmp_path, fold, load, gap=0.0, drop=None, fmt="% .15e "):
+    """quad.dat with q1 swapping at Q_SWAPS (100 ps edges) and swap_node nodes: fold = (fa's
+    dips, fb's) and load = (la's rises, lb's), one value a swap; each node's level alternates
+    by 10 mV between the phases and carries an 80 mV bump the other way."""
+    dense = [ts + np.linspace(-1 * NS, 40 * NS, 2001) for ts in Q_SWAPS]
+    corners = np.concatenate([ts + np.array([-0.05, 0, 0.05, 0.3, 1, 2, 2 + gap / NS]) * NS
+                              for ts in Q_SWAPS])
+    t = np.union1d(grid(Q_END, 5 * NS, 20 * NS, seed=7), np.concatenate(dense + [corners]))
+    q1 = np.zeros_like(t)
+    for k, ts in enumerate(Q_SWAPS):
+        q1 = np.where(t >= ts - 0.05 * NS, np.interp(t, [ts - 0.05 * NS, ts + 0.05 * NS],
+                                                      [1.2 * (k % 2), 1.2 * (1 - k % 2)]), q1)
+    cols = {"time": t, "v(q1)": q1}
+    for names, exts, base, sign in ((("fa", "fb"), fold, 0.45, -1.0),
+                                    (("la", "lb"), load, 1.0, 1.0)):
+        levels = base + 0.01 * (np.arange(len(Q_SWAPS) + 1) % 2)
+        for x, ext in zip(names, exts):
+            cols[f"v({x})"] = swap_node(t, levels, ext, sign, 0.08, gap)
     if drop:
         del cols[drop]
-    write_dat(tmp_path / "quad.dat", cols)
+    write_dat(tmp_path / "quad.dat", cols, fmt=fmt)
     return tmp_path
 
 
-@pytest.mark.parametrize("isn", [[1 * NS, 3 * NS], [3 * NS, 1 * NS]])
-def test_quadtiming_known(tmp_path, isn):
-    """Overlaps of 1 and 3 ns at mid-edge, in both orders, on fa and (shifted) fb: 1.08 and
-    3.08 ns at the 10% level."""
-    d = quad_case(tmp_path, isn, [2 * NS])
-    r = quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
-    assert (r["iov_min_ns"], r["iov_max_ns"], r["ioff_max_ns"]) == pytest.approx(
-        (current_timing(1 * NS) * 1e9, current_timing(3 * NS) * 1e9, 0), abs=1e-4)
-    assert r["n_transitions"] == 16  # 4 periods, 2 transitions each, 2 nodes
+QG_ARGS = ["--fchop", "5e5", "--periods", "2", "--fold", "fa,fb", "--load", "la,lb"]
+# Per swap at 0.1 .. 4.1 us; the first and last lie outside the judged swaps and are the largest
+QG_FA = (0.3, 0.040, 0.060, 0.050, 0.3)
+QG_FB = (0.3, 0.070, 0.030, 0.020, 0.3)
+QG_LA = (0.3, 0.045, 0.035, 0.090, 0.3)
+QG_LB = (0.3, 0.025, 0.055, 0.015, 0.3)
 
 
-def test_quadtiming_gap_apart_from_gates(tmp_path):
-    """The gates overlap by 2 ns (gain_case), but quad_n's currents leave a 1 ns gap and quad_p's
-    overlap by 0.5 ns: the current figures show it, node by node."""
-    d = quad_case(tmp_path, [-1 * NS], [0.5 * NS])
-    r = quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
-    assert r["ioff_max_ns"] == pytest.approx(-current_timing(-1 * NS) * 1e9, abs=1e-4)
-    assert r["iov_max_ns"] == 0
-    r = quadtiming.main(["--dir", str(d), "--nodes", "la,lb"])
-    assert r["iov_min_ns"] == pytest.approx(current_timing(0.5 * NS) * 1e9, abs=1e-4)
-    assert r["ioff_max_ns"] == 0
+@pytest.mark.parametrize("swap", [False, True])
+def test_quadgap_known(tmp_path, swap):
+    """Worst excursion in the gap's direction a node, from the level before each swap; the
+    bump the other way, the swaps outside the window and the level after do not count."""
+    fold, load = (QG_FB, QG_FA), (QG_LB, QG_LA)
+    if not swap:
+        fold, load = fold[::-1], load[::-1]
+    r = quadgap.main(["--dir", str(quadgap_case(tmp_path, fold, load))] + QG_ARGS)
+    want = {"dip_fa_mv": 60, "dip_fb_mv": 70, "rise_la_mv": 90, "rise_lb_mv": 55}
+    if swap:
+        want = {"dip_fa_mv": 70, "dip_fb_mv": 60, "rise_la_mv": 55, "rise_lb_mv": 90}
+    want.update(dip_fold_mv=70, rise_load_mv=90, n_swaps=3)
+    assert r == pytest.approx(want, abs=1e-6)
 
 
-def test_quadtiming_failures(tmp_path):
-    must_fail("quadtiming", "--dir", tmp_path, "--nodes", "fa", match="not found")
-    d = quad_case(tmp_path, [2 * NS], [2 * NS], drop="ilb2")
-    must_fail("quadtiming", "--dir", d, "--nodes", "la,lb", match="no column 'ilb2'")
-    must_fail("quadtiming", "--dir", d, match="--nodes")
-    data = waves.read_wrdata(str(d / "quad.dat"))
-    data["ifb2"] = np.zeros_like(data["time"])  # a fold-node device that never conducts
-    write_dat(d / "quad.dat", {k: v for k, v in data.items() if k != "_path"})
-    with pytest.raises(waves.MeasError, match="ifb2 never crosses"):
-        quadtiming.main(["--dir", str(d), "--nodes", "fa,fb"])
+@pytest.mark.parametrize("gap_ns", [0.0, 0.1, 1.0])
+def test_quadgap_sees_gap(tmp_path, gap_ns):
+    """A fold node left with no device for gap_ns falls GAP_RATE gap_ns (3.57 mV in 0.1 ns)
+    below what the coupling alone gives; the load nodes the same way up."""
+    d = quadgap_case(tmp_path, (QG_FA, QG_FB), (QG_LA, QG_LB), gap=gap_ns * NS)
+    r = quadgap.main(["--dir", str(d)] + QG_ARGS)
+    extra = 1e3 * GAP_RATE * gap_ns * NS
+    assert r["dip_fold_mv"] == pytest.approx(70 + extra, abs=1e-6)
+    assert r["rise_load_mv"] == pytest.approx(90 + extra, abs=1e-6)
+
+
+def test_quadgap_cli_and_kinds(tmp_path):
+    d = quadgap_case(tmp_path, (QG_FA, QG_FB), (QG_LA, QG_LB), fmt="% .8e ")
+    r = cli("quadgap", "--dir", d, "--fchop", "5e5", "--periods", "2", "--load", "lb")
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout) == pytest.approx({"rise_lb_mv": 55, "rise_load_mv": 55,
+                                               "n_swaps": 3}, abs=1e-4)
+
+
+def test_quadgap_failures(tmp_path):
+    must_fail("quadgap", "--dir", tmp_path, *QG_ARGS, match="not found")
+    d = quadgap_case(tmp_path, (QG_FA, QG_FB), (QG_LA, QG_LB), drop="v(lb)")
+    must_fail("quadgap", "--dir", d, *QG_ARGS, match="no column 'lb'")
+    must_fail("quadgap", "--dir", d, "--fchop", "5e5", match="no node")
+    must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "1e6", "--periods", "4",
+              match="not 500 ns apart")
+    must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "5e5", "--periods", "3",
+              match="shorter than the window")
+    must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "5e5", "--phase", "fb",
+              match="no swap")
+    lines = (d / "quad.dat").read_text().splitlines()
+    lines[50] = lines[50].replace(lines[50].split()[1], "nan", 1)
+    (d / "quad.dat").write_text("\n".join(lines) + "\n")
+    must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "5e5", match="non-finite")
 
 
 # ---- offset ----------------------------------------------------------------------------------
@@ -622,7 +640,8 @@ def test_psrr_failures(tmp_path):
 
 RC_CASE = os.path.join(CASES, "meas_noise_fchop_rc.txt")    # ngspice 45, R + subckt R, D
 PSP_CASE = os.path.join(CASES, "meas_noise_fchop_psp.txt")  # ngspice 45, sg13_lv_nmos + rppd
-QUAD = {"gm1": 200e-6, "fchop": 1e5, "cp_fa": 300e-15, "cp_fb": 100e-15, "cp_la": 200e-15,
+# h_iq / h_vin = 1 / gm1: with no dead time the quads' terms read as the current over gm1
+QUAD = {"gm1": 200e-6, "fchop": 1e5, "h_vin": 100.0, "h_iq": 5e5, "cp_fa": 300e-15, "cp_fb": 100e-15, "cp_la": 200e-15,
         "cp_lb": 50e-15, "g0_fa": 1e-6, "g0_fb": 0.3e-6, "g0_la": 0.5e-6, "g0_lb": 2e-6}
 
 
@@ -659,7 +678,7 @@ def expected_quads(f, vn_qn, vn_qp, inoise):
 @pytest.mark.parametrize("rising", [False, True])
 def test_noise_known_rc(tmp_path, rising):
     d, f, vn_qn, vn_qp = noise_case(tmp_path, vn_rising=rising)
-    r = noise.main(["--dir", str(d), "--group", "diode=^d\\.", "--group", "bridge=^rd$"])
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--group", "diode=^d\\.", "--group", "bridge=^rd$"])
     g = 3.053917e-09 / 2.995435e-08  # onoise / inoise of the capture
     assert r["noise_diode_nv"] == pytest.approx(1e9 * 2.726014e-09 / g, rel=1e-6)
     assert r["noise_bridge_nv"] == pytest.approx(1e9 * 4.150860e-10 / g, rel=1e-6)
@@ -687,24 +706,24 @@ def test_noise_psp_components_and_first_match(tmp_path):
     A device goes to the first group that matches: with xota first, xm1 gets nothing."""
     d, *_ = noise_case(tmp_path, case=PSP_CASE)
     g = 5.322732e-08 / 5.080261e-08
-    r = noise.main(["--dir", str(d), "--group", "mos=xm1", "--group", "res=xota"])
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--group", "mos=xm1", "--group", "res=xota"])
     assert r["noise_mos_nv"] == pytest.approx(1e9 * 5.268965e-08 / g, rel=1e-6)
     assert r["noise_res_nv"] == pytest.approx(1e9 * 7.546406e-09 / g, rel=1e-6)
     assert r["noise_other_nv"] == 0.0
     with pytest.raises(waves.MeasError, match="mos match no device"):
-        noise.main(["--dir", str(d), "--group", "res=xota", "--group", "mos=xm1"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--group", "res=xota", "--group", "mos=xm1"])
 
 
 def test_noise_cli_names(tmp_path):
     d, *_ = noise_case(tmp_path)
-    r = cli("noise", "--dir", d, "--group", "diode=^d\\.")
+    r = cli("noise", "--tdead", "0", "--dir", d, "--group", "diode=^d\\.")
     assert r.returncode == 0, r.stderr
     assert list(figures(r.stdout)) == [
         "noise_diode_nv", "noise_other_nv", "noise_fchop_nv",
         *[f"noise_quad_{k}{x}_nv" for x in ("fa", "fb", "la", "lb") for k in ("ind_", "dir_", "")],
         "noise_quads_nv", "noise_nv",
         *[f"{k}_{x}_{u}" for x in ("fa", "fb", "la", "lb") for k, u in (("cp", "ff"), ("g0", "us"))],
-        "gm1_us"]
+        "gm1_us", "quad_factor_ref", "quad_factor_dead"]
 
 
 def test_noise_split_thermal_flicker(tmp_path):
@@ -712,19 +731,19 @@ def test_noise_split_thermal_flicker(tmp_path):
     _flicker line; the first is 0): thermal = sqrt(total^2 - flicker^2), both over the gain."""
     d, *_ = noise_case(tmp_path, case=PSP_CASE)
     g = 5.322732e-08 / 5.080261e-08
-    r = noise.main(["--dir", str(d), "--split", "xm1"])
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--split", "xm1"])
     fl = 5.232708e-08 / g
     th = math.sqrt(5.268965e-08 ** 2 - 5.232708e-08 ** 2) / g
     assert r["noise_dev_ota_m1_flicker_nv"] == pytest.approx(1e9 * fl, rel=1e-6)
     assert r["noise_dev_ota_m1_thermal_nv"] == pytest.approx(1e9 * th, rel=1e-6)
     assert not any(k.startswith("noise_dev_ota_r1") for k in r)  # not matched
-    r = noise.main(["--dir", str(d), "--split", "xota"])  # the resistor has no flicker line
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--split", "xota"])  # the resistor has no flicker line
     assert r["noise_dev_ota_r1_flicker_nv"] == 0.0
     assert r["noise_dev_ota_r1_thermal_nv"] == pytest.approx(1e9 * 7.546406e-09 / g, rel=1e-6)
     with pytest.raises(waves.MeasError, match="matches no device"):
-        noise.main(["--dir", str(d), "--split", "nothing_here"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--split", "nothing_here"])
     with pytest.raises(waves.MeasError, match="bad regex"):
-        noise.main(["--dir", str(d), "--split", "(unclosed"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--split", "(unclosed"])
 
 
 def test_device_label():
@@ -742,7 +761,7 @@ def test_noise_offset_terms(tmp_path):
     """With Vos in place of Vn: fa indirect 2 x 1e5 x 300f x 3m / 200u = 0.9 uV, direct
     1u x 3m / 400u = 7.5 uV; lb (2 mV on quad_p) direct 2u x 2m / 400u = 10 uV."""
     d, *_ = noise_case(tmp_path)
-    r = noise.main(["--dir", str(d), "--vos-qn", "3e-3", "--vos-qp", "2e-3"])
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "3e-3", "--vos-qp", "2e-3"])
     assert r["offset_ind_fa_uv"] == pytest.approx(0.9, rel=1e-9)
     assert r["offset_dir_fa_uv"] == pytest.approx(7.5, rel=1e-9)
     assert r["offset_dir_lb_uv"] == pytest.approx(10.0, rel=1e-9)
@@ -750,13 +769,87 @@ def test_noise_offset_terms(tmp_path):
     terms = [r[f"offset_{k}_{x}_uv"] for k in ("ind", "dir") for x in ("fa", "fb", "la", "lb")]
     assert r["offset_quads_uv"] == pytest.approx(math.sqrt(sum(v * v for v in terms)), rel=1e-9)
     # swapping the two pairs' Vos changes the figure (quad_n's on fa/fb, quad_p's on la/lb)
-    r2 = noise.main(["--dir", str(d), "--vos-qn", "2e-3", "--vos-qp", "3e-3"])
+    r2 = noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "2e-3", "--vos-qp", "3e-3"])
     assert r2["offset_dir_fa_uv"] == pytest.approx(5.0, rel=1e-9)
     assert r2["offset_dir_lb_uv"] == pytest.approx(15.0, rel=1e-9)
     with pytest.raises(waves.MeasError, match="go together"):
-        noise.main(["--dir", str(d), "--vos-qn", "3e-3"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "3e-3"])
     with pytest.raises(waves.MeasError, match="must be > 0"):
-        noise.main(["--dir", str(d), "--vos-qn=-3e-3", "--vos-qp", "2e-3"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn=-3e-3", "--vos-qp", "2e-3"])
+
+
+def test_noise_referred_through_the_circuit(tmp_path):
+    """h_iq = 1.21 / gm1 x h_vin and a 312.5 ns dead time at 100 kHz: every quad term is the
+    current over gm1 times 1.21 / (1 - 0.0625) = 1.29067."""
+    d, f, vn_qn, vn_qp = noise_case(tmp_path, quad=dict(QUAD, h_iq=1.21 * 5e5))
+    r = noise.main(["--tdead", "312.5e-9", "--dir", str(d), "--vos-qn", "3e-3", "--vos-qp",
+                    "2e-3"])
+    assert r["quad_factor_ref"] == pytest.approx(1.21, rel=1e-9)
+    assert r["quad_factor_dead"] == pytest.approx(1 / 0.9375, rel=1e-9)
+    per, tot, quads, _ = expected_quads(f, vn_qn, vn_qp, 2.995435e-08)
+    assert r["noise_quads_nv"] == pytest.approx(1e9 * quads * 1.290667, rel=1e-6)
+    assert r["offset_dir_fa_uv"] == pytest.approx(7.5 * 1.290667, rel=1e-6)
+    assert r["noise_quad_ind_fa_nv"] == pytest.approx(0.603 * 1.290667, rel=1e-3)
+    with pytest.raises(waves.MeasError, match="dead time"):
+        noise.main(["--tdead", "5e-6", "--dir", str(d)])  # 2 tdead fchop = 1
+    with pytest.raises(waves.MeasError, match="dead time"):
+        noise.main(["--tdead=-1e-9", "--dir", str(d)])
+    must_fail("noise", "--dir", d, match="tdead")  # the dead time must be given
+    d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "h_iq"})
+    with pytest.raises(waves.MeasError, match="missing h_iq"):
+        noise.main(["--tdead", "0", "--dir", str(d)])
+    d, *_ = noise_case(tmp_path, quad=dict(QUAD, h_vin=0.0))
+    with pytest.raises(waves.MeasError, match="h_vin > 0"):
+        noise.main(["--tdead", "0", "--dir", str(d)])
+
+
+REFERRAL_DECK = """quad referral check: Cin, Cfb, Cp on a summing node, an integrating OTA
+vin in 0 dc 0 ac {ac_in}
+cin in s 20p
+cfb out s 0.2p
+cp s 0 {cp}
+rb s 0 15meg
+g1 o 0 s 0 200u
+co o 0 1p
+ro o 0 1g
+iq 0 o dc 0 ac {ac_iq}
+e1 out 0 o 0 1
+.control
+ac lin 1 100k 100k
+let h = abs(v(out))
+print h
+.endc
+.end
+"""
+
+
+def referral_run(tmp_path, cp, ac_in, ac_iq):
+    (tmp_path / "ref.cir").write_text(REFERRAL_DECK.format(cp=cp, ac_in=ac_in, ac_iq=ac_iq))
+    out = subprocess.run(["ngspice", "-b", "ref.cir"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60, check=True).stdout
+    vals = [float(x.split("=")[1]) for x in out.splitlines() if x.strip().startswith("h =")]
+    assert len(vals) == 1, out
+    return vals[0]
+
+
+@pytest.mark.parametrize("cps", [("4p", "8p"), ("8p", "4p")])
+def test_noise_quads_follow_cp_sum(tmp_path, cps):
+    """The transfers come from ngspice runs of a loop with Cin 20 pF, Cfb 0.2 pF and gm1 200 uS:
+    doubling Cp_sum from 4 to 8 pF raises the quads' part by (20.2 + 8) / (20.2 + 4) = 1.16529
+    (and lowering it, by the inverse); quad_factor_ref reads (Cin + Cfb + Cp) / Cin."""
+    got = {}
+    for cp in cps:
+        h_vin = referral_run(tmp_path, cp, 1, 0)
+        h_iq = referral_run(tmp_path, cp, 0, 1)
+        (tmp_path / cp).mkdir()
+        d, *_ = noise_case(tmp_path / cp, quad=dict(QUAD, h_vin=h_vin, h_iq=h_iq))
+        got[cp] = noise.main(["--tdead", "0", "--dir", str(d)])
+    c = {"4p": 4e-12, "8p": 8e-12}
+    for cp in cps:
+        assert got[cp]["quad_factor_ref"] == pytest.approx((20.2e-12 + c[cp]) / 20e-12, rel=1e-4)
+    ratio = got[cps[1]]["noise_quads_nv"] / got[cps[0]]["noise_quads_nv"]
+    want = (20.2e-12 + c[cps[1]]) / (20.2e-12 + c[cps[0]])
+    assert ratio == pytest.approx(want, rel=1e-4)
 
 
 def _rc_lines():
@@ -778,42 +871,42 @@ def _rc_lines():
 def test_noise_garbled_fchop(tmp_path, edit, msg):
     d, *_ = noise_case(tmp_path, text="\n".join(edit(_rc_lines())) + "\n")
     with pytest.raises(waves.MeasError, match=msg):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
 
 
 def test_noise_blank_lines_are_skipped(tmp_path):
     d, *_ = noise_case(tmp_path, text="\n" + "\n\n".join(_rc_lines()) + "\n\n")
-    assert noise.main(["--dir", str(d)])["noise_other_nv"] > 0
+    assert noise.main(["--tdead", "0", "--dir", str(d)])["noise_other_nv"] > 0
 
 
 def test_noise_failures(tmp_path):
     d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "cp_lb"})
     with pytest.raises(waves.MeasError, match="missing cp_lb"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     d, *_ = noise_case(tmp_path, quad={k: v for k, v in QUAD.items() if k != "g0_la"})
     with pytest.raises(waves.MeasError, match="missing g0_la"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     d, *_ = noise_case(tmp_path, quad=dict(QUAD, g0_fb=-1e-7))
     with pytest.raises(waves.MeasError, match="g0 >= 0"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     d, *_ = noise_case(tmp_path, quad=dict(QUAD, fchop=2e5))
     with pytest.raises(waves.MeasError, match="quad.txt fchop"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     d, *_ = noise_case(tmp_path)
     with pytest.raises(waves.MeasError, match="match no device"):
-        noise.main(["--dir", str(d), "--group", "mos=nsg13"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--group", "mos=nsg13"])
     with pytest.raises(waves.MeasError, match="reserved"):
-        noise.main(["--dir", str(d), "--group", "other=rd"])
+        noise.main(["--tdead", "0", "--dir", str(d), "--group", "other=rd"])
     f = np.logspace(1, 4, 10)  # starts at 10 Hz: band not covered
     write_dat(d / "quad_vn.dat", {"frequency": f, "vn_qn": f, "vn_qp": f}, scale="frequency")
     with pytest.raises(waves.MeasError, match="do not cover"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     write_dat(d / "quad_vn.dat", {"frequency": [1, 1e4], "vn_qn": [1e-9, 1e-9]},
               scale="frequency")
     with pytest.raises(waves.MeasError, match="no column 'vn_qp'"):
-        noise.main(["--dir", str(d)])
+        noise.main(["--tdead", "0", "--dir", str(d)])
     os.remove(d / "quad_vn.dat")
-    must_fail("noise", "--dir", d, match="not found")
+    must_fail("noise", "--tdead", "0", "--dir", d, match="not found")
 
 
 # ---- startup ---------------------------------------------------------------------------------

@@ -97,7 +97,7 @@ signoff/sprquad_core.toml).
   subcircuit's model device.
 - Fix: the last part is dropped only for kit subcircuit devices (type n); tests for both forms.
 
-### 27. quad_p out of its 0.15 V at the crossing ff / 85 C / 1.32 V with slow passives (attempt 1; mended in 37)
+### 27. quad_p out of its 0.15 V at the crossing ff / 85 C / 1.32 V with slow passives (attempt 1; mended in 39)
 - Seen: make corners, loop_dm, schematic, crossing ff_rwcs (mos_ff, res and cap wcs, 1.32 V,
   85 C): quad_p's Vds 0.129 V against 0.15 V; the operating-point check voids loop_dm, loop_cm
   and noise there. Every other corner and crossing keeps >= 0.166 V (docs/corners.md).
@@ -108,7 +108,7 @@ signoff/sprquad_core.toml).
   and noise, schematic): reverted.
 - Next: a load Vsd that follows the stage-2 Vsg (a current Vsg2_replica / R into the VCASP
   replica's resistor, a ratio of like resistors), or loads of lower gds at 0.15 V (48u/4u); the
-  crossing stays listed in signoff/pending meanwhile. Attempt 2, which mends it: 37.
+  crossing stays listed in signoff/pending meanwhile. Attempt 2, which mends it: 39.
 
 ## Clock generator co-simulation
 
@@ -302,6 +302,63 @@ signoff/sprquad_core.toml).
   chop_tg alone (the integral under the approach, which the loop reads, is Ron_in Cin whatever
   Cp_sum): 0.0007 / 0.0006 / 0.0005 dB at typ / slow_cold / fast_hot.
 
+### 36. The quads' gap read from terminal currents (row quad_gap)
+- Seen: core run, bench core_quad_i (drawn quads and drivers, extracted): 1.22 / 1.68 / 2.05 ns
+  of gap at fast_hot / typ / slow_cold against 0, while the schematic's channel currents
+  overlapped by 0.30-0.33 ns.
+- Cause: the extraction renumbers the devices, so the script read the o1 sources' terminal
+  currents. The gates' coupling drives both below 10% of the branch current for ~2 ns at each
+  swap.
+- Fix: we judge the nodes that the quads switch. benches/core_quad_gap.sp feeds each of fa, fb,
+  la and lb with its 3 uA alone, and meas/quadgap.py prints each node's worst excursion from its
+  level before a swap, in the direction that a gap moves it (a fold node falls, a load node
+  rises). The rows quad_n_gap and quad_p_gap replace quad_gap. Their limits, 87 and 93 mV, are the
+  coupling seen with ample overlap plus what 0.1 ns of gap adds at 3 uA over the node's Cp; the
+  bench derives them. The drain-current script and its tests are gone.
+- Check that the measure sees a gap: corners/quad_skew.toml runs the same bench with a second
+  driver of each kind whose phase 1 is widened by `skew` at both ends. One quad takes g1 from it
+  and g2 from the usual driver, so it gets skew more overlap at both swaps; the other quad gets
+  skew less. The "less" quad's overlap at mid-swing is the drivers' own (quad_n 1.3-1.6 ns, quad_p
+  1.2-2.5 ns over the corners) less skew, so skew = 2 ns leaves quad_n with a gap at mid-swing at
+  every corner. Readings in mV, `signoff sim -j 1 corners/quad_skew.toml core_quad_skew --at
+  skew=...`, extracted:
+
+| corner | reading | skew 0 | 0.5 ns | 1 ns | 1.5 ns | 2 ns | 3 ns | 6 ns |
+|---|---|---|---|---|---|---|---|---|
+| typ | fold dip, less overlap | 65.0 | 57.8 | 99.6 | 225.7 | 355.1 | 468.0 | 607.5 |
+| typ | fold dip, more overlap | 65.0 | 71.8 | 80.2 | 80.6 | 81.1 | 82.5 | 83.5 |
+| typ | load rise, less overlap | 84.2 | 116.2 | 171.5 | 241.5 | 323.7 | 454.6 | 500.0 |
+| typ | load rise, more overlap | 84.2 | 76.1 | 73.9 | 74.4 | 74.3 | 78.5 | 85.9 |
+| slow_cold | fold dip, less overlap | 68.1 | 68.7 | 111.9 | 206.5 | 289.1 | 426.5 | 628.4 |
+| slow_cold | fold dip, more overlap | 68.1 | 76.9 | 80.4 | 82.9 | 79.3 | 79.6 | 78.6 |
+| slow_cold | load rise, less overlap | 57.5 | 56.6 | 62.4 | 99.4 | 191.3 | 404.6 | 565.7 |
+| slow_cold | load rise, more overlap | 57.5 | 59.7 | 60.7 | 63.0 | 66.8 | 70.4 | 75.9 |
+| fast_hot | fold dip, less overlap | 57.7 | 48.4 | 77.1 | 240.4 | 381.4 | 483.8 | 575.9 |
+| fast_hot | fold dip, more overlap | 57.7 | 68.9 | 74.8 | 77.2 | 75.8 | 76.0 | 79.6 |
+| fast_hot | load rise, less overlap | 153.4 | 193.6 | 238.1 | 289.5 | 338.5 | 388.8 | 414.9 |
+| fast_hot | load rise, more overlap | 153.4 | 123.0 | 102.4 | 91.8 | 87.6 | 85.8 | 91.7 |
+
+- Every case with a gap at mid-swing reads 206 mV or more, over twice the limit. A fold node
+  leaves its coupling level once the mid-swing overlap falls to 0.4-0.6 ns (typ and slow_cold
+  at skew 1 ns); at fast_hot quad_n still reads 77 mV with 0.3 ns left. With more overlap the
+  readings settle at 75-84 mV on the fold nodes and 60-92 mV on the load nodes: that is the
+  coupling in the limits.
+
+### 37. quad_p's load nodes at fast_hot: the incoming device on too late (row quad_p_gap; mended in 40)
+- Seen: core_quad_gap, fast_hot, extracted: la and lb rise 153.4 mV at each swap against 93 mV
+  (typ 84.2, slow_cold 57.5 mV). With skew more overlap (failure 36) the rise falls to 123.0 /
+  102.4 / 91.8 / 87.6 mV at 0.5 / 1 / 1.5 / 2 ns, so at the drivers' own overlap the incoming
+  device does not yet carry the branch when the outgoing one turns off.
+- Cause: drv_qp pulls the incoming gate down to VCASP (0.764 V at fast_hot) through an NMOS with
+  ~0.56 V of Vgs, so the gate's last 0.1 V is slow. When the outgoing gate rises, 1.2 ns after
+  the mid-swing crossing, the incoming gate is still at 0.88 V: 0.24 V of Vsg against the 0.37 V
+  that 3 uA needs. The load node rises until the incoming device carries the branch, and the
+  outgoing gate's coupling adds to it. With its rails from the bias block (core_drv_q), VCASP also
+  rises 23 mV at each swap, and drv_qp's mid-swing overlap at fast_hot falls from 1.21 to 1.10 ns.
+- Next: more drive on the incoming edge's last part at fast_hot (a wider output NMOS in drv_qp),
+  not more feedback delay, which would take slow_cold's 2.5 ns over 3 ns. The row stays in
+  signoff/pending until the drivers change.
+
 ## Noise
 
 ### 14. Noise estimate 30.4 nV/rtHz at fast_hot (attempt 1 of the noise row)
@@ -315,7 +372,7 @@ signoff/sprquad_core.toml).
 
 ## Noise margin
 
-### 36. Noise estimate 31.2 nV/rtHz at ff / 85 C / 1.08 V with the quads' terms referred to the input (rows noise_margin, noise_lv)
+### 38. Noise estimate 31.2 nV/rtHz at ff / 85 C / 1.08 V with the quads' terms referred to the input (rows noise_margin, noise_lv)
 - Seen: noise bench, ff / 85 C / 1.08 V, extracted core: noise_nv 28.47 nV/rtHz, the quads' part
   15.82 of it (each load node's direct term 10.33 at 1 Hz, g0 of the loads 0.837 uS, gm1
   260 uS). Referred to the amplifier's input the quads' part is 1.29 times larger (design review
@@ -325,10 +382,11 @@ signoff/sprquad_core.toml).
   The loads sit in the knee of weak inversion, where their gds rises steeply as Vsd falls, and
   their Vsd came from 2 uA in a 100 kOhm rppd: 0.175 V with fast passives.
 - Fix: tail 24 to 32 uA and sinks 15 to 19 uA (gm1 260 to 328 uS at ff / 85 C / 1.08 V; supply
-  70.1 uA at typ against 62.8), quad_p 16u/2u to 32u/2u, VCASP from a PMOS diode (37), drv_qp's
-  pull-down made wider for the larger gates (38). Referred estimate 19.40 / 16.87 / 23.45 nV/rtHz
-  at typ / slow_cold / fast_hot and 24.85 at ff / 85 C / 1.08 V (noise bench, extracted core;
-  noise_nv 18.87 / 16.46 / 22.57 / 23.52).
+  70.1 uA at typ against 62.8), quad_p 16u/2u to 32u/2u, VCASP from a PMOS diode (39), drv_qp's
+  pull-down made wider for the larger gates (40). noise_nv 19.18 / 16.88 / 23.60 nV/rtHz at typ /
+  slow_cold / fast_hot and 25.09 at ff / 85 C / 1.08 V (noise bench with the quads' terms
+  referred through the circuit, quad_factor_ref 1.21-1.25 and quad_factor_dead 1.067; extracted
+  core).
 - Tried (noise bench, cells as schematics, ff / 85 C / 1.08 V, referred estimate): loads 64u/6u,
   g0 of the loads 0.746 uS against 0.837 (the knee, not channel-length modulation), dropped.
   Sinks 16u/8u with the master and its mirrors at 1.6u/8u, 24.1 against 24.6 nV/rtHz, the sink
@@ -338,34 +396,44 @@ signoff/sprquad_core.toml).
   g0 of the fold nodes 1.0 uS (the sinks' Vds fell to 0.17 V): 25.3. quad_p 16u/4u in place of
   32u/2u, the same direct term with Cp 272 against 195 fF.
 
-### 37. quad_p out of its 0.15 V at ff / 85 C / 1.32 V with slow passives (attempt 2 of 27, mended)
+### 39. quad_p out of its 0.15 V at ff / 85 C / 1.32 V with slow passives (attempt 2 of 27, mended)
 - Seen: as 27; quad_p's Vds is Vsg2 less the loads' Vsd, and Vsg2 is 0.35 V at ff / 85 C, so the
-  loads may keep at most 0.20 V there, while 36 needs them well out of their knee with fast
+  loads may keep at most 0.20 V there, while 38 needs them well out of their knee with fast
   passives. A resistor can give both only if the passives do not move it.
 - Fix: the VCASP replica's 100 kOhm rppd and 16u/2u diode became one 1.5u/2u PMOS diode from VDD
   at 2 uA. The load node sits a quad_p Vsg above VCASP, so the loads' Vsd is the diode's Vsg less
   a quad_p device's, transistors alone: 0.168 / 0.154 / 0.181 V at typ / slow_cold / fast_hot,
   0.178 V at ff / 85 C / 1.08 V and 0.185 V at ff_rwcs (loop_dm, extracted core). quad_p keeps
   0.164 V at ff_rwcs, and loop_dm, loop_cm and noise give values there (bw 20.5 kHz, pm_dm
-  91.1 deg, pm_cm 81.0 deg, noise_nv 21.41 nV/rtHz).
+  91.1 deg, pm_cm 81.0 deg, noise_nv 21.39 nV/rtHz).
 - Tried (noise bench, cells as schematics): diode 1u, quad_p 0.120 V at ff_rwcs; 1.3u, 0.149 V;
   2u, the loads 0.150 V at ff / 85 C / 1.08 V and their g0 1.66 uS.
 
-### 38. drv_qp left a gap once quad_p's gates doubled (rows drv_qp_ov1, drv_qp_ov2, drv_qp_nogap)
+### 40. drv_qp left a gap once quad_p's gates doubled (rows drv_qp_ov1, drv_qp_ov2, drv_qp_nogap, quad_p_gap)
 - Seen: core sign-off run with quad_p at 32u/2u, core_drv_q, extracted: drv_qp's overlap fell
   from 1.21 to 0.14 ns at fast_hot with the old VCASP; with VCASP from its diode (0.621 / 0.450 /
   0.808 V against 0.547 / 0.347 / 0.764 V) both quad_p gates were off together for 1.6 to 2.4 ns
-  (overlap -1.61 ns at fast_hot, -2.39 ns at slow_cold, drv_qp_nogap 0.32).
+  (overlap -1.61 ns at fast_hot, -2.39 ns at slow_cold, drv_qp_nogap 0.32). With the NMOS at 9u
+  the gates overlapped 1.3 to 1.7 ns at mid-swing, yet the load nodes rose 104.9 / 110.2 /
+  97.3 mV at each swap at typ / slow_cold / fast_hot (core_quad_gap, extracted), and 2 ns more
+  overlap brought them to 52-53 mV (core_quad_skew): the incoming device still came on late.
 - Cause: the output inverter's NMOS pulls the incoming gate down onto VCASP with only VDD - VCASP
-  of Vgs (0.51 V at fast_hot). Twice the gate charge, and a VCASP 44 to 103 mV higher (the wider
-  quad_p device has a lower Vsg), slowed that fall far more than the PMOS's rise.
-- Fix: the NMOS 3u to 9u (two 4.5 um fingers, cell and layout; its gate's via stack on the middle
-  column): 1.44 / 1.71 / 1.35 ns at typ / slow_cold / fast_hot, drv_qp_nogap 0.84 to 0.85
-  (core_drv_q, extracted); the gain bench reads 1.33 to 1.63 ns and no gap in the amplifier.
-  6u gave 0.66 to 0.73 ns, 6u with a 12u PMOS 0.52 ns (schematic).
+  of Vgs (0.51 V at fast_hot), and the incoming device carries the branch only once its gate has
+  settled there (failure 37). Twice the gate charge, and a VCASP 44 to 103 mV higher (the wider
+  quad_p device has a lower Vsg), slowed that last part of the fall.
+- Fix: the NMOS 3u to 15u (two 7.5 um fingers, cell and layout; its gate's via stack on the
+  middle column): overlap 2.07 / 2.42 / 1.88 ns at typ / slow_cold / fast_hot, drv_qp_nogap 0.94
+  to 0.96, VCASP's ripple 18-19 mV a swap (core_drv_q, rails from the bias block), and the load
+  nodes rise 31.7 / 28.7 / 34.0 mV (core_quad_gap; all extracted). The quad_p_gap limit, derived
+  as the bench says, is now 52 mV: with 2 to 6 ns more overlap the coupling reads at most 51.6 mV
+  (fast_hot, 6 ns) and a 0.1 ns gap adds 1.3 mV over the load node's 232-241 fF; with 2 ns less
+  overlap the load nodes rise 138 to 202 mV, and with 1 ns less 53.0 mV at fast_hot, where the
+  drivers' own overlap is the shortest (core_quad_skew, extracted).
+- Tried (schematic): 6u, overlap 0.66-0.73 ns; 6u with a 12u PMOS, 0.52 ns; the delay devices at
+  L = 2.2 um with the 9u NMOS, load nodes 66-69 mV.
 
-### 39. The supply bench's operating point did not converge
-- Seen: supply bench, typ, extracted core, with VCASP's diode (37) and the VCMI replica at the
+### 41. The supply bench's operating point did not converge
+- Seen: supply bench, typ, extracted core, with VCASP's diode (39) and the VCMI replica at the
   new pair's density (50u/2u for 16 uA in 400u): "Transient op failed, timestep too small" after
   gmin and source stepping. Either change alone converged (70.1 and 70.2 uA).
 - Cause: not found. The held-phase decks (loop_dm, noise) found their operating point with the

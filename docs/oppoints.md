@@ -6,9 +6,10 @@ R12, R14), at the three corners of the locked file and at the crossings of `make
 (corners/sprquad_x.toml: ff_hot_lv = ff / 85 C / 1.08 V with fast passives, ss_rbcs = ss /
 -20 C / 1.08 V with fast passives, ff_rwcs = ff / 85 C / 1.32 V with slow passives).
 Run: the loop_dm bench's operating point (held phase, DC-only path) and the noise bench's
-measurements, `signoff sim corners/sprquad_x.toml loop_dm` and `noise` at each corner, on the
-extracted core (ota_in, the quads and their drivers extracted; cnet, stage2, cmfb and bias
-schematic), no mismatch, at the design of the noise-margin redesign (Design failures, 36 to 39).
+measurements (with the quads' terms referred through the circuit), `signoff sim
+corners/sprquad_x.toml loop_dm` and `noise` at each corner, on the extracted core (ota_in, the
+quads and their drivers extracted; cnet, stage2, cmfb and bias schematic), no mismatch, at the
+design of the noise-margin redesign (Design failures, 38 to 41).
 The tables are the figures printed by those runs (loop_dm's run.log, noise's post.log), copied
 from them. The offset, psrr and start-up rows were not run at the crossings for this table.
 
@@ -26,7 +27,7 @@ from them. The offset, psrr and start-up rows were not run at the crossings for 
 - Every quad keeps >= 0.15 V of Vds (the check of benches/oppoint.inc) at every corner and
   crossing, quad_p 0.164 V at ff_rwcs at the least: the loads' Vsd is now the difference of two
   PMOS Vsg (VCASP from a diode), 0.15 to 0.19 V whatever the passives, where a 100 kOhm rppd
-  gave 0.222 V with slow passives and left quad_p 0.129 V there (Design failures, 27 and 37).
+  gave 0.222 V with slow passives and left quad_p 0.129 V there (Design failures, 27 and 39).
 - The fold nodes sit at 0.40 to 0.52 V (the VCASN replica on a supply divider), the sinks at
   0.21 to 0.26 V of Vds under their cascodes, the pair at 0.15 to 0.21 V of Vsd under its
   cascodes.
@@ -39,23 +40,25 @@ cascoded sink; load node: the load), measured on a replica ota_in at the amplifi
 point (noise bench). Cp: Im(Y)/w at 100 MHz. The offset terms are the architecture's budget lines
 with the quad pairs' Vos at 3 sigma (3 sqrt(2) A_VT / sqrt(W L): quad_n 2.9 mV, quad_p 1.2 mV):
 direct g0 Vos / (2 gm1) (budget <= 6 uV a node), indirect 2 f_chop Cp Vos / gm1 (budget <= 2.1 uV
-a node); fb and lb equal fa and la here (no mismatch).
+a node), both referred to the amplifier's input as the noise bench refers the quads' noise
+(quad_factor_ref 1.21-1.26 times quad_factor_dead 1.067); fb and lb equal fa and la here (no
+mismatch).
 
 | corner | gm1 (uS) | g0 fa (uS) | g0 la (uS) | Cp fa (fF) | Cp la (fF) | direct fa / la (uV) | indirect fa / la (uV) | quads, RSS of the 8 (uV) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 386 | 0.400 | 0.633 | 156 | 231 | 1.50 / 0.98 | 0.23 / 0.14 | 2.57 |
-| slow_cold | 442 | 0.264 | 0.680 | 157 | 230 | 0.87 / 0.92 | 0.21 / 0.12 | 1.82 |
-| fast_hot | 332 | 0.522 | 0.679 | 150 | 225 | 2.28 / 1.23 | 0.26 / 0.16 | 3.69 |
-| ff_hot_lv | 328 | 0.787 | 0.749 | 164 | 233 | 3.48 / 1.37 | 0.29 / 0.17 | 5.30 |
-| ss_rbcs | 433 | 0.338 | 0.780 | 155 | 231 | 1.13 / 1.08 | 0.21 / 0.13 | 2.24 |
-| ff_rwcs | 339 | 0.619 | 0.572 | 169 | 228 | 2.65 / 1.01 | 0.29 / 0.16 | 4.04 |
+| typ | 388 | 0.358 | 0.612 | 153 | 241 | 1.75 / 1.24 | 0.30 / 0.20 | 3.08 |
+| slow_cold | 442 | 0.264 | 0.680 | 157 | 245 | 1.12 / 1.20 | 0.27 / 0.17 | 2.36 |
+| fast_hot | 332 | 0.522 | 0.679 | 150 | 238 | 3.04 / 1.63 | 0.35 / 0.23 | 4.91 |
+| ff_hot_lv | 328 | 0.787 | 0.749 | 164 | 243 | 4.64 / 1.83 | 0.39 / 0.24 | 7.09 |
+| ss_rbcs | 433 | 0.338 | 0.780 | 155 | 247 | 1.52 / 1.45 | 0.28 / 0.18 | 3.00 |
+| ff_rwcs | 341 | 0.394 | 0.542 | 151 | 234 | 2.15 / 1.23 | 0.33 / 0.21 | 3.55 |
 
 - The fold nodes' g0 is the cascoded sink's (19 uA): at ff_hot_lv the sink cascode shows 11 uS of
   gds at 0.22 V of Vds and the sink 16 uS at 0.24 V (the devices' operating point in the noise
   bench's deck, schematic cells), so g0 = 11 x 16 / 256 uS = 0.70 uS; the pair's cascoded branch
   adds ~0.01 uS.
 - The load nodes' g0 is the load's gds in the knee of weak inversion, which falls steeply with
-  Vsd at 85 C: 0.75 uS at 0.178 V (ff_hot_lv), 0.57 uS at 0.185 V (ff_rwcs).
+  Vsd at 85 C: 0.75 uS at 0.178 V (ff_hot_lv), 0.54 uS at 0.185 V (ff_rwcs).
 
 Other lines of the offset budget (3 sigma, typ):
 - overlap term I_q (gm_q / I_q) Vos 2 t_ov f_chop / gm1 (budget <= 2 uV): with I_q 3 uA,
@@ -73,21 +76,21 @@ Other lines of the offset budget (3 sigma, typ):
 
 ## Noise estimate
 
-The noise bench's estimate (noise_nv: .noise at f_chop plus the quads' terms over gm1) and the
-same with the quads' part referred to the amplifier's input, sqrt(fchop^2 + (1.29 quads)^2), the
-factor 1.29 being (Cin + Cfb + Cp_sum) / Cin = 1.21 times 1 / (1 - 2 t_dead f_chop) = 1.067
-(design review R23), in nV/rtHz. Same runs as above.
+The noise bench's estimate (noise_nv): .noise at f_chop plus the quads' terms, which the bench
+refers to the amplifier's input through the circuit (quad_factor_ref, the injected current's
+transfer against the input's, times gm1) and the dead time (quad_factor_dead, 1.067), in
+nV/rtHz. Same runs as the table above.
 
-| corner | at f_chop | OTA at f_chop | quads | noise_nv | referred |
-|---|---|---|---|---|---|
-| typ | 18.03 | 16.38 | 5.56 | 18.87 | 19.40 |
-| slow_cold | 15.82 | 14.17 | 4.54 | 16.46 | 16.87 |
-| fast_hot | 21.17 | 19.24 | 7.83 | 22.57 | 23.45 |
-| ff_hot_lv | 21.35 | 19.39 | 9.85 | 23.52 | 24.85 |
-| ss_rbcs | 16.67 | 14.79 | 5.36 | 17.51 | 18.04 |
-| ff_rwcs | 20.08 | 18.44 | 7.42 | 21.41 | 22.25 |
+| corner | at f_chop | OTA at f_chop | quad_factor_ref | direct fa / la at 1 Hz | quads | noise_nv |
+|---|---|---|---|---|---|---|
+| typ | 17.90 | 16.33 | 1.228 | 2.19 / 4.29 | 6.90 | 19.18 |
+| slow_cold | 15.82 | 14.17 | 1.212 | 1.29 / 3.90 | 5.88 | 16.88 |
+| fast_hot | 21.17 | 19.24 | 1.248 | 4.14 / 6.02 | 10.43 | 23.60 |
+| ff_hot_lv | 21.35 | 19.39 | 1.252 | 6.34 / 6.74 | 13.16 | 25.09 |
+| ss_rbcs | 16.67 | 14.79 | 1.256 | 1.74 / 4.72 | 7.18 | 18.15 |
+| ff_rwcs | 19.95 | 18.36 | 1.206 | 2.94 / 4.52 | 7.73 | 21.39 |
 
 At f_chop the input pair's thermal noise is the largest part (10.5 nV/rtHz a device at
 ff_hot_lv), then the sinks (5.1 thermal, 4.3 flicker a device) and the loads (4.3 thermal); the
 bridge and Rb add 8.4 nV/rtHz together. The quads' part at ff_hot_lv is the fold and load nodes'
-direct terms alike (4.7 and 5.1 nV/rtHz a node at 1 Hz).
+direct terms alike (6.3 and 6.7 nV/rtHz a node at 1 Hz).
