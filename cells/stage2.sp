@@ -7,8 +7,9 @@
 * node (quad_p >= 0.15 V, loads ~0.2 V of Vsd): Vsg2 must lie between 0.35 V (ff, 85 C) and
 * 0.52 V (ss, -20 C), a 0.14 V spread that this device's own Vsg takes (sprquad architecture,
 * Operating points; an NMOS stage 2 puts O1 at its Vgs, highest where VDD is lowest).
-* Loop budget (architecture, Loops): GBW = gm1 / (2 pi Cc) ~ 2.5 MHz with gm1 ~ 310 uS and
-* Cc = 20 pF; the differential loop crosses near 24 kHz (noise gain ~ 104).
+* Loop budget (architecture, Loops): GBW = gm1 / (2 pi Cc) ~ 3.1 MHz with gm1 ~ 390 uS and
+* Cc = 20 pF; the held-phase loop crosses at 23-26 kHz over the corners (loop_dm, extracted
+* core), near f_chop / 4.
 .subckt stage2 o1p o1n outp outn vbn2 vdd vss
 * Common source, 5 uA: 12u/1u (two 6 um fingers) puts Vsg2 at ~0.44 V at typ, ~0.50 V at
 * slow_cold and ~0.36 V at ff / 85 C (single-device runs, 8u/1u: 0.459 / 0.523 / 0.381 V;

@@ -387,9 +387,9 @@ signoff/sprquad_core.toml).
   slow_cold / fast_hot and 25.09 at ff / 85 C / 1.08 V (noise bench with the quads' terms
   referred through the circuit, quad_factor_ref 1.21-1.25 and quad_factor_dead 1.067; extracted
   core).
-- Tried (noise bench, cells as schematics, ff / 85 C / 1.08 V, referred estimate): loads 64u/6u,
-  g0 of the loads 0.746 uS against 0.837 (the knee, not channel-length modulation), dropped.
-  Sinks 16u/8u with the master and its mirrors at 1.6u/8u, 24.1 against 24.6 nV/rtHz, the sink
+- Tried (noise bench before the merge, cells as schematics, ff / 85 C / 1.08 V, the quads' part
+  times 1.29): loads 64u/6u, g0 of the loads 0.746 uS against 0.837 (the knee, not
+  channel-length modulation), dropped. Sinks 16u/8u with the master and its mirrors at 1.6u/8u, 24.1 against 24.6 nV/rtHz, the sink
   still 14 uS at 0.25 V, not worth four times the area. Sink cascodes 48u/4u, g0 of the fold
   nodes 0.60 against 0.79 uS, but the sinks' current rose with their Vds, the load node moved
   7 mV up its knee and g0 of the loads reached 1.09 uS: 26.4. Sinks 16u/4u (master 1.6u/4u),
@@ -439,7 +439,8 @@ signoff/sprquad_core.toml).
 - Cause: not found. The held-phase decks (loop_dm, noise) found their operating point with the
   same cells; the transient deck, with the clock generator co-simulated, did not.
 - Fix: the VCMI replica stays 70u/2u; the pair's Vsg sits ~13 mV above it (VCMI 0.614 against
-  0.601 V at typ, loop_dm) and the tail keeps ~0.24 V. The supply bench converges at typ, slow_cold and fast_hot (70.1 / 68.3 / 72.1 uA).
+  0.601 V at typ, loop_dm) and the tail keeps ~0.24 V. The supply bench converges at typ,
+  slow_cold and fast_hot (70.1 / 68.3 / 72.1 uA).
 
 ## Measured size of a planned effect
 

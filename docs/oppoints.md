@@ -71,8 +71,9 @@ Other lines of the offset budget (3 sigma, typ):
   in one group of blocks at a time (offset bench, typ, before the pair cascodes; Design failures,
   26) each group other than quad_n read below 1.1 uV.
 - measured, all together: the offset row, 30 mismatch samples a corner (README, Results), before
-  the noise-margin redesign; after it, 5 samples a corner (offset bench, extracted core): mean
-  +-3 sigma from -3.73 to 2.58 uV at typ, -2.97 to 2.07 at slow_cold, -5.74 to 4.05 at fast_hot.
+  the noise-margin redesign; after it, 5 samples a corner (offset bench, extracted core, drv_qp's
+  15u pull-down): mean +-3 sigma from -3.74 to 2.59 uV at typ, -2.98 to 2.08 at slow_cold, -5.76
+  to 4.05 at fast_hot.
 
 ## Noise estimate
 
