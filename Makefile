@@ -9,8 +9,8 @@ LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 # The drawn blocks' own benches (signoff/sprquad_core.toml).
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
-.PHONY: all build layout merged layout-png kitrules kitrules-check corners flow flow-png typ model \
-	test meas-test signoff datasheet pending clean clkgen-tb clkgen-bench
+.PHONY: all build layout merged layout-png kitrules kitrules-check corners linearity flow flow-png typ \
+	model test meas-test signoff datasheet pending clean clkgen-tb clkgen-bench
 
 all: build
 
@@ -128,6 +128,18 @@ corners: build
 	python3 tools/corners_md.py --title "sprquad at the corners and crossings" \
 	  $(CORNER_OPS:%=--op %) build/corners/amplifier build/corners/offset build/corners/core \
 	  > docs/corners.md
+
+# Linearity (outside CI): the gain bench at 3, 5, 7.5 and 10 mV peak at the three corners, no
+# mismatch, twelve 1.2 ms runs, JOBS at once; every figure with its run into docs/linearity.md
+# (tools/linearity_md.py). The full-scale row of signoff/sprquad.toml is one amplitude of it.
+LINEARITY_AMPS := 3m,5m,7.5m,10m
+linearity: build
+	-$(SIGNOFF) sim -j $(JOBS) $(CONFIG) gain --corner typ,slow_cold,fast_hot \
+	  --at vsig=$(LINEARITY_AMPS) --out build/linearity > build/linearity.log 2>&1
+	@{ echo "commit = $$(git describe --always --dirty 2>/dev/null || echo 'not a git work tree')"; \
+	   echo "date = $$(date -u +%Y-%m-%dT%H:%MZ)"; } > build/linearity/stamp.txt
+	python3 tools/linearity_md.py build/linearity > build/linearity.md
+	mv build/linearity.md docs/linearity.md
 
 # The same figures held to the specification's values, since signoff voids a command bench that
 # reads no netlist (signoff/pending, sprquad_core:spec:lu_b): part of make test.

@@ -5,17 +5,16 @@
 * ~0.5 V of supply and all of it above ~1 V. The post script (meas/startup.py) finds when the
 * output common mode and the differential output, each averaged over a chopping period, stay
 * within 50 mV of the amplifier's own VDD/2 (v(xdut.vcmo), read from the run; design review R15)
-* and of zero, and prints the common-mode error at the end and the summing nodes (design review
-* R5: they charge through Rb for ~2.5 ms, and the amplifier must work meanwhile; the run's
-* 0.8 ms shows the outputs settled within ~15 us and held while the summing nodes still charge).
-* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores):
-* 29,193 time points, 89 s.
+* and of zero, and prints the common-mode error at the end and the summing nodes' level there.
+* The outputs settle within ~15 us, so 0.1 ms decides a settling up to 90 us; the summing nodes'
+* charging through Rb, with a signal and mismatch, is benches/startup_sig.sp's.
+* Cost at typ (signoff sim, extracted core, beside another run): 3,562 time points, 22 s.
 .include fixture.inc
 .include clock.inc
 .param v_start = 0 t_ramp = 10u
 biref_ramp vdd iref i = {iref} * 0.5 * (1 + tanh((v(vdd) - 0.75) / 0.08))
 .save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmo) v(c1)
-.tran 0.1u 0.8m 0 75n
+.tran 0.1u 0.1m 0 75n
 .control
 alter iiref dc = 0
 run

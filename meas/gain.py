@@ -1,9 +1,11 @@
 """gain.py: closed-loop gain and phase at fsig, and the quads' overlap and gap timing.
 
 Reads gain.dat from the run folder (wrdata: time vid vod g1n g2n g1p g2p, the quad gates,
-vfa vfb, the fold nodes, vsrc, the test source in series with the bridge, and vsp vsn vcmi, the
-summing nodes and their bias) and prints gain_db, vin_mv, vout_mv, phase_deg (against vid, the
-pins); gain_bridge_db, vsrc_mv (against the source in series with the bridge); sum_cm_mv and
+vfa vfb, the fold nodes, vsrc, the test source in series with the bridge, vsp vsn vcmi, the
+summing nodes and their bias, and voutp voutn) and prints gain_db, vin_mv, vout_mv, phase_deg
+(against vid, the pins); gain_bridge_db, vsrc_mv (against the source in series with the bridge);
+h2_dbc, h3_dbc and thd_db (harmonics 2 to 5) of vod, and each output's least and greatest value
+(outp_min_v, outp_max_v, outn_min_v, outn_max_v), all in the gain window; sum_cm_mv and
 sum_dm_mv, the summing nodes' mean against VCMI and their difference, averaged over the last
 --sum-ms of the record; from the gates' mid-swing: tov_n_min_ns, tov_n_max_ns, gap_n_max_ns, tov_p_min_ns, tov_p_max_ns, gap_p_max_ns;
 and dip_fold_mv, the deepest fall of a fold node below its median in the window (a fold node
@@ -76,6 +78,24 @@ def gain_phase_fit(t, vid, vod, fsig, t0, t1, fchop):
                         f"vod {abs(c_out):.3g} V): gain undefined")
     phase = waves.wrap_deg(math.degrees(np.angle(c_out) - np.angle(c_in)))
     return 20.0 * math.log10(abs(c_out) / abs(c_in)), abs(c_in), abs(c_out), phase
+
+
+def harmonics(t, y, fsig, t0, t1, orders=5):
+    """Distortion of y over [t0, t1] from its Fourier components c_k at k fsig (waves.phasor),
+    k = 1..orders: h2_dbc = 20 log10(|c_2| / |c_1|), h3_dbc likewise, and
+    thd_db = 10 log10(sum_{k=2}^{orders} |c_k|^2 / |c_1|^2). Returns (h2_dbc, h3_dbc, thd_db)."""
+    amp = np.array([abs(waves.phasor(t, y, k * fsig, t0, t1)) for k in range(1, orders + 1)])
+    if amp[0] == 0.0:
+        raise MeasError(f"no fundamental at {fsig:.6g} Hz: distortion undefined")
+    rel = np.maximum(amp[1:] / amp[0], 1e-15)
+    return (20 * math.log10(rel[0]), 20 * math.log10(rel[1]),
+            10 * math.log10(float(np.sum(rel ** 2))))
+
+
+def extremes(t, y, t0, t1):
+    """Least and greatest of y over [t0, t1] (samples inside and the interpolated ends)."""
+    _, yw = waves.cut(t, y, t0, t1)
+    return float(yw.min()), float(yw.max())
 
 
 def gate_events(t, v, t0, t1, on_high, name):
@@ -164,7 +184,7 @@ def main(argv=None):
     d = waves.read_wrdata(os.path.join(waves.data_dir(args.dir), "gain.dat"))
     t = d["time"]
     names = ["vid", "vod", "g1n", "g2n", "g1p", "g2p", "vfa", "vfb", "vsrc", "vsp", "vsn",
-             "vcmi"]
+             "vcmi", "voutp", "voutn"]
     cols = {n: waves.column(d, n) for n in names}
     length = args.periods / args.fsig
     waves.whole_periods(length, args.fchop, "gain window against f_chop")
@@ -174,6 +194,11 @@ def main(argv=None):
     g_br, a_src, _, _ = gain_phase(t, cols["vsrc"], cols["vod"], args.fsig, t0, t1)
     out["gain_bridge_db"] = g_br
     out["vsrc_mv"] = a_src * 1e3
+    out["h2_dbc"], out["h3_dbc"], out["thd_db"] = harmonics(t, cols["vod"], args.fsig, t0, t1)
+    for side in ("p", "n"):
+        low, high = extremes(t, cols[f"vout{side}"], t0, t1)
+        out[f"out{side}_min_v"] = low
+        out[f"out{side}_max_v"] = high
     sum_len = args.sum_ms * 1e-3
     waves.whole_periods(sum_len, args.fchop, "summing-node window against f_chop")
     cm, dm = summing_nodes(t, cols["vsp"], cols["vsn"], cols["vcmi"], sum_len)

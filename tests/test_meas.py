@@ -31,8 +31,8 @@ def load(name):
     return mod
 
 
-gain, offset, psrr, noise, startup, quadtiming = (load(n) for n in (
-    "gain", "offset", "psrr", "noise", "startup", "quadtiming"))
+gain, offset, psrr, noise, startup, quadtiming, startup_sig = (load(n) for n in (
+    "gain", "offset", "psrr", "noise", "startup", "quadtiming", "startup_sig"))
 
 
 # ---- helpers ---------------------------------------------------------------------------------
@@ -230,13 +230,15 @@ def current_timing(s):
 
 
 def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt="% .15e ",
-              t_first=2.5e-6, isn=None, isp=None, dips=(5e-3, 12e-3), ib=(3e-6, 2.5e-6)):
+              t_first=2.5e-6, isn=None, isp=None, dips=(5e-3, 12e-3), ib=(3e-6, 2.5e-6),
+              harm=()):
     """gain.dat with vid = 3 mV at 1 kHz, vod = vod_sign 100 vid + 20 mV triangle at f_chop +
     5 mV DC, and quad gates with the given per-transition overlaps (>0) or gaps (<0). The quad
     devices' drain currents (branch current ib[0] on the fold nodes, ib[1] on the load nodes)
     hand over with their own overlaps isn / isp (default: the gates'), at mid-edge; fb's list is
     fa's shifted by one transition, lb's la's. The fold nodes sit at 0.45 V with one dip each
-    (dips = depth on fa, depth on fb)."""
+    (dips = depth on fa, depth on fb). harm: (order, amplitude) pairs added to vod, each a sine
+    in phase with nothing in particular. outp swings 0.6 +- 0.45 V and outn 0.55 -+ 0.4 V."""
     t_tr = t_first + HALF * np.arange(int((t_end - t_first) / HALF) + 1)
     t_tr = t_tr[t_tr <= t_end * (1 + 1e-12)]
     reps = lambda s: np.resize(np.array(s, float), len(t_tr))  # noqa: E731
@@ -274,6 +276,10 @@ def gain_case(tmp_path, sval_n, sval_p, vod_sign=1.0, t_end=2e-3, drop=None, fmt
     cols["vsp"] = 0.35 + np.where(late, 3e-3, 2e-3) + sq
     cols["vsn"] = 0.35 + np.where(late, 1e-3, -1e-3) - sq
     cols["vcmi"] = np.full_like(t, 0.35)
+    for k, a in harm:
+        cols["vod"] = cols["vod"] + a * np.sin(2 * np.pi * k * 1e3 * t + 0.7 * k)
+    cols["voutp"] = 0.6 + 0.45 * np.sin(2 * np.pi * 1e3 * t)
+    cols["voutn"] = 0.55 - 0.4 * np.sin(2 * np.pi * 1e3 * t)
     if drop:
         del cols[drop]
     write_dat(tmp_path / "gain.dat", cols, fmt=fmt)
@@ -338,7 +344,8 @@ def test_gain_cli_two_periods_and_signoff_dir(tmp_path):
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
     assert list(f) == ["gain_db", "vin_mv", "vout_mv", "phase_deg", "gain_bridge_db",
-                       "vsrc_mv", "sum_cm_mv", "sum_dm_mv", "tov_n_min_ns",
+                       "vsrc_mv", "h2_dbc", "h3_dbc", "thd_db", "outp_min_v", "outp_max_v",
+                       "outn_min_v", "outn_max_v", "sum_cm_mv", "sum_dm_mv", "tov_n_min_ns",
                        "tov_n_max_ns", "gap_n_max_ns", "tov_p_min_ns", "tov_p_max_ns",
                        "gap_p_max_ns", "dip_fold_mv"]
     assert f["gain_db"] == pytest.approx(40.0, abs=1e-3)
@@ -368,6 +375,8 @@ Vsrc vsrc 0 sin(0 6m 1k)
 Vsp vsp 0 dc 0.352
 Vsn vsn 0 dc 0.349
 Vcmi vcmi 0 dc 0.35
+Voutp voutp 0 sin(0.6 0.3 1k)
+Voutn voutn 0 sin(0.6 -0.2 1k)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -377,7 +386,7 @@ let ifb1 = v(ifa1)
 let ifb2 = v(ifa2)
 let ilb1 = v(ila1)
 let ilb2 = v(ila2)
-wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi ifa1 ifa2 ifb1 ifb2 ila1 ila2 ilb1 ilb2
+wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi voutp voutn ifa1 ifa2 ifb1 ifb2 ila1 ila2 ilb1 ilb2
 .endc
 .end
 """)
@@ -396,6 +405,9 @@ wrdata gain.dat vid vod g1n g2n g1p g2p vfa vfb vsrc vsp vsn vcmi ifa1 ifa2 ifb1
     assert (r["tov_p_min_ns"], r["tov_p_max_ns"], r["gap_p_max_ns"]) == \
         pytest.approx((0, 0, 2), abs=0.01)
     assert r["dip_fold_mv"] == pytest.approx(10, abs=0.01)  # the fold node's 10 mV dip
+    assert (r["outp_min_v"], r["outp_max_v"], r["outn_min_v"], r["outn_max_v"]) == \
+        pytest.approx((0.3, 0.9, 0.4, 0.8), abs=1e-4)
+    assert r["thd_db"] < -80  # a linear RC
     # the same record as quad.dat: the currents cross 10% 0.4 ns outside their mid-edge:
     # overlaps 1.8 and 3.8 ns on the fold node, gaps 0.2 and 1.2 ns on the load node
     d = waves.read_wrdata(str(tmp_path / "gain.dat"))
@@ -424,6 +436,37 @@ def test_gain_failures(tmp_path):
     bad[100] = bad[100].replace(bad[100].split()[2], "nan", 1)
     (tmp_path / "gain.dat").write_text("\n".join(bad) + "\n")
     must_fail("gain", "--dir", tmp_path, match="non-finite")
+
+
+@pytest.mark.parametrize("harm", [
+    ((2, 3e-3), (3, 0.3e-3), (5, 0.6e-3), (6, 30e-3)),
+    ((2, 0.3e-3), (3, 3e-3), (4, 0.6e-3), (7, 30e-3)),
+])
+def test_gain_harmonics_known(tmp_path, harm):
+    # vod's fundamental is 300 mV; harmonics 6 and 7 lie outside 2..5 and must not count
+    r = gain.main(["--dir", str(gain_case(tmp_path, [2 * NS], [2 * NS], harm=harm))])
+    a = dict(harm)
+    assert r["h2_dbc"] == pytest.approx(20 * math.log10(a[2] / 0.3), abs=0.01)
+    assert r["h3_dbc"] == pytest.approx(20 * math.log10(a[3] / 0.3), abs=0.01)
+    inband = sum(v * v for k, v in harm if k <= 5)
+    assert r["thd_db"] == pytest.approx(10 * math.log10(inband / 0.09), abs=0.01)
+    assert r["gain_db"] == pytest.approx(40.0, abs=1e-3)
+    # outp and outn swing apart, so a swapped pair reads wrong
+    assert (r["outp_min_v"], r["outp_max_v"], r["outn_min_v"], r["outn_max_v"]) == \
+        pytest.approx((0.15, 1.05, 0.15, 0.95), abs=1e-6)
+
+
+def test_gain_harmonics_floor_and_failures(tmp_path):
+    t = grid(1e-3, 0.05e-6, 0.5e-6, seed=11, extra=tri_corners(FCHOP, 1e-3))
+    pure = 0.3 * np.sin(2 * np.pi * 1e3 * t) + triangle(t, FCHOP, 0.02)
+    h2, h3, thd = gain.harmonics(t, pure, 1e3, 0.0, 1e-3)
+    assert max(h2, h3, thd) < -100  # the chopping triangle is no harmonic of 1 kHz
+    with pytest.raises(waves.MeasError, match="no fundamental"):
+        gain.harmonics(t, 0 * t, 1e3, 0.0, 1e-3)
+    with pytest.raises(waves.MeasError, match="not a whole number"):
+        gain.harmonics(t, pure, 1e3, 0.0, 0.75e-3)
+    gain_case(tmp_path, [2 * NS], [2 * NS], drop="voutn")
+    must_fail("gain", "--dir", tmp_path, match="no column 'voutn'")
 
 
 def test_gain_no_transition(tmp_path):
@@ -918,6 +961,158 @@ def test_startup_failures(tmp_path):
     must_fail("startup", "--dir", d, match="no column 'vcmo'")
     write_dat(d / "startup.dat", {k: data[k] for k in ("time", "voutp", "voutn", "vsp", "vcmo")})
     must_fail("startup", "--dir", d, match="no column 'vsn'")
+
+
+# ---- startup_sig -----------------------------------------------------------------------------
+
+VCMI = 0.61
+PHI = 0.66  # vid peaks at 145 us, inside the 10 us before a step at 150 us
+
+
+def sig_case(tmp_path, gain_of_t, sum_p=(0.35, 100e-6), sum_n=(0.3, 80e-6), t_end=1.3e-3,
+             end_p=0.0, end_n=0.0, t0=0.0, drop=None, vid_amp=3e-3):
+    """startup_sig.dat: vid 3 mV at 1 kHz; vod = gain_of_t(t) vid plus a 30 mV triangle at
+    f_chop; each summing node below VCMI by a exp(-t / tau) (sum_p, sum_n) plus end_p / end_n
+    and a 4 mV triangle at f_chop; VCMI itself ramps by 20 mV with a 5 us time constant."""
+    t = grid(t_end, 0.05e-6, 0.5e-6, seed=5, extra=tri_corners(FCHOP, t_end)) + t0
+    vid = vid_amp * np.sin(2 * np.pi * 1e3 * t + PHI)
+    vcmi = VCMI - 0.02 * np.exp(-t / 5e-6)
+    ripple = triangle(t, FCHOP, 4e-3)
+    cols = {"time": t, "vid": vid, "vod": gain_of_t(t) * vid + triangle(t, FCHOP, 0.03),
+            "vsp": vcmi - sum_p[0] * np.exp(-t / sum_p[1]) + end_p + ripple,
+            "vsn": vcmi - sum_n[0] * np.exp(-t / sum_n[1]) + end_n - ripple,
+            "vcmi": vcmi}
+    if drop:
+        del cols[drop]
+    write_dat(tmp_path / "startup_sig.dat", cols)
+    return tmp_path
+
+
+def step_gain(t_step, before):
+    return lambda t: np.where(t < t_step, 100.0 * before, 100.0)
+
+
+def ref_gain_settle(gain_of_t, band=0.1, t_end=1.3e-3):
+    """The windows' gains of the synthetic signal on a fine even grid (5 ns), then the start
+    after the last window off by more than band, linear between window starts."""
+    starts = t_end - 1e-3 - 1e-5 * np.arange(31)[::-1]
+    dev = []
+    for s in starts:
+        t = s + 5e-9 * np.arange(200001)
+        x = np.sin(2 * np.pi * 1e3 * t + PHI)
+        e = np.exp(-2j * np.pi * 1e3 * t)
+        dev.append(20 * math.log10(abs(np.trapezoid(gain_of_t(t) * x * e, t))
+                                   / abs(np.trapezoid(x * e, t))))
+    dev = np.abs(np.array(dev) - dev[-1])
+    k = np.nonzero(dev > band)[0][-1]
+    return starts[k] + 1e-5 * (dev[k] - band) / (dev[k] - dev[k + 1])
+
+
+def test_settle_last_entry():
+    tk = np.arange(5.0)
+    assert startup_sig.settle_last_entry(tk, np.array([-1, -0.5, 0.5, 1, 1]), 4.0, 2.0) == \
+        (1.5, True)
+    assert startup_sig.settle_last_entry(tk, np.array([-1, -0.5, 0.5, 1, 1]), 4.0, 3.0) == \
+        (1.5, False)
+    assert startup_sig.settle_last_entry(tk, np.array([1, -3, 1, 1, 1]), 4.0, 1.0) == \
+        (1.75, True)
+    assert startup_sig.settle_last_entry(tk, np.ones(5), 4.0, 1.0) == (0.0, True)
+    assert startup_sig.settle_last_entry(tk, np.array([1, 1, 1, 1, -1]), 4.0, 1.0)[1] is False
+
+
+@pytest.mark.parametrize("t_step, before", [(150e-6, 0.2), (150e-6, 1.8), (83e-6, 0.2)])
+def test_startup_sig_gain_step(tmp_path, t_step, before):
+    # the gain steps to 100 from 0.2 or 1.8 times that; the window starting a chopping period
+    # before 150 us holds 10 us of the old gain near vid's peak, ~0.14 dB off either way
+    r = startup_sig.main(["--dir", str(sig_case(tmp_path, step_gain(t_step, before)))])
+    want = ref_gain_settle(step_gain(t_step, before))
+    assert r["gain_settle_us"] == pytest.approx(1e6 * want, abs=0.2)
+    assert 1e6 * t_step - 40 < r["gain_settle_us"] <= 1e6 * t_step
+    if t_step == 150e-6:
+        assert r["gain_settle_us"] > 140
+    assert r["gain_settled"] == 1
+    assert r["gain_final_db"] == pytest.approx(40.0, abs=1e-3)
+    assert r["gain_dev_end_db"] < 1e-3
+
+
+@pytest.mark.parametrize("t_step, settled", [(83e-6, 1), (125e-6, 0)])
+def test_startup_sig_gain_hold_in_the_bench_record(tmp_path, t_step, settled):
+    # the bench's 1.2 ms record: window starts 0 to 0.2 ms, of which the last 0.1 ms must hold
+    d = sig_case(tmp_path, step_gain(t_step, 0.2), t_end=1.2e-3)
+    r = startup_sig.main(["--dir", str(d), "--gain-hold", "1e-4"])
+    assert r["gain_settled"] == settled
+    assert ("gain_settle_us" in r) == bool(settled)
+    assert (r["gain_dev_end_db"] > 0.1) != bool(settled)
+
+
+@pytest.mark.parametrize("tau", [0.3e-3, 1e-3])
+def test_startup_sig_gain_still_moving(tmp_path, tau):
+    # a gain that still rises at the record's end: within 0.1 dB of the last window over the
+    # last few windows only, so no settling time (never the record's length)
+    gain_of_t = lambda t: 100.0 * (1 - 0.5 * np.exp(-t / tau))  # noqa: E731
+    r = startup_sig.main(["--dir", str(sig_case(tmp_path, gain_of_t))])
+    assert r["gain_settled"] == 0
+    assert "gain_settle_us" not in r
+    assert r["gain_dev_end_db"] > 0.1
+
+
+@pytest.mark.parametrize("sum_p, sum_n", [
+    ((0.35, 150e-6), (0.30, 100e-6)),   # sp settles last
+    ((0.30, 100e-6), (0.35, 150e-6)),   # sn settles last
+])
+def test_startup_sig_summing_nodes_known(tmp_path, sum_p, sum_n):
+    # each node's period average of a exp(-t / tau) reaches 5 mV at exp_settle; the slower wins
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), sum_p=sum_p, sum_n=sum_n)
+    r = startup_sig.main(["--dir", str(d)])
+    want = max(exp_settle(*sum_p, 5e-3), exp_settle(*sum_n, 5e-3))
+    assert r["sum_settle_us"] == pytest.approx(1e6 * want, abs=0.05)
+    assert r["sum_settled"] == 1
+    assert abs(r["sum_err_end_mv"]) < 0.1  # 0.06 mV of the slower node is left
+    assert r["vcmi_end_v"] == pytest.approx(VCMI, abs=1e-9)
+    assert r["gain_settle_us"] == pytest.approx(0.0, abs=1e-6) and r["gain_settle_us"] >= 0
+
+
+@pytest.mark.parametrize("end_p, end_n, worst", [
+    (3e-3, -7e-3, -7.0),
+    (-7e-3, 3e-3, -7.0),
+    (7e-3, -3e-3, 7.0),
+])
+def test_startup_sig_summing_nodes_not_settled(tmp_path, end_p, end_n, worst):
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), end_p=end_p, end_n=end_n)
+    r = startup_sig.main(["--dir", str(d)])
+    assert r["sum_settled"] == 0
+    assert "sum_settle_us" not in r
+    assert r["sum_err_end_mv"] == pytest.approx(worst, abs=0.01)
+    assert (r["sp_err_end_mv"], r["sn_err_end_mv"]) == pytest.approx(
+        (1e3 * end_p, 1e3 * end_n), abs=0.01)
+
+
+def test_startup_sig_summing_nodes_slow(tmp_path):
+    # tau 0.32 ms from 0.35 V below: 6 mV left in the last period, so no settling time
+    tau = 0.32e-3
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), sum_p=(0.35, tau), sum_n=(0.30, tau))
+    r = startup_sig.main(["--dir", str(d)])
+    assert r["sum_settled"] == 0 and "sum_settle_us" not in r
+    err = -0.35 * tau / T_CHOP * (math.exp(T_CHOP / tau) - 1) * math.exp(-1.3e-3 / tau)
+    assert r["sum_err_end_mv"] == pytest.approx(1e3 * err, rel=1e-3)
+
+
+def test_startup_sig_failures(tmp_path):
+    must_fail("startup_sig", "--dir", tmp_path, match="not found")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), drop="vcmi")
+    must_fail("startup_sig", "--dir", d, match="no column 'vcmi'")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), t0=1e-6)
+    must_fail("startup_sig", "--dir", d, match="need t = 0")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), t_end=0.9e-3)
+    must_fail("startup_sig", "--dir", d, match="shorter than one period")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), vid_amp=0.0)
+    must_fail("startup_sig", "--dir", d, match="zero amplitude")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0))
+    must_fail("startup_sig", "--dir", d, "--fchop", "1.5e3", match="not a whole number")
+    lines = (d / "startup_sig.dat").read_text().splitlines()
+    lines[50] = lines[50].replace(lines[50].split()[3], "1.2.3", 1)
+    (d / "startup_sig.dat").write_text("\n".join(lines) + "\n")
+    must_fail("startup_sig", "--dir", d, match="unparsable")
 
 
 # ---- gain.gain_phase_fit: the model bench's half-period read -------------------------------

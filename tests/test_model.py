@@ -443,20 +443,18 @@ def load_tool(name):
     return mod
 
 
-@pytest.mark.parametrize("a2, a3, k", [(0.003, 0.01, 3), (0.01, 0.003, 2)])
-def test_spectrum_harmonics_known(a2, a3, k):
+@pytest.mark.parametrize("a1, a2", [(1.0, 0.01), (0.01, 1.0)])
+def test_spectrum_tones_known(a1, a2):
     rec = load_tool("model_records")
     t = np.arange(0, 12e-3, 0.5e-6)
-    y = (0.2 + 1.0 * np.sin(2 * np.pi * 1e3 * t) + a2 * np.sin(2 * np.pi * 2e3 * t + 0.3)
-         + a3 * np.cos(2 * np.pi * 3e3 * t))
+    y = (0.2 + a1 * np.sin(2 * np.pi * 1e3 * t) + a2 * np.sin(2 * np.pi * 2e3 * t + 0.3)
+         + 0.05 * np.cos(2 * np.pi * 1e5 * t))
     f, amp = rec.spectrum(t, y, 2e-3, 12e-3)
     assert f[1] == pytest.approx(100.0)
     assert amp[0] == pytest.approx(0.2, abs=1e-9)
-    h, thd, kk, worst = rec.harmonics(f, amp, 1e3)
-    assert h[0] == pytest.approx(1.0, abs=1e-9)
-    assert thd == pytest.approx(math.hypot(a2, a3), rel=1e-6)
-    assert kk == k
-    assert worst == pytest.approx(20 * math.log10(max(a2, a3)), abs=1e-6)
+    assert rec.tone(f, amp, 1e3) == pytest.approx(a1, rel=1e-9)
+    assert rec.tone(f, amp, 2e3) == pytest.approx(a2, rel=1e-9)
+    assert rec.tone(f, amp, 1e5) == pytest.approx(0.05, rel=1e-9)
 
 
 def test_spectrum_failures():
@@ -471,7 +469,9 @@ def test_spectrum_failures():
         rec.spectrum(tu, y, 2e-3, 12e-3)
     f, amp = rec.spectrum(t, y, 2e-3, 12e-3)
     with pytest.raises(waves.MeasError, match="not on a bin"):
-        rec.harmonics(f, amp, 1.05e3)
+        rec.tone(f, amp, 1.05e3)
+    with pytest.raises(waves.MeasError, match="no tone"):
+        rec.tone(f, 0 * amp, 1e3)
 
 
 def test_shorten_gain_deck():

@@ -33,9 +33,10 @@ class DatasheetError(Exception):
 SIGNALS = [
     ("vdd", "supply", "analog", "1.08 to 1.32 V", "the shared 1.2 V supply"),
     ("vss", "supply", "analog", "0 V", "ground, substrate"),
-    ("inp, inn", "in", "analog", "common mode 0.5 V (bridge at 1.0 V), differential +-10 mV",
+    ("inp, inn", "in", "analog", "common mode 0.5 V (bridge at 1.0 V), differential full scale "
+     "7.5 mV peak at 1 kHz (THD <= -60 dB, row full_scale_thd; docs/linearity.md)",
      "the bridge's outputs, each behind its 1 kOhm; AC-coupled through Cin (20 pF)"),
-    ("outp, outn", "out", "analog", "common mode VDD/2, differential +-1 V at 40 dB",
+    ("outp, outn", "out", "analog", "common mode VDD/2, differential 0.75 V peak at full scale",
      "differential output to the ADC, 2 pF sampling capacitor on each"),
     ("iref", "in", "analog", "2 uA into the pin, from VDD", "bias reference current"),
     ("c1, c2", "in", "logic (VDD)", "0 / VDD",
@@ -53,6 +54,7 @@ BENCH_KIND = {
     "gain": "transient", "offset": "transient, mismatch", "psrr_lf": "transient, mismatch",
     "psrr_chop": "transient, mismatch", "loop_dm": ".ac, held phase", "loop_cm": ".ac, held phase",
     "noise": ".noise and the quads' terms", "supply": "transient", "startup": "transient",
+    "startup_sig": "transient, mismatch",
     "cmfb_rail": "transient", "model": "block runs, the model, the transistors' gain",
     "clkgen_bench": "logic simulation", "clkgen_flow": "OpenROAD flow",
 }
@@ -302,6 +304,8 @@ def build(args):
         f"signoff/), at commit {stamp['commit']} on {stamp['date']}. Every transistor row of "
         "the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel "
         "fingers merged) with the other blocks as schematics; the source column says which.")
+    out.append("- Linearity and output range at 3 to 10 mV peak: docs/linearity.md (written by "
+               "`make linearity`).")
     out.append("- The model's records: docs/model_records.md (written by `make model`).\n")
 
     out.append("## Signals\n")

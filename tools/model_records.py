@@ -63,24 +63,15 @@ def spectrum(t, y, t0, t1):
     return np.fft.rfftfreq(n, dt[0]), amp
 
 
-def harmonics(f, amp, f0, count=10):
-    """Amplitudes of f0 and its harmonics 2..count (each read at its own bin, which must exist),
-    the total harmonic distortion sqrt(sum h_k^2) / h_1, and the largest harmonic in dB below
-    the fundamental (dBc) with its order."""
+def tone(f, amp, f0):
+    """Amplitude of the bin at f0, which must exist."""
     df = f[1] - f[0]
-    h = []
-    for k in range(1, count + 1):
-        i = int(round(k * f0 / df))
-        if i >= f.size or abs(f[i] - k * f0) > 1e-6 * df:
-            raise MeasError(f"harmonic {k} of {f0:.6g} Hz is not on a bin of {df:.6g} Hz")
-        h.append(amp[i])
-    h = np.array(h)
-    if h[0] <= 0:
-        raise MeasError("no fundamental")
-    thd = math.sqrt(float(np.sum(h[1:] ** 2))) / h[0]
-    k = int(np.argmax(h[1:])) + 2
-    worst_dbc = 20 * math.log10(max(h[k - 1], 1e-300) / h[0])
-    return h, thd, k, worst_dbc
+    i = int(round(f0 / df))
+    if i >= f.size or abs(f[i] - f0) > 1e-6 * df:
+        raise MeasError(f"{f0:.6g} Hz is not on a bin of {df:.6g} Hz")
+    if amp[i] <= 0:
+        raise MeasError(f"no tone at {f0:.6g} Hz")
+    return float(amp[i])
 
 
 def run_model(work, name, params, corner_vdd, vsig, tstop, tstep):
@@ -173,11 +164,9 @@ def main(argv=None):
         d = run_model(args.work, f"spec{mv}", params, args.vdd, mv * 1e-3, 110e-3, 0.5e-6)
         f, amp = spectrum(d["time"], d["vod"], 10e-3, 110e-3)
         fi, ai = spectrum(d["time"], d["vid"], 10e-3, 110e-3)
-        h, thd, k, worst = harmonics(f, amp, F_SIG)
-        hin = harmonics(fi, ai, F_SIG)[0][0]
+        gain_db = 20 * math.log10(tone(f, amp, F_SIG) / tone(fi, ai, F_SIG))
         ichop = int(round(F_CHOP / (f[1] - f[0])))
-        spec[mv] = {"f": f, "amp": amp, "gain_db": 20 * math.log10(h[0] / hin), "thd": thd,
-                    "k": k, "worst_dbc": worst, "fchop_mv": amp[ichop] * 1e3}
+        spec[mv] = {"f": f, "amp": amp, "gain_db": gain_db, "fchop_mv": amp[ichop] * 1e3}
     plot_spectrum(os.path.join(args.docs, "model_spectrum.png"),
                   {f"{mv} mV peak at 1 kHz": (spec[mv]["f"], spec[mv]["amp"]) for mv in (10, 3)},
                   f"Output spectrum, 100 ms\n{title}")
@@ -269,16 +258,12 @@ def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title)
         "|---|---|---|",
         f"| gain at 1 kHz (last 100 ms of 110 ms) | {spec[10]['gain_db']:.3f} dB | "
         f"{spec[3]['gain_db']:.3f} dB |",
-        f"| THD (harmonics 2 to 10) | {100 * spec[10]['thd']:.2e} % | "
-        f"{100 * spec[3]['thd']:.2e} % |",
-        f"| largest harmonic | {spec[10]['worst_dbc']:.0f} dBc (H{spec[10]['k']}) | "
-        f"{spec[3]['worst_dbc']:.0f} dBc (H{spec[3]['k']}) |",
         f"| output at f_chop (100 kHz) | {spec[10]['fchop_mv']:.3f} mV | "
         f"{spec[3]['fchop_mv']:.3f} mV |",
         "",
-        "The model is linear below the rails (its only nonlinearity is the outputs' clipping at "
-        "0 and VDD, which 10 mV peak, 1 V of vod, does not reach): its harmonics are numerical, "
-        "not the transistors' distortion.",
+        "The model is linear below the rails, so its spectrum says nothing of distortion: "
+        "linearity and the output range come from the transistors' linearity rows (the gain "
+        "bench at 3 to 10 mV peak, docs/linearity.md, and the row full_scale_thd).",
         "",
         "| record (no signal, last 0.5 ms of 2 ms) | value |",
         "|---|---|",

@@ -94,6 +94,45 @@ outside CI, misses quad_p's headroom (docs/corners.md; signoff/pending). The ope
 every corner are in Operating points, and the design review's findings with their runs in the
 Review table (both in docs/).
 
+### Start-up with a signal, and linearity
+
+Rows added after that run, each run once at each corner with `signoff sim` on the extracted core
+as above; they are not yet part of a whole sign-off run. The start-up rows run
+benches/startup_sig.sp: from VDD = 0 with the 10 us supply ramp and IREF ramping with it, a
+3 mV peak, 1 kHz input and two fixed-seed mismatch samples a corner, over 1.2 ms
+(meas/startup_sig.py). The full-scale row is the gain bench with the input set to 7.5 mV peak.
+
+| row | limit | figure (typ / slow_cold / fast_hot) | run | state |
+|---|---|---|---|---|
+| startup (its record cut from 0.8 to 0.1 ms) | <= 1000 us | 10.0 / 13.5 / 14.5 us | startup bench | met |
+| startup_gain (project's own) | <= 1000 us | none in any run: the gain still moves at the record's end, by 0.94-1.09 / 0.66-0.74 / 0.91-1.09 dB within the last 0.1 ms of window starts; the last 1 kHz period reads 38.69-39.05 / 39.39-39.64 / 39.13-39.37 dB | startup_sig, 2 samples a corner | missed |
+| startup_sum (project's own) | <= 1000 us | none at typ and slow_cold (-12.6 to -12.8 / -31.2 to -31.8 mV from VCMI at 1.2 ms); 884.1 and 887.9 us at fast_hot | the same runs | missed |
+| full_scale_thd (project's own) | THD <= -60 dB at 7.5 mV peak | -76.5 / -71.2 / -77.0 dB (H3 -77.0 / -72.3 / -77.2 dBc) | gain bench at 7.5 mV, no mismatch | met |
+
+While the summing nodes charge through Rb from 0 V, the amplifier's gain is low: at typ without
+mismatch (startup_sig with a 1.3 ms record, its first run) the gain read 37.8 dB over the first
+1 kHz period and 39.95 dB over the period from 0.3 ms, where the gain row reads 40.07 dB. The gain
+settles with the summing nodes (time constant about 0.3 ms at typ), not with the outputs' common
+mode. Neither start-up row can pass without the fast start (sprquad architecture, Beyond the
+specification: modes); nothing in the circuit was changed for them.
+
+The linearity sweep (`make linearity`, docs/linearity.md: the gain bench at 3, 5, 7.5 and 10 mV
+peak at the three corners, no mismatch) reads THD of -88.2 / -83.2 / -76.5 / -54.8 dB at typ,
+-90.2 / -85.7 / -71.2 / -43.9 dB at slow_cold and -87.9 / -83.4 / -77.0 / -60.0 dB at fast_hot,
+H3 nearly all of it (H2 below -113 dBc). The full scale is 7.5 mV peak at 40 dB, the largest
+amplitude of the sweep with THD <= -60 dB at every corner: at 10 mV the outputs reach 0.046 V at
+slow_cold and 0.099 V at typ, and H3 rises to -46.5 and -56.8 dBc. At 7.5 mV they stay
+0.17 V above VSS and 0.16 V below VDD at slow_cold. The sweep has no mismatch, so the ripple that
+the input pair's offset adds at the outputs, which also takes swing, is not in these figures.
+The model's spectrum says nothing of distortion (its only nonlinearity is clipping), so its THD
+record is gone from docs/model_records.md.
+
+CI's cost of these rows, from time points at the gain run's rate (45,088 points in 140 s at 8
+runs at once), is about 1,040 core-seconds more, or ~130 s of wall time at 8 runs at once. The six
+start-up runs of ~45,000 points cost ~140 s each and the three gain runs at 7.5 mV (45,302 to
+46,657 points) ~142 s each, and the startup bench's record lost 0.7 ms (29,193 points and 89 s a
+corner before, 3,562 to 3,669 points now).
+
 ## Layout of the core
 
 One Magic script, layout/core.tcl, draws the core a block a procedure with the kit's device
@@ -183,6 +222,11 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
   signal), then, from that run's parameter file, the model's 1 kHz spectrum with 10 and 3 mV peak
   over 100 ms, its output ripple and the quads' residual offset (tools/model_records.py):
   docs/model_spectrum.png, docs/model_ripple.png, docs/model_records.md.
+- `make linearity` (outside CI): the gain bench at 3, 5, 7.5 and 10 mV peak at typ, slow_cold
+  and fast_hot without mismatch (`signoff sim signoff/sprquad.toml gain --at vsig=...`, JOBS
+  runs at once; the twelve 1.2 ms runs took 32 minutes one at a time); writes docs/linearity.md
+  (tools/linearity_md.py) with every figure, its run, and the largest amplitude with THD <=
+  -60 dB at every corner.
 - `make datasheet` (outside CI): docs/datasheet.md and its plots (docs/ds_*.png) from the last
   whole sign-off run that `make signoff` (or `make test`) left in build/signoff/ and from
   docs/model_records.md; reruns nothing (tools/datasheet.py, tools/ds_plots.py; matplotlib).
@@ -219,9 +263,9 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 | model/ | sprquad.sv, the real-number model of sprquad (its header derives its equations and names each parameter's block run), and tb_sprquad.sv, its bench around the clock generator (build/model/Vtb_sprquad) |
 | layout/ | core.tcl (the core's blocks in Magic, a procedure each) and png.py (their pictures) |
 | benches/ | plain ngspice decks, one per row group, and their shared includes (fixture, clock, held phase, DC-only path, operating-point and phase checks) |
-| meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents); model_bench.py, the command bench `model` (block runs, the model's parameter file, the model against the transistors) |
-| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md), flow_figures.py (the flow's figures from its reports), model_records.py (the model's records and plots, make model), datasheet.py and ds_plots.py (docs/datasheet.md and its plots, make datasheet) |
+| meas/ | Python measurement scripts run after the decks (quadtiming.py: the quads' overlap from their drain currents; startup_sig.py: the gain's and the summing nodes' settling from VDD = 0); model_bench.py, the command bench `model` (block runs, the model's parameter file, the model against the transistors) |
+| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md), flow_figures.py (the flow's figures from its reports), model_records.py (the model's records and plots, make model), linearity_md.py (docs/linearity.md, make linearity), datasheet.py and ds_plots.py (docs/datasheet.md and its plots, make datasheet) |
 | corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners) |
 | signoff/ | the sign-off configurations (sprquad.toml: the whole amplifier; sprquad_core.toml: the drawn core blocks), the locked limits (a copy) and the pending list |
 | tests/ | the scripts' tests (test_flow_figures.py: the flow's report reader; test_model.py: the model and its bench; test_datasheet.py) and the clock generator bench's (test_clkgen_bench.py); tests/faults/ holds the planted faults (patches) |
-| docs/ | datasheet.md (generated by make datasheet, with ds_*.png), model_records.md (the model's parameters at typ with their block runs, and its records; generated by make model), model_spectrum.png and model_ripple.png, review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), corners.md (generated by make corners), layout_*.png (the drawn blocks), clkgen_flow.png (the routed clock generator) |
+| docs/ | datasheet.md (generated by make datasheet, with ds_*.png), model_records.md (the model's parameters at typ with their block runs, and its records; generated by make model), model_spectrum.png and model_ripple.png, review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), linearity.md (generated by make linearity), corners.md (generated by make corners), layout_*.png (the drawn blocks), clkgen_flow.png (the routed clock generator) |

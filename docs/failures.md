@@ -302,6 +302,20 @@ signoff/sprquad_core.toml).
   chop_tg alone (the integral under the approach, which the loop reads, is Ron_in Cin whatever
   Cp_sum): 0.0007 / 0.0006 / 0.0005 dB at typ / slow_cold / fast_hot.
 
+### 36. A gain still rising read as settled (bench startup_sig)
+- Seen: startup_sig at typ without mismatch (first run of the bench, 1.3 ms record, extracted
+  core): the gain
+  over one-period windows rose from 37.78 dB (window from 0) to 39.95 dB (window from 0.3 ms,
+  the record's last), 0.064 dB in its last chopping-period step. Judged against the last window
+  alone, the gain entered the 0.1 dB band at the window from 287 us and would have printed a
+  settling time of 287 us, inside the 1000 us limit.
+- Cause: the windows overlap by all but one chopping period, so the last few always lie near the
+  last one, however fast the gain still moves.
+- Fix: meas/startup_sig.py takes a settling time only when the windows stay in the band for at
+  least 0.1 ms of window starts (--gain-hold), and prints gain_dev_end_db, the largest deviation
+  over that stretch, either way. That run now prints no gain_settle_us and gain_dev_end_db =
+  1.04 dB. The bench's 1.2 ms record then decides a gain settling up to 0.1 ms.
+
 ## Noise
 
 ### 14. Noise estimate 30.4 nV/rtHz at fast_hot (attempt 1 of the noise row)

@@ -2,8 +2,8 @@
 
 The project's answer to each finding of the plan's design review ("sprquad plan: design
 review", R1 to R11), of the second review of the plan (R12, R13) and of the review of the first
-circuit (R14 to R22; R12 there restates its cause): the test or run that shows it, and its
-result. "Whole sign-off run" means `signoff run signoff/sprquad.toml` as .ci/run makes it, at the
+circuit (R14 to R22; R12 there restates its cause), and of the later findings R25, R28 and M3:
+the test or run that shows it, and its result. "Whole sign-off run" means `signoff run signoff/sprquad.toml` as .ci/run makes it, at the
 three corners of the locked file, with the core's seven blocks extracted (README, Results, gives
 its figures and the run); "core run" means `signoff run signoff/sprquad_core.toml` (the drawn
 blocks alone, extracted); other runs are named where they are cited.
@@ -27,7 +27,7 @@ blocks alone, extracted); other runs are named where they are cited.
 | R14 | the noise estimate lacks the quads' direct term | noise.py adds g0 Vn(f) / (2 gm1) at each switched node at each in-band frequency, printed as its own part beside the indirect terms, and prints the OTA's part split by device into thermal and flicker; the row is judged on the sum | quads' part 6.7 / 5.1 / 13.7 nV/rtHz at typ / slow_cold / fast_hot (max over 1 Hz to 10 kHz; the load nodes' direct term dominates at fast_hot), estimate 20.9 / 18.1 / 27.2 (schematic, make corners); extracted in README, Results |
 | R15 | the start-up band is 0.6 V at every corner, not VDD/2 | meas/startup.py reads the target from the run (v(xdut.vcmo)) and prints the common-mode error at the end | startup row and cm_err_end_mv, README, Results; slow_cold, schematic: settled in 13.9 us, 4.9 mV above VDD/2 at 0.8 ms |
 | R16 | quad overlap judged at the gates' mid-swing | meas/quadtiming.py judges a node's make-before-break from its two devices' drain currents (both below 10% of the branch current = a gap), with tests; the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drivers' make-before-break rows on the drawn blocks (core run) | core run: drv_qn/qp overlap 1.21-2.58 ns with no gap at any corner; the whole circuit's fold-node dip in README, Results. The drain-current script runs on the drawn quads and drivers in the core bench core_quad_i (row quad_gap): it reads 1.22 / 1.68 / 2.05 ns of gap at fast_hot / typ / slow_cold, since on the extraction it can read only the quad sources' terminal currents, which the gates' coupling drives below 10% at each swap; the schematic's channel currents overlapped 0.30-0.33 ns with no gap; quad_gap stays in signoff/pending until a channel-current measure on the extraction exists |
-| R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms; .ci/run prints its wall time | the clean-clone .ci/run's wall time: 1502 s on 8 cores with the extracted core, with three other jobs' compiles running beside it; then, with the model, the logic bench and the flow added, 1447 s (README, Results): the drv_qn fault moved to the short cmfb_rail bench, the model's comparison on 0.6 ms of the gain deck, the two configurations and the tests side by side; about 10,500 CPU-seconds of runs in all, so a 2-core machine needs about 90 minutes |
+| R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms (0.1 ms since bench startup_sig took the summing nodes); .ci/run prints its wall time | the clean-clone .ci/run's wall time: 1502 s on 8 cores with the extracted core, with three other jobs' compiles running beside it; then, with the model, the logic bench and the flow added, 1447 s (README, Results): the drv_qn fault moved to the short cmfb_rail bench, the model's comparison on 0.6 ms of the gain deck, the two configurations and the tests side by side; about 10,500 CPU-seconds of runs in all, so a 2-core machine needs about 90 minutes |
 | R18 | the operating-point check allowed 0.1 V of quad Vds | benches/oppoint.inc checks 0.15 V | done: a run under 0.15 V voids itself (ff_rwcs crossing, Design failures, 27) |
 | R19 | the start-up bench's IREF is ideal from VDD = 0 | the fixture's IREF source is switched off in the startup bench, and a bench reference gives iref x (1 + tanh((v(vdd) - 0.75 V) / 80 mV)) / 2 | startup row, README, Results |
 | R20 | stale comments | bias.sp's vcmi range, the cmfb and VCMO rhigh values with the width correction, drv_qn's VCASN, the vbn_cm decap, the held-phase .ac loss (2%): corrected; the cells' comments rewritten with the redesign | reading |
@@ -35,3 +35,6 @@ blocks alone, extracted); other runs are named where they are cited.
 | R22 | ngspice 45 tightens trtol to 1 in decks with XSPICE devices | `.option xtrtol=7` (signoff/sprquad.toml) and a 75 ns step cap; the same offset run compared | 33.6 s against 69.8 s, offset 1.317 against 1.320 uV (offset bench, typ, one sample, schematic) |
 | (step 1 review) psrr_with_ripple | the psrr benches kept the DC-only path, which cancelled the offset ripple | the path is released in the first microsecond (benches/dcpath.inc); the psrr reading averages two windows half a chopping period apart (meas/psrr.py, with tests) | psrr_lf 96-118 dB, psrr_chop 68-80 dB at typ (5 samples, schematic); every corner in README, Results |
 | (step 1 review) cmfb_rail_starts | the CMFB start with both outputs at a rail was not run | bench cmfb_rail (outputs held at VSS or VDD by .ic and released), row cmfb_rail_start of the project's own | 10.0-10.1 us at every corner and crossing (make corners, schematic); README, Results |
+| R25 | the datasheet's output range came from no run, and the model's THD record can't fail | the gain bench prints H2, H3, THD (harmonics 2 to 5) and each output's extremes; `make linearity` runs it at 3, 5, 7.5 and 10 mV peak at the three corners without mismatch (docs/linearity.md); row full_scale_thd of the project's own holds THD <= -60 dB at 7.5 mV; the model's THD record removed (tools/model_records.py, docs/model_records.md) | THD at 10 mV: -54.8 / -43.9 / -60.0 dB (typ / slow_cold / fast_hot; slow_cold's outputs reach 0.046 V); at 7.5 mV -76.5 / -71.2 / -77.0 dB: full scale 7.5 mV peak (README, Results) |
+| R28 | the start-up row shows the outputs' common mode, not an amplifier that amplifies | bench startup_sig: from VDD = 0 with 3 mV peak at 1 kHz and two mismatch samples a corner; rows startup_gain (gain within 0.1 dB of the record's last 1 kHz period) and startup_sum (both summing nodes within 5 mV of VCMI) | missed: no gain settling inside the 1.2 ms record at any corner, the summing nodes 12.6-12.8 / 31.2-31.8 mV below VCMI at its end at typ / slow_cold and settled at 884-888 us at fast_hot (README, Results); the fast start is the planned fix |
+| M3 | the plan's full scale was five times what the outputs can swing | the linearity sweep above, the outputs' extremes printed | 40 dB range: 7.5 mV peak, the outputs 0.17 V from either rail at slow_cold; the 26 dB range isn't built |
