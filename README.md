@@ -117,7 +117,8 @@ mode. Neither start-up row can pass without the fast start (sprquad architecture
 specification: modes); nothing in the circuit was changed for them.
 
 The linearity sweep (`make linearity`, docs/linearity.md: the gain bench at 3, 5, 7.5 and 10 mV
-peak at the three corners, no mismatch) reads THD of -88.2 / -83.2 / -76.5 / -54.8 dB at typ,
+peak at the three corners, no mismatch; it ran on 66ab6ff with this change's gain deck and
+gain.py before their commit, hence "dirty" in its stamp) reads THD of -88.2 / -83.2 / -76.5 / -54.8 dB at typ,
 -90.2 / -85.7 / -71.2 / -43.9 dB at slow_cold and -87.9 / -83.4 / -77.0 / -60.0 dB at fast_hot,
 H3 nearly all of it (H2 below -113 dBc). The full scale is 7.5 mV peak at 40 dB, the largest
 amplitude of the sweep with THD <= -60 dB at every corner: at 10 mV the outputs reach 0.046 V at
