@@ -41,7 +41,7 @@ xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * and VCASP from its diode, 3u left a gap of 1.6 to 2.6 ns at every corner (core_drv_q,
 * extracted); 9u overlapped 1.3-1.7 ns at mid-swing, but the load nodes still rose 97-110 mV at
 * each swap; 15u: 1.9-2.4 ns and 29-34 mV (core_drv_q, core_quad_gap, extracted; Design
-* failures, 40).
+* failures, 41).
 xm_o1u g1 x2b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=15u l=0.13u ng=2
 xm_o2u g2 x1b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2

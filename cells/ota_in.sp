@@ -18,7 +18,7 @@
 * against the master's Vgs). 32 uA, not 24: gm1 up by a quarter lowers the pair's, the sinks'
 * and the loads' noise and the quads' terms, all read over gm1 (with quad_p's and VCASP's
 * changes the noise estimate at ff / 85 C / 1.08 V, the quads' terms referred to the input, fell
-* from 31.2 to 25.1 nV/rtHz; Design failures, 38).
+* from 31.2 to 25.1 nV/rtHz; Design failures, 39).
 xm_tail_a  ntl  vbp_tail vdd  vdd  sg13_lv_pmos w=37.6u l=2u ng=4
 xm_tail_b  tail vbp_tail ntl  vdd  sg13_lv_pmos w=37.6u l=0.5u ng=4
 * Input pair, 16 uA a side, W/L = 200 (10 um fingers): weak to moderate inversion, gm/Id ~24,

@@ -97,7 +97,7 @@ signoff/sprquad_core.toml).
   subcircuit's model device.
 - Fix: the last part is dropped only for kit subcircuit devices (type n); tests for both forms.
 
-### 27. quad_p out of its 0.15 V at the crossing ff / 85 C / 1.32 V with slow passives (attempt 1; mended in 39)
+### 27. quad_p out of its 0.15 V at the crossing ff / 85 C / 1.32 V with slow passives (attempt 1; mended in 40)
 - Seen: make corners, loop_dm, schematic, crossing ff_rwcs (mos_ff, res and cap wcs, 1.32 V,
   85 C): quad_p's Vds 0.129 V against 0.15 V; the operating-point check voids loop_dm, loop_cm
   and noise there. Every other corner and crossing keeps >= 0.166 V (docs/corners.md).
@@ -108,7 +108,7 @@ signoff/sprquad_core.toml).
   and noise, schematic): reverted.
 - Next: a load Vsd that follows the stage-2 Vsg (a current Vsg2_replica / R into the VCASP
   replica's resistor, a ratio of like resistors), or loads of lower gds at 0.15 V (48u/4u); the
-  crossing stays listed in signoff/pending meanwhile. Attempt 2, which mends it: 39.
+  crossing stays listed in signoff/pending meanwhile. Attempt 2, which mends it: 40.
 
 ## Clock generator co-simulation
 
@@ -344,7 +344,7 @@ signoff/sprquad_core.toml).
   readings settle at 75-84 mV on the fold nodes and 60-92 mV on the load nodes: that is the
   coupling in the limits.
 
-### 37. quad_p's load nodes at fast_hot: the incoming device on too late (row quad_p_gap; mended in 40)
+### 37. quad_p's load nodes at fast_hot: the incoming device on too late (row quad_p_gap; mended in 41)
 - Seen: core_quad_gap, fast_hot, extracted: la and lb rise 153.4 mV at each swap against 93 mV
   (typ 84.2, slow_cold 57.5 mV). With skew more overlap (failure 36) the rise falls to 123.0 /
   102.4 / 91.8 / 87.6 mV at 0.5 / 1 / 1.5 / 2 ns, so at the drivers' own overlap the incoming
@@ -359,6 +359,20 @@ signoff/sprquad_core.toml).
   not more feedback delay, which would take slow_cold's 2.5 ns over 3 ns. The row stays in
   signoff/pending until the drivers change.
 
+### 38. A gain still rising read as settled (bench startup_sig)
+- Seen: startup_sig at typ without mismatch (first run of the bench, 1.3 ms record, extracted
+  core): the gain
+  over one-period windows rose from 37.78 dB (window from 0) to 39.95 dB (window from 0.3 ms,
+  the record's last), 0.064 dB in its last chopping-period step. Judged against the last window
+  alone, the gain entered the 0.1 dB band at the window from 287 us and would have printed a
+  settling time of 287 us, inside the 1000 us limit.
+- Cause: the windows overlap by all but one chopping period, so the last few always lie near the
+  last one, however fast the gain still moves.
+- Fix: meas/startup_sig.py takes a settling time only when the windows stay in the band for at
+  least 0.1 ms of window starts (--gain-hold), and prints gain_dev_end_db, the largest deviation
+  over that stretch, either way. That run now prints no gain_settle_us and gain_dev_end_db =
+  1.04 dB. The bench's 1.2 ms record then decides a gain settling up to 0.1 ms.
+
 ## Noise
 
 ### 14. Noise estimate 30.4 nV/rtHz at fast_hot (attempt 1 of the noise row)
@@ -372,7 +386,7 @@ signoff/sprquad_core.toml).
 
 ## Noise margin
 
-### 38. Noise estimate 31.2 nV/rtHz at ff / 85 C / 1.08 V with the quads' terms referred to the input (rows noise_margin, noise_lv)
+### 39. Noise estimate 31.2 nV/rtHz at ff / 85 C / 1.08 V with the quads' terms referred to the input (rows noise_margin, noise_lv)
 - Seen: noise bench, ff / 85 C / 1.08 V, extracted core: noise_nv 28.47 nV/rtHz, the quads' part
   15.82 of it (each load node's direct term 10.33 at 1 Hz, g0 of the loads 0.837 uS, gm1
   260 uS). Referred to the amplifier's input the quads' part is 1.29 times larger (design review
@@ -382,8 +396,8 @@ signoff/sprquad_core.toml).
   The loads sit in the knee of weak inversion, where their gds rises steeply as Vsd falls, and
   their Vsd came from 2 uA in a 100 kOhm rppd: 0.175 V with fast passives.
 - Fix: tail 24 to 32 uA and sinks 15 to 19 uA (gm1 260 to 328 uS at ff / 85 C / 1.08 V; supply
-  70.1 uA at typ against 62.8), quad_p 16u/2u to 32u/2u, VCASP from a PMOS diode (39), drv_qp's
-  pull-down made wider for the larger gates (40). noise_nv 19.18 / 16.88 / 23.60 nV/rtHz at typ /
+  70.1 uA at typ against 62.8), quad_p 16u/2u to 32u/2u, VCASP from a PMOS diode (40), drv_qp's
+  pull-down made wider for the larger gates (41). noise_nv 19.18 / 16.88 / 23.60 nV/rtHz at typ /
   slow_cold / fast_hot and 25.09 at ff / 85 C / 1.08 V (noise bench with the quads' terms
   referred through the circuit, quad_factor_ref 1.21-1.25 and quad_factor_dead 1.067; extracted
   core).
@@ -396,9 +410,9 @@ signoff/sprquad_core.toml).
   g0 of the fold nodes 1.0 uS (the sinks' Vds fell to 0.17 V): 25.3. quad_p 16u/4u in place of
   32u/2u, the same direct term with Cp 272 against 195 fF.
 
-### 39. quad_p out of its 0.15 V at ff / 85 C / 1.32 V with slow passives (attempt 2 of 27, mended)
+### 40. quad_p out of its 0.15 V at ff / 85 C / 1.32 V with slow passives (attempt 2 of 27, mended)
 - Seen: as 27; quad_p's Vds is Vsg2 less the loads' Vsd, and Vsg2 is 0.35 V at ff / 85 C, so the
-  loads may keep at most 0.20 V there, while 38 needs them well out of their knee with fast
+  loads may keep at most 0.20 V there, while 39 needs them well out of their knee with fast
   passives. A resistor can give both only if the passives do not move it.
 - Fix: the VCASP replica's 100 kOhm rppd and 16u/2u diode became one 1.5u/2u PMOS diode from VDD
   at 2 uA. The load node sits a quad_p Vsg above VCASP, so the loads' Vsd is the diode's Vsg less
@@ -409,7 +423,7 @@ signoff/sprquad_core.toml).
 - Tried (noise bench, cells as schematics): diode 1u, quad_p 0.120 V at ff_rwcs; 1.3u, 0.149 V;
   2u, the loads 0.150 V at ff / 85 C / 1.08 V and their g0 1.66 uS.
 
-### 40. drv_qp left a gap once quad_p's gates doubled (rows drv_qp_ov1, drv_qp_ov2, drv_qp_nogap, quad_p_gap)
+### 41. drv_qp left a gap once quad_p's gates doubled (rows drv_qp_ov1, drv_qp_ov2, drv_qp_nogap, quad_p_gap)
 - Seen: core sign-off run with quad_p at 32u/2u, core_drv_q, extracted: drv_qp's overlap fell
   from 1.21 to 0.14 ns at fast_hot with the old VCASP; with VCASP from its diode (0.621 / 0.450 /
   0.808 V against 0.547 / 0.347 / 0.764 V) both quad_p gates were off together for 1.6 to 2.4 ns
@@ -432,8 +446,8 @@ signoff/sprquad_core.toml).
 - Tried (schematic): 6u, overlap 0.66-0.73 ns; 6u with a 12u PMOS, 0.52 ns; the delay devices at
   L = 2.2 um with the 9u NMOS, load nodes 66-69 mV.
 
-### 41. The supply bench's operating point did not converge
-- Seen: supply bench, typ, extracted core, with VCASP's diode (39) and the VCMI replica at the
+### 42. The supply bench's operating point did not converge
+- Seen: supply bench, typ, extracted core, with VCASP's diode (40) and the VCMI replica at the
   new pair's density (50u/2u for 16 uA in 400u): "Transient op failed, timestep too small" after
   gmin and source stepping. Either change alone converged (70.1 and 70.2 uA).
 - Cause: not found. The held-phase decks (loop_dm, noise) found their operating point with the

@@ -9,7 +9,7 @@ Run: the loop_dm bench's operating point (held phase, DC-only path) and the nois
 measurements (with the quads' terms referred through the circuit), `signoff sim
 corners/sprquad_x.toml loop_dm` and `noise` at each corner, on the extracted core (ota_in, the
 quads and their drivers extracted; cnet, stage2, cmfb and bias schematic), no mismatch, at the
-design of the noise-margin redesign (Design failures, 38 to 41).
+design of the noise-margin redesign (Design failures, 39 to 42).
 The tables are the figures printed by those runs (loop_dm's run.log, noise's post.log), copied
 from them. The offset, psrr and start-up rows were not run at the crossings for this table.
 
@@ -27,7 +27,7 @@ from them. The offset, psrr and start-up rows were not run at the crossings for 
 - Every quad keeps >= 0.15 V of Vds (the check of benches/oppoint.inc) at every corner and
   crossing, quad_p 0.164 V at ff_rwcs at the least: the loads' Vsd is now the difference of two
   PMOS Vsg (VCASP from a diode), 0.15 to 0.19 V whatever the passives, where a 100 kOhm rppd
-  gave 0.222 V with slow passives and left quad_p 0.129 V there (Design failures, 27 and 39).
+  gave 0.222 V with slow passives and left quad_p 0.129 V there (Design failures, 27 and 40).
 - The fold nodes sit at 0.40 to 0.52 V (the VCASN replica on a supply divider), the sinks at
   0.21 to 0.26 V of Vds under their cascodes, the pair at 0.15 to 0.21 V of Vsd under its
   cascodes.
