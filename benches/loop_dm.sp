@@ -48,7 +48,9 @@ let t_db = db(t_loop)
 let t_ph = 180 / pi * cph(t_loop)
 meas ac f_cross when t_db=0 fall=1
 meas ac ph_cross find t_ph at=f_cross
-let pm_deg = 180 + ph_cross
+* cph unwraps from the sweep's first point and can end a turn away: wrap into (-180, 180]
+let pm_turns = 180 + ph_cross
+let pm_deg = pm_turns - 360 * floor((pm_turns + 180) / 360)
 let f_cross_khz = f_cross / 1e3
 print pm_deg f_cross_khz
 .endc

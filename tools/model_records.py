@@ -36,7 +36,7 @@ import model_bench as mb  # noqa: E402
 F_SIG = 1e3
 F_CHOP = 1e5
 DT_MODEL = 1 / 6.4e6 / 16          # the model's step (model/sprquad.sv, DT_NS)
-VOS3_PAIR = {"vos_qn": 2.9e-3, "vos_qp": 1.6e-3}   # one pair, 3 sigma
+VOS3_PAIR = {"vos_qn": 2.9e-3, "vos_qp": 1.2e-3}   # one pair, 3 sigma: quad_n 16u/2u, quad_p 32u/2u
 VOS3_IN = 0.33e-3
 TITLE_RUN = "model, {corner}, parameters from the model bench's block runs (extracted core)"
 
