@@ -12,7 +12,7 @@ record says so and names its run). Runs the model (build/model/Vtb_sprquad) into
   off_qn, off_qp no signal, one quad's Vos at 3 sigma: the residual offset, mean of vod over the
                  last 0.5 ms (whole chopping periods) over the model's gain
 3 sigma Vos (the noise bench's figures, signoff/sprquad.toml): a pair's 3 sqrt(2) A_VT / sqrt(W L),
-quad_n 2.9 mV, quad_p 1.6 mV, the input pair (400u/2u, A_VT ~2.2 mV um) 0.33 mV. The model's
+quad_n 2.9 mV, quad_p 1.2 mV, the input pair (400u/2u, A_VT ~2.2 mV um) 0.33 mV. The model's
 vos_qn is each of a quad's two pairs' Vos with the signs that add (model/sprquad.sv, 7); two
 independent pairs give the same charge at 1/sqrt(2) of one pair's: 2.05 mV and 1.13 mV.
 Usage: python3 tools/model_records.py --run DIR [--docs docs] [--work build/model/records]
@@ -277,7 +277,7 @@ def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title)
         f"| residual offset from quad_p's Vos (3 sigma), input-referred | "
         f"{off['vos_qp'] * 1e6:.3f} uV |",
         f"| both quads, in power (3 sigma) | {off_rss * 1e6:.3f} uV |",
-        f"| both quads, every pair at 3 sigma with the signs that add (2.9 and 1.6 mV) | "
+        f"| both quads, every pair at 3 sigma with the signs that add (2.9 and 1.2 mV) | "
         f"{off_worst * 1e6:.3f} uV |",
         "",
         "Input-referred: the output's mean over the model's ideal gain Cin / Cfb. An error at the "

@@ -34,6 +34,11 @@ extracted); other runs are named where they are cited.
 | R20 | stale comments | bias.sp's vcmi range, the cmfb and VCMO rhigh values with the width correction, drv_qn's VCASN, the vbn_cm decap, the held-phase .ac loss (2%): corrected; the cells' comments rewritten with the redesign | reading |
 | R21 | transient runs stop at phase edges | a guard breakpoint 10 ps after each phase's ramp start (benches/clock.inc), reproduced on the project's own 9 stopped runs first (Design failures, 9) | all 9 stopped runs then finished; every transient run of the whole sign-off run finishes (README, Results) |
 | R22 | ngspice 45 tightens trtol to 1 in decks with XSPICE devices | `.option xtrtol=7` (signoff/sprquad.toml) and a 75 ns step cap; the same offset run compared | 33.6 s against 69.8 s, offset 1.317 against 1.320 uV (offset bench, typ, one sample, schematic) |
+| R23 | the quads' noise terms were referred to the OTA's input, not the amplifier's | meas/noise.py refers each quad current to the input through the circuit: the output per ampere of differential current injected at o1p/o1n over the output per volt of the input source, one held-phase .ac at f_chop each (noise bench), times 1 / (1 - 2 t_dead f_chop) for the dead time; both factors printed (quad_factor_ref, quad_factor_dead); a test doubles Cp_sum in an ngspice loop and reads the expected ratio; the offset terms in Operating points take the same factors. The margin won back in the design: tail 32 uA (gm1 up a quarter), sinks 19 uA, quad_p 32u/2u, VCASP from a PMOS diode, drv_qp's pull-down 15u (Design failures, 39-42); rows noise_margin (<= 27 nV/rtHz, every corner) and noise_lv (fast_hot at 1.08 V) of the project's own | before the redesign, referred properly: 21.6 / 29.6 / 31.5 nV/rtHz at typ / fast_hot / ff 85 C 1.08 V (quad_factor_ref 1.21-1.23, dead 1.067; extracted core). After: see README, Results (whole sign-off run); crossings 18.2 (ss_rbcs) and 21.4 (ff_rwcs) nV/rtHz (noise bench, corners/sprquad_x.toml, extracted core) |
+| R24 | rshunt = 1e10 bled each summing node through ~97 MOhm | rshunt removed from every configuration (gmin 1e-10 stays); model_cnet reads Rb from the current that reaches VCMI alone and prints the summing node's whole conductance beside it (rb_sum); the gain bench prints the summing nodes' mean against VCMI and their difference over the last 0.5 ms (row sum_cm of the project's own, +-5 mV, every corner) | Rb 15.0 MOhm at typ (model bench, typ); summing nodes 1.64 mV above VCMI, gain 40.075 dB (gain bench, typ, extracted core; 40.071 dB with rshunt, which held them 78 mV below); Design failures 33 corrected |
+| R27 | the offset record is one summing-node time constant long | the offset bench's 0.35 ms read against a 1.4 ms record of the same samples, fast_hot, samples 1-5 (a copy of the deck, outside CI); row offset_settle of the project's own bounds each sample's settling figure at 0.25 uV (the part still to settle is about four times that figure) | 0.35 ms / 1.4 ms: 1.717 / 1.717, -2.514 / -2.524, -1.134 / -1.134, 0.114 / 0.140, -2.849 / -2.853 uV (extracted core, no rshunt): four samples within 0.4%; sample 4 is 0.026 uV apart, 22% of its own small value and 0.4% of the corner's 3 sigma (6.6 uV); settle_uv 0.0002-0.019 uV. The record stays 0.35 ms |
+| R31 | the gain was read against the pins, not the bridge | the gain bench prints gain_bridge_db against the 3 mV source in series with the bridge beside gain_db against the pins | 40.005 dB against the source, 40.075 dB against the pins (gain bench, typ, extracted core); the rows gain and func_typ judge the pins' figure; README and datasheet name both |
+| R13, R26 (assembly) | clock coupling into the summing nodes and across Cfb is in no simulated netlist until cnet and the assembly are drawn | open until cnet and the assembly are drawn and extracted with coupling (signoff/pending: coupling_assembly). Sensitivity measured: the offset bench with a capacitor planted between ph1 and sp (a copy, outside CI, typ, no mismatch, extracted core) | offset -0.026 uV without, 3.03 uV with 0.1 fF, 30.5 uV with 1 fF (ripple 0.06, 0.16, 1.46 mV): 30 uV a fF, as the plan's 1.2 V dC / 20 pF gives |
 | R29 | the quads' no-gap rows hold the gates at half the swing, where a device is far from on | core_quad_gap feeds each switched node with its 3 uA alone and meas/quadgap.py prints its worst excursion at a swap in a gap's direction (rows quad_n_gap, quad_p_gap: the coupling with ample overlap plus 0.1 ns of gap, 87 and 93 mV); corners/quad_skew.toml skews one driver of each kind to show that a gap reads over the limit; tests with a known gap in tests/test_meas.py | fold nodes 65.0 / 68.1 / 57.7 mV, load nodes 84.2 / 57.5 / 153.4 mV at typ / slow_cold / fast_hot (extracted): quad_p_gap is missed at fast_hot, where drv_qp brings the incoming gate to VCASP too late (Design failures, 37; signoff/pending). Every skewed case with a gap at mid-swing reads 206 mV or more (Design failures, 36) |
 | R30 | the drivers' bench fed VCASN and VCASP from ideal sources | core_drv_q takes its rails from the bias block (cells/bias.sp, IREF 2 uA as in the fixture) at the chip's 10 us period, and prints the rails' ripple over a period | core_drv_q at typ / slow_cold / fast_hot (drivers and quads extracted, the bias block as its schematic): drv_qn overlap 1.42 and 1.39 / 1.61 and 1.58 / 1.36 and 1.35 ns, drv_qp 1.68 and 1.69 / 2.46 and 2.51 / 1.10 and 1.10 ns; qn_on_min 0.978 / 0.972 / 0.981, qp_on_min 0.882 / 0.958 / 0.742; ripple over a period, VCASN 9.3 / 8.7 / 10.1 mV and VCASP 22.8 / 22.2 / 23.1 mV peak to peak. The real VCASP costs drv_qp 0.11 ns of overlap at fast_hot (1.21 ns with ideal rails) |
 | (step 1 review) psrr_with_ripple | the psrr benches kept the DC-only path, which cancelled the offset ripple | the path is released in the first microsecond (benches/dcpath.inc); the psrr reading averages two windows half a chopping period apart (meas/psrr.py, with tests) | psrr_lf 96-118 dB, psrr_chop 68-80 dB at typ (5 samples, schematic); every corner in README, Results |
