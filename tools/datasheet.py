@@ -304,6 +304,9 @@ def build(args):
         f"signoff/), at commit {stamp['commit']} on {stamp['date']}. Every transistor row of "
         "the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel "
         "fingers merged) with the other blocks as schematics; the source column says which.")
+    out.append("- Gain: the rows func_typ, gain and model_gain read the output against the "
+               "differential input at the pins inp/inn, behind the bridge's 1 kOhm arms; the row "
+               "gain_bridge reads the same runs against the test source in series with the bridge.")
     out.append("- Linearity and output range at 3 to 10 mV peak: docs/linearity.md (written by "
                "`make linearity`).")
     out.append("- The model's records: docs/model_records.md (written by `make model`).\n")

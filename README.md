@@ -12,15 +12,20 @@ kit's passives (cells/), with the reason for each size beside the device.
 
 State: the whole circuit is closed over the three corners of the specification and mismatch on
 transistors, with the core (ota_in, both quads and their drivers, the choppers and their driver)
-drawn, checked and extracted, so every row runs on the extracted core. The real-number model
-(model/sprquad.sv) takes its parameters from block runs at each corner and meets the transistors'
-gain. The clock generator has its self-checking bench and reset test (make clkgen-bench), goes
-through the kit's OpenROAD flow by one script (make flow), and the datasheet (make datasheet)
-collects every figure with its source. Open (signoff/pending): the start-up with a signal
-(startup_gain, startup_sum), the assembly's coupling, the two kit-rule rows that signoff can't
-run, and the flow's chip-level density items. The noise-margin redesign (tail
-32 uA, quad_p 32u/2u, VCASP from a PMOS diode, drv_qp's pull-down 15u; Design failures, 39 to 42)
-postdates the Results below; its own runs are in Operating points and under Layout of the core.
+drawn, checked and extracted, so every row runs on the extracted core. Every locked row is met.
+The benches now measure the chip as it would be built: no rshunt on any node (the summing nodes
+sit within 4 mV of VCMI), the quads' noise and offset terms referred to the amplifier's input
+through the circuit, the gain printed against the bridge as well as the pins, a start-up bench
+with a signal and mismatch, and linearity rows that set the full scale (7.5 mV peak). The
+noise-margin redesign (tail 32 uA, sinks 19 uA, quad_p 32u/2u, VCASP from a PMOS diode, drv_qp's
+pull-down 15u; Design failures, 39 to 42) keeps the noise estimate at or below 25.1 nV/rtHz at
+every corner and crossing. The real-number model (model/sprquad.sv) takes its parameters from
+block runs at each corner and meets the transistors' gain. The clock generator has its
+self-checking bench and reset test (make clkgen-bench) and goes through the kit's OpenROAD flow
+by one script (make flow), and the datasheet (make datasheet) collects every figure with its
+source. Open (signoff/pending): the start-up with a signal (startup_gain, startup_sum, which wait
+for the fast start), the assembly's coupling (cnet and the assembly are not drawn yet), the two
+kit-rule rows that signoff can't run, and the flow's chip-level density items.
 
 ## Block diagram
 
@@ -51,30 +56,32 @@ input pair's cascodes keep those steps off the pair's drains (Design failures, 2
 
 ## Results
 
-From the whole sign-off runs of `.ci/run` on a clean clone (commit 598b2b8, 2026-12-24; `signoff
-run signoff/sprquad.toml`: SIGNOFF PASS; `signoff run signoff/sprquad_core.toml`: SIGNOFF OPEN,
-its open items in signoff/pending). Benches in benches/, figures from meas/ scripts or ngspice
-`meas`. Every analog row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p,
-drv_qn, drv_qp) from its extracted netlist (capacitance only, parallel fingers merged) with
-cnet, stage2, cmfb and bias as schematics; signoff prints such rows as "met on the schematic"
-since not every block is extracted. Figures are typ / slow_cold / fast_hot unless stated; every
-transient run of every row finished. `.ci/run` took 1447 s on 8 cores (its printed wall time).
-The datasheet (docs/datasheet.md, `make datasheet`) holds every row of both runs with its source.
+From the whole sign-off runs of `.ci/run` on a clean clone (commit 3414a15, 2026-12-25; `signoff
+run signoff/sprquad.toml`: SIGNOFF OPEN, its open items the two start-up rows with a signal;
+`signoff run signoff/sprquad_core.toml`: SIGNOFF OPEN on the two kit-rule rows; both lists in
+signoff/pending). Benches in benches/, figures from meas/ scripts or ngspice `meas`. Every analog
+row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p, drv_qn, drv_qp) from its
+extracted netlist (capacitance only, parallel fingers merged) with cnet, stage2, cmfb and bias as
+schematics; signoff prints such rows as "met on the schematic" since not every block is
+extracted. Figures are typ / slow_cold / fast_hot unless stated; every transient run of every
+row finished. `.ci/run` took CIWALL s on 8 cores (its printed wall time). The datasheet
+(docs/datasheet.md, `make datasheet`) holds every row of both runs with its source.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| func_typ | 40 +- 0.3 dB at typ | 40.07 dB (phase -3.3 deg) | gain bench, typ, clock generator co-simulated | met |
-| gain | 40 +- 0.3 dB, every corner | 40.07 / 40.06 / 40.05 dB | gain bench | met |
-| offset | \|mean\| + 3 sigma <= 25 uV | 3.43 / 2.61 / 6.14 uV (mean -0.16 / -0.13 / -0.28 uV) | offset bench, 30 fixed-seed mismatch samples a corner | met |
-| psrr_lf | >= 80 dB at 1 kHz | 96.0-105.5 / 105.2-117.1 / 96.1-107.6 dB | psrr_lf bench, 5 samples a corner | met |
-| psrr_chop | >= 55 dB at f_chop + 1 kHz | 65.9-69.7 / 73.9-78.2 / 61.8-66.5 dB | psrr_chop bench (1 kHz alias), 5 samples a corner | met |
-| bw | >= 10 kHz | 20.3 / 21.0 / 19.5 kHz | loop_dm bench, held phase | met |
-| pm_dm | >= 60 deg | 91.5 / 91.6 / 92.2 deg | loop_dm bench | met |
-| pm_cm | >= 60 deg | 81.2 / 89.5 / 72.8 deg | loop_cm bench | met |
-| startup | <= 1000 us | 10.0 / 13.9 / 14.5 us | startup bench, 10 us supply ramp, IREF ramping with it | met |
-| noise | <= 30 nV/rtHz (estimate) | 20.9 / 18.1 / 27.2 nV/rtHz | noise bench: .noise at f_chop plus the quads' direct and indirect terms | met |
-| idd | <= 120 uA at typ | 62.8 uA | supply bench, typ | met |
-| model_gain | \|model - transistors\| <= 0.2 dB at 1 kHz, every corner | 0.009 / 0.003 / 0.018 dB (model 40.07 / 40.06 / 40.05 dB) | model bench: block runs on the extracted core set the model's parameters; the transistors' gain deck cut to 0.6 ms; both read by a fit at 1 kHz over 0.1-0.6 ms | met |
+| func_typ | 40 +- 0.3 dB at typ | 40.08 dB (phase -2.5 deg) | gain bench, typ, clock generator co-simulated | met |
+| gain | 40 +- 0.3 dB, every corner | 40.08 / 40.07 / 40.06 dB | gain bench: output against the input at the pins inp/inn (2.98 mV of the 3 mV source) | met |
+| gain_bridge (project's own) | 40 +- 0.3 dB, every corner | 40.01 / 39.99 / 40.00 dB | the same runs, against the 3 mV source in series with the bridge | met |
+| offset | \|mean\| + 3 sigma <= 25 uV | 3.15 / 2.50 / 4.87 uV | offset bench, 30 fixed-seed mismatch samples a corner | met |
+| psrr_lf | >= 80 dB at 1 kHz | 111.1-135.8 / 112.4-143.3 / 103.5-127.0 dB | psrr_lf bench, 5 samples a corner | met |
+| psrr_chop | >= 55 dB at f_chop + 1 kHz | 79.8-83.4 / 80.9-86.3 / 74.7-79.2 dB | psrr_chop bench (1 kHz alias), 5 samples a corner | met |
+| bw | >= 10 kHz | 25.1 / 25.8 / 24.0 kHz | loop_dm bench, held phase | met |
+| pm_dm | >= 60 deg | 91.1 / 91.4 / 91.4 deg | loop_dm bench | met |
+| pm_cm | >= 60 deg | 80.7 / 89.0 / 72.4 deg | loop_cm bench | met |
+| startup | <= 1000 us | 10.0 / 11.5 / 15.5 us | startup bench, 10 us supply ramp, IREF ramping with it, 0.1 ms record | met |
+| noise | <= 30 nV/rtHz (estimate) | 19.2 / 16.9 / 23.6 nV/rtHz | noise bench: .noise at f_chop plus the quads' direct and indirect terms, referred to the input through the circuit | met |
+| idd | <= 120 uA at typ | 70.2 uA | supply bench, typ | met |
+| model_gain | \|model - transistors\| <= 0.2 dB at 1 kHz, every corner | 0.003 / 0.0002 / 0.004 dB | model bench: block runs on the extracted core set the model's parameters; the transistors' gain deck cut to 0.6 ms; both read by a fit at 1 kHz over 0.1-0.6 ms | met |
 | logic_bench | 0 failures | 0 (Icarus and Verilator, 18,788 clocks each, 65 reset releases) | clkgen_bench | met |
 | logic_reset | 0 failures | 0 (Icarus, four-state; Verilator from all-0, all-1 and 8 seeded random registers) | clkgen_bench | met |
 | flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.59 ns | clkgen_flow (flow/clkgen.sh), routed clock generator, the flow's extraction | met |
@@ -82,61 +89,46 @@ The datasheet (docs/datasheet.md, `make datasheet`) holds every row of both runs
 | flow_violations | <= 0 | 0 (router 0, antenna nets 0, DRC 0; 13 chip-level density items listed apart, signoff/pending) | clkgen_flow, same run | met |
 | cmfb_rail_start, cmfb_rail_settled (project's own) | <= 1000 us; settled | 10.0-10.1 us from either rail; settled in each run | cmfb_rail bench, 2 rails a corner | met |
 | model_gain_db (project's own) | 40 +- 0.3 dB at typ | 40.07 dB | model bench, typ | met |
-| offset_stretch, noise_stretch (stretch) | 5 uV, 20 nV/rtHz | 6.14 uV, 27.2 nV/rtHz at fast_hot | as above | not met (stretch, gates nothing) |
+| sum_cm (project's own) | summing nodes' mean - VCMI within +-5 mV | 1.91 / 1.01 / 3.57 mV | gain bench, last 0.5 ms | met |
+| offset_settle (project's own) | <= 0.25 uV a sample | 0.0001-0.015 uV over the 90 samples | offset bench, the change between its last two 10-period windows | met |
+| noise_margin (project's own) | <= 27 nV/rtHz, every corner | 19.2 / 16.9 / 23.6 nV/rtHz | noise bench | met |
+| noise_lv (project's own) | <= 27 nV/rtHz at ff / 85 C / 1.08 V | 25.1 nV/rtHz | noise bench, fast_hot at vdd = 1.08 V | met |
+| full_scale_thd (project's own) | THD <= -60 dB at 7.5 mV peak | -77.7 / -72.2 / -78.7 dB | gain bench at 7.5 mV, no mismatch | met |
+| startup_gain (project's own) | <= 1000 us | none in any run: at the 1.2 ms record's end the gain still moves by 0.79-0.97 / 0.59-0.74 / 0.74-0.88 dB over the last 0.1 ms of window starts; last 1 kHz period 39.11-39.44 / 39.61-39.83 / 39.50-39.66 dB | startup_sig bench, from VDD = 0 with 3 mV at 1 kHz, 2 mismatch samples a corner | missed (signoff/pending) |
+| startup_sum (project's own) | <= 1000 us | none at typ and slow_cold (12.2-12.4 / 30.9-31.4 mV below VCMI at 1.2 ms); 872 and 876 us at fast_hot | the same runs | missed (signoff/pending) |
+| offset_stretch (stretch) | 5 uV | 3.15 / 2.50 / 4.87 uV | offset bench | met (stretch) |
+| noise_stretch (stretch) | 20 nV/rtHz | 23.6 nV/rtHz at fast_hot (19.2 at typ, 16.9 at slow_cold) | noise bench | not met (stretch, gates nothing) |
 
 Planted faults, each a patch on a copy (signoff's faults check, same runs): drv_qn built inverting
 (tests/faults/drv_qn_inverting.patch, cell and layout) is caught by cmfb_rail_settled (the
-outputs rail, settled = 0; the gain bench read -27.2 dB with it in an earlier whole run);
-cnet's Cfb built of two units (cnet_cfb_doubled.patch) moves the model's gain to 34.13 dB and
-fails model_gain_db; the quad phases decoded a clock late (clkgen_q_edge.patch) fails
-logic_bench with 3316 failures; a quad_n diffusion column on the wrong fold node
+outputs rail, settled = 0); cnet's Cfb built of two units (cnet_cfb_doubled.patch) moves the
+model's gain out of model_gain_db's limits; the quad phases decoded a clock late
+(clkgen_q_edge.patch) fails logic_bench; a quad_n diffusion column on the wrong fold node
 (quad_n_source_swap.patch) fails LVS in the core configuration. The model's long records (1 kHz
 spectra at 10 and 3 mV over 100 ms, the output ripple, the quads' residual offset) are in
-docs/model_records.md (`make model`, typ). The crossing ff / 85 C / 1.32 V with slow passives,
-outside CI, missed quad_p's headroom in that run (docs/corners.md); since the noise-margin
-redesign quad_p keeps 0.164 V there (Design failures, 40). The operating points at
-every corner are in Operating points, and the design review's findings with their runs in the
-Review table (both in docs/).
+docs/model_records.md (`make model`, typ; recorded before the noise-margin redesign). The
+operating points at every corner and crossing are in Operating points, and the design review's
+findings with their runs in the Review table (both in docs/).
 
 ### Start-up with a signal, and linearity
 
-Rows added after that run, each run once at each corner with `signoff sim` on the extracted core
-as above; they are not yet part of a whole sign-off run. The start-up rows run
-benches/startup_sig.sp: from VDD = 0 with the 10 us supply ramp and IREF ramping with it, a
-3 mV peak, 1 kHz input and two fixed-seed mismatch samples a corner, over 1.2 ms
-(meas/startup_sig.py). The full-scale row is the gain bench with the input set to 7.5 mV peak.
-
-| row | limit | figure (typ / slow_cold / fast_hot) | run | state |
-|---|---|---|---|---|
-| startup (its record cut from 0.8 to 0.1 ms) | <= 1000 us | 10.0 / 13.5 / 14.5 us | startup bench | met |
-| startup_gain (project's own) | <= 1000 us | none in any run: the gain still moves at the record's end, by 0.94-1.09 / 0.66-0.74 / 0.91-1.09 dB within the last 0.1 ms of window starts; the last 1 kHz period reads 38.69-39.05 / 39.39-39.64 / 39.13-39.37 dB | startup_sig, 2 samples a corner | missed |
-| startup_sum (project's own) | <= 1000 us | none at typ and slow_cold (-12.6 to -12.8 / -31.2 to -31.8 mV from VCMI at 1.2 ms); 884.1 and 887.9 us at fast_hot | the same runs | missed |
-| full_scale_thd (project's own) | THD <= -60 dB at 7.5 mV peak | -76.5 / -71.2 / -77.0 dB (H3 -77.0 / -72.3 / -77.2 dBc) | gain bench at 7.5 mV, no mismatch | met |
-
-While the summing nodes charge through Rb from 0 V, the amplifier's gain is low: at typ without
-mismatch (startup_sig with a 1.3 ms record, its first run) the gain read 37.8 dB over the first
-1 kHz period and 39.95 dB over the period from 0.3 ms, where the gain row reads 40.07 dB. The gain
-settles with the summing nodes (time constant about 0.3 ms at typ), not with the outputs' common
-mode. Neither start-up row can pass without the fast start (sprquad architecture, Beyond the
-specification: modes); nothing in the circuit was changed for them.
+The start-up rows run benches/startup_sig.sp: from VDD = 0 with the 10 us supply ramp and IREF
+ramping with it, a 3 mV peak, 1 kHz input and two fixed-seed mismatch samples a corner, over
+1.2 ms (meas/startup_sig.py). The gain is read over one-period windows stepped by a chopping
+period and counts as settled only when it stays within 0.1 dB of the last period for 0.1 ms of
+window starts (Design failures, 38). While the summing nodes charge through Rb from 0 V the gain
+is low, so it settles with the summing nodes (time constant about 0.3 ms at typ), not with the
+outputs' common mode. Neither start-up row can pass without the fast start (sprquad
+architecture, Beyond the specification: modes).
 
 The linearity sweep (`make linearity`, docs/linearity.md: the gain bench at 3, 5, 7.5 and 10 mV
-peak at the three corners, no mismatch; it ran on 66ab6ff with this change's gain deck and
-gain.py before their commit, hence "dirty" in its stamp) reads THD of -88.2 / -83.2 / -76.5 / -54.8 dB at typ,
--90.2 / -85.7 / -71.2 / -43.9 dB at slow_cold and -87.9 / -83.4 / -77.0 / -60.0 dB at fast_hot,
-H3 nearly all of it (H2 below -113 dBc). The full scale is 7.5 mV peak at 40 dB, the largest
-amplitude of the sweep with THD <= -60 dB at every corner: at 10 mV the outputs reach 0.046 V at
-slow_cold and 0.099 V at typ, and H3 rises to -46.5 and -56.8 dBc. At 7.5 mV they stay
-0.17 V above VSS and 0.16 V below VDD at slow_cold. The sweep has no mismatch, so the ripple that
-the input pair's offset adds at the outputs, which also takes swing, is not in these figures.
-The model's spectrum says nothing of distortion (its only nonlinearity is clipping), so its THD
-record is gone from docs/model_records.md.
-
-CI's cost of these rows, from time points at the gain run's rate (45,088 points in 140 s at 8
-runs at once), is about 1,040 core-seconds more, or ~130 s of wall time at 8 runs at once. The six
-start-up runs of ~45,000 points cost ~140 s each and the three gain runs at 7.5 mV (45,302 to
-46,657 points) ~142 s each, and the startup bench's record lost 0.7 ms (29,193 points and 89 s a
-corner before, 3,562 to 3,669 points now).
+peak at the three corners, no mismatch, run before the noise-margin redesign) read THD of
+-88.2 / -83.2 / -76.5 / -54.8 dB at typ, -90.2 / -85.7 / -71.2 / -43.9 dB at slow_cold and
+-87.9 / -83.4 / -77.0 / -60.0 dB at fast_hot, H3 nearly all of it (H2 below -113 dBc). The full
+scale is 7.5 mV peak at 40 dB (0.75 V peak differential at the outputs), the largest amplitude of
+the sweep with THD <= -60 dB at every corner: at 10 mV the outputs reach 0.046 V at slow_cold. The
+row full_scale_thd holds it in CI (figures above, after the redesign). The sweep has no
+mismatch, so the ripple that the input pair's offset adds at the outputs is not in these figures.
 
 ## Layout of the core
 
@@ -147,43 +139,32 @@ signoff/sprquad_core.toml` (kind analog: the kit's KLayout DRC, Magic extraction
 against cells/*.sp, and a bench of its own on the extracted netlist at typ, slow_cold and
 fast_hot), and every row of signoff/sprquad.toml simulates their extracted netlists
 (capacitance only; signoff's extraction with each block's parallel fingers merged by `make
-merged`, the cells' `extracted` key there: Design failures, 28). Figures of that core run, extracted
-(typ / slow_cold / fast_hot). The drivers' rows and the quads' gap rows are from a later core run
-(`signoff run -j 2 signoff/sprquad_core.toml` at ae463c9, 2026-12-25: SIGNOFF OPEN, quad_p_gap
-missed at fast_hot), after the drivers' bench took VCASN and VCASP from the bias block and the gap
-rows moved to the switched nodes; every other figure of that run equals the table's.
+merged`, the cells' `extracted` key there: Design failures, 28). Figures of the core run of
+that clean-clone `.ci/run` (extracted, typ / slow_cold / fast_hot):
 
 | block | size (um) | DRC / LVS | row | limit | figure |
 |---|---|---|---|---|---|
-| chop_tg | 31.00 x 20.75 | clean / match (8 devices) | chop_ron_in, one gate at 0.5 V | <= 1000 Ohm | 62.7 / 394.1 / 31.2 Ohm |
+| chop_tg | 31.00 x 20.75 | clean / match | chop_ron_in, one gate at 0.5 V | <= 1000 Ohm | 62.7 / 394.1 / 31.2 Ohm |
 | | | | chop_ron_fb, one gate at VDD/2 | <= 1000 Ohm | 107.3 / 853.5 / 44.0 Ohm |
-| | | | chop_coupling, a phase line's coupling to b_p less b_n (R13) | <= 0.1 fF | 7e-5 fF at each |
-| drv_ch | 27.00 x 11.44 | clean / match (28) | drv_gap, non-overlap at the gates | 250 to 375 ns | 311.98 / 311.97 / 311.99 ns |
+| | | | chop_coupling, a phase line's coupling to b_p less b_n (R13) | <= 0.1 fF | 1e-4 fF at each |
+| drv_ch | 27.00 x 11.44 | clean / match | drv_gap, non-overlap at the gates | 250 to 375 ns | 311.98 / 311.97 / 311.99 ns |
 | | | | drv_edge, slowest 10-90% edge | <= 2 ns | 0.24 / 0.34 / 0.19 ns |
-| ota_in | 121.81 x 55.73 | clean / match (12 devices, 130 drawn fingers with dummies) | ota_g0_fold | <= 1 uS | 0.233 / 0.188 / 0.332 uS |
+| ota_in | 121.81 x 58.10 | clean / match | ota_g0_fold | <= 1 uS | 0.360 / 0.266 / 0.525 uS |
 | | | | ota_g0_load | <= 1 uS | 0.581 / 0.573 / 0.712 uS |
-| | | | ota_gm1 | >= 250 uS | 321 / 373 / 269 uS |
-| quad_n | 25.70 x 11.80 | clean / match (4) | quad_n_cp, Cp on a fold node | <= 350 fF | 83.9 / 89.3 / 81.3 fF |
-| | | | quad_n_gap, a fold node's deepest fall at a swap | <= 87 mV | 65.0 / 68.1 / 57.7 mV |
-| quad_p | 45.36 x 8.42 | clean / match (4) | quad_p_cp, Cp on a load node | <= 350 fF | 148.0 / 148.9 / 146.8 fF |
-| | | | quad_p_gap, a load node's highest rise at a swap | <= 93 mV | 84.2 / 57.5 / 153.4 mV (missed at fast_hot: Design failures, 37) |
-| drv_qn | 24.20 x 12.61 | clean / match (20) | drv_qn_ov1 / ov2, gate overlap at each swap, rails from the bias block | 1 to 3 ns | 1.42 / 1.61 / 1.36 and 1.39 / 1.58 / 1.35 ns |
-| drv_qp | 29.42 x 12.61 | clean / match (24) | drv_qp_ov1 / ov2 | 1 to 3 ns | 1.68 / 2.46 / 1.10 and 1.69 / 2.51 / 1.10 ns |
+| | | | ota_gm1 | >= 250 uS | 403 / 466 / 337 uS |
+| quad_n | 25.70 x 11.80 | clean / match | quad_n_cp, Cp on a fold node | <= 350 fF | 81.3 / 87.2 / 79.0 fF |
+| | | | quad_n_gap, a fold node's deepest fall at a swap | <= 87 mV | 64.2 / 67.7 / 56.6 mV |
+| quad_p | 45.36 x 12.42 | clean / match | quad_p_cp, Cp on a load node | <= 350 fF | 237.8 / 241.4 / 232.1 fF |
+| | | | quad_p_gap, a load node's highest rise at a swap | <= 52 mV | 31.7 / 28.7 / 34.0 mV |
+| drv_qn | 24.20 x 12.61 | clean / match | drv_qn_ov1 / ov2, gate overlap at each swap, rails from the bias block | 1 to 3 ns | 1.43 / 1.61 / 1.36 and 1.39 / 1.58 / 1.35 ns |
+| drv_qp | 29.04 x 17.11 | clean / match | drv_qp_ov1 / ov2 | 1 to 3 ns | 2.07 / 2.42 / 1.88 and 2.11 / 2.44 / 1.90 ns |
 
-The noise-margin redesign (Design failures, 39 to 41) redrew three of these blocks, and with
-quad_p and drv_qp changed the quad_p_gap limit was derived again (52 mV). Figures of `signoff run
--j 2 signoff/sprquad_core.toml` after it (DRC clean and LVS match for all seven; SIGNOFF OPEN on
-the two kit-rule rows alone), extracted, typ / slow_cold / fast_hot:
-
-| block | size (um) | row | limit | figure |
-|---|---|---|---|---|
-| ota_in | 121.81 x 58.10 | ota_g0_fold / ota_g0_load | <= 1 uS | 0.360 / 0.266 / 0.525 and 0.581 / 0.573 / 0.712 uS |
-| | | ota_gm1 | >= 250 uS | 402 / 466 / 337 uS |
-| quad_p | 45.36 x 12.42 | quad_p_cp | <= 350 fF | 237.8 / 241.4 / 232.1 fF |
-| | | quad_p_gap | <= 52 mV | 31.7 / 28.7 / 34.0 mV |
-| quad_n | 25.70 x 11.80 | quad_n_gap | <= 87 mV | 64.2 / 67.7 / 56.6 mV |
-| drv_qp | 29.04 x 17.11 | drv_qp_ov1 / ov2 | 1 to 3 ns | 2.07 / 2.42 / 1.88 and 2.11 / 2.44 / 1.90 ns |
-| drv_qn | 24.20 x 12.61 | drv_qn_ov1 / ov2 | 1 to 3 ns | 1.43 / 1.61 / 1.36 and 1.39 / 1.58 / 1.34 ns |
+The gap rows read the switched nodes themselves (benches/core_quad_gap.sp, meas/quadgap.py):
+each node is fed its 3 uA alone, and a node left with no conducting quad device moves at that
+current over its Cp. Their limits are the coupling seen with 2 to 6 ns of extra overlap plus what
+0.1 ns of gap adds (the bench's header; corners/quad_skew.toml skews a driver to show that a gap
+reads over them, Design failures, 36). The drivers' bench takes VCASN and VCASP from the bias
+block: 9-10 mV and 22-23 mV of ripple over a period.
 
 The kit's two rules measured by the project's own tools/kitrules.py over all seven blocks (make
 kitrules-check, part of make test): LU.b worst distance 12.6 um against 20 um (chop_tg), space
@@ -195,7 +176,8 @@ node) fails LVS in the core configuration's faults check.
 
 Matching: the input pair in two rows of twenty two-finger units, a b b a ... over b a a b ..., one
 centroid, dummies at the row ends; its cascodes in four mirrored wells; the sinks, their
-cascodes and the loads each interleaved a b b a with dummies; each quad's sixteen fingers in one
+cascodes and the loads each interleaved with dummies at the row ends (the sinks in one row of
+twenty fingers, a b a b ..., on one centroid); each quad's sixteen fingers in one
 row, A B C D D C B A (both pairs on one centroid); the drivers' two lanes mirror images; chop_tg's
 four gates alike, phase trunks on one side and signal trunks on the other. Pictures:
 docs/layout_*.png (`make layout-png`, KLayout).
@@ -222,8 +204,9 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 
 - `make typ`: the whole amplifier at 27 C, chopped at 100 kHz, with the clock generator
   co-simulated: the gain bench at the typical corner (`signoff sim signoff/sprquad.toml gain
-  --corner typ`); prints its figures (gain, phase, the quads' gate overlap and gap, the fold
-  nodes' dip).
+  --corner typ`); prints its figures (gain against the pins and against the source in series
+  with the bridge, phase, H2, H3 and THD, the outputs' extremes, the summing nodes against VCMI,
+  the quads' gate overlap and gap, the fold nodes' dip).
 - `make test`: builds everything from source (the clock generator for ngspice through Verilator,
   and for Icarus; its bench for both; the core's layout), runs the scripts' tests (pytest),
   holds the kit-rule figures (make kitrules-check), runs `signoff run` whole on each configuration in signoff/, and
