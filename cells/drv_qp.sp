@@ -16,10 +16,10 @@ xm_p2a p2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm_p2b x2 d1 p2  vdd sg13_lv_pmos w=2u l=0.13u
 * Feedback delays: two starved inverters each, L = 1.8 um (longer than drv_qn's 1.4 um: this
 * output stage pulls the incoming gate down to VCASP, 0.76 V at fast_hot, with only ~0.56 V of
-* Vgs, which eats the overlap where the delay is shortest). The drawn cell with its quad, biased
-* as in the amplifier, overlaps 1.21 ns at fast_hot and 2.54-2.58 ns at slow_cold (core_drv_q
-* bench, extracted); L = 1.6 um gave 0.80 ns at fast_hot, 2.0 um 3.17 ns at slow_cold (Design
-* failures, 20).
+* Vgs, which eats the overlap where the delay is shortest). With the first cut's 3u output NMOS,
+* L = 1.6 um gave 0.80 ns at fast_hot and 2.0 um 3.17 ns at slow_cold (Design failures, 20); with
+* the 15u output NMOS below the drawn cell overlaps 1.88-2.44 ns over the corners (core_drv_q,
+* rails from the bias block, extracted).
 xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1.8u
 xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1.8u
 xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1.8u
