@@ -64,7 +64,7 @@ row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p, drv_qn, d
 extracted netlist (capacitance only, parallel fingers merged) with cnet, stage2, cmfb and bias as
 schematics; signoff prints such rows as "met on the schematic" since not every block is
 extracted. Figures are typ / slow_cold / fast_hot unless stated; every transient run of every
-row finished. `.ci/run` took CIWALL s on 8 cores (its printed wall time). The datasheet
+row finished. `.ci/run` took 1444 s on 8 cores (its printed wall time). The datasheet
 (docs/datasheet.md, `make datasheet`) holds every row of both runs with its source.
 
 | row | limit | figure | run | state |
