@@ -56,7 +56,7 @@ input pair's cascodes keep those steps off the pair's drains (Design failures, 2
 
 ## Results
 
-From the whole sign-off runs of `.ci/run` on a clean clone (commit 3414a15, 2026-12-25; `signoff
+From the whole sign-off runs of `.ci/run` on a clean clone (commit d2ace1e, 2026-12-25; `signoff
 run signoff/sprquad.toml`: SIGNOFF OPEN, its open items the two start-up rows with a signal;
 `signoff run signoff/sprquad_core.toml`: SIGNOFF OPEN on the two kit-rule rows; both lists in
 signoff/pending). Benches in benches/, figures from meas/ scripts or ngspice `meas`. Every analog
@@ -64,7 +64,7 @@ row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p, drv_qn, d
 extracted netlist (capacitance only, parallel fingers merged) with cnet, stage2, cmfb and bias as
 schematics; signoff prints such rows as "met on the schematic" since not every block is
 extracted. Figures are typ / slow_cold / fast_hot unless stated; every transient run of every
-row finished. `.ci/run` took 1444 s on 8 cores (its printed wall time). The datasheet
+row finished. `.ci/run` took 1420 s on 8 cores (its printed wall time; 1444 s at 3414a15, the same figures without the gain_bridge row). The datasheet
 (docs/datasheet.md, `make datasheet`) holds every row of both runs with its source.
 
 | row | limit | figure | run | state |

@@ -6,7 +6,9 @@ sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacit
 
 ## Where the figures come from
 
-- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit 598b2b8 on 2026-12-24T20:37Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
+- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit d2ace1e on 2026-12-25T02:58Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
+- Gain: the rows func_typ, gain and model_gain read the output against the differential input at the pins inp/inn, behind the bridge's 1 kOhm arms; the row gain_bridge reads the same runs against the test source in series with the bridge.
+- Linearity and output range at 3 to 10 mV peak: docs/linearity.md (written by `make linearity`).
 - The model's records: docs/model_records.md (written by `make model`).
 
 ## Signals
@@ -15,8 +17,8 @@ sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacit
 |---|---|---|---|---|
 | vdd | supply | analog | 1.08 to 1.32 V | the shared 1.2 V supply |
 | vss | supply | analog | 0 V | ground, substrate |
-| inp, inn | in | analog | common mode 0.5 V (bridge at 1.0 V), differential +-10 mV | the bridge's outputs, each behind its 1 kOhm; AC-coupled through Cin (20 pF) |
-| outp, outn | out | analog | common mode VDD/2, differential +-1 V at 40 dB | differential output to the ADC, 2 pF sampling capacitor on each |
+| inp, inn | in | analog | common mode 0.5 V (bridge at 1.0 V), differential full scale 7.5 mV peak at 1 kHz (THD <= -60 dB, row full_scale_thd; docs/linearity.md) | the bridge's outputs, each behind its 1 kOhm; AC-coupled through Cin (20 pF) |
+| outp, outn | out | analog | common mode VDD/2, differential 0.75 V peak at full scale | differential output to the ADC, 2 pF sampling capacitor on each |
 | iref | in | analog | 2 uA into the pin, from VDD | bias reference current |
 | c1, c2 | in | logic (VDD) | 0 / VDD | chopper phases from clkgen: c1 straight, c2 crossed, both low for 312.5 ns at each swap |
 | q1, q2 | in | logic (VDD) | 0 / VDD | quad phases from clkgen, complementary, their edge inside the chopper's dead time |
@@ -35,32 +37,40 @@ Bridge: four 2 kOhm arms at 1.0 V; IREF 2 uA; clock 6.4 MHz (f_chop 100 kHz); 2 
 
 ## Rows of sprquad (signoff/sprquad.toml)
 
-Run: `signoff run signoff/sprquad.toml`, verdict PASS. Figures at the corners in the order given.
+Run: `signoff run signoff/sprquad.toml`, verdict OPEN. Figures at the corners in the order given.
 
 | row | limit | figure | corners | run; source | state |
 |---|---|---|---|---|---|
-| func_typ | 39.7 to 40.3 dB | 40.07 | typ | gain (transient); extracted core, other blocks schematic | met |
-| gain | 39.7 to 40.3 dB | 40.07 / 40.06 / 40.05 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
-| offset | \|mean\| + 3 sigma <= 25 uV | 3.433 (-3.433 to 3.111) / 2.614 (-2.614 to 2.349) / 6.139 (-6.139 to 5.585) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | met |
-| offset_stretch | \|mean\| + 3 sigma <= 5 uV | 3.433 (-3.433 to 3.111) / 2.614 (-2.614 to 2.349) / 6.139 (-6.139 to 5.585) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | stretch: not met (gates nothing) |
-| psrr_lf | >= 80 dB | 96.01 to 105.5 / 105.2 to 117.1 / 96.14 to 107.6 | typ / slow_cold / fast_hot | psrr_lf (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
-| psrr_chop | >= 55 dB | 65.94 to 69.7 / 73.89 to 78.22 / 61.8 to 66.48 | typ / slow_cold / fast_hot | psrr_chop (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
-| bw | >= 10 kHz | 20.35 / 21.01 / 19.49 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
-| pm_dm | >= 60 deg | 91.54 / 91.59 / 92.24 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
-| pm_cm | >= 60 deg | 81.18 / 89.48 / 72.83 | typ / slow_cold / fast_hot | loop_cm (.ac, held phase); extracted core, other blocks schematic | met |
-| startup | <= 1000 us | 10 / 13.85 / 14.49 | typ / slow_cold / fast_hot | startup (transient); extracted core, other blocks schematic | met |
-| noise | <= 30 nV/rtHz | 20.87 / 18.07 / 27.16 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
-| noise_stretch | <= 20 nV/rtHz | 20.87 / 18.07 / 27.16 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | stretch: not met (gates nothing) |
-| idd | <= 120 uA | 62.79 | typ | supply (transient); extracted core, other blocks schematic | met |
-| model_gain | <= 0.2 dB | 0.00913 / 0.003405 / 0.01789 | typ / slow_cold / fast_hot | model (block runs, the model, the transistors' gain); model (block runs) | met |
+| func_typ | 39.7 to 40.3 dB | 40.08 | typ | gain (transient); extracted core, other blocks schematic | met |
+| gain | 39.7 to 40.3 dB | 40.08 / 40.07 / 40.06 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| offset | \|mean\| + 3 sigma <= 25 uV | 3.147 (-3.147 to 2.907) / 2.498 (-2.498 to 2.271) / 4.869 (-4.869 to 4.562) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | met |
+| offset_stretch | \|mean\| + 3 sigma <= 5 uV | 3.147 (-3.147 to 2.907) / 2.498 (-2.498 to 2.271) / 4.869 (-4.869 to 4.562) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | stretch: met |
+| psrr_lf | >= 80 dB | 111.1 to 135.8 / 112.4 to 143.3 / 103.5 to 127 | typ / slow_cold / fast_hot | psrr_lf (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
+| psrr_chop | >= 55 dB | 79.77 to 83.38 / 80.91 to 86.3 / 74.74 to 79.19 | typ / slow_cold / fast_hot | psrr_chop (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
+| bw | >= 10 kHz | 25.06 / 25.8 / 24 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
+| pm_dm | >= 60 deg | 91.09 / 91.4 / 91.43 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
+| pm_cm | >= 60 deg | 80.72 / 89.02 / 72.36 | typ / slow_cold / fast_hot | loop_cm (.ac, held phase); extracted core, other blocks schematic | met |
+| startup | <= 1000 us | 10 / 11.52 / 15.47 | typ / slow_cold / fast_hot | startup (transient); extracted core, other blocks schematic | met |
+| noise | <= 30 nV/rtHz | 19.18 / 16.88 / 23.6 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
+| noise_stretch | <= 20 nV/rtHz | 19.18 / 16.88 / 23.6 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | stretch: not met (gates nothing) |
+| idd | <= 120 uA | 70.17 | typ | supply (transient); extracted core, other blocks schematic | met |
+| model_gain | <= 0.2 dB | 0.003238 / 0.0001897 / 0.004006 | typ / slow_cold / fast_hot | model (block runs, the model, the transistors' gain); model (block runs) | met |
 | logic_bench | <= 0 | 0 | typ | clkgen_bench (logic simulation); RTL | met |
 | logic_reset | <= 0 | 0 | typ | clkgen_bench (logic simulation); RTL | met |
 | flow_setup | >= 0 ns | 92.59 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
 | flow_hold | >= 0 ns | 0.1443 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
 | flow_violations | <= 0 | 0 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
-| cmfb_rail_start | <= 1000 us | 10.04 to 10.05 / 10.01 to 10.06 / 10.02 (each of 2) | typ / slow_cold / fast_hot | cmfb_rail (transient); extracted core, other blocks schematic | met |
+| full_scale_thd | <= -60 dB | -77.7 / -72.18 / -78.69 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| startup_gain | <= 1000 us | no figure / no figure / no figure | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); - | pending: missed: no settling inside the 1.2 ms record at any corner (startup_sig, 2 mismatch samples a corner, extracted core): at the record's end the gain still moves by 0.79-0.97 / 0.59-0.74 / 0.74-0.88 dB over the last 0.1 ms of window starts, the last 1 kHz period reading 39.11-39.44 / 39.61-39.83 / 39.50-39.66 dB at typ / slow_cold / fast_hot, since the summing nodes still charge through Rb from 0 V (tau ~0.3 ms at typ); the fast start (sreset, RS) is the planned fix |
+| startup_sum | <= 1000 us | no figure / no figure / no figure | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); - | pending: missed: the summing nodes are 12.2-12.4 mV (typ) and 30.9-31.4 mV (slow_cold) below VCMI at the end of the 1.2 ms record, so no settling time there; 872-876 us at fast_hot (startup_sig, extracted core); the fast start is the planned fix |
+| cmfb_rail_start | <= 1000 us | 10.02 to 10.03 / 10.01 to 10.06 / 10.01 (each of 2) | typ / slow_cold / fast_hot | cmfb_rail (transient); extracted core, other blocks schematic | met |
 | cmfb_rail_settled | >= 1 | 1 (each of 2) / 1 (each of 2) / 1 (each of 2) | typ / slow_cold / fast_hot | cmfb_rail (transient); extracted core, other blocks schematic | met |
 | model_gain_db | 39.7 to 40.3 dB | 40.07 | typ | model (block runs, the model, the transistors' gain); model (block runs) | met |
+| gain_bridge | 39.7 to 40.3 dB | 40.01 / 39.99 / 40 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| sum_cm | -5 to 5 mV | 1.909 / 1.009 / 3.574 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| offset_settle | <= 0.25 uV | 0.0001052 to 0.01435 / 0.0001104 to 0.01086 / 0.0003566 to 0.01524 | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner); extracted core, other blocks schematic | met |
+| noise_margin | <= 27 nV/rtHz | 19.18 / 16.88 / 23.6 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
+| noise_lv | <= 27 nV/rtHz | 25.09 | fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
 
 Planted faults of signoff/sprquad.toml (signoff's faults check, each on a patched copy):
 
@@ -79,20 +89,21 @@ Run: `signoff run signoff/sprquad_core.toml`, verdict OPEN. Figures at the corne
 | chop_coupling | <= 0.1 fF | 7e-05 / 7e-05 / 7e-05 | typ / slow_cold / fast_hot | core_chop_tg (block bench); extracted layout | met |
 | drv_gap | 250 to 375 ns | 312 / 312 / 312 | typ / slow_cold / fast_hot | core_drv_ch (block bench); extracted layout | met |
 | drv_edge | <= 2 ns | 0.2393 / 0.3364 / 0.1862 | typ / slow_cold / fast_hot | core_drv_ch (block bench); extracted layout | met |
-| ota_g0_fold | <= 1 uS | 0.2335 / 0.1877 / 0.3324 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
+| ota_g0_fold | <= 1 uS | 0.3602 / 0.2662 / 0.5245 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
 | ota_g0_load | <= 1 uS | 0.5806 / 0.5732 / 0.7123 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
-| ota_gm1 | >= 250 uS | 321 / 373.2 / 268.7 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
-| quad_gap | <= 0 ns | 1.679 / 2.045 / 1.221 | typ / slow_cold / fast_hot | core_quad_i (block bench); extracted layout | pending: missed as measured: 1.22 / 1.68 / 2.05 ns at fast_hot / typ / slow_cold (core_quad_i, extracted) against 0; on the drawn quads the bench can read only the o1 sources' terminal currents, and the gates' coupling (about -6 uA for ~2 ns at each swap) drives both below 10% of the branch current; the schematic's channel currents (@ids, gain bench of the redesign, slow_cold) overlapped 0.30-0.33 ns with no gap. A measure of the channel current on the extraction is still to build |
+| ota_gm1 | >= 250 uS | 402.5 / 466.2 / 336.6 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
+| quad_n_gap | <= 87 mV | 64.15 / 67.75 / 56.55 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
+| quad_p_gap | <= 52 mV | 31.7 / 28.67 / 33.99 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
 | lu_b | <= 20 um | no figure | typ | kitrules (block bench); - | pending: tool: signoff voids a command bench that never reads $SIGNOFF_NETLIST, and this one measures the drawn GDS (tools/kitrules.py), not a netlist; make test's kitrules-check holds lu_worst_um <= 20 um in its place (12.6 um, chop_tg) |
 | wide_line_space | >= 0 um | no figure | typ | kitrules (block bench); - | pending: tool: as lu_b; make test's kitrules-check holds wide_space_margin_um >= 0 in its place (+0.080 um, Metal1 beside a wide line in ota_in) |
-| quad_n_cp | <= 350 fF | 83.92 / 89.27 / 81.28 | typ / slow_cold / fast_hot | core_quad (block bench); extracted layout | met |
-| quad_p_cp | <= 350 fF | 148 / 148.9 / 146.8 | typ / slow_cold / fast_hot | core_quad (block bench); extracted layout | met |
-| drv_qn_ov1 | 1 to 3 ns | 1.435 / 1.631 / 1.374 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
-| drv_qn_ov2 | 1 to 3 ns | 1.41 / 1.603 / 1.357 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
-| drv_qn_nogap | >= 0.5 | 0.9903 / 0.9847 / 0.9957 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
-| drv_qp_ov1 | 1 to 3 ns | 1.762 / 2.537 / 1.213 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
-| drv_qp_ov2 | 1 to 3 ns | 1.78 / 2.579 / 1.216 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
-| drv_qp_nogap | >= 0.5 | 0.9283 / 0.9901 / 0.7961 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
+| quad_n_cp | <= 350 fF | 81.33 / 87.23 / 79.03 | typ / slow_cold / fast_hot | core_quad (block bench); extracted layout | met |
+| quad_p_cp | <= 350 fF | 237.8 / 241.4 / 232.1 | typ / slow_cold / fast_hot | core_quad (block bench); extracted layout | met |
+| drv_qn_ov1 | 1 to 3 ns | 1.427 / 1.61 / 1.363 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
+| drv_qn_ov2 | 1 to 3 ns | 1.393 / 1.576 / 1.345 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
+| drv_qn_nogap | >= 0.5 | 0.9781 / 0.9712 / 0.9817 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
+| drv_qp_ov1 | 1 to 3 ns | 2.066 / 2.42 / 1.878 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
+| drv_qp_ov2 | 1 to 3 ns | 2.108 / 2.442 / 1.901 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
+| drv_qp_nogap | >= 0.5 | 0.9515 / 0.9589 / 0.9386 | typ / slow_cold / fast_hot | core_drv_q (block bench); extracted layout | met |
 
 Planted faults of signoff/sprquad_core.toml (signoff's faults check, each on a patched copy):
 
@@ -102,13 +113,13 @@ Planted faults of signoff/sprquad_core.toml (signoff's faults check, each on a p
 
 From signoff/pending as this page was written:
 
-- crossing_ff_rwcs: missed: at the crossing ff / 85 C / 1.32 V with slow passives (res and cap wcs) quad_p keeps 0.129 V of Vds against 0.15 V, so loop_dm, loop_cm and noise void themselves there (make corners, schematic; docs/corners.md); every other corner and crossing meets; cause, the one attempt and the planned fix in Design failures, 27
 - sprquad_core:spec:lu_b: tool: signoff voids a command bench that never reads $SIGNOFF_NETLIST, and this one measures the drawn GDS (tools/kitrules.py), not a netlist; make test's kitrules-check holds lu_worst_um <= 20 um in its place (12.6 um, chop_tg)
 - sprquad_core:spec:wide_line_space: tool: as lu_b; make test's kitrules-check holds wide_space_margin_um >= 0 in its place (+0.080 um, Metal1 beside a wide line in ota_in)
-- sprquad_core:spec:quad_gap: missed as measured: 1.22 / 1.68 / 2.05 ns at fast_hot / typ / slow_cold (core_quad_i, extracted) against 0; on the drawn quads the bench can read only the o1 sources' terminal currents, and the gates' coupling (about -6 uA for ~2 ns at each swap) drives both below 10% of the branch current; the schematic's channel currents (@ids, gain bench of the redesign, slow_cold) overlapped 0.30-0.33 ns with no gap. A measure of the channel current on the extraction is still to build
 - lock_about_logic_bench: find in the locked limits file, which only its owner edits: logic_bench's about calls the bench "of the clock generator around the model"; clkgen_bench checks rtl/clkgen.sv itself, in Icarus and Verilator, with no model of the amplifier in it
 - flow_density: not counted in clkgen_flow.violations: 13 items of the flow's DRC step on the lone routed clock generator, all global-density or 800 um window-coverage rules (Metal1-5, Activ, GatPoly at >= 35%; the block has 8-15%), which the chip's fill decides; listed in build/flow/figures.log (Design failures, 31)
-- arch_cp_sum: find in the plan (sprquad architecture, Loops), which the project doesn't edit: it takes the summing node's Cp at ~0.8 pF; the model bench reads 3.96 pF at typ (mostly the 400u/2u input pair's gates; extracted core), so the noise gain is ~121 rather than ~105 and the quads' offset terms read (Cin + Cfb + Cp) / Cin = 1.21 above the budget's per-node formula (docs/model_records.md); every row holds with it
+- sprquad:spec:startup_gain: missed: no settling inside the 1.2 ms record at any corner (startup_sig, 2 mismatch samples a corner, extracted core): at the record's end the gain still moves by 0.79-0.97 / 0.59-0.74 / 0.74-0.88 dB over the last 0.1 ms of window starts, the last 1 kHz period reading 39.11-39.44 / 39.61-39.83 / 39.50-39.66 dB at typ / slow_cold / fast_hot, since the summing nodes still charge through Rb from 0 V (tau ~0.3 ms at typ); the fast start (sreset, RS) is the planned fix
+- sprquad:spec:startup_sum: missed: the summing nodes are 12.2-12.4 mV (typ) and 30.9-31.4 mV (slow_cold) below VCMI at the end of the 1.2 ms record, so no settling time there; 872-876 us at fast_hot (startup_sig, extracted core); the fast start is the planned fix
+- coupling_assembly: not built yet: cnet and the assembly are not drawn, so the phase lines' coupling to sp/sn and the outputs' coupling across Cfb are in no extracted netlist (design review R13, R26); the offset bench with 0.1 and 1 fF planted between ph1 and sp read 3.0 and 30.5 uV (typ, outside CI), 30 uV a fF
 
 ## The model's records
 
