@@ -64,7 +64,7 @@ row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p, drv_qn, d
 extracted netlist (capacitance only, parallel fingers merged) with cnet, stage2, cmfb and bias as
 schematics; signoff prints such rows as "met on the schematic" since not every block is
 extracted. Figures are typ / slow_cold / fast_hot unless stated; every transient run of every
-row finished. `.ci/run` took 1420 s on 8 cores (its printed wall time; 1444 s at 3414a15, the same figures without the gain_bridge row). The datasheet
+row finished. `.ci/run` took 1420 s on 8 cores (its printed wall time; 1444 s at 3414a15, the same figures without the gain_bridge row; 1506 s at 1943cd1, the same runs, 6 s over CI's 25 minutes: signoff/pending, ci_time). The datasheet
 (docs/datasheet.md, `make datasheet`) holds every row of both runs with its source.
 
 | row | limit | figure | run | state |

@@ -28,7 +28,7 @@ extracted); other runs are named where they are cited.
 | R14 | the noise estimate lacks the quads' direct term | noise.py adds g0 Vn(f) / (2 gm1) at each switched node at each in-band frequency, printed as its own part beside the indirect terms, and prints the OTA's part split by device into thermal and flicker; the row is judged on the sum | quads' part 6.7 / 5.1 / 13.7 nV/rtHz at typ / slow_cold / fast_hot (max over 1 Hz to 10 kHz; the load nodes' direct term dominates at fast_hot), estimate 20.9 / 18.1 / 27.2 (schematic, make corners); extracted in README, Results |
 | R15 | the start-up band is 0.6 V at every corner, not VDD/2 | meas/startup.py reads the target from the run (v(xdut.vcmo)) and prints the common-mode error at the end | startup row and cm_err_end_mv, README, Results; slow_cold, schematic: settled in 13.9 us, 4.9 mV above VDD/2 at 0.8 ms |
 | R16 | quad overlap judged at the gates' mid-swing | the drivers' make-before-break rows on the drawn blocks (core run); the gain bench prints the fold nodes' deepest dip (node-level, extracted); the drawn quads' make-before-break judged from the nodes that they switch (R29) | core run at ae463c9: drv_qn/qp overlap 1.10-2.51 ns with no gap at mid-swing at any corner; the whole circuit's fold-node dip in README, Results. A drain-current script read 1.22-2.05 ns of gap on the extraction, where it could read only terminal currents that carry the gates' coupling; it is replaced by the node measure of R29 (Design failures, 36) |
-| R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms (0.1 ms since bench startup_sig took the summing nodes); .ci/run prints its wall time | the clean-clone .ci/run's wall time: 1502 s on 8 cores with the extracted core, then 1447 s with the model, the logic bench and the flow; at 3414a15, with the start-up bench with a signal and the linearity row added (about 10,500 core-seconds of runs in all, so a 2-core machine needs about 90 minutes), 1444 s: the project's rows with the longest runs come first among them, so those runs overlap the locked rows' last runs (signoff's spec check took 1424 s with them last, in a make test run of the same design, and 1344 s with them first); 1420 s at d2ace1e |
+| R17 | CI cost over what a 2-core machine finishes in 120 minutes | xtrtol = 7, 75 ns step cap (R22), a start-up run of 0.8 ms (0.1 ms since bench startup_sig took the summing nodes); .ci/run prints its wall time | the clean-clone .ci/run's wall time: 1502 s on 8 cores with the extracted core, then 1447 s with the model, the logic bench and the flow; at 3414a15, with the start-up bench with a signal and the linearity row added (about 10,500 core-seconds of runs in all, so a 2-core machine needs about 90 minutes), 1444 s: the project's rows with the longest runs come first among them, so those runs overlap the locked rows' last runs (signoff's spec check took 1424 s with them last, in a make test run of the same design, and 1344 s with them first); 1420 s at d2ace1e and 1506 s at 1943cd1 with the same runs, so the 25 minutes are missed by a few seconds in one of three runs (signoff/pending, ci_time) |
 | R18 | the operating-point check allowed 0.1 V of quad Vds | benches/oppoint.inc checks 0.15 V | done: a run under 0.15 V voids itself (ff_rwcs crossing, Design failures, 27) |
 | R19 | the start-up bench's IREF is ideal from VDD = 0 | the fixture's IREF source is switched off in the startup bench, and a bench reference gives iref x (1 + tanh((v(vdd) - 0.75 V) / 80 mV)) / 2 | startup row, README, Results |
 | R20 | stale comments | bias.sp's vcmi range, the cmfb and VCMO rhigh values with the width correction, drv_qn's VCASN, the vbn_cm decap, the held-phase .ac loss (2%): corrected; the cells' comments rewritten with the redesign | reading |
