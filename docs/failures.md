@@ -528,6 +528,16 @@ signoff/sprquad_core.toml).
   2.54 / 2.58 ns at slow_cold (core_drv_q, extracted); L = 2.0 um read 3.12 / 3.17 ns at
   slow_cold, over the 3 ns bound.
 
+## Measurement
+
+### 43. A phase margin read one turn high (loop_cm)
+- Seen: loop_cm at the crossing ff / 85 C / 1.08 V (corners/sprquad_x.toml, extracted core)
+  printed pm_deg = 432.5, where the loop's margin is 72.5 deg.
+- Cause: cph unwraps the phase from the sweep's first point, so the phase at the crossover can
+  end a whole turn away, and 180 + phase then reads 360 deg high.
+- Fix: loop_cm and loop_dm wrap 180 + phase into (-180, 180] before printing pm_deg; the same
+  crossing then reads 72.49 deg (make corners at d2ace1e).
+
 ## Run cost
 
 ### 28. The whole sign-off run on the extracted core: ~50 minutes on 8 cores
@@ -550,6 +560,17 @@ signoff/sprquad_core.toml).
   drv_qn fault judged on the short cmfb_rail bench, the model's transistor comparison on 0.6 ms
   of the gain deck (146 s to 98 s a run), and the two configurations and the tests side by side.
 
+
+### 44. CI over its 25 minutes by a few seconds
+- Seen: clean-clone .ci/run on 8 cores took 1420 s (d2ace1e), 1444 s (3414a15) and 1506 s
+  (1943cd1) with the same benches; signoff's spec check of signoff/sprquad.toml took 1312 to
+  1400 s of it and its faults check 86 to 93 s.
+- Cause: the start-up bench with a signal (six runs of 1.2 ms) and the full-scale row (three gain
+  runs at 7.5 mV) add about 1,200 core-seconds, and signoff starts them after the locked rows'
+  runs. With them last, the make test run's spec check took 1424 s.
+- Fix so far: those rows come first among the project's rows (1344 s of spec check in the next
+  run), and the startup bench's record went from 0.8 to 0.1 ms. Still open (signoff/pending,
+  ci_time): the fast start will shorten the start-up record. No locked bench was shortened.
 
 ## Clock generator flow
 
