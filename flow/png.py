@@ -1,7 +1,7 @@
 # png.py: a small picture of the routed clock generator for the docs (make flow-png).
 # Run by KLayout, headless:
 #   klayout -zz -r flow/png.py -rd gds=build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds \
-#           -rd out=docs/clkgen_flow.png
+#           -rd out=doc/clkgen_flow.png
 # Reads the flow's final GDS (flow/clkgen.sh), shows it with the kit's layer colours, the
 # cells' devices and Metal1 to Metal5 with their vias and the pins' labels (the TopMetal power
 # ring and stripes are left out: they would hide the block), and writes a PNG at most 800 px
@@ -20,7 +20,7 @@ SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0),
          (67, 25)}
 
 gds = globals().get("gds", "build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds")
-out = globals().get("out", "docs/clkgen_flow.png")
+out = globals().get("out", "doc/clkgen_flow.png")
 if not os.path.isfile(gds):
     raise SystemExit("png.py: no layout %s (run flow/clkgen.sh first)" % gds)
 

@@ -1,9 +1,9 @@
 # png.py: a small picture of each drawn block, for the docs (make layout-png).
 # Run by KLayout, headless:
-#   klayout -zz -r layout/png.py -rd cells="chop_tg drv_ch ota_in" -rd gds=build/layout -rd out=docs
+#   klayout -zz -r layout/png.py -rd cells="chop_tg drv_ch ota_in" -rd gds=build/layout -rd out=doc
 # Reads build/layout/CELL.gds (written by layout/core.tcl), shows it with the kit's layer
 # colours, hides the implant and marker layers that only clutter a picture, and writes
-# docs/layout_CELL.png, 1 px per 40 nm at most and at most 800 px wide, with the port labels.
+# doc/layout_CELL.png, 1 px per 40 nm at most and at most 800 px wide, with the port labels.
 import os
 import pya
 
@@ -52,6 +52,6 @@ def render(cell, gds, out):
 
 cells = globals().get("cells", "chop_tg drv_ch").split()
 gds = globals().get("gds", "build/layout")
-out = globals().get("out", "docs")
+out = globals().get("out", "doc")
 for c in cells:
     render(c, gds, out)

@@ -78,7 +78,7 @@
 //   rfb           Ohm  Rfb with Cfb's plate parasitics (cnet alone: Re of 1 / Y(fp -> sp))
 //   ron_in, ron_fb Ohm CH_IN's gate at 0.5 V, CH_FB's at VDD/2 (chop_tg alone)
 //   a0, fp        -, Hz the OTA's low-frequency gain and pole, vod / (sp - sn) (held-phase .ac)
-// Their values at typ, each with its run: docs/model_records.md (make model).
+// Their values at typ, each with its run: doc/model_records.md (make model).
 //   gm1           S    the input pair's gm (a replica ota_in on the held amplifier's bias nets,
 //                      its nodes at the amplifier's operating point)
 //   cp_fold, cp_load F all capacitance on a fold node and on a load node (the held amplifier:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""corners_md.py: docs/corners.md from the runs of `make corners` (build/corners/).
+"""corners_md.py: doc/corners.md from the runs of `make corners` (build/corners/).
 
 Each folder given holds one `signoff sim` run (its spec/values.csv: row, where, value, unit,
 netlist; and spec/BENCH/CORNER*/run.log and post.log with `name = value` lines). Writes, for

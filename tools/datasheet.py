@@ -1,9 +1,9 @@
-"""datasheet.py: docs/datasheet.md from recorded runs; reruns nothing.
+"""datasheet.py: doc/datasheet.md from recorded runs; reruns nothing.
 
 Reads the last whole sign-off runs that `make signoff` leaves (build/signoff/NAME/: report.json,
 spec/values.csv and the run folders; build/signoff/stamp.txt: the commit and date of that run),
 the rows of the locked limits and of the project's configurations (signoff/*.toml), the pending
-list (signoff/pending) and the model's records (docs/model_records.md), and writes the datasheet:
+list (signoff/pending) and the model's records (doc/model_records.md), and writes the datasheet:
 what the IP is, its signals, its operating conditions, every row with its limit and its figure
 at each corner with the figure's source (schematic, extracted layout or model) and the run that
 made it, met, missed or pending in plain words, and the plots (tools/ds_plots.py, which needs
@@ -12,7 +12,7 @@ matplotlib; --no-plots leaves them out and says so in the page).
 A missing run, report, values file or row figure is an error, never an empty cell: a row whose
 bench did not run at a corner is printed as "no figure" only when the row is on the pending list.
 
-Usage: python3 tools/datasheet.py [--build build] [--out docs/datasheet.md] [--no-plots]
+Usage: python3 tools/datasheet.py [--build build] [--out doc/datasheet.md] [--no-plots]
 """
 
 import argparse
@@ -34,7 +34,7 @@ SIGNALS = [
     ("vdd", "supply", "analog", "1.08 to 1.32 V", "the shared 1.2 V supply"),
     ("vss", "supply", "analog", "0 V", "ground, substrate"),
     ("inp, inn", "in", "analog", "common mode 0.5 V (bridge at 1.0 V), differential full scale "
-     "7.5 mV peak at 1 kHz (THD <= -60 dB, row full_scale_thd; docs/linearity.md)",
+     "7.5 mV peak at 1 kHz (THD <= -60 dB, row full_scale_thd; doc/linearity.md)",
      "the bridge's outputs, each behind its 1 kOhm; AC-coupled through Cin (20 pF)"),
     ("outp, outn", "out", "analog", "common mode VDD/2, differential 0.75 V peak at full scale",
      "differential output to the ADC, 2 pF sampling capacitor on each"),
@@ -307,9 +307,9 @@ def build(args):
     out.append("- Gain: the rows func_typ, gain and model_gain read the output against the "
                "differential input at the pins inp/inn, behind the bridge's 1 kOhm arms; the row "
                "gain_bridge reads the same runs against the test source in series with the bridge.")
-    out.append("- Linearity and output range at 3 to 10 mV peak: docs/linearity.md (written by "
+    out.append("- Linearity and output range at 3 to 10 mV peak: doc/linearity.md (written by "
                "`make linearity`).")
-    out.append("- The model's records: docs/model_records.md (written by `make model`).\n")
+    out.append("- The model's records: doc/model_records.md (written by `make model`).\n")
 
     out.append("## Signals\n")
     out.append(table(SIGNALS, ["pin", "direction", "domain", "range", "what it is"]) + "\n")
@@ -361,7 +361,7 @@ def build(args):
         out.append("Plots left out of this page (--no-plots).\n")
     else:
         import ds_plots  # matplotlib; kept out of the tests
-        for line in ds_plots.make_all(build_dir, "docs", stamp):
+        for line in ds_plots.make_all(build_dir, "doc", stamp):
             out.append(line)
     return "\n".join(out) + "\n"
 
@@ -369,10 +369,10 @@ def build(args):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--build", default="build")
-    ap.add_argument("--out", default="docs/datasheet.md")
+    ap.add_argument("--out", default="doc/datasheet.md")
     ap.add_argument("--no-plots", action="store_true")
     ap.add_argument("--pending", default="signoff/pending")
-    ap.add_argument("--model-records", default="docs/model_records.md")
+    ap.add_argument("--model-records", default="doc/model_records.md")
     ap.add_argument("--config", action="append", metavar="NAME=PATH",
                     help="a configuration whose run is build/signoff/NAME (default: sprquad and "
                          "sprquad_core)")

@@ -2,7 +2,7 @@
 
 Each plot names its run in its title. Called by tools/datasheet.py (make datasheet); needs
 matplotlib. Reads build/signoff/sprquad/spec/BENCH/CORNER[_sample_N]/ (files that the benches
-write: loop_dm.dat, startup.dat, post.log and run.log figures) and the layout pictures in docs/.
+write: loop_dm.dat, startup.dat, post.log and run.log figures) and the layout pictures in doc/.
 """
 
 import glob
@@ -141,7 +141,7 @@ def plot_startup(plt, run, out, stamp):
 
 
 def make_all(build_dir, docs, stamp):
-    """Writes the plots into docs/ and returns the datasheet's lines for them."""
+    """Writes the plots into doc/ and returns the datasheet's lines for them."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -162,12 +162,12 @@ def make_all(build_dir, docs, stamp):
                           ("model_spectrum.png", "The output spectrum at 1 kHz, 10 mV and 3 mV "
                            "peak, from the model (make model)")]:
         if not os.path.exists(os.path.join(docs, name)):
-            raise PlotError(f"no docs/{name}: run `make model` first")
+            raise PlotError(f"no doc/{name}: run `make model` first")
         lines.append(f"![{caption}]({name})\n\n{caption}.\n")
     blocks = ["ota_in", "quad_n", "quad_p", "drv_qn", "drv_qp", "chop_tg", "drv_ch"]
     for b in blocks:
         if not os.path.exists(os.path.join(docs, f"layout_{b}.png")):
-            raise PlotError(f"no docs/layout_{b}.png: run `make layout-png`")
+            raise PlotError(f"no doc/layout_{b}.png: run `make layout-png`")
     lines.append("The drawn core, a picture a block (make layout-png, KLayout): " + ", ".join(
         f"[{b}](layout_{b}.png)" for b in blocks) + ".\n")
     lines.append(f"![the input pair, its cascodes, sinks and loads (ota_in)](layout_ota_in.png)\n")

@@ -134,7 +134,7 @@ def read_stamp(path):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="docs/linearity.md from a sweep of the gain bench")
+    ap = argparse.ArgumentParser(description="doc/linearity.md from a sweep of the gain bench")
     ap.add_argument("out", help="signoff sim's --out folder of the sweep")
     ap.add_argument("--thd-max", type=float, default=-60.0, help="THD bound (dB)")
     args = ap.parse_args(argv)

@@ -3,7 +3,7 @@
 residual offset that the quads' Vos leave, from the parameter file that the model bench wrote at
 that corner (meas/model_bench.py, `signoff sim signoff/sprquad.toml model --corner typ`).
 
-Writes docs/model_spectrum.png, docs/model_ripple.png and docs/model_records.md (generated: the
+Writes doc/model_spectrum.png, doc/model_ripple.png and doc/model_records.md (generated: the
 record says so and names its run). Runs the model (build/model/Vtb_sprquad) into --work:
   spec10, spec3  vsig 10 mV / 3 mV peak at 1 kHz, 110 ms sampled every 0.5 us; the spectrum is
                  read over the last 100 ms (whole periods of 1 kHz and of f_chop: no window)
@@ -15,7 +15,7 @@ record says so and names its run). Runs the model (build/model/Vtb_sprquad) into
 quad_n 2.9 mV, quad_p 1.2 mV, the input pair (400u/2u, A_VT ~2.2 mV um) 0.33 mV. The model's
 vos_qn is each of a quad's two pairs' Vos with the signs that add (model/sprquad.sv, 7); two
 independent pairs give the same charge at 1/sqrt(2) of one pair's: 2.05 mV and 1.13 mV.
-Usage: python3 tools/model_records.py --run DIR [--docs docs] [--work build/model/records]
+Usage: python3 tools/model_records.py --run DIR [--doc doc] [--work build/model/records]
 """
 
 import argparse
@@ -147,7 +147,7 @@ def bench_figures(run_dir):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", required=True, help="the model bench's run folder at the corner")
-    ap.add_argument("--docs", default=os.path.join(ROOT, "docs"))
+    ap.add_argument("--doc", default=os.path.join(ROOT, "doc"))
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "model", "records"))
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--vdd", type=float, default=1.2)
@@ -167,7 +167,7 @@ def main(argv=None):
         gain_db = 20 * math.log10(tone(f, amp, F_SIG) / tone(fi, ai, F_SIG))
         ichop = int(round(F_CHOP / (f[1] - f[0])))
         spec[mv] = {"f": f, "amp": amp, "gain_db": gain_db, "fchop_mv": amp[ichop] * 1e3}
-    plot_spectrum(os.path.join(args.docs, "model_spectrum.png"),
+    plot_spectrum(os.path.join(args.doc, "model_spectrum.png"),
                   {f"{mv} mV peak at 1 kHz": (spec[mv]["f"], spec[mv]["amp"]) for mv in (10, 3)},
                   f"Output spectrum, 100 ms\n{title}")
 
@@ -178,7 +178,7 @@ def main(argv=None):
     d3 = run_model(args.work, "ripple3s", p3, args.vdd, 0.0, 2e-3, DT_MODEL)
     m0, pp0 = dc_and_ripple(d0)
     m3, pp3 = dc_and_ripple(d3)
-    plot_ripple(os.path.join(args.docs, "model_ripple.png"),
+    plot_ripple(os.path.join(args.doc, "model_ripple.png"),
                 {"offsets 0 (the bench's parameters)": d0,
                  "Vos at 3 sigma: input pair 0.33 mV, quads 2.05 / 1.13 mV": d3},
                 f"Output ripple, no signal\n{title}", 30e-6)
@@ -191,10 +191,10 @@ def main(argv=None):
     off_worst = (dc_and_ripple(dw)[0] - m0) / ideal
     off_rss = math.hypot(off["vos_qn"], off["vos_qp"])
 
-    write_md(os.path.join(args.docs, "model_records.md"), args, params, bench, spec,
+    write_md(os.path.join(args.doc, "model_records.md"), args, params, bench, spec,
              (m0, pp0, m3, pp3), off, off_rss, off_worst, ideal, title)
     for name in ("model_spectrum.png", "model_ripple.png"):
-        size = os.path.getsize(os.path.join(args.docs, name))
+        size = os.path.getsize(os.path.join(args.doc, name))
         print(f"{name}: {size / 1024:.0f} kB")
         if size > 100 * 1024:
             raise MeasError(f"{name}: {size} bytes, over 100 kB")
@@ -263,7 +263,7 @@ def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title)
         "",
         "The model is linear below the rails, so its spectrum says nothing of distortion: "
         "linearity and the output range come from the transistors' linearity rows (the gain "
-        "bench at 3 to 10 mV peak, docs/linearity.md, and the row full_scale_thd).",
+        "bench at 3 to 10 mV peak, doc/linearity.md, and the row full_scale_thd).",
         "",
         "| record (no signal, last 0.5 ms of 2 ms) | value |",
         "|---|---|",
@@ -287,7 +287,7 @@ def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title)
         "so the quads' terms read above the budget's 2 f_chop Cp Vos / gm1 a node. The model "
         "carries the quads' indirect term only (2 Cp Vos at each quad edge); the direct term "
         "g0 Vos / (2 gm1) and the overlap term are in Operating points. Figures: "
-        "docs/model_spectrum.png, docs/model_ripple.png (same runs).",
+        "doc/model_spectrum.png, doc/model_ripple.png (same runs).",
     ]
     with open(path, "w", encoding="ascii") as fh:
         fh.write("\n".join(lines) + "\n")

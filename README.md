@@ -65,7 +65,7 @@ extracted netlist (capacitance only, parallel fingers merged) with cnet, stage2,
 schematics; signoff prints such rows as "met on the schematic" since not every block is
 extracted. Figures are typ / slow_cold / fast_hot unless stated; every transient run of every
 row finished. `.ci/run` took 1420 s on 8 cores (its printed wall time; 1444 s at 3414a15, the same figures without the gain_bridge row; 1506 s at 1943cd1, the same runs, 6 s over CI's 25 minutes: signoff/pending, ci_time). The datasheet
-(docs/datasheet.md, `make datasheet`) holds every row of both runs with its source.
+(doc/datasheet.md, `make datasheet`) holds every row of both runs with its source.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
@@ -106,9 +106,9 @@ model's gain out of model_gain_db's limits; the quad phases decoded a clock late
 (clkgen_q_edge.patch) fails logic_bench; a quad_n diffusion column on the wrong fold node
 (quad_n_source_swap.patch) fails LVS in the core configuration. The model's long records (1 kHz
 spectra at 10 and 3 mV over 100 ms, the output ripple, the quads' residual offset) are in
-docs/model_records.md (`make model`, typ; recorded before the noise-margin redesign). The
+doc/model_records.md (`make model`, typ; recorded before the noise-margin redesign). The
 operating points at every corner and crossing are in Operating points, and the design review's
-findings with their runs in the Review table (both in docs/).
+findings with their runs in the Review table (both in doc/).
 
 ### Start-up with a signal, and linearity
 
@@ -121,7 +121,7 @@ is low, so it settles with the summing nodes (time constant about 0.3 ms at typ)
 outputs' common mode. Neither start-up row can pass without the fast start (sprquad
 architecture, Beyond the specification: modes).
 
-The linearity sweep (`make linearity`, docs/linearity.md: the gain bench at 3, 5, 7.5 and 10 mV
+The linearity sweep (`make linearity`, doc/linearity.md: the gain bench at 3, 5, 7.5 and 10 mV
 peak at the three corners, no mismatch, run before the noise-margin redesign) read THD of
 -88.2 / -83.2 / -76.5 / -54.8 dB at typ, -90.2 / -85.7 / -71.2 / -43.9 dB at slow_cold and
 -87.9 / -83.4 / -77.0 / -60.0 dB at fast_hot, H3 nearly all of it (H2 below -113 dBc). The full
@@ -180,7 +180,7 @@ cascodes and the loads each interleaved with dummies at the row ends (the sinks 
 twenty fingers, a b a b ..., on one centroid); each quad's sixteen fingers in one
 row, A B C D D C B A (both pairs on one centroid); the drivers' two lanes mirror images; chop_tg's
 four gates alike, phase trunks on one side and signal trunks on the other. Pictures:
-docs/layout_*.png (`make layout-png`, KLayout).
+doc/layout_*.png (`make layout-png`, KLayout).
 
 ## The clock generator through the OpenROAD flow
 
@@ -198,7 +198,7 @@ cell on rst_n for its removal check), no router, antenna or DRC violation. The d
 density and 800 um window rules (13 items) judge the whole chip after its fill, which a lone
 100 um block can't reach (Design failures, 31): they are listed in build/flow/figures.log and
 not counted. Picture of that run's GDS (Metal1 to Metal5 and the devices; the TopMetal power
-ring left out): docs/clkgen_flow.png (`make flow-png`).
+ring left out): doc/clkgen_flow.png (`make flow-png`).
 
 ## Commands
 
@@ -214,7 +214,7 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 - `make corners` (outside CI): each block's shortest bench at typ, slow_cold, fast_hot and the
   crossings of corners/sprquad_x.toml, the offset row with 10 fixed-seed samples at the
   crossings, and the drawn blocks' benches there (corners/sprquad_core_x.toml); writes
-  docs/corners.md (tools/corners_md.py) with every result, failures too.
+  doc/corners.md (tools/corners_md.py) with every result, failures too.
 - `make clkgen-bench`: the clock generator's self-checking bench (tb/clkgen_tb.sv) and its reset
   test from time zero (tb/clkgen_reset_tb.sv), each in Icarus and Verilator (~20 s to build, runs
   in ms); prints `failures = N` and `reset_failures = N` (bench clkgen_bench, rows logic_bench and
@@ -222,29 +222,29 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 - `make flow`: the clock generator through the OpenROAD flow (flow/clkgen.sh, about a minute;
   the bench clkgen_flow runs the same script); prints setup_slack_ns, hold_slack_ns and
   violations; output in build/flow/. NUM_CORES sets its cores (default: nproc). `make
-  flow-png` redraws docs/clkgen_flow.png from its GDS (outside CI).
+  flow-png` redraws doc/clkgen_flow.png from its GDS (outside CI).
 - `make model` (outside CI; its binary is part of `make build`): the real-number model of sprquad
   (model/sprquad.sv, Verilator) at the typical corner: the model bench (`signoff sim
   signoff/sprquad.toml model --corner typ --out build/model/typ`: block runs on the extracted
   core give the model's parameters, then the model and the transistors run the gain row's
   signal), then, from that run's parameter file, the model's 1 kHz spectrum with 10 and 3 mV peak
   over 100 ms, its output ripple and the quads' residual offset (tools/model_records.py):
-  docs/model_spectrum.png, docs/model_ripple.png, docs/model_records.md.
+  doc/model_spectrum.png, doc/model_ripple.png, doc/model_records.md.
 - `make linearity` (outside CI): the gain bench at 3, 5, 7.5 and 10 mV peak at typ, slow_cold
   and fast_hot without mismatch (`signoff sim signoff/sprquad.toml gain --at vsig=...`, JOBS
-  runs at once; the twelve 1.2 ms runs took 32 minutes one at a time); writes docs/linearity.md
+  runs at once; the twelve 1.2 ms runs took 32 minutes one at a time); writes doc/linearity.md
   (tools/linearity_md.py) with every figure, its run, and the largest amplitude with THD <=
   -60 dB at every corner.
-- `make datasheet` (outside CI): docs/datasheet.md and its plots (docs/ds_*.png) from the last
+- `make datasheet` (outside CI): doc/datasheet.md and its plots (doc/ds_*.png) from the last
   whole sign-off run that `make signoff` (or `make test`) left in build/signoff/ and from
-  docs/model_records.md; reruns nothing (tools/datasheet.py, tools/ds_plots.py; matplotlib).
+  doc/model_records.md; reruns nothing (tools/datasheet.py, tools/ds_plots.py; matplotlib).
 - `signoff sim -j 2 corners/quad_skew.toml core_quad_skew --corner typ --at skew=0,1n,2n,6n`
   (outside CI): the quads' gap bench with one driver of each kind skewed, so that one quad gets
   skew more overlap and the other skew less. It set the limits of the rows quad_n_gap and
   quad_p_gap (benches/core_quad_gap.sp) and shows that they see a gap (Design failures, 36).
 - `make layout`: the drawn blocks of the core (layout/core.tcl in Magic, headless) into
   build/layout/BLOCK.gds; `signoff run signoff/sprquad_core.toml` checks them. `make layout-png`
-  redraws their pictures in docs/.
+  redraws their pictures in doc/.
 
 ## Tools
 
@@ -276,8 +276,8 @@ ring left out): docs/clkgen_flow.png (`make flow-png`).
 | layout/ | core.tcl (the core's blocks in Magic, a procedure each) and png.py (their pictures) |
 | benches/ | plain ngspice decks, one per row group, and their shared includes (fixture, clock, held phase, DC-only path, operating-point and phase checks) |
 | meas/ | Python measurement scripts run after the decks (quadgap.py: the quads' make-before-break from the nodes that they switch; startup_sig.py: the gain's and the summing nodes' settling from VDD = 0); model_bench.py, the command bench `model` (block runs, the model's parameter file, the model against the transistors) |
-| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (docs/corners.md), flow_figures.py (the flow's figures from its reports), model_records.py (the model's records and plots, make model), linearity_md.py (docs/linearity.md, make linearity), datasheet.py and ds_plots.py (docs/datasheet.md and its plots, make datasheet) |
+| tools/ | gen_cnet.py (writes cells/cnet.sp), merge_fingers.py (the drawn blocks' extracted netlists with parallel fingers merged, make merged), kitrules.py (the project's own measure of LU.b and the wide-line spaces on drawn layouts), corners_md.py (doc/corners.md), flow_figures.py (the flow's figures from its reports), model_records.py (the model's records and plots, make model), linearity_md.py (doc/linearity.md, make linearity), datasheet.py and ds_plots.py (doc/datasheet.md and its plots, make datasheet) |
 | corners/ | the crossing configurations of `make corners` (they include signoff/'s, with more corners), and quad_skew.toml, the quads' gap bench with a driver skewed, run by hand |
 | signoff/ | the sign-off configurations (sprquad.toml: the whole amplifier; sprquad_core.toml: the drawn core blocks), the locked limits (a copy) and the pending list |
 | tests/ | the scripts' tests (test_flow_figures.py: the flow's report reader; test_model.py: the model and its bench; test_datasheet.py) and the clock generator bench's (test_clkgen_bench.py); tests/faults/ holds the planted faults (patches) |
-| docs/ | datasheet.md (generated by make datasheet, with ds_*.png), model_records.md (the model's parameters at typ with their block runs, and its records; generated by make model), model_spectrum.png and model_ripple.png, review.md (the design review's findings and the run that answers each), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), linearity.md (generated by make linearity), corners.md (generated by make corners), layout_*.png (the drawn blocks), clkgen_flow.png (the routed clock generator) |
+| doc/ | datasheet.md (generated by make datasheet, with ds_*.png), model_records.md (the model's parameters at typ with their block runs, and its records; generated by make model), model_spectrum.png and model_ripple.png, design_review.rst (the design review's findings, each with its severity, fix and the test or run that covers it), failures.md (design failures, cause and fix), oppoints.md (operating points, g0, Cp and the quads' offset terms), linearity.md (generated by make linearity), corners.md (generated by make corners), layout_*.png (the drawn blocks), clkgen_flow.png (the routed clock generator) |

@@ -8,8 +8,8 @@ sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacit
 
 - The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit d2ace1e on 2026-12-25T02:58Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
 - Gain: the rows func_typ, gain and model_gain read the output against the differential input at the pins inp/inn, behind the bridge's 1 kOhm arms; the row gain_bridge reads the same runs against the test source in series with the bridge.
-- Linearity and output range at 3 to 10 mV peak: docs/linearity.md (written by `make linearity`).
-- The model's records: docs/model_records.md (written by `make model`).
+- Linearity and output range at 3 to 10 mV peak: doc/linearity.md (written by `make linearity`).
+- The model's records: doc/model_records.md (written by `make model`).
 
 ## Signals
 
@@ -17,7 +17,7 @@ sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacit
 |---|---|---|---|---|
 | vdd | supply | analog | 1.08 to 1.32 V | the shared 1.2 V supply |
 | vss | supply | analog | 0 V | ground, substrate |
-| inp, inn | in | analog | common mode 0.5 V (bridge at 1.0 V), differential full scale 7.5 mV peak at 1 kHz (THD <= -60 dB, row full_scale_thd; docs/linearity.md) | the bridge's outputs, each behind its 1 kOhm; AC-coupled through Cin (20 pF) |
+| inp, inn | in | analog | common mode 0.5 V (bridge at 1.0 V), differential full scale 7.5 mV peak at 1 kHz (THD <= -60 dB, row full_scale_thd; doc/linearity.md) | the bridge's outputs, each behind its 1 kOhm; AC-coupled through Cin (20 pF) |
 | outp, outn | out | analog | common mode VDD/2, differential 0.75 V peak at full scale | differential output to the ADC, 2 pF sampling capacitor on each |
 | iref | in | analog | 2 uA into the pin, from VDD | bias reference current |
 | c1, c2 | in | logic (VDD) | 0 / VDD | chopper phases from clkgen: c1 straight, c2 crossed, both low for 312.5 ns at each swap |
@@ -123,7 +123,7 @@ From signoff/pending as this page was written:
 
 ## The model's records
 
-Long records that CI can't afford come from the real-number model: docs/model_records.md.
+Long records that CI can't afford come from the real-number model: doc/model_records.md.
 
 ## Plots
 

@@ -100,7 +100,7 @@ signoff/sprquad_core.toml).
 ### 27. quad_p out of its 0.15 V at the crossing ff / 85 C / 1.32 V with slow passives (attempt 1; mended in 40)
 - Seen: make corners, loop_dm, schematic, crossing ff_rwcs (mos_ff, res and cap wcs, 1.32 V,
   85 C): quad_p's Vds 0.129 V against 0.15 V; the operating-point check voids loop_dm, loop_cm
-  and noise there. Every other corner and crossing keeps >= 0.166 V (docs/corners.md).
+  and noise there. Every other corner and crossing keeps >= 0.166 V (doc/corners.md).
 - Cause: the loads' Vsd is set by a resistor (2 uA through 100 kOhm rppd, VCASP replica), so it
   is largest with slow passives (0.22 V), while O1 = VDD - Vsg2 is highest with fast, hot PMOS
   (Vsg2 0.35 V): the two meet only at this crossing. Tried: 90 kOhm (346 squares): ff_rwcs 0.149 V,

@@ -43,6 +43,6 @@ extracted); other runs are named where they are cited.
 | R30 | the drivers' bench fed VCASN and VCASP from ideal sources | core_drv_q takes its rails from the bias block (cells/bias.sp, IREF 2 uA as in the fixture) at the chip's 10 us period, and prints the rails' ripple over a period | core_drv_q at typ / slow_cold / fast_hot (drivers and quads extracted, the bias block as its schematic): drv_qn overlap 1.42 and 1.39 / 1.61 and 1.58 / 1.36 and 1.35 ns, drv_qp 1.68 and 1.69 / 2.46 and 2.51 / 1.10 and 1.10 ns; qn_on_min 0.978 / 0.972 / 0.981, qp_on_min 0.882 / 0.958 / 0.742; ripple over a period, VCASN 9.3 / 8.7 / 10.1 mV and VCASP 22.8 / 22.2 / 23.1 mV peak to peak. The real VCASP costs drv_qp 0.11 ns of overlap at fast_hot (1.21 ns with ideal rails) |
 | (step 1 review) psrr_with_ripple | the psrr benches kept the DC-only path, which cancelled the offset ripple | the path is released in the first microsecond (benches/dcpath.inc); the psrr reading averages two windows half a chopping period apart (meas/psrr.py, with tests) | psrr_lf 96-118 dB, psrr_chop 68-80 dB at typ (5 samples, schematic); every corner in README, Results |
 | (step 1 review) cmfb_rail_starts | the CMFB start with both outputs at a rail was not run | bench cmfb_rail (outputs held at VSS or VDD by .ic and released), row cmfb_rail_start of the project's own | 10.0-10.1 us at every corner and crossing (make corners, schematic); README, Results |
-| R25 | the datasheet's output range came from no run, and the model's THD record can't fail | the gain bench prints H2, H3, THD (harmonics 2 to 5) and each output's extremes; `make linearity` runs it at 3, 5, 7.5 and 10 mV peak at the three corners without mismatch (docs/linearity.md); row full_scale_thd of the project's own holds THD <= -60 dB at 7.5 mV; the model's THD record removed (tools/model_records.py, docs/model_records.md) | THD at 10 mV: -54.8 / -43.9 / -60.0 dB (typ / slow_cold / fast_hot; slow_cold's outputs reach 0.046 V); at 7.5 mV -76.5 / -71.2 / -77.0 dB: full scale 7.5 mV peak (README, Results) |
+| R25 | the datasheet's output range came from no run, and the model's THD record can't fail | the gain bench prints H2, H3, THD (harmonics 2 to 5) and each output's extremes; `make linearity` runs it at 3, 5, 7.5 and 10 mV peak at the three corners without mismatch (doc/linearity.md); row full_scale_thd of the project's own holds THD <= -60 dB at 7.5 mV; the model's THD record removed (tools/model_records.py, doc/model_records.md) | THD at 10 mV: -54.8 / -43.9 / -60.0 dB (typ / slow_cold / fast_hot; slow_cold's outputs reach 0.046 V); at 7.5 mV -76.5 / -71.2 / -77.0 dB: full scale 7.5 mV peak (README, Results) |
 | R28 | the start-up row shows the outputs' common mode, not an amplifier that amplifies | bench startup_sig: from VDD = 0 with 3 mV peak at 1 kHz and two mismatch samples a corner; rows startup_gain (gain within 0.1 dB of the record's last 1 kHz period) and startup_sum (both summing nodes within 5 mV of VCMI) | missed: no gain settling inside the 1.2 ms record at any corner, the summing nodes 12.6-12.8 / 31.2-31.8 mV below VCMI at its end at typ / slow_cold and settled at 884-888 us at fast_hot (README, Results); the fast start is the planned fix |
 | M3 | the plan's full scale was five times what the outputs can swing | the linearity sweep above, the outputs' extremes printed | 40 dB range: 7.5 mV peak, the outputs 0.17 V from either rail at slow_cold; the 26 dB range isn't built |
