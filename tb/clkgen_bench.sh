@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Runs the clock generator's bench (tb/clkgen_tb.sv) and reset test (tb/clkgen_reset_tb.sv) as
 # make clkgen-tb built them in DIR, and prints their two figures, nothing else:
-#   failures = N        the bench's failures, Icarus plus Verilator
+#   failures = N        the bench's failures (Icarus plus Verilator) and the model's checks around it
 #   reset_failures = N  the reset test's, Icarus (four-state) plus Verilator started with all
 #                       registers 0, all 1, and random at each SEED (+verilator+rand+reset+2)
 # Each run's output goes to DIR/NAME.log and the sum of each into DIR/summary.txt. A run that
@@ -48,6 +48,16 @@ for name in main_icarus main_verilator; do
     echo "$name failures $n" >> "$summary"
     failures=$((failures + n))
 done
+
+# The real-number model driven by the clock generator (Verilator): 3 mV at 1 kHz, gain and sign
+# against Cin / Cfb, no railed output, the phases it receives.
+run model_verilator "$dir/vl_model/Vtb_sprquad" "+params=$dir/model.params" +vdd=1.2 +vsig=3e-3 \
+    +fsig=1e3 +tstop=3e-3 +tstep=1e-6 "+out=$dir/model.dat" +check
+grep -qE '^tb_sprquad: checked to ' "$dir/model_verilator.log" \
+    || die "model_verilator: the model's bench did not reach its end (see $dir/model_verilator.log)"
+n=$(figure model_verilator failures) || exit 1
+echo "model_verilator failures $n" >> "$summary"
+failures=$((failures + n))
 
 # The reset test: Icarus; Verilator with registers all 0, all 1, and random at each seed.
 runs=(reset_icarus)

@@ -31,7 +31,7 @@ CHECKS = ["x", "overlap", "complement", "agree", "dead", "q_edge", "pulse", "hal
 def copy_project(dst):
     """The files that make clkgen-bench reads, and its built binaries if there are any."""
     shutil.copy2(ROOT / "Makefile", dst / "Makefile")
-    for d in ("rtl", "tb"):
+    for d in ("rtl", "tb", "model"):
         shutil.copytree(ROOT / d, dst / d)
     (dst / "tests" / "faults").mkdir(parents=True)
     shutil.copy2(ROOT / FAULT, dst / FAULT)
@@ -64,6 +64,15 @@ def check_counts(log):
     return {k: int(v) for k, v in counts.items()}
 
 
+def model_failures(log):
+    """The model bench's failures, each of them a quad edge outside the dead time."""
+    text = log.read_text()
+    n = int(re.search(r"^failures = (\d+)$", text, re.M).group(1))
+    shown = re.findall(r"^tb_sprquad: FAIL at .*: (.*)$", text, re.M)
+    assert set(shown) <= {"quad edge outside the chopper dead time"}, shown
+    return n
+
+
 def test_clean_copy_counts_nothing(tmp_path):
     cwd = copy_project(tmp_path)
     r = bench(cwd)
@@ -87,7 +96,9 @@ def test_planted_fault_counts_q_edge_failures(tmp_path):
     for k in CHECKS:
         if k not in ("q_edge", "table"):
             assert icarus[k] == 0, (k, icarus)
-    assert failures == sum(icarus.values()) + sum(verilator.values())
+    model = model_failures(cwd / TB_DIR / "model_verilator.log")
+    assert model > 0
+    assert failures == sum(icarus.values()) + sum(verilator.values()) + model
     # The reset test's table check after the release sees the late q edges too.
     assert reset_failures > 0
 
@@ -105,6 +116,7 @@ def test_rtl_that_does_not_compile_gives_no_figure(tmp_path):
 
 MAIN_END = "clkgen_tb: 18788 clocks, 65 releases of the reset"
 RESET_END = "clkgen_reset_tb: released at 1000.0 ns, 1367 samples"
+MODEL_END = "tb_sprquad: checked to 0.003 s"
 
 
 def vvp_printing(path, lines):
@@ -123,8 +135,9 @@ def script_printing(path, lines, rc=0):
     path.chmod(0o755)
 
 
-def stand_ins(d, main=None, reset=None, vl_main=None, vl_reset=None, vl_rc=0):
+def stand_ins(d, main=None, reset=None, vl_main=None, vl_reset=None, vl_rc=0, model=None):
     main = [MAIN_END, "failures = 3"] if main is None else main
+    model = ["gain_db = 40.0", "failures = 7", MODEL_END] if model is None else model
     reset = [RESET_END, "reset_failures = 2"] if reset is None else reset
     vl_main = [MAIN_END, "failures = 5"] if vl_main is None else vl_main
     vl_reset = [RESET_END, "reset_failures = 1"] if vl_reset is None else vl_reset
@@ -133,6 +146,8 @@ def stand_ins(d, main=None, reset=None, vl_main=None, vl_reset=None, vl_rc=0):
     vvp_printing(d / "reset.vvp", reset)
     script_printing(d / "vl_main" / "Vclkgen_tb", vl_main)
     script_printing(d / "vl_reset" / "Vclkgen_reset_tb", vl_reset, vl_rc)
+    script_printing(d / "vl_model" / "Vtb_sprquad", model)
+    (d / "model.params").write_text("cin = 2e-11\n")
 
 
 def run_script(d, seeds=("1", "2")):
@@ -144,9 +159,9 @@ def test_script_sums_every_run(tmp_path):
     stand_ins(tmp_path)
     r = run_script(tmp_path)
     assert r.returncode == 0, r.stderr
-    # failures: 3 (Icarus) + 5 (Verilator); reset: 2 (Icarus) + 1 for each of zeros, ones and
-    # the two seeds.
-    assert figures(r.stdout) == (8, 6)
+    # failures: 3 (Icarus) + 5 (Verilator) + 7 (the model); reset: 2 (Icarus) + 1 for each of
+    # zeros, ones and the two seeds.
+    assert figures(r.stdout) == (15, 6)
 
 
 @pytest.mark.parametrize("case", [
@@ -156,6 +171,8 @@ def test_script_sums_every_run(tmp_path):
     dict(main=["clkgen_tb: 18788 clocks, 64 releases of the reset", "failures = 0"]),
     dict(reset=[RESET_END, "reset_failures = x"]),                 # garbled
     dict(vl_reset=[RESET_END, "reset_failures = 0"], vl_rc=1),     # a run that exits 1
+    dict(model=["failures = 0"]),                                  # model stopped before its end
+    dict(model=[MODEL_END]),                                       # model without its figure
 ])
 def test_script_stops_without_figure(tmp_path, case):
     stand_ins(tmp_path, **case)

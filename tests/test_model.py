@@ -14,8 +14,10 @@ The bench: its deck assembly (tests/cases/model_deck/), its reading of ngspice l
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
@@ -187,6 +189,79 @@ def test_outputs_clip_at_the_rails(model_bin, tmp_path):
     assert r.returncode == 0, r.stderr
     d = waves.read_wrdata(out)
     assert np.max(np.abs(d["vod"])) == pytest.approx(1.08, abs=1e-9)
+
+
+# ---- the model's self-check (+check, the logic bench) -----------------------------------------
+
+def check_run(binary, tmp_path, params, **kw):
+    p = write_params(tmp_path / "m.params", params)
+    kw.setdefault("tstop", 3e-3)
+    kw.setdefault("tstep", 1e-6)
+    args = {"params": p, "vdd": 1.2, "vsig": 3e-3, "fsig": 1e3, "out": str(tmp_path / "m.dat")}
+    args.update(kw)
+    cmd = [binary] + [f"+{k}={v}" for k, v in args.items()] + ["+check"]
+    return subprocess.run(cmd, capture_output=True, text=True, timeout=120)
+
+
+def check_figures(r):
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert re.search(r"^tb_sprquad: checked to ", r.stdout, re.M), r.stdout
+    figs = dict(re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M))
+    fails = re.findall(r"^tb_sprquad: FAIL at .*: (.*)$", r.stdout, re.M)
+    return {k: float(v) for k, v in figs.items()}, fails
+
+
+def test_check_known_gains(model_bin, tmp_path):
+    # IDEAL: Cin / Cfb = 80, 38.062 dB; TYP: 100, 40 dB with Rfb's +0.04 dB
+    f, fails = check_figures(check_run(model_bin, tmp_path, IDEAL))
+    assert f["ideal_db"] == pytest.approx(38.062, abs=1e-3)
+    assert f["gain_db"] == pytest.approx(38.062, abs=0.01)
+    assert abs(f["phase_deg"]) < 1.0 and f["failures"] == 0 and fails == []
+    f, fails = check_figures(check_run(model_bin, tmp_path, TYP))
+    assert f["gain_db"] == pytest.approx(40.04, abs=0.05)
+    assert f["failures"] == 0 and fails == []
+    assert f["chop_periods"] == 299  # 10 us periods from the release at 1 us to 3 ms
+    assert f["out_min_v"] == pytest.approx(0.6 - 0.15, abs=0.01)
+    assert f["out_max_v"] == pytest.approx(0.6 + 0.15, abs=0.01)
+
+
+def test_check_catches_a_low_gain(model_bin, tmp_path):
+    # A0 = 100 against 1 / beta ~ 100: the gain falls by about half (-5.6 dB)
+    f, fails = check_figures(check_run(model_bin, tmp_path, dict(TYP, a0=100.0)))
+    assert f["gain_db"] < 36.0
+    assert "gain away from 20 log10(Cin / Cfb)" in fails and f["failures"] == len(fails)
+
+
+def test_check_catches_a_railed_output(model_bin, tmp_path):
+    f, fails = check_figures(check_run(model_bin, tmp_path, TYP, vsig=15e-3))
+    assert "output at a rail" in fails and f["failures"] >= 1
+
+
+def test_check_catches_a_swapped_sign(model_bin, tmp_path):
+    # A copy of the bench with the model's outputs swapped: the same gain, phase 180 deg
+    src = tmp_path / "src"
+    src.mkdir()
+    tb = (Path(ROOT) / "model" / "tb_sprquad.sv").read_text()
+    swapped = tb.replace(".outp(outp), .outn(outn)", ".outp(outn), .outn(outp)")
+    assert swapped != tb
+    (src / "tb_sprquad.sv").write_text(swapped)
+    r = subprocess.run(["verilator", "--binary", "--timing", "--top-module", "tb_sprquad",
+                        "-Mdir", str(tmp_path / "obj"), "-o", "../Vswapped",
+                        str(src / "tb_sprquad.sv"), os.path.join(ROOT, "model", "sprquad.sv"),
+                        os.path.join(ROOT, "rtl", "clkgen.sv")],
+                       capture_output=True, text=True, timeout=600)
+    assert r.returncode == 0, r.stdout + r.stderr
+    f, fails = check_figures(check_run(str(tmp_path / "Vswapped"), tmp_path, TYP))
+    assert abs(abs(f["phase_deg"]) - 180.0) < 10.0
+    assert fails == ["phase away from 0"] and f["failures"] == 1
+
+
+@pytest.mark.parametrize("kw, text", [
+    (dict(tstop=1.5e-3), "needs a whole period"),
+    (dict(vsig=0.0), "needs +vsig > 0"),
+])
+def test_check_needs_a_signal_it_can_fit(model_bin, tmp_path, kw, text):
+    must_stop(check_run(model_bin, tmp_path, TYP, **kw), text)
 
 
 # ---- the model: inputs that must stop it -----------------------------------------------------

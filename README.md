@@ -82,7 +82,7 @@ row finished. `.ci/run` took 1420 s on 8 cores (its printed wall time; 1444 s at
 | noise | <= 30 nV/rtHz (estimate) | 19.2 / 16.9 / 23.6 nV/rtHz | noise bench: .noise at f_chop plus the quads' direct and indirect terms, referred to the input through the circuit | met |
 | idd | <= 120 uA at typ | 70.2 uA | supply bench, typ | met |
 | model_gain | \|model - transistors\| <= 0.2 dB at 1 kHz, every corner | 0.003 / 0.0002 / 0.004 dB | model bench: block runs on the extracted core set the model's parameters; the transistors' gain deck cut to 0.6 ms; both read by a fit at 1 kHz over 0.1-0.6 ms | met |
-| logic_bench | 0 failures | 0 (Icarus and Verilator, 18,788 clocks each, 65 reset releases) | clkgen_bench | met |
+| logic_bench | 0 failures | 0 (Icarus and Verilator, 18,788 clocks each, 65 reset releases; the model driven by the clock generator, 3 mV at 1 kHz over 3 ms) | clkgen_bench | met |
 | logic_reset | 0 failures | 0 (Icarus, four-state; Verilator from all-0, all-1 and 8 seeded random registers) | clkgen_bench | met |
 | flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.59 ns | clkgen_flow (flow/clkgen.sh), routed clock generator, the flow's extraction | met |
 | flow_hold | >= 0 ns, fast corner, early derate 0.95 | 0.144 ns | clkgen_flow, same run | met |
