@@ -108,7 +108,7 @@ model's gain out of model_gain_db's limits; the quad phases decoded a clock late
 spectra at 10 and 3 mV over 100 ms, the output ripple, the quads' residual offset) are in
 doc/model_records.md (`make model`, typ; recorded before the noise-margin redesign). The
 operating points at every corner and crossing are in Operating points, and the design review's
-findings with their runs in the Review table (both in doc/).
+findings with their runs in the design review table (both in doc/).
 
 ### Start-up with a signal, and linearity
 

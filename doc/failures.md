@@ -18,7 +18,7 @@ signoff/sprquad_core.toml).
   node (a 1.5 mV DC error at the OTA input, 670 mV of ripple), leaves 17 uV at 100 us falling to
   3 uV at 1.1 ms.
 - Cause: the quads' Vos acting on the fold nodes' output conductance, case 1 of the second review
-  (Review table, R12). Each half period the fold node moves by the quad pair's Vos, and the
+  (design review table, R12). Each half period the fold node moves by the quad pair's Vos, and the
   conductance g0 on it turns that into a current that the quad steers as DC: offset
   = g0 Vos / (2 gm1) a node. Operating point at typ (loop_dm deck's circuit): the sink's gds is
   10.5 uS (15 uA at Vds 0.21 V, at the edge of saturation), the input device's 0.8 uS, so
