@@ -306,7 +306,7 @@ bench's ability to decide at stake, low = cost, documentation or comments.
        coupling (signoff/pending, coupling_assembly).
      - Sensitivity: the offset bench with a capacitor planted between ph1 and sp (a copy outside
        CI, typ, no mismatch, extracted core): -0.026 uV without, 3.03 uV with 0.1 fF, 30.5 uV
-       with 1 fF (ripple 0.06, 0.16, 1.46 mV), 30 uV a fF as 1.2 V dC / 20 pF gives.
+       with 1 fF (ripple 0.06, 0.16, 1.46 mV): 30 uV a fF.
    * - R27
      - The offset record is one summing-node time constant long
      - 0.35 ms against Rb (Cin + Cfb + Cp) ~0.36 ms. A 1.4 ms record at fast_hot read samples 1-5
