@@ -1,17 +1,20 @@
 # Operating points
 
-The nodes that decide whether the quads stay in saturation and how much of their Vos and noise
-reaches the output (sprquad architecture, "Operating points" and "Budgets"; design review R7,
-R12, R14), at the three corners of the locked file and at the crossings of `make corners`
-(corners/sprquad_x.toml: ff_hot_lv = ff / 85 C / 1.08 V with fast passives, ss_rbcs = ss /
--20 C / 1.08 V with fast passives, ff_rwcs = ff / 85 C / 1.32 V with slow passives).
-Run: the loop_dm bench's operating point (held phase, DC-only path) and the noise bench's
-measurements (with the quads' terms referred through the circuit), `signoff sim
-corners/sprquad_x.toml loop_dm` and `noise` at each corner, on the extracted core (ota_in, the
-quads and their drivers extracted; cnet, stage2, cmfb and bias schematic), no mismatch, at the
-design of the noise-margin redesign (Design failures, 39 to 42).
-The tables are the figures printed by those runs (loop_dm's run.log, noise's post.log), copied
-from them. The offset, psrr and start-up rows were not run at the crossings for this table.
+These nodes decide whether the quads stay in saturation and how much of their Vos and noise
+reaches the output. We give them at the three corners of the locked file and at the crossings of
+`make corners` (corners/sprquad_x.toml):
+
+| crossing | process | temperature | VDD | passives |
+|---|---|---|---|---|
+| ff_hot_lv | ff | 85 C | 1.08 V | fast |
+| ss_rbcs | ss | -20 C | 1.08 V | fast |
+| ff_rwcs | ff | 85 C | 1.32 V | slow |
+
+The figures are those printed by `signoff sim corners/sprquad_x.toml loop_dm` (the held-phase
+operating point through the DC-only path, run.log) and `noise` (post.log) at each corner. They
+were run on the extracted core (ota_in, the quads and their drivers extracted, cnet, stage2, cmfb
+and bias schematic), without mismatch, at the design of Design failures 39 to 42. The offset,
+psrr and start-up rows were not run at the crossings for this note.
 
 ## Node voltages (V)
 
@@ -24,25 +27,29 @@ from them. The offset, psrr and start-up rows were not run at the crossings for 
 | ss_rbcs | 1.08 | 0.403 | 0.206 | 0.151 | 0.577 | 0.929 | 0.173 | 0.352 | 0.736 | 0.451 | 0.546 | 0.540 | 0.453 |
 | ff_rwcs | 1.32 | 0.515 | 0.258 | 0.207 | 0.970 | 1.135 | 0.456 | 0.164 | 0.696 | 0.807 | 0.651 | 0.660 | 0.791 |
 
-- Every quad keeps >= 0.15 V of Vds (the check of benches/oppoint.inc) at every corner and
-  crossing, quad_p 0.164 V at ff_rwcs at the least: the loads' Vsd is now the difference of two
-  PMOS Vsg (VCASP from a diode), 0.15 to 0.19 V whatever the passives, where a 100 kOhm rppd
-  gave 0.222 V with slow passives and left quad_p 0.129 V there (Design failures, 27 and 40).
-- The fold nodes sit at 0.40 to 0.52 V (the VCASN replica on a supply divider), the sinks at
-  0.21 to 0.26 V of Vds under their cascodes, the pair at 0.15 to 0.21 V of Vsd under its
-  cascodes.
+- Every quad keeps at least 0.15 V of Vds (the check of benches/oppoint.inc) at every corner and
+  crossing. The least is quad_p's 0.164 V at ff_rwcs.
+- The loads' Vsd is the difference of two PMOS Vsg (VCASP from a diode), 0.15 to 0.19 V whatever
+  the passives. A 100 kOhm rppd in its place gave 0.222 V with slow passives and left quad_p
+  0.129 V there (Design failures, 27 and 40).
+- The fold nodes sit at 0.40 to 0.52 V (the VCASN replica on a supply divider). The sinks keep
+  0.21 to 0.26 V of Vds under their cascodes, and the pair 0.15 to 0.21 V of Vsd under its own.
 - The output common mode lies within 9 mV of VDD/2 (0.54 to 0.66 V) at every corner and crossing.
 
 ## Conductances, capacitances and the quads' offset terms
 
-g0: each switched node's conductance besides its quad (fold node: the cascoded pair and the
-cascoded sink; load node: the load), measured on a replica ota_in at the amplifier's operating
-point (noise bench). Cp: Im(Y)/w at 100 MHz. The offset terms are the architecture's budget lines
-with the quad pairs' Vos at 3 sigma (3 sqrt(2) A_VT / sqrt(W L): quad_n 2.9 mV, quad_p 1.2 mV):
-direct g0 Vos / (2 gm1) (budget <= 6 uV a node), indirect 2 f_chop Cp Vos / gm1 (budget <= 2.1 uV
-a node), both referred to the amplifier's input as the noise bench refers the quads' noise
-(quad_factor_ref 1.21-1.26 times quad_factor_dead 1.067); fb and lb equal fa and la here (no
-mismatch).
+g0 is each switched node's conductance besides its quad: the cascoded pair and the cascoded sink
+on a fold node, the load on a load node. It is measured on a replica ota_in at the amplifier's
+operating point (noise bench). Cp is Im(Y)/w at 100 MHz.
+
+The offset terms use the quad pairs' Vos at 3 sigma, 3 sqrt(2) A_VT / sqrt(W L), which is 2.9 mV
+for quad_n and 1.2 mV for quad_p:
+- direct term g0 Vos / (2 gm1), budget 6 uV a node;
+- indirect term 2 f_chop Cp Vos / gm1, budget 2.1 uV a node.
+
+Both are referred to the amplifier's input as the noise bench refers the quads' noise
+(quad_factor_ref 1.21-1.26 times quad_factor_dead 1.067). Without mismatch fb and lb equal fa and
+la.
 
 | corner | gm1 (uS) | g0 fa (uS) | g0 la (uS) | Cp fa (fF) | Cp la (fF) | direct fa / la (uV) | indirect fa / la (uV) | quads, RSS of the 8 (uV) |
 |---|---|---|---|---|---|---|---|---|
@@ -53,34 +60,35 @@ mismatch).
 | ss_rbcs | 433 | 0.338 | 0.780 | 155 | 247 | 1.52 / 1.45 | 0.28 / 0.18 | 3.00 |
 | ff_rwcs | 341 | 0.394 | 0.542 | 151 | 234 | 2.15 / 1.23 | 0.33 / 0.21 | 3.55 |
 
-- The fold nodes' g0 is the cascoded sink's (19 uA): at ff_hot_lv the sink cascode shows 11 uS of
-  gds at 0.22 V of Vds and the sink 16 uS at 0.24 V (the devices' operating point in the noise
-  bench's deck, schematic cells), so g0 = 11 x 16 / 256 uS = 0.70 uS; the pair's cascoded branch
-  adds ~0.01 uS.
+- The fold nodes' g0 is the cascoded sink's (19 uA). At ff_hot_lv the sink cascode shows 11 uS
+  of gds at 0.22 V of Vds and the sink 16 uS at 0.24 V (the noise bench's operating point,
+  schematic cells), so g0 = 11 x 16 / 256 uS = 0.70 uS. The pair's cascoded branch adds about
+  0.01 uS.
 - The load nodes' g0 is the load's gds in the knee of weak inversion, which falls steeply with
   Vsd at 85 C: 0.75 uS at 0.178 V (ff_hot_lv), 0.54 uS at 0.185 V (ff_rwcs).
 
-Other lines of the offset budget (3 sigma, typ):
-- overlap term I_q (gm_q / I_q) Vos 2 t_ov f_chop / gm1 (budget <= 2 uV): with I_q 3 uA,
-  gm_q / I_q ~25 /V (weak inversion), Vos 2.9 mV, the gates' overlap t_ov 1.43 ns (core_drv_q,
-  drv_qn, extracted) and gm1 386 uS: 0.16 uV (hand calculation from those figures).
-- clock coupling into the summing nodes (design review R13; budget <= 3 uV): 1.2 V dC / 20 pF with
-  dC, the largest difference between a phase line's couplings to CH_IN's two Cin-side terminals,
-  7e-5 fF (core_chop_tg, extracted): 0.004 uV.
-- input and feedback choppers, stage 2, CMFB and ripple asymmetry: not separated; with mismatch
-  in one group of blocks at a time (offset bench, typ, before the pair cascodes; Design failures,
-  26) each group other than quad_n read below 1.1 uV.
-- measured, all together: the offset row, 30 mismatch samples a corner (README, Results), before
-  the noise-margin redesign; after it, 5 samples a corner (offset bench, extracted core, drv_qp's
-  15u pull-down): mean +-3 sigma from -3.74 to 2.59 uV at typ, -2.98 to 2.08 at slow_cold, -5.76
-  to 4.05 at fast_hot.
+Other terms of the offset budget (3 sigma, typ):
+
+| term | estimate | budget | source |
+|---|---|---|---|
+| overlap, I_q (gm_q / I_q) Vos 2 t_ov f_chop / gm1 | 0.16 uV | 2 uV | hand calculation: I_q 3 uA, gm_q / I_q about 25 /V, Vos 2.9 mV, t_ov 1.43 ns (core_drv_q, drv_qn extracted), gm1 386 uS |
+| clock coupling into the summing nodes, 1.2 V dC / 20 pF | 0.004 uV | 3 uV | dC = 7e-5 fF, the largest difference of a phase line's couplings to CH_IN's two Cin-side terminals (core_chop_tg, extracted) |
+| input and feedback choppers, stage 2, CMFB, ripple asymmetry | below 1.1 uV each | | not separated; offset bench at typ with mismatch in one group of blocks at a time, before the pair cascodes (Design failures, 26) |
+
+The planted-capacitor runs of the design review table (R26) read 30 uV a fF, half of what the
+coupling formula gives, so the formula is the larger estimate.
+
+Measured with every term together, the offset row reads 3.15 / 2.50 / 4.87 uV (README, Results).
+Five samples a corner of the offset bench on the extracted core, with drv_qp's 15u pull-down, gave
+mean +- 3 sigma from -3.74 to 2.59 uV at typ, -2.98 to 2.08 uV at slow_cold and -5.76 to 4.05 uV
+at fast_hot.
 
 ## Noise estimate
 
-The noise bench's estimate (noise_nv): .noise at f_chop plus the quads' terms, which the bench
-refers to the amplifier's input through the circuit (quad_factor_ref, the injected current's
-transfer against the input's, times gm1) and the dead time (quad_factor_dead, 1.067), in
-nV/rtHz. Same runs as the table above.
+The noise bench's estimate, noise_nv in nV/rtHz, is the .noise at f_chop plus the quads' terms.
+The bench refers those terms to the amplifier's input through the circuit (quad_factor_ref, the
+injected current's transfer against the input's, times gm1) and through the dead time
+(quad_factor_dead, 1.067). The runs are those of the tables above.
 
 | corner | at f_chop | OTA at f_chop | quad_factor_ref | direct fa / la at 1 Hz | quads | noise_nv |
 |---|---|---|---|---|---|---|
@@ -92,6 +100,6 @@ nV/rtHz. Same runs as the table above.
 | ff_rwcs | 19.95 | 18.36 | 1.206 | 2.94 / 4.52 | 7.73 | 21.39 |
 
 At f_chop the input pair's thermal noise is the largest part (10.5 nV/rtHz a device at
-ff_hot_lv), then the sinks (5.1 thermal, 4.3 flicker a device) and the loads (4.3 thermal); the
-bridge and Rb add 8.4 nV/rtHz together. The quads' part at ff_hot_lv is the fold and load nodes'
-direct terms alike (6.3 and 6.7 nV/rtHz a node at 1 Hz).
+ff_hot_lv), then the sinks (5.1 thermal and 4.3 flicker a device) and the loads (4.3 thermal).
+The bridge and Rb add 8.4 nV/rtHz together. At ff_hot_lv the quads' part comes from the fold and
+load nodes' direct terms alike (6.3 and 6.7 nV/rtHz a node at 1 Hz).
