@@ -1,20 +1,3 @@
-"""gain.py: closed-loop gain and phase at fsig, and the quads' overlap and gap timing.
-
-Reads gain.dat from the run folder (wrdata: time vid vod g1n g2n g1p g2p, the quad gates,
-vfa vfb, the fold nodes, vsrc, the test source in series with the bridge, vsp vsn vcmi, the
-summing nodes and their bias, and voutp voutn) and prints gain_db, vin_mv, vout_mv, phase_deg
-(against vid, the pins); gain_bridge_db, vsrc_mv (against the source in series with the bridge);
-h2_dbc, h3_dbc and thd_db (harmonics 2 to 5) of vod, and each output's least and greatest value
-(outp_min_v, outp_max_v, outn_min_v, outn_max_v), all in the gain window; sum_cm_mv and
-sum_dm_mv, the summing nodes' mean against VCMI and their difference, averaged over the last
---sum-ms of the record; from the gates' mid-swing: tov_n_min_ns, tov_n_max_ns, gap_n_max_ns, tov_p_min_ns, tov_p_max_ns, gap_p_max_ns;
-and dip_fold_mv, the deepest fall of a fold node below its median in the window (a fold node
-left with both quad devices off falls at the sink's current over its capacitance). The quads'
-make-before-break on the drawn blocks is meas/quadgap.py's, from the switched nodes of the
-quad and driver block bench. The window is the last --periods whole periods of fsig.
-Usage: python3 meas/gain.py [--dir D] [--fsig 1e3] [--fchop 1e5] [--periods 1] [--sum-ms 0.5]
-"""
-
 import math
 import os
 import sys
@@ -26,16 +9,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 from waves import MeasError  # noqa: E402
 
-# A gate that swings less than this in the window is not switching (the quad gates swing
-# VSS..VCASN and VCASP..VDD, several hundred mV).
+# Least swing of a switching gate (the quad gates swing several hundred mV)
 MIN_SWING_V = 0.05
 
 
 def gain_phase(t, vid, vod, fsig, t0, t1):
-    """Gain and phase of vod against vid at fsig over [t0, t1]:
-    gain_db = 20 log10(|c_vod| / |c_vid|), phase_deg = arg(c_vod) - arg(c_vid) wrapped into
-    (-180, 180], with c the Fourier components of waves.phasor. Returns
-    (gain_db, |c_vid|, |c_vod|, phase_deg)."""
+    """(gain_db, |c_vid|, |c_vod|, phase_deg) of vod against vid at fsig over [t0, t1]."""
     c_in = waves.phasor(t, vid, fsig, t0, t1)
     c_out = waves.phasor(t, vod, fsig, t0, t1)
     if abs(c_in) == 0.0 or abs(c_out) == 0.0:
@@ -46,15 +25,9 @@ def gain_phase(t, vid, vod, fsig, t0, t1):
 
 
 def gain_phase_fit(t, vid, vod, fsig, t0, t1, fchop):
-    """Gain and phase of vod against vid at fsig from a least-squares fit over [t0, t1], for a
-    window shorter than a period of fsig: each of vid and vod is fitted, weighted by its time
-    steps (the trapezoid rule's weights), with a sin(2 pi fsig t) + b cos(2 pi fsig t) + c, the
-    offset taken out beside the tone (a drift term too made the fit ill-conditioned over half a
-    period: cos is nearly a line there, and a 20 mV square at f_chop then moved the gain by
-    0.15 dB); the window must hold whole chopping periods (1 / fchop), so the ripple at f_chop
-    averages out but for a leak of ~0.1% through the tone's slope across each chopping period.
-    With the component c = b - j a (y ~ |c| cos(2 pi f t + arg c), as waves.phasor), returns
-    (gain_db, |c_vid|, |c_vod|, phase_deg) like gain_phase."""
+    """gain_phase by a least-squares fit, for a window shorter than a period of fsig."""
+    # Whole chopping periods, so the ripple at f_chop averages out (but for a leak of ~0.1%
+    # through the tone's slope across each chopping period)
     waves.whole_periods(t1 - t0, fchop, f"fit window against f_chop {fchop:.6g} Hz")
     if t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
         raise MeasError(f"fit window {t0:.6g} to {t1:.6g} s outside the record "
@@ -62,6 +35,7 @@ def gain_phase_fit(t, vid, vod, fsig, t0, t1, fchop):
     waves.check_steps(t, t0, t1, fchop, f"fit at {fsig:.6g} Hz")
     comps = []
     for y in (vid, vod):
+        # Trapezoid weights
         tw, yw = waves.cut(t, y, t0, t1)
         dt = np.diff(tw)
         wgt = np.zeros_like(tw)
@@ -69,9 +43,11 @@ def gain_phase_fit(t, vid, vod, fsig, t0, t1, fchop):
         wgt[1:] += dt / 2
         sw = np.sqrt(wgt)
         wt = 2 * np.pi * fsig * tw
+        # Tone and offset only. A drift term makes the fit ill-conditioned over half a period,
+        # where cos is nearly a line: a 20 mV square at f_chop then moved the gain by 0.15 dB.
         a = np.stack([np.sin(wt), np.cos(wt), np.ones_like(tw)], axis=1)
         x, *_ = np.linalg.lstsq(a * sw[:, None], yw * sw, rcond=None)
-        comps.append(complex(x[1], -x[0]))
+        comps.append(complex(x[1], -x[0]))  # c = b - j a, as waves.phasor
     c_in, c_out = comps
     if abs(c_in) == 0.0 or abs(c_out) == 0.0:
         raise MeasError(f"zero amplitude at {fsig:.6g} Hz (vid {abs(c_in):.3g} V, "
@@ -81,9 +57,7 @@ def gain_phase_fit(t, vid, vod, fsig, t0, t1, fchop):
 
 
 def harmonics(t, y, fsig, t0, t1, orders=5):
-    """Distortion of y over [t0, t1] from its Fourier components c_k at k fsig (waves.phasor),
-    k = 1..orders: h2_dbc = 20 log10(|c_2| / |c_1|), h3_dbc likewise, and
-    thd_db = 10 log10(sum_{k=2}^{orders} |c_k|^2 / |c_1|^2). Returns (h2_dbc, h3_dbc, thd_db)."""
+    """(h2_dbc, h3_dbc, thd_db) of y at fsig, THD over harmonics 2 to orders."""
     amp = np.array([abs(waves.phasor(t, y, k * fsig, t0, t1)) for k in range(1, orders + 1)])
     if amp[0] == 0.0:
         raise MeasError(f"no fundamental at {fsig:.6g} Hz: distortion undefined")
@@ -93,16 +67,12 @@ def harmonics(t, y, fsig, t0, t1, orders=5):
 
 
 def extremes(t, y, t0, t1):
-    """Least and greatest of y over [t0, t1] (samples inside and the interpolated ends)."""
     _, yw = waves.cut(t, y, t0, t1)
     return float(yw.min()), float(yw.max())
 
 
 def gate_events(t, v, t0, t1, on_high, name):
-    """On/off history of one gate over [t0, t1]. The threshold is the midpoint
-    (v_min + v_max) / 2 of this gate's own levels in the window; the gate is on when
-    v >= midpoint (on_high, quad_n) or v < midpoint (quad_p). Returns (on at t0, crossing
-    times, state after each crossing)."""
+    """(on at t0, crossing times, state after each) of a gate, at its own mid-swing."""
     tw, vw = waves.cut(t, v, t0, t1)
     lo, hi = float(vw.min()), float(vw.max())
     if hi - lo < MIN_SWING_V:
@@ -116,19 +86,15 @@ def gate_events(t, v, t0, t1, on_high, name):
 
 
 def fold_dip(t, v, t0, t1):
-    """Deepest fall of a node below its median over [t0, t1]: median(v) - min(v), volts."""
     _, vw = waves.cut(t, v, t0, t1)
     return float(np.median(vw) - vw.min())
 
 
 def quad_timing(ev_a, ev_b, t0, t1):
-    """Overlap and gap of each transition of a gate pair over [t0, t1].
-
-    The pair's state (on_a, on_b) is constant between crossings. A transition is a maximal run
-    of states other than exactly-one-on (both on, both off, or a zero-length instant when both
-    gates cross together), bounded on both sides by exactly-one-on states inside the window;
-    runs cut by the window's ends are not counted. For each: t_ov = time with both on,
-    gap = time with both off. Returns (list of t_ov, list of gap), one entry a transition."""
+    """(overlaps, gaps) of each complete transition of a gate pair over [t0, t1]."""
+    # A transition is a run of states other than exactly-one-on (both on, both off, or both
+    # gates crossing at once) between two exactly-one-on states. Runs cut by the window's ends
+    # are not counted.
     (a0, ta, sa), (b0, tb, sb) = ev_a, ev_b
     times = np.concatenate((ta, tb))
     which = np.concatenate((np.zeros(len(ta), int), np.ones(len(tb), int)))
@@ -160,8 +126,7 @@ def quad_timing(ev_a, ev_b, t0, t1):
 
 
 def summing_nodes(t, vsp, vsn, vcmi, length):
-    """Mean of (vsp + vsn) / 2 - vcmi and of vsp - vsn over the last `length` seconds of the
-    record (whole chopping periods are the caller's to choose). Returns (cm, dm) in volts."""
+    """(cm against vcmi, dm) of the summing nodes over the last `length`, whole chopping periods."""
     t0, t1 = waves.end_window(t, length)
     cm = waves.mean(t, 0.5 * (vsp + vsn) - vcmi, t0, t1)
     dm = waves.mean(t, vsp - vsn, t0, t1)
@@ -169,10 +134,6 @@ def summing_nodes(t, vsp, vsn, vcmi, length):
 
 
 def main(argv=None):
-    """Figures of gain.dat: gain_phase over the last --periods of fsig (whole periods of
-    f_chop too), against the pins and against the source in series with the bridge; the
-    summing nodes over the last --sum-ms; then quad_timing of each quad's gates in the gain
-    window."""
     p = waves.parser("Closed-loop gain, phase and quad gate timing from gain.dat.")
     p.add_argument("--fsig", type=waves.positive, default=1e3, help="test signal (Hz)")
     p.add_argument("--fchop", type=waves.positive, default=1e5, help="chopping frequency (Hz)")
@@ -181,29 +142,42 @@ def main(argv=None):
     p.add_argument("--sum-ms", type=waves.positive, default=0.5,
                    help="window at the end of the record for the summing nodes (ms)")
     args = p.parse_args(argv)
+
+    # Read the run (vsrc: the test source in series with the bridge)
     d = waves.read_wrdata(os.path.join(waves.data_dir(args.dir), "gain.dat"))
     t = d["time"]
     names = ["vid", "vod", "g1n", "g2n", "g1p", "g2p", "vfa", "vfb", "vsrc", "vsp", "vsn",
              "vcmi", "voutp", "voutn"]
     cols = {n: waves.column(d, n) for n in names}
+
+    # Gain window, against the pins
     length = args.periods / args.fsig
     waves.whole_periods(length, args.fchop, "gain window against f_chop")
     t0, t1 = waves.end_window(t, length)
     g_db, a_in, a_out, ph = gain_phase(t, cols["vid"], cols["vod"], args.fsig, t0, t1)
     out = {"gain_db": g_db, "vin_mv": a_in * 1e3, "vout_mv": a_out * 1e3, "phase_deg": ph}
+
+    # Against the bridge's source
     g_br, a_src, _, _ = gain_phase(t, cols["vsrc"], cols["vod"], args.fsig, t0, t1)
     out["gain_bridge_db"] = g_br
     out["vsrc_mv"] = a_src * 1e3
+
+    # Distortion and output range
     out["h2_dbc"], out["h3_dbc"], out["thd_db"] = harmonics(t, cols["vod"], args.fsig, t0, t1)
     for side in ("p", "n"):
         low, high = extremes(t, cols[f"vout{side}"], t0, t1)
         out[f"out{side}_min_v"] = low
         out[f"out{side}_max_v"] = high
+
+    # Summing nodes
     sum_len = args.sum_ms * 1e-3
     waves.whole_periods(sum_len, args.fchop, "summing-node window against f_chop")
     cm, dm = summing_nodes(t, cols["vsp"], cols["vsn"], cols["vcmi"], sum_len)
     out["sum_cm_mv"] = cm * 1e3
     out["sum_dm_mv"] = dm * 1e3
+
+    # Quad gates (quad_n on high, quad_p on low). The drawn blocks' make-before-break is read
+    # by meas/quadgap.py from the switched nodes.
     for quad, on_high in (("n", True), ("p", False)):
         ev = [gate_events(t, cols[g], t0, t1, on_high, g) for g in (f"g1{quad}", f"g2{quad}")]
         tov, gap = quad_timing(ev[0], ev[1], t0, t1)
@@ -212,6 +186,9 @@ def main(argv=None):
         out[f"tov_{quad}_min_ns"] = min(tov) * 1e9
         out[f"tov_{quad}_max_ns"] = max(tov) * 1e9
         out[f"gap_{quad}_max_ns"] = max(gap) * 1e9
+
+    # Fold dip: a fold node with both quad devices off falls at the sink's current over its
+    # capacitance
     out["dip_fold_mv"] = 1e3 * max(fold_dip(t, cols[v], t0, t1) for v in ("vfa", "vfb"))
     return out
 

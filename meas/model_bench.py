@@ -1,41 +1,3 @@
-"""model_bench.py: the command bench `model` of signoff/sprquad.toml (row model_gain): sprquad's
-real-number model (model/sprquad.sv) fed by block runs at the corner, against the transistors.
-
-Run by signoff once a corner, in the project's root, with SIGNOFF_HEADER (the corner's models,
-options and .param lines), SIGNOFF_NETLIST (the listed blocks, extracted where drawn), SIGNOFF_DIR
-(the run folder, where every deck, log and record goes) and SIGNOFF_VDD. Each deck below is
-assembled by `assemble`: a title, `.include` of the header and of the netlist, the deck's own text
-with its `.include` lines inlined (a file of a block that the netlist holds is dropped, as signoff
-does for a deck bench), $ROOT made the project's root, and the header's `.param` lines again
-before `.end` (so that the corner's values win over a deck's defaults), after the values that
-this script hands from one run to the next.
-
-1. Block runs (ngspice, one thread; any error line, a non-zero exit or a missing figure fails):
-   benches/model_ota.sp    the amplifier held in phase 1: the OTA's A0 and pole from
-                           vod / (v(sp) - v(sn)), the feedback factor beta, Cp on the fold and load
-                           nodes, gm1 (replica ota_in), the operating point (VCMI, VCMO)
-   benches/model_cnet.sp   cnet alone: Cin, Cfb, Rfb, Rb of each side (Rb from its own current;
-                           rb_sum, from the summing nodes' whole conductance, is printed beside)
-   benches/core_chop_tg.sp chop_tg alone (the core configuration's bench): Ron at the bridge's
-                           0.5 V (CH_IN) and at VDD/2 (CH_FB)
-   benches/model_inj.sp    both choppers, drv_ch and cnet at virtual grounds: each swap's charge
-2. The model's parameter file, model.params (model/sprquad.sv's header names each):
-   cin, cfb, rb, rfb: the two sides' mean; cp_sum = cfb / beta - cin - cfb; ron_in, ron_fb;
-   a0, fp;
-   gm1; cp_fold, cp_load: the two nodes' mean; the eight swap charges; vos_* = 0.
-3. The model (build/model/Vtb_sprquad, `make build`) at 1 kHz, 3 mV peak, 1.2 ms, sampled every
-   0.1 us: gain and phase by a fit at 1 kHz over 0.1 to 0.6 ms (meas/gain.py's gain_phase_fit),
-   and over the last whole 1 kHz period (gain_phase) as gain_1ms_db.
-4. The transistors: benches/gain.sp (the gain row's deck: 1 kHz, 3 mV peak, the clock generator
-   co-simulated), its transient cut from 1.2 to 0.6 ms, read by the same fit from its gain.dat.
-5. Prints gain_db (model), gain_tr_db (transistors), gain_err_db = |gain_db - gain_tr_db|, both
-   phases, and every parameter of model.params under its own name (SI units), with beta, gbw_hz,
-   f135_hz and cp_cnet (cnet's share of cp_sum).
-Cost at typ (extracted core, three corners side by side): 98 s, of which ~8 s block runs, 0.2 s
-the model and the rest the gain deck's 0.6 ms (22,472 time points).
-Usage (signoff): python3 meas/model_bench.py
-"""
-
 import math
 import os
 import re
@@ -52,12 +14,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 MODEL_BIN = os.path.join(ROOT, "build", "model", "Vtb_sprquad")
 
-# The comparison: the gain row's signal (benches/gain.sp), 0.6 ms of it, both read by a fit at
-# 1 kHz over 0.1 to 0.6 ms (50 chopping periods; gain.gain_phase_fit): half the gain row's 1.2 ms
-# transient, for CI's time. On the whole sign-off run's gain runs (extracted core) that read lies
-# 0.0099 / 0.0028 / 0.0184 dB below the gain row's Fourier read over 0.2 to 1.2 ms at typ /
-# slow_cold / fast_hot, and the model is read the same way. The model's own 1.2 ms record is
-# read over its last whole period as well (gain_1ms_db).
+# The gain row's signal (benches/gain.sp). The transistors run 0.6 ms of its 1.2 ms, for CI's
+# time, and both sides are read by a fit at 1 kHz over 0.1 to 0.6 ms (50 chopping periods). On
+# the sign-off run's gain runs (extracted core) the fit reads 0.0099 / 0.0028 / 0.0184 dB below
+# the gain row's Fourier read over 0.2 to 1.2 ms at typ / slow_cold / fast_hot.
 FSIG = 1e3
 VSIG = 3e-3
 TSTOP = 1.2e-3
@@ -68,7 +28,7 @@ TRAN_TR = ".tran 0.1u 0.6m 0 75n"
 TSTEP = 1e-7
 FCHOP = 1e5
 
-# The model's parameters, in model/sprquad.sv's order.
+# Model parameters, in model/sprquad.sv's order
 PARAMS = ["cin", "cfb", "cp_sum", "rb", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load",
           "q_off12_p", "q_off12_n", "q_net12_p", "q_net12_n",
           "q_off21_p", "q_off21_n", "q_net21_p", "q_net21_n",
@@ -78,14 +38,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-# ngspice lines that void a run (signoff voids a deck run on an error line too).
+# ngspice lines that void a run, as in signoff
 BAD_LINE = re.compile(r"^\s*error\b|\berror:|timestep too small|\bfailed\b|^\s*fatal", re.IGNORECASE)
 
 
-# ---- decks -----------------------------------------------------------------------------------
+# ---- DECKS -----------------------------------------------------------------------------------
 
 def netlist_cells(path):
-    """Names of the subcircuits that a netlist defines (lower case)."""
     if not os.path.isfile(path):
         raise MeasError(f"{path}: netlist not found")
     with open(path, encoding="ascii", errors="replace") as fh:
@@ -93,10 +52,7 @@ def netlist_cells(path):
 
 
 def expand(path, cells, root, stack=()):
-    """Lines of the deck file `path` with each `.include F` replaced by F's lines (F relative to
-    the including file), recursively, except a file named after a block that `cells` holds
-    (e.g. ../cells/chop_tg.sp), which is dropped: the netlist already defines it. $ROOT becomes
-    `root`. A missing file or an include cycle fails."""
+    """Lines of a deck with its includes inlined, but for the blocks that `cells` holds."""
     path = os.path.normpath(path)
     if path in stack:
         raise MeasError(f"{path}: included by itself ({' -> '.join(stack)})")
@@ -110,6 +66,7 @@ def expand(path, cells, root, stack=()):
             if m:
                 inc = os.path.join(os.path.dirname(path), m.group(1))
                 stem = os.path.splitext(os.path.basename(inc))[0].lower()
+                # The netlist defines this block (the extracted one, where drawn)
                 if stem in cells:
                     out.append(f"* ({m.group(1)}: in the netlist)")
                     continue
@@ -120,7 +77,6 @@ def expand(path, cells, root, stack=()):
 
 
 def header_params(path):
-    """The `.param` lines of the corner's header (signoff's SIGNOFF_HEADER)."""
     if not os.path.isfile(path):
         raise MeasError(f"{path}: header not found")
     with open(path, encoding="ascii", errors="replace") as fh:
@@ -131,9 +87,7 @@ def header_params(path):
 
 
 def assemble(deck, header, netlist, extra=None, root=ROOT):
-    """The text of a runnable deck: a title, .include of header and netlist, the deck expanded
-    (expand) without its own title line and `.end`, then `extra` as .param lines and the header's
-    .param lines again, then `.end`."""
+    """A runnable deck: title, header and netlist, the deck's body, extra, the header's .params."""
     cells = netlist_cells(netlist)
     body = expand(deck, cells, root)
     if not body or not body[0].lstrip().startswith("*"):
@@ -148,23 +102,22 @@ def assemble(deck, header, netlist, extra=None, root=ROOT):
              f".include {header}", f".include {netlist}"] + body
     for name, val in (extra or {}).items():
         lines.append(f".param {name} = {val:.10g}")
+    # The header's .param lines again, last, so that the corner's values win over a deck's own
     lines += header_params(header)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-# ---- runs and their figures ------------------------------------------------------------------
+# ---- RUNS AND THEIR FIGURES ------------------------------------------------------------------
 
 def check_log(text, where):
-    """Fail on an ngspice line that voids a run (an error, a failed measure, a stopped step)."""
     for num, line in enumerate(text.splitlines(), start=1):
         if BAD_LINE.search(line):
             raise MeasError(f"{where}:{num}: {line.strip()}")
 
 
 def figures(text, names, where):
-    """The last `name = number` line of each name in an ngspice log; a missing or non-finite
-    figure fails."""
+    """The last `name = number` of each name in a log; a missing figure fails."""
     found = {}
     for line in text.splitlines():
         m = FIGURE_LINE.match(line)
@@ -179,14 +132,13 @@ def figures(text, names, where):
 
 
 def ngspice(name, deck_text, workdir):
-    """Write deck_text to workdir/NAME.sp, run `ngspice -b` there (its standard output in
-    NAME.log, its messages in NAME.err, apart so that no message splits a figure's line) and
-    return the log's text; a non-zero exit or an error line in either fails."""
+    """Run deck_text as workdir/NAME.sp and return its log; an exit or error line fails."""
     deck = os.path.join(workdir, f"{name}.sp")
     log = os.path.join(workdir, f"{name}.log")
     err = os.path.join(workdir, f"{name}.err")
     with open(deck, "w", encoding="ascii") as fh:
         fh.write(deck_text)
+    # Messages apart from the log, so that none splits a figure's line
     with open(log, "w", encoding="ascii", errors="replace") as out, \
             open(err, "w", encoding="ascii", errors="replace") as msg:
         rc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=out, stderr=msg,
@@ -203,15 +155,14 @@ def ngspice(name, deck_text, workdir):
 
 
 def block_run(name, deck, env, names, extra=None):
-    """One block run: assemble, simulate, return the named figures."""
     text = ngspice(name, assemble(deck, env["header"], env["netlist"], extra), env["dir"])
     return figures(text, names, os.path.join(env["dir"], f"{name}.log"))
 
 
-# ---- the model's parameters ------------------------------------------------------------------
+# ---- MODEL PARAMETERS ------------------------------------------------------------------------
 
 def model_params(ota, cnet, chop, inj):
-    """The model's parameters (SI units) from the block runs' figures; see the module header."""
+    """The model's parameters (SI units) from the block runs' figures."""
     cin = (cnet["cin_p"] + cnet["cin_n"]) / 2
     cfb = (cnet["cfb_p"] + cnet["cfb_n"]) / 2
     if ota["beta"] <= 0:
@@ -220,6 +171,7 @@ def model_params(ota, cnet, chop, inj):
     if cp_sum < 0:
         raise MeasError(f"cp_sum = cfb / beta - cin - cfb = {cp_sum:.6g} F is negative: beta "
                         f"{ota['beta']:.6g} does not fit Cin {cin:.6g} F and Cfb {cfb:.6g} F")
+    # Means of the two sides and of the two nodes
     p = {
         "cin": cin,
         "cfb": cfb,
@@ -249,7 +201,6 @@ def model_params(ota, cnet, chop, inj):
 
 
 def write_params(path, params, comment):
-    """The model's parameter file: a comment, then one `name = value` a line (full precision)."""
     with open(path, "w", encoding="ascii") as fh:
         for line in comment.splitlines():
             fh.write(f"# {line}\n")
@@ -258,7 +209,7 @@ def write_params(path, params, comment):
 
 
 def read_params(path):
-    """A model parameter file as {name: value}; every name of PARAMS once, nothing else."""
+    """{name: value} of a parameter file; every name of PARAMS once, nothing else."""
     lines = waves._lines(path)
     out = {}
     for num, line in enumerate(lines, start=1):
@@ -279,11 +230,10 @@ def read_params(path):
     return out
 
 
-# ---- the model and the transistors -----------------------------------------------------------
+# ---- THE MODEL AND THE TRANSISTORS -----------------------------------------------------------
 
 def run_model(params_path, out_path, vdd, vsig, fsig, tstop, tstep, binary=MODEL_BIN):
-    """Run the model's bench (model/tb_sprquad.sv) and return its record's path; a missing
-    binary or a non-zero exit fails."""
+    """Run the model's bench (model/tb_sprquad.sv) into out_path."""
     if not os.access(binary, os.X_OK):
         raise MeasError(f"{binary}: the model is not built (make build/model/Vtb_sprquad)")
     args = [binary, f"+params={params_path}", f"+vdd={vdd!r}", f"+vsig={vsig!r}",
@@ -297,8 +247,7 @@ def run_model(params_path, out_path, vdd, vsig, fsig, tstop, tstep, binary=MODEL
 
 
 def gain_of(path, fsig=FSIG, fchop=FCHOP, periods=1):
-    """Gain and phase of vod against vid over the last `periods` whole periods of fsig (whole
-    chopping periods too) in a record with columns time, vid, vod (gain.py's gain_phase)."""
+    """(gain_db, phase_deg) over the last whole periods of fsig in a record of vid and vod."""
     d = waves.read_wrdata(path)
     t = d["time"]
     length = periods / fsig
@@ -310,8 +259,7 @@ def gain_of(path, fsig=FSIG, fchop=FCHOP, periods=1):
 
 
 def gain_fit_of(path, fsig=FSIG, fchop=FCHOP, window=FIT_WINDOW):
-    """Gain and phase of vod against vid at fsig from the fit over `window`
-    (gain.gain_phase_fit) in a record with columns time, vid, vod."""
+    """(gain_db, phase_deg) by the fit over `window` in a record of vid and vod."""
     d = waves.read_wrdata(path)
     g_db, _, _, ph = gain.gain_phase_fit(d["time"], waves.column(d, "vid"),
                                          waves.column(d, "vod"), fsig, window[0], window[1], fchop)
@@ -319,8 +267,6 @@ def gain_fit_of(path, fsig=FSIG, fchop=FCHOP, window=FIT_WINDOW):
 
 
 def shorten(deck_text):
-    """The gain deck's text with its transient cut to TSTOP_TR; the deck must hold exactly one
-    TRAN_GAIN line."""
     n = deck_text.count(TRAN_GAIN)
     if n != 1:
         raise MeasError(f"the gain deck holds {n} lines '{TRAN_GAIN}', need one")
@@ -328,7 +274,8 @@ def shorten(deck_text):
 
 
 def environment():
-    """The sign-off tool's variables that this bench needs."""
+    # SIGNOFF_HEADER: the corner's models, options and .param lines. SIGNOFF_NETLIST: the
+    # blocks, extracted where drawn. SIGNOFF_DIR: the run folder for every deck, log and record.
     env = {}
     for key, var in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"),
                      ("dir", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD")):
@@ -344,22 +291,30 @@ def environment():
 
 
 def main(argv=None):
-    """The bench: block runs, parameter file, model, transistors; returns the printed figures."""
     p = waves.parser("The model bench: block runs, the model and the transistors' gain.")
     p.parse_args(argv)
     env = environment()
     bench = lambda name: os.path.join(BENCHES, name)  # noqa: E731
+
+    # OTA held in phase 1: A0 and pole from vod / (v(sp) - v(sn)), beta, Cp of the fold and
+    # load nodes, gm1 (replica ota_in), VCMI and VCMO
     ota = block_run("model_ota", bench("model_ota.sp"), env,
                     ["a0", "fp_hz", "gbw_hz", "f135_hz", "beta", "cp_fa", "cp_fb", "cp_la",
                      "cp_lb", "gm1", "op_vcmi", "op_vcmo"])
+    # cnet alone: each side's Cin, Cfb, Rfb and Rb (from its own current; rb_sum from the
+    # summing nodes' whole conductance)
     cnet = block_run("model_cnet", bench("model_cnet.sp"), env,
                      ["cin_p", "cin_n", "cfb_p", "cfb_n", "rfb_p", "rfb_n", "rb_p", "rb_n",
                       "g_sp_p", "g_sp_n",
                       "cp_cnet_p", "cp_cnet_n"], {"v_cmi": ota["op_vcmi"]})
+    # chop_tg alone: Ron at the bridge's 0.5 V (CH_IN) and at VDD/2 (CH_FB)
     chop = block_run("core_chop_tg", bench("core_chop_tg.sp"), env, ["ron_in_ohm", "ron_fb_ohm"])
+    # Both choppers, drv_ch and cnet at virtual grounds: each swap's charge
     inj = block_run("model_inj", bench("model_inj.sp"), env,
                     [k for k in PARAMS if k.startswith("q_")],
                     {"v_cmi": ota["op_vcmi"], "v_cmo": ota["op_vcmo"]})
+
+    # Parameter file and the model (1 kHz, 3 mV peak, 1.2 ms)
     params = model_params(ota, cnet, chop, inj)
     ppath = os.path.join(env["dir"], "model.params")
     write_params(ppath, params, f"sprquad model parameters, corner {env['corner']}: block runs "
@@ -367,15 +322,17 @@ def main(argv=None):
     run_model(ppath, os.path.join(env["dir"], "model.dat"), env["vdd"], VSIG, FSIG, TSTOP, TSTEP)
     g_model, ph_model = gain_fit_of(os.path.join(env["dir"], "model.dat"))
     g_1ms, _ = gain_of(os.path.join(env["dir"], "model.dat"))
-    # the transistors: the gain row's deck, its first 0.6 ms
+
+    # Transistors: the gain row's deck, its first 0.6 ms
     ngspice("gain_tr", shorten(assemble(bench("gain.sp"), env["header"], env["netlist"])),
             env["dir"])
     g_tr, ph_tr = gain_fit_of(os.path.join(env["dir"], "gain.dat"))
+
     out = {"gain_db": g_model, "gain_tr_db": g_tr, "gain_err_db": abs(g_model - g_tr),
            "phase_deg": ph_model, "phase_tr_deg": ph_tr, "gain_1ms_db": g_1ms}
     out.update(params)
     out.update({"beta": ota["beta"], "gbw_hz": ota["gbw_hz"], "f135_hz": ota["f135_hz"],
-                "cp_cnet": (cnet["cp_cnet_p"] + cnet["cp_cnet_n"]) / 2,
+                "cp_cnet": (cnet["cp_cnet_p"] + cnet["cp_cnet_n"]) / 2,  # cnet's share of cp_sum
                 "rb_sum": 2 / (cnet["g_sp_p"] + cnet["g_sp_n"])})
     return out
 

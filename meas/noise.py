@@ -1,28 +1,3 @@
-"""noise.py: input-referred noise at f_chop by part, plus both quads' indirect and direct terms.
-
-Reads from the run folder: noise_fchop.txt (ngspice `print all` of the noise1 plot at the one
-frequency f_chop), quad.txt (gm1, fchop, h_vin, h_iq, cp_X and g0_X for the switched nodes
-X = fa fb la lb) and quad_vn.dat (wrdata: frequency vn_qn vn_qp, the quad pairs' gate-referred
-noise density in band). Each quad moves its node X by the pair's noise Vn(f) each half period;
-that moves charge through Cp_X (indirect term, a differential current 2 fchop Cp_X Vn) and
-current through the node's other conductance g0_X (direct term, g0_X Vn / 2), both steered to
-the first-stage outputs o1p/o1n with a fixed sign. Each current is referred to the amplifier's
-input through the circuit: h_iq / h_vin, the output per ampere of differential current injected
-at o1p/o1n over the output per volt at the input source, both from one held-phase .ac run at
-fchop (that is (Cin + Cfb + Cp_sum) / (gm1 Cin)), times 1 / (1 - 2 tdead fchop), since the OTA
-sees the input with the wrong sign through half of each dead time while the quads' error keeps
-its sign. quad_factor_ref = gm1 h_iq / h_vin and quad_factor_dead are printed beside.
-Prints, in nV/rtHz: noise_GROUP_nv for each --group, noise_other_nv, noise_fchop_nv; for each
-device matched by --split, noise_dev_NAME_thermal_nv and noise_dev_NAME_flicker_nv (input-referred
-at f_chop; thermal = every component but flicker); noise_quad_ind_X_nv, noise_quad_dir_X_nv and
-noise_quad_X_nv (each the largest in band), noise_quads_nv, noise_nv; cp_X_ff, g0_X_us, gm1_us,
-quad_factor_ref, quad_factor_dead.
-With --vos-qn and --vos-qp (the quad pairs' offset, 3 sigma, volts), the same two terms with Vos
-in place of Vn, in uV: offset_ind_X_uv, offset_dir_X_uv, and offset_quads_uv (their RSS).
-Usage: python3 meas/noise.py --tdead S [--dir D] [--group NAME=REGEX ...] [--split REGEX]
-                             [--vos-qn V --vos-qp V]
-"""
-
 import math
 import os
 import re
@@ -35,29 +10,26 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 from waves import MeasError  # noqa: E402
 
-BAND = (1.0, 1e4)  # in-band frequencies of the specification (Hz)
+BAND = (1.0, 1e4)  # signal band (Hz)
 NODES = (("fa", "vn_qn"), ("fb", "vn_qn"), ("la", "vn_qp"), ("lb", "vn_qp"))
 QUAD_KEYS = ("gm1", "fchop", "h_vin", "h_iq", "cp_fa", "cp_fb", "cp_la", "cp_lb", "g0_fa", "g0_fb", "g0_la",
              "g0_lb")
 RSS_TOL = 0.01  # device totals must add up (in squares) to onoise_spectrum within 1%
 FREQ_TOL = 1e-3  # ngspice prints 7 significant digits
-# ngspice 45 prints a one-point plot as bare `name = value` lines with no heading (checked on
-# an RC and on a PSP/r3_cmc deck), so no heading form is skipped: only blank lines.
+# ngspice 45 prints a one-point plot as bare `name = value` lines, no heading (seen on an RC
+# and on a PSP/r3_cmc deck), so only blank lines are skipped
 HEADINGS = ()
 RESERVED = ("other", "fchop", "quads")
 
 
 def split_vectors(pairs, path):
-    """Sort the noise1 vectors into (frequency, onoise_spectrum, inoise_spectrum, devices).
-
-    A name is a component if it equals another vector's name + '_' + something (e.g.
-    onoise_rd_thermal of onoise_rd, `onoise_n.x.r1_body 1/f noise`); components are ignored and
-    may repeat. Every other name but frequency, onoise_spectrum and inoise_spectrum must be
-    onoise_DEVICE, once. Returns devices as {DEVICE: V/rtHz at the output}."""
+    """(frequency, onoise, inoise, {device: output V/rtHz}) of the noise1 vectors."""
     names = {k for k, _ in pairs}
     special = {"frequency": [], "onoise_spectrum": [], "inoise_spectrum": []}
     devices = {}
 
+    # A component is another vector's name + '_' + anything (onoise_rd_thermal of onoise_rd,
+    # `onoise_n.x.r1_body 1/f noise`); components are skipped and may repeat
     def is_component(n):
         return any(c == "_" and n[:i] in names for i, c in enumerate(n) if i > 0)
 
@@ -86,7 +58,6 @@ def split_vectors(pairs, path):
 
 
 def check_rss(devices, onoise, path):
-    """sqrt(sum of device totals^2) must equal onoise_spectrum within RSS_TOL."""
     rss = math.sqrt(sum(v * v for v in devices.values()))
     if onoise <= 0 or abs(rss / onoise - 1) > RSS_TOL:
         raise MeasError(f"{path}: RSS of device totals {rss:.6g} V/rtHz differs from "
@@ -95,7 +66,6 @@ def check_rss(devices, onoise, path):
 
 
 def parse_groups(specs):
-    """--group NAME=REGEX list -> [(NAME, compiled REGEX)], in the order given."""
     groups = []
     for spec in specs:
         name, sep, rx = spec.partition("=")
@@ -111,9 +81,7 @@ def parse_groups(specs):
 
 
 def group_noise(devices, groups, gain):
-    """Input-referred RSS of each group: sqrt(sum over its devices of onoise_dev^2) / gain.
-    A device goes to the first group whose regex re.search-es its name, else to 'other'.
-    Returns {group: V/rtHz}; a group that gets no device fails."""
+    """Input-referred RSS of each group; a device goes to the first that matches, else 'other'."""
     sq = {name: 0.0 for name, _ in groups}
     sq["other"] = 0.0
     hits = {name: 0 for name, _ in groups}
@@ -132,7 +100,6 @@ def group_noise(devices, groups, gain):
 
 
 def read_quad(path):
-    """quad.txt: `key = value` for each of QUAD_KEYS, once; gm1, fchop > 0, Cp >= 0."""
     pairs = waves.read_keyvals(path)
     q = {}
     for key, val in pairs:
@@ -152,7 +119,6 @@ def read_quad(path):
 
 
 def in_band(path):
-    """quad_vn.dat restricted to BAND; the points must reach both ends of the band."""
     d = waves.read_wrdata(path, scale="frequency")
     f = d["frequency"]
     vn = {c: waves.column(d, c) for c in ("vn_qn", "vn_qp")}
@@ -167,9 +133,11 @@ def in_band(path):
 
 
 def referral(q, tdead):
-    """Input-referred volts per ampere of differential current at o1p/o1n:
-    r = (h_iq / h_vin) / (1 - 2 tdead fchop). Returns (r, gm1 h_iq / h_vin, the dead-time
-    factor 1 / (1 - 2 tdead fchop))."""
+    """(input V per A at o1p/o1n, gm1 h_iq / h_vin, dead-time factor)."""
+    # h_iq / h_vin: output per A injected at o1p/o1n over output per V at the input, both from
+    # one held-phase .ac at fchop, (Cin + Cfb + Cp_sum) / (gm1 Cin). The OTA sees the input
+    # with the wrong sign through half of each dead time while the quads' error keeps its
+    # sign, hence 1 / (1 - 2 tdead fchop).
     share = 2 * tdead * q["fchop"]
     if tdead < 0 or share >= 1:
         raise MeasError(f"dead time {tdead:.6g} s: need 0 <= 2 tdead fchop < 1")
@@ -178,25 +146,20 @@ def referral(q, tdead):
 
 
 def indirect_terms(q, vn, r):
-    """Indirect term of each switched node X, input-referred, at every in-band frequency:
-    v_X(f) = 2 fchop Cp_X Vn(f) r, with Vn = vn_qn for fa, fb and vn_qp for la, lb and r from
-    referral. Returns {X: array over frequency}."""
+    """Input-referred indirect term of each switched node over frequency."""
+    # A quad moves its node by the pair's Vn each half period, so Cp_X passes 2 fchop Cp_X Vn.
+    # The quad steers it to o1p/o1n with a fixed sign.
     return {x: 2 * q["fchop"] * q[f"cp_{x}"] * vn[col] * r for x, col in NODES}
 
 
 def direct_terms(q, vn, r):
-    """Direct term of each switched node X, input-referred, at every in-band frequency:
-    v_X(f) = g0_X Vn(f) r / 2 (the node moves by Vn each half period; g0_X, the node's
-    conductance besides its quad, turns that into a current that the quad steers with a fixed
-    sign). Returns {X: array}."""
+    """Input-referred direct term of each switched node over frequency."""
+    # The same move of Vn drives g0_X Vn / 2 through the node's other conductance, g0_X
     return {x: q[f"g0_{x}"] * vn[col] * r / 2 for x, col in NODES}
 
 
 def offset_terms(q, vos, r):
-    """The same two terms with the quad pairs' offset (3 sigma) in place of Vn:
-    indirect 2 fchop Cp_X Vos r and direct g0_X Vos r / 2, in volts, with
-    vos = {"vn_qn": Vos of a quad_n pair, "vn_qp": Vos of a quad_p pair}. Returns
-    ({X: indirect}, {X: direct}, RSS of all eight)."""
+    """(indirect, direct, RSS of all eight) with the pairs' Vos in place of Vn, volts."""
     vals = {c: np.asarray([v]) for c, v in vos.items()}
     ind = {x: float(v[0]) for x, v in indirect_terms(q, vals, r).items()}
     dirt = {x: float(v[0]) for x, v in direct_terms(q, vals, r).items()}
@@ -205,11 +168,9 @@ def offset_terms(q, vos, r):
 
 
 def device_label(dev):
-    """A figure name for a device total: 'n.xdut.xota.xm_in_p.nsg13_lv_pmos' -> 'ota_in_p'
-    (the instance path without the deck's xdut and the leading 'x' or 'xm_' of each level; for
-    a device inside a kit subcircuit, type 'n', the last part is the subcircuit's model device
-    and is dropped; for any other element, 'r.xdut.xqp.rsubstrate', it is the element's own name
-    and is kept: 'qp_rsubstrate')."""
+    """Figure name of a device: 'n.xdut.xota.xm_in_p.nsg13_lv_pmos' -> 'ota_in_p'."""
+    # A kit subcircuit (type n) ends in its model device, which is dropped. Another element
+    # keeps its own name: 'r.xdut.xqp.rsubstrate' -> 'qp_rsubstrate'.
     parts = dev.split(".")
     if len(parts) < 3:
         raise MeasError(f"device '{dev}': no instance path to name it by")
@@ -226,10 +187,8 @@ def device_label(dev):
 
 
 def split_device(pairs, devices, rx, gain):
-    """For each device matched by rx: (thermal, flicker) input-referred at f_chop, where
-    flicker = sqrt(sum of its '_flicker' components^2) / gain and
-    thermal = sqrt(total^2 - flicker^2) / gain (every other component). Returns
-    {label: (thermal, flicker)}; no device matched fails."""
+    """{label: (thermal, flicker)} input-referred at f_chop of each device that rx matches."""
+    # Thermal: every component but flicker
     fl = {}
     for key, val in pairs:
         if key.startswith("onoise_") and key.endswith("_flicker"):
@@ -253,16 +212,12 @@ def split_device(pairs, devices, rx, gain):
 
 
 def estimate(in_fchop, terms):
-    """Estimate of the in-band input noise: max over f of
-    sqrt(inoise_fchop^2 + sum_X v_X(f)^2) over every term given (indirect and direct, each
-    node); also the quads' part max_f sqrt(sum_X v_X(f)^2)."""
+    """(total, quads' part) of the input noise, each its largest in band."""
     quads = np.sqrt(sum(v * v for v in terms.values()))
     return float(np.max(np.sqrt(in_fchop ** 2 + quads ** 2))), float(np.max(quads))
 
 
 def main(argv=None):
-    """Figures of the noise run: group_noise of the device totals (after check_rss),
-    inoise_spectrum, the indirect terms and the estimate (max over in-band f)."""
     p = waves.parser("Input-referred noise by part from noise_fchop.txt, quad.txt, quad_vn.dat.")
     p.add_argument("--group", action="append", default=[], metavar="NAME=REGEX",
                    help="devices whose name matches REGEX (re.search) form group NAME")
@@ -282,6 +237,8 @@ def main(argv=None):
         split_rx = re.compile(args.split) if args.split else None
     except re.error as err:
         raise MeasError(f"--split: bad regex: {err}") from None
+
+    # Read the runs: .noise at f_chop, the quads' operating point, their pairs' noise in band
     d = waves.data_dir(args.dir)
     path = os.path.join(d, "noise_fchop.txt")
     pairs = waves.read_keyvals(path, skip=HEADINGS)
@@ -293,6 +250,8 @@ def main(argv=None):
     if abs(freq / q["fchop"] - 1) > FREQ_TOL:
         raise MeasError(f"{path}: noise at {freq:.6g} Hz, quad.txt fchop is {q['fchop']:.6g} Hz")
     _, vn = in_band(os.path.join(d, "quad_vn.dat"))
+
+    # Device groups
     gain = onoise / inoise
     out = {f"noise_{n}_nv": 1e9 * v for n, v in group_noise(devices, groups, gain).items()}
     out["noise_fchop_nv"] = 1e9 * inoise
@@ -300,6 +259,8 @@ def main(argv=None):
         for label, (th, fl) in split_device(pairs, devices, split_rx, gain).items():
             out[f"noise_dev_{label}_thermal_nv"] = 1e9 * th
             out[f"noise_dev_{label}_flicker_nv"] = 1e9 * fl
+
+    # Quads' terms
     r, factor_ref, factor_dead = referral(q, args.tdead)
     ind = indirect_terms(q, vn, r)
     dirt = direct_terms(q, vn, r)
@@ -318,6 +279,8 @@ def main(argv=None):
     out["gm1_us"] = 1e6 * q["gm1"]
     out["quad_factor_ref"] = factor_ref
     out["quad_factor_dead"] = factor_dead
+
+    # Quads' offset
     if args.vos_qn is not None:
         o_ind, o_dir, o_rss = offset_terms(q, {"vn_qn": args.vos_qn, "vn_qp": args.vos_qp}, r)
         for x, _ in NODES:

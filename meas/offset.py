@@ -1,10 +1,3 @@
-"""offset.py: input-referred offset from the settled output, with a settling figure beside it.
-
-Reads offset.dat (wrdata: time vod) from the run folder and prints offset_uv, settle_uv and
-ripple_mv over the last --periods whole chopping periods (and the --periods before them).
-Usage: python3 meas/offset.py [--dir D] [--fchop 1e5] [--gain 100] [--periods 10]
-"""
-
 import os
 import sys
 
@@ -14,19 +7,14 @@ import waves  # noqa: E402
 
 
 def shifted_mean(t, vod, a, b, half):
-    """Mean of vod over [a, b] (whole chopping periods) averaged with the mean over the same
-    window half a period earlier, [a - half, b - half]. A square wave at f_chop whose amplitude
-    decays (the summing nodes relaxing through Rb) biases a one-window mean by about
-    A' T / 4 with the sign of the window's first half-period; the window half a period earlier
-    starts in the other half, so the two biases cancel (exactly for a linear decay)."""
+    # A decaying square wave at f_chop (the summing nodes relaxing through Rb) biases a
+    # one-window mean by about A' T / 4. The window half a period earlier starts in the other
+    # half-period, so the two biases cancel (exactly for a linear decay).
     return 0.5 * (waves.mean(t, vod, a, b) + waves.mean(t, vod, a - half, b - half))
 
 
 def offset(t, vod, fchop, gain, periods):
-    """Offset figures over windows of N = periods chopping periods, T = N / fchop:
-    m1 = shifted_mean over the last T, m0 = shifted_mean over the T before it;
-    offset_uv = 1e6 m1 / gain, settle_uv = 1e6 |m1 - m0| / gain,
-    ripple_mv = 1e3 (max - min) of vod in the last T (samples and interpolated ends)."""
+    """Offset over the last window, its change from the window before, and the ripple."""
     length = periods / fchop
     half = 0.5 / fchop
     t0, t1 = waves.end_window(t, 2 * length + half)  # all windows must be in the record
@@ -41,7 +29,6 @@ def offset(t, vod, fchop, gain, periods):
 
 
 def main(argv=None):
-    """Figures of offset.dat: offset() with --periods chopping periods a window."""
     p = waves.parser("Input-referred offset from offset.dat.")
     p.add_argument("--fchop", type=waves.positive, default=1e5, help="chopping frequency (Hz)")
     p.add_argument("--gain", type=waves.positive, default=100.0,

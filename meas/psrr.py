@@ -1,17 +1,3 @@
-"""psrr.py: supply rejection, read at the tone or at its alias below f_chop.
-
-Reads psrr.dat (wrdata: time vdd vod) from the run folder and prints psrr_db, vdd_tone_mv and
-vin_equiv_uv. A supply tone at f_chop + df is demodulated by the chopper to df, so the
-psrr_chop bench passes --ftone 101e3 --fread 1e3 (design review R11); psrr_lf reads the tone
-itself (--ftone 1e3 --fread 1e3). Each phasor is the mean of the phasors over the window and
-over the same window half a chopping period earlier: the runs start from an operating point
-whose summing nodes hold the held phase's OTA offset, which decays through Rb as a square wave
-at f_chop whose one-window mean drifts; that drift has the opposite sign in a window shifted by
-half a period and cancels, while a steady tone reads the same in both.
-Usage: python3 meas/psrr.py [--dir D] --ftone F --fread F [--fchop 1e5] [--gain 100]
-       [--window SECONDS]
-"""
-
 import math
 import os
 import sys
@@ -23,20 +9,19 @@ from waves import MeasError  # noqa: E402
 
 
 def default_window(ftone, fread, fchop):
-    """Shortest window of whole periods of all three frequencies: 1 / gcd(ftone, fread, fchop),
-    exact on the rationals given (waves.gcd_freq)."""
+    """Shortest window of whole periods of all three frequencies, exact on the rationals."""
     return 1 / waves.gcd_freq([ftone, fread, fchop])
 
 
 def shifted_phasor(t, y, f, t0, t1, half):
-    """Mean of waves.phasor over [t0, t1] and over [t0 - half, t1 - half]."""
+    # The runs start with the held phase's OTA offset on the summing nodes. It decays through
+    # Rb as a square wave at f_chop whose one-window phasor drifts; the drift changes sign in a
+    # window half a period earlier and cancels, while a steady tone reads the same in both.
     return 0.5 * (waves.phasor(t, y, f, t0, t1) + waves.phasor(t, y, f, t0 - half, t1 - half))
 
 
 def psrr(t, vdd, vod, ftone, fread, fchop, gain, length):
-    """Supply rejection over the last `length` seconds (whole periods of ftone, fread, fchop):
-    A_tone = |c_vdd(ftone)|, v_in = |c_vod(fread)| / gain (shifted_phasor, half = 1 / (2 fchop)),
-    psrr_db = 20 log10(A_tone / v_in)."""
+    """Supply rejection over the last `length` seconds, whole periods of all three frequencies."""
     for f, what in ((ftone, "ftone"), (fread, "fread"), (fchop, "fchop")):
         waves.whole_periods(length, f, f"psrr window against {what}")
     half = 0.5 / fchop
@@ -52,9 +37,10 @@ def psrr(t, vdd, vod, ftone, fread, fchop, gain, length):
 
 
 def main(argv=None):
-    """Figures of psrr.dat: psrr() over --window, or default_window() of the frequencies."""
     p = waves.parser("Supply rejection from psrr.dat.")
     p.add_argument("--ftone", type=waves.rational, required=True, help="supply tone (Hz)")
+    # The chopper demodulates a supply tone at f_chop + df to df: psrr_chop reads 101 kHz at
+    # 1 kHz, psrr_lf reads its tone itself
     p.add_argument("--fread", type=waves.rational, required=True,
                    help="output frequency read (Hz): the tone, or its alias below f_chop")
     p.add_argument("--fchop", type=waves.rational, default=waves.rational("1e5"),

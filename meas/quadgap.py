@@ -15,8 +15,7 @@ SPACING_TOL = 0.01
 
 
 def swaps(t, phase, fchop, t0, t1):
-    """Swaps judged in [t0, t1]: the phase's crossings of its mid-level with a quarter period
-    of record on either side inside the window. Returns (times, rising)."""
+    """(times, rising) of the phase's mid-level crossings with a quarter period either side."""
     lo, hi = float(phase.min()), float(phase.max())
     if hi - lo < MIN_PHASE_SWING_V:
         raise MeasError(f"phase swings {hi - lo:.3g} V (< {MIN_PHASE_SWING_V} V): no swap")
@@ -35,8 +34,7 @@ def swaps(t, phase, fchop, t0, t1):
 
 
 def excursion(t, v, ts, fchop, sign):
-    """How far v moves in the direction `sign` (+1 up, -1 down) from its mean over the quarter
-    period before the swap ts, within the quarter period after it; volts."""
+    """Largest move of v towards sign after the swap ts, from its mean the quarter period before."""
     quarter = 0.25 / fchop
     level = waves.mean(t, v, ts - quarter, ts)
     _, after = waves.cut(t, v, ts, ts + quarter)

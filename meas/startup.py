@@ -1,14 +1,3 @@
-"""startup.py: settling of the output common mode and differential after the supply ramp.
-
-Reads startup.dat (wrdata: time voutp voutn vsp vsn vcmo, from t = 0) from the run folder;
-vcmo is the amplifier's own VDD/2 reference, the output common mode's target at the run's
-supply (design review R15). Prints settle_us, settled, cm_err_end_mv (output common mode less
-vcmo over the last chopping period), dm_end_mv (the differential output there), vcmo_end_v,
-vsp_end_v and vsn_end_v (design review R5). A run that has not settled by the end of its record
-prints no settle_us (undecided, so a row on it fails) and settled = 0.
-Usage: python3 meas/startup.py [--dir D] [--fchop 1e5] [--band 0.05]
-"""
-
 import os
 import sys
 
@@ -21,13 +10,7 @@ from waves import MeasError  # noqa: E402
 
 
 def settle_time(t, voutp, voutn, period, vcm, band):
-    """Settling from the moving one-period averages (waves.moving_mean) of
-    cm = (voutp + voutn) / 2, dm = voutp - voutn and the target vcm (an array: the run's own
-    VDD/2), at each sample t_k >= P: margin m(t_k) = min(band - |cm - vcm|, band - |dm|); the settling time is where m last
-    rises through 0, linearly interpolated between the last sample with m < 0 and the next
-    (or the first averaged sample, t[0] + P, if m >= 0 throughout).
-    Returns (settle time, settled): settled is False, and the time is the record length
-    t[-1], when the settled stretch is shorter than one period before the end."""
+    """(time, settled): where the one-period means of cm and dm last enter the band."""
     tk, cm = waves.moving_mean(t, (voutp + voutn) / 2, period)
     _, dm = waves.moving_mean(t, voutp - voutn, period)
     _, vcm = waves.moving_mean(t, vcm, period)
@@ -46,8 +29,6 @@ def settle_time(t, voutp, voutn, period, vcm, band):
 
 
 def main(argv=None):
-    """Figures of startup.dat: settle_time() of the outputs, and the summing nodes' means
-    over the last chopping period."""
     p = waves.parser("Start-up settling from startup.dat.")
     p.add_argument("--fchop", type=waves.positive, default=1e5, help="chopping frequency (Hz)")
     p.add_argument("--band", type=waves.positive, default=0.05, help="settling band (V)")
@@ -56,6 +37,7 @@ def main(argv=None):
     t = d["time"]
     if t[0] != 0.0:
         raise MeasError(f"{d['_path']}: record starts at {t[0]:.6g} s, need t = 0")
+    # vcmo: the amplifier's own VDD/2, the output common mode's target at the run's supply
     cols = {n: waves.column(d, n) for n in ("voutp", "voutn", "vsp", "vsn", "vcmo")}
     period = 1.0 / args.fchop
     _, t1 = waves.end_window(t, 2 * period)  # one period to average, one to show it holds
@@ -70,9 +52,8 @@ def main(argv=None):
            "vsp_end_v": waves.mean(t, cols["vsp"], t1 - period, t1),
            "vsn_end_v": waves.mean(t, cols["vsn"], t1 - period, t1)}
     if not ok:
-        # The settling time of a run that never settled is unknown, not its record length: a
-        # figure below the limit would read as met (Design failures, 30). Left out, so a row
-        # on settle_us gets no value (which fails it); settled = 0 says why.
+        # Leave out the settling time of a run that never settled, so that a row on it fails.
+        # The record length in its place could read as met; settled = 0 says why.
         del fig["settle_us"]
     return fig
 

@@ -11,9 +11,7 @@ from waves import MeasError  # noqa: E402
 
 
 def gain_track(t, vid, vod, fsig, fchop):
-    """Gain of vod against vid at fsig over one-period windows [s, s + 1/fsig], the last one
-    ending at the record's end and the others stepped back by whole chopping periods. Returns
-    (starts, gains_db) in time order."""
+    """(starts, gains_db) over one fsig period, windows stepped back by chopping periods."""
     length = 1.0 / fsig
     waves.whole_periods(length, fchop, "gain window against f_chop")
     last = t[-1] - length
@@ -27,9 +25,7 @@ def gain_track(t, vid, vod, fsig, fchop):
 
 
 def settle_last_entry(tk, margin, t_end, hold):
-    """Time after which margin stays >= 0 to the end: linear between the last sample below 0
-    and the next, or tk[0] when it never falls below. Returns (time, settled); settled is False
-    when the stretch from that time to t_end is shorter than hold."""
+    """(time, settled): where margin last rises through 0; settled if held for hold to t_end."""
     bad = np.nonzero(margin < 0)[0]
     if bad.size == 0:
         ts = tk[0]
@@ -42,9 +38,7 @@ def settle_last_entry(tk, margin, t_end, hold):
 
 
 def gain_settle(starts, gains, band_db, hold):
-    """Settling of the windowed gain onto its last window's value within band_db, stamped at
-    the window's start, and held for at least hold of window starts. Returns (time, settled,
-    final gain, largest deviation among the windows that start in the last hold)."""
+    """(time, settled, final gain, largest deviation in the last hold) of the windowed gain."""
     final = gains[-1]
     dev = np.abs(gains - final)
     ts, ok = settle_last_entry(starts, band_db - dev, starts[-1], hold)
@@ -53,9 +47,7 @@ def gain_settle(starts, gains, band_db, hold):
 
 
 def summing_settle(t, vsp, vsn, vcmi, period, band):
-    """Settling of both summing nodes onto VCMI: each error averaged over one chopping period
-    (waves.moving_mean), margin band - the larger magnitude; held for at least one period
-    before the end. Returns (time, settled)."""
+    """(time, settled) of both summing nodes onto VCMI, one-period means."""
     tk, ep = waves.moving_mean(t, vsp - vcmi, period)
     _, en = waves.moving_mean(t, vsn - vcmi, period)
     margin = band - np.maximum(np.abs(ep), np.abs(en))
@@ -63,7 +55,6 @@ def summing_settle(t, vsp, vsn, vcmi, period, band):
 
 
 def worst(values):
-    """The value of largest magnitude, sign kept."""
     return max(values, key=abs)
 
 
@@ -103,7 +94,7 @@ def main(argv=None):
            "sum_err_end_mv": 1e3 * worst((err_p, err_n)), "sp_err_end_mv": 1e3 * err_p,
            "sn_err_end_mv": 1e3 * err_n,
            "vcmi_end_v": waves.mean(t, cols["vcmi"], t1 - period, t1)}
-    # An undecided settling time is no figure, never the record's length
+    # Undecided settling times are left out, not set to the record length
     if not gain_ok:
         del fig["gain_settle_us"]
     if not sum_ok:

@@ -1,12 +1,3 @@
-"""Shared measurement code for the sprquad benches: reading ngspice output, windows of whole
-periods, trapezoid integrals on non-uniform time points, Fourier components, moving averages,
-level crossings, and the `name = number` output that the sign-off tool reads.
-
-Every check raises MeasError with a message that says what is wrong and where; `run` turns it
-into a message on stderr and exit status 1, so a script never prints a figure it could not
-compute.
-"""
-
 import argparse
 import math
 import os
@@ -15,22 +6,19 @@ from fractions import Fraction
 
 import numpy as np
 
-# A Fourier component or a mean at frequency f needs time steps of at most 1/(STEPS_PER_PERIOD f)
-# inside its window: the trapezoid error of a sine sampled at 8 points a period is below 1.3%,
-# and ngspice's steps near the chopping edges are far finer than this.
+# Least time steps a period of a Fourier component or mean: the trapezoid error of a sine at 8
+# points is below 1.3%
 STEPS_PER_PERIOD = 8
-# A window is whole periods when window * f is within this many periods of an integer.
-PERIOD_TOL = 1e-6
+PERIOD_TOL = 1e-6  # whole periods, within this many
 
 
 class MeasError(Exception):
     """A measurement that cannot be made from the given data."""
 
 
-# ---- reading ---------------------------------------------------------------------------------
+# ---- READING ---------------------------------------------------------------------------------
 
 def _lines(path):
-    """Lines of a text file that must exist and be ASCII (as ngspice writes)."""
     if not os.path.isfile(path):
         raise MeasError(f"{path}: file not found")
     try:
@@ -41,13 +29,7 @@ def _lines(path):
 
 
 def read_wrdata(path, scale="time"):
-    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
-
-    Line 1: vector names, the first being `scale` ("time" or "frequency"); then one row a point,
-    one float a column. Returns {name: array}. Fails on a missing file, a short or long row, an
-    unparsable or non-finite value, a repeated column name, a blank line inside the data, fewer
-    than 2 rows, or a scale that decreases.
-    """
+    """{name: array} of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
     lines = _lines(path)
     while lines and not lines[-1].strip():
         lines.pop()
@@ -83,7 +65,6 @@ def read_wrdata(path, scale="time"):
 
 
 def column(data, name):
-    """Column `name` of a read_wrdata result; `v(name)` is accepted for a node voltage."""
     for key in (name, f"v({name})"):
         if key in data:
             return data[key]
@@ -92,7 +73,6 @@ def column(data, name):
 
 
 def parse_number(text, where):
-    """float(text), failing with `where` in the message on garbage or a non-finite value."""
     try:
         val = float(text)
     except ValueError:
@@ -103,13 +83,7 @@ def parse_number(text, where):
 
 
 def read_keyvals(path, skip=()):
-    """Read lines `key = value` (ngspice `print` of one-point vectors, or a bench's echo).
-
-    A key is everything before the one '=' (stripped; it may hold spaces). Blank lines are
-    skipped, and lines for which skip(line) is true; any other line without exactly one '=' and
-    a finite float after it fails. Returns a list of (key, value) in file order (keys may
-    repeat; the caller decides whether that is allowed).
-    """
+    """(key, value) of each `key = value` line in file order; keys may repeat."""
     lines = _lines(path)
     out = []
     for num, line in enumerate(lines, start=1):
@@ -126,10 +100,10 @@ def read_keyvals(path, skip=()):
     return out
 
 
-# ---- windows ---------------------------------------------------------------------------------
+# ---- WINDOWS ---------------------------------------------------------------------------------
 
 def whole_periods(length, freq, what):
-    """Number of periods n = length * freq, which must be an integer >= 1 (within PERIOD_TOL)."""
+    """Periods of freq in length, which must be a whole number."""
     n = length * freq
     k = round(n)
     if k < 1 or abs(n - k) > PERIOD_TOL * max(1.0, n):
@@ -139,7 +113,7 @@ def whole_periods(length, freq, what):
 
 
 def end_window(t, length, before=0.0):
-    """Window [t1 - length, t1] with t1 = t[-1] - before; it must lie inside the record."""
+    """Window of `length` ending `before` the record's end, inside the record."""
     if length <= 0:
         raise MeasError(f"window length {length:.9g} s must be positive")
     t1 = t[-1] - before
@@ -151,7 +125,6 @@ def end_window(t, length, before=0.0):
 
 
 def check_steps(t, t0, t1, freq, what):
-    """Largest time step inside [t0, t1] must be <= 1 / (STEPS_PER_PERIOD * freq)."""
     i0 = max(np.searchsorted(t, t0, side="right") - 1, 0)
     i1 = min(np.searchsorted(t, t1, side="left"), len(t) - 1)
     steps = np.diff(t[i0:i1 + 1])
@@ -163,8 +136,7 @@ def check_steps(t, t0, t1, freq, what):
 
 
 def cut(t, y, t0, t1):
-    """Points of y on [t0, t1]: the samples strictly inside plus y linearly interpolated at t0
-    and t1, so that integrals start and end exactly at the window's ends."""
+    """Points of y on [t0, t1], interpolated at both ends."""
     inside = (t > t0) & (t < t1)
     tw = np.concatenate(([t0], t[inside], [t1]))
     yw = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
@@ -172,21 +144,16 @@ def cut(t, y, t0, t1):
 
 
 def integrate(t, y, t0, t1):
-    """Trapezoid integral sum (t[k+1] - t[k]) (y[k] + y[k+1]) / 2 of y over [t0, t1], on the
-    given points, with y linearly interpolated at the window's ends (see cut)."""
     tw, yw = cut(t, y, t0, t1)
     return float(np.sum(np.diff(tw) * (yw[1:] + yw[:-1]) / 2))
 
 
 def mean(t, y, t0, t1):
-    """Time average (1 / (t1 - t0)) integral_{t0}^{t1} y dt (trapezoid, see integrate)."""
     return integrate(t, y, t0, t1) / (t1 - t0)
 
 
 def phasor(t, y, freq, t0, t1):
-    """Complex Fourier component c = (2 / T) integral_{t0}^{t1} y(t) exp(-j 2 pi f t) dt over
-    T = t1 - t0, which must be whole periods of f; then y ~ |c| cos(2 pi f t + arg c).
-    The integrand is sampled at the given points (and the interpolated window ends)."""
+    """Fourier component c at freq over whole periods: y ~ |c| cos(2 pi f t + arg c)."""
     whole_periods(t1 - t0, freq, f"Fourier at {freq:.6g} Hz")
     check_steps(t, t0, t1, freq, f"Fourier at {freq:.6g} Hz")
     tw, yw = cut(t, y, t0, t1)
@@ -195,17 +162,14 @@ def phasor(t, y, freq, t0, t1):
 
 
 def wrap_deg(d):
-    """Angle d in degrees wrapped into (-180, 180]: 180 - ((180 - d) mod 360)."""
+    """d in degrees wrapped into (-180, 180]."""
     return 180.0 - ((180.0 - d) % 360.0)
 
 
-# ---- crossings and moving averages -----------------------------------------------------------
+# ---- CROSSINGS AND MOVING AVERAGES -----------------------------------------------------------
 
 def crossings(t, y, level):
-    """Times where y crosses `level`, linearly interpolated between samples:
-    t_c = t[k] + (level - y[k]) (t[k+1] - t[k]) / (y[k+1] - y[k]), for each k where y - level
-    changes from < 0 to >= 0 (rising, +1) or from >= 0 to < 0 (falling, -1).
-    Returns (times, directions)."""
+    """(times, +1 rising or -1 falling) where y crosses level, interpolated."""
     above = y >= level
     k = np.nonzero(above[1:] != above[:-1])[0]
     dy = y[k + 1] - y[k]
@@ -214,15 +178,11 @@ def crossings(t, y, level):
 
 
 def cumtrapz(t, y):
-    """Running trapezoid integral I[k] = integral_{t[0]}^{t[k]} y dt."""
     return np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
 
 
 def moving_mean(t, y, period):
-    """Moving average a(t_k) = (1 / P) integral_{t_k - P}^{t_k} y dt over one period P, at every
-    sample t_k >= t[0] + P; the integral is the trapezoid on the samples with y linearly
-    interpolated at t_k - P: I(s) = I[j] + (s - t[j]) (y[j] + y(s)) / 2, t[j] <= s < t[j+1].
-    Returns (t_k, a)."""
+    """(t_k, mean of y over the period before t_k) at every sample from t[0] + period."""
     start = np.searchsorted(t, t[0] + period * (1 - 1e-12), side="left")
     if start >= len(t):
         raise MeasError(f"record of {t[-1] - t[0]:.6g} s is shorter than one period "
@@ -236,10 +196,10 @@ def moving_mean(t, y, period):
     return tk, (big[start:] - i_s) / period
 
 
-# ---- frequencies -----------------------------------------------------------------------------
+# ---- FREQUENCIES -----------------------------------------------------------------------------
 
 def rational(text):
-    """Exact rational value of a decimal number on the command line (e.g. '101e3', '1.5e3')."""
+    """argparse type: a positive decimal ('101e3') as an exact Fraction."""
     try:
         val = Fraction(text)
     except (ValueError, ZeroDivisionError):
@@ -250,8 +210,7 @@ def rational(text):
 
 
 def gcd_freq(freqs):
-    """Greatest common divisor of positive rationals: with L the lcm of their denominators,
-    gcd(f_i) = gcd(f_i L) / L. Its inverse is the shortest window of whole periods of all."""
+    """GCD of positive rationals; its inverse is the shortest window of whole periods of all."""
     den = 1
     for f in freqs:
         den = den * f.denominator // math.gcd(den, f.denominator)
@@ -261,10 +220,9 @@ def gcd_freq(freqs):
     return Fraction(g, den)
 
 
-# ---- command line and output -----------------------------------------------------------------
+# ---- COMMAND LINE AND OUTPUT -----------------------------------------------------------------
 
 def positive(text):
-    """argparse type: a finite float > 0."""
     try:
         val = float(text)
     except ValueError:
@@ -275,7 +233,6 @@ def positive(text):
 
 
 def count(text):
-    """argparse type: an integer >= 1."""
     try:
         val = int(text)
     except ValueError:
@@ -286,14 +243,12 @@ def count(text):
 
 
 def parser(description):
-    """Argument parser with the common --dir option (default: $SIGNOFF_DIR)."""
     p = argparse.ArgumentParser(description=description)
     p.add_argument("--dir", help="run folder with the bench's output (default: $SIGNOFF_DIR)")
     return p
 
 
 def data_dir(arg):
-    """The data folder: --dir, else $SIGNOFF_DIR, else fail."""
     d = arg or os.environ.get("SIGNOFF_DIR")
     if not d:
         raise MeasError("no data folder: give --dir or set SIGNOFF_DIR")
@@ -303,7 +258,7 @@ def data_dir(arg):
 
 
 def emit(figures):
-    """Print each figure as `name = number`, after checking that every one is finite."""
+    # Check every figure before printing any
     for name, val in figures.items():
         if not math.isfinite(val):
             raise MeasError(f"{name} is not finite ({val}): not printed")
@@ -312,7 +267,6 @@ def emit(figures):
 
 
 def run(main, argv=None):
-    """Call main(argv); on MeasError print 'script: error: ...' on stderr and exit 1."""
     prog = os.path.basename(sys.argv[0])
     try:
         emit(main(argv))

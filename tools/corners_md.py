@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""corners_md.py: doc/corners.md from the runs of `make corners` (build/corners/).
-
-Each folder given holds one `signoff sim` run (its spec/values.csv: row, where, value, unit,
-netlist; and spec/BENCH/CORNER*/run.log and post.log with `name = value` lines). Writes, for
-each folder, a table of every row's figure at each corner (where) with its netlist, and a table
-of the operating-point figures named by --op at each corner. A folder without spec/values.csv,
-or a values.csv without its header, fails: a run that made nothing is not a table.
-Usage: python3 tools/corners_md.py --title T [--op NAME ...] RUN_DIR [RUN_DIR ...] > FILE
-"""
+"""corners_md.py: doc/corners.md from the runs of `make corners` (build/corners/)."""
 
 import argparse
 import csv
@@ -23,8 +15,6 @@ class CornersError(Exception):
 
 
 def read_values(run_dir):
-    """Rows of spec/values.csv as (row, where, value, unit, netlist); the header must be
-    exactly row,where,value,unit,netlist."""
     path = os.path.join(run_dir, "spec", "values.csv")
     if not os.path.isfile(path):
         raise CornersError(f"{path}: not found")
@@ -36,8 +26,7 @@ def read_values(run_dir):
 
 
 def read_figures(run_dir, names):
-    """{(bench, where): {name: value}} from every run.log and post.log under spec/BENCH/WHERE/
-    for the given names (the last value printed wins, as ngspice prints a vector once)."""
+    """{(bench, where): {name: value}} of the named figures in every run.log and post.log."""
     out = {}
     spec = os.path.join(run_dir, "spec")
     for bench in sorted(os.listdir(spec)):
@@ -61,14 +50,13 @@ def read_figures(run_dir, names):
 
 
 def table(header, rows):
-    """A markdown table."""
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
     return "\n".join(lines)
 
 
 def render(run_dir, ops):
-    """The section of one run: rows by corner, then the operating-point figures by corner."""
+    # Rows by corner
     vals = read_values(run_dir)
     wheres = sorted({w for _, w, _, _, _ in vals})
     rows = {}
@@ -78,6 +66,8 @@ def render(run_dir, ops):
     body.append(table(["row", "unit"] + wheres,
                       [[r, u] + [rows[(r, u)].get(w, "no value") for w in wheres]
                        for (r, u) in sorted(rows)]))
+
+    # Operating points by corner
     if ops:
         figs = read_figures(run_dir, set(ops))
         if figs:

@@ -1,19 +1,4 @@
-"""datasheet.py: doc/datasheet.md from recorded runs; reruns nothing.
-
-Reads the last whole sign-off runs that `make signoff` leaves (build/signoff/NAME/: report.json,
-spec/values.csv and the run folders; build/signoff/stamp.txt: the commit and date of that run),
-the rows of the locked limits and of the project's configurations (signoff/*.toml), the pending
-list (signoff/pending) and the model's records (doc/model_records.md), and writes the datasheet:
-what the IP is, its signals, its operating conditions, every row with its limit and its figure
-at each corner with the figure's source (schematic, extracted layout or model) and the run that
-made it, met, missed or pending in plain words, and the plots (tools/ds_plots.py, which needs
-matplotlib; --no-plots leaves them out and says so in the page).
-
-A missing run, report, values file or row figure is an error, never an empty cell: a row whose
-bench did not run at a corner is printed as "no figure" only when the row is on the pending list.
-
-Usage: python3 tools/datasheet.py [--build build] [--out doc/datasheet.md] [--no-plots]
-"""
+"""datasheet.py: doc/datasheet.md from recorded runs; reruns nothing."""
 
 import argparse
 import csv
@@ -29,7 +14,7 @@ class DatasheetError(Exception):
     """A recorded run, file or figure that the datasheet needs is missing or garbled."""
 
 
-# The IP's pins (cells/sprquad.sp, subcircuit sprquad) and the clock generator's (rtl/clkgen.sv).
+# Pins of sprquad (cells/sprquad.sp) and of the clock generator (rtl/clkgen.sv)
 SIGNALS = [
     ("vdd", "supply", "analog", "1.08 to 1.32 V", "the shared 1.2 V supply"),
     ("vss", "supply", "analog", "0 V", "ground, substrate"),
@@ -48,8 +33,7 @@ SIGNALS = [
      "holds c1 = q1 = 1, c2 = q2 = 0 while low"),
 ]
 
-# What kind of run each bench is, for the "source" column (the netlist column of values.csv
-# says schematic or extracted; the model bench's figures come from the model).
+# Kind of run of each bench, for the source column
 BENCH_KIND = {
     "gain": "transient", "offset": "transient, mismatch", "psrr_lf": "transient, mismatch",
     "psrr_chop": "transient, mismatch", "loop_dm": ".ac, held phase", "loop_cm": ".ac, held phase",
@@ -71,8 +55,7 @@ def read_toml(path):
 
 
 def rows_of(config_path):
-    """The [[spec]] rows of a configuration and of the files it includes, in order, its corners
-    (name -> dict) and whether it simulates some blocks extracted beside schematic ones."""
+    """(rows, corners, mixed) of a configuration and its includes; mixed: some blocks extracted."""
     cfg = read_toml(config_path)
     rows, corners, mixed = [], {}, False
     inc = cfg.get("include")
@@ -89,8 +72,6 @@ def rows_of(config_path):
 
 
 def read_pending(path):
-    """signoff/pending: KEY REASON lines. Returns {key: reason}; a line without a reason is an
-    error."""
     pend = {}
     try:
         lines = open(path).read().splitlines()
@@ -107,15 +88,12 @@ def read_pending(path):
 
 
 def corner_of(where):
-    """The corner of a values.csv 'where': 'typ', 'typ sample 3', 'typ rail=0' or
-    'typ, 3sigma of 30 samples' all belong to typ."""
+    """Corner of a values.csv 'where': 'typ sample 3', 'typ rail=0', 'typ, 3sigma of 30' -> typ."""
     return where.split(",")[0].split()[0]
 
 
 def read_values(path):
-    """values.csv of a sign-off run: row,where,value,unit,netlist. Returns
-    {row: {corner: [(value, unit, netlist, where), ...]}} (a sampled row, a row with `at` and a
-    3-sigma row have several values a corner); a garbled line is an error."""
+    """{row: {corner: [(value, unit, netlist, where), ...]}} of a sign-off run's values.csv."""
     try:
         f = open(path, newline="")
     except FileNotFoundError as e:
@@ -149,7 +127,6 @@ def read_report(path):
 
 
 def read_stamp(path):
-    """build/signoff/stamp.txt (make signoff): key = value lines (commit, date)."""
     st = {}
     try:
         for line in open(path):
@@ -165,8 +142,6 @@ def read_stamp(path):
 
 
 def fault_lines(report, path):
-    """One line a planted fault from report.json's faults check: its name, caught or not, and
-    signoff's words."""
     try:
         items = report["checks"]["faults"]["items"]
     except (KeyError, TypeError) as e:
@@ -200,15 +175,14 @@ def corners_of(row, corners):
 
 
 def source_of(bench, netlist, mixed):
-    """The figure's source in words: the model, the logic, or the netlist the run simulated.
-    mixed: the configuration simulates drawn blocks extracted and the rest as schematics, which
-    signoff's values file calls 'schematic'."""
+    """The figure's source in words: the model, the logic, or the netlist the run simulated."""
     if bench == "model":
         return "model (block runs)"
     if bench == "clkgen_bench":
         return "RTL"
     if bench == "clkgen_flow":
         return "routed logic"
+    # signoff's values file calls a mixed run 'schematic'
     if netlist == "schematic" and mixed:
         return "extracted core, other blocks schematic"
     return {"schematic": "schematic", "layout": "extracted layout",
@@ -220,9 +194,7 @@ def fmt(v):
 
 
 def row_line(cfg_name, row, corners, vals, pending, mixed=False):
-    """One table line: name, limit, figure a corner (a range where a corner has several values:
-    samples, `at` cases, or mean - 3 sigma to mean + 3 sigma), corners, run and source, and the
-    state in plain words."""
+    """Table line of a row: name, limit, figures, corners, run and source, state."""
     name = row["name"]
     key = f"{cfg_name}:spec:{name}"
     bench = row["figure"].split(".", 1)[0]
@@ -230,6 +202,7 @@ def row_line(cfg_name, row, corners, vals, pending, mixed=False):
     got = vals.get(name, {})
     cells, sources, state_ok = [], set(), True
     for c in cs:
+        # A missing figure is an error, never an empty cell, unless the row is pending
         if c not in got:
             if key in pending:
                 cells.append("no figure")
@@ -238,8 +211,7 @@ def row_line(cfg_name, row, corners, vals, pending, mixed=False):
             raise DatasheetError(f"row {name}: no figure at {c} and not pending")
         vs = [x[0] for x in got[c]]
         if row.get("statistic") == "3sigma":
-            # signoff gives mean - 3 sigma and mean + 3 sigma: the larger magnitude is
-            # |mean| + 3 sigma
+            # From mean - 3 sigma and mean + 3 sigma, the larger magnitude is |mean| + 3 sigma
             cells.append(f"{fmt(max(abs(v) for v in vs))} ({fmt(min(vs))} to {fmt(max(vs))})")
         elif len(vs) == 1:
             cells.append(fmt(vs[0]))

@@ -1,10 +1,3 @@
-"""ds_plots.py: the datasheet's plots, from the run folders of the last whole sign-off run.
-
-Each plot names its run in its title. Called by tools/datasheet.py (make datasheet); needs
-matplotlib. Reads build/signoff/sprquad/spec/BENCH/CORNER[_sample_N]/ (files that the benches
-write: loop_dm.dat, startup.dat, post.log and run.log figures) and the layout pictures in doc/.
-"""
-
 import glob
 import os
 import re
@@ -20,7 +13,6 @@ class PlotError(Exception):
 
 
 def figures(path):
-    """name = value lines of a post.log or run.log."""
     out = {}
     try:
         for line in open(path, errors="replace"):
@@ -33,8 +25,7 @@ def figures(path):
 
 
 def read_dat(path):
-    """An ngspice wrdata file with wr_vecnames and wr_singlescale: a header of names, then
-    columns. Complex vectors come as (real, imag) pairs; only the real parts are kept."""
+    """{name: column} of an ngspice wrdata file (wr_vecnames, wr_singlescale)."""
     try:
         with open(path) as f:
             names = f.readline().split()
@@ -43,13 +34,14 @@ def read_dat(path):
         raise PlotError(f"no {path}") from e
     if data.shape[1] == len(names):
         cols = [data[:, i] for i in range(len(names))]
-    elif data.shape[1] == 2 * len(names):
+    elif data.shape[1] == 2 * len(names):  # complex: (real, imag) pairs, real parts kept
         cols = [data[:, 2 * i] for i in range(len(names))]
     else:
         raise PlotError(f"{path}: {data.shape[1]} columns for {len(names)} names")
     return dict(zip(names, cols))
 
 
+# Each plot names its run in its title
 def _title(stamp, what):
     return (f"{what}\nsignoff run signoff/sprquad.toml, {stamp['commit'][:12]}: extracted core, "
             "other blocks schematic")
@@ -141,7 +133,7 @@ def plot_startup(plt, run, out, stamp):
 
 
 def make_all(build_dir, docs, stamp):
-    """Writes the plots into doc/ and returns the datasheet's lines for them."""
+    """Write the plots into docs and return the datasheet's lines for them."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

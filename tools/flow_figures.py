@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""flow_figures.py: the clock generator's flow figures from its reports (flow/clkgen.sh).
-
-Reads
-  --setup      openroad's log of flow/sta.tcl at the slow corner: 'worst slack max X'
-  --hold       the same at the fast corner: 'worst slack min Y'
-  --route-log  the detailed router's log (5_2_route.log): the last 'Number of violations = N'
-               (the count after its last iteration) and the last antenna check's 'Found N net
-               violations'
-  --route-drc  the detailed router's final violation report (5_route_drc.rpt): one
-               'violation type:' entry a violation, which must agree with the log's count
-  --drc        the flow's KLayout DRC report database (6_drc.lyrdb): its items, each counted
-               by its multiplicity
-  --drc-log    the DRC step's log (6_drc.log): 'Number of DRC errors: N', which must equal the
-               report's items
-and prints exactly
-  setup_slack_ns = X
-  hold_slack_ns = Y
-  violations = N        (router + antenna nets + DRC items)
-The DRC items leave out the deck's global-density and 800 um window coverage rules
-(CHIP_DENSITY): they judge the whole chip's density after its fill, which a lone block of
-100 um can't meet with the flow's own fill (8-15% of Metal1 to Metal5, 11% of Activ and of
-GatPoly, against 35%, 35% and 15%); their count goes to --detail.
---detail FILE gets the parts of the sum. Any missing file, missing or repeated figure, an
-error or an unchecked path in a timing log, or a report that can't be read fails (exit 1):
-nothing is ever printed in place of a figure.
-"""
+"""flow_figures.py: the clock generator's flow figures from its reports (flow/clkgen.sh)."""
 
 import argparse
 import math
@@ -80,8 +55,7 @@ def worst_slack(path, kind):
 
 
 def router_violations(log_path, rpt_path):
-    """(final detailed-route violations, antenna nets) from the router's log, checked against
-    its final report."""
+    """(route violations after the last iteration, antenna nets), checked against the report."""
     log = read(log_path)
     counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", log, re.M)
     if not counts:
@@ -104,15 +78,16 @@ def router_violations(log_path, rpt_path):
     return drt, int(ant[-1])
 
 
-# The flow's deck (ihp-sg13g2 sg13g2_minimal.lydrc): global density and coverage of windows of
-# 800 x 800 um, rules of the whole chip after its fill.
+# Chip density rules of the flow's deck (ihp-sg13g2 sg13g2_minimal.lydrc): global and 800 um
+# window coverage, judged on the whole chip after its fill. A lone block of 100 um can't meet
+# them with the flow's own fill (8-15% of Metal1 to Metal5, 11% of Activ and of GatPoly, against
+# 35%, 35% and 15%), so they are counted apart from the violations.
 CHIP_DENSITY = {"AFil.g/g1", "AFil.g2/g3", "GFil.g", "TM1.c/d", "TM2.c/d"} \
     | {"M%d.j/k" % n for n in range(1, 6)} | {"M%dFil.h/k" % n for n in range(1, 6)}
 
 
 def drc_items(path, log_path):
-    """(block violations, chip-density violations) in a KLayout report database: its items,
-    each counted by its multiplicity, checked against the DRC step's own total."""
+    """(block items, chip-density items) of a KLayout report, checked against the DRC log."""
     text = read(path)
     try:
         root = ET.fromstring(text)
@@ -145,13 +120,13 @@ def drc_items(path, log_path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--setup", required=True)
-    ap.add_argument("--hold", required=True)
-    ap.add_argument("--route-log", required=True)
-    ap.add_argument("--route-drc", required=True)
-    ap.add_argument("--drc", required=True)
-    ap.add_argument("--drc-log", required=True)
-    ap.add_argument("--detail")
+    ap.add_argument("--setup", required=True)      # flow/sta.tcl log, slow corner
+    ap.add_argument("--hold", required=True)       # flow/sta.tcl log, fast corner
+    ap.add_argument("--route-log", required=True)  # 5_2_route.log
+    ap.add_argument("--route-drc", required=True)  # 5_route_drc.rpt
+    ap.add_argument("--drc", required=True)        # 6_drc.lyrdb
+    ap.add_argument("--drc-log", required=True)    # 6_drc.log
+    ap.add_argument("--detail")                    # the parts of the sum
     a = ap.parse_args(argv)
     try:
         setup = worst_slack(a.setup, "max")

@@ -1,86 +1,18 @@
 #!/usr/bin/env python3
-"""kitrules.py: the project's own measure of two SG13G2 kit rules on a drawn layout.
-
-Usage: python3 tools/kitrules.py LAYOUT.gds TOPCELL [LAYOUT.gds TOPCELL ...]
-
-With several layouts (the drawn core's blocks, each its own GDS), each is measured alone and
-the figures are the worst over all (combine()); each block's own figures follow as notes.
-
-Reads a GDS file, takes the named cell with everything under it as flat merged regions
-(db.Region over a recursive shape iterator), and prints `name = number` lines and `note:`
-lines. A missing, unreadable or garbled file, a missing cell or an empty layout exits 2 with a
-one-line reason; no figure is ever printed as 0 for "could not measure".
-
-Layers (GDS layer/datatype, drawing datatypes, as in the kit's
-libs.tech/klayout/tech/drc/rule_decks/layers_def.drc; Metal and TopMetal also in
-libs.tech/klayout/tech/sg13g2.map): Activ 1/0, nSD.block 7/21, pSD 14/0, NWell 31/0,
-PWell.block 46/21, DigiSub 60/0, IND 27/0, Metal1 8/0, Metal2 10/0, Metal3 30/0, Metal4 50/0,
-Metal5 67/0, TopMetal2 134/0. Fill (datatype 22) and pins are not read, as in the kit's deck.
-
-1. LU.b, every part of an N+ area outside NWell lies within 20 um of a substrate tie.
-   As the kit's deck (ihp-sg13g2.drc) derives them:
-     PWell  = everywhere - NWell - PWell.block - (DigiSub - DigiSub sized by -1 nm)
-     N+     = (Activ - (pSD + nSD.block)) & PWell      (the kit's nact_fet)
-     tie T  = (Activ & pSD) & PWell                      (the kit's ptap; contacts not required)
-   lu_worst_um = max over p in N+ of min over q in T of |p - q| (Euclidean), the directed
-   Hausdorff distance from N+ to T, so a point deep inside a large N+ area counts. It is found
-   by bisection over the grow size r: N+ is covered when N+ - (T (+) D(r)) is empty, with (+)
-   the Minkowski sum and D(r) the disc of radius r. T (+) D(r) is built as T, a rectangle 2r
-   wide along each edge of T and a disc at each vertex (a polygon inscribed in the circle, with
-   a sagitta of at most 0.5 grid steps); for Manhattan ties it is first bracketed by T sized by
-   r with square corners (outside) and with its corners cut by chords (inside), so that discs
-   are drawn only where N+ lies between the two. r starts at 20 um, doubles until N+ is
-   covered, then the bracket is halved down to one database unit (1 nm in the kit's layouts);
-   the figure is its upper end, within 3 database units of the exact distance (the disc
-   polygon's sagitta and vertex rounding).
-   The kit's check differs: it flags an N+ shape only when no part of it comes within 20 um
-   (grown in 0.5 um octagon steps) of a tie, so a large N+ area tied at one end passes there
-   and is measured in full here.
-   No N+ outside NWell: lu_worst_um = -1 (sentinel; nothing to tie) with a note.
-   N+ but no tie at all: lu_worst_um = 10000 (sentinel) with a note.
-
-2. Space beside a wide line (kit rules M1.e, M1.f, Mn.e, Mn.f for Metal2..Metal5, TM2.bR).
-   Each rule has a layer L, a width w, a run c and a required space s:
-     M1_e   Metal1        w 0.30  c 1.0   s 0.22
-     M1_f   Metal1        w 10    c 10    s 0.60
-     Mn_e   Metal2..5     w 0.39  c 1.0   s 0.24
-     Mn_f   Metal2..5     w 10    c 10    s 0.60
-     TM2_bR TopMetal2     w 5     c 50    s 5.0  (wide part taken on TopMetal2 - IND, as the kit)
-   Wide part W: the opening of L by a square of side w, (L sized -w/2) sized +w/2: the parts of
-   L wider than w (a line exactly w wide erodes to nothing); the narrow stub of a line that
-   narrows is not wide.
-   Beside a wide line: a pair of edges, one on the outline of W and one on the outline of L,
-   that face each other from outside (each lies on the outer side of the other, at an angle
-   below 90 degrees). The edge of L may belong to another shape, to another wide line, or to the
-   same shape across a notch. Space = Euclidean distance between the two edges.
-   Run: the length of the projection of one edge of the pair onto the other (for parallel
-   edges, the length over which they face each other); the pair counts when the run is above
-   c (at least c + 1 grid step, as the kit's c + 0.001 um). Edges are whole edges of the merged
-   outlines, so a run is not summed over a jogged neighbour.
-   NAME_space_um = least space over the counting pairs within a search window of 10 s. The kit's
-   deck (5_16_metal1.drc, 5_17_metaln.drc, 5_25_topmetal2.drc) defines W, the run and the
-   metric the same way but with shielding on, where the outline of W, lying on the outline of
-   L, shields it from a neighbour that is itself wide (two wide lines or a wide notch); this
-   measure is unshielded, so those count too. Unshielding adds only pairs that lie behind a
-   nearer edge, itself measured, so it lowers no least space except where that nearer edge's
-   run is too short to count. TM2.bR is one of the kit's recommended rules.
-   No wide line on the layer, or none with a counting neighbour within the window: 10000
-   (sentinel) with a note. wide_space_margin_um = least (space - s) over the measured rules
-   (negative: violated); 10000 with a note when no rule found a space.
-"""
-
 import math
 import os
 import sys
 
 import klayout.db as db
 
-SENTINEL_UM = 10000.0      # printed where nothing was found to measure (never 0)
+SENTINEL_UM = 10000.0      # printed where nothing was found to measure, not 0
 NO_NPLUS_UM = -1.0         # lu_worst_um when there is no N+ outside NWell
 LU_B_UM = 20.0             # LU.b: max distance from N+ to a substrate tie
 SEARCH_FACTOR = 10.0       # wide-line space search window, in required spaces
 GDS_HEADER = b"\x00\x06\x00\x02"   # GDSII HEADER record: length 6, type 0x0002
 
+# GDS layer/datatype of the drawing layers (the kit's layers_def.drc and sg13g2.map). Fill
+# (datatype 22) and pins are not read, as in the kit's deck.
 LAYERS = {
     "Activ": (1, 0), "nSD.block": (7, 21), "pSD": (14, 0), "NWell": (31, 0),
     "PWell.block": (46, 21), "DigiSub": (60, 0), "IND": (27, 0),
@@ -88,6 +20,7 @@ LAYERS = {
     "Metal5": (67, 0), "TopMetal2": (134, 0),
 }
 
+# Space beside a wide line (M1.e, M1.f, Mn.e, Mn.f, TM2.bR, the last a recommended rule):
 # (figure name, layer, wider than um, run above um, required space um, layer taken off W)
 WIDE_RULES = [("M1_e", "Metal1", 0.30, 1.0, 0.22, None),
               ("M1_f", "Metal1", 10.0, 10.0, 0.60, None)]
@@ -102,8 +35,7 @@ class KitRulesError(Exception):
 
 
 def load(path, top):
-    """(layout, cell): the GDS file at path and its cell named top. Fails on a missing file,
-    a file that does not start with a GDSII HEADER record, a read error or a missing cell."""
+    """(layout, cell) of the GDS file at path and its cell named top."""
     if not os.path.isfile(path):
         raise KitRulesError(f"no such file: {path}")
     with open(path, "rb") as f:
@@ -124,7 +56,7 @@ def load(path, top):
 
 
 def flat(layout, cell, name):
-    """The merged flat region of kit layer `name` (LAYERS) in cell and all its children."""
+    """Merged flat region of layer `name` in cell and all below it."""
     li = layout.find_layer(*LAYERS[name])
     if li is None:
         return db.Region()
@@ -132,8 +64,8 @@ def flat(layout, cell, name):
 
 
 def lu_regions(r):
-    """(N+, ties) from the flat layers r: PWell = bbox - NWell - PWell.block - DigiSub's
-    1-dbu outline; N+ = (Activ - pSD - nSD.block) & PWell; ties = Activ & pSD & PWell."""
+    """(N+, ties) outside NWell, derived as the kit's deck does (nact_fet, ptap)."""
+    # PWell is everywhere but NWell, PWell.block and DigiSub's 1 dbu rim; a tie needs no contact
     not_pwell = r["NWell"] + r["PWell.block"] + (r["DigiSub"] - r["DigiSub"].sized(-1))
     nplus = (r["Activ"] - r["pSD"] - r["nSD.block"]) - not_pwell
     ties = (r["Activ"] & r["pSD"]) - not_pwell
@@ -141,8 +73,7 @@ def lu_regions(r):
 
 
 def disc(r_dbu):
-    """Disc of radius r (dbu) as a polygon inscribed in the circle, n vertices with
-    n = ceil(pi / acos(1 - 0.5 / r)) so that the sagitta r (1 - cos(pi / n)) <= 0.5 dbu."""
+    """Disc of radius r (dbu) as an inscribed polygon, its sagitta at most 0.5 dbu."""
     n = max(8, math.ceil(math.pi / math.acos(1.0 - 0.5 / r_dbu))) if r_dbu > 0.5 else 8
     pts = [db.Point(round(r_dbu * math.cos(2 * math.pi * k / n)),
                     round(r_dbu * math.sin(2 * math.pi * k / n))) for k in range(n)]
@@ -150,16 +81,15 @@ def disc(r_dbu):
 
 
 def raw_region():
-    """An empty region that keeps its shapes apart (no merging), for per-shape selection."""
+    """An empty region that keeps its shapes apart, for per-shape selection."""
     reg = db.Region()
     reg.merged_semantics = False
     return reg
 
 
 def dilation_near(ties, r_dbu, rest):
-    """The parts of ties (+) D(r) that touch rest: ties (+) D(r) = ties + the rectangle 2r wide
-    along each edge + D(r) at each vertex (the nearest point of the outline to a point within
-    r of it is inside an edge or a vertex); only rectangles and discs near rest are built."""
+    """The parts of ties (+) D(r), the Minkowski sum with a disc, that touch rest."""
+    # A rectangle 2r wide along each edge and a disc at each vertex, built only near rest
     edges = ties.edges()
     parts = raw_region()
     parts += edges.extended(0, 0, r_dbu, r_dbu, False)
@@ -175,11 +105,9 @@ def dilation_near(ties, r_dbu, rest):
 
 
 def covered(nplus, ties, r_dbu):
-    """True when N+ - (ties (+) D(r)) is empty: every point of N+ within r of a tie.
-    Manhattan ties take two bounds first: ties sized by r with square corners contain
-    ties (+) D(r) (N+ outside them: not covered), ties sized by r with every corner cut by a
-    chord of the arc lie inside it (N+ inside them: covered); what is left between the two is
-    tested against dilation_near. Other ties are tested against dilation_near whole."""
+    """True when every point of N+ lies within r of a tie."""
+    # Manhattan ties are bracketed first: sized by r with square corners (outside the disc sum)
+    # and with corners cut by chords (inside it). Discs are built only for N+ between the two.
     if ties.non_rectilinear().is_empty():
         if not (nplus - ties.sized(r_dbu, r_dbu, 2)).is_empty():
             return False
@@ -192,8 +120,9 @@ def covered(nplus, ties, r_dbu):
 
 
 def lu_worst_dbu(nplus, ties, start_dbu):
-    """max_{p in N+} min_{q in ties} |p - q| in dbu, by bisection: the least r on the grid with
-    covered(r), from r = start (doubled until covered) down to a bracket of one grid step."""
+    """Largest distance from a point of N+ to its nearest tie, in dbu."""
+    # Bisection on r: doubled from start until covered, then halved down to one grid step. The
+    # upper end is within 3 dbu of the exact distance (the disc's sagitta and vertex rounding).
     lo, hi = 0, max(1, start_dbu)
     while not covered(nplus, ties, hi):
         lo, hi = hi, 2 * hi
@@ -209,23 +138,27 @@ def lu_worst_dbu(nplus, ties, start_dbu):
 
 
 def wide_part(region, w_dbu):
-    """Opening of region by a square of side w: (region sized -w/2) sized +w/2, the parts
-    wider than w."""
+    """The parts of region wider than w (opening by a square of side w)."""
+    # A line exactly w wide erodes to nothing; the narrow stub of a line that narrows is not wide
     h = w_dbu // 2
     return region.sized(-h).sized(h)
 
 
 def wide_spaces(metal, wide, run_dbu, window_dbu):
-    """Spaces (dbu) of the edge pairs (outline of metal, outline of wide) facing each other
-    from outside, closer than window, with a projected run >= run + 1: Euclidean, unshielded,
-    edges at an angle below 90 degrees."""
+    """Spaces (dbu) between the outlines of wide and metal over a run above `run`."""
+    # Edge pairs facing each other from outside, below 90 degrees, Euclidean. The run is one
+    # edge's projection on the other, above c by one grid step as the kit's c + 0.001 um, on
+    # whole edges of the merged outlines (not summed over a jogged neighbour).
+    # Unshielded, unlike the kit's deck: a neighbour that is itself wide, or the same shape
+    # across a notch, counts too. The extra pairs lie behind a nearer edge, itself measured, so
+    # they lower the least space only where that nearer edge's run is too short to count.
     pairs = metal.separation_check(wide, window_dbu, False, db.Region.Euclidian, None,
                                    run_dbu + 1, None, False)
     return [ep.distance() for ep in pairs.each()]
 
 
 def measure(layout, cell):
-    """All figures: ([(name, value um)], [note]) for the layout's cell."""
+    """([(name, value um)], [note]) of the layout's cell."""
     dbu = layout.dbu
     r = {name: flat(layout, cell, name) for name in LAYERS}
     if all(reg.is_empty() for reg in r.values()):
@@ -233,6 +166,9 @@ def measure(layout, cell):
                             "these rules read")
     figures, notes = [], []
 
+    # LU.b: every part of N+ within 20 um of a tie. The kit flags an N+ shape only when no part
+    # of it comes that near (grown in 0.5 um octagon steps), so a large N+ area tied at one end
+    # passes there; here it is measured to its farthest point.
     nplus, ties = lu_regions(r)
     if nplus.is_empty():
         figures.append(("lu_worst_um", NO_NPLUS_UM))
@@ -246,6 +182,7 @@ def measure(layout, cell):
         worst = lu_worst_dbu(nplus, ties, round(LU_B_UM / dbu))
         figures.append(("lu_worst_um", worst * dbu))
 
+    # Space beside a wide line
     margins = []
     for name, layer, w_um, c_um, s_um, minus in WIDE_RULES:
         wide = wide_part(r[layer] - r[minus] if minus else r[layer], round(w_um / dbu))
@@ -266,6 +203,7 @@ def measure(layout, cell):
         figures.append((f"{name}_space_um", space))
         margins.append((space - s_um, name, space, s_um))
 
+    # Least margin over the rules, negative when violated
     if margins:
         m, name, space, s_um = min(margins)
         figures.append(("wide_space_margin_um", m))
@@ -278,11 +216,10 @@ def measure(layout, cell):
 
 
 def combine(results):
-    """The worst of several blocks' figures, given [(block, figures, notes), ...] in the same
-    figure order: lu_worst_um the largest (the -1 sentinel, no N+, only if every block has
-    none; a 10000 sentinel, N+ with no tie, dominates), every space and margin the smallest
-    (a 10000 sentinel, nothing found, only where no block found one). Returns (figures, notes):
-    each block's own figures as notes."""
+    """(worst figures, notes with each block's own) of [(block, figures, notes), ...]."""
+    # lu_worst_um the largest, every space and margin the smallest. The sentinels fall out of
+    # that: -1 (no N+) only where no block has N+, 10000 (no tie) wins, and 10000 (nothing
+    # found) only where no block found a space.
     names = [n for n, _ in results[0][1]]
     for block, figs, _ in results:
         if [n for n, _ in figs] != names:
@@ -300,6 +237,7 @@ def combine(results):
 
 def main(argv):
     """Print the figures of argv = [LAYOUT.gds, TOPCELL, ...]; 0 when measured, 2 when not."""
+    # Several layouts: each measured alone, the worst over all printed
     if len(argv) < 2 or len(argv) % 2:
         print("kitrules: usage: kitrules.py LAYOUT.gds TOPCELL [LAYOUT.gds TOPCELL ...]",
               file=sys.stderr)

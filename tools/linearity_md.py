@@ -24,8 +24,7 @@ def spice_number(text, where):
 
 
 def read_run(folder):
-    """One gain run: its figures (post.log), the vsig that the deck simulated (the last
-    definition in run.sp) and its time points (run.log)."""
+    """Figures of one gain run with the vsig its deck simulated and its time points."""
     figs = dict(waves.read_keyvals(os.path.join(folder, "post.log")))
     missing = [f for f in FIGURES if f not in figs]
     if missing:
@@ -33,6 +32,7 @@ def read_run(folder):
     deck = os.path.join(folder, "run.sp")
     if not os.path.isfile(deck):
         raise MeasError(f"{deck}: file not found")
+    # The last .param vsig of run.sp is the one simulated
     vsig = None
     with open(deck, encoding="ascii", errors="replace") as fh:
         for line in fh:
@@ -51,8 +51,7 @@ def read_run(folder):
 
 
 def collect(spec_dir):
-    """Every run of the gain bench under spec_dir (signoff sim's spec/gain), keyed by
-    (corner, vsig in mV)."""
+    """Every gain run under spec_dir, keyed by (corner, vsig in mV)."""
     base = os.path.join(spec_dir, "gain")
     if not os.path.isdir(base):
         raise MeasError(f"{base}: no gain runs")
@@ -70,8 +69,7 @@ def collect(spec_dir):
 
 
 def full_scale(runs, corners, thd_max_db):
-    """The largest amplitude (mV peak) up to which every run of the sweep, at every corner,
-    holds thd_db <= thd_max_db; None when the smallest already fails."""
+    """Largest amplitude (mV peak) up to which every corner holds thd_max_db, or None."""
     amps = sorted({a for _, a in runs})
     best = None
     for a in amps:
@@ -120,7 +118,6 @@ def write_md(runs, corners, thd_max_db, stamp):
 
 
 def read_stamp(path):
-    """'commit = X' and 'date = Y' lines, as the make target writes them."""
     if not os.path.isfile(path):
         raise MeasError(f"{path}: file not found")
     got = {}

@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""merge_fingers.py: a drawn block's extracted netlist with its parallel fingers merged.
-
-Reads the flat netlist that `signoff extract` writes for a drawn cell (build/extracted/CELL.spice:
-one kit transistor a finger, the wiring capacitors, any other element) and writes the same
-circuit with every set of fingers that share model, L, per-finger W, gate, bulk and the pair of
-source/drain nets merged into one kit transistor: w = the sum of the fingers' w, ng = their
-count (the kit's subcircuit divides w by ng, so each finger keeps its width), and each terminal's
-junction area and perimeter (ad/as, pd/ps) the sum over the fingers of that terminal's side.
-A finger whose drain and source are swapped against the first is merged with its areas swapped.
-Every other line is kept as it is. The circuit is the same (parallel fingers); the simulator
-evaluates a few devices instead of one per finger, as the schematic's ng devices do.
-Usage: python3 tools/merge_fingers.py IN.spice > OUT.spice
-A missing file, a device line that can't be read or a netlist with no subcircuit fails (exit 2).
-"""
-
 import re
 import sys
 
@@ -48,7 +33,7 @@ def params(text):
 
 
 def merge(lines):
-    """The merged netlist as a list of lines (see the module docstring)."""
+    """Lines of an extracted netlist with each set of parallel fingers made one kit transistor."""
     out, groups, order = [], {}, []
     seen_subckt = False
     count = [0]
@@ -75,6 +60,7 @@ def merge(lines):
                 raise MergeError(f"device without {k}: {line!r}")
         if int(value(p.get("ng", "1"))) != 1 or "m" in p:
             raise MergeError(f"already a multi-finger or multiplied device: {line!r}")
+        # Parallel: same model, gate, bulk, L, per-finger W and drain/source pair
         a, z = sorted((d, s))
         key = (model.lower(), g, b, a, z, p["l"], p["w"],
                tuple(sorted((k, v) for k, v in p.items()
@@ -82,7 +68,8 @@ def merge(lines):
         if key not in groups:
             groups[key] = []
             order.append(key)
-        # areas on the 'a' side first, then the 'z' side
+        # Areas on the 'a' side first, then the 'z' side (a finger with drain and source
+        # swapped is merged with its areas swapped)
         sides = {"d": (p.get("ad", "0"), p.get("pd", "0")), "s": (p.get("as", "0"), p.get("ps", "0"))}
         first, second = ("d", "s") if d == a else ("s", "d")
         groups[key].append((sides[first], sides[second]))
@@ -94,15 +81,14 @@ def merge(lines):
 
 
 def emit(key, fingers, index):
-    """One kit transistor (name Xm<index>) for a group of fingers: drain = the 'a' net, source =
-    the 'z' net."""
+    """Kit transistor Xm<index> of a group of fingers, drain on the 'a' net."""
     model, g, b, a, z, l, w, rest = key
     n = len(fingers)
     ad = sum(value(f[0][0]) for f in fingers)
     pd = sum(value(f[0][1]) for f in fingers)
     as_ = sum(value(f[1][0]) for f in fingers)
     ps = sum(value(f[1][1]) for f in fingers)
-    wt = value(w) * n
+    wt = value(w) * n  # total: the kit's subcircuit divides w by ng
     extra = " ".join(f"{k}={v}" for k, v in rest)
     name = f"Xm{index}"
     return (f"{name} {a} {g} {z} {b} {model} w={wt:.6g} l={l} ng={n} ad={ad:.6g} as={as_:.6g} "

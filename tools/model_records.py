@@ -1,22 +1,5 @@
 """model_records.py: the real-number model's records at one corner (make model): its spectrum at
-1 kHz with 10 mV and 3 mV peak over 100 ms, its output ripple over a few chopping periods, and the
-residual offset that the quads' Vos leave, from the parameter file that the model bench wrote at
-that corner (meas/model_bench.py, `signoff sim signoff/sprquad.toml model --corner typ`).
-
-Writes doc/model_spectrum.png, doc/model_ripple.png and doc/model_records.md (generated: the
-record says so and names its run). Runs the model (build/model/Vtb_sprquad) into --work:
-  spec10, spec3  vsig 10 mV / 3 mV peak at 1 kHz, 110 ms sampled every 0.5 us; the spectrum is
-                 read over the last 100 ms (whole periods of 1 kHz and of f_chop: no window)
-  ripple0        no signal, the bench's parameters (offsets 0), 2 ms sampled every model step
-  ripple3s       the same with the input pair's and the quads' Vos at 3 sigma
-  off_qn, off_qp no signal, one quad's Vos at 3 sigma: the residual offset, mean of vod over the
-                 last 0.5 ms (whole chopping periods) over the model's gain
-3 sigma Vos (the noise bench's figures, signoff/sprquad.toml): a pair's 3 sqrt(2) A_VT / sqrt(W L),
-quad_n 2.9 mV, quad_p 1.2 mV, the input pair (400u/2u, A_VT ~2.2 mV um) 0.33 mV. The model's
-vos_qn is each of a quad's two pairs' Vos with the signs that add (model/sprquad.sv, 7); two
-independent pairs give the same charge at 1/sqrt(2) of one pair's: 2.05 mV and 1.13 mV.
-Usage: python3 tools/model_records.py --run DIR [--doc doc] [--work build/model/records]
-"""
+1 kHz, its output ripple and the residual offset of the quads' Vos."""
 
 import argparse
 import math
@@ -36,17 +19,17 @@ import model_bench as mb  # noqa: E402
 F_SIG = 1e3
 F_CHOP = 1e5
 DT_MODEL = 1 / 6.4e6 / 16          # the model's step (model/sprquad.sv, DT_NS)
+# Vos at 3 sigma, 3 sqrt(2) A_VT / sqrt(W L), as the noise bench's figures (signoff/sprquad.toml)
 VOS3_PAIR = {"vos_qn": 2.9e-3, "vos_qp": 1.2e-3}   # one pair, 3 sigma: quad_n 16u/2u, quad_p 32u/2u
-VOS3_IN = 0.33e-3
+VOS3_IN = 0.33e-3                  # input pair 400u/2u, A_VT ~2.2 mV um
 TITLE_RUN = "model, {corner}, parameters from the model bench's block runs (extracted core)"
 
 
-# ---- readings (no plotting here: tests/test_model.py runs these) ---------------------------
+# ---- READINGS (no plotting here: tests/test_model.py runs these) ---------------------------
 
 def spectrum(t, y, t0, t1):
-    """One-sided amplitude spectrum of y over [t0, t1] on a uniform grid: (f, |Y|), |Y| the
-    peak amplitude of each bin's sine. The window must hold whole periods of the bin spacing
-    1 / (t1 - t0) (no window function: a tone on a bin falls in that bin alone)."""
+    """One-sided peak-amplitude spectrum (f, |Y|) of y over [t0, t1] on a uniform grid."""
+    # No window function: a tone on a bin falls in that bin alone
     inside = (t >= t0 - 1e-12) & (t < t1 - 1e-12)
     ts, ys = t[inside], y[inside]
     if ts.size < 16:
@@ -75,7 +58,7 @@ def tone(f, amp, f0):
 
 
 def run_model(work, name, params, corner_vdd, vsig, tstop, tstep):
-    """The model at one setting; returns its record (read_wrdata)."""
+    """The model's record at one setting."""
     ppath = os.path.join(work, f"{name}.params")
     mb.write_params(ppath, params, f"{name}: tools/model_records.py")
     out = os.path.join(work, f"{name}.dat")
@@ -84,7 +67,7 @@ def run_model(work, name, params, corner_vdd, vsig, tstop, tstep):
 
 
 def dc_and_ripple(d, length=0.5e-3):
-    """Mean and peak-to-peak of vod over the last `length` (whole chopping periods)."""
+    """Mean and peak-to-peak of vod over the last `length`, whole chopping periods."""
     t, v = d["time"], d["vod"]
     waves.whole_periods(length, F_CHOP, "offset window")
     t0, t1 = waves.end_window(t, length)
@@ -92,7 +75,7 @@ def dc_and_ripple(d, length=0.5e-3):
     return waves.mean(t, v, t0, t1), float(np.ptp(v[inside]))
 
 
-# ---- plots (matplotlib: make model installs it) ----------------------------------------------
+# ---- PLOTS (matplotlib: make model installs it) ----------------------------------------------
 
 def plot_spectrum(path, runs, title):
     import matplotlib
@@ -133,10 +116,10 @@ def plot_ripple(path, runs, title, t_show):
     plt.close(fig)
 
 
-# ---- the records -----------------------------------------------------------------------------
+# ---- RECORDS ---------------------------------------------------------------------------------
 
 def bench_figures(run_dir):
-    """The model bench's printed figures (its command.log) that the record cites."""
+    """The model bench's figures (command.log) that the record cites."""
     path = os.path.join(run_dir, "command.log")
     with open(path, encoding="ascii", errors="replace") as fh:
         text = fh.read()
@@ -158,7 +141,8 @@ def main(argv=None):
     title = TITLE_RUN.format(corner=args.corner)
     ideal = params["cin"] / params["cfb"]
 
-    # spectra
+    # Spectra: 110 ms every 0.5 us, read over the last 100 ms (whole periods of 1 kHz and
+    # f_chop, so no window)
     spec = {}
     for mv in (10, 3):
         d = run_model(args.work, f"spec{mv}", params, args.vdd, mv * 1e-3, 110e-3, 0.5e-6)
@@ -171,7 +155,9 @@ def main(argv=None):
                   {f"{mv} mV peak at 1 kHz": (spec[mv]["f"], spec[mv]["amp"]) for mv in (10, 3)},
                   f"Output spectrum, 100 ms\n{title}")
 
-    # ripple and offsets
+    # Ripple, no signal: the bench's parameters, then every Vos at 3 sigma. The model's vos_qn
+    # is each of a quad's two pairs' Vos with the signs that add (model/sprquad.sv, section 7);
+    # two independent pairs give the same charge at 1/sqrt(2) of one pair's.
     d0 = run_model(args.work, "ripple0", params, args.vdd, 0.0, 2e-3, DT_MODEL)
     p3 = dict(params, vos_in=VOS3_IN, vos_qn=VOS3_PAIR["vos_qn"] / math.sqrt(2),
               vos_qp=VOS3_PAIR["vos_qp"] / math.sqrt(2))
@@ -182,6 +168,8 @@ def main(argv=None):
                 {"offsets 0 (the bench's parameters)": d0,
                  "Vos at 3 sigma: input pair 0.33 mV, quads 2.05 / 1.13 mV": d3},
                 f"Output ripple, no signal\n{title}", 30e-6)
+
+    # Residual offset of each quad's Vos, and of every pair at 3 sigma with the signs that add
     off = {}
     for key in ("vos_qn", "vos_qp"):
         d = run_model(args.work, f"off_{key[-2:]}", dict(params, **{key: VOS3_PAIR[key] /
