@@ -171,7 +171,6 @@ def model_params(ota, cnet, chop, inj):
     if cp_sum < 0:
         raise MeasError(f"cp_sum = cfb / beta - cin - cfb = {cp_sum:.6g} F is negative: beta "
                         f"{ota['beta']:.6g} does not fit Cin {cin:.6g} F and Cfb {cfb:.6g} F")
-    # Means of the two sides and of the two nodes
     p = {
         "cin": cin,
         "cfb": cfb,
@@ -274,8 +273,7 @@ def shorten(deck_text):
 
 
 def environment():
-    # SIGNOFF_HEADER: the corner's models, options and .param lines. SIGNOFF_NETLIST: the
-    # blocks, extracted where drawn. SIGNOFF_DIR: the run folder for every deck, log and record.
+    # Corner header (models, options, .param), netlist (extracted where drawn), run folder
     env = {}
     for key, var in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"),
                      ("dir", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD")):

@@ -154,7 +154,7 @@ def indirect_terms(q, vn, r):
 
 def direct_terms(q, vn, r):
     """Input-referred direct term of each switched node over frequency."""
-    # The same move of Vn drives g0_X Vn / 2 through the node's other conductance, g0_X
+    # The same move drives g0_X Vn / 2 through g0_X, the node's conductance besides its quad
     return {x: q[f"g0_{x}"] * vn[col] * r / 2 for x, col in NODES}
 
 

@@ -14,9 +14,9 @@ def default_window(ftone, fread, fchop):
 
 
 def shifted_phasor(t, y, f, t0, t1, half):
-    # The runs start with the held phase's OTA offset on the summing nodes. It decays through
-    # Rb as a square wave at f_chop whose one-window phasor drifts; the drift changes sign in a
-    # window half a period earlier and cancels, while a steady tone reads the same in both.
+    # Against the held phase's OTA offset, which the runs start with on the summing nodes and
+    # which decays through Rb as a square wave at f_chop (as in meas/offset.py). A steady tone
+    # reads the same in both windows.
     return 0.5 * (waves.phasor(t, y, f, t0, t1) + waves.phasor(t, y, f, t0 - half, t1 - half))
 
 

@@ -6,8 +6,8 @@ from fractions import Fraction
 
 import numpy as np
 
-# Least time steps a period of a Fourier component or mean: the trapezoid error of a sine at 8
-# points is below 1.3%
+# Least time steps a period for a Fourier component or a mean (a sine's trapezoid error at 8
+# points is below 1.3%)
 STEPS_PER_PERIOD = 8
 PERIOD_TOL = 1e-6  # whole periods, within this many
 

@@ -202,7 +202,7 @@ def row_line(cfg_name, row, corners, vals, pending, mixed=False):
     got = vals.get(name, {})
     cells, sources, state_ok = [], set(), True
     for c in cs:
-        # A missing figure is an error, never an empty cell, unless the row is pending
+        # A figure missing at a corner is an error unless the row is pending
         if c not in got:
             if key in pending:
                 cells.append("no figure")
@@ -211,7 +211,8 @@ def row_line(cfg_name, row, corners, vals, pending, mixed=False):
             raise DatasheetError(f"row {name}: no figure at {c} and not pending")
         vs = [x[0] for x in got[c]]
         if row.get("statistic") == "3sigma":
-            # From mean - 3 sigma and mean + 3 sigma, the larger magnitude is |mean| + 3 sigma
+            # Of signoff's mean - 3 sigma and mean + 3 sigma, the larger magnitude is
+            # |mean| + 3 sigma
             cells.append(f"{fmt(max(abs(v) for v in vs))} ({fmt(min(vs))} to {fmt(max(vs))})")
         elif len(vs) == 1:
             cells.append(fmt(vs[0]))

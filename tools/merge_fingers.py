@@ -40,6 +40,7 @@ def merge(lines):
     for line in lines:
         if line.lower().startswith(".subckt"):
             seen_subckt = True
+        # Flush the groups at each .ends
         if line.lower().startswith(".ends"):
             for key in order:
                 count[0] += 1
