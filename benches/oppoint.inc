@@ -1,17 +1,15 @@
-* oppoint.inc: the operating point that the .ac and .noise benches run at, printed and checked
-* (design review R8, R9, R18). Include inside .control after `op`. Prints the held phase levels as
-* fractions of vdd (1, 0, 1, 0), the first-stage outputs, fold and load nodes, the outputs and
-* VDD/2 (vcmo), each quad's Vds, the sinks' Vds and the pair's Vsd (node voltages only, so that a
-* drawn block's extraction, whose devices are renumbered, reads the same; the switched nodes'
-* conductances g0 are measured in the noise bench).
-* It stops the deck with an error line (which voids the run) if the phase is not held at
-* 1,0,1,0 or a quad has less than 0.15 V of Vds (O1 - fold, load - O1), so no figure is printed
-* from a dead or railed amplifier.
+* oppoint.inc: operating point of the .ac and .noise benches, printed and checked
+* Include inside .control after op. Node voltages only, so an extraction's renumbered devices
+* read the same.
+
+* Held phase, as fractions of vdd
 let held_c1 = v(c1) / vdd
 let held_c2 = v(c2) / vdd
 let held_q1 = v(q1) / vdd
 let held_q2 = v(q2) / vdd
 print held_c1 held_c2 held_q1 held_q2
+
+* Node levels
 let op_o1p = v(xdut.o1p)
 let op_o1n = v(xdut.o1n)
 let op_fa = v(xdut.fa)
@@ -31,6 +29,9 @@ print op_o1p op_o1n op_fa op_fb op_la op_lb op_outp op_outn op_vcmo op_sp op_sn 
 let op_qn_vds = min(op_o1p - op_fa, op_o1n - op_fb)
 let op_qp_vds = min(op_la - op_o1p, op_lb - op_o1n)
 print op_qn_vds op_qp_vds
+
+* Stop on a wrong phase or a railed amplifier
+* The error line voids the run, so no figure is printed from a dead amplifier.
 let held_ok = (held_c1 gt 0.95) and (held_q1 gt 0.95) and (held_c2 lt 0.05) and (held_q2 lt 0.05)
 let o1_ok = (op_qn_vds gt 0.15) and (op_qp_vds gt 0.15)
 if held_ok = 0

@@ -1,10 +1,8 @@
-* phasecheck.inc: proof, in every transient bench, that the co-simulated clock generator kept
-* its count. Include inside .control after the run. ngspice's d_cosim runs the logic only on
-* accepted steps and can drop or repeat a clock edge when one analog step spans more than one
-* edge, so the transient benches limit the step to 75 ns (under half the 156 ns clock);
-* a lost or doubled edge moves every later chopper edge by 156 ns. The time from the second to
-* the last rising edge of c1 must be a whole number of 10 us periods within 10 ns, else the deck
-* stops with an error line and no figure stands.
+* phasecheck.inc: check that the co-simulated clock generator kept its count
+* Include inside .control after the run. d_cosim runs the logic on accepted steps only and can
+* drop or repeat an edge when one step spans two, so transient benches cap the step at 75 ns,
+* under half the 156 ns clock. A lost or doubled edge shifts every later chopper edge by 156 ns.
+* c1's second to last rising edge: whole 10 us periods within 10 ns
 meas tran c1_rise2 when v(c1)=0.5 rise=2
 meas tran c1_riselast when v(c1)=0.5 rise=last
 let phase_periods = (c1_riselast - c1_rise2) / 1e-5
