@@ -1,38 +1,33 @@
-* core_chop_tg: on-resistance of one transmission gate of chop_tg, alone (rows chop_ron_in and
-* chop_ron_fb of the core configuration). Sprquad architecture, Operating points: CH_IN passes
-* the bridge's 0.5 V common mode, CH_FB passes VDD/2; Ron <= 1 kOhm at every corner (the Ron line
-* of the noise budget and the time-constant line of the gain budget).
-* Phase 1 held from the rails: ph1 and ph2_b high, ph1_b and ph2 low, each through 1 kOhm in
-* place of a driver's output stage (no gate current flows at DC, so the gates sit at the rails).
-* One copy of the cell at each common mode: the straight gate a_p-b_p (xmn_pp, xmp_pp) carries
-* +-0.5 mV about the common mode, the other terminals sit at the common mode, so the crossed
-* gates (off) carry nothing. Ron = 1 mV / I. Figures in Ohm.
-* Coupling imbalance (design review R13): a third copy, held in phase 1 at 0.5 V with its four
-* terminals held by bench sources, gets 1 V AC on one phase line at a time; the coupling from
-* that line to each b terminal (the Cin side, which reaches the summing nodes through Cin) is
-* Im(I)/w at 1 MHz, and dc_ph_ff is the largest |C(line -> b_p) - C(line -> b_n)| over the four
-* lines, in fF (the offset budget allows ~0.1 fF between the phases' couplings to SP and SN).
-* Cost: one operating point and four one-point .ac, about a second at every corner.
+* core_chop_tg: on-resistance and phase-line coupling of chop_tg
 .param vdd = 1.2
 .param vcm_in = 0.5 dv = 1m
 vdd vdd 0 dc {vdd}
+* Phase 1 held through 1k each, in place of a driver's output stage
 rg_ph1 ph1 vdd 1k
 rg_ph1_b ph1_b 0 1k
 rg_ph2 ph2 0 1k
 rg_ph2_b ph2_b vdd 1k
-* CH_IN's common mode (the bridge's outputs)
+
+* RON
+* One copy at each common mode: the straight gate a_p-b_p carries +-0.5 mV about it, every other
+* terminal sits at it, so the crossed gates carry nothing. Ron = 1 mV / I.
+* CH_IN at the bridge's 0.5 V
 va_in a_p_in 0 dc {vcm_in + dv / 2}
 vb_in b_p_in 0 dc {vcm_in - dv / 2}
 van_in a_n_in 0 dc {vcm_in}
 vbn_in b_n_in 0 dc {vcm_in}
 xin a_p_in a_n_in b_p_in b_n_in ph1 ph1_b ph2 ph2_b vdd 0 chop_tg
-* CH_FB's common mode (VCMO = VDD/2)
+* CH_FB at VCMO = VDD/2
 va_fb a_p_fb 0 dc {vdd / 2 + dv / 2}
 vb_fb b_p_fb 0 dc {vdd / 2 - dv / 2}
 van_fb a_n_fb 0 dc {vdd / 2}
 vbn_fb b_n_fb 0 dc {vdd / 2}
 xfb a_p_fb a_n_fb b_p_fb b_n_fb ph1 ph1_b ph2 ph2_b vdd 0 chop_tg
-* the coupling copy: phase lines from bench sources (phase 1), terminals held at 0.5 V
+
+* COUPLING
+* Third copy in phase 1, terminals at 0.5 V, 1 V AC on one phase line at a time
+* The b side reaches the summing nodes through Cin; the offset budget allows ~0.1 fF between
+* a line's couplings to b_p and b_n.
 vc_ph1 c_ph1 0 dc {vdd} ac 0
 vc_ph1_b c_ph1_b 0 dc 0 ac 0
 vc_ph2 c_ph2 0 dc 0 ac 0
@@ -44,10 +39,12 @@ vc_bn c_bn 0 dc {vcm_in}
 xcp c_ap c_an c_bp c_bn c_ph1 c_ph1_b c_ph2 c_ph2_b vdd 0 chop_tg
 .control
 op
+* Ron in Ohm
 let ron_in_ohm = 1e-3 / (-i(va_in))
 let ron_fb_ohm = 1e-3 / (-i(va_fb))
 print ron_in_ohm ron_fb_ohm
 
+* |C(line -> b_p) - C(line -> b_n)| in fF, Im(I)/w at 1 MHz, worst of the four lines
 alter vc_ph1 acmag = 1
 ac lin 1 1meg 1meg
 let d1 = abs(imag(i(vc_bp) - i(vc_bn))) / 6.283185307e6 * 1e15

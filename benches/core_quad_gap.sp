@@ -1,10 +1,4 @@
 * core_quad_gap: the quads' make-before-break judged from the nodes they switch
-* A node with no quad device on drifts at ib / Cp: 3 uA over 81-89 fF on a fold node, 232-241 fF
-* on a load node (core_quad, extracted), so a 0.1 ns gap adds 3.7 and 1.3 mV to the swing that
-* the gates' coupling gives. With 2 to 6 ns more overlap than the drivers' own (core_quad_skew,
-* extracted, three corners) that coupling reads at most 83.5 mV of dip on a fold node and
-* 51.6 mV of rise on a load node (quad_p 32u/2u, drv_qp's 15u pull-down): limits 87 and 52 mV.
-* Derive them again when the quads or their drivers change.
 .param vdd = 1.2 tper = 2u tedge = 100p t0 = 0.1u ib = 3u
 .param v_fa = 0.458 v_o1 = 0.766 v_la = 1.032 v_casn = 0.719 v_casp = 0.621
 vdd vdd 0 dc {vdd}
@@ -30,6 +24,12 @@ xcw_gp2 gp2 0 cparasitic c=10f
 * QUADS
 * Each switched node fed only by its branch current, as the sink less the pair (fold node) and
 * the PMOS load (load node) feed it in the amplifier
+* Limits 87 and 52 mV: a node with no quad device on drifts at ib / Cp, 3 uA over 81-89 fF on a
+* fold node and 232-241 fF on a load node (core_quad, extracted), so a 0.1 ns gap adds 3.7 and
+* 1.3 mV to the gates' coupling. With 2 to 6 ns more overlap than the drivers' own
+* (core_quad_skew, extracted, three corners) that coupling reads at most 83.5 mV of dip on a fold
+* node and 51.6 mV of rise on a load node (quad_p 32u/2u, drv_qp's 15u pull-down). Derive them
+* again when the quads or their drivers change.
 isink_fa fa 0 dc {ib}
 isink_fb fb 0 dc {ib}
 isrc_la vdd la dc {ib}
