@@ -1,20 +1,6 @@
 * gain: closed-loop gain of sprquad at 1 kHz, 3 mV peak, chopped at 100 kHz, transient
-* (rows func_typ and gain; full_scale_thd at 7.5 mV). The whole amplifier with the clock
-* generator co-simulated.
-* The post script (meas/gain.py) takes the 1 kHz Fourier components of the differential input (at
-* the amplifier's pins inp/inn, behind the bridge's 1 kOhm; 2.976 mV of the 3 mV source) and
-* output over the last whole 1 kHz period (whole chopping periods too) and prints gain_db, the
-* phase (a sign slip reads 180), gain_bridge_db against the 3 mV source in series with the
-* bridge, vod's H2, H3 and THD (harmonics 2 to 5) and each output's extremes in the same period
-* (with vsig set a run, the linearity rows), the summing nodes' mean against VCMI and their
-* difference over the last 0.5 ms, the quad gates' overlap and gap at every transition (R1, R2),
-* and the fold nodes' deepest dip (a fold node left with no conducting quad device falls at the
-* sink's current over its capacitance; the quads' timing from their drain currents, design review
-* R16, is judged on the drawn quads and drivers in signoff/sprquad_core.toml).
-* The operating point comes through the DC-only path (dcpath.inc), released in the first
-* microsecond, so the run starts unrailed whatever the mismatch or the layout's asymmetry.
-* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores):
-* 45,088 time points, 140 s.
+* Operating point through the DC-only path, released in the first microsecond, so the run
+* starts unrailed whatever the mismatch or the layout's asymmetry
 .include fixture.inc
 .include clock.inc
 .include dcpath.inc
@@ -25,6 +11,8 @@
 .control
 run
 .include phasecheck.inc
+* Vectors for meas/gain.py
+* vid at the pins, behind the bridge's 1k (2.976 mV of the 3 mV source); vsrc the source itself
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let g1n = v(xdut.gn1)

@@ -1,18 +1,9 @@
-* loop_cm: phase margin of the common-mode feedback loop of sprquad, .ac with the choppers and
-* quads held in phase 1 (row pm_cm). Held phase (hold.inc), DC-only path (dcpath.inc: it moves
-* no common mode), operating point printed and checked (oppoint.inc). The loop is
-* output CM -> cmfb -> vctl -> OTA loads -> O1 -> stage 2 -> output CM; its gain without breaking
-* it, from two runs with a current injected at one point of the loop each:
-*   run 1, a common-mode current into both outputs: g1 = v(vctl) / vcm, the sense, error
-*          amplifier and mirror diode (vctl is driven only through them);
-*   run 2, a current into vctl: g2 = vcm / v(vctl), the loads, quads and stage 2;
-*   T = -g1 g2 (negative feedback: g1 < 0, g2 > 0 at low frequency); pm_deg = 180 + phase(T)
-*   where |T| = 1. Also printed: the DC loop gain and the crossover.
-* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores): two .ac
-* sweeps of 321 points, 4 s.
+* loop_cm: phase margin of the common-mode loop, .ac held in phase 1
 .include fixture.inc
 .include hold.inc
 .include dcpath.inc
+* Loop: output CM -> cmfb -> vctl -> OTA loads -> O1 -> stage 2 -> output CM
+* Gain without breaking it, from a current injected at one point in each of two runs
 iinj_p 0 outp dc 0 ac 1u
 iinj_n 0 outn dc 0 ac 1u
 iinj_c 0 xdut.vctl dc 0 ac 0
@@ -22,15 +13,19 @@ alter vtsp acmag = 0
 alter vtsn acmag = 0
 op
 .include oppoint.inc
+* Run 1, CM current into both outputs: g1 = v(vctl) / vcm, through sense, error amplifier and
+* diode alone
 ac dec 40 10 1g
 let vcm1 = (v(outp) + v(outn)) / 2
 let g1 = v(xdut.vctl) / vcm1
+* Run 2, current into vctl: g2 = vcm / v(vctl), loads, quads and stage 2
 alter iinj_p acmag = 0
 alter iinj_n acmag = 0
 alter iinj_c acmag = 1u
 ac dec 40 10 1g
 let vcm2 = (v(outp) + v(outn)) / 2
 let g2 = vcm2 / v(xdut.vctl)
+* T = -g1 g2: negative feedback, g1 < 0 and g2 > 0 at low frequency
 let t_loop = -ac1.g1 * g2
 let t_db = db(t_loop)
 let t_ph = 180 / pi * cph(t_loop)

@@ -1,27 +1,7 @@
-* model_inj: block run of the model bench (meas/model_bench.py; sprquad's real-number model): the
-* charge that each chopper swap moves onto each summing node, measured into a virtual ground.
-* Both choppers (chop_tg as CH_IN and CH_FB) on one drv_ch, fed as in the amplifier: CH_IN from
-* the bridge (four 2 kOhm arms at {vexc}, 1 pF on each output: fixture.inc), CH_FB from the
-* outputs held at {v_cmo} (the amplifier's VCMO) with the ADC's 2 pF on each, their b sides into
-* cnet, whose summing nodes sp and sn are held at {v_cmi} (the amplifier's VCMI) by 0 V sources,
-* the virtual grounds (so no current flows in Rb). The phases come from kit buffers
-* (sg13g2_buf_1, as clock.inc's last stage) on 100 ps logic edges, with the assembly's phase-wire
-* loads (cells/sprquad.sp), in the amplifier's timing: c1 falls at 0.5 us, 312.5 ns of dead time,
-* c2 high until 2.0 us, c1 again from 2.3125 us. No signal: both sides sit at their common mode,
-* so all that flows is what the swaps inject, couple and leave.
-* Figures (C, charge into the node, i.e. onto the summing node in the amplifier):
-*   i_dc_p      the steady current into sp before the first swap (A), taken out of every
-*               window below: the charges are the swaps' alone
-*   q_off12_p   into sp from 0.1 us before c1 falls to the middle of the dead time (where the
-*               quads swap): what sits on the floating island
-*   q_net12_p   into sp from 0.1 us before c1 falls to 0.1 us before c2 falls: what the swap
-*               1 -> 2 leaves once phase 2 has settled (tau ~ 21 ns)
-*   q_off21_p, q_net21_p  the same for the swap 2 -> 1 (to 0.6 us after c1 rises)
-* and the same into sn (_n).
-* Cost at typ (extracted choppers and driver, model bench): a 3 us transient, 1,668 time points,
-* about a second.
+* model_inj: block run of both choppers for the model bench, charge each swap moves onto sp/sn
+* No signal: what flows is what the swaps inject, couple and leave
 vdd vdd 0 dc {vdd}
-* the bridge (fixture.inc), no test signal: inp = brp, inn = brn
+* Bridge as in fixture.inc, no test signal: inp = brp, inn = brn
 vex vexc 0 dc {vexc}
 rbr1 vexc inp 2k
 rbr2 inp 0 2k
@@ -29,44 +9,53 @@ rbr3 vexc inn 2k
 rbr4 inn 0 2k
 cbr_p inp 0 1p
 cbr_n inn 0 1p
-* the outputs at VCMO, with the ADC's sampling capacitors
+* Outputs at VCMO, with the ADC's sampling capacitors
 vop outp 0 dc {v_cmo}
 von outn 0 dc {v_cmo}
 xcadc_p outp 0 cap_cmim w=36.5u l=36.5u
 xcadc_n outn 0 cap_cmim w=36.5u l=36.5u
-* the phases: logic edges of 100 ps into the kit buffers
+
+* PHASES
+* 100 ps logic edges into kit buffers, the amplifier's timing: c1 falls at 0.5 us, 312.5 ns of
+* dead time, c2 high until 2.0 us, c1 again from 2.3125 us
 vc1 c1_dig 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 2.3125u 0 2.3126u {vdd})
 vc2 c2_dig 0 pwl(0 0 0.8125u 0 0.8126u {vdd} 2.0u {vdd} 2.0001u 0)
 xbuf_c1 c1 c1_dig vdd 0 sg13g2_buf_1
 xbuf_c2 c2 c2_dig vdd 0 sg13g2_buf_1
 xdch c1 c2 ph1 ph1_b ph2 ph2_b vdd 0 drv_ch
-* the phase wires' estimated load, as in cells/sprquad.sp
+* Phase wires, as cells/sprquad.sp estimates them
 xcw_ph1 ph1 0 cparasitic c=20f
 xcw_ph1_b ph1_b 0 cparasitic c=20f
 xcw_ph2 ph2 0 cparasitic c=20f
 xcw_ph2_b ph2_b 0 cparasitic c=20f
-* the choppers and cnet as in cells/sprquad.sp (CH_FB takes outn on its a_p side)
+
+* CHOPPERS AND CNET
+* As in cells/sprquad.sp: CH_FB takes outn on its a_p side
 xchin inp inn cip cin ph1 ph1_b ph2 ph2_b vdd 0 chop_tg
 xchfb outn outp fbp fbn ph1 ph1_b ph2 ph2_b vdd 0 chop_tg
 xcnet cip cin fbp fbn sp sn vcmi 0 cnet
-* the virtual grounds
+* Virtual grounds at VCMI, so no current flows in Rb
 vcm vcmi 0 dc {v_cmi}
 vvg_p sp vcmi dc 0
 vvg_n sn vcmi dc 0
-* Gear integration: with trapezoidal steps the current in the 0 V sources (a capacitor's
-* current into an ideal source) rang from step to step at +-4.5 uA all through each phase, and
-* integrals cut at a window's end read it: 1 -> 2 gave -13.5 fC on each side in the first period
-* and -3.3 fC in the second (typ, extracted choppers). Gear steps leave a flat -6.33 nA.
+
+* Gear integration
+* With trapezoidal steps the current into the 0 V sources rang at +-4.5 uA all through each
+* phase, and integrals cut at a window's end read it: 1 -> 2 gave -13.5 fC a side in the first
+* period and -3.3 fC in the second (typ, extracted choppers). Gear leaves a flat -6.33 nA.
 .option method=gear
-* only the virtual grounds' currents are read
 .save i(vvg_p) i(vvg_n)
 .tran 0.1n 3u 0 2n
 .control
 run
-* the steady current into each virtual ground before the first swap (rhigh's leak from the
-* summing node, Rb's body: not a swap's), taken out of each window
+* Steady current before the first swap (rhigh's leak from the summing node), taken out of each
+* window, so the charges are the swaps' alone
 meas tran i_dc_p avg i(vvg_p) from=0.1u to=0.4u
 meas tran i_dc_n avg i(vvg_n) from=0.1u to=0.4u
+* Charge (C) into each virtual ground, onto the summing node in the amplifier, from 0.1 us
+* before c1 (c2) falls
+* q_off: to mid dead time, where the quads swap, what sits on the floating island
+* q_net: settled (tau ~21 ns), to 0.1 us before c2 falls or 0.6 us after c1 rises
 meas tran w_off12_p integ i(vvg_p) from=0.4u to=0.65625u
 meas tran w_off12_n integ i(vvg_n) from=0.4u to=0.65625u
 meas tran w_net12_p integ i(vvg_p) from=0.4u to=1.9u
