@@ -1,37 +1,15 @@
-* model_ota: block run of the model bench (meas/model_bench.py; sprquad's real-number model,
-* model/sprquad.sv): the OTA and the summing nodes of the whole amplifier, held in phase 1
-* (hold.inc, design review R8) at the operating point of the DC-only path (dcpath.inc, R9),
-* printed and checked (oppoint.inc). Not a sign-off bench of its own: the command bench `model`
-* assembles it with the corner's header and netlist.
-*   run 1  the differential input (vtsp, vtsn), 0.1 Hz to 100 MHz: A = vod / (v(sp) - v(sn)),
-*          the OTA's forward gain from the summing nodes' difference, loaded as in the circuit
-*          (as loop_dm's run 1): a0 = |A| at 0.1 Hz, fp_hz where |A| is 3 dB below it,
-*          gbw_hz = a0 fp_hz, and f135_hz where the phase of A reaches -135 deg (the next pole,
-*          printed only: the model keeps one pole)
-*   run 2  a differential current into the outputs, inputs off (as loop_dm's run 2):
-*          beta = |v(sp) - v(sn)| / |vod| at 100 kHz (Rb's admittance 1/200 of the
-*          capacitances' there, Rfb Cfb's 1/75): Cfb / (Cin + Cfb + Cp_sum), Cp_sum the
-*          summing node's capacitance besides Cin and Cfb, OTA input included
-*   runs 3-6  Cp on each fold and load node: a 1 A AC current into the node, Im(1 / v) / w at
-*          100 MHz (as the noise bench: everything on the node, quads, ota_in and wires)
-*   run 7  gm1: a replica ota_in (xrep) on the amplifier's bias nets, its inputs, fold and load
-*          nodes held at the amplifier's operating-point voltages (as the noise bench):
-*          (i into fb - i into fa) per volt of differential input at 1 kHz, one input device's gm
-* Figures: a0, fp_hz, gbw_hz, f135_hz, beta, cp_fa, cp_fb, cp_la, cp_lb (F), gm1 (S), and the
-* operating point (oppoint.inc) with op_vcmo and op_vcmi, which the chopper block run takes.
-* Cost at typ (extracted core, model bench): one operating point, a .ac sweep of 91 points and
-* six one-point .ac, 6 s.
+* model_ota: block run of the OTA and summing nodes for the model bench, held in phase 1
 .include fixture.inc
 .include hold.inc
 .include dcpath.inc
 iinj_p 0 outp dc 0 ac 0
 iinj_n 0 outn dc 0 ac 0
-* Cp probes (AC only)
+* Cp probes, AC only
 icp_fa 0 xdut.fa dc 0 ac 0
 icp_fb 0 xdut.fb dc 0 ac 0
 icp_la 0 xdut.la dc 0 ac 0
 icp_lb 0 xdut.lb dc 0 ac 0
-* the replica of ota_in for gm1 (its sources are set in .control)
+* Replica of ota_in for gm1, on the amplifier's bias nets; sources set in .control
 xrep rep_sp rep_sn rep_fa rep_fb rep_la rep_lb xdut.vbp_tail xdut.vbp_pc xdut.vbn_sink
 + xdut.vbn_sc xdut.vctl vdd 0 ota_in
 vrep_sp rep_sp 0 dc 0 ac 0
@@ -43,6 +21,7 @@ vrep_lb rep_lb 0 dc 0 ac 0
 .control
 op
 .include oppoint.inc
+* op_vcmo and op_vcmi go to the chopper block run
 let op_vcmi = v(xdut.vcmi)
 print op_vcmi
 let r_sp = v(xdut.sp)
@@ -51,7 +30,9 @@ let r_fa = v(xdut.fa)
 let r_fb = v(xdut.fb)
 let r_la = v(xdut.la)
 let r_lb = v(xdut.lb)
-* run 1: the OTA's forward gain
+* Run 1: forward gain A = vod / (v(sp) - v(sn)), as loop_dm's run 1
+* a0 = |A| at 0.1 Hz, fp_hz 3 dB below it, gbw_hz = a0 fp_hz; f135_hz (the next pole) is printed
+* only, the model keeping one pole
 ac dec 10 0.1 100meg
 let a_fwd = (v(outp) - v(outn)) / (v(xdut.sp) - v(xdut.sn))
 let a_db = db(a_fwd)
@@ -62,7 +43,9 @@ meas ac fp_hz when a_db=a3 fall=1
 let gbw_hz = a0 * fp_hz
 meas ac f135_hz when a_ph=-135 fall=1
 print a0 fp_hz gbw_hz f135_hz
-* run 2: the feedback factor
+* Run 2: feedback factor Cfb / (Cin + Cfb + Cp_sum), as loop_dm's run 2
+* At 100 kHz Rb's admittance is 1/200 of the capacitances' and Rfb Cfb's term 1/75. Cp_sum is
+* the summing node's capacitance besides Cin and Cfb, OTA input included.
 alter vtsp acmag = 0
 alter vtsn acmag = 0
 alter iinj_p acmag = 1u
@@ -73,7 +56,8 @@ let beta = mag(v(xdut.sp) - v(xdut.sn)) / mag(v(outp) - v(outn))
 print beta
 alter iinj_p acmag = 0
 alter iinj_n acmag = 0
-* runs 3-6: Cp of the switched nodes
+* Runs 3-6: Cp (F) of the switched nodes, Im(1 / v) / w at 100 MHz for 1 A AC, as the noise
+* bench (quads, ota_in and wires)
 alter icp_fa acmag = 1
 ac lin 1 100meg 100meg
 let cp_fa = imag(1 / v(xdut.fa)) / (2 * pi * 1e8)
@@ -94,7 +78,7 @@ ac lin 1 100meg 100meg
 let cp_lb = imag(1 / v(xdut.lb)) / (2 * pi * 1e8)
 print cp_lb
 alter icp_lb acmag = 0
-* run 7: gm1 from the replica at the amplifier's operating point
+* Run 7: gm1 (S) from the replica at the amplifier's operating point, 1 kHz
 alter vrep_sp dc = op1.r_sp
 alter vrep_sn dc = op1.r_sn
 alter vrep_fa dc = op1.r_fa

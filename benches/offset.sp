@@ -1,18 +1,9 @@
-* offset: untrimmed residual input offset of sprquad, transient, one mismatch sample a run
-* (rows offset and offset_stretch, 30 fixed-seed samples at each corner). No input signal.
-* With mismatch the held-phase operating point would be railed (Cfb blocks DC), so it is set by
-* the DC-only bench path (dcpath.inc), which is released in the first microsecond: the run
-* starts unrailed, with the summing nodes holding the held phase's OTA offset, which then decays
-* through Rb (tau ~0.35 ms) as a square wave at f_chop on the output. The post script
-* (meas/offset.py) averages the differential output over the last 10 whole chopping periods and
-* over the same window half a period earlier, and takes the mean of the two, which cancels the
-* decaying square's bias on a one-window mean (Design failures, 25); it refers that to the input
-* by the nominal gain Cin/Cfb = 100 and prints the change from the 10 periods before as
-* settle_uv beside it.
-* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores):
-* 12,823 time points, 44 s a sample.
+* offset: residual input offset of sprquad, untrimmed, one mismatch sample a run
 .include fixture.inc
 .include clock.inc
+* Operating point through the DC-only path, released in the first microsecond: the run starts
+* unrailed with the summing nodes holding the held phase's OTA offset, which decays through Rb
+* (tau ~0.35 ms) as a square wave at f_chop on the output
 .include dcpath.inc
 .param vsig = 0
 .save v(outp) v(outn) v(c1)
@@ -20,6 +11,10 @@
 .control
 run
 .include phasecheck.inc
+* meas/offset.py averages vod over the last 10 chopping periods and over the same window half a
+* period earlier and takes the mean of the two, which cancels the decaying square's bias on one
+* window (Design failures, 25). Referred to the input by Cin/Cfb = 100; settle_uv is the change
+* from the 10 periods before.
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

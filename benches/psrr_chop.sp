@@ -1,17 +1,8 @@
-* psrr_chop: input-referred rejection of a 10 mV supply tone at f_chop + 1 kHz, transient, chopped at
-* 100 kHz, one mismatch sample a run (row psrr_chop, 5 samples at each corner). No input signal.
-* It starts as the offset bench does: the operating point is set through the DC-only path
-* (dcpath.inc), which is released in the first microsecond, so the run starts unrailed and then
-* carries the offset ripple that a chip has (the path no longer cancels the OTA's offset).
-* the tone at 101 kHz folds to 1 kHz at the output (design review R11): the post script
-* (meas/psrr.py) reads that 1 kHz alias of the differential output over the
-* last 1 ms (whole periods of 1 kHz and f_chop; averaged with the same window half a chopping
-* period earlier, which cancels the drift of the start's decaying square wave), refers it to
-* the input by the gain 100 and compares it with the tone measured on vdd.
-* Cost at typ (whole sign-off run of the extracted core, 8 runs at once on 8 cores):
-* 40,372 time points, 128 s a sample.
+* psrr_chop: rejection of a 10 mV supply tone at f_chop + 1 kHz, one mismatch sample a run
 .include fixture.inc
 .include clock.inc
+* Operating point through the DC-only path, released in the first microsecond, so the run then
+* carries the offset ripple that a chip has
 .include dcpath.inc
 .param vsig = 0 vtone = 10m ftone = 101k
 .save v(vdd) v(outp) v(outn) v(c1)
@@ -19,6 +10,10 @@
 .control
 run
 .include phasecheck.inc
+* The tone at 101 kHz folds to 1 kHz at the output
+* meas/psrr.py: 1 kHz of vod over the last 1 ms, averaged with the same window half a chopping
+* period earlier to cancel the start's decaying square wave, referred to the input by 100,
+* against vdd's tone
 let vod = v(outp) - v(outn)
 let vdd = v(vdd)
 set wr_singlescale
