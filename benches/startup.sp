@@ -1,24 +1,20 @@
-* startup: start-up of sprquad from a 10 us supply ramp with the clock running and no input
-* (row startup). Everything starts at 0 V. IREF ramps with the supply as a real reference does
-* (design review R19): the fixture's ideal 2 uA source is switched off in .control and a bench
-* reference gives iref x (1 + tanh((v(vdd) - 0.75 V) / 80 mV)) / 2 into the pin, nothing below
-* ~0.5 V of supply and all of it above ~1 V. The post script (meas/startup.py) finds when the
-* output common mode and the differential output, each averaged over a chopping period, stay
-* within 50 mV of the amplifier's own VDD/2 (v(xdut.vcmo), read from the run; design review R15)
-* and of zero, and prints the common-mode error at the end and the summing nodes' level there.
-* The outputs settle within ~15 us, so 0.1 ms decides a settling up to 90 us; the summing nodes'
-* charging through Rb, with a signal and mismatch, is benches/startup_sig.sp's.
-* Cost at typ (signoff sim, extracted core, beside another run): 3,562 time points, 22 s.
+* startup: start-up of sprquad from a 10 us supply ramp, clock running, no input
 .include fixture.inc
 .include clock.inc
 .param v_start = 0 t_ramp = 10u
+* IREF ramps with the supply as a real reference does: none below ~0.5 V, all of it above ~1 V
 biref_ramp vdd iref i = {iref} * 0.5 * (1 + tanh((v(vdd) - 0.75) / 0.08))
 .save v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.vcmo) v(c1)
+* 0.1 ms decides a settling up to 90 us; the outputs settle within ~15 us. The summing nodes'
+* charging through Rb, with a signal and mismatch, is startup_sig's.
 .tran 0.1u 0.1m 0 75n
 .control
+* Fixture's ideal IREF off
 alter iiref dc = 0
 run
 .include phasecheck.inc
+* meas/startup.py: settled once CM and differential output, averaged over a chopping period,
+* stay within 50 mV of the amplifier's own VDD/2 (v(xdut.vcmo), read from the run) and of zero
 let voutp = v(outp)
 let voutn = v(outn)
 let vsp = v(xdut.sp)

@@ -1,5 +1,4 @@
 * startup_sig: start-up from VDD = 0 with a 3 mV peak, 1 kHz input, one mismatch sample a run
-* Cost at typ (signoff sim, extracted core, beside other runs): 44,798 time points, 147 s.
 .include fixture.inc
 .include clock.inc
 .param v_start = 0 t_ramp = 10u vsig = 3m fsig = 1k
