@@ -3,10 +3,11 @@
 * TAIL
 * 32 uA, self-cascode: the long upper device sets the current, the wide lower one holds its drain
 * W = 37.6u (4 x 9.4 um): 18.8x the bias replica (2u/2u + 2u/0.5u) for 16x its 2 uA, as the
-* tail loses ~15% to the replica. The replica sits at Vsd = Vsg, the tail at ~0.25 V.
-* 32 uA, not 24: gm1 up by a quarter lowers every noise term read over gm1. With the quad_p and
-* VCASP changes the quads' terms at ff / 85 C / 1.08 V fell from 31.2 to 25.1 nV/rtHz at the
-* input (noise estimate; Design failures, 39).
+* tail loses ~15% to the replica. The replica sits at Vsd = Vsg, the tail at ~0.25 V, and the
+* replica's NMOS feed at 0.2 V of Vds against the master's Vgs.
+* 32 uA, not 24: gm1 up by a quarter lowers the pair's, sinks', loads' and quads' terms, all
+* read over gm1. With the quad_p and VCASP changes the noise estimate at ff / 85 C / 1.08 V
+* (quads' terms referred to the input) fell from 31.2 to 25.1 nV/rtHz (Design failures, 39).
 xm_tail_a  ntl  vbp_tail vdd  vdd  sg13_lv_pmos w=37.6u l=2u ng=4
 xm_tail_b  tail vbp_tail ntl  vdd  sg13_lv_pmos w=37.6u l=0.5u ng=4
 
