@@ -1,16 +1,18 @@
 * dcpath.inc: DC-only path that sets the operating point unrailed
 * Cfb blocks DC, so with the choppers held any asymmetry times ~100 dB would rail the outputs.
-* A bench element, not part of the IP.
+* Bench element, not part of the IP
 
-* Released over the first 1 us of a transient, so no run keeps a path that would cancel the
-* OTA's offset and with it the ripple that the rows must see
+* Released over the first 1 us
+* No transient then keeps a path that would cancel the OTA's offset and the ripple the rows see.
 vkrel krel 0 dc 1 pwl(0 1 1u 0)
 
-* Target VCMI + (opposite output - same output) / 2: the differential loop closes at DC in
-* phase 1 (outn feeds sp, as CH_FB does) and no common mode moves
-* Error through 1e9 Ohm and 100 uF (1e5 s) into G = 1 mS: each summing node sits within
-* 1/(G Rb) = 1/15000 of its target at the operating point; in .ac and .noise the path is
-* 1/(2 pi f 1e5 s) of that, 1.6e-9 at 1 kHz. B-sources and noisy=0 keep it noiseless.
+* Current G (target - v(sp)) into each summing node, G = 1 mS
+* Target VCMI + (opposite output - same output) / 2: no common mode moves
+* Differential loop closed at DC in phase 1, outn feeding sp as CH_FB does
+* Error through 1e9 Ohm and 100 uF, 1e5 s
+* Within 1/(G Rb) = 1/15000 of the target at the operating point
+* In .ac and .noise 1/(2 pi f 1e5 s) of that, 1.6e-9 at 1 kHz
+* Noiseless: B-sources and noisy=0
 * A 1 GH inductor in its place, with gear, stopped ngspice with "timestep too small" in 21 of
 * 30 supply-rejection runs.
 bdc_p edc_p 0 v = v(xdut.vcmi) + 0.5 * (v(outn) - v(outp)) - v(xdut.sp)

@@ -1,9 +1,9 @@
 * bias: cascoded bias from IREF (2 uA into iref)
 .subckt bias iref vbp_tail vbp_pc vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd vss
 * MASTER
-* Rc = 45k rppd (173 sq): vnc = vbn0 + 0.09 V on iref, the NMOS cascodes' gate. Each sink and
-* branch device keeps ~0.2 V of Vds, the cascodes' Vgs being ~0.11 V below the master's. 100k
-* left the sinks 0.31 V and their cascodes 0.13 V, in the knee (loop_dm operating point, typ).
+* Rc = 45k rppd (173 sq): vnc = vbn0 + 0.09 V on iref, the NMOS cascodes' gate
+* Each sink and branch device keeps ~0.2 V of Vds, the cascodes' Vgs being ~0.11 V below the
+* master's. 100k left the sinks 0.31 V and their cascodes 0.13 V, in the knee (loop_dm op, typ).
 xr_c    iref vbn0 vss rppd w=1u l=173u
 * 0.8u/4u at 2 uA: the sinks' density (8u/4u at 19 uA)
 xm_m    vbn0 vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
@@ -22,8 +22,9 @@ xm_b2c  vcasp iref k2 vss sg13_lv_nmos w=3.2u l=2u
 * vcmi branch, no cascode: its drain sits at vcmi, 0.40 / 0.61 / 0.84 V at slow_cold / typ /
 * fast_hot (loop_dm operating point)
 xm_b3   vcmi vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
-* vbp_pc branch, no cascode. At slow_cold vbp_pc is ~0.18 V, so this device leaves saturation
-* and gives somewhat less than 2 uA; the replica's Vsg then falls a few mV.
+* vbp_pc branch, no cascode
+* At slow_cold vbp_pc is ~0.18 V, so this device leaves saturation and gives somewhat less than
+* 2 uA; the replica's Vsg then falls a few mV.
 xm_b4   vbp_pc vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
 
 * REPLICAS
@@ -32,22 +33,22 @@ xm_b4   vbp_pc vbn0 vss vss sg13_lv_nmos w=0.8u l=4u
 xm_rta  nrt vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_rtb  vbp_tail vbp_tail nrt vdd sg13_lv_pmos w=2u l=0.5u
 * vcasp: diode 1.5u/2u at 2 uA, moderate inversion; bulk on vdd as in the quad
-* The loads' Vsd is this Vsg less a quad_p device's (32u/2u at 3 uA, weak inversion), from
-* transistors alone: 0.168 / 0.154 / 0.181 V at typ / slow_cold / fast_hot, 0.178 and 0.185 V at
-* ff / 85 C / 1.08 and 1.32 V with slow passives (loop_dm operating points, extracted core).
+* Loads' Vsd = this Vsg less a quad_p device's (32u/2u at 3 uA, weak inversion): transistors only
+* 0.168 / 0.154 / 0.181 V at typ / slow_cold / fast_hot, 0.178 and 0.185 V at ff / 85 C / 1.08
+* and 1.32 V with slow passives (loop_dm operating points, extracted core)
 * A 0.2 V drop on a 100k rppd followed the passives instead: 0.175 V with fast ones (loads' gds
 * 0.84 uS) to 0.222 V with slow ones (quad_p 0.129 V of Vds at ff / 85 C; Design failures, 27
 * and 40).
 xm_rcp  vcasp vcasp vdd vdd sg13_lv_pmos w=1.5u l=2u
 * vcmi: input device 70u/2u (seven 10 um fingers) at 2 uA under 125k rppd (481 sq), 0.25 V
-* The pair (400u/2u at 16 uA) is 1.4x denser, so its Vsg is ~13 mV higher and the tail keeps
-* ~0.24 V. Bulk on source as in the pair. At the pair's density (50u) the supply bench's
-* operating point did not converge (Design failures, 42).
+* Pair 400u/2u at 16 uA, 1.4x denser: Vsg ~13 mV higher, the tail keeps ~0.24 V
+* Bulk on source as in the pair
+* At the pair's density (50u) the supply bench's operating point did not converge (Design
+* failures, 42).
 xr_cmi  vdd scmi vss rppd w=1u l=481u
 xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
-* vbp_pc: pair cascode at its density (100u/1u at 16 uA -> 12.5u/1u at 2 uA) under 215k rppd
-* (827 sq), 0.43 V: the pair's drains sit there, ~0.18 V below its source (VDD - 0.25 V).
-* Bulk on source as in the cascodes.
+* vbp_pc: pair cascode at its density (100u/1u at 16 uA -> 12.5u/1u at 2 uA), bulk on source
+* 215k rppd (827 sq), 0.43 V: the pair's drains, ~0.18 V below its source (VDD - 0.25 V)
 xr_pc   vdd npc vss rppd w=1u l=827u
 xm_rpc  vbp_pc vbp_pc npc npc sg13_lv_pmos w=12.5u l=1u ng=2
 
@@ -59,10 +60,11 @@ xm_pa2  vcasn vbp_tail na1 vdd sg13_lv_pmos w=1u l=0.5u
 xm_pb1  nb1 vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
 xm_pb2  vbn_cm vbp_tail nb1 vdd sg13_lv_pmos w=2u l=0.5u
 * vcasn: quad_n device at its density (16u/2u at ~3 uA -> 5.3u/2u at 1 uA); bulk on vss
-* Its source fr = k VDD + 1 uA Rth, k = 0.338, Rth = 40k: 0.405 V at 1.08 V, 0.45 V at 1.2 V,
-* 0.49 V at 1.32 V. The fold nodes sit there (>= 0.40 V at every corner) and quad_n keeps
-* >= 0.15 V below O1, which also follows VDD. The resistors' spread moves only the 40 mV term
-* (+-4 mV). Divider ~6.7 uA at 1.2 V.
+* Source fr = k VDD + 1 uA Rth, k = 0.338, Rth = 40k
+* fr 0.405 / 0.45 / 0.49 V at VDD 1.08 / 1.2 / 1.32 V
+* Fold nodes there (>= 0.40 V at every corner), quad_n >= 0.15 V below O1, which follows VDD
+* Resistor spread moves only the 40 mV term, +-4 mV
+* Divider ~6.7 uA at 1.2 V
 xm_rcn  vcasn vcasn fr vss sg13_lv_nmos w=5.3u l=2u
 xr_ft   vdd fr vss rppd w=1u l=456u
 xr_fb   fr vss vss rppd w=1u l=233u
