@@ -1,6 +1,6 @@
 * clock.inc: phases c1 c2 q1 q2 from the co-simulated clock generator
-* A bench that includes it caps its time step at 75 ns and includes phasecheck.inc after its
-* run: d_cosim can drop or repeat a clock edge when one step spans two.
+* A bench that includes it caps its step at 75 ns and includes phasecheck.inc after its run,
+* because d_cosim can drop or repeat a clock edge when one step spans two.
 
 * RST_N low until t_rst
 * A bench overrides t_rst by its own .param AFTER the .include: ngspice keeps the last
@@ -24,12 +24,11 @@ arst [rst_ana] [rst_n] rst_adc
 
 * CLKGEN
 * rtl/clkgen.sv built by Verilator (make: vlnggen -> build/clkgen.so)
-* Ports map by their order in the module declaration, inputs and outputs counted apart, as
-* vlnggen's inputs.h and outputs.h list them.
+* Ports in module declaration order, inputs and outputs apart (vlnggen's inputs.h, outputs.h)
 * Verilator, not Icarus: d_cosim cannot abandon a time step, and its Icarus shim prints "Error:
 * time reversal ... in Icarus Shim VPI!" each time ngspice rejects a step after Icarus ran to its
-* end (84 lines in 0.2 ms of the gain bench at typ), which voids the run. Verilator's shim keeps
-* no time of its own; the same run gave the same output to 7 digits and the same 8405 points.
+* end (84 lines in 0.2 ms of the gain bench at typ), which voids the run.
+* Verilator's shim keeps no time of its own: same output to 7 digits, same 8405 points
 * delay = 0.2 ns: sg13g2_dfrbp_1 CLK->Q at typ 1.2 V, light load (0.19 ns in the kit's Liberty)
 * The warning "output scheduled with impossible delay" at ~1 ns is expected: d_cosim's time-0
 * outputs reach ngspice at the first step, and the hold gate below covers them.
@@ -38,9 +37,9 @@ aclkgen [clk rst_n] [c1_vl c2_vl q1_vl q2_vl] clkgen_vl
 
 * RESET HOLD GATE
 * d_cosim holds its outputs at 0 through the operating point, which would start every transient
-* with both choppers open and both quad pairs off. The reset gate of rtl/clkgen.sv, repeated
-* here, gives the operating point the held phase c1 = q1 = 1, c2 = q2 = 0; after t = 0 the
-* logic's outputs already carry it.
+* with both choppers open and both quad pairs off.
+* rtl/clkgen.sv's reset gate, repeated: held phase c1 = q1 = 1, c2 = q2 = 0 at the operating point
+* No effect after t = 0, the logic's outputs already carrying it
 arst_b rst_n rst_b rst_inv
 ac1_hold [c1_vl rst_b] c1_dig hold_or
 aq1_hold [q1_vl rst_b] q1_dig hold_or
@@ -58,8 +57,9 @@ adac [c1_dig c2_dig q1_dig q2_dig] [c1_dac c2_dac q1_dac q2_dac] phase_dac
 * GUARD BREAKPOINTS
 * A dac_bridge posts a breakpoint at its ramp's start only, so one step could hold the whole
 * ramp and the buffer's, driver's and chopper's switching, and Newton failed down to a 6.25e-20 s
-* step (Design failures, 9). A second bridge 10 ps later posts a breakpoint that cuts the first
-* step of every edge to 10 ps. It drives only 1 MOhm to ground and touches no circuit node.
+* step (Design failures, 9).
+* Second bridge 10 ps later: its breakpoint cuts the first step of every edge to 10 ps
+* Drives only 1 MOhm to ground, no circuit node
 agd_c1 c1_dig c1_gd guard_dly
 agd_c2 c2_dig c2_gd guard_dly
 agd_q1 q1_dig q1_gd guard_dly

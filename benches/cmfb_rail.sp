@@ -9,8 +9,8 @@
 .control
 run
 .include phasecheck.inc
-* meas/startup.py: settled once CM and differential output, averaged over a chopping period,
-* stay within 50 mV of the amplifier's own VDD/2 and of zero
+* meas/startup.py: settled once CM and differential output stay within 50 mV of the
+* amplifier's own VDD/2 and of zero, each averaged over a chopping period.
 let voutp = v(outp)
 let voutn = v(outn)
 let vsp = v(xdut.sp)

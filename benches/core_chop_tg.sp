@@ -9,8 +9,8 @@ rg_ph2 ph2 0 1k
 rg_ph2_b ph2_b vdd 1k
 
 * RON
-* One copy at each common mode: the straight gate a_p-b_p carries +-0.5 mV about it, every other
-* terminal sits at it, so the crossed gates carry nothing. Ron = 1 mV / I.
+* One copy at each common mode, Ron = 1 mV / I
+* Straight gate a_p-b_p at +-0.5 mV about it, other terminals at it: crossed gates carry nothing
 * CH_IN at the bridge's 0.5 V
 va_in a_p_in 0 dc {vcm_in + dv / 2}
 vb_in b_p_in 0 dc {vcm_in - dv / 2}
@@ -26,8 +26,8 @@ xfb a_p_fb a_n_fb b_p_fb b_n_fb ph1 ph1_b ph2 ph2_b vdd 0 chop_tg
 
 * COUPLING
 * Third copy in phase 1, terminals at 0.5 V, 1 V AC on one phase line at a time
-* The b side reaches the summing nodes through Cin; the offset budget allows ~0.1 fF between
-* a line's couplings to b_p and b_n.
+* The b side reaches the summing nodes through Cin
+* Offset budget: ~0.1 fF between a line's couplings to b_p and b_n
 vc_ph1 c_ph1 0 dc {vdd} ac 0
 vc_ph1_b c_ph1_b 0 dc 0 ac 0
 vc_ph2 c_ph2 0 dc 0 ac 0

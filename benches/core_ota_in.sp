@@ -19,8 +19,8 @@ i_ctl   vctl 0 dc {iref / 2}
 xr_cmi  vdd scmi 0 rppd w=1u l=481u
 xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
 i_cmi   vcmi 0 dc {iref}
-* vbp_pc: pair cascode at its density (16.7u/1u at 2 uA), bulk on source, under 215k rppd
-* (0.43 V), where the pair's drains sit
+* vbp_pc: pair cascode at its density (16.7u/1u at 2 uA), bulk on source
+* 215k rppd, 0.43 V: where the pair's drains sit
 xr_pc   vdd npc 0 rppd w=1u l=827u
 xm_rpc  vbp_pc vbp_pc npc npc sg13_lv_pmos w=16.7u l=1u ng=2
 i_pc    vbp_pc 0 dc {iref}
@@ -34,8 +34,9 @@ c_pc    vbp_pc vdd 1u
 
 * BLOCK
 * Gates at vcmi through the differential test sources
-* Fold nodes at 0.38 VDD, where the VCASN replica holds them (0.410 / 0.455 / 0.500 V at
-* slow_cold / typ / fast_hot, loop_dm operating point); load nodes at VDD - 0.18 V (VCASP)
+* Fold nodes at 0.38 VDD, as the VCASN replica holds them
+* 0.410 / 0.455 / 0.500 V at slow_cold / typ / fast_hot (loop_dm operating point)
+* Load nodes at VDD - 0.18 V, as the VCASP replica
 v_dd    dvdd vdd dc 0
 v_sp    sp vcmi dc 0 ac 0
 v_sn    sn vcmi dc 0 ac 0
@@ -47,8 +48,8 @@ xdut    sp sn fa fb la lb vbp_tail vbp_pc vbn_sink vbn_sc vctl dvdd 0 ota_in
 .control
 op
 * Currents from the bench sources
-* A source's current flows into its + node from the circuit: loads into la/lb, the block's
-* supply through v_dd, the fold sources' share
+* A source's current flows into its + node from the circuit
+* Loads into la/lb, the block's supply through v_dd, the fold sources' share
 let i_load_ua = 1e6 * (i(v_la) + i(v_lb)) / 2
 let i_tail_ua = -1e6 * i(v_dd) - 2 * i_load_ua
 let i_sink_ua = i_tail_ua / 2 - 1e6 * (i(v_fa) + i(v_fb)) / 2
@@ -84,9 +85,8 @@ ac lin 1 1k 1k
 let g0_us = -1e6 * real(i(v_lb))
 alter v_lb acmag = 0
 * Cp of each fold node at 100 MHz, above the OTA's loops (plots ac6, ac7; Design failures, 13)
-* The pair cascodes' source pole lies near 200 MHz, so this is within 3% of the largest over
-* 1 MHz to 1 GHz: 93.0 fF at 250 MHz against 90.5, 74.7 fF below 10 MHz (extracted ota_in, typ,
-* one .ac sweep).
+* Within 3% of the largest over 1 MHz to 1 GHz, the pair cascodes' source pole being near 200 MHz
+* 93.0 fF at 250 MHz against 90.5, 74.7 fF below 10 MHz (extracted ota_in, typ, one .ac sweep)
 alter v_fa acmag = 1
 ac lin 1 100meg 100meg
 let cp_ff = -1e15 * imag(i(v_fa)) / (2 * pi * 100e6)

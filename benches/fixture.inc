@@ -4,8 +4,8 @@
 .param vsig = 0 fsig = 1k vtone = 0 ftone = 1k v_start = {vdd} t_ramp = 1n
 
 * SUPPLY
-* Ramp (flat unless v_start and t_ramp are set) in series with the tone of the supply-rejection
-* benches; i(vdd) is the analog supply current, vdd_clean feeds the logic's buffers
+* Ramp, flat unless v_start and t_ramp are set, in series with the supply-rejection tone
+* i(vdd) the analog supply current; vdd_clean feeds the logic's buffers
 vramp vdd_clean 0 dc {v_start} pwl(0 {v_start} {t_ramp} {vdd})
 vdd vdd vdd_clean dc 0 sin(0 {vtone} {ftone})
 
@@ -16,8 +16,9 @@ rbr1 vexc brp 2k
 rbr2 brp 0 2k
 rbr3 vexc brn 2k
 rbr4 brn 0 2k
-* 1 pF on each output (sensor, wiring, pad). Without it ngspice stopped at a chopper edge with
-* "timestep too small ... trouble with node brp" (offset bench, typ, sample 3, at 310 us).
+* 1 pF on each output: sensor, wiring, pad
+* Without it ngspice stopped at a chopper edge with "timestep too small ... trouble with node
+* brp" (offset bench, typ, sample 3, at 310 us).
 cbr_p brp 0 1p
 cbr_n brn 0 1p
 * Test signal: vsig sin(2 pi fsig t) differential, half in series with each output

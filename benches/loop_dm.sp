@@ -26,8 +26,8 @@ let gcl_deg = 180 / pi * cph(g_cl)
 set wr_singlescale
 set wr_vecnames
 wrdata loop_dm.dat gcl_db gcl_deg
-* Run 2, differential current into the outputs, inputs off: beta = -ve / vod, the feedback
-* network alone (the OTA inputs draw no current)
+* Run 2, differential current into the outputs, inputs off: beta = -ve / vod
+* The feedback network alone, the OTA inputs drawing no current
 alter vtsp acmag = 0
 alter vtsn acmag = 0
 alter iinj_p acmag = 1u

@@ -16,8 +16,8 @@ xcadc_p outp 0 cap_cmim w=36.5u l=36.5u
 xcadc_n outn 0 cap_cmim w=36.5u l=36.5u
 
 * PHASES
-* 100 ps logic edges into kit buffers, the amplifier's timing: c1 falls at 0.5 us, 312.5 ns of
-* dead time, c2 high until 2.0 us, c1 again from 2.3125 us
+* 100 ps logic edges into kit buffers, the amplifier's timing
+* c1 falls at 0.5 us, 312.5 ns dead time, c2 high until 2.0 us, c1 again from 2.3125 us
 vc1 c1_dig 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 2.3125u 0 2.3126u {vdd})
 vc2 c2_dig 0 pwl(0 0 0.8125u 0 0.8126u {vdd} 2.0u {vdd} 2.0001u 0)
 xbuf_c1 c1 c1_dig vdd 0 sg13g2_buf_1
@@ -48,12 +48,12 @@ vvg_n sn vcmi dc 0
 .tran 0.1n 3u 0 2n
 .control
 run
-* Steady current before the first swap (rhigh's leak from the summing node), taken out of each
-* window, so the charges are the swaps' alone
+* Steady current before the first swap, rhigh's leak from the summing node
+* Taken out of each window, so the charges are the swaps' alone
 meas tran i_dc_p avg i(vvg_p) from=0.1u to=0.4u
 meas tran i_dc_n avg i(vvg_n) from=0.1u to=0.4u
-* Charge (C) into each virtual ground, onto the summing node in the amplifier, from 0.1 us
-* before c1 (c2) falls
+* Charge (C) into each virtual ground, onto the summing node in the amplifier
+* Windows from 0.1 us before c1 (c2) falls
 * q_off: to mid dead time, where the quads swap, what sits on the floating island
 * q_net: settled (tau ~21 ns), to 0.1 us before c2 falls or 0.6 us after c1 rises
 meas tran w_off12_p integ i(vvg_p) from=0.4u to=0.65625u

@@ -12,12 +12,12 @@ xm_p2a p2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm_p2b x2 d1 p2  vdd sg13_lv_pmos w=2u l=0.13u
 
 * FEEDBACK DELAYS
-* Two starved inverters each, L = 1.8u, longer than drv_qn's: the output stage pulls the
-* incoming gate down to VCASP (0.76 V at fast_hot) with only ~0.56 V of Vgs, which eats the
-* overlap where the delay is shortest. With the first cut's 3u output NMOS, L = 1.6u gave
-* 0.80 ns at fast_hot and 2.0u 3.17 ns at slow_cold (Design failures, 20). With the 15u NMOS
-* below, the drawn cell overlaps 1.88-2.44 ns over the corners (core_drv_q, rails from the bias
-* block, extracted).
+* Two starved inverters each, L = 1.8u, longer than drv_qn's
+* The output stage pulls the incoming gate down to VCASP (0.76 V at fast_hot) with only ~0.56 V
+* of Vgs, which eats the overlap where the delay is shortest.
+* First cut's 3u output NMOS: 0.80 ns at fast_hot with L = 1.6u, 3.17 ns at slow_cold with 2.0u
+* (Design failures, 20)
+* With the 15u NMOS: 1.88-2.44 ns over the corners (core_drv_q, bias block rails, extracted)
 xm_da1n e1 x1 vss vss sg13_lv_nmos w=0.3u l=1.8u
 xm_da1p e1 x1 vdd vdd sg13_lv_pmos w=0.6u l=1.8u
 xm_db1n d1 e1 vss vss sg13_lv_nmos w=0.3u l=1.8u
@@ -38,9 +38,10 @@ xm_i2p x2b x2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * PMOS 6u, 3x the first cut's: in weak inversion the gates' charge is mostly overlap and depletion
 * NMOS 15u (2 x 7.5 um) pulls the incoming gate down with only VDD - VCASP of Vgs (0.51 V at
 * fast_hot, 0.63 V at slow_cold), and the incoming quad_p device carries its branch only once
-* its gate has settled. 3u left a gap of 1.6-2.6 ns at every corner (core_drv_q, extracted); 9u
-* overlapped 1.3-1.7 ns at mid-swing but the load nodes still rose 97-110 mV at each swap; 15u gives
-* 1.9-2.4 ns and 29-34 mV (core_drv_q, core_quad_gap, extracted; Design failures, 41).
+* its gate has settled.
+* 3u: a gap of 1.6-2.6 ns at every corner (core_drv_q, extracted)
+* 9u: 1.3-1.7 ns of overlap at mid-swing, but the load nodes still rose 97-110 mV a swap
+* 15u: 1.9-2.4 ns and 29-34 mV (core_drv_q, core_quad_gap, extracted; Design failures, 41)
 xm_o1u g1 x2b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm_o1d g1 x2b vcasp vss sg13_lv_nmos w=15u l=0.13u ng=2
 xm_o2u g2 x1b vdd   vdd sg13_lv_pmos w=6u l=0.13u ng=2
