@@ -1,6 +1,4 @@
 * clock.inc: phases c1 c2 q1 q2 from the co-simulated clock generator
-* A bench that includes it caps its step at 75 ns and includes phasecheck.inc after its run,
-* because d_cosim can drop or repeat a clock edge when one step spans two.
 
 * RST_N low until t_rst
 * A bench overrides t_rst by its own .param AFTER the .include: ngspice keeps the last
@@ -24,6 +22,8 @@ arst [rst_ana] [rst_n] rst_adc
 
 * CLKGEN
 * rtl/clkgen.sv built by Verilator (make: vlnggen -> build/clkgen.so)
+* A bench that includes this file caps its step at 75 ns and includes phasecheck.inc after its
+* run, because d_cosim can drop or repeat a clock edge when one step spans two.
 * Ports in module declaration order, inputs and outputs apart (vlnggen's inputs.h, outputs.h)
 * Verilator, not Icarus: d_cosim cannot abandon a time step, and its Icarus shim prints "Error:
 * time reversal ... in Icarus Shim VPI!" each time ngspice rejects a step after Icarus ran to its

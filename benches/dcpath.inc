@@ -1,12 +1,12 @@
 * dcpath.inc: DC-only path that sets the operating point unrailed
-* Cfb blocks DC, so with the choppers held any asymmetry times ~100 dB would rail the outputs.
-* Bench element, not part of the IP
 
 * Released over the first 1 us
 * No transient then keeps a path that would cancel the OTA's offset and the ripple the rows see.
 vkrel krel 0 dc 1 pwl(0 1 1u 0)
 
 * Current G (target - v(sp)) into each summing node, G = 1 mS
+* Cfb blocks DC, so with the choppers held any asymmetry times ~100 dB would rail the outputs.
+* Bench element, not part of the IP
 * Target VCMI + (opposite output - same output) / 2: no common mode moves
 * Differential loop closed at DC in phase 1, outn feeding sp as CH_FB does
 * Error through 1e9 Ohm and 100 uF, 1e5 s

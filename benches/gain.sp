@@ -1,8 +1,8 @@
 * gain: closed-loop gain of sprquad at 1 kHz, 3 mV peak, chopped at 100 kHz, transient
-* Operating point through the DC-only path, released in the first microsecond, so the run
-* starts unrailed whatever the mismatch or the layout's asymmetry
 .include fixture.inc
 .include clock.inc
+* Operating point through the DC-only path, released in the first microsecond
+* The run starts unrailed whatever the mismatch or the layout's asymmetry
 .include dcpath.inc
 .param vsig = 3m fsig = 1k
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.gn1) v(xdut.gn2) v(xdut.gp1) v(xdut.gp2) v(c1)

@@ -1,5 +1,4 @@
-* hold.inc: held phase c1 = q1 = 1, c2 = q2 = 0 for .op, .ac and .noise benches
-* Use in place of clock.inc: those analyses see only the operating point
+* hold.inc: held phase c1 = q1 = 1, c2 = q2 = 0 in place of clock.inc, for .op, .ac and .noise
 
 * Digital supply, as in clock.inc
 vddd vddd vdd_clean dc 0

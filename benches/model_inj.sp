@@ -1,5 +1,4 @@
 * model_inj: block run of both choppers for the model bench, charge each swap moves onto sp/sn
-* No signal: what flows is what the swaps inject, couple and leave
 vdd vdd 0 dc {vdd}
 * Bridge as in fixture.inc, no test signal: inp = brp, inn = brn
 vex vexc 0 dc {vexc}

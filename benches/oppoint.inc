@@ -1,6 +1,4 @@
-* oppoint.inc: operating point of the .ac and .noise benches, printed and checked
-* Include inside .control after op. Node voltages only, so an extraction's renumbered devices
-* read the same.
+* oppoint.inc: operating point printed and checked, included in .control after op
 
 * Held phase, as fractions of vdd
 let held_c1 = v(c1) / vdd
@@ -9,7 +7,7 @@ let held_q1 = v(q1) / vdd
 let held_q2 = v(q2) / vdd
 print held_c1 held_c2 held_q1 held_q2
 
-* Node levels
+* Node levels, voltages only: an extraction's renumbered devices read the same
 let op_o1p = v(xdut.o1p)
 let op_o1n = v(xdut.o1n)
 let op_fa = v(xdut.fa)

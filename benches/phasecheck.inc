@@ -1,7 +1,7 @@
-* phasecheck.inc: check that the co-simulated clock generator kept its count
-* Include inside .control after the run. d_cosim runs the logic on accepted steps only and can
-* drop or repeat an edge when one step spans two, so transient benches cap the step at 75 ns,
-* under half the 156 ns clock. A lost or doubled edge shifts every later chopper edge by 156 ns.
+* phasecheck.inc: clock generator's count checked, included in .control after a transient run
+* d_cosim runs the logic on accepted steps only and can drop or repeat an edge when one step
+* spans two, so transient benches cap the step at 75 ns, under half the 156 ns clock. A lost or
+* doubled edge shifts every later chopper edge by 156 ns.
 * c1's second to last rising edge: whole 10 us periods within 10 ns
 meas tran c1_rise2 when v(c1)=0.5 rise=2
 meas tran c1_riselast when v(c1)=0.5 rise=last
