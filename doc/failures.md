@@ -289,8 +289,7 @@ signoff/sprquad_core.toml).
 - **Cause.** Rz = 16 kOhm was 1/gm2 of the first stage 2. Against the new 27 kOhm it left the
   right-half-plane zero near the CM crossover.
 - **Fix.** Rz 36 kOhm (1.3 / gm2, a left-half-plane zero near p2) and 400 fF across each cmfb
-  sense resistor. loop_cm (schematic) then reads 89.6 deg at typ, 73.8 at fast_hot and 102.6 at
-  slow_cold. pm_cm in deg, with the tries:
+  sense resistor. pm_cm in deg (loop_cm, schematic), with the values tried on the way:
 
   | Rz | across each sense resistor | typ | slow_cold | fast_hot |
   |---|---|---|---|---|
