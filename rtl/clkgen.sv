@@ -1,31 +1,5 @@
 `timescale 1ns/1ps
-// clkgen: the chopper and quad phases of sprquad from the 6.4 MHz bench clock.
-// sprquad architecture, "Clocking"; design review R1 (quad phases complementary, changed inside
-// the chopper dead time), R8 (reset holds a legal phase at the outputs), R10 (event clock).
-//
-// One chopping period is PERIOD clocks (64: f_chop = 6.4 MHz / 64 = 100 kHz). The counter
-// runs 0 .. PERIOD-1; each output is high while the counter holds the counts below:
-//
-//   count   0   1   2 .. 31  32  33  34 .. 63
-//   c1      0   0   1 ..  1   0   0   0 ..  0    30 clocks high
-//   c2      0   0   0 ..  0   0   0   1 ..  1    30 clocks high
-//   q1      0   1   1 ..  1   1   0   0 ..  0    32 clocks high
-//   q2      1   0   0 ..  0   0   1   1 ..  1    32 clocks high
-//
-// c1 and c2 are both low for DEAD = 2 clocks (312.5 ns) at each swap, so neither the bridge
-// nor the amplifier outputs are ever shorted. q1 and q2 are complementary and change on the
-// clock edge in the middle of each dead time (entering counts 1 and 33); the quad drivers make
-// the 1-3 ns make-before-break overlap at the gates. Both halves are equally long for c and
-// for q by construction: every edge of the second half is HALF clocks after its twin.
-//
-// Every output is a flip-flop; RST_N then gates it (one OR or AND with the asynchronous reset,
-// no decode between the flop and the pin, so no glitch). RST_N low forces c1 = q1 = 1 and
-// c2 = q2 = 0 at once, whatever the flops hold: a two-state simulator that starts in reset
-// sees no reset edge, and a four-state one starts at X (R8).
-// On release the counter continues from RST_CNT = C1_ON (count 2, c1 = q1 = 1), so the first
-// clock after release moves it to count 3: the same outputs, and only bit 0 of the counter
-// changes, so a release that some flops see one clock later than others still lands on a
-// legal count (2 or 3) and no output moves.
+// Chopper and quad phases of sprquad from the 6.4 MHz bench clock.
 
 module clkgen #(
     parameter int PERIOD = 64,  // clocks a chopping period: 6.4 MHz / 64 = f_chop = 100 kHz
@@ -37,10 +11,10 @@ module clkgen #(
     output logic c1,     // chopper phase 1 (CH_IN and CH_FB through drv_ch)
     output logic c2,     // chopper phase 2, never high together with c1
     output logic q1,     // quad phase 1 (drv_qn, drv_qp); high = its branch conducts
-    output logic q2      // quad phase 2, complement of q1
+    output logic q2      // quad phase 2, complement of q1 (the drivers make the overlap)
 );
 
-    // Edge positions: the first count at which each output is high (_ON) or low again (_OFF).
+    // Edges: first count high (_ON), first count low again (_OFF)
     localparam int HALF    = PERIOD / 2;
     localparam int C1_ON   = DEAD;             // 2: c1 rises two clocks after c2 fell
     localparam int C1_OFF  = HALF;             // 32
@@ -48,7 +22,9 @@ module clkgen #(
     localparam int C2_OFF  = PERIOD;           // 64 = 0: c2 falls as the counter wraps
     localparam int Q1_ON   = Q_LAG;            // 1: middle of the dead time 0-1
     localparam int Q1_OFF  = HALF + Q_LAG;     // 33: middle of the dead time 32-33
-    localparam int RST_CNT = C1_ON;            // reset count: c1 = q1 = 1 (see header)
+    // Release from count 2 (c1 = q1 = 1). The next clock changes only bit 0 of the counter, so
+    // a release that some flops see one clock late still lands on a legal count and no output moves.
+    localparam int RST_CNT = C1_ON;
     localparam int W       = $clog2(PERIOD);
 
     // The q edge must fall strictly inside the dead time, and the period must split evenly.
@@ -80,7 +56,8 @@ module clkgen #(
         end
     end
 
-    // Reset holds the legal static phase at the pins (R8).
+    // Reset gates the pins whatever the flops hold: a two-state simulator that starts in reset
+    // sees no reset edge, and a four-state one starts at x. One OR or AND, no decode: no glitch.
     assign c1 = c1_r | ~rst_n;
     assign c2 = c2_r & rst_n;
     assign q1 = q1_r | ~rst_n;
