@@ -23,7 +23,7 @@ module clkgen #(
     localparam int Q1_ON   = Q_LAG;            // 1: middle of the dead time 0-1
     localparam int Q1_OFF  = HALF + Q_LAG;     // 33: middle of the dead time 32-33
     // Release from count 2 (c1 = q1 = 1). The next clock changes only bit 0 of the counter, so
-    // a release that some flops see one clock late still lands on a legal count and no output moves.
+    // a release that some flops see a clock late still lands on a legal count: no output moves.
     localparam int RST_CNT = C1_ON;
     localparam int W       = $clog2(PERIOD);
 
