@@ -1,17 +1,9 @@
 `timescale 1ns/1fs
-// tb_sprquad: the real-number model of sprquad (model/sprquad.sv) driven as the transistor
-// benches drive the amplifier (benches/fixture.inc, clock.inc): the phases from the real clock
-// generator (rtl/clkgen.sv) on a 6.4 MHz clock, RST_N low from t = 0 until T_RST = 1 us (clock.inc's
-// t_rst), and vid = vsig sin(2 pi fsig t) at the input pins around the bridge's 0.5 V
-// (inp = 0.5 + vid/2, inn = 0.5 - vid/2). Writes `time vid vod` (a header line, then one sample
-// a line, SI units) every tstep from 0 to tstop, as meas/waves.py's read_wrdata reads.
-// Plusargs, each required: +params=FILE (the model's), +vdd=V, +vsig=V (peak), +fsig=Hz,
-// +tstop=s, +tstep=s, +out=FILE. A missing or garbled one is $fatal.
-// Build: make build/model/Vtb_sprquad (Verilator --binary --timing).
+// Bench of the real-number model, driven as the transistor benches drive the amplifier.
 
 module tb_sprquad;
     localparam real T_CLK_NS = 1.0e9 / 6.4e6;  // 156.25 ns
-    localparam real T_RST_NS = 1000.0;          // RST_N released at 1 us, as in clock.inc
+    localparam real T_RST_NS = 1000.0;          // RST_N released at 1 us, as in benches/clock.inc
     localparam real VCM = 0.5;                   // the bridge's outputs: 1.0 V / 2
     localparam real PI = 3.14159265358979323846;
 
@@ -74,14 +66,15 @@ module tb_sprquad;
     // 6.4 MHz clock
     initial forever #(T_CLK_NS / 2.0) clk = ~clk;
 
-    // reset, released at T_RST
+    // Reset, released at T_RST
     initial begin
         rst_n = 1'b0;
         #(T_RST_NS);
         rst_n = 1'b1;
     end
 
-    // the input, every model step (on the whole steps; the model reads half a step later)
+    // Input vid = vsig sin(2 pi fsig t) around VCM, every model step (the model reads half a
+    // step later)
     initial begin
         #0;
         forever begin
@@ -155,7 +148,8 @@ module tb_sprquad;
         $display("tb_sprquad: checked to %g s", tstop);
     endtask
 
-    // the record
+    // The record, `time vid vod` in SI units as meas/waves.py's read_wrdata reads. Every plusarg
+    // but +check is required.
     initial begin
         check = $test$plusargs("check");
         vdd   = plusarg_real("vdd", 1);
