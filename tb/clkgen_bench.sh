@@ -1,13 +1,4 @@
 #!/usr/bin/env bash
-# Runs the clock generator's bench (tb/clkgen_tb.sv) and reset test (tb/clkgen_reset_tb.sv) as
-# make clkgen-tb built them in DIR, and prints their two figures, nothing else:
-#   failures = N        the bench's failures (Icarus plus Verilator) and the model's checks around it
-#   reset_failures = N  the reset test's, Icarus (four-state) plus Verilator started with all
-#                       registers 0, all 1, and random at each SEED (+verilator+rand+reset+2)
-# Each run's output goes to DIR/NAME.log and the sum of each into DIR/summary.txt. A run that
-# exits non-zero, a log without exactly one line of its figure, or a bench that did not reach
-# its end, stops here with exit 1 and no figure.
-# Usage: tb/clkgen_bench.sh DIR SEED...
 set -uo pipefail
 
 dir=${1:?usage: tb/clkgen_bench.sh DIR SEED...}
@@ -17,16 +8,17 @@ seeds=("$@")
 summary="$dir/summary.txt"
 : > "$summary"
 
+# A failed run stops the script with no figure
 die() { echo "clkgen-bench: $*" >&2; exit 1; }
 
-# run NAME CMD...: runs CMD with its output in DIR/NAME.log; fails on a non-zero exit.
+# run NAME CMD...: output in DIR/NAME.log
 run() {
     local name=$1
     shift
     "$@" > "$dir/$name.log" 2>&1 || { cat "$dir/$name.log" >&2; die "$name: '$*' exited non-zero"; }
 }
 
-# figure NAME KEY: the number of the one line "KEY = N" in DIR/NAME.log.
+# figure NAME KEY: N of the one line "KEY = N" in DIR/NAME.log
 figure() {
     local log="$dir/$1.log" n
     n=$(grep -cE "^$2 = [0-9]+\$" "$log")
@@ -34,11 +26,12 @@ figure() {
     sed -nE "s/^$2 = ([0-9]+)\$/\\1/p" "$log"
 }
 
+# failures: the bench in both simulators and the model; reset_failures: every reset run
 failures=0
 reset_failures=0
 
-# The bench: Icarus, then Verilator (registers random at seed 1). Both must reach the end of the
-# stimulus: the start in reset and its 64 resets, 65 releases.
+# Bench: Icarus, then Verilator (registers random, seed 1). Both must reach the end of the
+# stimulus, 65 releases.
 run main_icarus vvp -n "$dir/main.vvp"
 run main_verilator "$dir/vl_main/Vclkgen_tb" +verilator+rand+reset+2 +verilator+seed+1
 for name in main_icarus main_verilator; do
@@ -49,8 +42,7 @@ for name in main_icarus main_verilator; do
     failures=$((failures + n))
 done
 
-# The real-number model driven by the clock generator (Verilator): 3 mV at 1 kHz, gain and sign
-# against Cin / Cfb, no railed output, the phases it receives.
+# Model around the clock generator: gain and sign against Cin / Cfb, no railed output, its phases
 run model_verilator "$dir/vl_model/Vtb_sprquad" "+params=$dir/model.params" +vdd=1.2 +vsig=3e-3 \
     +fsig=1e3 +tstop=3e-3 +tstep=1e-6 "+out=$dir/model.dat" +check
 grep -qE '^tb_sprquad: checked to ' "$dir/model_verilator.log" \
@@ -59,7 +51,7 @@ n=$(figure model_verilator failures) || exit 1
 echo "model_verilator failures $n" >> "$summary"
 failures=$((failures + n))
 
-# The reset test: Icarus; Verilator with registers all 0, all 1, and random at each seed.
+# Reset test: Icarus; Verilator with registers all 0, all 1, and random at each seed
 runs=(reset_icarus)
 run reset_icarus vvp -n "$dir/reset.vvp"
 run reset_verilator_zeros "$dir/vl_reset/Vclkgen_reset_tb" +verilator+rand+reset+0
@@ -78,5 +70,6 @@ for name in "${runs[@]}"; do
     reset_failures=$((reset_failures + n))
 done
 
+# The two figures, nothing else
 echo "failures = $failures"
 echo "reset_failures = $reset_failures"

@@ -1,23 +1,4 @@
 `timescale 1ns/1ps
-// clkgen_reset_tb: the clock generator's reset test from time zero (design review R8;
-// sprquad architecture, "Clocking": RST_N low forces c1 = q1 = 1, c2 = q2 = 0 at the outputs
-// whatever the registers hold, so a reset held from time zero gives a legal static phase).
-//
-// RST_N is low from time zero (its declaration's value: no falling edge ever happens, as in a
-// two-state simulator that starts in reset) and rises at T_REL = 1 us, as in the transient
-// benches (benches/clock.inc); the 6.4 MHz clock runs from time zero. The clock generator's
-// registers get no initial value here: in Icarus they start at x (four-state); in Verilator
-// (built with --x-initial unique) at 0 (+verilator+rand+reset+0), at 1 (+1), or at random values
-// (+2, with a fixed +verilator+seed).
-// Every output is sampled at every change of an output and at every clock edge (at the event,
-// for unknown values, and 1 ps later, when the edge's updates have settled, for all checks), and
-// at time zero (after #0, and 1 ps later). Each sample fails on
-//   - any unknown output (x or z), at any time of the run;
-//   - in reset: any output other than c1 = q1 = 1, c2 = q2 = 0;
-//   - after the release: any output other than the clkgen header's table at the count that the
-//     bench keeps (count 2 at the release, one more at every rising clock edge after it), for
-//     RUN_PERIODS chopping periods: the outputs wrong after reset.
-// Each failed sample counts one (the first 20 are printed). Last line: reset_failures = N.
 
 module clkgen_reset_tb;
 
@@ -25,17 +6,18 @@ module clkgen_reset_tb;
     localparam int RST_CNT     = 2;        // the count that a release continues from
     localparam int RUN_PERIODS = 5;        // periods checked after the release
     localparam real TCLK       = 156.25;   // ns: 6.4 MHz
-    localparam real T_REL      = 1000.0;   // ns: the release, 15.6 ns before a rising edge
+    localparam real T_REL      = 1000.0;   // ns: as benches/clock.inc, 15.6 ns before a rising edge
 
     logic clk   = 1'b0;
     logic rst_n = 1'b0;                    // reset asserted from time zero, with no edge
     logic c1, c2, q1, q2;
 
+    // Registers with no initial value: x in Icarus, as +verilator+rand+reset sets them in Verilator
     clkgen dut (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2));
 
     always #(TCLK / 2) clk = ~clk;
 
-    // The clkgen header's table: {c1, c2, q1, q2} at each count.
+    // Table: {c1, c2, q1, q2} at each count
     function automatic logic [3:0] table_at(input int n);
         logic t_c1, t_c2, t_q1;
         t_c1 = (n >= 2) && (n <= 31);

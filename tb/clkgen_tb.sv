@@ -1,47 +1,8 @@
 `timescale 1ns/1ps
-// clkgen_tb: the self-checking bench of the clock generator (rtl/clkgen.sv). Plain SystemVerilog
-// for Verilator 5 (--binary --timing) and Icarus 13 (-g2012); make clkgen-bench runs it in both.
-//
-// The checks come from the specification: the table and the reset clauses in the clkgen header,
-// and sprquad architecture, "Clocking" (design review R1, R8). Every clock is sampled half a
-// clock after its rising edge; at each sample after a release of the reset:
-//   x          no output unknown (x or z)
-//   overlap    c1 and c2 never high together
-//   complement q1 and q2 complementary
-//   agree      q1 high while c1 is, q2 high while c2 is (each quad phase spans its chopper phase)
-//   dead       both c low for exactly DEAD = 2 clocks at each swap (no longer at any clock, no
-//              shorter at the rise that ends it), c1 and c2 taking turns
-//   q_edge     each q edge strictly inside a dead time: c1 = c2 = 0 at the clock before it and
-//              at the clock after it; q1 rising in the dead time after c2, falling in the one
-//              after c1; exactly one q edge in each dead time
-//   pulse      each whole high pulse as long as the table's: c 30 clocks, q 32 clocks
-//   halves     each whole high pulse of c1 as long as c2's last, q1 as long as q2's last
-//   period     each output's rising edges PERIOD = 64 clocks apart, and every output at each
-//              clock equal to its level PERIOD clocks before; no level held longer than the
-//              table's longest (c low 34, q 32 clocks)
-//   table      the outputs equal the header's table at the count that the bench keeps: count 2
-//              at the release (the header: the counter continues from count 2), one more at
-//              every rising clock edge after it
-// and the reset (R8):
-//   reset      RST_N low forces c1 = q1 = 1 and c2 = q2 = 0 at once: checked 1 ps after time
-//              zero (low from there, with no edge), 1 ps after the reset's falling edge (no
-//              clock edge is near, so only the reset can have moved them), 1 ps after every
-//              rising clock edge while it is low, and at every sample in it
-//   release    no output moves at the release (1 ps after the reset's rising edge)
-//   change     at every change of an output (1 ps after it): x, overlap, complement, and the
-//              reset's levels while RST_N is low
-// Stimulus: the 6.4 MHz clock; RST_N low from time zero, released a quarter clock after the
-// third rising edge, then four chopping periods; then 64 resets, one asserted at each count of the period (0 to 63,
-// the bench's count, 5/8 of a clock after its edge), held 1 to 3 clocks, released a quarter or
-// three quarters of a clock after an edge, each followed by four periods and the clocks up to
-// the next count: 18,788 clocks. The stimulus never waits on the outputs, so a broken
-// clock generator still ends the run.
-// Each check that fails at a sample or a change counts one failure (the first 20 are printed,
-// the sum for each check at the end). Last line: failures = N.
 
 module clkgen_tb;
 
-    // The specification's numbers (clkgen header; sprquad architecture, "Clocking").
+    // Clock generator's numbers
     localparam int PERIOD  = 64;      // clocks a chopping period
     localparam int DEAD    = 2;       // clocks with c1 = c2 = 0 at each swap
     localparam int C_HIGH  = 30;      // clocks each c is high
@@ -51,26 +12,26 @@ module clkgen_tb;
     localparam real TCLK    = 156.25; // ns: 6.4 MHz
     localparam int MAX_CLOCKS = 30000; // the run's bound, above its 18,788 clocks
 
-    // Check names, in the order of the header above.
+    // Checks
     localparam int K_X = 0, K_OVERLAP = 1, K_COMPL = 2, K_AGREE = 3, K_DEAD = 4, K_QEDGE = 5,
                    K_PULSE = 6, K_HALVES = 7, K_PERIOD = 8, K_TABLE = 9, K_RESET = 10,
                    K_RELEASE = 11, K_CHANGE = 12, N_CHECKS = 13;
 
     function automatic string check_name(input int k);
         case (k)
-            K_X:       return "x";
-            K_OVERLAP: return "overlap";
-            K_COMPL:   return "complement";
-            K_AGREE:   return "agree";
-            K_DEAD:    return "dead";
-            K_QEDGE:   return "q_edge";
-            K_PULSE:   return "pulse";
-            K_HALVES:  return "halves";
-            K_PERIOD:  return "period";
-            K_TABLE:   return "table";
-            K_RESET:   return "reset";
-            K_RELEASE: return "release";
-            default:   return "change";
+            K_X:       return "x";           // an output unknown (x or z)
+            K_OVERLAP: return "overlap";     // c1 and c2 high together
+            K_COMPL:   return "complement";  // q1 equal to q2
+            K_AGREE:   return "agree";       // a c phase high without its q phase
+            K_DEAD:    return "dead";        // dead time not exactly DEAD, or c out of turn
+            K_QEDGE:   return "q_edge";      // not one q edge strictly inside each dead time
+            K_PULSE:   return "pulse";       // a whole high pulse other than C_HIGH or Q_HIGH
+            K_HALVES:  return "halves";      // c1's pulse unlike c2's last, q1's unlike q2's
+            K_PERIOD:  return "period";      // rises not PERIOD apart, or a level held too long
+            K_TABLE:   return "table";       // outputs unlike the table at the bench's count
+            K_RESET:   return "reset";       // not c1 = q1 = 1, c2 = q2 = 0 in reset
+            K_RELEASE: return "release";     // an output moved at the release
+            default:   return "change";      // x, overlap, complement or reset, 1 ps after a change
         endcase
     endfunction
 
@@ -91,7 +52,7 @@ module clkgen_tb;
 
     always #(TCLK / 2) clk = ~clk;
 
-    // ---- the specification's table: {c1, c2, q1, q2} at each count ----
+    // ---- TABLE: {c1, c2, q1, q2} at each count ----
     //   count   0   1   2 .. 31  32  33  34 .. 63
     //   c1      0   0   1 ..  1   0   0   0 ..  0
     //   c2      0   0   0 ..  0   0   0   1 ..  1
@@ -108,7 +69,7 @@ module clkgen_tb;
     int cnt_ref = RST_CNT;            // the table's count that the outputs should show
     int clocks = 0;                   // rising clock edges so far
 
-    // ---- failures ----
+    // ---- FAILURES ----
     int failures = 0;
     int fails_of [N_CHECKS];
     int printed = 0;
@@ -138,7 +99,7 @@ module clkgen_tb;
         if (outs() !== 4'b1010) fail(k, {"not c1 = q1 = 1, c2 = q2 = 0 ", where});
     endtask
 
-    // ---- the bench's count: the table's count that the outputs should show ----
+    // ---- BENCH'S COUNT ----
     always @(posedge clk) begin
         clocks++;
         if (rst_n === 1'b1) cnt_ref = (cnt_ref + 1) % PERIOD;
@@ -148,8 +109,9 @@ module clkgen_tb;
         end
     end
 
-    // ---- reset: at time zero (it is low from there), at its own falling edge, and at every
-    // clock edge while it is low ----
+    // ---- RESET ----
+    // 1 ps after time zero (low from there, no edge), after its falling edge (no clock edge is
+    // near, so only the reset can have moved them) and after every rising clock edge while low
     initial begin
         #0.001;
         check_reset_levels(K_RESET, "1 ps after time zero");
@@ -167,7 +129,7 @@ module clkgen_tb;
         end
     end
 
-    // ---- every output change ----
+    // ---- EVERY OUTPUT CHANGE ----
     always @(c1 or c2 or q1 or q2) begin
         #0.001;
         if (unknown(outs())) fail(K_CHANGE, "unknown output after a change");
@@ -178,7 +140,7 @@ module clkgen_tb;
         end
     end
 
-    // ---- the state of the checks since the last release ----
+    // ---- STATE SINCE THE LAST RELEASE ----
     int          n_smp;               // samples since the release
     logic [3:0]  prev;                // the last sample
     logic [3:0]  hist [PERIOD];       // the last PERIOD samples, by n_smp % PERIOD
@@ -208,7 +170,7 @@ module clkgen_tb;
         if (outs() !== 4'b1010) fail(K_RELEASE, "an output moved at the release");
     end
 
-    // ---- every clock: the sample half a clock after the rising edge ----
+    // ---- SAMPLE, HALF A CLOCK AFTER THE RISING EDGE ----
     always @(negedge clk) begin
         if (rst_n === 1'b0) check_reset_levels(K_RESET, "at a sample in reset");
         else if (rst_n === 1'b1) sample();
@@ -291,7 +253,8 @@ module clkgen_tb;
         n_smp++;
     endtask
 
-    // ---- the stimulus ----
+    // ---- STIMULUS ----
+    // It never waits on the outputs, so a broken clock generator still ends the run.
     int releases = 0;
 
     initial begin
@@ -301,7 +264,8 @@ module clkgen_tb;
         #(TCLK / 4) rst_n = 1'b1;
         releases++;
         repeat (4 * PERIOD) @(posedge clk);
-        // One reset at each count of the period.
+        // One reset at each count of the period: asserted 5/8 of a clock after the edge, held 1
+        // to 3 clocks, released a quarter or three quarters of a clock after an edge
         for (int k = 0; k < PERIOD; k++) begin
             do @(negedge clk); while (cnt_ref != k);
             #(TCLK / 8) rst_n = 1'b0;
