@@ -1,14 +1,11 @@
-# clkgen.sdc: timing constraints of the clock generator (rtl/clkgen.sv) for the OpenROAD flow
-# (flow/clkgen.sh). Times in ns, capacitances in pF (the kit's Liberty units).
-#
-# sprquad architecture, Clocking: CLK is the 6.4 MHz bench clock. ORFS reads clk_period for
+# 6.4 MHz bench clock (ns and pF, the kit's Liberty units). ORFS reads clk_period for
 # Yosys-ABC's target.
 set clk_period 156.25
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# rst_n comes from the chip's reset logic in the same clock domain; its release is timed by the
-# flops' recovery and removal checks (the RTL header shows that a release seen one clock late by
-# some flops is still legal). 20% of the period for the path outside the block.
+# rst_n from the chip's reset logic in the same clock domain, its release timed by the flops'
+# recovery and removal checks (a release that some flops see a clock late is still legal, see
+# RST_CNT in rtl/clkgen.sv). 20% of the period for the path outside the block.
 set io_max [expr {0.2 * $clk_period}]
 set_input_delay -max $io_max -clock clk [get_ports rst_n]
 set_input_delay -min 0 -clock clk [get_ports rst_n]

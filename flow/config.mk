@@ -1,6 +1,3 @@
-# config.mk: the clock generator (rtl/clkgen.sv) in the kit's stock OpenROAD flow (ORFS,
-# platform ihp-sg13g2, sg13g2_stdcell). Read by $FLOW_HOME/Makefile through DESIGN_CONFIG;
-# flow/clkgen.sh runs it with WORK_HOME under build/flow/.
 SPRQUAD := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME     = clkgen
@@ -13,7 +10,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SPRQUAD)/flow/clkgen.sdc
 
 # The flow repairs setup at the slow corner and hold at the fast one: the kit's standard-cell
-# Liberty at 1.08 V / 125 C and 1.32 V / -40 C, the ends of the specification's 1.08-1.32 V.
+# Liberty at 1.08 V / 125 C and 1.32 V / -40 C, the ends of the 1.08-1.32 V supply.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib

@@ -1,4 +1,3 @@
-# fastroute.tcl: global routing of the clock generator (flow/config.mk, FASTROUTE_TCL): signal
-# layers Metal2 to Metal5, with 30% of each layer's capacity held back for the detailed router.
+# 30% of each layer's capacity held back for the detailed router
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,11 +1,3 @@
-# png.py: a small picture of the routed clock generator for the docs (make flow-png).
-# Run by KLayout, headless:
-#   klayout -zz -r flow/png.py -rd gds=build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds \
-#           -rd out=doc/clkgen_flow.png
-# Reads the flow's final GDS (flow/clkgen.sh), shows it with the kit's layer colours, the
-# cells' devices and Metal1 to Metal5 with their vias and the pins' labels (the TopMetal power
-# ring and stripes are left out: they would hide the block), and writes a PNG at most 800 px
-# wide and under 150 kB.
 import os
 import pya
 
@@ -13,7 +5,7 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LYP = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # GDS layers shown (SG13G2 layer table): Activ, GatPoly, NWell, Metal1-5, Via1-4, the metals'
-# pins and text.
+# pins and text. The TopMetal ring and stripes would hide the block.
 SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0),
          (19, 0), (29, 0), (49, 0), (66, 0),
          (8, 2), (10, 2), (30, 2), (50, 2), (67, 2), (8, 25), (10, 25), (30, 25), (50, 25),

@@ -1,13 +1,8 @@
-# sta.tcl: the routed clock generator timed at one corner, alone in its openroad session
-# (flow/clkgen.sh runs it once for setup at the slow corner and once for hold at the fast one).
-#   STA_RESULTS  the flow's results folder (6_final.odb, 6_final.sdc, 6_final.spef)
-#   STA_LIB      the corner's Liberty file, the only one read
-#   STA_CHECK    setup: late derate 1.05, worst max slack; hold: early derate 0.95, worst min slack
-# The design is the final database with the flow's own extraction of its routes (6_final.spef,
-# OpenRCX); the derate covers cell and net delays, on data and clock paths alike.
+# STA_LIB is the corner's Liberty, the only one read; STA_CHECK is setup or hold
 foreach var {STA_RESULTS STA_LIB STA_CHECK} {
   if { ![info exists ::env($var)] } { error "sta.tcl: $var is not set" }
 }
+# The final database with the flow's own extraction (OpenRCX)
 set results $::env(STA_RESULTS)
 read_liberty $::env(STA_LIB)
 read_db $results/6_final.odb
@@ -15,6 +10,7 @@ read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
+# Derates on cell and net delays, data and clock paths alike
 switch -- $::env(STA_CHECK) {
   setup {
     set_timing_derate -late -cell_delay 1.05

@@ -1,9 +1,7 @@
-# tracks.tcl: routing tracks of the clock generator's floorplan (flow/config.mk, MAKE_TRACKS).
-# Metal1 to Metal5 on the standard cells' grid: 0.48 um across (the site width, the vertical
-# layers' pitch) and 0.42 um up (the horizontal layers' pitch); TopMetal1 and TopMetal2 carry
-# only the power grid and keep their own pitches.
+# Metal1 to Metal5 on the cells' grid: 0.48 um across (the site width) and 0.42 um up
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
+# TopMetal1 and TopMetal2 carry only the power grid: their own pitches
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
