@@ -1,12 +1,11 @@
-# sprquad: the bridge front end's builds and runs. `make typ` is the main job; `make test` is CI's.
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG  := signoff/sprquad.toml
 PDK_ROOT ?= /opt/pdk
-# Blocks of the core drawn by layout/core.tcl (one procedure each).
+# Blocks drawn by layout/core.tcl
 LAYOUT_BLOCKS := chop_tg drv_ch ota_in quad_n quad_p drv_qn drv_qp
 LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
-# The drawn blocks' own benches (signoff/sprquad_core.toml).
+# The drawn blocks' own benches
 CORE_BENCHES := core_chop_tg core_drv_ch core_ota_in core_quad core_drv_q
 
 .PHONY: all build layout merged layout-png kitrules kitrules-check corners linearity flow flow-png typ \
@@ -16,27 +15,22 @@ all: build
 
 build: build/clkgen.so build/clkgen.vvp clkgen-tb build/model/Vtb_sprquad layout merged
 
-# The clock generator for ngspice's d_cosim, built by Verilator through ngspice's vlnggen
-# (benches/clock.inc says why not Icarus there). vlnggen takes a .v name and builds in a
-# fresh folder of its own.
+# Clock generator for ngspice's d_cosim, by Verilator through vlnggen (benches/clock.inc says
+# why not Icarus). vlnggen wants a .v name and a fresh folder.
 build/clkgen.so: rtl/clkgen.sv
 	rm -rf build/vl && mkdir -p build/vl && cp rtl/clkgen.sv build/vl/clkgen.v
 	cd build/vl && ngspice vlnggen clkgen.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f build/vl/clkgen.so && cp build/vl/clkgen.so build/clkgen.so
 
-# The same RTL for Icarus (the clock generator's reset test).
+# The same RTL for Icarus
 build/clkgen.vvp: rtl/clkgen.sv
 	@mkdir -p build
 	iverilog -g2012 -s clkgen -o build/clkgen.vvp rtl/clkgen.sv
 
-# The clock generator's self-checking bench (tb/clkgen_tb.sv) and its reset test from time zero
-# (tb/clkgen_reset_tb.sv), each built for Icarus (four-state: the registers start at x) and for
-# Verilator (two-state: --x-initial unique, so a run's +verilator+rand+reset sets them):
-# signoff/sprquad.toml's bench clkgen_bench (rows logic_bench and logic_reset). clkgen-bench
-# prints failures = N (Icarus plus Verilator) and reset_failures = N (Icarus plus Verilator with
-# the registers all 0, all 1 and random at each seed of CLKGEN_SEEDS); tb/clkgen_bench.sh runs
-# them and stops with no figure if a run fails. The bench's C++ is built at -O0: its compile is
-# the cost (a run takes ~20 ms). Logs and the sum of each run in build/clkgen_tb/.
+# CLOCK GENERATOR BENCHES
+# Each for Icarus (four-state: the registers start at x) and for Verilator (two-state:
+# --x-initial unique, so +verilator+rand+reset sets them). The C++ is built at -O0: its compile,
+# not the run, is the cost.
 TB_DIR := build/clkgen_tb
 CLKGEN_SEEDS := 1 2 3 4 5 6 7 8
 VERILATE := verilator --binary --timing --build-jobs 1 --x-initial unique \
@@ -77,9 +71,8 @@ $(TB_DIR)/model.params: model/typ.params
 	@mkdir -p $(TB_DIR)
 	@cp $< $@
 
-# The real-number model of sprquad and its bench, around the real clock generator, for Verilator
-# (--binary --timing; the compiler's default flags, no machine-specific ones). The model bench
-# (meas/model_bench.py) and tests/test_model.py run it.
+# Real-number model and its bench around the clock generator, with the compiler's default flags
+# (no machine-specific ones)
 MODEL_SRC := model/tb_sprquad.sv model/sprquad.sv rtl/clkgen.sv
 build/model/Vtb_sprquad: $(MODEL_SRC)
 	@mkdir -p build/model
@@ -87,8 +80,7 @@ build/model/Vtb_sprquad: $(MODEL_SRC)
 	  -o ../Vtb_sprquad -j 3 $(MODEL_SRC) > build/model/verilator.log 2>&1 \
 	  || { cat build/model/verilator.log; exit 1; }
 
-# The drawn blocks of the core: one Magic run of layout/core.tcl, headless, about 1 s
-# (signoff/sprquad_core.toml checks them).
+# Drawn blocks: one headless Magic run of layout/core.tcl
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: layout/core.tcl
@@ -99,11 +91,9 @@ $(LAYOUT_GDS) &: layout/core.tcl
 	@grep '^BLOCK' build/layout/magic.log
 	@for f in $(LAYOUT_GDS); do test -s $$f || { echo "no $$f"; exit 1; }; done
 
-# The drawn blocks' netlists that signoff/sprquad.toml simulates (its cells' `extracted` key):
-# signoff's own extraction of each block (build/extracted/, Magic, capacitance only, one kit
-# transistor a finger) with its parallel fingers merged into multi-finger transistors by
-# tools/merge_fingers.py, the same circuit at the cost of the schematic's device count (the
-# whole amplifier on one-device-a-finger netlists took ~3.5 times as long).
+# Netlists that signoff/sprquad.toml simulates: signoff's extraction (capacitance only, one kit
+# transistor a finger) with the parallel fingers merged by tools/merge_fingers.py, the same
+# circuit at the schematic's device count
 MERGED := $(LAYOUT_BLOCKS:%=build/merged/%.spice)
 merged: $(MERGED)
 
@@ -115,15 +105,12 @@ $(MERGED) &: $(LAYOUT_GDS) tools/merge_fingers.py $(LAYOUT_BLOCKS:%=cells/%.sp)
 	  python3 tools/merge_fingers.py build/extracted/$$b.spice > build/merged/$$b.spice || exit 1; \
 	done
 
-# The project's own measure of two kit rules (LU.b, wide-line space) on every drawn block, the
-# worst over all; signoff/sprquad_core.toml's bench kitrules runs it.
+# Two kit rules (LU.b, wide-line space), worst over the drawn blocks
 kitrules: layout
 	@python3 tools/kitrules.py $(foreach b,$(LAYOUT_BLOCKS),build/layout/$(b).gds $(b))
 
-# Crossings (outside CI): each block's shortest bench at the three corners and at the crossings
-# of corners/sprquad_x.toml, the offset row with a fixed-seed mismatch run there, and the drawn
-# blocks' own benches; every result, failures too, into doc/corners.md (generated by
-# tools/corners_md.py from the runs; a failing row is a line of the table, not a stop).
+# Crossings (outside CI): the short benches at the corners and crossings of corners/, offset
+# with fixed-seed mismatch. A failing row is a line of doc/corners.md, not a stop.
 CORNERS_ALL := typ,slow_cold,fast_hot,ff_hot_lv,ss_rbcs,ff_rwcs
 CORNER_OPS := op_fa op_o1p op_la op_qn_vds op_qp_vds op_sink_vds op_pair_vsd op_outp op_vcmo \
 	gm1_us g0_fa_us g0_la_us cp_fa_ff cp_la_ff
@@ -139,9 +126,8 @@ corners: build
 	  $(CORNER_OPS:%=--op %) build/corners/amplifier build/corners/offset build/corners/core \
 	  > doc/corners.md
 
-# Linearity (outside CI): the gain bench at 3, 5, 7.5 and 10 mV peak at the three corners, no
-# mismatch, twelve 1.2 ms runs, JOBS at once; every figure with its run into doc/linearity.md
-# (tools/linearity_md.py). The full-scale row of signoff/sprquad.toml is one amplitude of it.
+# Linearity (outside CI): the gain bench at the three corners, no mismatch. The full-scale row
+# of signoff/sprquad.toml is one of its amplitudes.
 LINEARITY_AMPS := 3m,5m,7.5m,10m
 linearity: build
 	-$(SIGNOFF) sim -j $(JOBS) $(CONFIG) gain --corner typ,slow_cold,fast_hot \
@@ -151,8 +137,8 @@ linearity: build
 	python3 tools/linearity_md.py build/linearity > build/linearity.md
 	mv build/linearity.md doc/linearity.md
 
-# The same figures held to the specification's values, since signoff voids a command bench that
-# reads no netlist (signoff/pending, sprquad_core:spec:lu_b): part of make test.
+# The same figures held to their limits here: signoff voids a command bench that reads no
+# netlist (signoff/pending, sprquad_core:spec:lu_b).
 kitrules-check: layout
 	@python3 tools/kitrules.py $(foreach b,$(LAYOUT_BLOCKS),build/layout/$(b).gds $(b)) \
 	  | tee build/kitrules.txt | grep -v '^note:'
@@ -161,13 +147,12 @@ kitrules-check: layout
 	      END { if (n != 2 || bad) { print "kitrules-check: FAIL (LU.b <= 20 um, wide-line margin >= 0)"; exit 1 } \
 	            print "kitrules-check: pass (LU.b <= 20 um, wide-line margin >= 0)" }' build/kitrules.txt
 
-# The layout pictures in doc/ (committed; KLayout, headless). Not part of build or test.
+# Layout pictures in doc/ (committed), not part of build or test
 layout-png: layout
 	klayout -zz -r layout/png.py -rd cells="$(LAYOUT_BLOCKS)" -rd gds=build/layout -rd out=doc
 
-# The clock generator through the kit's stock OpenROAD flow to a routed, filled block and its
-# figures (flow/clkgen.sh; signoff/sprquad.toml's bench clkgen_flow runs the same script; all
-# output in build/flow/). NUM_CORES=3 make flow limits its cores (default: nproc).
+# Clock generator through the kit's stock OpenROAD flow, as the bench clkgen_flow runs it.
+# NUM_CORES limits its cores (default: nproc).
 FLOW_GDS := build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds
 flow:
 	flow/clkgen.sh
@@ -175,19 +160,16 @@ flow:
 $(FLOW_GDS): rtl/clkgen.sv flow/config.mk flow/clkgen.sdc flow/tracks.tcl flow/fastroute.tcl
 	flow/clkgen.sh
 
-# The routed block's picture in doc/ (committed; KLayout, headless). Not part of build or test.
+# Routed block's picture in doc/ (committed), not part of build or test
 flow-png: $(FLOW_GDS)
 	klayout -zz -r flow/png.py -rd gds=$(FLOW_GDS) -rd out=doc/clkgen_flow.png
 
-# The whole amplifier at 27 C, chopped at 100 kHz: the gain bench at the typical corner.
+# Gain bench at the typical corner
 typ: build
 	$(SIGNOFF) sim $(CONFIG) gain --corner typ
 
-# The real-number model's records at the typical corner (outside CI): the model bench at typ (block
-# runs on the extracted core, the model's parameter file, the model and the transistors' gain),
-# then, from its parameter file, the model's 1 kHz spectrum with 10 and 3 mV peak over 100 ms, its
-# output ripple and the quads' residual offset: doc/model_spectrum.png, doc/model_ripple.png and
-# doc/model_records.md (tools/model_records.py; matplotlib from pip for the plots).
+# Model records at typ (outside CI): the model bench, then the model's spectrum, ripple and
+# residual offset from its parameter file, which is kept as model/typ.params
 model: build
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(CONFIG) model --corner typ --out build/model/typ
@@ -198,10 +180,8 @@ model: build
 meas-test:
 	python3 -m pytest -q tests
 
-# Every configuration in signoff/, whole, side by side (the core's short runs fill the cores that
-# the amplifier's last runs leave idle); each one's output is printed whole when all have ended,
-# and any that failed fails the target. The stamp names the commit and date of the run for the
-# datasheet (make datasheet reads the run it leaves).
+# Every configuration in signoff/, side by side: the core's short runs fill the cores that the
+# amplifier's last runs leave idle. The stamp names the run for make datasheet.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
 	@mkdir -p build/signoff
@@ -217,8 +197,7 @@ signoff: build
 	  [ "$$rc" = 0 ] || { echo "== signoff run $$c: exit $$rc"; bad=1; }; \
 	done; exit $$bad
 
-# The datasheet (doc/datasheet.md and its plots doc/ds_*.png) from the last whole sign-off run
-# (make signoff) and the model's records (make model); reruns nothing. Needs matplotlib.
+# Datasheet from the last make signoff and make model; reruns nothing
 datasheet:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 tools/datasheet.py --build build --out doc/datasheet.md
@@ -226,9 +205,7 @@ datasheet:
 pending:
 	@echo "== signoff/pending (not met yet, or not built yet)"; cat signoff/pending
 
-# CI's test command: the build first (its independent parts side by side), then the scripts'
-# tests, the kit-rule figures and the sign-off runs side by side (output kept whole a target),
-# then the pending list.
+# CI's test command
 test:
 	$(MAKE) --no-print-directory -j4 --output-sync=target build
 	$(MAKE) --no-print-directory -j3 --output-sync=target meas-test kitrules-check signoff

@@ -1,9 +1,3 @@
-# png.py: a small picture of each drawn block, for the docs (make layout-png).
-# Run by KLayout, headless:
-#   klayout -zz -r layout/png.py -rd cells="chop_tg drv_ch ota_in" -rd gds=build/layout -rd out=doc
-# Reads build/layout/CELL.gds (written by layout/core.tcl), shows it with the kit's layer
-# colours, hides the implant and marker layers that only clutter a picture, and writes
-# doc/layout_CELL.png, 1 px per 40 nm at most and at most 800 px wide, with the port labels.
 import os
 import pya
 
@@ -11,7 +5,7 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LYP = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # GDS layers shown (SG13G2 layer table): Activ, GatPoly, Cont, NWell, Metal1-4, Via1-3, and
-# the metals' text (port labels).
+# the metals' text (port labels). Implants and markers only clutter a picture.
 SHOWN = {(1, 0), (5, 0), (6, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0),
          (49, 0), (50, 0), (8, 25), (10, 25), (30, 25), (50, 25)}
 
@@ -38,6 +32,7 @@ def render(cell, gds, out):
     if top.name != cell:
         raise SystemExit("png.py: top cell of %s is %s, not %s" % (path, top.name, cell))
     bbox = top.dbbox()
+    # 40 nm a pixel at most, 800 px wide at most
     width = min(800, int(bbox.width() / 0.04))
     height = int(width * bbox.height() / bbox.width())
     view.zoom_box(bbox.enlarged(0.5, 0.5))
