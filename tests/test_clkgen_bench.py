@@ -1,18 +1,3 @@
-"""Tests of the clock generator's bench (make clkgen-bench: tb/clkgen_tb.sv, tb/clkgen_reset_tb.sv,
-tb/clkgen_bench.sh): that it catches what it should.
-
-Each case runs in a copy of the project's Makefile, rtl/, tb/ and the planted fault in tmp_path,
-with the bench's built binaries copied in when they are there (a clean copy then only runs them;
-a patched one rebuilds them, ~10 to 20 s).
-- the clean copy prints failures = 0 and reset_failures = 0, and nothing else;
-- the planted fault (tests/faults/clkgen_q_edge.patch: q decoded one clock late, its edge on the
-  c edge that ends the dead time) prints failures > 0, from the q-edge and table checks alone,
-  alike in Icarus and Verilator: q1 and q2 stay complementary, 32 clocks high, period 64, so
-  checks of those must count nothing;
-- an RTL that does not compile, and runs whose logs lack their figure, hold it twice or stop
-  before the end, stop the target with exit 1 and no figure.
-"""
-
 import os
 import re
 import shutil
@@ -93,6 +78,7 @@ def test_planted_fault_counts_q_edge_failures(tmp_path):
     verilator = check_counts(cwd / TB_DIR / "main_verilator.log")
     assert icarus == verilator
     assert icarus["q_edge"] > 0 and icarus["table"] > 0
+    # q1 and q2 stay complementary, 32 clocks high, period 64: the other checks count nothing
     for k in CHECKS:
         if k not in ("q_edge", "table"):
             assert icarus[k] == 0, (k, icarus)
@@ -112,7 +98,8 @@ def test_rtl_that_does_not_compile_gives_no_figure(tmp_path):
     assert "failures =" not in r.stdout
 
 
-# ---- tb/clkgen_bench.sh on stand-in runs: every log must hold its one figure and its end ----
+# ---- STAND-IN RUNS OF tb/clkgen_bench.sh ----
+# Every log must hold its one figure and its end.
 
 MAIN_END = "clkgen_tb: 18788 clocks, 65 releases of the reset"
 RESET_END = "clkgen_reset_tb: released at 1000.0 ns, 1367 samples"

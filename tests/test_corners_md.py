@@ -1,6 +1,3 @@
-"""Tests of tools/corners_md.py: a run folder with a known values table and logs gives the
-known tables; a missing or garbled table fails."""
-
 import importlib.util
 import os
 import subprocess

@@ -1,8 +1,3 @@
-"""Tests of tools/datasheet.py on a small recorded run that the test writes (tests/cases/
-datasheet/: a limits file, a configuration, a pending list; the run's values, report and stamp
-are written here): a row met, a row missed at one corner (in either corner order), a pending
-row, a stretch row, and missing or garbled inputs, which must fail."""
-
 import json
 import os
 import shutil
@@ -14,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import datasheet  # noqa: E402
 
+# Limits, configuration and pending list; the tests write the run's values, report and stamp
 CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
 
 VALUES = """row,where,value,unit,netlist
@@ -85,7 +81,7 @@ def test_rows_states_and_sources(tmp_path, monkeypatch):
 
 
 def test_missed_in_either_order(tmp_path, monkeypatch):
-    # the worst corner first instead of last: still missed, and the other row still met
+    # The worst corner first: still missed, and the other row still met
     lines = VALUES.splitlines()
     vals = "\n".join([lines[0], lines[6], lines[5], lines[4]] + lines[1:4] + lines[7:]) + "\n"
     make_run(tmp_path, values=vals)
@@ -128,7 +124,7 @@ def test_pending_line_without_reason_fails(tmp_path, monkeypatch):
 
 
 def test_three_sigma_row(tmp_path, monkeypatch):
-    # signoff writes mean - 3 sigma and mean + 3 sigma; |mean| + 3 sigma is the larger
+    # Signoff writes mean - 3 sigma and mean + 3 sigma; |mean| + 3 sigma is the larger
     # magnitude, whichever sign and order: -6.1 to 5.6 -> 6.1 (met), 4.0 to 26.0 -> 26 (missed)
     make_run(tmp_path)
     with open(tmp_path / "limits.toml", "a") as f:

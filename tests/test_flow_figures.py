@@ -1,10 +1,3 @@
-"""Tests of tools/flow_figures.py, the clock generator's flow figures (flow/clkgen.sh).
-
-The inputs in tests/cases/flow_* are written in the formats of the tools that the flow runs
-(openroad's report_checks and report_worst_slack, the detailed router's log and violation
-report, a KLayout report database and the DRC log), each with a hand-counted answer.
-"""
-
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +8,8 @@ sys.dont_write_bytecode = True
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "flow_figures.py"
+# tests/cases/flow_*: hand-written in the formats of the tools that the flow runs, each with a
+# hand-counted answer
 CASES = ROOT / "tests" / "cases"
 
 

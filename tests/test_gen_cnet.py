@@ -1,10 +1,3 @@
-"""Tests of tools/gen_cnet.py, the generator of cells/cnet.sp (Cin, Cfb, Rfb, Rb of sprquad).
-
-The committed cell must be the generator's output; its unit cap, unit counts, plate sides and
-Rfb/Rb routing are checked against hand-worked answers (tight enough to catch a factor of 2 or
-a swapped side); a garbled command line must fail without writing a cell.
-"""
-
 import importlib.util
 import math
 import os
@@ -66,7 +59,7 @@ def cell():
     return elements(CELL.read_text())
 
 
-# ---- 1. the committed cell is the generator's output -------------------------------------------
+# ---- COMMITTED CELL IS THE GENERATOR'S OUTPUT ------------------------------------------------
 
 def test_committed_cell_is_generator_output(tmp_path):
     out = tmp_path / "cnet.sp"
@@ -82,7 +75,7 @@ def test_in_process_netlist_matches_cli(tmp_path):
     assert gen.netlist() == CELL.read_text()
 
 
-# ---- 2. known answers --------------------------------------------------------------------------
+# ---- KNOWN ANSWERS -----------------------------------------------------------------------------
 
 def test_kit_constants_match_generator():
     cap, corner = KIT_MODELS / "capacitors_mod.lib", KIT_MODELS / "cornerCAP.lib"
@@ -220,7 +213,7 @@ def test_single_cin_option_is_one_cap_a_side(tmp_path):
         assert cmim_ff(w, l) == pytest.approx(100 * 200.0, rel=5e-4)
 
 
-# ---- 3. missing or garbled input ---------------------------------------------------------------
+# ---- MISSING OR GARBLED INPUT -------------------------------------------------------------------
 
 @pytest.mark.parametrize("args", [
     ["--cin", "bogus"],        # unknown Cin option

@@ -1,11 +1,3 @@
-"""Tests of tools/kitrules.py, the project's own measure of LU.b and the wide-line spaces.
-
-Every layout is drawn here at test time (klayout.db, into tmp_path) with a hand-worked answer;
-tolerances are a few nm, far below a factor of 2, a swapped layer or a square-for-round grow.
-The layer numbers below are this file's own (read from the kit's layers_def.drc), not the
-script's, and one test checks both against the kit.
-"""
-
 import importlib.util
 import math
 import os
@@ -24,7 +16,8 @@ SCRIPT = ROOT / "tools" / "kitrules.py"
 KIT_DRC = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
            / "tech" / "drc" / "rule_decks")
 
-# GDS layer/datatype of the kit's drawing layers (layers_def.drc)
+# GDS layer/datatype of the kit's drawing layers (layers_def.drc): this file's own, not the
+# script's, so that a test can check both against the kit
 ACTIV, NSD, PSD, NWELL, PWELL_BLOCK = (1, 0), (7, 0), (14, 0), (31, 0), (46, 21)
 M1, M2, M3, M4, M5, TM2, IND = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (134, 0), (27, 0)
 
@@ -172,7 +165,7 @@ def test_lu_no_nplus_is_sentinel(tmp_path):
     assert any(n.startswith("lu_worst_um:") and "no N+" in n for n in notes)
 
 
-# --- wide-line space ------------------------------------------------------------------------
+# --- WIDE-LINE SPACE ------------------------------------------------------------------------
 
 def wide_and_neighbour(layer, width, length, space, n_width, n_length=None):
     """A line `width` x `length` at x = 0 and a neighbour `n_width` wide at `space` to its right,
@@ -292,7 +285,7 @@ def test_two_wide_lines_and_wide_notch(tmp_path):
     assert figs["M4_e_space_um"] == pytest.approx(0.20, abs=TOL_SP)
 
 
-# --- inputs that must fail ------------------------------------------------------------------
+# --- INPUTS THAT MUST FAIL ------------------------------------------------------------------
 
 def assert_fails(res, word):
     assert res.returncode != 0
@@ -336,7 +329,7 @@ def test_bad_arguments():
     assert res.returncode != 0 and "usage" in res.stderr
 
 
-# --- several blocks ---------------------------------------------------------------------------
+# --- SEVERAL BLOCKS ---------------------------------------------------------------------------
 
 def block_a():
     """N+ 1 x 1 with a tie whose far side is 19 um away; Metal1 0.5 um wide at 0.23 um."""
@@ -376,7 +369,7 @@ def test_several_blocks_odd_arguments(tmp_path):
     assert res.returncode != 0 and "usage" in res.stderr
 
 
-# --- the script's constants against the kit -------------------------------------------------
+# --- THE SCRIPT'S CONSTANTS AGAINST THE KIT -------------------------------------------------
 
 def load_script():
     spec = importlib.util.spec_from_file_location("kitrules", SCRIPT)

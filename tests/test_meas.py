@@ -1,9 +1,3 @@
-"""Tests of the measurement scripts in meas/: known answers on synthetic, non-uniformly sampled
-signals (tight enough to catch a factor of 2, a swapped edge or a swapped sign), worst-case
-picks in both orders, and missing or garbled inputs, which must fail without printing a figure.
-Captured ngspice 45 output (noise1 `print all`) is in tests/cases/meas_*.txt.
-"""
-
 import importlib.util
 import math
 import os
@@ -35,7 +29,7 @@ gain, offset, psrr, noise, startup, quadgap, startup_sig = (load(n) for n in (
     "gain", "offset", "psrr", "noise", "startup", "quadgap", "startup_sig"))
 
 
-# ---- helpers ---------------------------------------------------------------------------------
+# ---- HELPERS ---------------------------------------------------------------------------------
 
 def write_dat(path, cols, scale="time", fmt="% .15e "):
     """Write a wrdata file as ngspice 45 does (wr_singlescale, wr_vecnames); fmt '% .8e ' is
@@ -97,7 +91,7 @@ def must_fail(script, *args, match=None):
     return r
 
 
-# ---- waves -----------------------------------------------------------------------------------
+# ---- WAVES -----------------------------------------------------------------------------------
 
 def test_read_wrdata_ngspice_format(tmp_path):
     # header and rows exactly as ngspice 45 wrote them for an RC deck (a scratch RC deck, not kept)
@@ -190,7 +184,7 @@ def test_wrap_and_gcd():
     assert psrr.default_window(r("2e3"), r("1.5e3"), r("1e5")) == r("2e-3")  # fread counts
 
 
-# ---- gain ------------------------------------------------------------------------------------
+# ---- GAIN ------------------------------------------------------------------------------------
 
 FCHOP = 1e5
 HALF = 0.5 / FCHOP  # quad transitions every half chopping period
@@ -437,7 +431,7 @@ def test_gain_no_transition(tmp_path):
 
 
 
-# ---- quadgap --------------------------------------------------------------------------------
+# ---- QUADGAP --------------------------------------------------------------------------------
 
 Q_PER = 2e-6  # chopping period of the quads' block bench
 Q_SWAPS = 0.1e-6 + 0.5 * Q_PER * np.arange(5)  # q1 rises at 0.1, 2.1, 4.1 us
@@ -546,7 +540,7 @@ def test_quadgap_failures(tmp_path):
     must_fail("quadgap", "--dir", d, "--fold", "fa", "--fchop", "5e5", match="non-finite")
 
 
-# ---- offset ----------------------------------------------------------------------------------
+# ---- OFFSET ----------------------------------------------------------------------------------
 
 def offset_case(tmp_path, v0, slope=0.0, t_end=0.5e-3, ripple=0.05):
     t = grid(t_end, 0.05e-6, 1.0e-6, seed=4, extra=tri_corners(FCHOP, t_end))
@@ -610,7 +604,7 @@ def test_offset_failures(tmp_path):
     must_fail("offset", "--dir", d, match="fields")
 
 
-# ---- psrr ------------------------------------------------------------------------------------
+# ---- PSRR ------------------------------------------------------------------------------------
 
 def psrr_case(tmp_path, ftone, fread, psrr_db, t_end=3e-3):
     """vdd = 1.2 V + 10 mV at ftone; vod carries 100 x (10 mV / 10^(psrr/20)) at fread and,
@@ -629,7 +623,7 @@ def psrr_case(tmp_path, ftone, fread, psrr_db, t_end=3e-3):
 
 @pytest.mark.parametrize("ftone, fread, db", [
     ("1e3", "1e3", 60.0),        # psrr_lf: the tone itself
-    ("101e3", "1e3", 50.0),      # psrr_chop: f_chop + 1 kHz read at its 1 kHz alias (R11)
+    ("101e3", "1e3", 50.0),      # psrr_chop: f_chop + 1 kHz read at its 1 kHz alias
     ("101.5e3", "1.5e3", 45.0),  # f_chop + 1.5 kHz at 1.5 kHz: default window 2 ms
 ])
 def test_psrr_known(tmp_path, ftone, fread, db):
@@ -679,8 +673,9 @@ def test_psrr_failures(tmp_path):
     must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", match="no column 'vdd'")
 
 
-# ---- noise -----------------------------------------------------------------------------------
+# ---- NOISE -----------------------------------------------------------------------------------
 
+# Captured ngspice 45 output of noise1 `print all`
 RC_CASE = os.path.join(CASES, "meas_noise_fchop_rc.txt")    # ngspice 45, R + subckt R, D
 PSP_CASE = os.path.join(CASES, "meas_noise_fchop_psp.txt")  # ngspice 45, sg13_lv_nmos + rppd
 # h_iq / h_vin = 1 / gm1: with no dead time the quads' terms read as the current over gm1
@@ -952,7 +947,7 @@ def test_noise_failures(tmp_path):
     must_fail("noise", "--tdead", "0", "--dir", d, match="not found")
 
 
-# ---- startup ---------------------------------------------------------------------------------
+# ---- STARTUP ---------------------------------------------------------------------------------
 
 VCM = 0.54  # VDD/2 at 1.08 V: not the 0.6 V of the typical supply
 T_CHOP = 1 / FCHOP
@@ -1056,7 +1051,7 @@ def test_startup_failures(tmp_path):
     must_fail("startup", "--dir", d, match="no column 'vsn'")
 
 
-# ---- startup_sig -----------------------------------------------------------------------------
+# ---- STARTUP_SIG -----------------------------------------------------------------------------
 
 VCMI = 0.61
 PHI = 0.66  # vid peaks at 145 us, inside the 10 us before a step at 150 us
@@ -1208,7 +1203,7 @@ def test_startup_sig_failures(tmp_path):
     must_fail("startup_sig", "--dir", d, match="unparsable")
 
 
-# ---- gain.gain_phase_fit: the model bench's half-period read -------------------------------
+# ---- MODEL BENCH'S HALF-PERIOD READ (gain.gain_phase_fit) -------------------------------
 
 def fit_case(g, ph_deg, t1=0.6e-3, seed=3):
     """vid = 3 mV sin at 1 kHz; vod = g vid shifted by ph_deg, plus 40 mV offset and a 20 mV

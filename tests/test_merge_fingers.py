@@ -1,6 +1,3 @@
-"""Tests of tools/merge_fingers.py: known merges (fingers in both orientations, areas kept on
-their side), fingers that must stay apart, other lines kept, and inputs that must fail."""
-
 import importlib.util
 import os
 import subprocess

@@ -1,16 +1,3 @@
-"""Tests of the real-number model (model/sprquad.sv through its bench model/tb_sprquad.sv, built
-by `make build/model/Vtb_sprquad`) and of the model bench's own code (meas/model_bench.py).
-
-The model: a known answer (ideal charge balance: gain Cin/Cfb within 0.01 dB, with a ratio other
-than 100 so that a fixed 40 dB cannot pass), the sign (phase near 0, not 180), the quads' indirect
-term (an offset of the size and sign that the switching-pair model gives), the chopped input
-offset (a triangle of the size that the OTA's slew gives, no DC), and a parameter file or a
-plusarg that is missing, unknown, repeated or garbled, each of which must stop the run.
-The bench: its deck assembly (tests/cases/model_deck/), its reading of ngspice logs
-(tests/cases/model_*.log: captured from the model bench's runs, cut), the parameters it derives
-(unequal sides, a negative Cp_sum), its parameter file, and its gain reading.
-"""
-
 import importlib.util
 import math
 import os
@@ -106,7 +93,7 @@ def dc_run(binary, tmp_path, params, tstop=2e-3):
     return waves.mean(t, v, t0, t1), float(np.ptp(v[inside]))
 
 
-# ---- the model: known answers ----------------------------------------------------------------
+# ---- THE MODEL: KNOWN ANSWERS ----------------------------------------------------------------
 
 @pytest.mark.parametrize("cin, cfb", [(20e-12, 250e-15), (10e-12, 200e-15)])
 def test_ideal_gain_is_cin_over_cfb(model_bin, tmp_path, cin, cfb):
@@ -117,8 +104,8 @@ def test_ideal_gain_is_cin_over_cfb(model_bin, tmp_path, cin, cfb):
 
 def test_sign_and_gain_near_the_amplifier(model_bin, tmp_path):
     g, ph = gain_run(model_bin, tmp_path, TYP)
-    # in phase (a sign slip reads 180); gain 40 dB less A0 beta's 0.04 dB, plus the time
-    # constants' 4 f_chop (R_f Cfb - Ron_in Cin) (design review R3), ~0.09 dB
+    # In phase (a sign slip reads 180); gain 40 dB less A0 beta's 0.04 dB, plus the time
+    # constants' 4 f_chop (R_f Cfb - Ron_in Cin), ~0.09 dB
     assert abs(ph) < 5.0, ph
     tau_f = (TYP["rfb"] + TYP["ron_fb"]) * TYP["cfb"] - TYP["ron_in"] * TYP["cin"]
     beta = TYP["cfb"] / (TYP["cin"] + TYP["cfb"] + TYP["cp_sum"])
@@ -127,8 +114,8 @@ def test_sign_and_gain_near_the_amplifier(model_bin, tmp_path):
 
 
 def test_time_constants_move_the_gain(model_bin, tmp_path):
-    # design review R3: 4 f_chop (R_f Cfb - Ron_in Cin); doubling Rfb doubles the rise (a swapped
-    # sign lowers it)
+    # Gain up by 4 f_chop (R_f Cfb - Ron_in Cin): doubling Rfb doubles the rise (a swapped sign
+    # lowers it)
     g0, _ = gain_run(model_bin, tmp_path, dict(IDEAL, cfb=200e-15))
     g1, _ = gain_run(model_bin, tmp_path, dict(IDEAL, cfb=200e-15, rfb=100e3))
     g2, _ = gain_run(model_bin, tmp_path, dict(IDEAL, cfb=200e-15, rfb=200e3))
@@ -191,7 +178,7 @@ def test_outputs_clip_at_the_rails(model_bin, tmp_path):
     assert np.max(np.abs(d["vod"])) == pytest.approx(1.08, abs=1e-9)
 
 
-# ---- the model's self-check (+check, the logic bench) -----------------------------------------
+# ---- THE MODEL'S SELF-CHECK (+check, THE LOGIC BENCH) -----------------------------------------
 
 def check_run(binary, tmp_path, params, **kw):
     p = write_params(tmp_path / "m.params", params)
@@ -264,7 +251,7 @@ def test_check_needs_a_signal_it_can_fit(model_bin, tmp_path, kw, text):
     must_stop(check_run(model_bin, tmp_path, TYP, **kw), text)
 
 
-# ---- the model: inputs that must stop it -----------------------------------------------------
+# ---- THE MODEL: INPUTS THAT MUST STOP IT -----------------------------------------------------
 
 def must_stop(r, text):
     assert r.returncode != 0, r.stdout
@@ -332,7 +319,7 @@ def test_plusargs(model_bin, tmp_path, skip, bad, text):
     must_stop(subprocess.run(cmd, capture_output=True, text=True, timeout=60), text)
 
 
-# ---- the bench: deck assembly ----------------------------------------------------------------
+# ---- THE BENCH: DECK ASSEMBLY ----------------------------------------------------------------
 
 DECKS = os.path.join(CASES, "model_deck")
 
@@ -382,8 +369,9 @@ def test_assemble_failures(tmp_path):
         mb.assemble(os.path.join(DECKS, "benches", "top.sp"), str(noparam), net)
 
 
-# ---- the bench: ngspice logs -----------------------------------------------------------------
+# ---- THE BENCH: NGSPICE LOGS -----------------------------------------------------------------
 
+# tests/cases/model_*.log: captured from the model bench's runs, cut
 def read_case(name):
     with open(os.path.join(CASES, name)) as fh:
         return fh.read()
@@ -423,7 +411,7 @@ def test_log_error_lines_fail(line):
         mb.check_log(text, "model_inj.log")
 
 
-# ---- the bench: parameters -------------------------------------------------------------------
+# ---- THE BENCH: PARAMETERS -------------------------------------------------------------------
 
 def block_figures(beta=0.0095):
     ota = {"a0": 3e4, "fp_hz": 80.0, "gm1": 3e-4, "beta": beta,
@@ -508,7 +496,7 @@ def test_missing_model_binary(tmp_path):
         mb.run_model("x", "y", 1.2, 3e-3, 1e3, 1e-3, 1e-7, binary=str(tmp_path / "none"))
 
 
-# ---- the records' readings (tools/model_records.py, without its plots) ----------------------
+# ---- THE RECORDS' READINGS (tools/model_records.py, WITHOUT ITS PLOTS) ----------------------
 
 def load_tool(name):
     spec = importlib.util.spec_from_file_location(f"tool_{name}",
