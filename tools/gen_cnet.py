@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Generate cells/cnet.sp: Cin, Cfb, Rfb and Rb of sprquad's capacitor network.
-
-Cin is 100 cap_cmim units, each equal to the Cfb unit, so Cin/Cfb = 100 holds whatever the
-MIM's area and perimeter capacitances do (a single square of 100x area has 1/10 of the
-unit's perimeter share and reads 0.83% low). Rfb (rppd) sets Rfb Cfb = (1 k + Ron_in) Cin at typ;
-Rb (rhigh) is 15 MOhm typical. Usage:
-
-    python3 tools/gen_cnet.py                 # writes cells/cnet.sp (the product cell)
-    python3 tools/gen_cnet.py --cin single -o X.sp   # one big Cin a side (run-cost study only)
-    python3 tools/gen_cnet.py --ratio         # print the ratio error of each Cin option
-"""
+"""Generate cells/cnet.sp: Cin, Cfb, Rfb and Rb of sprquad's capacitor network."""
 import argparse
 import math
 import sys
@@ -24,6 +14,8 @@ GRID = 0.005          # um, layout grid
 
 # Design values
 C_UNIT = 200e-15      # F: Cfb, and Cin's unit
+# Cin of 100 Cfb units: the ratio holds whatever the MIM's area and perimeter terms do
+# (one square of 100x the area reads 0.83% low, --ratio)
 N_UNITS = 100         # Cin/Cfb
 R_BRIDGE = 1000.0     # Ohm, each side of the 4 x 2 k bridge
 RON_IN_TYP = 62.8     # Ohm, chop_tg at 0.5 V, mos_tt 1.2 V 27 C (run ron_tg_mos_tt.sp)
