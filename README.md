@@ -45,7 +45,8 @@ the pair's drains (Design failures, 26).
 
 ## Results
 
-The figures come from the whole sign-off runs of `.ci/run` on a clean clone at commit d2ace1e.
+The figures come from the whole sign-off runs of `.ci/run` on a clean clone at commit f8bee93,
+which took 1276 s on 8 cores (doc/run_costs.md). They are the same as at d2ace1e.
 `signoff run signoff/sprquad.toml` ended SIGNOFF OPEN on the two start-up rows with a signal,
 and `signoff run signoff/sprquad_core.toml` ended SIGNOFF OPEN on the two kit-rule rows. Both
 lists are in signoff/pending.

@@ -6,7 +6,7 @@ sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacit
 
 ## Where the figures come from
 
-- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit d2ace1e on 2026-12-25T02:58Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
+- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit f8bee93 on 2026-12-25T06:16Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
 - Gain: the rows func_typ, gain and model_gain read the output against the differential input at the pins inp/inn, behind the bridge's 1 kOhm arms; the row gain_bridge reads the same runs against the test source in series with the bridge.
 - Linearity and output range at 3 to 10 mV peak: doc/linearity.md (written by `make linearity`).
 - The model's records: doc/model_records.md (written by `make model`).
@@ -74,7 +74,7 @@ Run: `signoff run signoff/sprquad.toml`, verdict OPEN. Figures at the corners in
 
 Planted faults of signoff/sprquad.toml (signoff's faults check, each on a patched copy):
 
-- clkgen_q_edge: caught: caught by spec:logic_bench: 3316 (at most 0) at typ
+- clkgen_q_edge: caught: caught by spec:logic_bench: 3915 (at most 0) at typ
 - cnet_cfb_doubled: caught: caught by spec:model_gain_db: 34.1346 dB (at least 39.7, at most 40.3) at typ
 - drv_qn_inverting: caught: caught by spec:cmfb_rail_settled: 0 (at least 1) at typ rail=0; 6 values from 0 to 0, 6 outside
 
@@ -115,11 +115,11 @@ From signoff/pending as this page was written:
 
 - sprquad_core:spec:lu_b: tool: signoff voids a command bench that never reads $SIGNOFF_NETLIST, and this one measures the drawn GDS (tools/kitrules.py), not a netlist; make test's kitrules-check holds lu_worst_um <= 20 um in its place (12.6 um, chop_tg)
 - sprquad_core:spec:wide_line_space: tool: as lu_b; make test's kitrules-check holds wide_space_margin_um >= 0 in its place (+0.080 um, Metal1 beside a wide line in ota_in)
-- lock_about_logic_bench: find in the locked limits file, which only its owner edits: logic_bench's about calls the bench "of the clock generator around the model"; clkgen_bench checks rtl/clkgen.sv itself, in Icarus and Verilator, with no model of the amplifier in it
 - flow_density: not counted in clkgen_flow.violations: 13 items of the flow's DRC step on the lone routed clock generator, all global-density or 800 um window-coverage rules (Metal1-5, Activ, GatPoly at >= 35%; the block has 8-15%), which the chip's fill decides; listed in build/flow/figures.log (Design failures, 31)
 - sprquad:spec:startup_gain: missed: no settling inside the 1.2 ms record at any corner (startup_sig, 2 mismatch samples a corner, extracted core): at the record's end the gain still moves by 0.79-0.97 / 0.59-0.74 / 0.74-0.88 dB over the last 0.1 ms of window starts, the last 1 kHz period reading 39.11-39.44 / 39.61-39.83 / 39.50-39.66 dB at typ / slow_cold / fast_hot, since the summing nodes still charge through Rb from 0 V (tau ~0.3 ms at typ); the fast start (sreset, RS) is the planned fix
 - sprquad:spec:startup_sum: missed: the summing nodes are 12.2-12.4 mV (typ) and 30.9-31.4 mV (slow_cold) below VCMI at the end of the 1.2 ms record, so no settling time there; 872-876 us at fast_hot (startup_sig, extracted core); the fast start is the planned fix
 - coupling_assembly: not built yet: cnet and the assembly are not drawn, so the phase lines' coupling to sp/sn and the outputs' coupling across Cfb are in no extracted netlist (design review R13, R26); the offset bench with 0.1 and 1 fF planted between ph1 and sp read 3.0 and 30.5 uV (typ, outside CI), 30 uV a fF
+- ci_time: missed by a little: clean-clone .ci/run took 1420 s (d2ace1e), 1444 s (3414a15) and 1506 s (1943cd1, the same runs) on 8 cores against the 25 minutes (1500 s); signoff's spec check of signoff/sprquad.toml is 1312-1400 s of it, the faults check 86-93 s. The start-up-with-signal (6 runs of 1.2 ms) and full-scale runs (3 of 1.2 ms) added ~1,200 core-seconds; the fast start will let the start-up record shrink. A 2-core machine needs about 90 minutes
 
 ## The model's records
 
