@@ -1,7 +1,7 @@
 * fixture.inc: bridge, supply, IREF and ADC load shared by every bench
 * Defaults for a run by hand; the sign-off tool's corner parameters come last and win
 .param vdd = 1.2 vexc = 1.0 iref = 2u
-.param vsig = 0 fsig = 1k vtone = 0 ftone = 1k v_start = {vdd} t_ramp = 1n
+.param vdc = 0 vsig = 0 fsig = 1k vtone = 0 ftone = 1k v_start = {vdd} t_ramp = 1n
 
 * SUPPLY
 * Ramp, flat unless v_start and t_ramp are set, in series with the supply-rejection tone
@@ -21,9 +21,9 @@ rbr4 brn 0 2k
 * brp" (offset bench, typ, sample 3, at 310 us).
 cbr_p brp 0 1p
 cbr_n brn 0 1p
-* Test signal: vsig sin(2 pi fsig t) differential, half in series with each output
-vtsp inp brp dc 0 sin(0 {vsig/2} {fsig}) ac 0.5
-vtsn inn brn dc 0 sin(0 {-vsig/2} {fsig}) ac 0.5 180
+* Test signal: vdc + vsig sin(2 pi fsig t) differential, half in series with each output
+vtsp inp brp dc {vdc/2} sin({vdc/2} {vsig/2} {fsig}) ac 0.5
+vtsn inn brn dc {-vdc/2} sin({-vdc/2} {-vsig/2} {fsig}) ac 0.5 180
 
 * IREF with the reference's 100 MOhm
 iiref vdd iref {iref}
@@ -34,4 +34,4 @@ xcadc_p outp 0 cap_cmim w=36.5u l=36.5u
 xcadc_n outn 0 cap_cmim w=36.5u l=36.5u
 
 .include ../cells/sprquad.sp
-xdut vdd 0 inp inn outp outn iref c1 c2 q1 q2 sprquad
+xdut vdd 0 inp inn outp outn iref c1 c2 q1 q2 rs sprquad

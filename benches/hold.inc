@@ -1,4 +1,4 @@
-* hold.inc: held phase c1 = q1 = 1, c2 = q2 = 0 in place of clock.inc, for .op, .ac and .noise
+* hold.inc: held phase c1 = q1 = 1, c2 = q2 = 0, RS low, in place of clock.inc, for .op, .ac and .noise
 
 * Digital supply, as in clock.inc
 vddd vddd vdd_clean dc 0
@@ -11,3 +11,4 @@ r_hold_c1 c1 vddd 1717
 r_hold_q1 q1 vddd 1717
 r_hold_c2 c2 0 970
 r_hold_q2 q2 0 970
+r_hold_rs rs 0 970

@@ -10,7 +10,8 @@
 .include stage2.sp
 .include cmfb.sp
 .include bias.sp
-.subckt sprquad vdd vss inp inn outp outn iref c1 c2 q1 q2
+.include sreset.sp
+.subckt sprquad vdd vss inp inn outp outn iref c1 c2 q1 q2 rs
 * CHOPPERS
 xdch  c1 c2 ph1 ph1_b ph2 ph2_b vdd vss drv_ch
 * Phase wires, estimated until the core is placed and wired: one driver feeds CH_IN at the input
@@ -25,6 +26,8 @@ xcw_ph2_b ph2_b vss cparasitic c=20f
 xchin inp inn cip cin ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xchfb outn outp fbp fbn ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xcnet cip cin fbp fbn sp sn vcmi vss cnet
+* Fast start: 100 kOhm beside Rb while RS is high
+xsr   sp sn vcmi rs vdd vss sreset
 
 * OTA
 xota  sp sn fa fb la lb vbp_tail vbp_pc vbn_sink vbn_sc vctl vdd vss ota_in

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -5,68 +6,101 @@ import numpy as np
 
 sys.dont_write_bytecode = True  # leave no __pycache__ in the work tree
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import gain  # noqa: E402
 import waves  # noqa: E402
 from waves import MeasError  # noqa: E402
 
 
-def gain_track(t, vid, vod, fsig, fchop):
-    """(starts, gains_db) over one fsig period, windows stepped back by chopping periods."""
-    length = 1.0 / fsig
-    waves.whole_periods(length, fchop, "gain window against f_chop")
-    last = t[-1] - length
-    if last < t[0]:
-        raise MeasError(f"record {t[0]:.6g}..{t[-1]:.6g} s is shorter than one period of "
-                        f"{fsig:.6g} Hz")
-    count = int(np.floor((last - t[0]) * fchop * (1 + 1e-9))) + 1
-    starts = np.maximum(last - np.arange(count)[::-1] / fchop, t[0])  # no start at -1e-20 s
-    gains = [gain.gain_phase(t, vid, vod, fsig, s, s + length)[0] for s in starts]
-    return starts, np.array(gains)
+def window_means(t, y, t0, period, count):
+    """Means of y over count consecutive periods from t0."""
+    return np.array([waves.mean(t, y, t0 + k * period, t0 + (k + 1) * period)
+                     for k in range(count)])
 
 
-def settle_last_entry(tk, margin, t_end, hold):
-    """(time, settled): where margin last rises through 0; settled if held for hold to t_end."""
-    bad = np.nonzero(margin < 0)[0]
-    if bad.size == 0:
-        ts = tk[0]
-    elif bad[-1] == len(margin) - 1:
-        return t_end, False
-    else:
-        k = bad[-1]
-        ts = tk[k] + (tk[k + 1] - tk[k]) * (-margin[k]) / (margin[k + 1] - margin[k])
-    return ts, bool(t_end - ts >= hold * (1 - 1e-9))
+def last_outside(ends, inside, t_first):
+    """End of the last window outside its band (t_first if none): from there every one is in."""
+    out = np.nonzero(~inside)[0]
+    return t_first if out.size == 0 else float(ends[out[-1]])
 
 
-def gain_settle(starts, gains, band_db, hold):
-    """(time, settled, final gain, largest deviation in the last hold) of the windowed gain."""
-    final = gains[-1]
-    dev = np.abs(gains - final)
-    ts, ok = settle_last_entry(starts, band_db - dev, starts[-1], hold)
-    tail = starts >= starts[-1] - hold * (1 + 1e-9)
-    return ts, ok, final, float(dev[tail].max())
+def gain_windows(t, vid, vod, t0, period, count):
+    """Gain of each window, mean output over mean input (a static input)."""
+    vi = window_means(t, vid, t0, period, count)
+    vo = window_means(t, vod, t0, period, count)
+    if np.any(np.abs(vi) < 1e-6):
+        raise MeasError(f"input under 1 uV in a window ({np.min(np.abs(vi)):.3g} V): "
+                        "the bench needs a static input")
+    return vo / vi
 
 
-def summing_settle(t, vsp, vsn, vcmi, period, band):
-    """(time, settled) of both summing nodes onto VCMI, one-period means."""
-    tk, ep = waves.moving_mean(t, vsp - vcmi, period)
-    _, en = waves.moving_mean(t, vsn - vcmi, period)
-    margin = band - np.maximum(np.abs(ep), np.abs(en))
-    return settle_last_entry(tk, margin, t[-1], period)
+def deviation_db(gains, final):
+    """|20 log10(gain / final)|, infinite where the sign differs."""
+    ratio = gains / final
+    with np.errstate(divide="ignore"):
+        return np.where(ratio > 0, np.abs(20.0 * np.log10(np.where(ratio > 0, ratio, 1.0))),
+                        np.inf)
 
 
-def worst(values):
-    return max(values, key=abs)
+def settle(t, cols, t_rst, period, final_len, hold, band_db, sum_band, cm_band):
+    """Settling figures from RST_N's rise, each read over windows of one chopping period."""
+    count = int(math.floor((t[-1] - t_rst) / period * (1 + 1e-9)))
+    n_final = waves.whole_periods(final_len, 1.0 / period, "final span against f_chop")
+    n_hold = waves.whole_periods(hold, 1.0 / period, "hold span against f_chop")
+    if count < n_final + n_hold + 1:
+        raise MeasError(f"record of {1e6 * (t[-1] - t_rst):.1f} us after RST_N holds {count} "
+                        f"chopping periods, need {n_final + n_hold + 1} or more")
+    ends = t_rst + period * np.arange(1, count + 1)
+    decided = ends[count - n_final - 1]  # the last window before the final span
+
+    # Gain
+    gains = gain_windows(t, cols["vid"], cols["vod"], t_rst, period, count)
+    final = float(np.mean(gains[-n_final:]))
+    if abs(final) < 1.0:
+        raise MeasError(f"final gain {final:.3g}: no gain to settle to")
+    dev = deviation_db(gains, final)
+    half = n_final // 2
+    drift = abs(20.0 * math.log10(np.mean(gains[-n_final:-half]) / np.mean(gains[-half:])))
+    t_gain = last_outside(ends, dev <= band_db, ends[0])
+
+    # Summing nodes against VCMI
+    err_p = window_means(t, cols["vsp"] - cols["vcmi"], t_rst, period, count)
+    err_n = window_means(t, cols["vsn"] - cols["vcmi"], t_rst, period, count)
+    err = np.maximum(np.abs(err_p), np.abs(err_n))
+    t_sum = last_outside(ends, err <= sum_band, ends[0])
+
+    # Outputs' common mode against its own final value
+    cm = window_means(t, cols["vcm"], t_rst, period, count)
+    cm_final = float(np.mean(cm[-n_final:]))
+    t_cm = last_outside(ends, np.abs(cm - cm_final) <= cm_band, ends[0])
+
+    # A settling is decided only with hold of in-band windows before the final span, and a
+    # final span that is itself steady
+    steady = drift <= band_db / 4
+    fig = {"gain_final_db": 20.0 * math.log10(abs(final)), "gain_final_sign": math.copysign(1, final),
+           "gain_drift_end_db": drift, "decides_us": 1e6 * (decided - t_rst),
+           "sum_err_end_mv": 1e3 * float(max(err_p[-1], err_n[-1], key=abs)),
+           "cm_final_v": cm_final}
+    for name, ts in (("gain", t_gain), ("sum", t_sum), ("cm", t_cm)):
+        if steady and decided - ts >= hold * (1 - 1e-9):
+            fig[f"{name}_settle_us"] = 1e6 * (ts - t_rst)
+            fig[f"{name}_settle_vdd_us"] = 1e6 * ts
+    fig["gain_settled"] = float("gain_settle_us" in fig)
+    fig["sum_settled"] = float("sum_settle_us" in fig)
+    return fig
 
 
 def main(argv=None):
-    p = waves.parser("Start-up with a signal from startup_sig.dat.")
-    p.add_argument("--fsig", type=waves.positive, default=1e3, help="test signal (Hz)")
+    p = waves.parser("Start-up with a static input from startup_sig.dat.")
+    p.add_argument("--t-rst", type=waves.positive, required=True, help="RST_N's rise (s)")
     p.add_argument("--fchop", type=waves.positive, default=1e5, help="chopping frequency (Hz)")
+    p.add_argument("--final", type=waves.positive, default=5e-5,
+                   help="span at the record's end that gives the final values (s)")
+    p.add_argument("--hold", type=waves.positive, default=5e-5,
+                   help="least span in band before the final span (s)")
     p.add_argument("--gain-band", type=waves.positive, default=0.1, help="gain band (dB)")
-    p.add_argument("--gain-hold", type=waves.positive, default=1e-4,
-                   help="least stretch of in-band window starts (s)")
     p.add_argument("--sum-band", type=waves.positive, default=5e-3,
                    help="summing-node band around VCMI (V)")
+    p.add_argument("--cm-band", type=waves.positive, default=0.05,
+                   help="output common-mode band around its final value (V)")
     args = p.parse_args(argv)
 
     # Read the run
@@ -74,31 +108,23 @@ def main(argv=None):
     t = d["time"]
     if t[0] != 0.0:
         raise MeasError(f"{d['_path']}: record starts at {t[0]:.6g} s, need t = 0")
-    cols = {n: waves.column(d, n) for n in ("vid", "vod", "vsp", "vsn", "vcmi")}
+    cols = {n: waves.column(d, n) for n in ("vid", "vod", "vcm", "vsp", "vsn", "vcmi", "vrs")}
     period = 1.0 / args.fchop
-    waves.check_steps(t, t[0], t[-1], args.fchop, "start-up moving average")
+    if args.t_rst >= t[-1]:
+        raise MeasError(f"RST_N's rise {args.t_rst:.6g} s is past the record's end {t[-1]:.6g} s")
+    waves.check_steps(t, args.t_rst, t[-1], args.fchop, "start-up windows")
 
-    # Gain over sliding periods
-    starts, gains = gain_track(t, cols["vid"], cols["vod"], args.fsig, args.fchop)
-    tg, gain_ok, final, dev_end = gain_settle(starts, gains, args.gain_band, args.gain_hold)
+    # RS: high at RST_N's rise, low at the end; its fall is printed
+    i_rst = np.searchsorted(t, args.t_rst)
+    vdd_end = float(np.max(cols["vrs"]))
+    if cols["vrs"][i_rst] < vdd_end / 2 or cols["vrs"][-1] > vdd_end / 2:
+        raise MeasError("RS is not high at RST_N's rise and low at the end")
+    tc, sense = waves.crossings(t[i_rst:], cols["vrs"][i_rst:], vdd_end / 2)
+    falls = tc[sense < 0]
 
-    # Summing nodes
-    ts, sum_ok = summing_settle(t, cols["vsp"], cols["vsn"], cols["vcmi"], period, args.sum_band)
-    t1 = t[-1]
-    err_p = waves.mean(t, cols["vsp"] - cols["vcmi"], t1 - period, t1)
-    err_n = waves.mean(t, cols["vsn"] - cols["vcmi"], t1 - period, t1)
-
-    fig = {"gain_settle_us": 1e6 * tg, "gain_settled": float(gain_ok), "gain_final_db": final,
-           "gain_dev_end_db": dev_end,
-           "sum_settle_us": 1e6 * ts, "sum_settled": float(sum_ok),
-           "sum_err_end_mv": 1e3 * worst((err_p, err_n)), "sp_err_end_mv": 1e3 * err_p,
-           "sn_err_end_mv": 1e3 * err_n,
-           "vcmi_end_v": waves.mean(t, cols["vcmi"], t1 - period, t1)}
-    # Undecided settling times are left out, not set to the record length
-    if not gain_ok:
-        del fig["gain_settle_us"]
-    if not sum_ok:
-        del fig["sum_settle_us"]
+    fig = settle(t, cols, args.t_rst, period, args.final, args.hold, args.gain_band,
+                 args.sum_band, args.cm_band)
+    fig["rs_fall_us"] = 1e6 * (falls[0] - args.t_rst)
     return fig
 
 

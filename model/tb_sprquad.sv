@@ -9,7 +9,7 @@ module tb_sprquad;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic c1, c2, q1, q2;
+    logic c1, c2, q1, q2, rs;
     real  inp, inn, outp, outn, vdd;
     real  vsig, fsig, tstop, tstep, vid;
     string out_name;
@@ -24,9 +24,10 @@ module tb_sprquad;
     int   failures = 0;
     int   c1_rises = 0;
     real  fit_t0, fit_s, fit_c, out_min, out_max, gain_db, ideal_db, phase_deg;
+    real  rs_fall_ns = -1.0;
     longint fit_n = 0;
 
-    clkgen u_clkgen (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2));
+    clkgen u_clkgen (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2), .rs(rs));
     sprquad u_model (.inp(inp), .inn(inn), .vdd(vdd), .c1(c1), .c2(c2), .q1(q1), .q2(q2),
                      .outp(outp), .outn(outn));
 
@@ -96,6 +97,7 @@ module tb_sprquad;
                 if (q1 == q2) fail("q1 and q2 not complementary");
                 if (q1 != q1_last && (c1 || c2 || c_last)) fail("quad edge outside the chopper dead time");
                 if (c1 && !c1_last) c1_rises++;
+                if (!rs && rs_fall_ns < 0.0) rs_fall_ns = $realtime;
             end
             q1_last = q1;
             c1_last = c1;
@@ -144,6 +146,10 @@ module tb_sprquad;
         if (out_min < RAIL_MARGIN || out_max > vdd - RAIL_MARGIN) fail("output at a rail");
         n_chop = (tstop * 1.0e9 - T_RST_NS) / T_CHOP_NS;
         if (c1_rises < n_chop - 1.0 || c1_rises > n_chop + 1.0) fail("chopper period");
+        // RS: 384 clocks after the release, seen within a model step
+        $display("rs_fall_us = %.4f", (rs_fall_ns - T_RST_NS) * 1.0e-3);
+        if (rs_fall_ns < 0.0 || rs_fall_ns - T_RST_NS > 384.0 * T_CLK_NS + u_model.DT_NS
+            || rs_fall_ns - T_RST_NS < 383.0 * T_CLK_NS) fail("RS fall");
         $display("failures = %0d", failures);
         $display("tb_sprquad: checked to %g s", tstop);
     endtask

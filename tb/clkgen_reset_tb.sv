@@ -10,10 +10,10 @@ module clkgen_reset_tb;
 
     logic clk   = 1'b0;
     logic rst_n = 1'b0;                    // reset asserted from time zero, with no edge
-    logic c1, c2, q1, q2;
+    logic c1, c2, q1, q2, rs;
 
     // Registers with no initial value: x in Icarus, as +verilator+rand+reset sets them in Verilator
-    clkgen dut (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2));
+    clkgen dut (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2), .rs(rs));
 
     always #(TCLK / 2) clk = ~clk;
 

@@ -46,9 +46,9 @@ module clkgen_tb;
 
     logic clk   = 1'b0;
     logic rst_n = 1'b0;               // reset from time zero
-    logic c1, c2, q1, q2;
+    logic c1, c2, q1, q2, rs;
 
-    clkgen dut (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2));
+    clkgen dut (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2), .rs(rs));
 
     always #(TCLK / 2) clk = ~clk;
 

@@ -1054,110 +1054,105 @@ def test_startup_failures(tmp_path):
 # ---- STARTUP_SIG -----------------------------------------------------------------------------
 
 VCMI = 0.61
-PHI = 0.66  # vid peaks at 145 us, inside the 10 us before a step at 150 us
+T_RST = 20e-6
+VDC = 3e-3
 
 
-def sig_case(tmp_path, gain_of_t, sum_p=(0.35, 100e-6), sum_n=(0.3, 80e-6), t_end=1.3e-3,
-             end_p=0.0, end_n=0.0, t0=0.0, drop=None, vid_amp=3e-3):
-    """startup_sig.dat: vid 3 mV at 1 kHz; vod = gain_of_t(t) vid plus a 30 mV triangle at
-    f_chop; each summing node below VCMI by a exp(-t / tau) (sum_p, sum_n) plus end_p / end_n
-    and a 4 mV triangle at f_chop; VCMI itself ramps by 20 mV with a 5 us time constant."""
-    t = grid(t_end, 0.05e-6, 0.5e-6, seed=5, extra=tri_corners(FCHOP, t_end)) + t0
-    vid = vid_amp * np.sin(2 * np.pi * 1e3 * t + PHI)
+def sig_case(tmp_path, gain_of_t, sum_p=(0.35, 8e-6), sum_n=(0.3, 6e-6), t_end=320e-6,
+             end_p=0.0, end_n=0.0, t0=0.0, drop=None, vdc=VDC, rs_fall=80e-6, cm=(0.3, 10e-6)):
+    """startup_sig.dat: a static vid; vod = gain_of_t(t) vid plus a 30 mV triangle at f_chop;
+    each summing node below VCMI by a exp(-t / tau) plus end_p / end_n and a 4 mV triangle;
+    the outputs' common mode 0.6 V plus a exp(-t / tau); RS high until rs_fall."""
+    t = grid(t_end, 0.05e-6, 0.5e-6, seed=5,
+             extra=np.concatenate((tri_corners(FCHOP, t_end), [rs_fall, rs_fall + 1e-8]))) + t0
+    vid = np.full_like(t, vdc)
     vcmi = VCMI - 0.02 * np.exp(-t / 5e-6)
     ripple = triangle(t, FCHOP, 4e-3)
     cols = {"time": t, "vid": vid, "vod": gain_of_t(t) * vid + triangle(t, FCHOP, 0.03),
+            "vcm": 0.6 + cm[0] * np.exp(-t / cm[1]),
             "vsp": vcmi - sum_p[0] * np.exp(-t / sum_p[1]) + end_p + ripple,
             "vsn": vcmi - sum_n[0] * np.exp(-t / sum_n[1]) + end_n - ripple,
-            "vcmi": vcmi}
+            "vcmi": vcmi, "vrs": np.interp(t, [0, rs_fall, rs_fall + 1e-8], [1.2, 1.2, 0.0])}
     if drop:
         del cols[drop]
     write_dat(tmp_path / "startup_sig.dat", cols)
     return tmp_path
 
 
+def run_sig(d, *extra):
+    return startup_sig.main(["--dir", str(d), "--t-rst", str(T_RST), *extra])
+
+
 def step_gain(t_step, before):
     return lambda t: np.where(t < t_step, 100.0 * before, 100.0)
 
 
-def ref_gain_settle(gain_of_t, band=0.1, t_end=1.3e-3):
-    """The windows' gains of the synthetic signal on a fine even grid (5 ns), then the start
-    after the last window off by more than band, linear between window starts."""
-    starts = t_end - 1e-3 - 1e-5 * np.arange(31)[::-1]
-    dev = []
-    for s in starts:
-        t = s + 5e-9 * np.arange(200001)
-        x = np.sin(2 * np.pi * 1e3 * t + PHI)
-        e = np.exp(-2j * np.pi * 1e3 * t)
-        dev.append(20 * math.log10(abs(np.trapezoid(gain_of_t(t) * x * e, t))
-                                   / abs(np.trapezoid(x * e, t))))
-    dev = np.abs(np.array(dev) - dev[-1])
-    k = np.nonzero(dev > band)[0][-1]
-    return starts[k] + 1e-5 * (dev[k] - band) / (dev[k] - dev[k + 1])
+def window_settle(a, tau, band):
+    """End of the last chopping-period window from T_RST whose mean of a exp(-t / tau) exceeds
+    band, from RST_N's rise (s)."""
+    k = np.arange(40)
+    t0 = T_RST + k * T_CHOP
+    means = a * tau / T_CHOP * (np.exp(-t0 / tau) - np.exp(-(t0 + T_CHOP) / tau))
+    out = np.nonzero(means > band)[0]
+    return (out[-1] + 1) * T_CHOP if out.size else T_CHOP
 
 
-def test_settle_last_entry():
-    tk = np.arange(5.0)
-    assert startup_sig.settle_last_entry(tk, np.array([-1, -0.5, 0.5, 1, 1]), 4.0, 2.0) == \
-        (1.5, True)
-    assert startup_sig.settle_last_entry(tk, np.array([-1, -0.5, 0.5, 1, 1]), 4.0, 3.0) == \
-        (1.5, False)
-    assert startup_sig.settle_last_entry(tk, np.array([1, -3, 1, 1, 1]), 4.0, 1.0) == \
-        (1.75, True)
-    assert startup_sig.settle_last_entry(tk, np.ones(5), 4.0, 1.0) == (0.0, True)
-    assert startup_sig.settle_last_entry(tk, np.array([1, 1, 1, 1, -1]), 4.0, 1.0)[1] is False
-
-
-@pytest.mark.parametrize("t_step, before", [(150e-6, 0.2), (150e-6, 1.8), (83e-6, 0.2)])
-def test_startup_sig_gain_step(tmp_path, t_step, before):
-    # the gain steps to 100 from 0.2 or 1.8 times that; the window starting a chopping period
-    # before 150 us holds 10 us of the old gain near vid's peak, ~0.14 dB off either way
-    r = startup_sig.main(["--dir", str(sig_case(tmp_path, step_gain(t_step, before)))])
-    want = ref_gain_settle(step_gain(t_step, before))
-    assert r["gain_settle_us"] == pytest.approx(1e6 * want, abs=0.2)
-    assert 1e6 * t_step - 40 < r["gain_settle_us"] <= 1e6 * t_step
-    if t_step == 150e-6:
-        assert r["gain_settle_us"] > 140
+@pytest.mark.parametrize("t_step, before, want_us", [
+    (90e-6, 0.2, 70.0),     # on a window's edge: the window before it is the last one off
+    (90e-6, 1.8, 70.0),     # the same from above
+    (85e-6, 0.2, 70.0),     # inside a window: that window ends at 90 us
+    (140e-6, 0.2, 120.0),   # past the fast start's 100 us, inside startup_gain's 1000 us
+    (90e-6, 1.0105, 10.0),  # a 0.09 dB step stays in band: the first window
+    (90e-6, 0.9877, 70.0),  # a 0.107 dB step does not
+])
+def test_startup_sig_gain_step(tmp_path, t_step, before, want_us):
+    r = run_sig(sig_case(tmp_path, step_gain(t_step, before)))
+    assert r["gain_settle_us"] == pytest.approx(want_us, abs=1e-6)
+    assert r["gain_settle_vdd_us"] == pytest.approx(want_us + 20.0, abs=1e-6)
     assert r["gain_settled"] == 1
-    assert r["gain_final_db"] == pytest.approx(40.0, abs=1e-3)
-    assert r["gain_dev_end_db"] < 1e-3
+    assert r["gain_final_db"] == pytest.approx(40.0, abs=1e-6)
+    assert r["gain_final_sign"] == 1
+    assert r["gain_drift_end_db"] < 1e-6
+    assert r["decides_us"] == pytest.approx(250.0)
+    assert r["rs_fall_us"] == pytest.approx(60.0, abs=0.01)
 
 
-@pytest.mark.parametrize("t_step, settled", [(83e-6, 1), (125e-6, 0)])
-def test_startup_sig_gain_hold_in_the_bench_record(tmp_path, t_step, settled):
-    # the bench's 1.2 ms record: window starts 0 to 0.2 ms, of which the last 0.1 ms must hold
-    d = sig_case(tmp_path, step_gain(t_step, 0.2), t_end=1.2e-3)
-    r = startup_sig.main(["--dir", str(d), "--gain-hold", "1e-4"])
+def test_startup_sig_negative_gain(tmp_path):
+    r = run_sig(sig_case(tmp_path, lambda t: np.full_like(t, -100.0)))
+    assert r["gain_final_sign"] == -1 and r["gain_final_db"] == pytest.approx(40.0, abs=1e-6)
+    assert r["gain_settle_us"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("t_step, settled", [(220e-6, 1), (230e-6, 0)])
+def test_startup_sig_gain_hold(tmp_path, t_step, settled):
+    # 50 us in band must come before the final 50 us (from 270 us on)
+    r = run_sig(sig_case(tmp_path, step_gain(t_step, 0.2)))
     assert r["gain_settled"] == settled
     assert ("gain_settle_us" in r) == bool(settled)
-    assert (r["gain_dev_end_db"] > 0.1) != bool(settled)
 
 
-@pytest.mark.parametrize("tau", [0.3e-3, 1e-3])
-def test_startup_sig_gain_still_moving(tmp_path, tau):
-    # a gain that still rises at the record's end: within 0.1 dB of the last window over the
-    # last few windows only, so no settling time (never the record's length)
-    gain_of_t = lambda t: 100.0 * (1 - 0.5 * np.exp(-t / tau))  # noqa: E731
-    r = startup_sig.main(["--dir", str(sig_case(tmp_path, gain_of_t))])
-    assert r["gain_settled"] == 0
-    assert "gain_settle_us" not in r
-    assert r["gain_dev_end_db"] > 0.1
+def test_startup_sig_gain_still_moving(tmp_path):
+    # a gain still rising at the end: the final span drifts, so no settling time at all
+    gain_of_t = lambda t: 100.0 * (1 - 0.5 * np.exp(-t / 100e-6))  # noqa: E731
+    r = run_sig(sig_case(tmp_path, gain_of_t))
+    assert r["gain_drift_end_db"] > 0.025
+    assert r["gain_settled"] == 0 and r["sum_settled"] == 0
+    assert "gain_settle_us" not in r and "sum_settle_us" not in r
 
 
 @pytest.mark.parametrize("sum_p, sum_n", [
-    ((0.35, 150e-6), (0.30, 100e-6)),   # sp settles last
-    ((0.30, 100e-6), (0.35, 150e-6)),   # sn settles last
+    ((0.35, 30e-6), (0.30, 12e-6)),   # sp settles last
+    ((0.30, 12e-6), (0.35, 30e-6)),   # sn settles last
 ])
 def test_startup_sig_summing_nodes_known(tmp_path, sum_p, sum_n):
-    # each node's period average of a exp(-t / tau) reaches 5 mV at exp_settle; the slower wins
     d = sig_case(tmp_path, step_gain(0.0, 1.0), sum_p=sum_p, sum_n=sum_n)
-    r = startup_sig.main(["--dir", str(d)])
-    want = max(exp_settle(*sum_p, 5e-3), exp_settle(*sum_n, 5e-3))
-    assert r["sum_settle_us"] == pytest.approx(1e6 * want, abs=0.05)
+    r = run_sig(d)
+    want = max(window_settle(*sum_p, 5e-3), window_settle(*sum_n, 5e-3))
+    assert r["sum_settle_us"] == pytest.approx(1e6 * want, abs=1e-6)
+    assert 100 < r["sum_settle_us"] < 200
     assert r["sum_settled"] == 1
-    assert abs(r["sum_err_end_mv"]) < 0.1  # 0.06 mV of the slower node is left
-    assert r["vcmi_end_v"] == pytest.approx(VCMI, abs=1e-9)
-    assert r["gain_settle_us"] == pytest.approx(0.0, abs=1e-6) and r["gain_settle_us"] >= 0
+    assert r["cm_settle_us"] == pytest.approx(1e6 * window_settle(0.3, 10e-6, 0.05), abs=1e-6)
+    assert r["cm_final_v"] == pytest.approx(0.6, abs=1e-6)
 
 
 @pytest.mark.parametrize("end_p, end_n, worst", [
@@ -1167,40 +1162,34 @@ def test_startup_sig_summing_nodes_known(tmp_path, sum_p, sum_n):
 ])
 def test_startup_sig_summing_nodes_not_settled(tmp_path, end_p, end_n, worst):
     d = sig_case(tmp_path, step_gain(0.0, 1.0), end_p=end_p, end_n=end_n)
-    r = startup_sig.main(["--dir", str(d)])
-    assert r["sum_settled"] == 0
-    assert "sum_settle_us" not in r
-    assert r["sum_err_end_mv"] == pytest.approx(worst, abs=0.01)
-    assert (r["sp_err_end_mv"], r["sn_err_end_mv"]) == pytest.approx(
-        (1e3 * end_p, 1e3 * end_n), abs=0.01)
-
-
-def test_startup_sig_summing_nodes_slow(tmp_path):
-    # tau 0.32 ms from 0.35 V below: 6 mV left in the last period, so no settling time
-    tau = 0.32e-3
-    d = sig_case(tmp_path, step_gain(0.0, 1.0), sum_p=(0.35, tau), sum_n=(0.30, tau))
-    r = startup_sig.main(["--dir", str(d)])
+    r = run_sig(d)
     assert r["sum_settled"] == 0 and "sum_settle_us" not in r
-    err = -0.35 * tau / T_CHOP * (math.exp(T_CHOP / tau) - 1) * math.exp(-1.3e-3 / tau)
-    assert r["sum_err_end_mv"] == pytest.approx(1e3 * err, rel=1e-3)
+    assert r["sum_err_end_mv"] == pytest.approx(worst, abs=0.01)
+    assert r["gain_settled"] == 1
 
 
 def test_startup_sig_failures(tmp_path):
-    must_fail("startup_sig", "--dir", tmp_path, match="not found")
-    d = sig_case(tmp_path, step_gain(0.0, 1.0), drop="vcmi")
-    must_fail("startup_sig", "--dir", d, match="no column 'vcmi'")
-    d = sig_case(tmp_path, step_gain(0.0, 1.0), t0=1e-6)
-    must_fail("startup_sig", "--dir", d, match="need t = 0")
-    d = sig_case(tmp_path, step_gain(0.0, 1.0), t_end=0.9e-3)
-    must_fail("startup_sig", "--dir", d, match="shorter than one period")
-    d = sig_case(tmp_path, step_gain(0.0, 1.0), vid_amp=0.0)
-    must_fail("startup_sig", "--dir", d, match="zero amplitude")
+    must_fail("startup_sig", "--dir", tmp_path, "--t-rst", T_RST, match="not found")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), drop="vrs")
+    must_fail("startup_sig", "--dir", d, "--t-rst", T_RST, match="no column 'vrs'")
     d = sig_case(tmp_path, step_gain(0.0, 1.0))
-    must_fail("startup_sig", "--dir", d, "--fchop", "1.5e3", match="not a whole number")
+    must_fail("startup_sig", "--dir", d, match="--t-rst")
+    must_fail("startup_sig", "--dir", d, "--t-rst", 1e-3, match="past the record's end")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), t0=1e-6)
+    must_fail("startup_sig", "--dir", d, "--t-rst", T_RST, match="need t = 0")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), t_end=120e-6)
+    must_fail("startup_sig", "--dir", d, "--t-rst", T_RST, match="need 11 or more")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), vdc=0.0)
+    must_fail("startup_sig", "--dir", d, "--t-rst", T_RST, match="static input")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0), rs_fall=10e-6)
+    must_fail("startup_sig", "--dir", d, "--t-rst", T_RST, match="RS is not high")
+    d = sig_case(tmp_path, step_gain(0.0, 1.0))
+    must_fail("startup_sig", "--dir", d, "--t-rst", T_RST, "--final", "4.5e-5",
+              match="not a whole number")
     lines = (d / "startup_sig.dat").read_text().splitlines()
     lines[50] = lines[50].replace(lines[50].split()[3], "1.2.3", 1)
     (d / "startup_sig.dat").write_text("\n".join(lines) + "\n")
-    must_fail("startup_sig", "--dir", d, match="unparsable")
+    must_fail("startup_sig", "--dir", d, "--t-rst", T_RST, match="unparsable")
 
 
 # ---- MODEL BENCH'S HALF-PERIOD READ (gain.gain_phase_fit) -------------------------------
