@@ -85,6 +85,7 @@ def settle(t, cols, t_rst, period, final_len, hold, band_db, sum_band, cm_band):
             fig[f"{name}_settle_vdd_us"] = 1e6 * ts
     fig["gain_settled"] = float("gain_settle_us" in fig)
     fig["sum_settled"] = float("sum_settle_us" in fig)
+    fig["settled"] = min(fig["gain_settled"], fig["sum_settled"])
     return fig
 
 

@@ -1111,6 +1111,7 @@ def test_startup_sig_gain_step(tmp_path, t_step, before, want_us):
     assert r["gain_settle_vdd_us"] == pytest.approx(want_us + 20.0, abs=1e-6)
     assert r["gain_settled"] == 1
     assert r["gain_final_db"] == pytest.approx(40.0, abs=1e-6)
+    assert r["settled"] == 1
     assert r["gain_final_sign"] == 1
     assert r["gain_drift_end_db"] < 1e-6
     assert r["decides_us"] == pytest.approx(250.0)
@@ -1138,6 +1139,7 @@ def test_startup_sig_gain_still_moving(tmp_path):
     assert r["gain_drift_end_db"] > 0.025
     assert r["gain_settled"] == 0 and r["sum_settled"] == 0
     assert "gain_settle_us" not in r and "sum_settle_us" not in r
+    assert r["settled"] == 0
 
 
 @pytest.mark.parametrize("sum_p, sum_n", [
@@ -1164,6 +1166,7 @@ def test_startup_sig_summing_nodes_not_settled(tmp_path, end_p, end_n, worst):
     d = sig_case(tmp_path, step_gain(0.0, 1.0), end_p=end_p, end_n=end_n)
     r = run_sig(d)
     assert r["sum_settled"] == 0 and "sum_settle_us" not in r
+    assert r["settled"] == 0
     assert r["sum_err_end_mv"] == pytest.approx(worst, abs=0.01)
     assert r["gain_settled"] == 1
 
