@@ -28,9 +28,14 @@ SIGNALS = [
      "chopper phases from clkgen: c1 straight, c2 crossed, both low for 312.5 ns at each swap"),
     ("q1, q2", "in", "logic (VDD)", "0 / VDD",
      "quad phases from clkgen, complementary, their edge inside the chopper's dead time"),
+    ("rs", "in", "logic (VDD)", "0 / VDD",
+     "fast start from clkgen: while high, sreset joins each summing node to VCMI through "
+     "about 100 kOhm beside Rb"),
     ("clk (clkgen)", "in", "logic", "6.4 MHz", "the bench clock: f_chop = clk / 64 = 100 kHz"),
     ("rst_n (clkgen)", "in", "logic", "active low, asynchronous",
-     "holds c1 = q1 = 1, c2 = q2 = 0 while low"),
+     "holds c1 = q1 = 1, c2 = q2 = 0 and rs = 1 while low; rs stays high for 384 clocks (60 us) "
+     "after the rise. Pulse rst_n whenever the clock restarts, since the summing nodes drift "
+     "through Rb while it is stopped"),
 ]
 
 # Kind of run of each bench, for the source column
