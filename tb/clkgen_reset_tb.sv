@@ -4,7 +4,8 @@ module clkgen_reset_tb;
 
     localparam int PERIOD      = 64;       // clocks a chopping period
     localparam int RST_CNT     = 2;        // the count that a release continues from
-    localparam int RUN_PERIODS = 5;        // periods checked after the release
+    localparam int RS_CLOCKS   = 384;      // RS falls on this clock after the release
+    localparam int RUN_PERIODS = 7;        // periods checked after the release: RS falls in the 7th
     localparam real TCLK       = 156.25;   // ns: 6.4 MHz
     localparam real T_REL      = 1000.0;   // ns: as benches/clock.inc, 15.6 ns before a rising edge
 
@@ -26,44 +27,54 @@ module clkgen_reset_tb;
         return {t_c1, t_c2, t_q1, !t_q1};
     endfunction
 
-    // An output unknown (x or z): the XOR of the four is x then. Not $isunknown: Icarus 13 can
+    // An output unknown (x or z): the XOR of the five is x then. Not $isunknown: Icarus 13 can
     // return 1 for it on a concatenation or a function's result with no bit unknown.
-    function automatic bit unknown(input logic [3:0] v);
+    function automatic bit unknown(input logic [4:0] v);
         return (^v) === 1'bx;
     endfunction
 
     int cnt_ref = RST_CNT;                 // the table's count that the outputs should show
+    int rs_clocks = 0;                     // rising clock edges since the release
     int reset_failures = 0;
     int samples = 0;
     int printed = 0;
 
-    always @(posedge clk) if (rst_n === 1'b1) cnt_ref = (cnt_ref + 1) % PERIOD;
+    always @(posedge clk) begin
+        if (rst_n === 1'b1) begin
+            cnt_ref = (cnt_ref + 1) % PERIOD;
+            rs_clocks++;
+        end
+    end
 
     task automatic fail(input string what, input string where);
         reset_failures++;
         if (printed < 20) begin
             printed++;
-            $display("FAIL at %0t (%s): %s (c1 c2 q1 q2 = %b %b %b %b, rst_n %b)",
-                     $realtime, where, what, c1, c2, q1, q2, rst_n);
+            $display("FAIL at %0t (%s): %s (c1 c2 q1 q2 rs = %b %b %b %b %b, rst_n %b)",
+                     $realtime, where, what, c1, c2, q1, q2, rs, rst_n);
         end
     endtask
 
     // At the event itself: unknown outputs only (the edge's own updates may still be pending).
     task automatic check_known(input string where);
         samples++;
-        if (unknown({c1, c2, q1, q2})) fail("unknown output", where);
+        if (unknown({c1, c2, q1, q2, rs})) fail("unknown output", where);
     endtask
 
-    // Settled: unknown, the reset's levels, or the table after the release.
+    // Settled: unknown, the reset's levels, or the table after the release; RS high in reset
+    // and up to the RS_CLOCKS-th clock after the release, low from there
     task automatic check_all(input string where);
         logic [3:0] v;
         v = {c1, c2, q1, q2};
         samples++;
-        if (unknown(v)) fail("unknown output", where);
+        if (unknown({v, rs})) fail("unknown output", where);
         else if (rst_n !== 1'b0 && rst_n !== 1'b1) fail("RST_N unknown", where);
         else if (!rst_n && v != 4'b1010) fail("not c1 = q1 = 1, c2 = q2 = 0 in reset", where);
+        else if (!rst_n && rs != 1'b1) fail("RS not high in reset", where);
         else if (rst_n && v != table_at(cnt_ref))
             fail($sformatf("not the table at count %0d (%b)", cnt_ref, table_at(cnt_ref)), where);
+        else if (rst_n && rs != (rs_clocks < RS_CLOCKS))
+            fail($sformatf("RS %b %0d clocks after the release", rs, rs_clocks), where);
     endtask
 
     initial begin
@@ -73,7 +84,7 @@ module clkgen_reset_tb;
         check_all("time 0 settled, 1 ps");
     end
 
-    always @(c1 or c2 or q1 or q2) begin
+    always @(c1 or c2 or q1 or q2 or rs) begin
         check_known("output change");
         #0.001;
         check_all("1 ps after an output change");

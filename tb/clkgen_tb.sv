@@ -9,13 +9,14 @@ module clkgen_tb;
     localparam int Q_HIGH  = 32;      // clocks each q is high
     localparam int LONGEST = 34;      // the longest level in the table: c low, PERIOD - C_HIGH
     localparam int RST_CNT = 2;       // the count that a release continues from
+    localparam int RS_CLOCKS = 384;   // RS falls on this clock after a release
     localparam real TCLK    = 156.25; // ns: 6.4 MHz
-    localparam int MAX_CLOCKS = 30000; // the run's bound, above its 18,788 clocks
+    localparam int MAX_CLOCKS = 40000; // the run's bound, above its 31,076 clocks
 
     // Checks
     localparam int K_X = 0, K_OVERLAP = 1, K_COMPL = 2, K_AGREE = 3, K_DEAD = 4, K_QEDGE = 5,
                    K_PULSE = 6, K_HALVES = 7, K_PERIOD = 8, K_TABLE = 9, K_RESET = 10,
-                   K_RELEASE = 11, K_CHANGE = 12, N_CHECKS = 13;
+                   K_RELEASE = 11, K_RS = 12, K_CHANGE = 13, N_CHECKS = 14;
 
     function automatic string check_name(input int k);
         case (k)
@@ -31,6 +32,8 @@ module clkgen_tb;
             K_TABLE:   return "table";       // outputs unlike the table at the bench's count
             K_RESET:   return "reset";       // not c1 = q1 = 1, c2 = q2 = 0 in reset
             K_RELEASE: return "release";     // an output moved at the release
+            K_RS:      return "rs";          // RS unknown, not high in reset and for RS_CLOCKS
+                                             // clocks after a release, not low after, or a glitch
             default:   return "change";      // x, overlap, complement or reset, 1 ps after a change
         endcase
     endfunction
@@ -68,6 +71,7 @@ module clkgen_tb;
 
     int cnt_ref = RST_CNT;            // the table's count that the outputs should show
     int clocks = 0;                   // rising clock edges so far
+    int rs_clocks = 0;                // rising clock edges since the last release
 
     // ---- FAILURES ----
     int failures = 0;
@@ -79,8 +83,8 @@ module clkgen_tb;
         fails_of[k]++;
         if (printed < 20) begin
             printed++;
-            $display("FAIL %s at %0t: %s (c1 c2 q1 q2 = %b %b %b %b, rst_n %b, count %0d)",
-                     check_name(k), $realtime, what, c1, c2, q1, q2, rst_n, cnt_ref);
+            $display("FAIL %s at %0t: %s (c1 c2 q1 q2 rs = %b %b %b %b %b, rst_n %b, count %0d)",
+                     check_name(k), $realtime, what, c1, c2, q1, q2, rs, rst_n, cnt_ref);
         end
     endtask
 
@@ -102,7 +106,10 @@ module clkgen_tb;
     // ---- BENCH'S COUNT ----
     always @(posedge clk) begin
         clocks++;
-        if (rst_n === 1'b1) cnt_ref = (cnt_ref + 1) % PERIOD;
+        if (rst_n === 1'b1) begin
+            cnt_ref = (cnt_ref + 1) % PERIOD;
+            rs_clocks++;
+        end
         if (clocks > MAX_CLOCKS) begin
             $display("clkgen_tb: clock bound %0d passed, run stopped without a figure", MAX_CLOCKS);
             $finish;
@@ -140,6 +147,37 @@ module clkgen_tb;
         end
     end
 
+    // ---- RS ----
+    // RS's level from the bench's count: high in reset and up to the RS_CLOCKS-th clock after
+    // the release, low from that clock on
+    function automatic logic rs_ref();
+        return (rst_n === 1'b0) || (rs_clocks < RS_CLOCKS);
+    endfunction
+
+    task automatic check_rs(input string where);
+        if (rs === 1'bx || rs === 1'bz) fail(K_RS, {"RS unknown ", where});
+        else if (rs !== rs_ref())
+            fail(K_RS, $sformatf("RS %b %s, %0d clocks after the release", rs, where, rs_clocks));
+    endtask
+
+    // Edges are counted where they happen, so that a glitch of no width still counts: RS rises
+    // only as the reset is asserted and falls once a release, on the RS_CLOCKS-th clock.
+    always @(posedge rs) begin
+        if (rst_n !== 1'b0) fail(K_RS, "RS rose out of reset");
+    end
+
+    always @(negedge rs) begin
+        #0.001;
+        if (rst_n !== 1'b1) fail(K_RS, "RS fell in reset");
+        else if (rs_clocks != RS_CLOCKS)
+            fail(K_RS, $sformatf("RS fell %0d clocks after the release", rs_clocks));
+    end
+
+    always @(rs) begin
+        #0.001;
+        check_rs("1 ps after a change");
+    end
+
     // ---- STATE SINCE THE LAST RELEASE ----
     int          n_smp;               // samples since the release
     logic [3:0]  prev;                // the last sample
@@ -155,6 +193,7 @@ module clkgen_tb;
     always @(posedge rst_n) begin
         // The release: the reset's levels are the last sample, with the phase of c1.
         cnt_ref = RST_CNT;
+        rs_clocks = 0;
         n_smp = 0;
         prev = 4'b1010;
         for (int k = 0; k < 4; k++) begin
@@ -168,12 +207,14 @@ module clkgen_tb;
         last_c = 1;
         #0.001;
         if (outs() !== 4'b1010) fail(K_RELEASE, "an output moved at the release");
+        if (rs !== 1'b1) fail(K_RS, "RS not high at the release");
     end
 
     // ---- SAMPLE, HALF A CLOCK AFTER THE RISING EDGE ----
     always @(negedge clk) begin
         if (rst_n === 1'b0) check_reset_levels(K_RESET, "at a sample in reset");
         else if (rst_n === 1'b1) sample();
+        check_rs("at a sample");
     end
 
     task automatic sample();
@@ -259,13 +300,15 @@ module clkgen_tb;
 
     initial begin
         $timeformat(-9, 3, " ns", 0);
-        // Reset from time zero, released a quarter clock after the third edge; four periods.
+        // Reset from time zero, released a quarter clock after the third edge; four periods, so
+        // the next reset comes while RS is still high.
         repeat (3) @(posedge clk);
         #(TCLK / 4) rst_n = 1'b1;
         releases++;
         repeat (4 * PERIOD) @(posedge clk);
         // One reset at each count of the period: asserted 5/8 of a clock after the edge, held 1
-        // to 3 clocks, released a quarter or three quarters of a clock after an edge
+        // to 3 clocks, released a quarter or three quarters of a clock after an edge. Seven
+        // periods after each release: RS falls in the seventh.
         for (int k = 0; k < PERIOD; k++) begin
             do @(negedge clk); while (cnt_ref != k);
             #(TCLK / 8) rst_n = 1'b0;
@@ -274,7 +317,7 @@ module clkgen_tb;
             else #(3 * TCLK / 4);
             rst_n = 1'b1;
             releases++;
-            repeat (4 * PERIOD) @(posedge clk);
+            repeat (7 * PERIOD) @(posedge clk);
         end
         repeat (2) @(posedge clk);
         #(TCLK / 4);

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULT = "tests/faults/clkgen_q_edge.patch"
 TB_DIR = "build/clkgen_tb"
 CHECKS = ["x", "overlap", "complement", "agree", "dead", "q_edge", "pulse", "halves", "period",
-          "table", "reset", "release", "change"]
+          "table", "reset", "release", "rs", "change"]
 
 
 def copy_project(dst):
@@ -49,12 +49,12 @@ def check_counts(log):
     return {k: int(v) for k, v in counts.items()}
 
 
-def model_failures(log):
-    """The model bench's failures, each of them a quad edge outside the dead time."""
+def model_failures(log, allowed):
+    """The model bench's failures, each of them one of the allowed messages."""
     text = log.read_text()
     n = int(re.search(r"^failures = (\d+)$", text, re.M).group(1))
     shown = re.findall(r"^tb_sprquad: FAIL at .*: (.*)$", text, re.M)
-    assert set(shown) <= {"quad edge outside the chopper dead time"}, shown
+    assert set(shown) <= set(allowed), shown
     return n
 
 
@@ -82,10 +82,34 @@ def test_planted_fault_counts_q_edge_failures(tmp_path):
     for k in CHECKS:
         if k not in ("q_edge", "table"):
             assert icarus[k] == 0, (k, icarus)
-    model = model_failures(cwd / TB_DIR / "model_verilator.log")
+    model = model_failures(cwd / TB_DIR / "model_verilator.log",
+                           {"quad edge outside the chopper dead time"})
     assert model > 0
     assert failures == sum(icarus.values()) + sum(verilator.values()) + model
     # The reset test's table check after the release sees the late q edges too.
+    assert reset_failures > 0
+
+
+def test_planted_short_rs_counts_rs_failures(tmp_path):
+    # Planted case: RS falls on the 383rd clock after each release, one clock early
+    cwd = copy_project(tmp_path)
+    rtl = cwd / "rtl" / "clkgen.sv"
+    text = rtl.read_text()
+    assert text.count("RS_CLOCKS = 384") == 1
+    rtl.write_text(text.replace("RS_CLOCKS = 384", "RS_CLOCKS = 383"))
+    r = bench(cwd)
+    assert r.returncode == 0, r.stderr
+    failures, reset_failures = figures(r.stdout)
+    icarus = check_counts(cwd / TB_DIR / "main_icarus.log")
+    verilator = check_counts(cwd / TB_DIR / "main_verilator.log")
+    assert icarus == verilator
+    assert icarus["rs"] > 0
+    for k in CHECKS:
+        if k != "rs":
+            assert icarus[k] == 0, (k, icarus)
+    model = model_failures(cwd / TB_DIR / "model_verilator.log", {"RS fall"})
+    assert model == 1
+    assert failures == sum(icarus.values()) + sum(verilator.values()) + model
     assert reset_failures > 0
 
 
@@ -101,8 +125,8 @@ def test_rtl_that_does_not_compile_gives_no_figure(tmp_path):
 # ---- STAND-IN RUNS OF tb/clkgen_bench.sh ----
 # Every log must hold its one figure and its end.
 
-MAIN_END = "clkgen_tb: 18788 clocks, 65 releases of the reset"
-RESET_END = "clkgen_reset_tb: released at 1000.0 ns, 1367 samples"
+MAIN_END = "clkgen_tb: 31076 clocks, 65 releases of the reset"
+RESET_END = "clkgen_reset_tb: released at 1000.0 ns, 1901 samples"
 MODEL_END = "tb_sprquad: checked to 0.003 s"
 
 
@@ -155,7 +179,7 @@ def test_script_sums_every_run(tmp_path):
     dict(vl_main=[MAIN_END]),                                      # no figure
     dict(vl_main=[MAIN_END, "failures = 0", "failures = 0"]),      # two figures
     dict(main=["failures = 0"]),                                   # stopped before its end
-    dict(main=["clkgen_tb: 18788 clocks, 64 releases of the reset", "failures = 0"]),
+    dict(main=["clkgen_tb: 31076 clocks, 64 releases of the reset", "failures = 0"]),
     dict(reset=[RESET_END, "reset_failures = x"]),                 # garbled
     dict(vl_reset=[RESET_END, "reset_failures = 0"], vl_rc=1),     # a run that exits 1
     dict(model=["failures = 0"]),                                  # model stopped before its end
