@@ -11,9 +11,10 @@ set_input_delay -max $io_max -clock clk [get_ports rst_n]
 set_input_delay -min 0 -clock clk [get_ports rst_n]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports rst_n]
 
-# c1 c2 q1 q2 drive the kit buffers ahead of drv_ch, drv_qn and drv_qp (sg13g2_buf_1, 2.3 fF at
-# A) over a short wire: 10 fF each. The phases must settle well inside a clock (the dead time is
-# two clocks): 20% of the period is left to the buffers and the wire.
-set_output_delay -max $io_max -clock clk [get_ports {c1 c2 q1 q2}]
-set_output_delay -min 0 -clock clk [get_ports {c1 c2 q1 q2}]
-set_load 0.010 [get_ports {c1 c2 q1 q2}]
+# c1 c2 q1 q2 drive the kit buffers ahead of drv_ch, drv_qn and drv_qp, rs the one ahead of
+# sreset (sg13g2_buf_1, 2.3 fF at A) over a short wire: 10 fF each. The phases must settle well
+# inside a clock (the dead time is two clocks): 20% of the period is left to the buffers and the
+# wire. rs gets the same budget.
+set_output_delay -max $io_max -clock clk [get_ports {c1 c2 q1 q2 rs}]
+set_output_delay -min 0 -clock clk [get_ports {c1 c2 q1 q2 rs}]
+set_load 0.010 [get_ports {c1 c2 q1 q2 rs}]

@@ -18,8 +18,8 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan: a 60 um core, 20 um inside the die for the platform's power ring on TopMetal1 and
 # TopMetal2 (4.5 um off the core, two 5 um rings); its TopMetal stripes (offset 13.6 um, 40 um
-# of straps) need a core wider than 54 um (a 40 um core stops with PDN-0185). The block, 39
-# cells (10 flops) and 778 um2 after repair, fills 23% of it.
+# of straps) need a core wider than 54 um (a 40 um core stops with PDN-0185). The block, 74
+# cells (20 flops) and 1530 um2 after repair, fills 45% of it.
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 
