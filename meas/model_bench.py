@@ -29,7 +29,7 @@ TSTEP = 1e-7
 FCHOP = 1e5
 
 # Model parameters, in model/sprquad.sv's order
-PARAMS = ["cin", "cfb", "cp_sum", "rb", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load",
+PARAMS = ["cin", "cfb", "cp_sum", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load",
           "q_off12_p", "q_off12_n", "q_net12_p", "q_net12_n",
           "q_off21_p", "q_off21_n", "q_net21_p", "q_net21_n",
           "vos_in", "vos_qn", "vos_qp"]
@@ -161,7 +161,7 @@ def block_run(name, deck, env, names, extra=None):
 
 # ---- MODEL PARAMETERS ------------------------------------------------------------------------
 
-def model_params(ota, cnet, chop, inj):
+def model_params(ota, cnet, chop, inj, sreset):
     """The model's parameters (SI units) from the block runs' figures."""
     cin = (cnet["cin_p"] + cnet["cin_n"]) / 2
     cfb = (cnet["cfb_p"] + cnet["cfb_n"]) / 2
@@ -176,6 +176,7 @@ def model_params(ota, cnet, chop, inj):
         "cfb": cfb,
         "cp_sum": cp_sum,
         "rb": (cnet["rb_p"] + cnet["rb_n"]) / 2,
+        "r_rs": (sreset["r_rs_p"] + sreset["r_rs_n"]) / 2,
         "rfb": (cnet["rfb_p"] + cnet["rfb_n"]) / 2,
         "ron_in": chop["ron_in_ohm"],
         "ron_fb": chop["ron_fb_ohm"],
@@ -193,7 +194,7 @@ def model_params(ota, cnet, chop, inj):
     for key in PARAMS:
         if key not in p or not math.isfinite(p[key]):
             raise MeasError(f"model parameter {key}: no finite value")
-    for key in ("cin", "cfb", "rb", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load"):
+    for key in ("cin", "cfb", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load"):
         if p[key] <= 0:
             raise MeasError(f"model parameter {key} = {p[key]:.6g} must be positive")
     return {k: p[k] for k in PARAMS}
@@ -312,11 +313,16 @@ def main(argv=None):
                     [k for k in PARAMS if k.startswith("q_")],
                     {"v_cmi": ota["op_vcmi"], "v_cmo": ota["op_vcmo"]})
 
+    # sreset alone, RS high: each side's path to VCMI
+    sreset = block_run("model_sreset", bench("model_sreset.sp"), env, ["r_rs_p", "r_rs_n"],
+                       {"v_cmi": ota["op_vcmi"]})
+
     # Parameter file and the model (1 kHz, 3 mV peak, 1.2 ms)
-    params = model_params(ota, cnet, chop, inj)
+    params = model_params(ota, cnet, chop, inj, sreset)
     ppath = os.path.join(env["dir"], "model.params")
     write_params(ppath, params, f"sprquad model parameters, corner {env['corner']}: block runs "
-                 "of meas/model_bench.py (model_ota, model_cnet, core_chop_tg, model_inj)")
+                 "of meas/model_bench.py (model_ota, model_cnet, core_chop_tg, model_inj, "
+                 "model_sreset)")
     run_model(ppath, os.path.join(env["dir"], "model.dat"), env["vdd"], VSIG, FSIG, TSTOP, TSTEP)
     g_model, ph_model = gain_fit_of(os.path.join(env["dir"], "model.dat"))
     g_1ms, _ = gain_of(os.path.join(env["dir"], "model.dat"))

@@ -11,6 +11,8 @@ module sprquad #(
     input  logic c2,    // chopper phase 2
     input  logic q1,    // quad phase 1
     input  logic q2,    // quad phase 2
+    input  logic rs,    // fast start: each summing node also leaks to VCMI through r_rs
+    input  real  vs0,   // summing nodes' differential voltage at the first step
     output real  outp,
     output real  outn
 );
@@ -20,8 +22,8 @@ module sprquad #(
     // ---- PARAMETERS ----
     // From +params=FILE, written by meas/model_bench.py: `name = value` a line, SI units.
     // Their values at typ, each with its run: doc/model_records.md.
-    localparam int NPAR = 23;
-    string pname[NPAR] = '{"cin", "cfb", "cp_sum", "rb", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1",
+    localparam int NPAR = 24;
+    string pname[NPAR] = '{"cin", "cfb", "cp_sum", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1",
                            "cp_fold", "cp_load",
                            "q_off12_p", "q_off12_n", "q_net12_p", "q_net12_n",
                            "q_off21_p", "q_off21_n", "q_net21_p", "q_net21_n",
@@ -29,10 +31,11 @@ module sprquad #(
     real    pval[NPAR];
     bit     pset[NPAR];
 
-    real cin, cfb, cp_sum, rb, r_f, a0, tau_p, gm1, cp_fold, cp_load;
+    real cin, cfb, cp_sum, rb, r_rs, r_f, a0, tau_p, gm1, cp_fold, cp_load;
     real q_off12, q_net12, q_off21, q_net21, vos_in, vos_qn, vos_qp;
     // Derived
     real tau_i, k_i, avg_i, ca, cs, tau_f, k_f, avg_f, k_p, g_p, tau_s, k_s, avg_s, cc, q_quad;
+    real r_fast, k_s_fast, avg_s_fast;
 
     // ---- STATE ----
     // Differential, p side less n side: vid = inp - inn, vod = outp - outn, v_s = sp - sn, and a
@@ -162,6 +165,7 @@ module sprquad #(
         // the amplifier held in one phase, .ac)
         cp_sum  = par("cp_sum");
         rb      = par("rb");       // Rb to VCMI (cnet alone)
+        r_rs    = par("r_rs");     // sreset's path to VCMI while RS is high (sreset alone)
         // R_f = Rfb with Cfb's plate parasitics (Re of 1 / Y(fp -> sp)) + CH_FB's Ron at VDD/2
         r_f     = par("rfb") + par("ron_fb");
         // OTA: vod / (sp - sn) of the amplifier held in one phase (.ac), tau_p = 1 / (2 pi f_p)
@@ -190,9 +194,15 @@ module sprquad #(
             $fatal(1, "sprquad model: rfb, ron_in and ron_fb must be >= 0");
         if (a0 <= 0.0 || par("fp") <= 0.0 || gm1 <= 0.0)
             $fatal(1, "sprquad model: a0, fp and gm1 must be > 0");
-        // Rb's leak is an explicit step on Q
+        // Rb's leak is an explicit step on Q. With RS high the time constant must span 100
+        // steps, so the step reads it within about 0.5%.
         if (rb * (cin + cfb + cp_sum) < 1000.0 * DT)
             $fatal(1, "sprquad model: rb (Cin + Cfb + Cp_sum) = %g s is under 1000 steps", rb * (cin + cfb + cp_sum));
+        if (r_rs <= 0.0) $fatal(1, "sprquad model: r_rs must be > 0");
+        r_fast = rb * r_rs / (rb + r_rs);
+        if (r_fast * (cin + cfb + cp_sum) < 100.0 * DT)
+            $fatal(1, "sprquad model: (r_rs || rb) (Cin + Cfb + Cp_sum) = %g s is under 100 steps",
+                   r_fast * (cin + cfb + cp_sum));
         if (cp_sum == 0.0 && (q_off12 != 0.0 || q_off21 != 0.0))
             $fatal(1, "sprquad model: a swap's charge needs cp_sum > 0 to land on");
         // The loop sees one step of delay: stable while 2 pi GBW DT beta << 2 (beta ~ 1/120)
@@ -215,6 +225,9 @@ module sprquad #(
         tau_s  = rb * cp_sum;  // dead time: Cp_sum alone through Rb
         k_s    = (tau_s > 0.0) ? $exp(-DT / tau_s) : 0.0;
         avg_s  = step_mean(tau_s);
+        // The same with RS high: r_rs || Rb
+        k_s_fast   = (cp_sum > 0.0) ? $exp(-DT / (r_fast * cp_sum)) : 0.0;
+        avg_s_fast = step_mean(r_fast * cp_sum);
         // Second stage: Cc = gm1 tau_p / A0, so gm1 / Cc = 2 pi GBW
         cc     = gm1 * tau_p / a0;
         // Quad edge, indirect term (Darabi and Abidi, "Noise in RF-CMOS mixers: a simple physical
@@ -227,12 +240,20 @@ module sprquad #(
         mc_prev = 1; mq_prev = 1; mc_last = 1;
     endtask
 
+    // Summing nodes at vs0 and every other node at 0: Cfb's plate and Cin's driven plates are
+    // at 0, so Q = (Cin + Cfb + Cp_sum) vs0 and q_f = Cfb vs0
+    task automatic start_from(real v);
+        v_s   = v;
+        q_f   = cfb * v;
+        q_isl = (cin + cfb + cp_sum) * v;
+    endtask
+
     // ---- ONE STEP ----
     // Exact exponentials for v_ci, q_f, v_s in the dead time and vod, each driven by the others'
     // values at the step's start or their exact mean over the step
     task automatic step();
         int mc, mq;
-        real vid, v_ci_inf, v_ci_mean, q_inf, q_f_mean, v_s_mean, x;
+        real vid, v_ci_inf, v_ci_mean, q_inf, q_f_mean, v_s_mean, x, r_leak, k_leak, avg_leak;
         if (c1 && c2) $fatal(1, "sprquad model: c1 and c2 high together at %0t", $realtime);
         // m_c = +1 in c1, -1 in c2, 0 in the dead time; m_q = +1 in q1, -1 in q2. Phase 1 is
         // straight through CH_IN and the quads, and CH_FB takes outn onto sp (the loop inverts);
@@ -240,6 +261,10 @@ module sprquad #(
         mc = c1 ? 1 : (c2 ? -1 : 0);
         mq = (q1 && !q2) ? 1 : ((q2 && !q1) ? -1 : 0);
         vid = inp - inn;
+        // Leak of the summing nodes to VCMI: Rb, and r_rs beside it while RS is high
+        r_leak   = rs ? r_fast : rb;
+        k_leak   = rs ? k_s_fast : k_s;
+        avg_leak = rs ? avg_s_fast : avg_s;
 
         // Events, at the first step in the new phase
         if (mc == 0 && mc_prev != 0) begin
@@ -261,7 +286,7 @@ module sprquad #(
         if (mc != 0) begin
             // Closed phase: v_ci -> m_c vid (tau_i); q_f -> Cs ((Q + Cin v_ci) / Ca + m_c vod)
             // (tau_f), from i_f = (-m_c vod - v_cf) / R_f into Cfb's plate;
-            // v_s = (Q - q_f + Cin v_ci) / Ca; dQ/dt = -v_s / Rb.
+            // v_s = (Q - q_f + Cin v_ci) / Ca; dQ/dt = -v_s / Rb (r_rs || Rb with RS high).
             // Unequal R_f Cfb and Ron_in Cin read as a gain of 1 + 4 f_chop (R_f Cfb - Ron_in Cin).
             v_ci_inf = mc * vid;
             v_ci_mean = v_ci_inf + (v_ci - v_ci_inf) * avg_i;
@@ -270,13 +295,13 @@ module sprquad #(
             q_f_mean = q_inf + (q_f - q_inf) * avg_f;
             q_f = q_inf + (q_f - q_inf) * k_f;
             v_s_mean = (q_isl - q_f_mean + cin * v_ci_mean) / ca;
-            q_isl = q_isl - v_s_mean * DT / rb;
+            q_isl = q_isl - v_s_mean * DT / r_leak;
             v_s = (q_isl - q_f + cin * v_ci) / ca;
         end else begin
             // Dead time: q_i and q_f hold, Cp_sum v_s = Q - q_i - q_f leaks through Rb (tau_s)
             x = q_isl - q_i - q_f;  // = Cp_sum v_s
-            v_s_mean = (cp_sum > 0.0) ? x * avg_s / cp_sum : 0.0;
-            x = x * k_s;
+            v_s_mean = (cp_sum > 0.0) ? x * avg_leak / cp_sum : 0.0;
+            x = x * k_leak;
             q_isl = q_i + q_f + x;
             v_s = (cp_sum > 0.0) ? x / cp_sum : 0.0;
             v_ci = v_s - q_i / cin;  // the floating plates ride on the summing nodes
@@ -300,6 +325,7 @@ module sprquad #(
         ready = 1;
         // Half a step off the clock's grid, so that a step never meets a phase edge
         #(DT_NS / 2.0);
+        start_from(vs0);
         forever begin
             step();
             #(DT_NS);

@@ -12,6 +12,7 @@ module tb_sprquad;
     logic c1, c2, q1, q2, rs;
     real  inp, inn, outp, outn, vdd;
     real  vsig, fsig, tstop, tstep, vid;
+    real  vs0 = 0.0;                             // summing nodes' start, +vs0= (default 0)
     string out_name;
     int   fd;
 
@@ -29,7 +30,7 @@ module tb_sprquad;
 
     clkgen u_clkgen (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .q1(q1), .q2(q2), .rs(rs));
     sprquad u_model (.inp(inp), .inn(inn), .vdd(vdd), .c1(c1), .c2(c2), .q1(q1), .q2(q2),
-                     .outp(outp), .outn(outn));
+                     .rs(rs), .vs0(vs0), .outp(outp), .outn(outn));
 
     // A number as the model's parameter file takes it ([+-] digits [. digits] [e [+-] digits]).
     function automatic bit is_number(string s);
@@ -154,10 +155,12 @@ module tb_sprquad;
         $display("tb_sprquad: checked to %g s", tstop);
     endtask
 
-    // The record, `time vid vod` in SI units as meas/waves.py's read_wrdata reads. Every plusarg
-    // but +check is required.
+    // The record, `time vid vod vs qs rs` in SI units as meas/waves.py's read_wrdata reads: vs
+    // and qs the summing nodes' differential voltage and charge. Every plusarg but +check and
+    // +vs0 is required.
     initial begin
         check = $test$plusargs("check");
+        if ($test$plusargs("vs0=")) vs0 = plusarg_real("vs0", 0);
         vdd   = plusarg_real("vdd", 1);
         vsig  = plusarg_real("vsig", 0);
         fsig  = plusarg_real("fsig", 1);
@@ -167,7 +170,7 @@ module tb_sprquad;
         if (!$value$plusargs("out=%s", out_name)) $fatal(1, "tb_sprquad: give +out=FILE");
         fd = $fopen(out_name, "w");
         if (fd == 0) $fatal(1, "tb_sprquad: cannot write %s", out_name);
-        $fwrite(fd, "time vid vod\n");
+        $fwrite(fd, "time vid vod vs qs rs\n");
         fit_t0 = tstop - $floor(fsig * tstop / 2.0) / fsig;
         if (check && fit_t0 >= tstop) $fatal(1, "tb_sprquad: +check needs a whole period of fsig in the record's second half");
         if (check && vsig <= 0.0) $fatal(1, "tb_sprquad: +check needs +vsig > 0");
@@ -175,8 +178,9 @@ module tb_sprquad;
         out_max = 0.0;
         for (longint k = 0; k * tstep <= tstop * (1.0 + 1.0e-12); k++) begin
             #((k * tstep * 1.0e9) - $realtime);
-            $fwrite(fd, "%.12e %.12e %.12e\n", k * tstep, vsig * $sin(2.0 * PI * fsig * k * tstep),
-                    outp - outn);
+            $fwrite(fd, "%.12e %.12e %.12e %.12e %.12e %0d\n", k * tstep,
+                    vsig * $sin(2.0 * PI * fsig * k * tstep), outp - outn, u_model.v_s,
+                    u_model.q_isl, rs);
             if (check)
                 check_sample(k * tstep, $sin(2.0 * PI * fsig * k * tstep), $cos(2.0 * PI * fsig * k * tstep));
         end

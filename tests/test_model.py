@@ -33,15 +33,17 @@ F_CHOP = 1e5
 T_DEAD = 2 / 6.4e6  # the clock generator's dead time, 312.5 ns
 
 # An ideal charge balance: huge A0 (GBW 10 MHz), no Cp_sum, no Rfb, no swap charge, no offset,
-# Rb so large that it leaks nothing. Cin/Cfb = 80 (38.06 dB).
-IDEAL = {"cin": 20e-12, "cfb": 250e-15, "cp_sum": 0.0, "rb": 1e20, "rfb": 0.0, "ron_in": 0.0,
+# Rb and r_rs so large that they leak nothing. Cin/Cfb = 80 (38.06 dB).
+IDEAL = {"cin": 20e-12, "cfb": 250e-15, "cp_sum": 0.0, "rb": 1e20, "r_rs": 1e20, "rfb": 0.0,
+         "ron_in": 0.0,
          "ron_fb": 0.0,
          "a0": 1e9, "fp": 1e-2, "gm1": 300e-6, "cp_fold": 0.0, "cp_load": 0.0,
          "q_off12_p": 0.0, "q_off12_n": 0.0, "q_net12_p": 0.0, "q_net12_n": 0.0,
          "q_off21_p": 0.0, "q_off21_n": 0.0, "q_net21_p": 0.0, "q_net21_n": 0.0,
          "vos_in": 0.0, "vos_qn": 0.0, "vos_qp": 0.0}
 # Near the amplifier at typ (round figures of the model bench's block runs).
-TYP = dict(IDEAL, cfb=200e-15, cp_sum=4e-12, rb=13e6, rfb=121e3, ron_in=63.0, ron_fb=107.0,
+TYP = dict(IDEAL, cfb=200e-15, cp_sum=4e-12, rb=13e6, r_rs=111e3, rfb=121e3, ron_in=63.0,
+           ron_fb=107.0,
            a0=3e4, fp=83.0, gm1=308e-6, cp_fold=160e-15, cp_load=145e-15)
 
 
@@ -65,9 +67,9 @@ def write_params(path, params, drop=(), extra=""):
 
 
 def run(binary, params_path, out, vsig=3e-3, fsig=1e3, tstop=2e-3, tstep=1e-7, vdd=1.2,
-        skip=()):
+        skip=(), **more):
     args = {"params": params_path, "vdd": vdd, "vsig": vsig, "fsig": fsig, "tstop": tstop,
-            "tstep": tstep, "out": out}
+            "tstep": tstep, "out": out, **more}
     cmd = [binary] + [f"+{k}={v}" for k, v in args.items() if k not in skip]
     return subprocess.run(cmd, capture_output=True, text=True, timeout=120)
 
@@ -178,6 +180,54 @@ def test_outputs_clip_at_the_rails(model_bin, tmp_path):
     assert np.max(np.abs(d["vod"])) == pytest.approx(1.08, abs=1e-9)
 
 
+# The loop open (A0 = 1e-3, vod ~ 0) and no signal: the summing nodes' charge Q = C vs, C = Cin +
+# Cfb + Cp_sum = 24.2 pF, leaks to VCMI alone. RS is high to the 384th clock after the release at
+# 1 us: 61.0 us.
+OPEN = dict(TYP, rb=2e6, r_rs=2e6, a0=1e-3, cp_fold=0.0, cp_load=0.0)
+C_ISLAND = OPEN["cin"] + OPEN["cfb"] + OPEN["cp_sum"]
+T_RS_FALL = 1e-6 + 384 / 6.4e6
+
+
+def decay_run(binary, tmp_path, params, **more):
+    p = write_params(tmp_path / "m.params", params)
+    out = str(tmp_path / "m.dat")
+    r = run(binary, p, out, vsig=0.0, tstop=0.2e-3, tstep=1e-7, **more)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return waves.read_wrdata(out)
+
+
+def decay_tau(d, t0, t1):
+    """Time constant of the summing nodes' charge over [t0, t1], by a fit of its log."""
+    t, q = d["time"], d["qs"]
+    inside = (t >= t0) & (t <= t1)
+    assert np.all(q[inside] > 0)
+    slope = np.polyfit(t[inside], np.log(q[inside]), 1)[0]
+    return -1 / slope
+
+
+@pytest.mark.parametrize("r_rs", [2e6, 0.5e6])
+def test_summing_nodes_leak_faster_while_rs_is_high(model_bin, tmp_path, r_rs):
+    # (r_rs || Rb) C while RS is high: 24.2 us, or 9.68 us at 0.5 MOhm; Rb C = 48.4 us after
+    d = decay_run(model_bin, tmp_path, dict(OPEN, r_rs=r_rs), vs0=10e-3)
+    t, rs = d["time"], d["rs"]
+    fall = t[np.argmax(rs < 0.5)]
+    assert fall == pytest.approx(T_RS_FALL, abs=0.2e-6)
+    assert np.all(rs[t < fall - 0.1e-6] == 1) and np.all(rs[t > fall] == 0)
+    # The start: Q = C vs0, read 0.1 us later
+    assert d["qs"][1] == pytest.approx(C_ISLAND * 10e-3, rel=0.02)
+    assert d["vs"][1] == pytest.approx(10e-3, rel=0.02)
+    r_fast = r_rs * OPEN["rb"] / (r_rs + OPEN["rb"])
+    assert decay_tau(d, 5e-6, 55e-6) == pytest.approx(r_fast * C_ISLAND, rel=0.03)
+    assert decay_tau(d, 70e-6, 195e-6) == pytest.approx(OPEN["rb"] * C_ISLAND, rel=0.03)
+
+
+def test_summing_nodes_start_at_zero_without_vs0(model_bin, tmp_path):
+    d = decay_run(model_bin, tmp_path, OPEN)
+    assert np.max(np.abs(d["qs"])) == 0.0 and np.max(np.abs(d["vs"])) == 0.0
+    d = decay_run(model_bin, tmp_path, OPEN, vs0=-4e-3)
+    assert d["qs"][1] == pytest.approx(-4e-3 * C_ISLAND, rel=0.01)
+
+
 # ---- THE MODEL'S SELF-CHECK (+check, THE LOGIC BENCH) -----------------------------------------
 
 def check_run(binary, tmp_path, params, **kw):
@@ -265,7 +315,7 @@ def test_missing_parameter_file(model_bin, tmp_path):
               "no parameter file")
 
 
-@pytest.mark.parametrize("name", ["cin", "vos_qp", "q_net21_n"])
+@pytest.mark.parametrize("name", ["cin", "r_rs", "vos_qp", "q_net21_n"])
 def test_missing_name(model_bin, tmp_path, name):
     p = write_params(tmp_path / "m.params", IDEAL, drop=(name,))
     must_stop(run(model_bin, p, str(tmp_path / "m.dat")), f"no value for '{name}'")
@@ -295,6 +345,8 @@ def test_repeated_name(model_bin, tmp_path):
 @pytest.mark.parametrize("params, text", [
     (dict(IDEAL, cfb=0.0), "cin and cfb must be > 0"),
     (dict(IDEAL, rb=1e3), "under 1000 steps"),
+    (dict(IDEAL, r_rs=0.0), "r_rs must be > 0"),
+    (dict(TYP, r_rs=2e3), "under 100 steps"),
     (dict(IDEAL, q_off12_p=1e-15), "needs cp_sum > 0"),
     (dict(IDEAL, a0=1e12), "GBW too high"),
 ])
@@ -308,6 +360,7 @@ def test_parameters_out_of_range(model_bin, tmp_path, params, text):
     ("out", None, "give +out="),
     (None, ("fsig", "1k"), "+fsig=1k is not a number"),
     (None, ("tstep", "0"), "+tstep=0 must be > 0"),
+    (None, ("vs0", "10m"), "+vs0=10m is not a number"),
 ])
 def test_plusargs(model_bin, tmp_path, skip, bad, text):
     p = write_params(tmp_path / "m.params", IDEAL)
@@ -420,35 +473,41 @@ def block_figures(beta=0.0095):
             "rfb_p": 106e3, "rfb_n": 108e3, "rb_p": 14e6, "rb_n": 16e6}
     chop = {"ron_in_ohm": 63.0, "ron_fb_ohm": 107.0}
     inj = {k: (i + 1) * 1e-17 for i, k in enumerate(mb.PARAMS) if k.startswith("q_")}
-    return ota, cnet, chop, inj
+    sreset = {"r_rs_p": 110e3, "r_rs_n": 114e3}
+    return ota, cnet, chop, inj, sreset
 
 
 def test_model_params_known():
-    ota, cnet, chop, inj = block_figures()
-    p = mb.model_params(ota, cnet, chop, inj)
+    ota, cnet, chop, inj, sreset = block_figures()
+    p = mb.model_params(ota, cnet, chop, inj, sreset)
     assert list(p) == mb.PARAMS
     assert p["ron_in"] == 63.0 and p["ron_fb"] == 107.0
     assert p["cin"] == pytest.approx(20e-12) and p["cfb"] == pytest.approx(200e-15)
     assert p["cp_sum"] == pytest.approx(200e-15 / 0.0095 - 20e-12 - 200e-15)
     assert p["rb"] == pytest.approx(15e6) and p["rfb"] == pytest.approx(107e3)
+    assert p["r_rs"] == pytest.approx(112e3)
     assert p["cp_fold"] == pytest.approx(160e-15) and p["cp_load"] == pytest.approx(135e-15)
     assert p["q_net21_n"] == inj["q_net21_n"] and p["q_off12_p"] == inj["q_off12_p"]
     assert p["vos_in"] == p["vos_qn"] == p["vos_qp"] == 0.0
 
 
 def test_model_params_failures():
-    ota, cnet, chop, inj = block_figures(beta=0.011)   # Cfb / beta < Cin + Cfb
+    ota, cnet, chop, inj, sreset = block_figures(beta=0.011)   # Cfb / beta < Cin + Cfb
     with pytest.raises(waves.MeasError, match="negative"):
-        mb.model_params(ota, cnet, chop, inj)
-    ota, cnet, chop, inj = block_figures()
+        mb.model_params(ota, cnet, chop, inj, sreset)
+    ota, cnet, chop, inj, sreset = block_figures()
     ota["gm1"] = -3e-4
     with pytest.raises(waves.MeasError, match="gm1"):
-        mb.model_params(ota, cnet, chop, inj)
+        mb.model_params(ota, cnet, chop, inj, sreset)
+    ota, cnet, chop, inj, sreset = block_figures()
+    sreset["r_rs_n"] = -120e3
+    with pytest.raises(waves.MeasError, match="r_rs"):
+        mb.model_params(ota, cnet, chop, inj, sreset)
 
 
 def test_params_file_round_trip_and_failures(tmp_path):
-    ota, cnet, chop, inj = block_figures()
-    p = mb.model_params(ota, cnet, chop, inj)
+    ota, cnet, chop, inj, sreset = block_figures()
+    p = mb.model_params(ota, cnet, chop, inj, sreset)
     path = str(tmp_path / "m.params")
     mb.write_params(path, p, "two\nlines")
     assert mb.read_params(path) == p
