@@ -29,7 +29,8 @@ TSTEP = 1e-7
 FCHOP = 1e5
 
 # Model parameters, in model/sprquad.sv's order
-PARAMS = ["cin", "cfb", "cp_sum", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load",
+PARAMS = ["cin", "cfb", "cp_sum", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1",
+          "cp_fold", "cp_load",
           "q_off12_p", "q_off12_n", "q_net12_p", "q_net12_n",
           "q_off21_p", "q_off21_n", "q_net21_p", "q_net21_n",
           "vos_in", "vos_qn", "vos_qp"]
@@ -194,7 +195,8 @@ def model_params(ota, cnet, chop, inj, sreset):
     for key in PARAMS:
         if key not in p or not math.isfinite(p[key]):
             raise MeasError(f"model parameter {key}: no finite value")
-    for key in ("cin", "cfb", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold", "cp_load"):
+    for key in ("cin", "cfb", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1", "cp_fold",
+                "cp_load"):
         if p[key] <= 0:
             raise MeasError(f"model parameter {key} = {p[key]:.6g} must be positive")
     return {k: p[k] for k in PARAMS}
@@ -232,12 +234,14 @@ def read_params(path):
 
 # ---- THE MODEL AND THE TRANSISTORS -----------------------------------------------------------
 
-def run_model(params_path, out_path, vdd, vsig, fsig, tstop, tstep, binary=MODEL_BIN):
-    """Run the model's bench (model/tb_sprquad.sv) into out_path."""
+def run_model(params_path, out_path, vdd, vsig, fsig, tstop, tstep, binary=MODEL_BIN, vs0=None):
+    """Run the model's bench (model/tb_sprquad.sv) into out_path; vs0, the summing nodes' start."""
     if not os.access(binary, os.X_OK):
         raise MeasError(f"{binary}: the model is not built (make build/model/Vtb_sprquad)")
     args = [binary, f"+params={params_path}", f"+vdd={vdd!r}", f"+vsig={vsig!r}",
             f"+fsig={fsig!r}", f"+tstop={tstop!r}", f"+tstep={tstep!r}", f"+out={out_path}"]
+    if vs0 is not None:
+        args.append(f"+vs0={vs0!r}")
     res = subprocess.run(args, capture_output=True, text=True, check=False)
     if res.returncode != 0:
         msg = (res.stderr.strip() or res.stdout.strip()).splitlines()

@@ -23,8 +23,8 @@ module sprquad #(
     // From +params=FILE, written by meas/model_bench.py: `name = value` a line, SI units.
     // Their values at typ, each with its run: doc/model_records.md.
     localparam int NPAR = 24;
-    string pname[NPAR] = '{"cin", "cfb", "cp_sum", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp", "gm1",
-                           "cp_fold", "cp_load",
+    string pname[NPAR] = '{"cin", "cfb", "cp_sum", "rb", "r_rs", "rfb", "ron_in", "ron_fb", "a0", "fp",
+                           "gm1", "cp_fold", "cp_load",
                            "q_off12_p", "q_off12_n", "q_net12_p", "q_net12_n",
                            "q_off21_p", "q_off21_n", "q_net21_p", "q_net21_n",
                            "vos_in", "vos_qn", "vos_qp"};

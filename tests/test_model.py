@@ -596,6 +596,35 @@ def test_spectrum_failures():
         rec.tone(f, 0 * amp, 1e3)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_start_readings_known(sign):
+    # An error of 10 mV falling with tau = 20 us from 1 us, a square wave of 3 mV at f_chop on
+    # the output: within 1% from 1 us + tau ln 100 = 93.1 us
+    rec = load_tool("model_records")
+    t = np.arange(0, 0.3e-3 + 1e-12, 1e-8)
+    err = sign * 10e-3 * np.exp(-np.maximum(t - 1e-6, 0) / 20e-6)
+    vod = 3e-3 * np.sign(np.sin(2 * np.pi * 1e5 * t + 0.1))
+    f = rec.start_figures({"time": t, "qs": err * 24e-12, "vod": vod}, 24e-12, 10e-3)
+    assert f["err_rel"] == pytest.approx(sign * 10e-3, rel=1e-6)
+    assert f["err_fall"] == pytest.approx(sign * 10e-3 * math.exp(-60e-6 / 20e-6), rel=1e-3)
+    assert f["settle"] == pytest.approx(1e-6 + 20e-6 * math.log(100), abs=2e-8)
+    assert f["vod_fall"] == pytest.approx(3e-3) and f["vod_end"] == pytest.approx(3e-3)
+    assert rec.volts(-1.58e-6) == "-1.58 uV" and rec.volts(8.58e-3) == "8.58 mV"
+    assert rec.volts(8.3e-10) == "0.83 nV"
+
+
+def test_start_readings_failures():
+    rec = load_tool("model_records")
+    t = np.arange(0, 1e-3, 1e-7)
+    y = 10e-3 * np.exp(-t / 1e-3)   # still outside 1% at the end
+    with pytest.raises(waves.MeasError, match="outside"):
+        rec.settle_time(t, y, 0.1e-3)
+    with pytest.raises(waves.MeasError, match="no sample at"):
+        rec.value_at(t, y, 2e-3)
+    with pytest.raises(waves.MeasError, match="no sample in"):
+        rec.peak_over(t, y, 2e-3, 3e-3)
+
+
 def test_shorten_gain_deck():
     # the transistors' comparison cuts the gain deck's one transient line to 0.6 ms; a deck
     # without it, or with two, fails

@@ -1,5 +1,5 @@
 """model_records.py: the real-number model's records at one corner (make model): its spectrum at
-1 kHz, its output ripple and the residual offset of the quads' Vos."""
+1 kHz, its output ripple, the residual offset of the quads' Vos and a start from reset."""
 
 import argparse
 import math
@@ -23,6 +23,12 @@ DT_MODEL = 1 / 6.4e6 / 16          # the model's step (model/sprquad.sv, DT_NS)
 VOS3_PAIR = {"vos_qn": 2.9e-3, "vos_qp": 1.2e-3}   # one pair, 3 sigma: quad_n 16u/2u, quad_p 32u/2u
 VOS3_IN = 0.33e-3                  # input pair 400u/2u, A_VT ~2.2 mV um
 TITLE_RUN = "model, {corner}, parameters from the model bench's block runs (extracted core)"
+# Start from reset: summing nodes VS0 apart, RST_N released at 1 us, RS high to the 384th clock
+VS0 = 10e-3
+T_REL = 1e-6
+T_RS_FALL = T_REL + 384 / 6.4e6
+T_START = 3e-3
+R_OPEN = 1e20                      # r_rs of a start without RS: no path beside Rb
 
 
 # ---- READINGS (no plotting here: tests/test_model.py runs these) ---------------------------
@@ -57,12 +63,12 @@ def tone(f, amp, f0):
     return float(amp[i])
 
 
-def run_model(work, name, params, corner_vdd, vsig, tstop, tstep):
+def run_model(work, name, params, corner_vdd, vsig, tstop, tstep, vs0=None):
     """The model's record at one setting."""
     ppath = os.path.join(work, f"{name}.params")
     mb.write_params(ppath, params, f"{name}: tools/model_records.py")
     out = os.path.join(work, f"{name}.dat")
-    mb.run_model(ppath, out, corner_vdd, vsig, F_SIG, tstop, tstep)
+    mb.run_model(ppath, out, corner_vdd, vsig, F_SIG, tstop, tstep, vs0=vs0)
     return waves.read_wrdata(out)
 
 
@@ -73,6 +79,51 @@ def dc_and_ripple(d, length=0.5e-3):
     t0, t1 = waves.end_window(t, length)
     inside = (t >= t0) & (t <= t1)
     return waves.mean(t, v, t0, t1), float(np.ptp(v[inside]))
+
+
+def value_at(t, y, t0):
+    """y at the first sample at or after t0."""
+    i = int(np.searchsorted(t, t0 - 1e-12))
+    if i >= t.size:
+        raise MeasError(f"no sample at {t0:.6g} s, the record ends at {t[-1]:.6g} s")
+    return float(y[i])
+
+
+def settle_time(t, y, band):
+    """The time from which |y| stays within band to the record's end; the record must end inside."""
+    out = np.abs(y) > band
+    if out[-1]:
+        raise MeasError(f"|y| = {abs(y[-1]):.6g} at the record's end, outside {band:.6g}")
+    if not out.any():
+        return float(t[0])
+    return float(t[np.nonzero(out)[0][-1] + 1])
+
+
+def peak_over(t, y, t0, t1):
+    """max |y| over [t0, t1]."""
+    inside = (t >= t0 - 1e-12) & (t <= t1 + 1e-12)
+    if not inside.any():
+        raise MeasError(f"no sample in {t0:.6g}..{t1:.6g} s")
+    return float(np.max(np.abs(y[inside])))
+
+
+def volts(v):
+    """Three significant digits in mV, uV or nV."""
+    if abs(v) >= 1e-3:
+        return f"{v * 1e3:.3g} mV"
+    if abs(v) >= 1e-6:
+        return f"{v * 1e6:.3g} uV"
+    return f"{v * 1e9:.3g} nV"
+
+
+def start_figures(d, c_island, vs0):
+    """The start's summing-node error Q / C (V) at its times, its settling to 1% of vs0, and the
+    output's peak over the chopping period before the RS fall and before the end."""
+    t, err, vod = d["time"], d["qs"] / c_island, d["vod"]
+    return {"err_rel": value_at(t, err, T_REL), "err_fall": value_at(t, err, T_RS_FALL),
+            "err_end": float(err[-1]), "settle": settle_time(t, err, 0.01 * abs(vs0)),
+            "vod_fall": peak_over(t, vod, T_RS_FALL - 1 / F_CHOP, T_RS_FALL),
+            "vod_end": peak_over(t, vod, t[-1] - 1 / F_CHOP, t[-1])}
 
 
 # ---- PLOTS (matplotlib: make model installs it) ----------------------------------------------
@@ -179,8 +230,18 @@ def main(argv=None):
     off_worst = (dc_and_ripple(dw)[0] - m0) / ideal
     off_rss = math.hypot(off["vos_qn"], off["vos_qp"])
 
+    # Start from reset, no signal: the summing nodes VS0 apart, with RS (and without the swap
+    # charges' floor) and without RS
+    c_island = params["cin"] + params["cfb"] + params["cp_sum"]
+    no_q = {k: 0.0 for k in params if k.startswith("q_")}
+    start = {}
+    for name, p in (("rs", params), ("rs_no_q", dict(params, **no_q)),
+                    ("no_rs", dict(params, r_rs=R_OPEN))):
+        d = run_model(args.work, f"start_{name}", p, args.vdd, 0.0, T_START, 1e-7, vs0=VS0)
+        start[name] = start_figures(d, c_island, VS0)
+
     write_md(os.path.join(args.doc, "model_records.md"), args, params, bench, spec,
-             (m0, pp0, m3, pp3), off, off_rss, off_worst, ideal, title)
+             (m0, pp0, m3, pp3), off, off_rss, off_worst, ideal, title, start, c_island)
     for name in ("model_spectrum.png", "model_ripple.png"):
         size = os.path.getsize(os.path.join(args.doc, name))
         print(f"{name}: {size / 1024:.0f} kB")
@@ -188,7 +249,7 @@ def main(argv=None):
             raise MeasError(f"{name}: {size} bytes, over 100 kB")
 
 
-def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title):
+def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title, start, c_island):
     m0, pp0, m3, pp3 = rip
     lines = [
         "# The real-number model's records",
@@ -196,7 +257,7 @@ def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title)
         "Generated by tools/model_records.py (`make model`); do not edit by hand. Run: "
         f"{title}: the model bench (`signoff sim signoff/sprquad.toml model --corner "
         f"{args.corner}`, meas/model_bench.py) wrote the parameter file from its block runs on "
-        "the extracted core (the cells' `extracted` netlists; cnet, stage2, cmfb and bias "
+        "the extracted core (the cells' `extracted` netlists; cnet, stage2, cmfb, bias and sreset "
         "schematic), then model/sprquad.sv ran as below (Verilator, tb_sprquad around the clock "
         "generator).",
         "",
@@ -221,6 +282,8 @@ def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title)
         f"| cp_sum | {p['cp_sum'] * 1e15:.0f} fF (cnet's own {b['cp_cnet'] * 1e15:.0f} fF) | "
         f"model_ota: Cfb / beta - Cin - Cfb, beta = {b['beta']:.6f} at 100 kHz, held phase |",
         f"| rb | {p['rb'] / 1e6:.2f} MOhm | model_cnet, 1 Hz |",
+        f"| r_rs | {p['r_rs'] / 1e3:.1f} kOhm | model_sreset: sreset alone, RS at VDD, "
+        "terminals at VCMI, 1 Hz, mean of the sides |",
         f"| rfb | {p['rfb'] / 1e3:.2f} kOhm | model_cnet: Re of 1 / Y(fp -> sp) at 1 MHz, Rfb "
         "with Cfb's plate parasitics |",
         f"| ron_in, ron_fb | {p['ron_in']:.1f} Ohm, {p['ron_fb']:.1f} Ohm | core_chop_tg (one "
@@ -276,6 +339,40 @@ def write_md(path, args, p, b, spec, rip, off, off_rss, off_worst, ideal, title)
         "carries the quads' indirect term only (2 Cp Vos at each quad edge); the direct term "
         "g0 Vos / (2 gm1) and the overlap term are in Operating points. Figures: "
         "doc/model_spectrum.png, doc/model_ripple.png (same runs).",
+        "",
+        "## Start from reset",
+        "",
+        f"The summing nodes start {VS0 * 1e3:.0f} mV apart, every other node at 0, with no "
+        f"signal. RST_N is released at {T_REL * 1e6:.0f} us and RS falls on the 384th clock "
+        f"after it, at {T_RS_FALL * 1e6:.1f} us. The error is the island's charge over its "
+        f"capacitance, Q / (Cin + Cfb + Cp_sum) = Q / {c_island * 1e12:.2f} pF. Without RS, "
+        "r_rs is set to 1e20 Ohm, so Rb alone leaks. The middle column sets every swap charge "
+        "(q_off, q_net) to 0.",
+        "",
+        f"| record (no signal, {T_START * 1e3:.0f} ms) | with RS | with RS, no swap charge | "
+        "without RS |",
+        "|---|---|---|---|",
+        f"| leak to VCMI, time constant over the island | (r_rs \\|\\| Rb) C = "
+        f"{p['r_rs'] * p['rb'] / (p['r_rs'] + p['rb']) * c_island * 1e6:.2f} us while RS is "
+        f"high, Rb C = {p['rb'] * c_island * 1e6:.0f} us after | the same | "
+        f"Rb C = {p['rb'] * c_island * 1e6:.0f} us |",
+    ]
+    runs = [start[k] for k in ("rs", "rs_no_q", "no_rs")]
+    rows = [(f"error at the release ({T_REL * 1e6:.0f} us)", "err_rel", volts),
+            (f"error at RS's fall ({T_RS_FALL * 1e6:.1f} us)", "err_fall", volts),
+            (f"error at {T_START * 1e3:.0f} ms", "err_end", volts),
+            (f"error within 1% of the start ({0.01 * VS0 * 1e3:.1f} mV) from", "settle",
+             lambda x: f"{x * 1e6:.1f} us"),
+            ("output, peak over the chopping period before RS's fall", "vod_fall", volts),
+            ("output, peak over the last chopping period", "vod_end", volts)]
+    for label, key, fmt in rows:
+        lines.append(f"| {label} | " + " | ".join(fmt(r[key]) for r in runs) + " |")
+    lines += [
+        "",
+        "With the loop closed the island's charge moves onto Cfb, and the output carries it as a "
+        "square wave at f_chop until Rb, and r_rs beside it while RS is high, has taken it to "
+        "VCMI. The swap charges leave an error of their own, which sets the floor of the first "
+        "column.",
     ]
     with open(path, "w", encoding="ascii") as fh:
         fh.write("\n".join(lines) + "\n")
