@@ -3,47 +3,45 @@
 vdd vdd 0 dc {vdd}
 
 * BIAS
-* Replicas of cells/bias.sp and cells/cmfb.sp fed by bench currents, so each corner biases itself
-* vbp_tail: tail replica at 1/12 (2u/2u + 2u/0.5u), tail ~24 uA
-xm_rta  nrt vbp_tail vdd vdd sg13_lv_pmos w=2u l=2u
-xm_rtb  vbp_tail vbp_tail nrt vdd sg13_lv_pmos w=2u l=0.5u
-i_tl    vbp_tail 0 dc {iref}
-* vbn_sink: master 0.8u/4u; vbn_sc its gate + 45k rppd x 2 uA (bias's vnc)
-i_sk    vdd vbn_sc dc {iref}
-xr_c    vbn_sc vbn_sink 0 rppd w=1u l=173u
-xm_m    vbn_sink vbn_sink 0 0 sg13_lv_nmos w=0.8u l=4u
-* vctl: cmfb's diode 10u/3u at half of iref, loads ~3.2 uA
-xm_cdl  vctl vctl vdd vdd sg13_lv_pmos w=10u l=3u
-i_ctl   vctl 0 dc {iref / 2}
-* vcmi: input device 70u/2u under 125k rppd (0.25 V), the gates' common mode
-xr_cmi  vdd scmi 0 rppd w=1u l=481u
-xm_rcmi vcmi vcmi scmi scmi sg13_lv_pmos w=70u l=2u ng=7
-i_cmi   vcmi 0 dc {iref}
-* vbp_pc: pair cascode at its density (16.7u/1u at 2 uA), bulk on source
-* 215k rppd, 0.43 V: where the pair's drains sit
-xr_pc   vdd npc 0 rppd w=1u l=827u
-xm_rpc  vbp_pc vbp_pc npc npc sg13_lv_pmos w=16.7u l=1u ng=2
-i_pc    vbp_pc 0 dc {iref}
-* 1 uF each: AC ground, as the bias block decouples its rails
+* The bias block itself, so each corner biases itself as in the amplifier
+iiref   vdd iref {iref}
+rirefp  vdd iref 100meg
+xbias   iref vbp_tail vbp_pc vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd 0 bias
+.include ../cells/bias.sp
+* 1 uF each: AC ground at the rails
 c_tl    vbp_tail vdd 1u
 c_sk    vbn_sink 0 1u
 c_sc    vbn_sc 0 1u
 c_ctl   vctl vdd 1u
 c_cmi   vcmi 0 1u
 c_pc    vbp_pc vdd 1u
+c_cp    vcasp vdd 1u
+
+* LOAD NODES
+* vctl: a copy of the load (32u/3u) diode-connected through an on quad_p device (32u/2u on
+* VCASP), fed the fold nodes' current, so the loads carry the sinks' excess over the pair as the
+* CMFB sets them
+* lr then sits where the amplifier's load nodes do: the loads' Vsd is VCASP's diode Vsg less the
+* quad device's, and the load's gds in weak inversion follows both steeply
+xm_rld  lr vctl vdd vdd sg13_lv_pmos w=32u l=3u ng=4
+xm_rqp  vctl vcasp lr vdd sg13_lv_pmos w=32u l=2u ng=4
+f_bra   vctl 0 v_fa -0.5
+f_brb   vctl 0 v_fb -0.5
+* la and lb follow lr through a unity buffer, so the copy adds nothing to their g0
+e_lr    lrb 0 lr 0 1
 
 * BLOCK
 * Gates at vcmi through the differential test sources
 * Fold nodes at 0.38 VDD, as the VCASN replica holds them
 * 0.410 / 0.455 / 0.500 V at slow_cold / typ / fast_hot (loop_dm operating point)
-* Load nodes at VDD - 0.18 V, as the VCASP replica
+* Load nodes at lr
 v_dd    dvdd vdd dc 0
 v_sp    sp vcmi dc 0 ac 0
 v_sn    sn vcmi dc 0 ac 0
 v_fa    fa 0 dc {0.38 * vdd} ac 0
 v_fb    fb 0 dc {0.38 * vdd} ac 0
-v_la    la 0 dc {vdd - 0.18} ac 0
-v_lb    lb 0 dc {vdd - 0.18} ac 0
+v_la    la lrb dc 0 ac 0
+v_lb    lb lrb dc 0 ac 0
 xdut    sp sn fa fb la lb vbp_tail vbp_pc vbn_sink vbn_sc vctl dvdd 0 ota_in
 .control
 op
@@ -58,6 +56,8 @@ print i_tail_ua i_sink_ua i_load_ua
 let vsd_pair_v = v(xdut.tail) - v(xdut.da)
 let vsd_pc_v = v(xdut.da) - v(fa)
 print vsd_pair_v vsd_pc_v
+let vsd_load_v = v(vdd) - v(la)
+print vsd_load_v
 * gm1 at 1 kHz: one input device's gm, fold nodes shorted by their sources (plot ac1)
 alter v_sp acmag = 0.5
 alter v_sn acmag = 0.5

@@ -158,12 +158,18 @@ def direct_terms(q, vn, r):
     return {x: q[f"g0_{x}"] * vn[col] * r / 2 for x, col in NODES}
 
 
+def node_terms(ind, dirt):
+    """Each switched node's quad term, its indirect and direct terms added as amplitudes."""
+    # Both come from the same vA - vB of the node's quad pair with one sign
+    return {x: ind[x] + dirt[x] for x, _ in NODES}
+
+
 def offset_terms(q, vos, r):
-    """(indirect, direct, RSS of all eight) with the pairs' Vos in place of Vn, volts."""
+    """(indirect, direct, the nodes' sums in power) with the pairs' Vos in place of Vn, volts."""
     vals = {c: np.asarray([v]) for c, v in vos.items()}
     ind = {x: float(v[0]) for x, v in indirect_terms(q, vals, r).items()}
     dirt = {x: float(v[0]) for x, v in direct_terms(q, vals, r).items()}
-    rss = math.sqrt(sum(v * v for v in ind.values()) + sum(v * v for v in dirt.values()))
+    rss = math.sqrt(sum(v * v for v in node_terms(ind, dirt).values()))
     return ind, dirt, rss
 
 
@@ -212,7 +218,7 @@ def split_device(pairs, devices, rx, gain):
 
 
 def estimate(in_fchop, terms):
-    """(total, quads' part) of the input noise, each its largest in band."""
+    """(total, quads' part) of the input noise, each its largest in band; nodes add in power."""
     quads = np.sqrt(sum(v * v for v in terms.values()))
     return float(np.max(np.sqrt(in_fchop ** 2 + quads ** 2))), float(np.max(quads))
 
@@ -264,12 +270,11 @@ def main(argv=None):
     r, factor_ref, factor_dead = referral(q, args.tdead)
     ind = indirect_terms(q, vn, r)
     dirt = direct_terms(q, vn, r)
-    terms = {}
+    terms = node_terms(ind, dirt)
     for x, _ in NODES:
         out[f"noise_quad_ind_{x}_nv"] = 1e9 * float(np.max(ind[x]))
         out[f"noise_quad_dir_{x}_nv"] = 1e9 * float(np.max(dirt[x]))
-        out[f"noise_quad_{x}_nv"] = 1e9 * float(np.max(np.sqrt(ind[x] ** 2 + dirt[x] ** 2)))
-        terms[f"ind_{x}"], terms[f"dir_{x}"] = ind[x], dirt[x]
+        out[f"noise_quad_{x}_nv"] = 1e9 * float(np.max(terms[x]))
     total, quads = estimate(inoise, terms)
     out["noise_quads_nv"] = 1e9 * quads
     out["noise_nv"] = 1e9 * total

@@ -701,13 +701,13 @@ def noise_case(tmp_path, case=RC_CASE, quad=None, vn_rising=False, text=None):
 
 def expected_quads(f, vn_qn, vn_qp, inoise):
     """Indirect 2 fchop Cp Vn / gm1 and direct g0 Vn / (2 gm1) terms of each node, written out
-    apart from the script."""
+    apart from the script: a node's two terms add linearly, the nodes in power."""
     k = 2 * QUAD["fchop"] / QUAD["gm1"]
     vn = {"fa": vn_qn, "fb": vn_qn, "la": vn_qp, "lb": vn_qp}
     ind = {x: k * QUAD[f"cp_{x}"] * vn[x] for x in vn}
     dirt = {x: QUAD[f"g0_{x}"] * vn[x] / (2 * QUAD["gm1"]) for x in vn}
-    per = {x: max(np.sqrt(ind[x] ** 2 + dirt[x] ** 2)) for x in vn}
-    sq = sum(ind[x] ** 2 + dirt[x] ** 2 for x in vn)
+    per = {x: max(ind[x] + dirt[x]) for x in vn}
+    sq = sum((ind[x] + dirt[x]) ** 2 for x in vn)
     tot = np.sqrt(inoise ** 2 + sq)
     return per, max(tot), max(np.sqrt(sq)), ({x: max(v) for x, v in ind.items()},
                                              {x: max(v) for x, v in dirt.items()})
@@ -733,6 +733,7 @@ def test_noise_known_rc(tmp_path, rising):
     if not rising:
         assert r["noise_quad_ind_fa_nv"] == pytest.approx(0.603, rel=1e-3)
         assert r["noise_quad_dir_fa_nv"] == pytest.approx(5.025, rel=1e-3)
+        assert r["noise_quad_fa_nv"] == pytest.approx(5.628, rel=1e-3)
     assert r["noise_quads_nv"] == pytest.approx(1e9 * quads, rel=1e-9)
     assert r["noise_nv"] == pytest.approx(1e9 * tot, rel=1e-9)
     assert (r["cp_fa_ff"], r["cp_fb_ff"], r["cp_la_ff"], r["cp_lb_ff"], r["gm1_us"]) == \
@@ -804,8 +805,8 @@ def test_noise_offset_terms(tmp_path):
     assert r["offset_dir_fa_uv"] == pytest.approx(7.5, rel=1e-9)
     assert r["offset_dir_lb_uv"] == pytest.approx(10.0, rel=1e-9)
     assert r["offset_ind_lb_uv"] == pytest.approx(2 * 1e5 * 50e-15 * 2e-3 / 200e-6 * 1e6, rel=1e-9)
-    terms = [r[f"offset_{k}_{x}_uv"] for k in ("ind", "dir") for x in ("fa", "fb", "la", "lb")]
-    assert r["offset_quads_uv"] == pytest.approx(math.sqrt(sum(v * v for v in terms)), rel=1e-9)
+    nodes = [r[f"offset_ind_{x}_uv"] + r[f"offset_dir_{x}_uv"] for x in ("fa", "fb", "la", "lb")]
+    assert r["offset_quads_uv"] == pytest.approx(math.sqrt(sum(v * v for v in nodes)), rel=1e-9)
     # swapping the two pairs' Vos changes the figure (quad_n's on fa/fb, quad_p's on la/lb)
     r2 = noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "2e-3", "--vos-qp", "3e-3"])
     assert r2["offset_dir_fa_uv"] == pytest.approx(5.0, rel=1e-9)
@@ -814,6 +815,35 @@ def test_noise_offset_terms(tmp_path):
         noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "3e-3"])
     with pytest.raises(waves.MeasError, match="must be > 0"):
         noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn=-3e-3", "--vos-qp", "2e-3"])
+
+
+@pytest.mark.parametrize("order", ["as_is", "fold_swapped", "cp_swapped"])
+def test_noise_quad_terms_per_node(tmp_path, order):
+    """Vos 3 mV on quad_n, 2 mV on quad_p, in uV: fa 0.9 + 7.5 = 8.4, fb 0.3 + 2.25 = 2.55,
+    la 0.4 + 2.5 = 2.9, lb 0.1 + 10 = 10.1; the nodes in power 13.69243 (the eight terms in power
+    would give 12.98586). Swapping fa's and fb's values swaps their sums; swapping their Cp alone
+    pairs each indirect term with the other direct term: fa 0.3 + 7.5, fb 0.9 + 2.25."""
+    quad = dict(QUAD)
+    sums = {"fa": 8.4, "fb": 2.55, "la": 2.9, "lb": 10.1}
+    if order == "fold_swapped":
+        for k in ("cp", "g0"):
+            quad[f"{k}_fa"], quad[f"{k}_fb"] = QUAD[f"{k}_fb"], QUAD[f"{k}_fa"]
+        sums["fa"], sums["fb"] = 2.55, 8.4
+    elif order == "cp_swapped":
+        quad["cp_fa"], quad["cp_fb"] = QUAD["cp_fb"], QUAD["cp_fa"]
+        sums["fa"], sums["fb"] = 7.8, 3.15
+    d, *_ = noise_case(tmp_path, quad=quad)
+    r = noise.main(["--tdead", "0", "--dir", str(d), "--vos-qn", "3e-3", "--vos-qp", "2e-3"])
+    for x, v in sums.items():
+        assert r[f"offset_ind_{x}_uv"] + r[f"offset_dir_{x}_uv"] == pytest.approx(v, rel=1e-9)
+    total = math.sqrt(sum(v * v for v in sums.values()))
+    assert r["offset_quads_uv"] == pytest.approx(total, rel=1e-9)
+    if order != "cp_swapped":
+        assert r["offset_quads_uv"] == pytest.approx(13.69243, rel=1e-6)
+    # The noise figures pair the terms the same way, node by node
+    for x in sums:
+        assert r[f"noise_quad_{x}_nv"] == pytest.approx(
+            r[f"noise_quad_ind_{x}_nv"] + r[f"noise_quad_dir_{x}_nv"], rel=1e-9)
 
 
 def test_noise_referred_through_the_circuit(tmp_path):
