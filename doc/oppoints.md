@@ -48,17 +48,23 @@ for quad_n and 1.2 mV for quad_p:
 - indirect term 2 f_chop Cp Vos / gm1, budget 2.1 uV a node.
 
 Both are referred to the amplifier's input as the noise bench refers the quads' noise
-(quad_factor_ref 1.21-1.26 times quad_factor_dead 1.067). Without mismatch fb and lb equal fa and
-la.
+(quad_factor_ref 1.21-1.26 times quad_factor_dead 1.067). At each switched node both terms come
+from the same pair's Vos and reach the output with one sign, so a node's two terms add linearly,
+(g0 / 2 + 2 f_chop Cp) Vos / gm1. The four nodes' pairs are independent and add in power. Without
+mismatch fb and lb equal fa and la.
 
-| corner | gm1 (uS) | g0 fa (uS) | g0 la (uS) | Cp fa (fF) | Cp la (fF) | direct fa / la (uV) | indirect fa / la (uV) | quads, RSS of the 8 (uV) |
+| corner | gm1 (uS) | g0 fa (uS) | g0 la (uS) | Cp fa (fF) | Cp la (fF) | direct fa / la (uV) | indirect fa / la (uV) | quads, nodes in power (uV) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 388 | 0.358 | 0.612 | 153 | 241 | 1.75 / 1.24 | 0.30 / 0.20 | 3.08 |
-| slow_cold | 442 | 0.264 | 0.680 | 157 | 245 | 1.12 / 1.20 | 0.27 / 0.17 | 2.36 |
-| fast_hot | 332 | 0.522 | 0.679 | 150 | 238 | 3.04 / 1.63 | 0.35 / 0.23 | 4.91 |
-| ff_hot_lv | 328 | 0.787 | 0.749 | 164 | 243 | 4.64 / 1.83 | 0.39 / 0.24 | 7.09 |
-| ss_rbcs | 433 | 0.338 | 0.780 | 155 | 247 | 1.52 / 1.45 | 0.28 / 0.18 | 3.00 |
-| ff_rwcs | 341 | 0.394 | 0.542 | 151 | 234 | 2.15 / 1.23 | 0.33 / 0.21 | 3.55 |
+| typ | 388 | 0.358 | 0.612 | 153 | 241 | 1.75 / 1.24 | 0.30 / 0.20 | 3.54 |
+| slow_cold | 442 | 0.264 | 0.680 | 157 | 245 | 1.12 / 1.20 | 0.27 / 0.17 | 2.76 |
+| fast_hot | 332 | 0.522 | 0.679 | 150 | 238 | 3.04 / 1.63 | 0.35 / 0.23 | 5.47 |
+| ff_hot_lv | 328 | 0.787 | 0.749 | 164 | 243 | 4.64 / 1.83 | 0.39 / 0.24 | 7.69 |
+| ss_rbcs | 433 | 0.338 | 0.780 | 155 | 247 | 1.52 / 1.45 | 0.28 / 0.18 | 3.43 |
+| ff_rwcs | 341 | 0.394 | 0.542 | 151 | 234 | 2.15 / 1.23 | 0.33 / 0.21 | 4.06 |
+
+The last column is worked by hand from the table's own direct and indirect figures,
+sqrt(2 (direct fa + indirect fa)^2 + 2 (direct la + indirect la)^2). The noise bench, run again
+at every corner with this sum (extracted core), prints the same offset_quads_uv within 0.01 uV.
 
 - The fold nodes' g0 is the cascoded sink's (19 uA). At ff_hot_lv the sink cascode shows 11 uS
   of gds at 0.22 V of Vds and the sink 16 uS at 0.24 V (the noise bench's operating point,
@@ -85,19 +91,21 @@ at fast_hot.
 
 ## Noise estimate
 
-The noise bench's estimate, noise_nv in nV/rtHz, is the .noise at f_chop plus the quads' terms.
-The bench refers those terms to the amplifier's input through the circuit (quad_factor_ref, the
-injected current's transfer against the input's, times gm1) and through the dead time
-(quad_factor_dead, 1.067). The runs are those of the tables above.
+The noise bench's estimate, noise_nv in nV/rtHz, is the .noise at f_chop plus the quads' terms
+in power. The bench refers those terms to the amplifier's input through the circuit
+(quad_factor_ref, the injected current's transfer against the input's, times gm1) and through the
+dead time (quad_factor_dead, 1.067). As with the offset, a node's direct and indirect terms add
+linearly and the four nodes add in power. The runs are those of the tables above, with the noise
+bench run again for this sum. Its other figures did not change.
 
 | corner | at f_chop | OTA at f_chop | quad_factor_ref | direct fa / la at 1 Hz | quads | noise_nv |
 |---|---|---|---|---|---|---|
-| typ | 17.90 | 16.33 | 1.228 | 2.19 / 4.29 | 6.90 | 19.18 |
-| slow_cold | 15.82 | 14.17 | 1.212 | 1.29 / 3.90 | 5.88 | 16.88 |
-| fast_hot | 21.17 | 19.24 | 1.248 | 4.14 / 6.02 | 10.43 | 23.60 |
-| ff_hot_lv | 21.35 | 19.39 | 1.252 | 6.34 / 6.74 | 13.16 | 25.09 |
-| ss_rbcs | 16.67 | 14.79 | 1.256 | 1.74 / 4.72 | 7.18 | 18.15 |
-| ff_rwcs | 19.95 | 18.36 | 1.206 | 2.94 / 4.52 | 7.73 | 21.39 |
+| typ | 17.90 | 16.33 | 1.228 | 2.19 / 4.29 | 7.91 | 19.57 |
+| slow_cold | 15.82 | 14.17 | 1.212 | 1.29 / 3.90 | 6.70 | 17.18 |
+| fast_hot | 21.17 | 19.24 | 1.248 | 4.14 / 6.02 | 11.70 | 24.19 |
+| ff_hot_lv | 21.35 | 19.39 | 1.252 | 6.34 / 6.74 | 14.50 | 25.81 |
+| ss_rbcs | 16.67 | 14.79 | 1.256 | 1.74 / 4.72 | 8.06 | 18.52 |
+| ff_rwcs | 19.95 | 18.36 | 1.206 | 2.94 / 4.52 | 8.90 | 21.84 |
 
 At f_chop the input pair's thermal noise is the largest part (10.5 nV/rtHz a device at
 ff_hot_lv), then the sinks (5.1 thermal and 4.3 flicker a device) and the loads (4.3 thermal).
