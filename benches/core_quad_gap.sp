@@ -1,12 +1,18 @@
 * core_quad_gap: the quads' make-before-break judged from the nodes they switch
-.param vdd = 1.2 tper = 2u tedge = 100p t0 = 0.1u ib = 3u
-.param v_fa = 0.458 v_o1 = 0.766 v_la = 1.032 v_casn = 0.719 v_casp = 0.621
+.param vdd = 1.2 iref = 2u tper = 10u tedge = 100p t0 = 0.1u ib = 3u
+.param v_o1 = 0.766
 vdd vdd 0 dc {vdd}
-vcasn vcasn 0 dc {v_casn}
-vcasp vcasp 0 dc {v_casp}
+
+* BIAS
+* VCASN and VCASP from the bias block, as in core_drv_q: each swap draws the incoming gates'
+* charge from their decaps, which bumps the rails the quads' gates settle on
+iiref vdd iref {iref}
+rirefp vdd iref 100meg
+xbias iref vbp_tail vbp_pc vbn_sink vbn_sc vcasn vcasp vbn2 vbn_cm vcmi vcmo vdd 0 bias
+.include ../cells/bias.sp
 
 * PHASES
-* Period cut to 2 us: the nodes settle within 20 ns of a swap
+* The chip's 10 us period, so the rails recover between swaps as in the amplifier
 vq1 q1_in 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper / 2 - tedge} {tper})
 vq2 q2_in 0 pulse({vdd} 0 {t0} {tedge} {tedge} {tper / 2 - tedge} {tper})
 xbuf_q1 q1 q1_in vdd 0 sg13g2_buf_1
@@ -24,12 +30,13 @@ xcw_gp2 gp2 0 cparasitic c=10f
 * QUADS
 * Each switched node fed only by its branch current, as the sink less the pair (fold node) and
 * the PMOS load (load node) feed it in the amplifier
-* Limits 87 and 52 mV: a node with no quad device on drifts at ib / Cp, 3 uA over 81-89 fF on a
+* Limits 94 and 70 mV: a node with no quad device on drifts at ib / Cp, 3 uA over 81-89 fF on a
 * fold node and 232-241 fF on a load node (core_quad, extracted), so a 0.1 ns gap adds 3.7 and
 * 1.3 mV to the gates' coupling. With 2 to 6 ns more overlap than the drivers' own
-* (core_quad_skew, extracted, three corners) that coupling reads at most 83.5 mV of dip on a fold
-* node and 51.6 mV of rise on a load node (quad_p 32u/2u, drv_qp's 15u pull-down). Derive them
-* again when the quads or their drivers change.
+* (core_quad_skew at 2, 3, 4 and 6 ns, extracted, three corners, rails from the bias block) that
+* coupling reads at most 90.8 mV of dip on a fold node (typ) and 69.2 mV of rise on a load node
+* (fast_hot), both at 6 ns; the sums are rounded down. Derive them again when the quads, their
+* drivers or the bias block change.
 isink_fa fa 0 dc {ib}
 isink_fb fb 0 dc {ib}
 isrc_la vdd la dc {ib}
@@ -42,7 +49,9 @@ xqp la lb o1p o1n gp1 gp2 vdd quad_p
 .save v(q1) v(fa) v(fb) v(la) v(lb)
 * Gear in both gap benches: the trapezoidal rule reads the excursions up to 2 mV apart
 .option method=gear
-.tran 5p 4.2u 0 0.2n
+* Judged: the swaps at 5.1, 10.1 and 15.1 us, a quarter period either side; the first, from the
+* operating point, is not
+.tran 5p 20u 0 0.2n
 .control
 run
 set wr_singlescale

@@ -1,11 +1,23 @@
 * core_quad_skew: the gap bench with one driver of each kind skewed, run by hand
-.param vdd = 1.2 tper = 2u tedge = 100p t0 = 0.1u ib = 3u skew = 0
-.param v_fa = 0.458 v_o1 = 0.766 v_la = 1.032 v_casn = 0.719 v_casp = 0.621
+.param vdd = 1.2 iref = 2u tper = 10u tedge = 100p t0 = 0.1u ib = 3u skew = 0
+.param v_o1 = 0.766
 vdd vdd 0 dc {vdd}
-vcasn vcasn 0 dc {v_casn}
-vcasp vcasp 0 dc {v_casp}
+
+* BIAS
+* A bias block for each driver pair, as in the gap bench: each pair's rails carry one quad's
+* gates, as the chip's do
+iiref_a vdd iref_a {iref}
+rirefp_a vdd iref_a 100meg
+xbias_a iref_a vbp_tail_a vbp_pc_a vbn_sink_a vbn_sc_a vcasn_a vcasp_a vbn2_a vbn_cm_a vcmi_a
++ vcmo_a vdd 0 bias
+iiref_b vdd iref_b {iref}
+rirefp_b vdd iref_b 100meg
+xbias_b iref_b vbp_tail_b vbp_pc_b vbn_sink_b vbn_sc_b vcasn_b vcasp_b vbn2_b vbn_cm_b vcmi_b
++ vcmo_b vdd 0 bias
+.include ../cells/bias.sp
 
 * PHASES
+* The chip's 10 us period
 * Driver pair a gets phase 1 widened by skew at both ends
 vq1 q1_in 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper / 2 - tedge} {tper})
 vq2 q2_in 0 pulse({vdd} 0 {t0} {tedge} {tedge} {tper / 2 - tedge} {tper})
@@ -17,10 +29,10 @@ xbuf_q1a q1a q1a_in vdd 0 sg13g2_buf_1
 xbuf_q2a q2a q2a_in vdd 0 sg13g2_buf_1
 
 * DRIVERS
-xdqn_a q1a q2a gn1_a gn2_a vcasn vdd 0 drv_qn
-xdqn_b q1 q2 gn1_b gn2_b vcasn vdd 0 drv_qn
-xdqp_a q1a q2a gp1_a gp2_a vcasp vdd 0 drv_qp
-xdqp_b q1 q2 gp1_b gp2_b vcasp vdd 0 drv_qp
+xdqn_a q1a q2a gn1_a gn2_a vcasn_a vdd 0 drv_qn
+xdqn_b q1 q2 gn1_b gn2_b vcasn_b vdd 0 drv_qn
+xdqp_a q1a q2a gp1_a gp2_a vcasp_a vdd 0 drv_qp
+xdqp_b q1 q2 gp1_b gp2_b vcasp_b vdd 0 drv_qp
 * Gate wires
 xcw_gn1_a gn1_a 0 cparasitic c=10f
 xcw_gn2_a gn2_a 0 cparasitic c=10f
@@ -53,7 +65,8 @@ xqp_less la_less lb_less o1p o1n gp1_b gp2_a vdd quad_p
 + v(lb_less)
 * Gear in both gap benches: the trapezoidal rule reads the excursions up to 2 mV apart
 .option method=gear
-.tran 5p 4.2u 0 0.2n
+* Judged as in the gap bench: the swaps at 5.1, 10.1 and 15.1 us
+.tran 5p 20u 0 0.2n
 .control
 run
 set wr_singlescale
