@@ -840,10 +840,12 @@ def test_noise_quad_terms_per_node(tmp_path, order):
     assert r["offset_quads_uv"] == pytest.approx(total, rel=1e-9)
     if order != "cp_swapped":
         assert r["offset_quads_uv"] == pytest.approx(13.69243, rel=1e-6)
-    # The noise figures pair the terms the same way, node by node
+    # The noise figures pair the terms the same way, node by node; every node's worst is at 1 Hz
     for x in sums:
         assert r[f"noise_quad_{x}_nv"] == pytest.approx(
             r[f"noise_quad_ind_{x}_nv"] + r[f"noise_quad_dir_{x}_nv"], rel=1e-9)
+    nodes = [r[f"noise_quad_{x}_nv"] for x in sums]
+    assert r["noise_quads_nv"] == pytest.approx(math.sqrt(sum(v * v for v in nodes)), rel=1e-9)
 
 
 def test_noise_referred_through_the_circuit(tmp_path):
