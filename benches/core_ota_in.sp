@@ -23,6 +23,8 @@ c_cp    vcasp vdd 1u
 * CMFB sets them
 * lr then sits where the amplifier's load nodes do: the loads' Vsd is VCASP's diode Vsg less the
 * quad device's, and the load's gds in weak inversion follows both steeply
+* g0 at la 0.612 / 0.681 / 0.673 uS at typ / slow_cold / fast_hot, the noise bench's 0.612 /
+* 0.680 / 0.679 uS (extracted)
 xm_rld  lr vctl vdd vdd sg13_lv_pmos w=32u l=3u ng=4
 xm_rqp  vctl vcasp lr vdd sg13_lv_pmos w=32u l=2u ng=4
 f_bra   vctl 0 v_fa -0.5
