@@ -52,9 +52,9 @@ let r_la = v(xdut.la)
 let r_lb = v(xdut.lb)
 * Held-phase .noise at f_chop
 * ngspice has no periodic noise analysis and its devices are silent in transient. meas/noise.py
-* adds, in power, both quads' indirect terms (2 f_chop Cp Vn, the switching-pair model of
-* Darabi and Abidi, "Noise in RF-CMOS mixers: a simple physical model", IEEE JSSC, Jan. 2000)
-* and direct terms (g0 Vn / 2).
+* adds both quads' terms: at each switched node the direct term (g0 Vn / 2) and the indirect
+* term (2 f_chop Cp Vn, the switching-pair model of Darabi and Abidi, "Noise in RF-CMOS mixers:
+* a simple physical model", IEEE JSSC, Jan. 2000) add as amplitudes, the four nodes in power.
 * A one-point .noise with a summary point keeps each device's part in one plot, noise1; each
 * later .noise makes a spectrum and an integral.
 noise v(outp, outn) vtsp lin 1 100k 100k 1
