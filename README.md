@@ -11,27 +11,31 @@ voltage chopper sits at the high-impedance first-stage output. A SystemVerilog c
 makes the chopper and quad phases from a 6.4 MHz clock. Every analog block is hand-written SPICE
 on sg13_lv devices and the kit's passives (cells/).
 
-Every locked row is met on the extracted core. The items still open are in signoff/pending:
-the start-up with a signal (it waits for the fast start), the coupling of the undrawn assembly,
-the two kit-rule rows that signoff can't run, the flow's chip-level density items and CI's wall
-time.
+A fast start settles the amplifier within 100 us of the reset's release. While the clock
+generator's RS is high (in reset and for 384 clocks, 60 us, after RST_N rises), sreset joins each
+summing node to VCMI through about 100 kOhm beside Rb, with the loop closed.
+
+Every locked row is met on the extracted core. The items still open are in signoff/pending: the
+coupling of the undrawn assembly, the two kit-rule rows that signoff can't run, the flow's
+chip-level density items and CI's wall time.
 
 ## Block diagram
 
 ```
  bridge 4 x 2k at 1.0 V, test signal in series
  inp/inn --> CH_IN (chop_tg) --> cnet: Cin 100 x 200 fF --> sp/sn (summing nodes, Rb 15 MOhm to VCMI)
+                                                              |   sreset: 100 kOhm to VCMI while RS is high
                                                               |
              ota_in: PMOS pair 400u/2u (tail 32 uA) --> PMOS pair cascodes (vbp_pc) --> fold nodes fa/fb
                      cascoded NMOS sinks 19 uA (vbn_sink, vbn_sc); PMOS loads ~3 uA (vctl) --> load nodes la/lb
              quad_n (NMOS quad, gates from drv_qn, VSS..VCASN):   fa/fb --> o1p/o1n
              quad_p (PMOS quad, gates from drv_qp, VCASP..VDD):   la/lb --> o1p/o1n
-             stage2: PMOS common source 5 uA, NMOS sink load, Miller Cc 20 pF + Rz --> outp/outn (2 pF ADC load each)
+             stage2: PMOS common source 5 uA, NMOS sink load, Miller Cc 27 pF + Rz --> outp/outn (2 pF ADC load each)
              cmfb: rhigh sense of outp/outn vs VCMO --> vctl (gates of the OTA loads)
              bias: IREF 2 uA --> cascoded mirrors; replicas: VCASN (fold node = 0.34 VDD + 40 mV),
                    VCASP (a PMOS diode: loads' Vsd 0.15-0.19 V), vbp_pc, VCMI, VCMO = VDD/2
  outp/outn --> CH_FB (chop_tg) --> Rfb 106 kOhm + Cfb 200 fF --> sp/sn
- CLK 6.4 MHz (event domain) --> clkgen (rtl/clkgen.sv, d_cosim) --> kit buffers --> c1 c2 (drv_ch) q1 q2 (drv_qn, drv_qp)
+ CLK 6.4 MHz, RST_N (event domain) --> clkgen (rtl/clkgen.sv, d_cosim) --> kit buffers --> c1 c2 (drv_ch) q1 q2 (drv_qn, drv_qp) rs (sreset)
 ```
 
 The headroom below the first-stage output sets offset and noise together. The fold nodes sit at
