@@ -4,7 +4,8 @@ Design review
 We list here every finding of "sprquad plan: design review" with its failing case, its severity,
 the fix that the project built and the test or run that shows it, with its result. R1 to R13 come
 from the reviews of the plan, R14 to R22 from "Review of the first circuit", R23 to R31 from
-"Review of the drawn design" and M3 from "Review of the modes plan". A "whole sign-off run" is
+"Review of the drawn design", M1 and M3 from "Review of the modes plan" and R32 to R36
+from "Review of the noise redesign and the step-4 benches". A "whole sign-off run" is
 ``signoff run signoff/sprquad.toml`` as .ci/run makes it, at the three corners with the core
 extracted, and a "core run" is ``signoff run signoff/sprquad_core.toml``, the drawn blocks alone,
 extracted.
@@ -366,6 +367,83 @@ bench's ability to decide at stake, low = cost, documentation or comments.
        source's. README and datasheet name both.
      - 40.005 dB against the source, 40.075 dB against the pins (gain bench, typ, extracted core).
        gain_bridge 40.01 / 39.99 / 40.00 dB (whole sign-off run at d2ace1e).
+   * - R32
+     - The start-up-with-signal row couldn't decide its own limit
+     - startup_sig read the gain over 1 ms windows in a 1.2 ms record, so with its 0.1 ms hold it
+       decided a settling up to 0.1 ms against a 1000 us limit.
+     - medium
+     - startup_sig starts from VDD = 0 with a static 3 mV input and RST_N released at 20 us. Gain,
+       summing nodes and the outputs' common mode are read a chopping period at a time against
+       the record's last 50 us, with 50 us in band before that. The 0.32 ms record decides a
+       settling up to 250 us after RST_N (printed as decides_us). A 1 kHz tone can't be read
+       over windows short against 100 us: a fit over 0.1 ms amplifies a residual about a
+       thousandfold.
+     - Script tests: a synthetic gain step on a window's edge and inside a window, from below
+       and above, at 70 and 120 us after RST_N, a 0.09 and a 0.107 dB step, the hold's
+       boundary, a gain still rising, and records that must fail (tests/test_meas.py). Rows
+       fast_start_gain, fast_start_sum, fast_start_settled, startup_gain and startup_sum decided
+       at every corner (below, M1).
+   * - R33
+     - The gap rows ran on ideal cascode rails
+     - core_quad_gap and core_quad_skew held VCASN and VCASP by ideal sources, while the bias
+       block's rails bump by about 10 and 19 mV at each swap. The limits came from those rails.
+     - medium
+     - Both gap benches take VCASN and VCASP from cells/bias.sp at the chip's 10 us period, the
+       skew bench with one bias block per driver pair. Both limits were derived again from the
+       skew run on the real rails, as before: the largest coupling with 1 to 6 ns of extra
+       overlap (90.8 mV fold at typ, 69.2 mV load at fast_hot, both at 6 ns) plus what 0.1 ns of
+       gap adds (3.7 and 1.3 mV). quad_n_gap <= 94 mV and quad_p_gap <= 70 mV, in place of 87
+       and 52 mV, which the real rails exceed with ample overlap.
+     - Unskewed drawn drivers, extracted: fold dip 71.6 / 76.2 / 64.4 mV, load rise 49.9 / 47.3 /
+       51.7 mV. With 2 ns less overlap (a gap at mid-swing) 297-384 mV and 167-212 mV, so a gap
+       is still caught (core_quad_gap and core_quad_skew, signoff sim).
+   * - R34
+     - The closed-loop bandwidth left the design's window
+     - gm1 rose by a third with Cc unchanged: bw 25.1 / 25.8 / 24.0 kHz and 30.3 kHz at ss_rbcs,
+       against 12-25 kHz (at most f_chop / 4, so the chopped loop stays linear).
+     - medium
+     - Cc 20 to 27 pF in stage2 (25 pF left ss_rbcs at 24.4 kHz). Row bw_max <= 25 kHz at every
+       corner, of the project's own.
+     - loop_dm and loop_cm, signoff sim, extracted core: bw 18.66 / 19.16 / 17.96 kHz and 17.67 /
+       22.58 / 15.30 kHz at ff_hot_lv / ss_rbcs / ff_rwcs; pm_dm >= 91.6 deg, pm_cm 82.9 /
+       91.3 / 74.6 deg, at least 74.6 at the crossings.
+   * - R35
+     - The noise estimate added one node's two quad terms in power
+     - At each switched node the pair's difference draws g0 / 2 and 2 f_chop Cp with one sign,
+       so the quads' part read 8-15% low.
+     - medium
+     - meas/noise.py adds each node's direct and indirect terms as amplitudes and the four nodes
+       in power, in the noise estimate and the quads' offset terms. Operating points follows.
+     - Script test with g0 and Cp both non-zero, in both orders (tests/test_meas.py). Noise bench,
+       extracted core, Cc 20 pF: 19.57 / 17.18 / 24.19 nV/rtHz, noise_lv 25.81 nV/rtHz
+       (limit 27).
+   * - R36
+     - The ota_in block bench was not moved to the redesign
+     - core_ota_in held the load nodes at VDD - 0.18 V, so ota_g0_load read 0.573 uS at slow_cold
+       where the amplifier's load node has 0.680 uS.
+     - medium
+     - core_ota_in takes its rails from cells/bias.sp. vctl comes from a diode-connected copy of
+       the load behind an on quad_p device on VCASP, fed the fold sources' mean current, and la
+       and lb follow it through a unity buffer. A VCASP diode copy alone set the Vsd but not the
+       current (11-17% off).
+     - ota_g0_load 0.612 / 0.681 / 0.673 uS against the noise bench's 0.612 / 0.680 / 0.679 uS;
+       ota_gm1 388 / 442 / 332 uS against 388 / 442 / 332 (core_ota_in, extracted ota_in).
+   * - M1
+     - A fast start that shorts the summing nodes to VCMI opens the loop
+     - With sp and sn held at VCMI there is no feedback, the outputs rail, and at the release
+       Cfb holds their error as a chopped-domain offset that only Rb removes (0.3-0.5 ms).
+     - high
+     - cells/sreset.sp: a 100 kOhm rppd from each summing node to VCMI, through a transmission
+       gate, while RS is high, beside Rb and with the loop closed. Both switches on one driver.
+       clkgen's RS is high in reset and until the 384th clock (60 us) after RST_N rises. Every
+       transient bench releases RST_N at its start (benches/clock.inc). Planted fault
+       sreset_wrong_node.patch (the second resistor on sp).
+     - startup_sig, 2 samples a corner, extracted core: gain within 0.1 dB 60 / 50-70 / 70 us
+       after RST_N, summing nodes within 5 mV after 10-20 us. Noise bench with sreset in place
+       and RS low against sreset removed: 19.30 against 19.26 nV/rtHz at typ, 23.74 against 23.68
+       at fast_hot. The fault leaves sn 176 mV below VCMI at the record's end and no settling
+       (fast_start_settled = 0, typ). The model's start from 10 mV of summing-node error: -8.8 uV
+       left at RS's fall, against 8.54 mV without RS (make model, typ).
    * - M3
      - The plan's full scale was five times what the outputs can swing
      - +-75 mV at 26 dB is +-0.75 V a side around 0.54 V at 1.08 V, past both rails, while the
