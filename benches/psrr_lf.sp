@@ -6,13 +6,13 @@
 .include dcpath.inc
 .param vsig = 0 vtone = 10m ftone = 1k
 .save v(vdd) v(outp) v(outn) v(c1)
-.tran 0.1u 1.1m 0 75n
+.tran 0.1u 0.6m 0 75n
 .control
 run
 .include phasecheck.inc
-* meas/psrr.py: 1 kHz of vod over the last 1 ms, input-referred by 100, against vdd's tone
-* Averaged with the same window half a chopping period earlier, against the start's decaying
-* square wave
+* meas/psrr.py: 1 kHz of vod fitted over the last 0.4 ms, input-referred by 100, against vdd's
+* tone. The output settled within 70 us of RS falling at 61 us (typ, samples 1 and 2), so the
+* fit starts at 0.2 ms and its chopping-period averages at 0.18 ms.
 let vod = v(outp) - v(outn)
 let vdd = v(vdd)
 set wr_singlescale

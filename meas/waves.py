@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import sys
-from fractions import Fraction
 
 import numpy as np
 
@@ -10,6 +9,8 @@ import numpy as np
 # points is below 1.3%)
 STEPS_PER_PERIOD = 8
 PERIOD_TOL = 1e-6  # whole periods, within this many
+# Tone fit's worst condition: 28-30 over 0.4 of a period with the slope, 36-43 over 0.35
+FIT_COND_MAX = 32
 
 
 class MeasError(Exception):
@@ -161,6 +162,50 @@ def phasor(t, y, freq, t0, t1):
     return 2.0 / (t1 - t0) * np.sum(np.diff(tw) * (w[1:] + w[:-1]) / 2)
 
 
+def tone_fit(t, y, freq, t0, t1, period=None, extra=()):
+    """Phasor c at freq over [t0, t1], part of a period of freq, by a least-squares fit of
+    y ~ |c| cos(2 pi f t + arg c) + offset + slope t, with tones at `extra` beside it."""
+    if not t0 < t1:
+        raise MeasError(f"fit window {t0:.9g} to {t1:.9g} s is empty")
+    start = t0 - 2 * (period or 0.0)
+    if start < t[0] - 1e-9 * (t1 - t0) or t1 > t[-1] + 1e-9 * (t1 - t0):
+        raise MeasError(f"fit window {start:.9g} to {t1:.9g} s outside the record "
+                        f"({t[0]:.9g} to {t[-1]:.9g} s)")
+    fastest = max([freq, *extra] + ([1.0 / period] if period else []))
+    check_steps(t, max(start, t[0]), t1, fastest, f"fit at {freq:.6g} Hz")
+    # With `period`, y is averaged twice over the period before each point: what is periodic
+    # in it goes, and what lies near f_chop without being periodic (the supply tone at
+    # f_chop + 1 kHz) falls by sinc^2. The averages' own response at freq is divided out.
+    response = 1.0
+    if period:
+        t, y = moving_mean(*moving_mean(t, y, period), period)
+        response = (np.sinc(freq * period) * np.exp(-1j * np.pi * freq * period)) ** 2
+    tw, yw = cut(t, y, t0, t1)
+
+    # Trapezoid weights
+    dt = np.diff(tw)
+    wgt = np.zeros_like(tw)
+    wgt[:-1] += dt / 2
+    wgt[1:] += dt / 2
+    sw = np.sqrt(wgt)
+
+    cols = []
+    for f in (freq, *extra):
+        wt = 2 * np.pi * f * tw
+        cols += [np.sin(wt), np.cos(wt)]
+    cols += [np.ones_like(tw), (tw - 0.5 * (t0 + t1)) / (t1 - t0)]
+    a = np.stack(cols, axis=1) * sw[:, None]
+    scale = np.linalg.norm(a, axis=0)
+    if not np.all(scale > 0):
+        raise MeasError(f"fit at {freq:.6g} Hz: a column of the fit is zero over the window")
+    cond = np.linalg.cond(a / scale)
+    if cond > FIT_COND_MAX:
+        raise MeasError(f"fit at {freq:.6g} Hz over {t1 - t0:.6g} s: condition {cond:.3g} "
+                        f"> {FIT_COND_MAX}, the window is too short a part of a period")
+    x, *_ = np.linalg.lstsq(a, yw * sw, rcond=None)
+    return complex(x[1], -x[0]) / response  # c = b - j a, as phasor
+
+
 def wrap_deg(d):
     """d in degrees wrapped into (-180, 180]."""
     return 180.0 - ((180.0 - d) % 360.0)
@@ -194,30 +239,6 @@ def moving_mean(t, y, period):
     ys = np.interp(s, t, y)
     i_s = big[j] + (s - t[j]) * (y[j] + ys) / 2
     return tk, (big[start:] - i_s) / period
-
-
-# ---- FREQUENCIES -----------------------------------------------------------------------------
-
-def rational(text):
-    """argparse type: a positive decimal ('101e3') as an exact Fraction."""
-    try:
-        val = Fraction(text)
-    except (ValueError, ZeroDivisionError):
-        raise argparse.ArgumentTypeError(f"not a decimal number: {text!r}") from None
-    if val <= 0:
-        raise argparse.ArgumentTypeError(f"must be positive: {text!r}")
-    return val
-
-
-def gcd_freq(freqs):
-    """GCD of positive rationals; its inverse is the shortest window of whole periods of all."""
-    den = 1
-    for f in freqs:
-        den = den * f.denominator // math.gcd(den, f.denominator)
-    g = 0
-    for f in freqs:
-        g = math.gcd(g, int(f * den))
-    return Fraction(g, den)
 
 
 # ---- COMMAND LINE AND OUTPUT -----------------------------------------------------------------

@@ -175,13 +175,25 @@ def test_moving_mean_matches_window_integral():
     assert np.allclose(a, ref, rtol=1e-12, atol=1e-15)
 
 
-def test_wrap_and_gcd():
+def test_tone_fit_part_of_a_period():
+    # 0.45 of a period on an offset, a slope, a 50 mV triangle at 100 kHz and 20 mV at 101 kHz
+    t = grid(0.5e-3, 0.02e-6, 0.2e-6, seed=3, extra=tri_corners(1e5, 0.5e-3))
+    y = 2e-3 * np.cos(2 * np.pi * 1e3 * t + 0.7) + 0.3 - 40 * t + triangle(t, 1e5, 0.05) \
+        + 0.02 * np.sin(2 * np.pi * 101e3 * t)
+    c = waves.tone_fit(t, y, 1e3, 0.05e-3, 0.5e-3, period=1e-5, extra=(101e3,))
+    assert abs(c) == pytest.approx(2e-3, rel=2e-3)
+    assert np.angle(c) == pytest.approx(0.7, abs=2e-3)
+    with pytest.raises(waves.MeasError, match="outside the record"):  # two periods' averages
+        waves.tone_fit(t, y, 1e3, 0.015e-3, 0.5e-3, period=1e-5)
+    with pytest.raises(waves.MeasError, match="too short a part"):
+        waves.tone_fit(t, y, 1e3, 0.2e-3, 0.5e-3, period=1e-5)
+    with pytest.raises(waves.MeasError, match="too few samples"):
+        waves.tone_fit(t[::40], y[::40], 1e3, 0.05e-3, 0.45e-3, period=1e-5)
+
+
+def test_wrap():
     assert waves.wrap_deg(180) == 180 and waves.wrap_deg(-180) == 180
     assert waves.wrap_deg(190) == -170 and waves.wrap_deg(-0.0) == 0
-    r = waves.rational
-    assert psrr.default_window(r("101e3"), r("1e3"), r("1e5")) == r("1e-3")
-    assert psrr.default_window(r("101.5e3"), r("1.5e3"), r("1e5")) == r("2e-3")
-    assert psrr.default_window(r("2e3"), r("1.5e3"), r("1e5")) == r("2e-3")  # fread counts
 
 
 # ---- GAIN ------------------------------------------------------------------------------------
@@ -591,10 +603,26 @@ def test_offset_gain_and_periods(tmp_path):
     assert r["settle_uv"] == pytest.approx(0.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("slope", [1.0, -2.0])
+def test_offset_windows_apart(tmp_path, slope):
+    # 3-period windows whose starts lie 10 periods apart: the drift over 100 us, as from two
+    # 10-period windows side by side (1 uV at 1 V/s), in a 0.27 ms record
+    d = offset_case(tmp_path, 2e-3, slope=slope, t_end=0.27e-3)
+    r = offset.main(["--dir", str(d), "--periods", "3", "--spacing", "10"])
+    m1 = 2e-3 + slope * (0.27e-3 - 15e-6 - 2.5e-6)
+    assert r["offset_uv"] == pytest.approx(1e6 * m1 / 100, abs=1e-6)
+    assert r["settle_uv"] == pytest.approx(abs(slope), abs=1e-6)
+    near = offset.main(["--dir", str(d), "--periods", "3"])
+    assert near["settle_uv"] == pytest.approx(0.3 * abs(slope), abs=1e-6)
+
+
 def test_offset_failures(tmp_path):
     must_fail("offset", "--dir", tmp_path, match="not found")
     d = offset_case(tmp_path, 1e-3, t_end=0.15e-3)
     must_fail("offset", "--dir", d, "--periods", "10", match="shorter than the window")
+    must_fail("offset", "--dir", d, "--periods", "3", "--spacing", "13",
+              match="shorter than the window")  # 16.5 periods in 15
+    must_fail("offset", "--dir", d, "--periods", "3", "--spacing", "2", match="overlap")
     t = grid(0.5e-3, 2e-6, 4e-6, seed=5)
     write_dat(d / "offset.dat", {"time": t, "vod": np.zeros_like(t)})
     must_fail("offset", "--dir", d, match="too few samples")
@@ -606,71 +634,112 @@ def test_offset_failures(tmp_path):
 
 # ---- PSRR ------------------------------------------------------------------------------------
 
-def psrr_case(tmp_path, ftone, fread, psrr_db, t_end=3e-3):
-    """vdd = 1.2 V + 10 mV at ftone; vod carries 100 x (10 mV / 10^(psrr/20)) at fread and,
-    to be rejected by the window, a 50 mV triangle at f_chop, 30 mV at ftone, 20 mV at
-    f_chop - fread and 5 mV at 3 fread."""
+def psrr_case(tmp_path, ftone, fread, psrr_db, t_end=1.5e-3):
+    """vdd = 1.2 V + 10 mV at ftone; vod carries 100 x (10 mV / 10^(psrr/20)) at fread and a
+    50 mV triangle at f_chop, and beside an alias 30 mV at ftone and 20 mV at f_chop - fread."""
     t = grid(t_end, 0.02e-6, 0.2e-6, seed=6, extra=tri_corners(FCHOP, t_end))
     a_out = 100 * 10e-3 / 10 ** (psrr_db / 20)
     w = lambda f: 2 * np.pi * f * t  # noqa: E731
     vdd = 1.2 + 10e-3 * np.sin(w(ftone) + 0.2)
-    vod = a_out * np.sin(w(fread) - 1.0) + triangle(t, FCHOP, 0.05) + 5e-3 * np.cos(w(3 * fread))
+    vod = a_out * np.sin(w(fread) - 1.0) + triangle(t, FCHOP, 0.05)
     if ftone != fread:
         vod += 0.03 * np.sin(w(ftone)) + 0.02 * np.sin(w(FCHOP - fread))
     write_dat(tmp_path / "psrr.dat", {"time": t, "vdd": vdd, "vod": vod})
-    return tmp_path
+    return tmp_path, t, vdd, vod
 
 
-@pytest.mark.parametrize("ftone, fread, db", [
-    ("1e3", "1e3", 60.0),        # psrr_lf: the tone itself
-    ("101e3", "1e3", 50.0),      # psrr_chop: f_chop + 1 kHz read at its 1 kHz alias
-    ("101.5e3", "1.5e3", 45.0),  # f_chop + 1.5 kHz at 1.5 kHz: default window 2 ms
+def whole_period_db(t, vdd, vod, ftone, fread, t1, length):
+    """Rejection read by Fourier over whole periods of all the tones, the window ending at t1,
+    averaged with the window half a chopping period earlier."""
+    def shifted(y, f):
+        return abs(sum(waves.phasor(t, y, f, t1 - length - s, t1 - s) for s in (0, 0.5e-5)))
+    return 20 * math.log10(100 * shifted(vdd, ftone) / shifted(vod, fread))
+
+
+def cut_record(d, t_end):
+    data = waves.read_wrdata(str(d / "psrr.dat"))
+    keep = data["time"] <= t_end * (1 + 1e-12)
+    write_dat(d / "psrr.dat", {k: data[k][keep] for k in ("time", "vdd", "vod")})
+
+
+@pytest.mark.parametrize("ftone, fread, db, length", [
+    ("1e3", "1e3", 60.0, 1e-3),        # psrr_lf: the tone itself
+    ("101e3", "1e3", 50.0, 1e-3),      # psrr_chop: f_chop + 1 kHz read at its 1 kHz alias
+    ("101.5e3", "1.5e3", 45.0, 2e-3),  # f_chop + 1.5 kHz at 1.5 kHz
 ])
-def test_psrr_known(tmp_path, ftone, fread, db):
-    d = psrr_case(tmp_path, float(ftone), float(fread), db)
-    r = psrr.main(["--dir", str(d), "--ftone", ftone, "--fread", fread, "--fchop", "1e5"])
-    assert r["psrr_db"] == pytest.approx(db, abs=0.01)
-    assert r["vdd_tone_mv"] == pytest.approx(10.0, rel=1e-3)
-    assert r["vin_equiv_uv"] == pytest.approx(1e4 / 10 ** (db / 20), rel=1e-3)
+def test_psrr_known(tmp_path, ftone, fread, db, length):
+    # The fit over 0.1 to 0.5 ms against the whole-period read of the same record's last whole
+    # periods (a factor of 2 would read 6 dB off)
+    d, t, vdd, vod = psrr_case(tmp_path, float(ftone), float(fread), db, t_end=0.1e-3 + length)
+    whole = whole_period_db(t, vdd, vod, float(ftone), float(fread), t[-1], length)
+    assert whole == pytest.approx(db, abs=0.01)
+    cut_record(d, 0.5e-3)
+    r = psrr.main(["--dir", str(d), "--ftone", ftone, "--fread", fread, "--fchop", "1e5",
+                   "--window", "0.4e-3"])
+    assert r["psrr_db"] == pytest.approx(whole, abs=0.03)
+    assert r["vdd_tone_mv"] == pytest.approx(10.0, rel=1e-4)
+    assert r["vin_equiv_uv"] == pytest.approx(1e4 / 10 ** (db / 20), rel=4e-3)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_psrr_decaying_square(tmp_path, sign):
-    """A 100 mV square at f_chop decaying with tau = 350 us over the record (the summing nodes
-    relaxing through Rb) on a 60 dB reading: the one-window reading is off by 0.2-0.4 dB; the
-    half-period-shifted pair of windows reads 60 dB within 0.05 dB."""
-    t_end, tau = 1.2e-3, 350e-6
+def test_psrr_decaying_offset_and_ripple(tmp_path, sign):
+    """A 60 dB reading on what the run's start leaves: a 0.2 mV kick decaying with tau = 10 us
+    from 61 us, 100 uV of offset decaying with tau = 350 us on a 0.1 V/s drift, and a 50 mV
+    triangle and a 20 mV square decaying with tau = 350 us at f_chop. The fit over 0.1 to 0.5
+    ms reads 60 dB within 0.1 dB; the whole-period read over 0.5 to 1.5 ms within 0.2 dB."""
+    t_end, tau = 1.5e-3, 350e-6
     edges = np.arange(0, t_end * 2 * FCHOP + 1) / (2 * FCHOP)
     t = grid(t_end, 0.02e-6, 0.2e-6, seed=8,
              extra=np.concatenate((edges, edges + 1e-10, edges - 1e-10)))
     vdd = 1.2 + 10e-3 * np.sin(2 * np.pi * 1e3 * t + 0.2)
-    a_out = 100 * 10e-3 / 10 ** 3
-    vod = a_out * np.sin(2 * np.pi * 1e3 * t - 1.0) \
-        + sign * 0.05 * np.exp(-t / tau) * square(t, FCHOP)
+    kick = np.where(t > 61e-6, np.exp(-(t - 61e-6) / 10e-6), 0.0)
+    start = 0.2e-3 * kick + 100e-6 * np.exp(-t / tau) + 0.1 * t \
+        + 0.02 * np.exp(-t / tau) * square(t, FCHOP)
+    vod = 1e-3 * np.sin(2 * np.pi * 1e3 * t - 1.0) + triangle(t, FCHOP, 0.05) + sign * start
     write_dat(tmp_path / "psrr.dat", {"time": t, "vdd": vdd, "vod": vod})
-    r = psrr.main(["--dir", str(tmp_path), "--ftone", "1e3", "--fread", "1e3"])
-    assert r["psrr_db"] == pytest.approx(60.0, abs=0.05)
-    one = abs(waves.phasor(t, vod, 1e3, t_end - 1e-3, t_end)) / 100
-    assert abs(20 * math.log10(10e-3 / one) - 60.0) > 0.15
+    whole = whole_period_db(t, vdd, vod, 1e3, 1e3, t_end, 1e-3)
+    assert whole == pytest.approx(60.0, abs=0.2)
+    cut_record(tmp_path, 0.5e-3)
+    r = psrr.main(["--dir", str(tmp_path), "--ftone", "1e3", "--fread", "1e3",
+                   "--window", "0.4e-3"])
+    assert r["psrr_db"] == pytest.approx(60.0, abs=0.1)
 
-
-def test_psrr_explicit_window(tmp_path):
-    d = psrr_case(tmp_path, 101e3, 1e3, 50.0)
-    r = psrr.main(["--dir", str(d), "--ftone", "101e3", "--fread", "1e3", "--window", "2e-3"])
-    assert r["psrr_db"] == pytest.approx(50.0, abs=0.01)
+    # A drift of 0.1 V/s alone moves a fit without the slope term by 1.9% (the tone's phasor)
+    keep = t <= 0.5e-3
+    tk = t[keep]
+    vk = 1e-3 * np.sin(2 * np.pi * 1e3 * tk) + 0.1 * tk
+    inside = tk >= 0.1e-3
+    a = np.stack([np.sin(2 * np.pi * 1e3 * tk), np.cos(2 * np.pi * 1e3 * tk), np.ones_like(tk)], 1)
+    x, *_ = np.linalg.lstsq(a[inside], vk[inside], rcond=None)
+    assert abs(complex(x[1], -x[0]) + 1e-3j) > 0.015e-3
+    c = waves.tone_fit(tk, vk, 1e3, 0.1e-3, 0.5e-3, period=1e-5)
+    assert abs(c + 1e-3j) < 1e-8
 
 
 def test_psrr_failures(tmp_path):
-    must_fail("psrr", "--dir", tmp_path, "--ftone", "1e3", "--fread", "1e3", match="not found")
-    d = psrr_case(tmp_path, 101e3, 1e3, 50.0, t_end=1.5e-3)
-    must_fail("psrr", "--dir", d, "--ftone", "101.5e3", "--fread", "1.5e3",
-              match="shorter than the window")  # 2 ms window in a 1.5 ms record
-    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "1.5e-3",
-              match="not a whole number")
-    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--fchop", "abc")
+    must_fail("psrr", "--dir", tmp_path, "--ftone", "1e3", "--fread", "1e3", "--window", "4e-4",
+              match="not found")
+    d, *_ = psrr_case(tmp_path, 101e3, 1e3, 50.0, t_end=0.5e-3)
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "0.5e-3",
+              match="shorter than the window")  # a chopping period's average before it
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "0.3e-3",
+              match="too short a part of a period")
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", match="--window")
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--fchop", "abc",
+              "--window", "0.4e-3")
     data = waves.read_wrdata(str(d / "psrr.dat"))
-    write_dat(d / "psrr.dat", {"time": data["time"], "vod": data["vod"]})
-    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", match="no column 'vdd'")
+    t = data["time"]
+    write_dat(d / "psrr.dat", {"time": t, "vod": data["vod"]})
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "0.4e-3",
+              match="no column 'vdd'")
+    coarse = np.linspace(0, 0.5e-3, 201)  # 2.5 us steps: 4 a chopping period
+    write_dat(d / "psrr.dat", {"time": coarse, "vdd": np.interp(coarse, t, data["vdd"]),
+                               "vod": np.interp(coarse, t, data["vod"])})
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "0.4e-3",
+              match="too few samples")
+    write_dat(d / "psrr.dat", {"time": t, "vdd": 0 * t + 1.2, "vod": data["vod"]})
+    must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "0.4e-3",
+              match="no tone")
 
 
 # ---- NOISE -----------------------------------------------------------------------------------

@@ -13,7 +13,8 @@ build and the scripts' tests (85 s) come first.
 
 Each run's seconds are read from its run folder (first file written to last file written), with
 eight runs at once on the 8 cores, so a run's seconds are its core-seconds. Time points are the
-count that the deck prints.
+count that the deck prints. The offset and supply-rejection rows give those benches' records as
+they were at that run. They have been shortened since (next section).
 
 | bench | analysis | runs | time points a run, typ | seconds a run, typ | core-seconds |
 |---|---|---|---|---|---|
@@ -34,6 +35,56 @@ count that the deck prints.
 
 The amplifier's deck runs total 8,612 core-seconds, and about 9,400 with the model, the flow and
 the core's benches. The offset and supply-rejection benches take three quarters of it.
+
+## Shortened records
+
+The fast start holds the summing nodes at VCMI until RS falls at 61 us. The offset then settled
+within 0.04 uV of its read by 140 us (offset bench at typ and fast_hot, samples 1 to 5), so the
+offset and supply-rejection benches read from shorter records:
+
+- offset: the mean of 3 chopping periods at the record's end, and its change from the same
+  window 10 periods earlier (settle_uv, so that a drift reads as it did with two 10-period
+  windows side by side).
+- psrr_lf and psrr_chop: the 1 kHz output fitted over the last 0.4 ms with an offset and a slope,
+  after two averages over a chopping period, in place of Fourier over a whole 1 kHz period.
+
+Before and after are runs at typ of `signoff sim`, one run at a time beside other simulations
+on the 8 cores: before, the decks at commit 0c2dda1; after, the shortened decks on the same
+mismatch samples. The estimate for CI scales the figure above by the ratio of the seconds a run.
+
+| bench | record, before / after | runs at typ | time points a run, before / after | seconds a run, before / after | core-seconds in CI, before / after (estimate) |
+|---|---|---|---|---|---|
+| offset | 0.35 / 0.28 ms | samples 1-5 | 12,750-12,872 / 10,181-10,282 | 37-39 / 28-30 | 3,446 / 2,600 |
+| psrr_lf | 1.1 / 0.6 ms | samples 1-2 | 40,313-40,638 / 21,930-22,093 | 114-120 / 60-62 | 1,673 / 870 |
+| psrr_chop | 1.1 / 0.6 ms | samples 1-2 | 40,279-40,558 / 21,966-22,099 | 111-120 / 60-61 | 1,650 / 860 |
+| gain | 1.2 ms, kept | 3 and 7.5 mV | 45,216-45,753 | 135-138 | 869 |
+
+With the shortened records the amplifier's deck runs come to about 6,200 core-seconds.
+
+On the same samples the shorter records read as follows (before / after):
+
+| row | corner, samples | before | after |
+|---|---|---|---|
+| offset | typ, 1-5 | -0.643, 0.286, -1.620, -0.695, -0.852 uV | -0.642, 0.286, -1.619, -0.695, -0.851 uV |
+| offset | fast_hot, 1-5 | -0.832, 0.305, -2.472, -0.834, -1.372 uV | -0.830, 0.304, -2.470, -0.831, -1.373 uV |
+| offset_settle | typ and fast_hot, 1-5 | at most 0.0084 uV | at most 0.0099 uV |
+| psrr_lf | typ, 1-2 | 112.1, 116.1 dB | 113.2, 116.6 dB |
+| psrr_chop | typ, 1-2 | 85.80, 85.57 dB | 85.82, 85.10 dB |
+
+psrr_lf's output at 1 kHz is at the simulation's floor, about 0.02 uV (input) in either read,
+against the 1 uV that 80 dB allows. The whole-period read began at 0.1 ms, while the output still
+settled from RS's fall (0.15 mV off at 0.1 ms in psrr_chop's sample 2, typ). Fits over 0.4 ms
+windows along that sample's 1.1 ms record read 85.10 to 85.46 dB. At slow_cold the 0.6 ms
+record read psrr_chop at 92.8 and 86.7 dB (samples 1 and 2), its output settled by 0.15 ms.
+
+The gain bench keeps its 1.2 ms for two rows. sum_cm reads the summing nodes' common mode, which
+rises through Rb once RS has fallen (+0.2 mV against VCMI at 62 us, +0.9 mV at 0.2 ms, +2.1 mV at
+1.2 ms, typ). full_scale_thd needs a whole 1 kHz period, because over part of a period the
+harmonics are not orthogonal to each other or to an offset and a slope. Fits of harmonics 1 to 5
+over 0.5 ms read -28 dB with the slope and -41 dB without, against -75.2 dB over the whole
+period (typ at 7.5 mV). Fits of the gain over 0.4 ms agreed with the whole period within
+0.004 dB (typ at 3 mV, windows ending at 0.5 to 1.2 ms), but the gain is read from the same
+record as those two rows, so the whole-period read stays.
 
 ## Targets outside CI
 
