@@ -12,8 +12,9 @@ run
 .include phasecheck.inc
 * The tone at 101 kHz folds to 1 kHz at the output
 * meas/psrr.py: 1 kHz of vod fitted over the last 0.4 ms, input-referred by 100, against vdd's
-* tone. The output settled within 70 us of RS falling at 61 us (typ, samples 1 and 2), so the
-* fit starts at 0.2 ms and its chopping-period averages at 0.18 ms.
+* tone. The fit starts at 0.2 ms and its chopping-period averages at 0.18 ms, clear of the
+* output's settling after RS falls at 61 us. Fitted from 0.1 ms, samples 1 and 2 at typ read
+* 7 and 11 dB below the whole-period read of a 1.1 ms record.
 let vod = v(outp) - v(outn)
 let vdd = v(vdd)
 set wr_singlescale
