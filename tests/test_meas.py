@@ -704,7 +704,7 @@ def test_psrr_decaying_offset_and_ripple(tmp_path, sign):
                    "--window", "0.4e-3"])
     assert r["psrr_db"] == pytest.approx(60.0, abs=0.1)
 
-    # A drift of 0.1 V/s alone moves a fit without the slope term by 1.9% (the tone's phasor)
+    # A drift of 0.1 V/s alone moves the tone's phasor by 1.9% in a fit without the slope
     keep = t <= 0.5e-3
     tk = t[keep]
     vk = 1e-3 * np.sin(2 * np.pi * 1e3 * tk) + 0.1 * tk
@@ -721,7 +721,7 @@ def test_psrr_failures(tmp_path):
               match="not found")
     d, *_ = psrr_case(tmp_path, 101e3, 1e3, 50.0, t_end=0.5e-3)
     must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "0.5e-3",
-              match="shorter than the window")  # a chopping period's average before it
+              match="shorter than the window")  # two chopping periods' averages before it
     must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", "--window", "0.3e-3",
               match="too short a part of a period")
     must_fail("psrr", "--dir", d, "--ftone", "101e3", "--fread", "1e3", match="--window")
