@@ -48,9 +48,10 @@ offset and supply-rejection benches read from shorter records:
 - psrr_lf and psrr_chop: the 1 kHz output fitted over the last 0.4 ms with an offset and a slope,
   after two averages over a chopping period, in place of Fourier over a whole 1 kHz period.
 
-Before and after are runs at typ of `signoff sim`, one run at a time beside other simulations
-on the 8 cores: before, the decks at commit 0c2dda1; after, the shortened decks on the same
-mismatch samples. The estimate for CI scales the figure above by the ratio of the seconds a run.
+Before and after are runs of `signoff sim` beside other simulations on the 8 cores: before, the
+decks at commit 0c2dda1; after, the shortened decks on the same mismatch samples. The seconds
+are those of runs at typ made one at a time. The estimate for CI scales the figure above by the
+ratio of the seconds a run.
 
 | bench | record, before / after | runs at typ | time points a run, before / after | seconds a run, before / after | core-seconds in CI, before / after (estimate) |
 |---|---|---|---|---|---|
@@ -69,13 +70,30 @@ On the same samples the shorter records read as follows (before / after):
 | offset | fast_hot, 1-5 | -0.832, 0.305, -2.472, -0.834, -1.372 uV | -0.830, 0.304, -2.470, -0.831, -1.373 uV |
 | offset_settle | typ and fast_hot, 1-5 | at most 0.0084 uV | at most 0.0099 uV |
 | psrr_lf | typ, 1-2 | 112.1, 116.1 dB | 113.2, 116.6 dB |
+| psrr_lf | fast_hot, 1-2 | 101.9, 106.0 dB | 99.6, 99.6 dB |
 | psrr_chop | typ, 1-2 | 85.80, 85.57 dB | 85.82, 85.10 dB |
+| psrr_chop | fast_hot, 1-2 | 76.52, 79.79 dB | 76.42, 79.51 dB |
 
-psrr_lf's output at 1 kHz is at the simulation's floor, about 0.02 uV (input) in either read,
-against the 1 uV that 80 dB allows. The whole-period read began at 0.1 ms, while the output still
-settled from RS's fall (0.15 mV off at 0.1 ms in psrr_chop's sample 2, typ). Fits over 0.4 ms
-windows along that sample's 1.1 ms record read 85.10 to 85.46 dB. At slow_cold the 0.6 ms
-record read psrr_chop at 92.8 and 86.7 dB (samples 1 and 2), its output settled by 0.15 ms.
+The offset rows' 30 samples at each corner were also run on the 0.35 ms deck and read again over
+the first 0.28 ms of each record, which gives the 0.28 ms deck's read within 0.00002 uV (typ and
+fast_hot, samples 1 to 5):
+
+| corner | largest change of a sample's offset | \|mean\| + 3 sigma, before / after | largest settle_uv, before / after |
+|---|---|---|---|
+| typ | 0.012 uV | 2.877 / 2.876 uV | 0.0028 / 0.019 uV |
+| slow_cold | 0.0011 uV | 2.285 / 2.285 uV | 0.0017 / 0.0023 uV |
+| fast_hot | 0.0030 uV | 4.529 / 4.527 uV | 0.015 / 0.020 uV |
+
+psrr_lf's output at 1 kHz is near the simulation's floor, where the two reads differ by up to
+0.003 uV (input) at typ and 0.05 uV at fast_hot, against the 1 uV that 80 dB allows. Fits over
+0.4 ms windows along the 1.1 ms records spread as widely (97.9 to 103.6 dB and 99.6 to 109.2 dB
+at fast_hot). The whole-period read began at 0.1 ms, while the output still settled from RS's
+fall (0.15 mV off at 0.1 ms in psrr_chop's sample 2, typ). Fits over 0.4 ms windows along that
+sample's 1.1 ms record read 85.10 to 85.46 dB.
+
+With the 0.6 ms records and 5 samples at every corner, psrr_lf read 113.2-118.6 / 110.7-127.8 /
+99.6-116.5 dB and psrr_chop 84.3-96.3 / 86.7-103.9 / 76.4-90.1 dB (typ / slow_cold / fast_hot),
+against 80 and 55 dB.
 
 The gain bench keeps its 1.2 ms for two rows. sum_cm reads the summing nodes' common mode, which
 rises through Rb once RS has fallen (+0.2 mV against VCMI at 62 us, +0.9 mV at 0.2 ms, +2.1 mV at
