@@ -125,8 +125,9 @@ bench's ability to decide at stake, low = cost, documentation or comments.
      - DC-only bench path for every operating point (benches/dcpath.inc). The .ac and .noise
        benches print the operating point and stop if a quad has less than 0.15 V. The transients
        release the path in the first microsecond, because a kept path cancelled the offset ripple
-       in the psrr benches. The psrr reading averages two windows half a chopping period apart
-       (meas/psrr.py, with tests).
+       in the psrr benches. The psrr read averages the output twice over a chopping period, then
+       fits the 1 kHz tone with an offset and a slope over the last 0.4 ms (meas/psrr.py, with
+       tests).
      - Operating points at every corner and crossing (loop_dm, extracted core; Operating points).
        With the path released: psrr_lf 96-118 dB, psrr_chop 68-80 dB at typ (5 samples,
        schematic); psrr_lf 111.1-135.8 / 112.4-143.3 / 103.5-127.0 dB, psrr_chop 79.8-83.4 /
@@ -143,7 +144,8 @@ bench's ability to decide at stake, low = cost, documentation or comments.
      - psrr_chop read at the wrong frequency
      - The 101 kHz tone sits beside the 100 kHz ripple at the output.
      - medium
-     - psrr_chop reads the 1 kHz alias of the 101 kHz tone over whole periods of 1 kHz and f_chop
+     - psrr_chop reads the 1 kHz alias of the 101 kHz tone, by a fit at 1 kHz with the 101 kHz
+       tone, an offset and a slope over 0.4 ms after two averages over a chopping period
        (meas/psrr.py).
      - The script's test case with the tone at f_chop + 1.5 kHz, read at 1.5 kHz, passes. The
        bench case, run once (psrr_chop deck at typ, mismatch sample 1, schematic, 2.1 ms, read at
