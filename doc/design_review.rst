@@ -87,9 +87,9 @@ bench's ability to decide at stake, low = cost, documentation or comments.
      - The CM loop shares Cc with a feedback factor of ~1 and crosses at ~0.5-1.8 MHz, beside the
        right-half-plane zero gm2/(2 pi Cc) at ~1-2 MHz: pm_cm ~17-40 deg.
      - high
-     - Rz (rppd, 15 kOhm, ~1.3/gm2 of the PMOS stage 2) in series with each Cc.
-     - pm_cm: 80.7 / 89.0 / 72.4 deg (whole sign-off run at d2ace1e). 81 deg at typ and 72.7 at
-       fast_hot on the schematic, before the core was drawn.
+     - Rz (rppd, 15 kOhm, about 1.2/gm2 of the PMOS stage 2 at typ) in series with each Cc.
+     - pm_cm: 82.9 / 91.3 / 74.6 deg with Cc 27 pF (whole sign-off run at c9d5b91); 80.7 / 89.0 /
+       72.4 deg with 20 pF (d2ace1e).
    * - R7
      - The quads leave saturation at fast_hot
      - O1, the stage-2 Vgs, falls ~0.2 V from slow_cold to fast_hot (and at ff / 85 C / 1.08 V)
@@ -417,8 +417,8 @@ bench's ability to decide at stake, low = cost, documentation or comments.
      - meas/noise.py adds each node's direct and indirect terms as amplitudes and the four nodes
        in power, in the noise estimate and the quads' offset terms. Operating points follows.
      - Script test with g0 and Cp both non-zero, in both orders (tests/test_meas.py). Noise bench,
-       extracted core, Cc 20 pF: 19.57 / 17.18 / 24.19 nV/rtHz, noise_lv 25.81 nV/rtHz
-       (limit 27).
+       extracted core: 19.68 / 17.28 / 24.33 nV/rtHz, noise_lv 25.95 nV/rtHz against 27 (whole
+       sign-off run at c9d5b91, Cc 27 pF and sreset in place).
    * - R36
      - The ota_in block bench was not moved to the redesign
      - core_ota_in held the load nodes at VDD - 0.18 V, so ota_g0_load read 0.573 uS at slow_cold
@@ -440,8 +440,9 @@ bench's ability to decide at stake, low = cost, documentation or comments.
        clkgen's RS is high in reset and until the 384th clock (60 us) after RST_N rises. Every
        transient bench releases RST_N at its start (benches/clock.inc). Planted fault
        sreset_wrong_node.patch (the second resistor on sp).
-     - startup_sig, 2 samples a corner, extracted core: gain within 0.1 dB 60 / 50-70 / 70 us
-       after RST_N, summing nodes within 5 mV after 10-20 us. Noise bench with sreset in place
+     - startup_sig, 2 samples a corner, extracted core (whole sign-off run at c9d5b91): gain
+       within 0.1 dB 60-70 / 50 / 70 us after RST_N, summing nodes within 5 mV after 10-20 / 20 /
+       10 us, from VDD = 0 70-90 us. Noise bench with sreset in place
        and RS low against sreset removed: 19.30 against 19.26 nV/rtHz at typ, 23.74 against 23.68
        at fast_hot. The fault leaves sn 176 mV below VCMI at the record's end and no settling
        (fast_start_settled = 0, typ). The model's start from 10 mV of summing-node error: -8.8 uV

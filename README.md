@@ -47,16 +47,28 @@ conductance g0 stays below 1 uS. The quads' Vos and flicker noise step these nod
 period, so both figures keep their cost small. The input pair's cascodes keep those steps off
 the pair's drains (Design failures, 26).
 
+## Reset and fast start
+
+| event | what the amplifier does |
+|---|---|
+| RST_N low | c1 = q1 = 1 and c2 = q2 = 0 (phase 1 held), RS high |
+| RST_N rises | the phases run from count 2 of 64, RS stays high until the 384th clock (60 us) |
+| RS high | sreset joins sp and sn to VCMI through about 100 kOhm beside Rb, with the loop closed (time constant about 2.4 us) |
+| RS falls | the summing nodes are within 5 mV of VCMI, and the gain is within 0.1 dB of its final value 50 to 70 us after RST_N's rise |
+
+RST_N must be pulsed whenever the clock restarts. With the clock stopped the summing nodes drift
+through Rb, and only the fast start brings them back within microseconds. Every transient bench
+releases RST_N at its start, as the chip does (benches/clock.inc).
+
 ## Results
 
-The figures come from the whole sign-off runs of `.ci/run` on a clean clone at commit f8bee93,
-which took 1276 s on 8 cores (doc/run_costs.md). They are the same as at d2ace1e.
-`signoff run signoff/sprquad.toml` ended SIGNOFF OPEN on the two start-up rows with a signal,
-and `signoff run signoff/sprquad_core.toml` ended SIGNOFF OPEN on the two kit-rule rows. Both
-lists are in signoff/pending.
+The figures come from the whole sign-off runs of `.ci/run` on a clean clone at commit c9d5b91,
+which took 1029 s on 8 cores (doc/run_costs.md). `signoff run signoff/sprquad.toml` ended SIGNOFF
+PASS. `signoff run signoff/sprquad_core.toml` ended SIGNOFF OPEN on its two kit-rule rows, which
+signoff/pending lists with their reasons.
 
 Every analog row simulates the drawn core (chop_tg, drv_ch, ota_in, quad_n, quad_p, drv_qn,
-drv_qp) from its extracted netlist, with cnet, stage2, cmfb and bias as schematics. The
+drv_qp) from its extracted netlist, with cnet, stage2, cmfb, bias and sreset as schematics. The
 extraction is capacitance only, with parallel fingers merged. signoff prints such rows as "met on
 the schematic" because not every block is extracted. Figures are typ / slow_cold / fast_hot
 unless stated, and every transient run finished. The datasheet (doc/datasheet.md, `make
@@ -64,37 +76,43 @@ datasheet`) holds every row of both runs with its source.
 
 | row | limit | figure | run | state |
 |---|---|---|---|---|
-| func_typ | 40 +- 0.3 dB at typ | 40.08 dB (phase -2.5 deg) | gain bench, typ, clock generator co-simulated | met |
-| gain | 40 +- 0.3 dB, every corner | 40.08 / 40.07 / 40.06 dB | gain bench, output against the pins inp/inn (2.98 mV of the 3 mV source) | met |
-| gain_bridge (own) | 40 +- 0.3 dB, every corner | 40.01 / 39.99 / 40.00 dB | the same runs, against the 3 mV source in series with the bridge | met |
-| offset | \|mean\| + 3 sigma <= 25 uV | 3.15 / 2.50 / 4.87 uV | offset bench, 30 fixed-seed mismatch samples a corner | met |
-| psrr_lf | >= 80 dB at 1 kHz | 111.1-135.8 / 112.4-143.3 / 103.5-127.0 dB | psrr_lf bench, 5 samples a corner | met |
-| psrr_chop | >= 55 dB at f_chop + 1 kHz | 79.8-83.4 / 80.9-86.3 / 74.7-79.2 dB | psrr_chop bench (1 kHz alias), 5 samples a corner | met |
-| bw | >= 10 kHz | 25.1 / 25.8 / 24.0 kHz | loop_dm bench, held phase | met |
-| pm_dm | >= 60 deg | 91.1 / 91.4 / 91.4 deg | loop_dm bench | met |
-| pm_cm | >= 60 deg | 80.7 / 89.0 / 72.4 deg | loop_cm bench | met |
-| startup | <= 1000 us | 10.0 / 11.5 / 15.5 us | startup bench, 10 us supply ramp with IREF ramping, 0.1 ms record | met |
-| noise | <= 30 nV/rtHz (estimate) | 19.2 / 16.9 / 23.6 nV/rtHz | noise bench, .noise at f_chop plus the quads' direct and indirect terms referred to the input through the circuit | met |
-| idd | <= 120 uA at typ | 70.2 uA | supply bench, typ | met |
-| model_gain | \|model - transistors\| <= 0.2 dB at 1 kHz, every corner | 0.003 / 0.0002 / 0.004 dB | model bench, parameters from block runs on the extracted core, both read by a fit at 1 kHz over 0.1-0.6 ms | met |
-| logic_bench | 0 failures | 0 | clkgen_bench: Icarus and Verilator, 18,788 clocks each and 65 reset releases, then the model driven by the clock generator (3 mV at 1 kHz over 3 ms) | met |
+| func_typ | 40 +- 0.3 dB at typ | 40.07 dB | gain bench, typ, clock generator co-simulated | met |
+| gain | 40 +- 0.3 dB, every corner | 40.07 / 40.06 / 40.06 dB | gain bench, output against the pins inp/inn | met |
+| gain_bridge (own) | 40 +- 0.3 dB, every corner | 40.00 / 39.98 / 39.99 dB | the same runs, against the 3 mV source in series with the bridge | met |
+| offset | \|mean\| + 3 sigma <= 25 uV | 2.88 / 2.29 / 4.53 uV | offset bench, 30 fixed-seed mismatch samples a corner | met |
+| psrr_lf | >= 80 dB at 1 kHz | 113.2-118.6 / 110.7-127.8 / 99.6-116.5 dB | psrr_lf bench, 5 samples a corner | met |
+| psrr_chop | >= 55 dB at f_chop + 1 kHz | 84.3-96.3 / 86.7-103.9 / 76.4-90.1 dB | psrr_chop bench (1 kHz alias), 5 samples a corner | met |
+| bw | >= 10 kHz | 18.61 / 19.12 / 17.91 kHz | loop_dm bench, held phase | met |
+| pm_dm | >= 60 deg | 91.6 / 91.7 / 92.2 deg | loop_dm bench | met |
+| pm_cm | >= 60 deg | 82.9 / 91.3 / 74.6 deg | loop_cm bench | met |
+| startup | <= 1000 us | 10.0 / 11.5 / 15.8 us | startup bench, 10 us supply ramp with IREF ramping, 0.1 ms record | met |
+| noise | <= 30 nV/rtHz (estimate) | 19.68 / 17.28 / 24.33 nV/rtHz | noise bench, .noise at f_chop plus the quads' terms referred to the input through the circuit, each node's two terms as amplitudes | met |
+| idd | <= 120 uA at typ | 70.24 uA | supply bench, typ | met |
+| model_gain | \|model - transistors\| <= 0.2 dB at 1 kHz, every corner | 0.003 / 0.0007 / 0.004 dB | model bench, parameters from block runs on the extracted core | met |
+| logic_bench | 0 failures | 0 | clkgen_bench: Icarus and Verilator, 31,076 clocks each and 65 reset releases, then the model driven by the clock generator (3 mV at 1 kHz over 3 ms) | met |
 | logic_reset | 0 failures | 0 | clkgen_bench: Icarus four-state, Verilator from all-0, all-1 and 8 seeded random registers | met |
-| flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.59 ns | clkgen_flow, routed clock generator with the flow's extraction | met |
-| flow_hold | >= 0 ns, fast corner, early derate 0.95 | 0.144 ns | clkgen_flow, same run | met |
+| flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.23 ns | clkgen_flow, routed clock generator with the flow's extraction | met |
+| flow_hold | >= 0 ns, fast corner, early derate 0.95 | 0.149 ns | clkgen_flow, same run | met |
 | flow_violations | <= 0 | 0 (router, antenna nets, DRC) | clkgen_flow, same run | met |
+| full_scale_thd (own) | THD <= -60 dB at 7.5 mV peak | -75.3 / -69.6 / -76.8 dB | gain bench at 7.5 mV, no mismatch | met |
+| fast_start_gain (own) | <= 100 us from RST_N | 60-70 / 50 / 70 us | startup_sig bench, from VDD = 0, 3 mV static input, 2 mismatch samples a corner | met |
+| fast_start_sum (own) | <= 100 us from RST_N | 10-20 / 20 / 10 us | the same runs | met |
+| fast_start_settled (own) | both settle inside the record | 1 in every run | the same runs | met |
+| startup_gain (own) | <= 1000 us from VDD = 0 | 80-90 / 70 / 90 us | the same runs | met |
+| startup_sum (own) | <= 1000 us from VDD = 0 | 30-40 / 40 / 30 us | the same runs | met |
 | cmfb_rail_start, cmfb_rail_settled (own) | <= 1000 us, settled | 10.0-10.1 us from either rail, settled in each run | cmfb_rail bench, 2 rails a corner | met |
 | model_gain_db (own) | 40 +- 0.3 dB at typ | 40.07 dB | model bench, typ | met |
-| sum_cm (own) | summing nodes' mean - VCMI within +-5 mV | 1.91 / 1.01 / 3.57 mV | gain bench, last 0.5 ms | met |
-| offset_settle (own) | <= 0.25 uV a sample | 0.0001-0.015 uV over the 90 samples | offset bench, change between its last two 10-period windows | met |
-| noise_margin (own) | <= 27 nV/rtHz, every corner | 19.2 / 16.9 / 23.6 nV/rtHz | noise bench | met |
-| noise_lv (own) | <= 27 nV/rtHz at ff / 85 C / 1.08 V | 25.1 nV/rtHz | noise bench, fast_hot at vdd = 1.08 V | met |
-| full_scale_thd (own) | THD <= -60 dB at 7.5 mV peak | -77.7 / -72.2 / -78.7 dB | gain bench at 7.5 mV, no mismatch | met |
-| startup_gain (own) | <= 1000 us | not settled in any run (below) | startup_sig bench, 2 mismatch samples a corner | missed |
-| startup_sum (own) | <= 1000 us | not settled at typ and slow_cold, 872 and 876 us at fast_hot | the same runs | missed |
-| offset_stretch | 5 uV | 3.15 / 2.50 / 4.87 uV | offset bench | met (stretch) |
-| noise_stretch | 20 nV/rtHz | 23.6 nV/rtHz at fast_hot | noise bench | not met (stretch, gates nothing) |
+| sum_cm (own) | summing nodes' mean - VCMI within +-5 mV | 1.90 / 1.00 / 3.59 mV | gain bench, last 0.5 ms | met |
+| offset_settle (own) | <= 0.25 uV a sample | 0.000002-0.020 uV over the 90 samples | offset bench, change of the read over its last 100 us | met |
+| noise_margin (own) | <= 27 nV/rtHz, every corner | 19.68 / 17.28 / 24.33 nV/rtHz | noise bench | met |
+| noise_lv (own) | <= 27 nV/rtHz at ff / 85 C / 1.08 V | 25.95 nV/rtHz | noise bench, fast_hot at vdd = 1.08 V | met |
+| bw_max (own) | <= 25 kHz, every corner | 18.61 / 19.12 / 17.91 kHz | loop_dm bench | met |
+| offset_stretch | 5 uV | 2.88 / 2.29 / 4.53 uV | offset bench | met (stretch) |
+| noise_stretch | 20 nV/rtHz | 24.33 nV/rtHz at fast_hot | noise bench | not met (stretch, gates nothing) |
 
-"own" marks a row of the project's own, beside the locked rows in signoff/sprquad.toml.
+"own" marks a row of the project's own, beside the locked rows in signoff/sprquad.toml. The
+closed-loop bandwidth at the crossings of corners/sprquad_x.toml is 17.67 / 22.58 / 15.30 kHz at
+ff_hot_lv / ss_rbcs / ff_rwcs, with pm_cm at least 74.6 deg (loop_dm and loop_cm, signoff sim).
 
 Each planted fault is a patch applied to a copy, and signoff's faults check ran each one in the
 same runs:
@@ -104,6 +122,7 @@ same runs:
 | drv_qn_inverting.patch | drv_qn built inverting, in its cell and its layout | cmfb_rail_settled: the outputs rail and never settle |
 | cnet_cfb_doubled.patch | cnet's Cfb built of two units | model_gain_db: the model's gain falls to about 34 dB |
 | clkgen_q_edge.patch | the quad phases decoded a clock late | logic_bench |
+| sreset_wrong_node.patch | sreset's second resistor on sp instead of sn | fast_start_settled: sn stays far from VCMI |
 | quad_n_source_swap.patch | a quad_n diffusion column on the wrong fold node | LVS in the core configuration |
 
 The operating points at every corner and crossing are in doc/oppoints.md, the design review's
@@ -113,22 +132,22 @@ doc/failures.md. The model's long records are in doc/model_records.md (`make mod
 ### Start-up with a signal
 
 The start-up rows run benches/startup_sig.sp from VDD = 0, with the 10 us supply ramp, IREF
-ramping with it, a 3 mV peak input at 1 kHz and two fixed-seed mismatch samples a corner, over
-1.2 ms. The gain is read over one-period windows stepped by a chopping period. It counts as
-settled only when it stays within 0.1 dB of the last period for 0.1 ms of window starts (Design
-failures, 38).
+ramping with it, a 3 mV static input, RST_N released at 20 us and two fixed-seed mismatch samples
+a corner, over 0.32 ms. A pressure bridge's signal is nearly static, and a static input lets the
+gain be read a chopping period at a time. A 1 kHz tone can't be read over windows short against
+100 us. The gain, the summing nodes and the outputs' common mode are each held to the record's
+last 50 us, and 50 us in band must come before that, so the record decides a settling up to
+250 us after RST_N's rise.
 
-While the summing nodes charge through Rb from 0 V, the gain is low. It settles with the summing
-nodes (time constant about 0.3 ms at typ), not with the outputs' common mode. At the record's end
-the gain still moved by 0.79-0.97 / 0.59-0.74 / 0.74-0.88 dB over the last 0.1 ms of window
-starts, and the last period read 39.11-39.44 / 39.61-39.83 / 39.50-39.66 dB. The summing nodes
-were 12.2-12.4 mV (typ) and 30.9-31.4 mV (slow_cold) below VCMI at 1.2 ms. Neither row can pass
-without the fast start.
+The gain is low while RS is high, because the 100 kOhm paths shunt the summing nodes at the
+signal's chopped frequency. It is within 0.1 dB in the first chopping period after RS falls, or
+the one after it.
 
 ### Linearity
 
 The linearity sweep (`make linearity`, doc/linearity.md) runs the gain bench at 3, 5, 7.5 and
-10 mV peak at the three corners without mismatch. It was run before the noise-margin redesign.
+10 mV peak at the three corners without mismatch. It was run before the noise-margin redesign
+and before Cc became 27 pF.
 
 | corner | 3 mV | 5 mV | 7.5 mV | 10 mV |
 |---|---|---|---|---|
@@ -161,19 +180,22 @@ fast_hot):
 | | | | chop_coupling, a phase line's coupling to b_p less b_n | <= 0.1 fF | 7e-05 fF at each |
 | drv_ch | 27.00 x 11.44 | clean / match | drv_gap, non-overlap at the gates | 250 to 375 ns | 311.98 / 311.97 / 311.99 ns |
 | | | | drv_edge, slowest 10-90% edge | <= 2 ns | 0.24 / 0.34 / 0.19 ns |
-| ota_in | 121.81 x 58.10 | clean / match | ota_g0_fold | <= 1 uS | 0.360 / 0.266 / 0.525 uS |
-| | | | ota_g0_load | <= 1 uS | 0.581 / 0.573 / 0.712 uS |
-| | | | ota_gm1 | >= 250 uS | 403 / 466 / 337 uS |
+| ota_in | 121.81 x 58.10 | clean / match | ota_g0_fold | <= 1 uS | 0.360 / 0.265 / 0.523 uS |
+| | | | ota_g0_load | <= 1 uS | 0.612 / 0.681 / 0.673 uS |
+| | | | ota_gm1 | >= 250 uS | 388 / 442 / 332 uS |
 | quad_n | 25.70 x 11.80 | clean / match | quad_n_cp, Cp on a fold node | <= 350 fF | 81.3 / 87.2 / 79.0 fF |
-| | | | quad_n_gap, a fold node's deepest fall at a swap | <= 87 mV | 64.2 / 67.7 / 56.6 mV |
+| | | | quad_n_gap, a fold node's deepest fall at a swap | <= 94 mV | 71.6 / 76.2 / 64.4 mV |
 | quad_p | 45.36 x 12.42 | clean / match | quad_p_cp, Cp on a load node | <= 350 fF | 237.8 / 241.4 / 232.1 fF |
-| | | | quad_p_gap, a load node's highest rise at a swap | <= 52 mV | 31.7 / 28.7 / 34.0 mV |
+| | | | quad_p_gap, a load node's highest rise at a swap | <= 70 mV | 49.9 / 47.3 / 51.7 mV |
 | drv_qn | 24.20 x 12.61 | clean / match | drv_qn_ov1 / ov2, gate overlap at each swap, rails from the bias block | 1 to 3 ns | 1.43 / 1.61 / 1.36 and 1.39 / 1.58 / 1.35 ns |
 | drv_qp | 29.04 x 17.11 | clean / match | drv_qp_ov1 / ov2 | 1 to 3 ns | 2.07 / 2.42 / 1.88 and 2.11 / 2.44 / 1.90 ns |
 
-The gap rows read the switched nodes themselves (benches/core_quad_gap.sp, meas/quadgap.py).
-Each node is fed its 3 uA alone, so a node left with no conducting quad device moves at that
-current over its Cp. The limits are the coupling seen with 2 to 6 ns of extra overlap plus what
+The core's benches take their rails from the bias block as the amplifier does. The ota_in bench
+biases its load nodes through a copy of the load behind a quad_p device, so its g0 and gm1 agree
+with the noise bench's within 1%. The gap rows read the switched nodes themselves
+(benches/core_quad_gap.sp, meas/quadgap.py) with VCASN and VCASP from the bias block at the
+chip's period. Each node is fed its 3 uA alone, so a node left with no conducting quad device
+moves at that current over its Cp. The limits are the coupling seen with 2 to 6 ns of extra overlap plus what
 0.1 ns of gap adds. corners/quad_skew.toml skews one driver to show that a gap reads over them
 (Design failures, 36).
 
@@ -200,23 +222,23 @@ Pictures: doc/layout_*.png (`make layout-png`, KLayout).
 flow/clkgen.sh takes rtl/clkgen.sv through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME,
 platform ihp-sg13g2, sg13g2_stdcell, flow/config.mk) to a routed block with fill cells and the
 flow's metal fill, then the flow's KLayout DRC. The constraints (flow/clkgen.sdc) give the
-6.4 MHz clock and 20% of its period outside the block for rst_n and the four phases. The block is
+6.4 MHz clock and 20% of its period outside the block for rst_n, the four phases and rs. The block is
 repaired at the slow and fast corners, its tracks sit on the cells' grid and the router's seed is
 fixed. openroad then times 6_final.odb with the flow's SPEF at each corner alone (flow/sta.tcl),
 and tools/flow_figures.py reads the figures.
 
 | figure | value |
 |---|---|
-| cells | 39 (10 flops) on a 60 um core |
-| setup slack, 1.08 V / 125 C | 92.59 ns (the output budget binds) |
-| hold slack, 1.32 V / -40 C | 0.144 ns (a flop-to-flop path) |
+| cells | 80 (20 flops) after the finish step |
+| setup slack, 1.08 V / 125 C | 92.23 ns (the output budget binds) |
+| hold slack, 1.32 V / -40 C | 0.149 ns (a flop-to-flop path) |
 | router, antenna and DRC violations | 0 |
 
-These figures are from `signoff sim signoff/sprquad.toml clkgen_flow --corner typ`. The flow put
-a delay cell on rst_n for its removal check. The deck's global density and 800 um window rules
+The slacks are those of the clean-clone run at c9d5b91, and the cell count is from `signoff sim
+signoff/sprquad.toml clkgen_flow --corner typ` on the same RTL. The deck's global density and 800 um window rules
 (13 items) judge the whole chip after its fill, which a lone 100 um block can't reach (Design
-failures, 31). They are listed in build/flow/figures.log and not counted. The picture of that
-run's GDS is doc/clkgen_flow.png (`make flow-png`, the TopMetal power ring left out).
+failures, 31). They are listed in build/flow/figures.log and not counted. The picture of the
+clean-clone run's GDS is doc/clkgen_flow.png (`make flow-png`, the TopMetal power ring left out).
 
 ## Commands
 

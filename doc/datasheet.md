@@ -6,7 +6,7 @@ sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacit
 
 ## Where the figures come from
 
-- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit f8bee93 on 2026-12-25T06:16Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
+- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit c9d5b91 on 2026-12-25T08:24Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
 - Gain: the rows func_typ, gain and model_gain read the output against the differential input at the pins inp/inn, behind the bridge's 1 kOhm arms; the row gain_bridge reads the same runs against the test source in series with the bridge.
 - Linearity and output range at 3 to 10 mV peak: doc/linearity.md (written by `make linearity`).
 - The model's records: doc/model_records.md (written by `make model`).
@@ -22,8 +22,9 @@ sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacit
 | iref | in | analog | 2 uA into the pin, from VDD | bias reference current |
 | c1, c2 | in | logic (VDD) | 0 / VDD | chopper phases from clkgen: c1 straight, c2 crossed, both low for 312.5 ns at each swap |
 | q1, q2 | in | logic (VDD) | 0 / VDD | quad phases from clkgen, complementary, their edge inside the chopper's dead time |
+| rs | in | logic (VDD) | 0 / VDD | fast start from clkgen: while high, sreset joins each summing node to VCMI through about 100 kOhm beside Rb |
 | clk (clkgen) | in | logic | 6.4 MHz | the bench clock: f_chop = clk / 64 = 100 kHz |
-| rst_n (clkgen) | in | logic | active low, asynchronous | holds c1 = q1 = 1, c2 = q2 = 0 while low |
+| rst_n (clkgen) | in | logic | active low, asynchronous | holds c1 = q1 = 1, c2 = q2 = 0 and rs = 1 while low; rs stays high for 384 clocks (60 us) after the rise. Pulse rst_n whenever the clock restarts, since the summing nodes drift through Rb while it is stopped |
 
 ## Operating conditions
 
@@ -37,46 +38,51 @@ Bridge: four 2 kOhm arms at 1.0 V; IREF 2 uA; clock 6.4 MHz (f_chop 100 kHz); 2 
 
 ## Rows of sprquad (signoff/sprquad.toml)
 
-Run: `signoff run signoff/sprquad.toml`, verdict OPEN. Figures at the corners in the order given.
+Run: `signoff run signoff/sprquad.toml`, verdict PASS. Figures at the corners in the order given.
 
 | row | limit | figure | corners | run; source | state |
 |---|---|---|---|---|---|
-| func_typ | 39.7 to 40.3 dB | 40.08 | typ | gain (transient); extracted core, other blocks schematic | met |
-| gain | 39.7 to 40.3 dB | 40.08 / 40.07 / 40.06 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
-| offset | \|mean\| + 3 sigma <= 25 uV | 3.147 (-3.147 to 2.907) / 2.498 (-2.498 to 2.271) / 4.869 (-4.869 to 4.562) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | met |
-| offset_stretch | \|mean\| + 3 sigma <= 5 uV | 3.147 (-3.147 to 2.907) / 2.498 (-2.498 to 2.271) / 4.869 (-4.869 to 4.562) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | stretch: met |
-| psrr_lf | >= 80 dB | 111.1 to 135.8 / 112.4 to 143.3 / 103.5 to 127 | typ / slow_cold / fast_hot | psrr_lf (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
-| psrr_chop | >= 55 dB | 79.77 to 83.38 / 80.91 to 86.3 / 74.74 to 79.19 | typ / slow_cold / fast_hot | psrr_chop (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
-| bw | >= 10 kHz | 25.06 / 25.8 / 24 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
-| pm_dm | >= 60 deg | 91.09 / 91.4 / 91.43 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
-| pm_cm | >= 60 deg | 80.72 / 89.02 / 72.36 | typ / slow_cold / fast_hot | loop_cm (.ac, held phase); extracted core, other blocks schematic | met |
-| startup | <= 1000 us | 10 / 11.52 / 15.47 | typ / slow_cold / fast_hot | startup (transient); extracted core, other blocks schematic | met |
-| noise | <= 30 nV/rtHz | 19.18 / 16.88 / 23.6 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
-| noise_stretch | <= 20 nV/rtHz | 19.18 / 16.88 / 23.6 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | stretch: not met (gates nothing) |
-| idd | <= 120 uA | 70.17 | typ | supply (transient); extracted core, other blocks schematic | met |
-| model_gain | <= 0.2 dB | 0.003238 / 0.0001897 / 0.004006 | typ / slow_cold / fast_hot | model (block runs, the model, the transistors' gain); model (block runs) | met |
+| func_typ | 39.7 to 40.3 dB | 40.07 | typ | gain (transient); extracted core, other blocks schematic | met |
+| gain | 39.7 to 40.3 dB | 40.07 / 40.06 / 40.06 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| offset | \|mean\| + 3 sigma <= 25 uV | 2.876 (-2.876 to 2.098) / 2.285 (-2.285 to 1.706) / 4.527 (-4.527 to 3.331) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | met |
+| offset_stretch | \|mean\| + 3 sigma <= 5 uV | 2.876 (-2.876 to 2.098) / 2.285 (-2.285 to 1.706) / 4.527 (-4.527 to 3.331) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | stretch: met |
+| psrr_lf | >= 80 dB | 113.2 to 118.6 / 110.7 to 127.8 / 99.57 to 116.5 | typ / slow_cold / fast_hot | psrr_lf (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
+| psrr_chop | >= 55 dB | 84.34 to 96.34 / 86.73 to 103.9 / 76.42 to 90.11 | typ / slow_cold / fast_hot | psrr_chop (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
+| bw | >= 10 kHz | 18.61 / 19.12 / 17.91 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
+| pm_dm | >= 60 deg | 91.57 / 91.74 / 92.21 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
+| pm_cm | >= 60 deg | 82.94 / 91.29 / 74.63 | typ / slow_cold / fast_hot | loop_cm (.ac, held phase); extracted core, other blocks schematic | met |
+| startup | <= 1000 us | 10 / 11.49 / 15.79 | typ / slow_cold / fast_hot | startup (transient); extracted core, other blocks schematic | met |
+| noise | <= 30 nV/rtHz | 19.68 / 17.28 / 24.33 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
+| noise_stretch | <= 20 nV/rtHz | 19.68 / 17.28 / 24.33 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | stretch: not met (gates nothing) |
+| idd | <= 120 uA | 70.24 | typ | supply (transient); extracted core, other blocks schematic | met |
+| model_gain | <= 0.2 dB | 0.003037 / 0.0006853 / 0.004051 | typ / slow_cold / fast_hot | model (block runs, the model, the transistors' gain); model (block runs) | met |
 | logic_bench | <= 0 | 0 | typ | clkgen_bench (logic simulation); RTL | met |
 | logic_reset | <= 0 | 0 | typ | clkgen_bench (logic simulation); RTL | met |
-| flow_setup | >= 0 ns | 92.59 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
-| flow_hold | >= 0 ns | 0.1443 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
+| flow_setup | >= 0 ns | 92.23 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
+| flow_hold | >= 0 ns | 0.1494 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
 | flow_violations | <= 0 | 0 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
-| full_scale_thd | <= -60 dB | -77.7 / -72.18 / -78.69 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
-| startup_gain | <= 1000 us | no figure / no figure / no figure | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); - | pending: missed: no settling inside the 1.2 ms record at any corner (startup_sig, 2 mismatch samples a corner, extracted core): at the record's end the gain still moves by 0.79-0.97 / 0.59-0.74 / 0.74-0.88 dB over the last 0.1 ms of window starts, the last 1 kHz period reading 39.11-39.44 / 39.61-39.83 / 39.50-39.66 dB at typ / slow_cold / fast_hot, since the summing nodes still charge through Rb from 0 V (tau ~0.3 ms at typ); the fast start (sreset, RS) is the planned fix |
-| startup_sum | <= 1000 us | no figure / no figure / no figure | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); - | pending: missed: the summing nodes are 12.2-12.4 mV (typ) and 30.9-31.4 mV (slow_cold) below VCMI at the end of the 1.2 ms record, so no settling time there; 872-876 us at fast_hot (startup_sig, extracted core); the fast start is the planned fix |
-| cmfb_rail_start | <= 1000 us | 10.02 to 10.03 / 10.01 to 10.06 / 10.01 (each of 2) | typ / slow_cold / fast_hot | cmfb_rail (transient); extracted core, other blocks schematic | met |
+| full_scale_thd | <= -60 dB | -75.25 / -69.64 / -76.84 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| fast_start_gain | <= 100 us | 60 to 70 / 50 (each of 2) / 70 (each of 2) | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); extracted core, other blocks schematic | met |
+| fast_start_settled | >= 1 | 1 (each of 2) / 1 (each of 2) / 1 (each of 2) | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); extracted core, other blocks schematic | met |
+| fast_start_sum | <= 100 us | 10 to 20 / 20 (each of 2) / 10 (each of 2) | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); extracted core, other blocks schematic | met |
+| startup_gain | <= 1000 us | 80 to 90 / 70 (each of 2) / 90 (each of 2) | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); extracted core, other blocks schematic | met |
+| startup_sum | <= 1000 us | 30 to 40 / 40 (each of 2) / 30 (each of 2) | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); extracted core, other blocks schematic | met |
+| cmfb_rail_start | <= 1000 us | 10.01 to 10.03 / 10 to 10.06 / 10.01 to 10.03 | typ / slow_cold / fast_hot | cmfb_rail (transient); extracted core, other blocks schematic | met |
 | cmfb_rail_settled | >= 1 | 1 (each of 2) / 1 (each of 2) / 1 (each of 2) | typ / slow_cold / fast_hot | cmfb_rail (transient); extracted core, other blocks schematic | met |
 | model_gain_db | 39.7 to 40.3 dB | 40.07 | typ | model (block runs, the model, the transistors' gain); model (block runs) | met |
-| gain_bridge | 39.7 to 40.3 dB | 40.01 / 39.99 / 40 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
-| sum_cm | -5 to 5 mV | 1.909 / 1.009 / 3.574 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
-| offset_settle | <= 0.25 uV | 0.0001052 to 0.01435 / 0.0001104 to 0.01086 / 0.0003566 to 0.01524 | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner); extracted core, other blocks schematic | met |
-| noise_margin | <= 27 nV/rtHz | 19.18 / 16.88 / 23.6 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
-| noise_lv | <= 27 nV/rtHz | 25.09 | fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
+| gain_bridge | 39.7 to 40.3 dB | 40 / 39.98 / 39.99 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| sum_cm | -5 to 5 mV | 1.897 / 0.9967 / 3.591 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| offset_settle | <= 0.25 uV | 5.494e-06 to 0.01938 / 4.958e-06 to 0.002336 / 2.04e-06 to 0.02039 | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner); extracted core, other blocks schematic | met |
+| noise_margin | <= 27 nV/rtHz | 19.68 / 17.28 / 24.33 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
+| noise_lv | <= 27 nV/rtHz | 25.95 | fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
+| bw_max | <= 25 kHz | 18.61 / 19.12 / 17.91 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
 
 Planted faults of signoff/sprquad.toml (signoff's faults check, each on a patched copy):
 
-- clkgen_q_edge: caught: caught by spec:logic_bench: 3915 (at most 0) at typ
-- cnet_cfb_doubled: caught: caught by spec:model_gain_db: 34.1346 dB (at least 39.7, at most 40.3) at typ
+- clkgen_q_edge: caught: caught by spec:logic_bench: 6219 (at most 0) at typ
+- cnet_cfb_doubled: caught: caught by spec:model_gain_db: 34.1345 dB (at least 39.7, at most 40.3) at typ
 - drv_qn_inverting: caught: caught by spec:cmfb_rail_settled: 0 (at least 1) at typ rail=0; 6 values from 0 to 0, 6 outside
+- sreset_wrong_node: caught: caught by spec:fast_start_settled: 0 (at least 1) at typ sample 1; 6 values from 0 to 0, 6 outside
 
 ## Rows of sprquad_core (signoff/sprquad_core.toml)
 
@@ -89,11 +95,11 @@ Run: `signoff run signoff/sprquad_core.toml`, verdict OPEN. Figures at the corne
 | chop_coupling | <= 0.1 fF | 7e-05 / 7e-05 / 7e-05 | typ / slow_cold / fast_hot | core_chop_tg (block bench); extracted layout | met |
 | drv_gap | 250 to 375 ns | 312 / 312 / 312 | typ / slow_cold / fast_hot | core_drv_ch (block bench); extracted layout | met |
 | drv_edge | <= 2 ns | 0.2393 / 0.3364 / 0.1862 | typ / slow_cold / fast_hot | core_drv_ch (block bench); extracted layout | met |
-| ota_g0_fold | <= 1 uS | 0.3602 / 0.2662 / 0.5245 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
-| ota_g0_load | <= 1 uS | 0.5806 / 0.5732 / 0.7123 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
-| ota_gm1 | >= 250 uS | 402.5 / 466.2 / 336.6 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
-| quad_n_gap | <= 87 mV | 64.15 / 67.75 / 56.55 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
-| quad_p_gap | <= 52 mV | 31.7 / 28.67 / 33.99 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
+| ota_g0_fold | <= 1 uS | 0.3596 / 0.265 / 0.5232 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
+| ota_g0_load | <= 1 uS | 0.6122 / 0.6812 / 0.6734 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
+| ota_gm1 | >= 250 uS | 388 / 441.6 / 332.3 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
+| quad_n_gap | <= 94 mV | 71.56 / 76.23 / 64.44 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
+| quad_p_gap | <= 70 mV | 49.92 / 47.27 / 51.7 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
 | lu_b | <= 20 um | no figure | typ | kitrules (block bench); - | pending: tool: signoff voids a command bench that never reads $SIGNOFF_NETLIST, and this one measures the drawn GDS (tools/kitrules.py), not a netlist; make test's kitrules-check holds lu_worst_um <= 20 um in its place (12.6 um, chop_tg) |
 | wide_line_space | >= 0 um | no figure | typ | kitrules (block bench); - | pending: tool: as lu_b; make test's kitrules-check holds wide_space_margin_um >= 0 in its place (+0.080 um, Metal1 beside a wide line in ota_in) |
 | quad_n_cp | <= 350 fF | 81.33 / 87.23 / 79.03 | typ / slow_cold / fast_hot | core_quad (block bench); extracted layout | met |
@@ -116,10 +122,8 @@ From signoff/pending as this page was written:
 - sprquad_core:spec:lu_b: tool: signoff voids a command bench that never reads $SIGNOFF_NETLIST, and this one measures the drawn GDS (tools/kitrules.py), not a netlist; make test's kitrules-check holds lu_worst_um <= 20 um in its place (12.6 um, chop_tg)
 - sprquad_core:spec:wide_line_space: tool: as lu_b; make test's kitrules-check holds wide_space_margin_um >= 0 in its place (+0.080 um, Metal1 beside a wide line in ota_in)
 - flow_density: not counted in clkgen_flow.violations: 13 items of the flow's DRC step on the lone routed clock generator, all global-density or 800 um window-coverage rules (Metal1-5, Activ, GatPoly at >= 35%; the block has 8-15%), which the chip's fill decides; listed in build/flow/figures.log (Design failures, 31)
-- sprquad:spec:startup_gain: missed: no settling inside the 1.2 ms record at any corner (startup_sig, 2 mismatch samples a corner, extracted core): at the record's end the gain still moves by 0.79-0.97 / 0.59-0.74 / 0.74-0.88 dB over the last 0.1 ms of window starts, the last 1 kHz period reading 39.11-39.44 / 39.61-39.83 / 39.50-39.66 dB at typ / slow_cold / fast_hot, since the summing nodes still charge through Rb from 0 V (tau ~0.3 ms at typ); the fast start (sreset, RS) is the planned fix
-- sprquad:spec:startup_sum: missed: the summing nodes are 12.2-12.4 mV (typ) and 30.9-31.4 mV (slow_cold) below VCMI at the end of the 1.2 ms record, so no settling time there; 872-876 us at fast_hot (startup_sig, extracted core); the fast start is the planned fix
 - coupling_assembly: not built yet: cnet and the assembly are not drawn, so the phase lines' coupling to sp/sn and the outputs' coupling across Cfb are in no extracted netlist (design review R13, R26); the offset bench with 0.1 and 1 fF planted between ph1 and sp read 3.0 and 30.5 uV (typ, outside CI), 30 uV a fF
-- ci_time: missed by a little: clean-clone .ci/run took 1420 s (d2ace1e), 1444 s (3414a15) and 1506 s (1943cd1, the same runs) on 8 cores against the 25 minutes (1500 s); signoff's spec check of signoff/sprquad.toml is 1312-1400 s of it, the faults check 86-93 s. The start-up-with-signal (6 runs of 1.2 ms) and full-scale runs (3 of 1.2 ms) added ~1,200 core-seconds; the fast start will let the start-up record shrink. A 2-core machine needs about 90 minutes
+- ci_time: missed by a little: clean-clone .ci/run took 1420 s (d2ace1e), 1444 s (3414a15), 1506 s (1943cd1) and 1276 s (f8bee93), the same runs, on 8 cores against the 25 minutes (1500 s); signoff's spec check of signoff/sprquad.toml is 1312-1400 s of it, the faults check 86-93 s. The start-up-with-signal (6 runs of 1.2 ms) and full-scale runs (3 of 1.2 ms) added ~1,200 core-seconds; the fast start will let the start-up record shrink. A 2-core machine needs about 90 minutes
 
 ## The model's records
 

@@ -6,35 +6,38 @@ it is added.
 
 ## The sign-off run of CI
 
-The clean-clone `.ci/run` at commit f8bee93 took 1276 s on 8 cores. Of that, `signoff run
-signoff/sprquad.toml` spent 1183 s in its spec check and 78 s in its faults check, while `signoff
-run signoff/sprquad_core.toml` ran beside it (DRC, LVS and extraction 11 s, spec check 85 s). The
-build and the scripts' tests (85 s) come first.
+The clean-clone `.ci/run` at commit c9d5b91 took 1029 s on 8 cores. Of that, `signoff run
+signoff/sprquad.toml` spent 896 s in its spec check and 120 s in its faults check, while `signoff
+run signoff/sprquad_core.toml` ran beside it (DRC, LVS and extraction 10 s, spec check 174 s).
+The build and the scripts' tests (132 s) come first.
 
 Each run's seconds are read from its run folder (first file written to last file written), with
 eight runs at once on the 8 cores, so a run's seconds are its core-seconds. Time points are the
-count that the deck prints. The offset and supply-rejection rows give those benches' records as
-they were at that run. They have been shortened since (next section).
+count that the deck prints. The last column gives the same bench in the run at f8bee93, before
+the fast start and the shortened reads.
 
-| bench | analysis | runs | time points a run, typ | seconds a run, typ | core-seconds |
-|---|---|---|---|---|---|
-| offset | transient, 0.35 ms | 90 (30 samples a corner) | 12,794-12,828 | 34-36 | 3,446 |
-| psrr_lf | transient, 1.1 ms | 15 (5 samples a corner) | 40,250-40,311 | 108-111 | 1,673 |
-| psrr_chop | transient, 1.1 ms | 15 (5 samples a corner) | 40,220-40,225 | 105-106 | 1,650 |
-| gain | transient, 1.2 ms | 6 (3 corners, 3 and 7.5 mV) | 45,226-45,791 | 128-154 | 869 |
-| startup_sig | transient, 1.2 ms | 6 (2 samples a corner) | 44,813-44,844 | 121-122 | 746 |
-| model | block runs, the model, 0.6 ms of the gain deck | 3 | | 74 | 229 |
-| clkgen_flow | OpenROAD flow on 3 cores | 1 | | 55 | 165 |
-| cmfb_rail | transient, 0.2 ms | 6 (2 rails a corner) | 7,255-7,290 | 20 | 128 |
-| noise | .noise and one-point .ac | 4 | | 14 | 47 |
-| startup | transient, 0.1 ms | 3 | 3,598 | 10 | 31 |
-| supply | transient | 1 | | 9 | 9 |
-| loop_cm, loop_dm | .ac, held phase | 3 each | | 2 | 14 |
-| clkgen_bench | Icarus and Verilator | 1 | | 3 | 3 |
-| core's benches | core_drv_q, core_quad_gap and four short ones | 18 | | | 352 |
+| bench | analysis | runs | time points a run, typ | seconds a run, typ | core-seconds | at f8bee93 |
+|---|---|---|---|---|---|---|
+| offset | transient, 0.28 ms | 90 (30 samples a corner) | 10,111-10,349 | 28-66 | 3,205 | 3,446 |
+| gain | transient, 1.2 ms | 6 (3 corners, 3 and 7.5 mV) | 45,216-45,753 | 136-200 | 1,041 | 869 |
+| psrr_chop | transient, 0.6 ms | 15 (5 samples a corner) | 21,965-22,128 | 62-63 | 995 | 1,650 |
+| psrr_lf | transient, 0.6 ms | 15 (5 samples a corner) | 21,930-22,178 | 59-62 | 988 | 1,673 |
+| core_quad_gap | transient, 20 us, bias block | 3 | | 171 | 510 | 101 |
+| core_drv_q | transient, bias block | 3 | | 98 | 304 | 228 |
+| model | block runs, the model, 0.6 ms of the gain deck | 3 | | 74 | 227 | 229 |
+| startup_sig | transient, 0.32 ms | 6 (2 samples a corner) | 11,759-11,790 | 33-34 | 212 | 746 |
+| clkgen_flow | OpenROAD flow on 3 cores | 1 | | 57 | 171 | 165 |
+| cmfb_rail | transient, 0.2 ms | 6 (2 rails a corner) | 7,269-7,287 | 21-22 | 133 | 128 |
+| noise | .noise and one-point .ac | 4 | | 14 | 54 | 47 |
+| startup | transient, 0.1 ms | 3 | 3,615 | 11 | 35 | 31 |
+| core's short benches | core_ota_in, core_drv_ch, core_quad, core_chop_tg | 12 | | | 43 | 23 |
+| loop_cm, loop_dm | .ac, held phase | 3 each | | 3 | 14 | 14 |
+| supply | transient | 1 | | 7 | 7 | 9 |
+| clkgen_bench | Icarus and Verilator | 1 | | 3 | 3 | 3 |
 
-The amplifier's deck runs total 8,612 core-seconds, and about 9,400 with the model, the flow and
-the core's benches. The offset and supply-rejection benches take three quarters of it.
+The sign-off run's simulations total about 7,940 core-seconds, against about 9,400 at f8bee93.
+The gain run at typ shared the cores with the other runs' longest stretch, which explains its
+200 s, and the offset runs at typ spread from 28 to 66 s for the same reason.
 
 ## Shortened records
 
@@ -50,8 +53,8 @@ offset and supply-rejection benches read from shorter records:
 
 Before and after are runs of `signoff sim` beside other simulations on the 8 cores: before, the
 decks at commit 0c2dda1; after, the shortened decks on the same mismatch samples. The seconds
-are those of runs at typ made one at a time. The estimate for CI scales the figure above by the
-ratio of the seconds a run.
+are those of runs at typ made one at a time. The estimate for CI scaled the figures of the run at
+f8bee93 by the ratio of the seconds a run.
 
 | bench | record, before / after | runs at typ | time points a run, before / after | seconds a run, before / after | core-seconds in CI, before / after (estimate) |
 |---|---|---|---|---|---|
