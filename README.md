@@ -16,8 +16,8 @@ generator's RS is high (in reset and for 384 clocks, 60 us, after RST_N rises), 
 summing node to VCMI through about 100 kOhm beside Rb, with the loop closed.
 
 Every locked row is met on the extracted core. The items still open are in signoff/pending: the
-coupling of the undrawn assembly, the two kit-rule rows that signoff can't run, the flow's
-chip-level density items and CI's wall time.
+coupling of the undrawn assembly, the two kit-rule rows that signoff can't run and the flow's
+chip-level density items.
 
 ## Block diagram
 
