@@ -123,7 +123,8 @@ From signoff/pending as this page was written:
 - sprquad_core:spec:wide_line_space: tool: as lu_b; make test's kitrules-check holds wide_space_margin_um >= 0 in its place (+0.080 um, Metal1 beside a wide line in ota_in)
 - flow_density: not counted in clkgen_flow.violations: 13 items of the flow's DRC step on the lone routed clock generator, all global-density or 800 um window-coverage rules (Metal1-5, Activ, GatPoly at >= 35%; the block has 8-15%), which the chip's fill decides; listed in build/flow/figures.log (Design failures, 31)
 - coupling_assembly: not built yet: cnet and the assembly are not drawn, so the phase lines' coupling to sp/sn and the outputs' coupling across Cfb are in no extracted netlist (design review R13, R26); the offset bench with 0.1 and 1 fF planted between ph1 and sp read 3.0 and 30.5 uV (typ, outside CI), 30 uV a fF
-- ci_time: missed by a little: clean-clone .ci/run took 1420 s (d2ace1e), 1444 s (3414a15), 1506 s (1943cd1) and 1276 s (f8bee93), the same runs, on 8 cores against the 25 minutes (1500 s); signoff's spec check of signoff/sprquad.toml is 1312-1400 s of it, the faults check 86-93 s. The start-up-with-signal (6 runs of 1.2 ms) and full-scale runs (3 of 1.2 ms) added ~1,200 core-seconds; the fast start will let the start-up record shrink. A 2-core machine needs about 90 minutes
+- range_26db: not built yet: the second gain range (26 dB, the range input RNG, its rows at every corner, its planted fault) that the specification's later work adds
+- ripple_loop: not built yet: the output ripple-reduction loop (its cell, rows at every corner with mismatch, its planted fault) that the specification's later work adds
 
 ## The model's records
 
