@@ -63,7 +63,8 @@ releases RST_N at its start, as the chip does (benches/clock.inc).
 ## Results
 
 The figures come from the whole sign-off runs of `.ci/run` on a clean clone at commit c9d5b91,
-which took 1029 s on 8 cores (doc/run_costs.md). `signoff run signoff/sprquad.toml` ended SIGNOFF
+which took 1029 s on 8 cores (1401 s in a second run of the same figures at 33de14f;
+doc/run_costs.md). `signoff run signoff/sprquad.toml` ended SIGNOFF
 PASS. `signoff run signoff/sprquad_core.toml` ended SIGNOFF OPEN on its two kit-rule rows, which
 signoff/pending lists with their reasons.
 

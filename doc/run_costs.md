@@ -11,6 +11,10 @@ signoff/sprquad.toml` spent 896 s in its spec check and 120 s in its faults chec
 run signoff/sprquad_core.toml` ran beside it (DRC, LVS and extraction 10 s, spec check 174 s).
 The build and the scripts' tests (132 s) come first.
 
+A second clean-clone run at 33de14f, with the same runs and the same figures, took 1401 s: its
+spec check took 1217 s and its faults check 166 s. The machine's speed varies by about a third
+from run to run, so the 25 minutes must hold at the slower figure.
+
 Each run's seconds are read from its run folder (first file written to last file written), with
 eight runs at once on the 8 cores, so a run's seconds are its core-seconds. Time points are the
 count that the deck prints. The last column gives the same bench in the run at f8bee93, before
