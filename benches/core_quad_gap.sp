@@ -30,13 +30,13 @@ xcw_gp2 gp2 0 cparasitic c=10f
 * QUADS
 * Each switched node fed only by its branch current, as the sink less the pair (fold node) and
 * the PMOS load (load node) feed it in the amplifier
-* Limits 94 and 70 mV: a node with no quad device on drifts at ib / Cp, 3 uA over 81-89 fF on a
-* fold node and 232-241 fF on a load node (core_quad, extracted), so a 0.1 ns gap adds 3.7 and
-* 1.3 mV to the gates' coupling. With 2 to 6 ns more overlap than the drivers' own
-* (core_quad_skew at 2, 3, 4 and 6 ns, extracted, three corners, rails from the bias block) that
-* coupling reads at most 90.8 mV of dip on a fold node (typ) and 69.2 mV of rise on a load node
-* (fast_hot), both at 6 ns; the sums are rounded down. Derive them again when the quads, their
-* drivers or the bias block change.
+* Limits 87 and 52 mV, derived on ideal rails and kept, since a limit is never eased
+* A node with no quad device on drifts at ib / Cp, 3 uA over 81-89 fF on a fold node and
+* 232-241 fF on a load node (core_quad, extracted), so a 0.1 ns gap adds 3.4-3.7 and 1.2-1.3 mV
+* On the bias block's rails, 2 to 6 ns more overlap than the drivers' own reads up to 90.8 mV
+* of dip (typ) and 69.2 mV of rise (fast_hot), both at 6 ns (core_quad_skew, extracted): a
+* driver with that much extra overlap would fail these rows though it leaves no gap
+* A 2 ns gap reads 297-384 and 167-212 mV, so a gap still fails them (Design failures, 46)
 isink_fa fa 0 dc {ib}
 isink_fb fb 0 dc {ib}
 isrc_la vdd la dc {ib}

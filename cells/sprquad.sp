@@ -27,7 +27,10 @@ xchin inp inn cip cin ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xchfb outn outp fbp fbn ph1 ph1_b ph2 ph2_b vdd vss chop_tg
 xcnet cip cin fbp fbn sp sn vcmi vss cnet
 * Fast start: 100 kOhm beside Rb while RS is high
+* Beside cnet, its sp/sn wires inside cnet's 50 fF estimate
 xsr   sp sn vcmi rs vdd vss sreset
+* RS wire from the clock generator, estimated: ~100 um at ~0.1 fF/um
+xcw_rs rs vss cparasitic c=10f
 
 * OTA
 xota  sp sn fa fb la lb vbp_tail vbp_pc vbn_sink vbn_sc vctl vdd vss ota_in

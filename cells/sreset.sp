@@ -3,6 +3,7 @@
 * DRIVER
 * One driver for both switches, so their gates see the same edges and their charges differ by
 * mismatch alone
+* Minimum inverters: four gates of 0.5-1 um and RS is static after the start
 xm_i1n rs_b rs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm_i1p rs_b rs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm_i2n rs_t rs_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

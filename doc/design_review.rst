@@ -391,14 +391,15 @@ bench's ability to decide at stake, low = cost, documentation or comments.
        block's rails bump by about 10 and 19 mV at each swap. The limits came from those rails.
      - medium
      - Both gap benches take VCASN and VCASP from cells/bias.sp at the chip's 10 us period, the
-       skew bench with one bias block per driver pair. Both limits were derived again from the
-       skew run on the real rails, as before: the largest coupling with 1 to 6 ns of extra
-       overlap (90.8 mV fold at typ, 69.2 mV load at fast_hot, both at 6 ns) plus what 0.1 ns of
-       gap adds (3.7 and 1.3 mV). quad_n_gap <= 94 mV and quad_p_gap <= 70 mV, in place of 87
-       and 52 mV, which the real rails exceed with ample overlap.
-     - Unskewed drawn drivers, extracted: fold dip 71.6 / 76.2 / 64.4 mV, load rise 49.9 / 47.3 /
-       51.7 mV. With 2 ns less overlap (a gap at mid-swing) 297-384 mV and 167-212 mV, so a gap
-       is still caught (core_quad_gap and core_quad_skew, signoff sim).
+       skew bench with one bias block per driver pair. Derived again from the skew run on the
+       real rails, the limits would be 94 and 70 mV: the largest coupling with 1 to 6 ns of
+       extra overlap (90.8 mV fold at typ, 69.2 mV load at fast_hot, both at 6 ns) plus what
+       0.1 ns of gap adds. A limit is never eased, so 87 and 52 mV stand. A driver with several
+       ns more overlap than the drawn ones would fail them without a gap (Design failures, 46).
+     - Unskewed drawn drivers, extracted: fold dip 71.6 / 76.2 / 64.4 mV against 87, load rise
+       49.9 / 47.3 / 51.7 mV against 52 (whole sign-off run at c9d5b91, core configuration). With
+       2 ns less overlap (a gap at mid-swing) 297-384 mV and 167-212 mV, so a gap is still caught
+       (core_quad_skew, signoff sim).
    * - R34
      - The closed-loop bandwidth left the design's window
      - gm1 rose by a third with Cc unchanged: bw 25.1 / 25.8 / 24.0 kHz and 30.3 kHz at ss_rbcs,

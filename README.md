@@ -53,8 +53,8 @@ the pair's drains (Design failures, 26).
 |---|---|
 | RST_N low | c1 = q1 = 1 and c2 = q2 = 0 (phase 1 held), RS high |
 | RST_N rises | the phases run from count 2 of 64, RS stays high until the 384th clock (60 us) |
-| RS high | sreset joins sp and sn to VCMI through about 100 kOhm beside Rb, with the loop closed (time constant about 2.4 us) |
-| RS falls | the summing nodes are within 5 mV of VCMI, and the gain is within 0.1 dB of its final value 50 to 70 us after RST_N's rise |
+| RS high | sreset joins sp and sn to VCMI through about 100 kOhm beside Rb, with the loop closed (time constant about 2.4 us: 100 kOhm on 24 pF, by hand) |
+| RS falls | the summing nodes are within 5 mV of VCMI, and the gain is within 0.1 dB of its final value 50 to 70 us after RST_N's rise (startup_sig, whole sign-off run at c9d5b91) |
 
 RST_N must be pulsed whenever the clock restarts. With the clock stopped the summing nodes drift
 through Rb, and only the fast start brings them back within microseconds. Every transient bench
@@ -185,9 +185,9 @@ fast_hot):
 | | | | ota_g0_load | <= 1 uS | 0.612 / 0.681 / 0.673 uS |
 | | | | ota_gm1 | >= 250 uS | 388 / 442 / 332 uS |
 | quad_n | 25.70 x 11.80 | clean / match | quad_n_cp, Cp on a fold node | <= 350 fF | 81.3 / 87.2 / 79.0 fF |
-| | | | quad_n_gap, a fold node's deepest fall at a swap | <= 94 mV | 71.6 / 76.2 / 64.4 mV |
+| | | | quad_n_gap, a fold node's deepest fall at a swap | <= 87 mV | 71.6 / 76.2 / 64.4 mV |
 | quad_p | 45.36 x 12.42 | clean / match | quad_p_cp, Cp on a load node | <= 350 fF | 237.8 / 241.4 / 232.1 fF |
-| | | | quad_p_gap, a load node's highest rise at a swap | <= 70 mV | 49.9 / 47.3 / 51.7 mV |
+| | | | quad_p_gap, a load node's highest rise at a swap | <= 52 mV | 49.9 / 47.3 / 51.7 mV |
 | drv_qn | 24.20 x 12.61 | clean / match | drv_qn_ov1 / ov2, gate overlap at each swap, rails from the bias block | 1 to 3 ns | 1.43 / 1.61 / 1.36 and 1.39 / 1.58 / 1.35 ns |
 | drv_qp | 29.04 x 17.11 | clean / match | drv_qp_ov1 / ov2 | 1 to 3 ns | 2.07 / 2.42 / 1.88 and 2.11 / 2.44 / 1.90 ns |
 
@@ -197,8 +197,10 @@ with the noise bench's within 1%. The gap rows read the switched nodes themselve
 (benches/core_quad_gap.sp, meas/quadgap.py) with VCASN and VCASP from the bias block at the
 chip's period. Each node is fed its 3 uA alone, so a node left with no conducting quad device
 moves at that current over its Cp. The limits are the coupling seen with 2 to 6 ns of extra overlap plus what
-0.1 ns of gap adds. corners/quad_skew.toml skews one driver to show that a gap reads over them
-(Design failures, 36).
+0.1 ns of gap adds, derived on ideal rails. On the bias block's rails the same overlap reads up
+to 90.8 and 69.2 mV, over both limits, but a limit is never eased, so they stand. The drawn
+drivers meet them, quad_p_gap by 0.3 mV at fast_hot. corners/quad_skew.toml skews one driver to
+show that a gap reads far over them (Design failures, 36 and 46).
 
 Two kit rules are measured by the project's own tools/kitrules.py over all seven blocks (`make
 kitrules-check`, part of `make test`). The worst LU.b distance is 12.6 um against 20 um (chop_tg),

@@ -741,3 +741,45 @@ signoff/sprquad_core.toml).
   PDN-0185, insufficient width (39.84 um) for the TopMetal1 straps.
 - **Cause.** The straps need 40 um with the 13.6 um offset.
 - **Fix.** A 60 um core in a 100 um die, with 23% of the core used (778 um2 of cells).
+
+## Fast start and bench repairs
+
+### 45. The planted fast-start fault gave no figure, so it was not caught
+- **Seen.** With sreset's second resistor on sp (tests/faults/sreset_wrong_node.patch, startup_sig
+  at typ, 2 samples, extracted core) sn was still 176 mV below VCMI at the record's end. The rows
+  fast_start_gain and fast_start_sum printed no value in either run.
+- **Cause.** A settling that the record can't decide gives no figure, and signoff counts a row
+  without a value as an error, not as a row gone from pass to fail.
+- **Fix.** meas/startup_sig.py prints settled (1 when both the gain and the summing nodes settle
+  inside what the record decides), and the row fast_start_settled (>= 1) is the fault's target.
+  The faults check caught it in the clean-clone runs at c9d5b91 and 33de14f.
+
+### 46. The gap rows' limits lie below the real rails' coupling
+- **Seen.** core_quad_skew on the bias block's rails (extracted, three corners) read up to
+  90.8 mV of fold-node dip (typ) and 69.2 mV of load-node rise (fast_hot) with 6 ns more overlap
+  than the drawn drivers, against the limits 87 and 52 mV.
+- **Cause.** The limits were derived on ideal VCASN and VCASP, which don't bump at the swaps.
+- **Fix.** None to the limits, since a limit is never eased: derived again on the real rails they
+  would be 94 and 70 mV. The drawn drivers meet 87 and 52 mV (71.6 / 76.2 / 64.4 and 49.9 / 47.3 /
+  51.7 mV, core run at c9d5b91), quad_p_gap by 0.3 mV at fast_hot. A 2 ns gap reads 297-384 and
+  167-212 mV. A change to the drivers, the quads or the bias block must be checked against that
+  0.3 mV.
+
+### 47. The supply-rejection fit read 7-23 dB low from 0.1 ms
+- **Seen.** The fit of the 1 kHz output (tone, offset, slope) over 0.4 ms from 0.1 ms read psrr
+  7 to 23 dB below the whole-period read on the same runs (psrr benches at typ, extracted core).
+- **Cause.** The output still settles after RS falls at 61 us, and the slope term can't follow
+  that curve.
+- **Fix.** The fit takes the last 0.4 ms of a 0.6 ms record, from 0.2 ms. It then read within
+  1.1 dB of the whole-period read at typ, samples 1 and 2 (psrr_lf 113.2 / 116.6 against
+  112.1 / 116.1 dB, psrr_chop 85.82 / 85.10 against 85.80 / 85.57 dB).
+
+### 48. The ota_in bench's load copy set the Vsd but not the current
+- **Seen.** core_ota_in with a copy of the VCASP diode and a quad_p device setting the load nodes
+  read ota_g0_load 11 / 17 / 17% off the amplifier's load-node conductance at typ / slow_cold /
+  fast_hot (noise bench).
+- **Cause.** In weak inversion near the knee the load's gds follows its current steeply, and the
+  copy's loads carried the replica's current, not what the CMFB gives them.
+- **Fix.** vctl comes from a diode-connected load copy behind an on quad_p device, fed the fold
+  sources' mean current. ota_g0_load then reads 0.612 / 0.681 / 0.673 uS against the noise
+  bench's 0.612 / 0.680 / 0.679 uS.

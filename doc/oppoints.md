@@ -11,10 +11,14 @@ reaches the output. We give them at the three corners of the locked file and at 
 | ff_rwcs | ff | 85 C | 1.32 V | slow |
 
 The figures are those printed by `signoff sim corners/sprquad_x.toml loop_dm` (the held-phase
-operating point through the DC-only path, run.log) and `noise` (post.log) at each corner. They
-were run on the extracted core (ota_in, the quads and their drivers extracted, cnet, stage2, cmfb
-and bias schematic), without mismatch, at the design of Design failures 39 to 42. The offset,
-psrr and start-up rows were not run at the crossings for this note.
+operating point through the DC-only path, run.log) and `noise` (post.log) at each corner. They were
+run on the extracted core (ota_in, the quads and their drivers extracted, cnet, stage2, cmfb and
+bias schematic), without mismatch, at the design of Design failures 39 to 42 with Cc = 20 pF. The
+noise table's noise_nv and quads columns were run again with the quads' terms summed per node,
+still with Cc = 20 pF. Cc = 27 pF (a capacitor) and sreset (switches open) leave the DC operating
+point as it was by construction, and the whole sign-off run at c9d5b91 read noise 19.68 / 17.28 /
+24.33 nV/rtHz and noise_lv 25.95 nV/rtHz with them. The offset, psrr and start-up rows were not run
+at the crossings for this note.
 
 ## Node voltages (V)
 
@@ -84,15 +88,16 @@ Other terms of the offset budget (3 sigma, typ):
 The planted-capacitor runs of the design review table (R26) read 30 uV a fF, half of what the
 coupling formula gives, so the formula is the larger estimate.
 
-Measured with every term together, the offset row reads 3.15 / 2.50 / 4.87 uV (README, Results).
+Measured with every term together, the offset row reads 2.88 / 2.29 / 4.53 uV (whole sign-off run at
+c9d5b91, 30 samples a corner; 3.15 / 2.50 / 4.87 uV at d2ace1e, before the fast start and Cc = 27 pF).
 Five samples a corner of the offset bench on the extracted core, with drv_qp's 15u pull-down, gave
 mean +- 3 sigma from -3.74 to 2.59 uV at typ, -2.98 to 2.08 uV at slow_cold and -5.76 to 4.05 uV
 at fast_hot.
 
 ## Noise estimate
 
-The noise bench's estimate, noise_nv in nV/rtHz, is the .noise at f_chop plus the quads' terms
-in power. The bench refers those terms to the amplifier's input through the circuit
+The noise bench's estimate, noise_nv in nV/rtHz, is the .noise at f_chop plus the quads' terms.
+The bench refers those terms to the amplifier's input through the circuit
 (quad_factor_ref, the injected current's transfer against the input's, times gm1) and through the
 dead time (quad_factor_dead, 1.067). As with the offset, a node's direct and indirect terms add
 linearly and the four nodes add in power. The runs are those of the tables above, with the noise
