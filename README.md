@@ -54,7 +54,7 @@ the pair's drains (Design failures, 26).
 | RST_N low | c1 = q1 = 1 and c2 = q2 = 0 (phase 1 held), RS high |
 | RST_N rises | the phases run from count 2 of 64, RS stays high until the 384th clock (60 us) |
 | RS high | sreset joins sp and sn to VCMI through about 100 kOhm beside Rb, with the loop closed (time constant about 2.4 us: 100 kOhm on 24 pF, by hand) |
-| RS falls | the summing nodes are within 5 mV of VCMI, and the gain is within 0.1 dB of its final value 50 to 70 us after RST_N's rise (startup_sig, whole sign-off run at c9d5b91) |
+| RS falls | the summing nodes are within 5 mV of VCMI, and the gain is within 0.1 dB of its final value 50 to 70 us after RST_N's rise (startup_sig, whole sign-off run at ac1625b) |
 
 RST_N must be pulsed whenever the clock restarts. With the clock stopped the summing nodes drift
 through Rb, and only the fast start brings them back within microseconds. Every transient bench
@@ -62,9 +62,8 @@ releases RST_N at its start, as the chip does (benches/clock.inc).
 
 ## Results
 
-The figures come from the whole sign-off runs of `.ci/run` on a clean clone at commit c9d5b91,
-which took 1029 s on 8 cores (1401 s in a second run of the same figures at 33de14f;
-doc/run_costs.md). `signoff run signoff/sprquad.toml` ended SIGNOFF
+The figures come from the whole sign-off runs of `.ci/run` on a clean clone at commit ac1625b,
+which took 1329 s on 8 cores (doc/run_costs.md). `signoff run signoff/sprquad.toml` ended SIGNOFF
 PASS. `signoff run signoff/sprquad_core.toml` ended SIGNOFF OPEN on its two kit-rule rows, which
 signoff/pending lists with their reasons.
 
@@ -80,9 +79,9 @@ datasheet`) holds every row of both runs with its source.
 | func_typ | 40 +- 0.3 dB at typ | 40.07 dB | gain bench, typ, clock generator co-simulated | met |
 | gain | 40 +- 0.3 dB, every corner | 40.07 / 40.06 / 40.06 dB | gain bench, output against the pins inp/inn | met |
 | gain_bridge (own) | 40 +- 0.3 dB, every corner | 40.00 / 39.98 / 39.99 dB | the same runs, against the 3 mV source in series with the bridge | met |
-| offset | \|mean\| + 3 sigma <= 25 uV | 2.88 / 2.29 / 4.53 uV | offset bench, 30 fixed-seed mismatch samples a corner | met |
-| psrr_lf | >= 80 dB at 1 kHz | 113.2-118.6 / 110.7-127.8 / 99.6-116.5 dB | psrr_lf bench, 5 samples a corner | met |
-| psrr_chop | >= 55 dB at f_chop + 1 kHz | 84.3-96.3 / 86.7-103.9 / 76.4-90.1 dB | psrr_chop bench (1 kHz alias), 5 samples a corner | met |
+| offset | \|mean\| + 3 sigma <= 25 uV | 2.88 / 2.28 / 4.53 uV | offset bench, 30 fixed-seed mismatch samples a corner | met |
+| psrr_lf | >= 80 dB at 1 kHz | 110.3-125.3 / 109.8-126.9 / 101.4-114.1 dB | psrr_lf bench, 5 samples a corner | met |
+| psrr_chop | >= 55 dB at f_chop + 1 kHz | 84.5-95.7 / 87.0-104.6 / 76.7-89.3 dB | psrr_chop bench (1 kHz alias), 5 samples a corner | met |
 | bw | >= 10 kHz | 18.61 / 19.12 / 17.91 kHz | loop_dm bench, held phase | met |
 | pm_dm | >= 60 deg | 91.6 / 91.7 / 92.2 deg | loop_dm bench | met |
 | pm_cm | >= 60 deg | 82.9 / 91.3 / 74.6 deg | loop_cm bench | met |
@@ -104,11 +103,11 @@ datasheet`) holds every row of both runs with its source.
 | cmfb_rail_start, cmfb_rail_settled (own) | <= 1000 us, settled | 10.0-10.1 us from either rail, settled in each run | cmfb_rail bench, 2 rails a corner | met |
 | model_gain_db (own) | 40 +- 0.3 dB at typ | 40.07 dB | model bench, typ | met |
 | sum_cm (own) | summing nodes' mean - VCMI within +-5 mV | 1.90 / 1.00 / 3.59 mV | gain bench, last 0.5 ms | met |
-| offset_settle (own) | <= 0.25 uV a sample | 0.000002-0.020 uV over the 90 samples | offset bench, change of the read over its last 100 us | met |
+| offset_settle (own) | <= 0.25 uV a sample | 0.00005-0.015 uV over the 90 samples | offset bench, change of the read over its last 100 us | met |
 | noise_margin (own) | <= 27 nV/rtHz, every corner | 19.68 / 17.28 / 24.33 nV/rtHz | noise bench | met |
 | noise_lv (own) | <= 27 nV/rtHz at ff / 85 C / 1.08 V | 25.95 nV/rtHz | noise bench, fast_hot at vdd = 1.08 V | met |
 | bw_max (own) | <= 25 kHz, every corner | 18.61 / 19.12 / 17.91 kHz | loop_dm bench | met |
-| offset_stretch | 5 uV | 2.88 / 2.29 / 4.53 uV | offset bench | met (stretch) |
+| offset_stretch | 5 uV | 2.88 / 2.28 / 4.53 uV | offset bench | met (stretch) |
 | noise_stretch | 20 nV/rtHz | 24.33 nV/rtHz at fast_hot | noise bench | not met (stretch, gates nothing) |
 
 "own" marks a row of the project's own, beside the locked rows in signoff/sprquad.toml. The
@@ -237,7 +236,7 @@ and tools/flow_figures.py reads the figures.
 | hold slack, 1.32 V / -40 C | 0.149 ns (a flop-to-flop path) |
 | router, antenna and DRC violations | 0 |
 
-The slacks are those of the clean-clone run at c9d5b91, and the cell count is from `signoff sim
+The slacks are those of the clean-clone run at ac1625b, and the cell count is from `signoff sim
 signoff/sprquad.toml clkgen_flow --corner typ` on the same RTL. The deck's global density and 800 um window rules
 (13 items) judge the whole chip after its fill, which a lone 100 um block can't reach (Design
 failures, 31). They are listed in build/flow/figures.log and not counted. The picture of the

@@ -6,7 +6,7 @@ sprquad is the bridge front end of an IHP SG13G2 pressure-sensor chip: a capacit
 
 ## Where the figures come from
 
-- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit c9d5b91 on 2026-12-25T08:24Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
+- The last whole sign-off runs, `make signoff` (`signoff run` on each configuration in signoff/), at commit ac1625b on 2026-12-25T09:12Z. Every transistor row of the amplifier simulates the drawn core's extracted netlists (capacitance only, parallel fingers merged) with the other blocks as schematics; the source column says which.
 - Gain: the rows func_typ, gain and model_gain read the output against the differential input at the pins inp/inn, behind the bridge's 1 kOhm arms; the row gain_bridge reads the same runs against the test source in series with the bridge.
 - Linearity and output range at 3 to 10 mV peak: doc/linearity.md (written by `make linearity`).
 - The model's records: doc/model_records.md (written by `make model`).
@@ -44,10 +44,10 @@ Run: `signoff run signoff/sprquad.toml`, verdict PASS. Figures at the corners in
 |---|---|---|---|---|---|
 | func_typ | 39.7 to 40.3 dB | 40.07 | typ | gain (transient); extracted core, other blocks schematic | met |
 | gain | 39.7 to 40.3 dB | 40.07 / 40.06 / 40.06 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
-| offset | \|mean\| + 3 sigma <= 25 uV | 2.876 (-2.876 to 2.098) / 2.285 (-2.285 to 1.706) / 4.527 (-4.527 to 3.331) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | met |
-| offset_stretch | \|mean\| + 3 sigma <= 5 uV | 2.876 (-2.876 to 2.098) / 2.285 (-2.285 to 1.706) / 4.527 (-4.527 to 3.331) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | stretch: met |
-| psrr_lf | >= 80 dB | 113.2 to 118.6 / 110.7 to 127.8 / 99.57 to 116.5 | typ / slow_cold / fast_hot | psrr_lf (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
-| psrr_chop | >= 55 dB | 84.34 to 96.34 / 86.73 to 103.9 / 76.42 to 90.11 | typ / slow_cold / fast_hot | psrr_chop (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
+| offset | \|mean\| + 3 sigma <= 25 uV | 2.878 (-2.878 to 2.101) / 2.284 (-2.284 to 1.706) / 4.527 (-4.527 to 3.33) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | met |
+| offset_stretch | \|mean\| + 3 sigma <= 5 uV | 2.878 (-2.878 to 2.101) / 2.284 (-2.284 to 1.706) / 4.527 (-4.527 to 3.33) | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner, figure \|mean\| + 3 sigma (mean - 3 sigma to mean + 3 sigma)); extracted core, other blocks schematic | stretch: met |
+| psrr_lf | >= 80 dB | 110.3 to 125.3 / 109.8 to 126.9 / 101.4 to 114.1 | typ / slow_cold / fast_hot | psrr_lf (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
+| psrr_chop | >= 55 dB | 84.45 to 95.73 / 86.95 to 104.6 / 76.72 to 89.29 | typ / slow_cold / fast_hot | psrr_chop (transient, mismatch, 5 samples a corner); extracted core, other blocks schematic | met |
 | bw | >= 10 kHz | 18.61 / 19.12 / 17.91 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
 | pm_dm | >= 60 deg | 91.57 / 91.74 / 92.21 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
 | pm_cm | >= 60 deg | 82.94 / 91.29 / 74.63 | typ / slow_cold / fast_hot | loop_cm (.ac, held phase); extracted core, other blocks schematic | met |
@@ -55,13 +55,13 @@ Run: `signoff run signoff/sprquad.toml`, verdict PASS. Figures at the corners in
 | noise | <= 30 nV/rtHz | 19.68 / 17.28 / 24.33 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
 | noise_stretch | <= 20 nV/rtHz | 19.68 / 17.28 / 24.33 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | stretch: not met (gates nothing) |
 | idd | <= 120 uA | 70.24 | typ | supply (transient); extracted core, other blocks schematic | met |
-| model_gain | <= 0.2 dB | 0.003037 / 0.0006853 / 0.004051 | typ / slow_cold / fast_hot | model (block runs, the model, the transistors' gain); model (block runs) | met |
+| model_gain | <= 0.2 dB | 0.003036 / 0.0006842 / 0.00405 | typ / slow_cold / fast_hot | model (block runs, the model, the transistors' gain); model (block runs) | met |
 | logic_bench | <= 0 | 0 | typ | clkgen_bench (logic simulation); RTL | met |
 | logic_reset | <= 0 | 0 | typ | clkgen_bench (logic simulation); RTL | met |
 | flow_setup | >= 0 ns | 92.23 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
 | flow_hold | >= 0 ns | 0.1494 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
 | flow_violations | <= 0 | 0 | typ | clkgen_flow (OpenROAD flow); routed logic | met |
-| full_scale_thd | <= -60 dB | -75.25 / -69.64 / -76.84 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| full_scale_thd | <= -60 dB | -75.25 / -69.64 / -76.83 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
 | fast_start_gain | <= 100 us | 60 to 70 / 50 (each of 2) / 70 (each of 2) | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); extracted core, other blocks schematic | met |
 | fast_start_settled | >= 1 | 1 (each of 2) / 1 (each of 2) / 1 (each of 2) | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); extracted core, other blocks schematic | met |
 | fast_start_sum | <= 100 us | 10 to 20 / 20 (each of 2) / 10 (each of 2) | typ / slow_cold / fast_hot | startup_sig (transient, mismatch, 2 samples a corner); extracted core, other blocks schematic | met |
@@ -71,8 +71,8 @@ Run: `signoff run signoff/sprquad.toml`, verdict PASS. Figures at the corners in
 | cmfb_rail_settled | >= 1 | 1 (each of 2) / 1 (each of 2) / 1 (each of 2) | typ / slow_cold / fast_hot | cmfb_rail (transient); extracted core, other blocks schematic | met |
 | model_gain_db | 39.7 to 40.3 dB | 40.07 | typ | model (block runs, the model, the transistors' gain); model (block runs) | met |
 | gain_bridge | 39.7 to 40.3 dB | 40 / 39.98 / 39.99 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
-| sum_cm | -5 to 5 mV | 1.897 / 0.9967 / 3.591 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
-| offset_settle | <= 0.25 uV | 5.494e-06 to 0.01938 / 4.958e-06 to 0.002336 / 2.04e-06 to 0.02039 | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner); extracted core, other blocks schematic | met |
+| sum_cm | -5 to 5 mV | 1.897 / 0.9965 / 3.592 | typ / slow_cold / fast_hot | gain (transient); extracted core, other blocks schematic | met |
+| offset_settle | <= 0.25 uV | 4.921e-05 to 0.006194 / 4.821e-05 to 0.002322 / 0.0001957 to 0.01512 | typ / slow_cold / fast_hot | offset (transient, mismatch, 30 samples a corner); extracted core, other blocks schematic | met |
 | noise_margin | <= 27 nV/rtHz | 19.68 / 17.28 / 24.33 | typ / slow_cold / fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
 | noise_lv | <= 27 nV/rtHz | 25.95 | fast_hot | noise (.noise and the quads' terms); extracted core, other blocks schematic | met |
 | bw_max | <= 25 kHz | 18.61 / 19.12 / 17.91 | typ / slow_cold / fast_hot | loop_dm (.ac, held phase); extracted core, other blocks schematic | met |
@@ -98,8 +98,8 @@ Run: `signoff run signoff/sprquad_core.toml`, verdict OPEN. Figures at the corne
 | ota_g0_fold | <= 1 uS | 0.3596 / 0.265 / 0.5232 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
 | ota_g0_load | <= 1 uS | 0.6122 / 0.6812 / 0.6734 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
 | ota_gm1 | >= 250 uS | 388 / 441.6 / 332.3 | typ / slow_cold / fast_hot | core_ota_in (block bench); extracted layout | met |
-| quad_n_gap | <= 94 mV | 71.56 / 76.23 / 64.44 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
-| quad_p_gap | <= 70 mV | 49.92 / 47.27 / 51.7 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
+| quad_n_gap | <= 87 mV | 71.56 / 76.23 / 64.44 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
+| quad_p_gap | <= 52 mV | 49.92 / 47.27 / 51.7 | typ / slow_cold / fast_hot | core_quad_gap (block bench); extracted layout | met |
 | lu_b | <= 20 um | no figure | typ | kitrules (block bench); - | pending: tool: signoff voids a command bench that never reads $SIGNOFF_NETLIST, and this one measures the drawn GDS (tools/kitrules.py), not a netlist; make test's kitrules-check holds lu_worst_um <= 20 um in its place (12.6 um, chop_tg) |
 | wide_line_space | >= 0 um | no figure | typ | kitrules (block bench); - | pending: tool: as lu_b; make test's kitrules-check holds wide_space_margin_um >= 0 in its place (+0.080 um, Metal1 beside a wide line in ota_in) |
 | quad_n_cp | <= 350 fF | 81.33 / 87.23 / 79.03 | typ / slow_cold / fast_hot | core_quad (block bench); extracted layout | met |

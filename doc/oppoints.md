@@ -88,8 +88,8 @@ Other terms of the offset budget (3 sigma, typ):
 The planted-capacitor runs of the design review table (R26) read 30 uV a fF, half of what the
 coupling formula gives, so the formula is the larger estimate.
 
-Measured with every term together, the offset row reads 2.88 / 2.29 / 4.53 uV (whole sign-off run at
-c9d5b91, 30 samples a corner; 3.15 / 2.50 / 4.87 uV at d2ace1e, before the fast start and Cc = 27 pF).
+Measured with every term together, the offset row reads 2.88 / 2.28 / 4.53 uV (whole sign-off run at
+ac1625b, 30 samples a corner; 3.15 / 2.50 / 4.87 uV at d2ace1e, before the fast start and Cc = 27 pF).
 Five samples a corner of the offset bench on the extracted core, with drv_qp's 15u pull-down, gave
 mean +- 3 sigma from -3.74 to 2.59 uV at typ, -2.98 to 2.08 uV at slow_cold and -5.76 to 4.05 uV
 at fast_hot.

@@ -14,6 +14,8 @@ The build and the scripts' tests (132 s) come first.
 A second clean-clone run at 33de14f, with the same runs and the same figures, took 1401 s: its
 spec check took 1217 s and its faults check 166 s. The machine's speed varies by about a third
 from run to run, so the 25 minutes must hold at the slower figure.
+A third run at ac1625b (the RS wire's estimated 10 fF added, the gap limits restored) took
+1329 s, with its spec check 1145 s and its faults check 162 s.
 
 Each run's seconds are read from its run folder (first file written to last file written), with
 eight runs at once on the 8 cores, so a run's seconds are its core-seconds. Time points are the
