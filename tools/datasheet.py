@@ -19,7 +19,8 @@ SIGNALS = [
     ("vdd", "supply", "analog", "1.08 to 1.32 V", "the shared 1.2 V supply"),
     ("vss", "supply", "analog", "0 V", "ground, substrate"),
     ("inp, inn", "in", "analog", "common mode 0.5 V (bridge at 1.0 V), differential full scale "
-     "7.5 mV peak at 1 kHz (THD <= -60 dB, row full_scale_thd; doc/linearity.md)",
+     "7.5 mV peak at 1 kHz (THD <= -60 dB at typ, slow_cold and fast_hot; it fails at 1.08 V "
+     "and 85 C; row full_scale_thd; doc/linearity.md)",
      "the bridge's outputs, each behind its 1 kOhm; AC-coupled through Cin (20 pF)"),
     ("outp, outn", "out", "analog", "common mode VDD/2, differential 0.75 V peak at full scale",
      "differential output to the ADC, 2 pF sampling capacitor on each"),

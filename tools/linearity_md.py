@@ -10,6 +10,9 @@ import waves  # noqa: E402
 from waves import MeasError  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
+# The sweep runs none of these corners at 1.08 V and 85 C, where the second stage swings least;
+# the full scale fails there, and the closing sentence says so in words.
+OUTSIDE_SWEEP = "At 1.08 V and 85 C, 7.5 mV peak fails THD <= -60 dB."
 FIGURES = ("gain_db", "h2_dbc", "h3_dbc", "thd_db", "outp_min_v", "outp_max_v", "outn_min_v",
            "outn_max_v")
 RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+)_vsig_(?P<vsig>[0-9.]+m)$")
@@ -109,11 +112,12 @@ def write_md(runs, corners, thd_max_db, stamp):
                 f"| {r['outn_min_v']:.3f} to {r['outn_max_v']:.3f} | {r['points']:.0f} |")
     lines.append("")
     if fs is None:
-        lines.append(f"No amplitude of this sweep holds THD <= {thd_max_db:g} dB at every "
-                     "corner.")
+        lines.append(f"No amplitude of this sweep holds THD <= {thd_max_db:g} dB at each "
+                     "corner of this sweep.")
     else:
         lines.append(f"The largest amplitude of this sweep with THD <= {thd_max_db:g} dB at "
-                     f"every corner, and at every smaller amplitude: {fs:g} mV peak.")
+                     f"each corner of this sweep, and at every smaller amplitude: {fs:g} mV "
+                     f"peak. {OUTSIDE_SWEEP}")
     return "\n".join(lines) + "\n"
 
 

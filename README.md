@@ -94,7 +94,7 @@ datasheet`) holds every row of both runs with its source.
 | flow_setup | >= 0 ns, slow corner, late derate 1.05 | 92.23 ns | clkgen_flow, routed clock generator with the flow's extraction | met |
 | flow_hold | >= 0 ns, fast corner, early derate 0.95 | 0.149 ns | clkgen_flow, same run | met |
 | flow_violations | <= 0 | 0 (router, antenna nets, DRC) | clkgen_flow, same run | met |
-| full_scale_thd (own) | THD <= -60 dB at 7.5 mV peak | -75.3 / -69.6 / -76.8 dB | gain bench at 7.5 mV, no mismatch | met |
+| full_scale_thd (own) | THD <= -60 dB at 7.5 mV peak, typ / slow_cold / fast_hot | -75.3 / -69.6 / -76.8 dB | gain bench at 7.5 mV, no mismatch | met |
 | fast_start_gain (own) | <= 100 us from RST_N | 60-70 / 50 / 70 us | startup_sig bench, from VDD = 0, 3 mV static input, 2 mismatch samples a corner | met |
 | fast_start_sum (own) | <= 100 us from RST_N | 10-20 / 20 / 10 us | the same runs | met |
 | fast_start_settled (own) | both settle inside the record | 1 in every run | the same runs | met |
@@ -156,10 +156,10 @@ and before Cc became 27 pF.
 | fast_hot | -87.9 dB | -83.4 dB | -77.0 dB | -60.0 dB |
 
 Nearly all of the THD is H3 (H2 below -113 dBc). The full scale is 7.5 mV peak (0.75 V peak
-differential at the outputs), the largest amplitude of the sweep with THD <= -60 dB at every
-corner. At 10 mV the outputs reach 0.046 V at slow_cold. The row full_scale_thd holds the full
-scale in CI. The sweep has no mismatch, so the ripple that the input pair's offset adds at the
-outputs is not in these figures.
+differential at the outputs), the largest amplitude of the sweep with THD <= -60 dB at each of
+the three corners; at 1.08 V and 85 C it fails. At 10 mV the outputs reach 0.046 V at slow_cold.
+The row full_scale_thd holds the full scale in CI. The sweep has no mismatch, so the ripple that
+the input pair's offset adds at the outputs is not in these figures.
 
 ## Layout of the core
 
