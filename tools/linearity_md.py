@@ -10,8 +10,7 @@ import waves  # noqa: E402
 from waves import MeasError  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
-# The sweep runs none of these corners at 1.08 V and 85 C, where the second stage swings least;
-# the full scale fails there, and the closing sentence says so in words.
+# Not swept: at 1.08 V and 85 C the second stage swings least, and the full scale fails there.
 OUTSIDE_SWEEP = "At 1.08 V and 85 C, 7.5 mV peak fails THD <= -60 dB."
 FIGURES = ("gain_db", "h2_dbc", "h3_dbc", "thd_db", "outp_min_v", "outp_max_v", "outn_min_v",
            "outn_max_v")
